@@ -1,0 +1,56 @@
+# obeyspec-refsizer
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
+CELLS := hbt_array
+
+.PHONY: all venv generate netlists gds test signoff clean check-kit
+
+all: venv netlists gds signoff
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(KIT)" || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
+
+# the Python package and its test tools
+venv: $(BIN)/obeyspec
+
+$(BIN)/obeyspec: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# regenerate the typed-out views beside the build, for the rebuilt check
+generate: venv
+	$(BIN)/obeyspec array --side 5 --out build/generated
+
+# xschem netlists, each cell as a subcircuit
+netlists: check-kit
+	mkdir -p build/netlist "$$HOME/.xschem"
+	for cell in $(CELLS); do \
+	  xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' \
+	    -o build/netlist -N $$cell.spice xschem/$$cell/$$cell.sch || exit 1; \
+	  test -s build/netlist/$$cell.spice || { echo "xschem wrote no netlist for $$cell"; exit 1; }; \
+	done
+
+# GDS from the Magic scripts
+gds: check-kit
+	mkdir -p build/gds
+	for cell in $(CELLS); do \
+	  rm -f build/gds/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell/$$cell.tcl \
+	    > build/gds/$$cell.log 2>&1 </dev/null; \
+	  test -s build/gds/$$cell.gds || { echo "Magic wrote no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
+	done
+
+test: generate netlists gds
+	$(BIN)/pytest
+
+signoff: netlists gds generate
+	signoff run signoff/ref_pmu.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,111 @@
+Design review
+=============
+
+Before the cells were built, the plan was reviewed by three reviewers who each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked their cases in ngspice on the kit's models. Their fifteen reports come to the eleven findings below. Each was checked against the plan and the kit before the plan was changed, and no limit of the specification was eased.
+
+The last column says what covers each finding today. When a later issue adds a test, a row or a fault, it updates that column, so you can read here which findings are still open.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 7 22 22 29
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The array's spread was budgeted at 27 C, but the spread row also holds at 125 C.
+     - high
+     - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
+     - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
+     - The array is drawn at M = 25 (side 5). The locked ``spread`` row is not measured yet and stands on the pending list (``ref_pmu:spec:spread``). The tool test of the predicted array sigma at 125 C against a 200-sample run is not written yet and waits for ``size ref``.
+   * - 2
+     - The other spread terms were understated.
+     - high
+     - The amplifier offset reaches vref with a gain of about 5.2, not 4.1. Mirror pairs of 198 um2 give 0.29 %, not 0.2 %. Segments of rppd 0.5 um wide give about 1 % each. All terms but the array came to 0.65 % at 27 C.
+     - Count the load in the offset gain (5.2), degenerate the mirrors by about 0.3 V and cut resistors from segments of 1 um or more.
+     - Not written yet. The spread budget printed by ``size ref``, held against the Monte Carlo of the ``spread`` row, waits for ``size ref`` and the ref_pmu benches.
+   * - 3
+     - The start-up released on the branch current, which cannot see the Banba dead zone.
+     - high
+     - At -40 C, below 1.27 uA of 2.39 uA both diodes are off and va - vb is under 62 uV. An offset of -0.4 mV then parks vref at about 0.12 to 0.3 V.
+     - Sense the Q3 copy of the diode current (picoamps when stuck, about 120 nA when running).
+     - Not written yet. The locked ``startup_mc`` row is not measured, and the schematic run with a 3-sigma offset of each sign at the amplifier input is not written. Both wait for ``size ref`` and the ref_pmu benches.
+   * - 4
+     - A DC bench can print figures from a stuck state.
+     - high
+     - An ideal-amplifier core at -40 C converged at 1.21 uA with vref at 0.294 V, which the 0.3 V guard only just excluded.
+     - Every bench requires vdd - v(vbpp) above 0.5 V and vref between 0.5 and 0.7 V before it prints.
+     - Not written yet. The bench test that a netlist with Q1 removed prints no figure waits for the ref_pmu benches.
+   * - 5
+     - Miller compensation trades phase margin against PSRR.
+     - high
+     - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
+     - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
+     - Not written yet. The locked ``psrr`` row is not measured. The tool's loop-gain table, compared at one point with an ngspice loop-gain run, waits for ``size ref`` and the ref_pmu benches. Case 1 below questions this fix.
+   * - 6
+     - The zero-TC ratio taken from a constant-current slope is wrong.
+     - medium
+     - The constant-current slope with an ideal (k/q) ln 8 gives R2/R1 = 9.1 and 214 ppm/C. The kit's core needs 7.85 (7 ppm/C).
+     - Take both slopes under the in-circuit current law, with the fitted ideality of dVbe.
+     - Not written yet. The test that the tool's R2/R1 lies within 2 % of the simulated ratio, and the T0 and vref prediction test, wait for ``characterise`` and ``size ref``.
+   * - 7
+     - Q3 ran above the model's VCE range, and its base current reversed.
+     - medium
+     - At a VCE of 2.1 to 2.9 V and 125 C, -5.6 to -33.7 nA flow into va. Vref moves by +0.14 to +0.8 %, PSRR is capped near 48.8 dB and the TC costs about 26 ppm/C.
+     - An hv NMOS cascode holds VCE at 0.8 V or less. The tool checks that VCE of every npn13G2 stays below 1 V at every corner.
+     - Not written yet. The tool's VCE check waits for ``size ref``, and the locked ``psrr`` and ``tc`` rows wait for the ref_pmu benches.
+   * - 8
+     - Swapping the amplifier inputs cannot fail the TC row.
+     - medium
+     - With the loop's sense reversed, ``.op`` from the same nodeset gives vref of 0.6012 V against 0.6009 V and the same box TC.
+     - ``amp_swapped`` must fail ``spec:startup`` only.
+     - Not written yet. The ``amp_swapped`` fault entry waits for the planted faults.
+   * - 9
+     - The layout faults' words appeared in a clean run.
+     - medium
+     - signoff refuses a command fault whose ``says`` text is printed without the fault, and a passing check printed "centroid" and "guard ring".
+     - The check prints words that only a failure uses (``centroid off by``, ``guard ring open``).
+     - Not written yet. The test that the output of a clean run holds neither phrase waits for the layout check.
+   * - 10
+     - The settle time went negative for a slow ramp.
+     - medium
+     - With a 1 ms ramp and no hold the core regulates from about 2.2 V, so the last entry minus the end of the ramp is about -390 us, which signoff fails by its sign.
+     - Take the last exit from the band after the end of the ramp, minus the end of the ramp, or 0. Compute it in ``.control`` and print it with ``echo``.
+     - Not written yet. The bench tests of a case settled before the ramp ends and of a case settling late wait for the ref_pmu benches. Case 2 below adds to this definition.
+   * - 11
+     - The ``area`` and ``noise`` stretch rows are at risk at the plan's sizes.
+     - medium
+     - The plan put M = 25 at 13,800 um2 alone. Mirror flicker gave 32.6 uVrms and the input pair about 29 uVrms, 44 uVrms in all.
+     - Save area in the resistors, the MOS devices and the device pitch, never in M. Degenerate the mirrors to a gm Rs of about 2 and give the pair about 1000 um2. Record the best figures reached.
+     - Not written yet. Both stretch rows are locked but not measured, and wait for the ref_pmu benches and the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
+
+Cases from a second review of the plan
+--------------------------------------
+
+The two cases below were found later by reading the plan. No reviewer simulated them. A hand calculation of the two poles holds case 1 for the plan, and case 2 follows from the definition of ``settle_us`` in the Benches section of the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 12 30 15
+
+   * - No.
+     - Case
+     - Status
+     - Rule for that part
+     - Pending row
+   * - 1
+     - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
+     - Not built yet. The amplifier comes with ``size ref``.
+     - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
+     - ``release:command:size_ref:vbp_pole``
+   * - 2
+     - The start-up bench can pass a reference that is still more than 1 % off. The plan centres the 1 % band on the last value of the transient and only requires that value to lie within 2 % of the operating point. Take an operating point of 0.600 V and a slow tail that reaches 0.584 V at 100 us and 0.589 V at the end of the run. The band is then 0.583 to 0.595 V and is entered before 100 us, so the row passes, although the true band starts at 0.594 V.
+     - Not built yet. The start-up bench comes with the ref_pmu benches.
+     - Centre the 1 % band on the operating-point vref of the same sample, supply and temperature, and print no figure when the run ends outside that band. The same definition serves ``startup_mc`` and the sensor.
+     - ``release:command:verify:settle_band``

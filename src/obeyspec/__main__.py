@@ -1,0 +1,5 @@
+import sys
+
+from obeyspec.cli import main
+
+sys.exit(main())
