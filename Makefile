@@ -7,7 +7,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
 CELLS := hbt_array
 
-.PHONY: all venv generate netlists gds test signoff clean check-kit
+.PHONY: all venv generate netlists gds test signoff clean check-kit study-density
 
 all: venv netlists gds signoff
 
@@ -51,6 +51,17 @@ test: generate netlists gds
 
 signoff: netlists gds generate
 	signoff run signoff/ref_pmu.toml
+
+# a study, not a check: dVbe error of the array against the current per device
+# at one HBT corner (HBT_CORNER=hbt_typ, hbt_wcs or hbt_bcs)
+HBT_CORNER ?= hbt_typ
+study-density: netlists
+	mkdir -p build/study
+	{ echo '* dvbe_density with $(HBT_CORNER), put together by make study-density'; \
+	  echo '.lib $(KIT)/ngspice/models/cornerHBT.lib $(HBT_CORNER)'; \
+	  echo '.include $(CURDIR)/build/netlist/hbt_array.spice'; \
+	  tail -n +2 benches/hbt_array/dvbe_density.sp; } > build/study/dvbe_density.cir
+	cd build/study && ngspice -b dvbe_density.cir 2>&1 | tee dvbe_density.log | grep '^density:'
 
 clean:
 	rm -rf build

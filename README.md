@@ -96,6 +96,19 @@ Note that the margin at 125 C is small (the worst case is 4.791 % against 5 %), 
 
 The run ended in `SIGNOFF OPEN`, because every row that failed belongs to a part that is not built yet and stands on the pending list.
 
+### The error against current density
+
+`make study-density` runs `benches/hbt_array/dvbe_density.sp`, a study deck that is not a signoff bench, on the array's schematic at one HBT corner (`HBT_CORNER`, by default `hbt_typ`). It sets the current in each unit device of Q1 from 4 nA to 4 uA, a decade a step, and Q2's devices carry an eighth of that. The run on 2026-12-25 at `hbt_typ` gave these errors of dVbe against VT ln 8:
+
+| Current per Q1 device | 27 C | 125 C |
+|---|---|---|
+| 4 nA | 2.48 % | 12.32 % |
+| 40 nA (the `dvbe` bench) | 2.35 % | 4.78 % |
+| 400 nA | 2.35 % | 4.10 % |
+| 4 uA | 2.52 % | 4.17 % |
+
+The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it gives the same figures as the `dvbe` row after extraction at typ (2.350 % and 4.780 %). At 125 C the error climbs fast below 40 nA a device, so the limit of 5 % holds only while the current density stays near that of the bench or above it. When `obeyspec size ref` chooses M and the branch current, it must keep the Q1 device current at about 40 nA or more, or fit the dVbe ideality at the real density (`obeyspec characterise --devices`).
+
 ## Repository
 
 | Folder | Contents |
