@@ -61,7 +61,9 @@ study-density: netlists
 	  echo '.lib $(KIT)/ngspice/models/cornerHBT.lib $(HBT_CORNER)'; \
 	  echo '.include $(CURDIR)/build/netlist/hbt_array.spice'; \
 	  tail -n +2 benches/hbt_array/dvbe_density.sp; } > build/study/dvbe_density.cir
-	cd build/study && ngspice -b dvbe_density.cir 2>&1 | tee dvbe_density.log | grep '^density:'
+	cd build/study && ngspice -b dvbe_density.cir > dvbe_density.log 2>&1 \
+	  || { echo "ngspice failed, see build/study/dvbe_density.log"; exit 1; }
+	grep '^density:' build/study/dvbe_density.log
 
 clean:
 	rm -rf build
