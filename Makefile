@@ -23,9 +23,11 @@ $(BIN)/obeyspec: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# regenerate the typed-out views beside the build, for the rebuilt check
+# regenerate the typed-out views and the device fit beside the build, for the rebuilt check
 generate: venv
 	$(BIN)/obeyspec array --side 5 --out build/generated
+	$(BIN)/obeyspec characterise npn13G2 --ic 1u --temps -40:125:15 \
+	  --out build/generated/tests/cases/npn13G2.toml
 
 # xschem netlists, each cell as a subcircuit
 netlists: check-kit

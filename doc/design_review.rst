@@ -53,7 +53,7 @@ Findings
      - medium
      - The constant-current slope with an ideal (k/q) ln 8 gives R2/R1 = 9.1 and 214 ppm/C. The kit's core needs 7.85 (7 ppm/C).
      - Take both slopes under the in-circuit current law, with the fitted ideality of dVbe.
-     - Not written yet. The test that the tool's R2/R1 lies within 2 % of the simulated ratio, and the T0 and vref prediction test, wait for ``characterise`` and ``size ref``.
+     - In part. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py`` (n1 above 0, and dVbe 1.2 % above VT ln 8 at -40 C and 4.1 % at 125 C at every corner), with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c`` for the fits and slopes that ``size ref`` will read from ``tests/cases/npn13G2.toml``. The test that the tool's R2/R1 lies within 2 % of the simulated ratio, and the T0 and vref prediction test, wait for ``size ref``.
    * - 7
      - Q3 ran above the model's VCE range, and its base current reversed.
      - medium

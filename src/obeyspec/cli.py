@@ -3,13 +3,15 @@
 import argparse
 import sys
 
-from obeyspec import array
+from obeyspec import array, characterise, kit, ngspice
 
 PLANNED = {
-    "characterise": "fits Vbe(T) and dVbe(T) of an npn13G2 device",
     "size": "sizes the reference (size ref) or the bias cell (size bias)",
     "verify": "runs signoff sim on every bench of a cell",
 }
+
+
+DEFAULT_CORNERS = ",".join(characterise.CORNERS)
 
 
 def run_array(arguments):
@@ -17,6 +19,20 @@ def run_array(arguments):
     written = array.generate(side, root=arguments.out)
     for path in written:
         print(f"wrote {path}")
+    return 0
+
+
+def run_characterise(arguments):
+    # name the run by what changes the result, so that --out does not enter the file
+    command = f"obeyspec characterise {arguments.device} --ic {arguments.ic} --temps {arguments.temps}"
+    if arguments.corners != DEFAULT_CORNERS:
+        command += f" --corners {arguments.corners}"
+    if arguments.devices != "1":
+        command += f" --devices {arguments.devices}"
+    characterise.characterise(arguments.device, arguments.ic, arguments.temps,
+                              corners_text=arguments.corners,
+                              devices_text=arguments.devices, out=arguments.out,
+                              kit_name=arguments.kit, command=command)
     return 0
 
 
@@ -39,6 +55,20 @@ def parser():
     generator.add_argument("--out", default=".", help="the repository root to write into")
     generator.set_defaults(handler=run_array)
 
+    # the device fit
+    fitter = commands.add_parser("characterise", help="fits Vbe(T) and dVbe(T) of an "
+                                 "npn13G2 device at the HBT corners")
+    fitter.add_argument("device", help="the kit's device, such as npn13G2")
+    fitter.add_argument("--ic", required=True, help="collector current of a unit, such as 1u")
+    fitter.add_argument("--temps", required=True,
+                        help="start:stop:step in C, both ends included, such as -40:125:15")
+    fitter.add_argument("--corners", default=DEFAULT_CORNERS,
+                        help=f"HBT corners (default {DEFAULT_CORNERS})")
+    fitter.add_argument("--devices", default="1", help="devices in a unit (default 1)")
+    fitter.add_argument("--out", help="the file to write (default tests/cases/DEVICE.toml)")
+    fitter.add_argument("--kit", default=kit.NAME, help=f"the kit (default {kit.NAME})")
+    fitter.set_defaults(handler=run_characterise)
+
     # commands of later issues, listed in the help only
     for name, summary in PLANNED.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
@@ -52,9 +82,17 @@ def main(argv=None):
     if argv and argv[0] in PLANNED:
         return run_planned(argv[0])
 
+    # argparse takes -40:125:15 or -1u for an option, so fuse such a value to its flag
+    index = 0
+    while index < len(argv) - 1:
+        if argv[index] in ("--temps", "--ic"):
+            argv[index:index + 2] = [f"{argv[index]}={argv[index + 1]}"]
+        index += 1
+
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (array.ArrayError, OSError) as error:
+    except (array.ArrayError, characterise.CharacteriseError, kit.KitError,
+            ngspice.NgspiceError, OSError) as error:
         print(f"obeyspec {arguments.command}: {error}", file=sys.stderr)
         return 2

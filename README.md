@@ -26,7 +26,7 @@ The specification is locked. The files `signoff/*.limits.toml` and `specs/*.toml
 
 | Tool or package | Version seen on this machine | Where it comes from |
 |---|---|---|
-| Python | 3.11.7 (3.10 or later is needed) | the machine |
+| Python | 3.11.7 (3.11 or later is needed) | the machine |
 | numpy, scipy, jinja2, pytest | 2.4.6, 1.17.1, 3.1.6, 9.2.0 | PyPI, installed into `.venv` by `make venv` |
 | xschem | 3.4.7 | the machine |
 | Magic | 8.3.629 | the machine |
@@ -49,12 +49,12 @@ Two parts of the usual flow do not serve this project, and something else stands
 | Command | State | What it does |
 |---|---|---|
 | `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared; `--out` writes under another root |
-| `obeyspec characterise` | not built yet | says so, writes nothing and exits non-zero |
+| `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
 | `obeyspec size ref` | not built yet | says so, writes nothing and exits non-zero |
 | `obeyspec verify` | not built yet | says so, writes nothing and exits non-zero |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
-Every file that `obeyspec array` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
+Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
 
 ## The cell hbt_array
 
@@ -108,6 +108,55 @@ The run ended in `SIGNOFF OPEN`, because every row that failed belongs to a part
 | 4 uA | 2.52 % | 4.17 % |
 
 The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it gives the same figures as the `dvbe` row after extraction at typ (2.350 % and 4.780 %). At 125 C the error climbs fast below 40 nA a device, so the limit of 5 % holds only while the current density stays near that of the bench or above it. When `obeyspec size ref` chooses M and the branch current, it must keep the Q1 device current at about 40 nA or more, or fit the dVbe ideality at the real density (`obeyspec characterise --devices`).
+
+## The characterised device
+
+`obeyspec characterise` measures the kit's npn13G2 in ngspice and fits the two temperature laws that `size ref` works from:
+
+    Vbe(T)  = VG0 - (VG0 - Vbe0) T/T0 - eta VT ln(T/T0)
+    dVbe(T) = (n0 + n1 (T - T0)) VT ln 8,      T0 = 300.15 K
+
+Vbe is that of a Q1 unit at the constant collector current `--ic`, and dVbe is that of a pair of one unit against eight units at equal collector currents. Each corner is one deck in its own folder under `build/characterise/`, with the kit's section by name (typ as `hbt_typ`, fast as `hbt_bcs`, slow as `hbt_wcs`). The base of each unit follows its collector through a unity-gain source, so the current source sets the collector current alone and VCB stays at 0. The deck steps the temperature in `.control`, and both fits use `scipy.optimize.least_squares`.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--ic` | required | collector current of a unit, such as `1u` |
+| `--temps` | required | start:stop:step in C, both ends included, at least four temperatures |
+| `--corners` | `typ,fast,slow` | HBT corners |
+| `--devices` | 1 | npn13G2 devices (Nx = 1 each) in a unit, so that the fit can be taken at the array's current density |
+| `--out` | `tests/cases/DEVICE.toml` | the file to write |
+| `--kit` | `ihp-sg13g2` | the only kit that the tool knows |
+
+The file holds the inputs, a SHA-256 of the kit's HBT model files, the fitted parameters and slopes at T0 for each corner, and every simulated point, so you can refit it. A bad input, a missing ngspice or a failed run ends with a message and a non-zero exit, and an existing file is replaced only after a complete run. One run of the command took 0.9 s of wall time on this machine on 2026-12-25.
+
+The committed `tests/cases/npn13G2.toml` comes from `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` on 2026-12-25:
+
+| Corner | VG0 (V) | eta | Vbe at 27 C (V) | dVbe slope at 27 C (uV/K) | n0 | n1 (ppm/K) | Largest residual, Vbe / dVbe (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 0.9811 | 4.138 | 0.6654 | 192.65 | 1.02370 | 171.3 | 0.057 / 0.014 |
+| fast | 0.9807 | 4.164 | 0.6593 | 192.65 | 1.02356 | 171.8 | 0.057 / 0.014 |
+| slow | 0.9815 | 4.106 | 0.6734 | 192.65 | 1.02384 | 170.8 | 0.056 / 0.014 |
+
+dVbe is 1.2 % above VT ln 8 at -40 C and 4.05 % above at 125 C, so its ideality rises with temperature and `size ref` must take both n0 and n1. Note that the fitted VG0 lies well below the model card's EA of 1.056 eV and eta well above its XIS of 2.3. The card's emission coefficient rises with temperature (TNF = 1.5e-4 per K), and the law can absorb that only in VG0 and eta. In a scratch copy of the model file with TNF set to 0, the same fit gave VG0 = 1.053 V, eta = 2.49 and n1 = 17 ppm/K. Use VG0 and eta as a pair, as fitted, and not as physical constants.
+
+The tests in `tests/test_characterise_proof.py` hold the fit against ngspice and against hand calculations. On 2026-12-25 they gave these figures:
+
+| Check | Result | Bound |
+|---|---|---|
+| VT ln 8 against the ngspice pair, 27 C | 53.78 mV against 55.06 mV, +2.37 % | 5 % |
+| VT ln 8 against the ngspice pair, 125 C | 71.35 mV against 74.25 mV, +4.07 % | 5 % |
+| largest Vbe residual, any corner | 0.057 mV | 1 mV |
+| largest dVbe residual, any corner | 0.014 mV | 0.2 mV |
+| VG0 + eta VT at 27.5 C against the chord through 20 and 35 C run back to 0 K | 1.0883 V against 1.0878 V (typ), 0.5 mV at every corner | 10 mV |
+| eta against the second difference of Vbe at -40, 35 and 110 C | 4.138 against 4.091 (typ) | 10 % |
+| slopes at 27.5 C against the same chords | within 0.11 % (Vbe) and 0.05 % (dVbe) | 1 % |
+| a unit of 25 devices at 1 uA, error of dVbe at 27 / 125 C | 2.32 % / 4.74 %, against 2.35 % / 4.78 % from `make study-density` | 0.1 point |
+
+Vbe at every temperature is lowest at the fast corner and highest at the slow one, as the tests also check.
+
+### The ngspice runner
+
+Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name, expect)`. It writes the deck into its own folder, runs `ngspice -b` there and returns every printed `name = number` line as a float. It refuses a deck that does not `set num_threads=1`. A non-zero exit, an error line in the log (ngspice can exit 0 after an error in `.control`), a garbled or repeated value, or a missing expected name raises `NgspiceError`, whose message names the deck, the first error line and the log.
 
 ## Repository
 
