@@ -7,9 +7,8 @@ import subprocess
 
 import pytest
 
-BOLTZMANN = 1.380649e-23  # J/K
-CHARGE = 1.602176634e-19  # C
-ZERO_CELSIUS = 273.15
+from obeyspec import bandgap
+
 VA = 0.7  # the Q1 unit's node in the stub, inside the guard
 TOLERANCE = 0.002  # percent
 TIMEOUT = 60  # seconds for one ngspice run
@@ -17,7 +16,7 @@ TIMEOUT = 60  # seconds for one ngspice run
 
 def vt_ln8(celsius):
     """VT ln 8 in volts at a temperature in degrees Celsius."""
-    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE * math.log(8)
+    return float(bandgap.dvbe_ideal(celsius))
 
 
 # ---------------------------------------------------------------- helpers

@@ -266,7 +266,6 @@ def characterise(device, ic_text, temps_text, corners_text=",".join(CORNERS),
     """Run, fit and write; return the path written. Nothing is written on an error."""
 
     # check every input before the first run
-    kit.check_name(kit_name)
     temps = parse_temps(temps_text)
     ic = parse_current(ic_text)
     corners = parse_corners(corners_text)
@@ -280,19 +279,22 @@ def characterise(device, ic_text, temps_text, corners_text=",".join(CORNERS),
     command = command or (f"obeyspec characterise {device} --ic {ic_text} "
                           f"--temps {temps_text}")
 
-    # run and fit each corner, printing its row as it comes
+    # run each corner
     plural = "s" if devices > 1 else ""
     say(f"{device}: {len(temps)} temperatures from {temperature_text(temps[0])} to "
         f"{temperature_text(temps[-1])} C, {ic:g} A into a unit of {devices} "
         f"device{plural}, corners {', '.join(corners)}")
+    runs = []
+    for corner in corners:
+        folder = Path(runs_folder) / f"{device}_{corner}"
+        runs.append(simulate(kit_root, device, corner, ic, devices, temps, folder, command))
+        say(f"ran {corner} in {folder}")
+
+    # fit them and print the table
+    fits = fit_corners(runs)
     say(HEADER)
     say(UNITS)
-    runs, fits = [], {}
     for corner in corners:
-        points = simulate(kit_root, device, corner, ic, devices, temps,
-                          Path(runs_folder) / f"{device}_{corner}", command)
-        fits[corner] = fit_corner(points)
-        runs.append(points)
         say(table_row(fits[corner]))
 
     # write the whole file in one step
