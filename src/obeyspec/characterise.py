@@ -1,6 +1,5 @@
 # Characterisation of an npn13G2 device
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
