@@ -180,3 +180,11 @@ def test_a_kit_without_a_corner_section_is_named(workspace, capsys, monkeypatch,
     status, output = run_command(GOOD + ["--out", str(workspace)], capsys)
     assert status != 0 and "no section hbt_wcs" in output
     assert workspace.read_text() == "# an earlier result\n"
+
+
+def test_the_named_command_leaves_out_defaults_and_keeps_the_rest():
+    base = "obeyspec characterise npn13G2 --ic 1u --temps -40:125:15"
+    assert characterise.command_line("npn13G2", "1u", "-40:125:15", "typ,fast,slow",
+                                     "1") == base
+    assert characterise.command_line("npn13G2", "1u", "-40:125:15", "typ", "25") == \
+        base + " --corners typ --devices 25"

@@ -12,6 +12,7 @@ from obeyspec.render import render, write_text
 
 RATIO = 8
 CORNERS = ("typ", "fast", "slow")
+DEFAULT_CORNERS = ",".join(CORNERS)
 MINIMUM_TEMPS = 4
 RUNS = Path("build") / "characterise"
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -259,8 +260,18 @@ def case_text(command, device, ic, devices, temps, runs, fits, fingerprint):
 
 # ---------------------------------------------------------------- command
 
-def characterise(device, ic_text, temps_text, corners_text=",".join(CORNERS),
-                 devices_text="1", out=None, kit_name=kit.NAME, command=None,
+def command_line(device, ic_text, temps_text, corners_text, devices_text):
+    """The command that the output names, without --out, which does not change it."""
+    command = f"obeyspec characterise {device} --ic {ic_text} --temps {temps_text}"
+    if corners_text != DEFAULT_CORNERS:
+        command += f" --corners {corners_text}"
+    if devices_text != "1":
+        command += f" --devices {devices_text}"
+    return command
+
+
+def characterise(device, ic_text, temps_text, corners_text=DEFAULT_CORNERS,
+                 devices_text="1", out=None, kit_name=kit.NAME,
                  runs_folder=RUNS, say=print):
     """Run, fit and write; return the path written. Nothing is written on an error."""
 
@@ -275,8 +286,7 @@ def characterise(device, ic_text, temps_text, corners_text=",".join(CORNERS),
         kit.hbt_section(kit_root, corner)
     ngspice.executable()
     out = Path(out or Path("tests") / "cases" / f"{device}.toml")
-    command = command or (f"obeyspec characterise {device} --ic {ic_text} "
-                          f"--temps {temps_text}")
+    command = command_line(device, ic_text, temps_text, corners_text, devices_text)
 
     # run each corner
     plural = "s" if devices > 1 else ""

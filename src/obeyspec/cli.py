@@ -11,9 +11,6 @@ PLANNED = {
 }
 
 
-DEFAULT_CORNERS = ",".join(characterise.CORNERS)
-
-
 def run_array(arguments):
     side = array.parse_side(arguments.side)
     written = array.generate(side, root=arguments.out)
@@ -23,16 +20,10 @@ def run_array(arguments):
 
 
 def run_characterise(arguments):
-    # name the run by what changes the result, so that --out does not enter the file
-    command = f"obeyspec characterise {arguments.device} --ic {arguments.ic} --temps {arguments.temps}"
-    if arguments.corners != DEFAULT_CORNERS:
-        command += f" --corners {arguments.corners}"
-    if arguments.devices != "1":
-        command += f" --devices {arguments.devices}"
     characterise.characterise(arguments.device, arguments.ic, arguments.temps,
                               corners_text=arguments.corners,
                               devices_text=arguments.devices, out=arguments.out,
-                              kit_name=arguments.kit, command=command)
+                              kit_name=arguments.kit)
     return 0
 
 
@@ -62,8 +53,8 @@ def parser():
     fitter.add_argument("--ic", required=True, help="collector current of a unit, such as 1u")
     fitter.add_argument("--temps", required=True,
                         help="start:stop:step in C, both ends included, such as -40:125:15")
-    fitter.add_argument("--corners", default=DEFAULT_CORNERS,
-                        help=f"HBT corners (default {DEFAULT_CORNERS})")
+    fitter.add_argument("--corners", default=characterise.DEFAULT_CORNERS,
+                        help=f"HBT corners (default {characterise.DEFAULT_CORNERS})")
     fitter.add_argument("--devices", default="1", help="devices in a unit (default 1)")
     fitter.add_argument("--out", help="the file to write (default tests/cases/DEVICE.toml)")
     fitter.add_argument("--kit", default=kit.NAME, help=f"the kit (default {kit.NAME})")

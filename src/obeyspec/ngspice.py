@@ -56,8 +56,8 @@ def first_error(text):
 def run(deck_text, folder, name="deck.cir", expect=()):
     """Run one deck in batch mode in its own folder and return its printed values.
 
-    The folder is emptied of an earlier deck and log first. The deck must set
-    num_threads to 1, and every name in expect must be printed.
+    An earlier deck of the same name is overwritten and its log removed first. The
+    deck must set num_threads to 1, and every name in expect must be printed.
     """
     folder = Path(folder)
     deck = folder / name
