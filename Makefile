@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
-CELLS := hbt_array
+CELLS := hbt_array ref_pmu
 
 .PHONY: all venv generate netlists gds test signoff clean check-kit study-density
 
@@ -23,19 +23,23 @@ $(BIN)/obeyspec: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# regenerate the typed-out views and the device fit beside the build, for the rebuilt check
+# regenerate the typed-out views, the device fit and the sizing beside the build, for the
+# rebuilt check; size ref also types out the array at the side that it chose
 generate: venv
-	$(BIN)/obeyspec array --side 5 --out build/generated
 	$(BIN)/obeyspec characterise npn13G2 --ic 1u --temps -40:125:15 \
 	  --out build/generated/tests/cases/npn13G2.toml
+	$(BIN)/obeyspec size ref --spec specs/pmu.toml --ratio 8 --allow-miss --out build/generated
 
 # xschem netlists, each cell as a subcircuit
 netlists: check-kit
 	mkdir -p build/netlist "$$HOME/.xschem"
 	for cell in $(CELLS); do \
+	  XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
 	  xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' \
 	    -o build/netlist -N $$cell.spice xschem/$$cell/$$cell.sch || exit 1; \
 	  test -s build/netlist/$$cell.spice || { echo "xschem wrote no netlist for $$cell"; exit 1; }; \
+	  if grep -q 'IS MISSING' build/netlist/$$cell.spice; then \
+	    echo "xschem found no symbol for an instance of $$cell"; exit 1; fi; \
 	done
 
 # GDS from the Magic scripts

@@ -23,7 +23,7 @@ Findings
      - high
      - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
      - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
-     - The array is drawn at M = 25 (side 5). The locked ``spread`` row is not measured yet and stands on the pending list (``ref_pmu:spec:spread``). The tool test of the predicted array sigma at 125 C against a 200-sample run is not written yet and waits for ``size ref``.
+     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5), with an array term of 0.650 % and a budget total of about 0.81 %. ``test_the_prediction_lies_within_15_percent_of_the_monte_carlo`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.648 % against 0.678 % on 2026-12-25). The locked ``spread`` row is not measured yet and stands on the pending list (``ref_pmu:spec:spread``).
    * - 2
      - The other spread terms were understated.
      - high
@@ -53,13 +53,13 @@ Findings
      - medium
      - The constant-current slope with an ideal (k/q) ln 8 gives R2/R1 = 9.1 and 214 ppm/C. The kit's core needs 7.85 (7 ppm/C).
      - Take both slopes under the in-circuit current law, with the fitted ideality of dVbe.
-     - In part. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py`` (n1 above 0, and dVbe 1.2 % above VT ln 8 at -40 C and 4.1 % at 125 C at every corner), with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c`` for the fits and slopes that ``size ref`` will read from ``tests/cases/npn13G2.toml``. The test that the tool's R2/R1 lies within 2 % of the simulated ratio, and the T0 and vref prediction test, wait for ``size ref``.
+     - In part. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws, and ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` in ``tests/test_size_ref_proof.py`` finds the least box TC of the generated schematic at R2/R1 = 8.356 against the tool's 8.416 (0.7 %). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C. The T0 test is a listed miss, because the simulated vref rises again above about 95 C.
    * - 7
      - Q3 ran above the model's VCE range, and its base current reversed.
      - medium
      - At a VCE of 2.1 to 2.9 V and 125 C, -5.6 to -33.7 nA flow into va. Vref moves by +0.14 to +0.8 %, PSRR is capped near 48.8 dB and the TC costs about 26 ppm/C.
      - An hv NMOS cascode holds VCE at 0.8 V or less. The tool checks that VCE of every npn13G2 stays below 1 V at every corner.
-     - Not written yet. The tool's VCE check waits for ``size ref``, and the locked ``psrr`` and ``tc`` rows wait for the ref_pmu benches.
+     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.56 to 0.89 V. The locked ``psrr`` and ``tc`` rows wait for the ref_pmu benches.
    * - 8
      - Swapping the amplifier inputs cannot fail the TC row.
      - medium
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Not built yet. The amplifier comes with ``size ref``.
+     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. Its model still misses both targets at some corners, and ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` is a listed miss, because the ngspice run disagrees with the model by far more than 3 dB.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - ``release:command:size_ref:vbp_pole``
    * - 2

@@ -89,7 +89,7 @@ def test_bad_side_through_main(side, tmp_path, capsys, files_under):
 # ---------------------------------------------------------------- commands of later issues
 
 PLANNED = [
-    ["size", "ref", "--spec", "specs/pmu.toml"],
+    ["size", "bias", "--from", "ref_pmu"],
     ["verify", "ref_pmu"],
 ]
 
@@ -133,7 +133,7 @@ def test_array_without_side_fails(capsys):
     assert "--side" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("arguments", [["size", "--spec", "specs/pmu.toml"],
+@pytest.mark.parametrize("arguments", [["size", "bias", "--ptat", "4x1u"],
                                        ["verify", "--mc", "40"]],
                          ids=lambda a: a[0])
 def test_planned_command_with_an_option_first(arguments, tmp_path):

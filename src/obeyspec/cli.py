@@ -3,12 +3,12 @@
 import argparse
 import sys
 
-from obeyspec import array, characterise, kit, ngspice
+from obeyspec import array, characterise, core, kit, mosfet, ngspice, reference, spec
 
 PLANNED = {
-    "size": "sizes the reference (size ref) or the bias cell (size bias)",
     "verify": "runs signoff sim on every bench of a cell",
 }
+DEVICE_DATA = "tests/cases/npn13G2.toml"
 
 
 def run_array(arguments):
@@ -24,6 +24,49 @@ def run_characterise(arguments):
                               corners_text=arguments.corners,
                               devices_text=arguments.devices, out=arguments.out,
                               kit_name=arguments.kit)
+    return 0
+
+
+def size_command(arguments):
+    words = ["obeyspec size ref", "--spec", arguments.spec, "--ratio", arguments.ratio]
+    if arguments.resistor != "rppd":
+        words += ["--resistor", arguments.resistor]
+    if arguments.device_data != DEVICE_DATA:
+        words += ["--device-data", arguments.device_data]
+    return " ".join(words)
+
+
+def run_size_ref(arguments):
+    # check every input before anything runs or is written
+    if arguments.ratio != str(array.RATIO):
+        raise reference.SizingError(f"--ratio {arguments.ratio!r}: the array is 1:{array.RATIO}, "
+                                    f"so the ratio must be {array.RATIO}")
+    if arguments.resistor not in core.MATERIALS:
+        raise reference.SizingError(f"--resistor {arguments.resistor!r}: choose rppd or rhigh")
+    sizing = spec.load(arguments.spec)
+    kit_root = kit.root(sizing.kit)
+    devices, _ = core.load_devices(arguments.device_data, kit_name=sizing.kit,
+                                   ratio=array.RATIO)
+    command = size_command(arguments)
+    print(command)
+
+    # size, print, then write
+    design = reference.size(sizing, devices, kit_root, ratio=array.RATIO,
+                            resistor=arguments.resistor, command=command)
+    print(reference.report(design))
+    print()
+    for path in reference.write(design, arguments.out, command):
+        print(f"wrote {path}")
+    if design.misses:
+        print(f"\n{len(design.misses)} figure(s) miss their targets:")
+        for miss in design.misses:
+            print(f"  miss: {miss}")
+        if not arguments.allow_miss:
+            print("obeyspec size ref: exits non-zero because of the misses above "
+                  "(--allow-miss lists them and exits 0)", file=sys.stderr)
+            return 1
+    else:
+        print("\nevery figure meets its target")
     return 0
 
 
@@ -60,6 +103,23 @@ def parser():
     fitter.add_argument("--kit", default=kit.NAME, help=f"the kit (default {kit.NAME})")
     fitter.set_defaults(handler=run_characterise)
 
+    # the sizing of the reference; size bias comes later
+    sizer = commands.add_parser("size", help="sizes the reference (size ref); "
+                                "size bias is not built yet")
+    kinds = sizer.add_subparsers(dest="kind", required=True)
+    ref = kinds.add_parser("ref", help="sizes the current-mode reference from a specification")
+    ref.add_argument("--spec", required=True, help="the specification, such as specs/pmu.toml")
+    ref.add_argument("--ratio", required=True, help="area ratio n of the array (8)")
+    ref.add_argument("--resistor", default="rppd", help="rppd (default) or rhigh")
+    ref.add_argument("--device-data", default=DEVICE_DATA,
+                     help=f"the characterised device (default {DEVICE_DATA})")
+    ref.add_argument("--out", default=".", help="the repository root to write into")
+    ref.add_argument("--allow-miss", action="store_true",
+                     help="list figures that miss their targets and exit 0")
+    ref.set_defaults(handler=run_size_ref)
+    kinds.add_parser("bias", help="sizes the bias cell (not built yet)").set_defaults(
+        handler=lambda arguments: run_planned("size bias"))
+
     # commands of later issues, listed in the help only
     for name, summary in PLANNED.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
@@ -72,6 +132,8 @@ def main(argv=None):
     # answer a planned command before parsing, whatever options follow it
     if argv and argv[0] in PLANNED:
         return run_planned(argv[0])
+    if argv[:2] == ["size", "bias"]:
+        return run_planned("size bias")
 
     # argparse takes -40:125:15 or -1u for an option, so fuse such a value to its flag
     index = 0
@@ -84,6 +146,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (array.ArrayError, characterise.CharacteriseError, kit.KitError,
-            ngspice.NgspiceError, OSError) as error:
+            ngspice.NgspiceError, spec.SpecError, core.CoreError, reference.SizingError,
+            mosfet.MosfetError, OSError) as error:
         print(f"obeyspec {arguments.command}: {error}", file=sys.stderr)
         return 2

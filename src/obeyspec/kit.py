@@ -12,6 +12,19 @@ HBT_MODELS = "sg13g2_hbt_mod.lib"
 # the locked corner names against the kit's HBT sections
 HBT_SECTIONS = {"typ": "hbt_typ", "fast": "hbt_bcs", "slow": "hbt_wcs"}
 
+# the locked corners against every library of the kit, as signoff loads them
+CORNER_SECTIONS = {
+    "typ": {"cornerMOSlv.lib": "mos_tt", "cornerMOShv.lib": "mos_tt", "cornerRES.lib": "res_typ",
+            "cornerCAP.lib": "cap_typ", "cornerHBT.lib": "hbt_typ", "cornerDIO.lib": "dio_tt"},
+    "slow": {"cornerMOSlv.lib": "mos_ss", "cornerMOShv.lib": "mos_ss", "cornerRES.lib": "res_wcs",
+             "cornerCAP.lib": "cap_wcs", "cornerHBT.lib": "hbt_wcs", "cornerDIO.lib": "dio_ss"},
+    "fast": {"cornerMOSlv.lib": "mos_ff", "cornerMOShv.lib": "mos_ff", "cornerRES.lib": "res_bcs",
+             "cornerCAP.lib": "cap_bcs", "cornerHBT.lib": "hbt_bcs", "cornerDIO.lib": "dio_ff"},
+}
+
+# compiled models that the MOS and resistor cards need
+OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
 
 class KitError(ValueError):
     pass
@@ -86,3 +99,29 @@ def hbt_fingerprint(kit_root):
     for path in (hbt_library(kit_root), models_folder(kit_root) / HBT_MODELS):
         digest.update(path.read_bytes())
     return digest.hexdigest()
+
+
+def corner_lines(kit_root, corner):
+    """The .lib lines of one locked corner, in the order signoff writes them."""
+    if corner not in CORNER_SECTIONS:
+        raise KitError(f"unknown corner {corner!r}; the corners are "
+                       f"{', '.join(CORNER_SECTIONS)}")
+    lines = []
+    for library, section in CORNER_SECTIONS[corner].items():
+        path = models_folder(kit_root) / library
+        if not path.is_file():
+            raise KitError(f"the kit has no {library} at {path}")
+        lines.append(f".lib {path} {section}")
+    return lines
+
+
+def osdi_files(kit_root):
+    folder = Path(kit_root) / "libs.tech" / "ngspice" / "osdi"
+    paths = [folder / name for name in OSDI_FILES]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise KitError(f"the kit lacks the compiled models {', '.join(missing)}")
+    return paths
+
+# cap_cmim area capacitance at typ, F/m2
+CAP_DENSITY = 1.5e-3

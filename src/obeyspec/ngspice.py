@@ -53,11 +53,12 @@ def first_error(text):
     return None
 
 
-def run(deck_text, folder, name="deck.cir", expect=()):
+def run(deck_text, folder, name="deck.cir", expect=(), osdi=()):
     """Run one deck in batch mode in its own folder and return its printed values.
 
     An earlier deck of the same name is overwritten and its log removed first. The
-    deck must set num_threads to 1, and every name in expect must be printed.
+    deck must set num_threads to 1, and every name in expect must be printed. The
+    compiled models in osdi are loaded through a .spiceinit in the folder.
     """
     folder = Path(folder)
     deck = folder / name
@@ -70,6 +71,13 @@ def run(deck_text, folder, name="deck.cir", expect=()):
     log = deck.with_suffix(".log")
     log.unlink(missing_ok=True)
     deck.write_text(deck_text)
+
+    # load compiled models before the deck is read, since .control comes too late
+    init = folder / ".spiceinit"
+    if osdi:
+        init.write_text("".join(f"osdi {path}\n" for path in osdi))
+    else:
+        init.unlink(missing_ok=True)
 
     # run it, keeping every line that ngspice prints
     result = subprocess.run([program, "-b", deck.name], cwd=folder,

@@ -1,0 +1,86 @@
+# Error amplifier and loop
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+# pelgrom coefficients of the hv devices, V um
+AVT = {"nmos": 7e-3, "pmos": 4.5e-3}
+
+FREQUENCIES = np.logspace(0, 8, 1601)
+
+
+@dataclass(frozen=True)
+class Loop:
+    gain_1k_db: float
+    unity_hz: float
+    phase_margin: float
+    dominant_hz: float
+    vbp_pole_hz: float
+    mirror_pole_hz: float
+    zero_hz: float
+    dc_gain_db: float
+
+
+def offset_sigma(pair_area, load_area, gm_pair, gm_load):
+    """Input-referred offset sigma of the PMOS pair with its NMOS mirror load, in V."""
+    pair = AVT["pmos"] / math.sqrt(pair_area)
+    load = AVT["nmos"] / math.sqrt(load_area) * gm_load / gm_pair
+    return math.sqrt(2.0) * math.hypot(pair, load)
+
+
+def loop_gain(frequencies, parts):
+    """Loop gain of the reference, broken at the amplifier's input, as a complex array.
+
+    parts holds small-signal values in SI units: gm_pair, gds_pair, gm_load, gds_load,
+    cgg_load, cgg_second, gm_second, gm_unit, cgg_unit, units_on_vbp, rs, cc, rc,
+    c_out (first-stage output wiring and drains), r_a, r_b (diode resistances), r1, r2,
+    c_a, c_b (core node capacitances)."""
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+    p = parts
+
+    # first stage: pair, mirror doublet, output node with Cc behind Rc
+    mirror = 0.5 * (1 + 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"]))
+    branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
+    y_out = p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
+    stage1 = p["gm_pair"] * mirror / y_out
+
+    # second stage into the degenerated diode at vbp
+    z_diode = p["rs"] + 1 / p["gm_unit"]
+    z_vbp = 1 / (1 / z_diode + s * p["cgg_unit"] * p["units_on_vbp"])
+    stage2 = p["gm_second"] * z_vbp
+
+    # branch current into the core, read as vb - va
+    gm_branch = p["gm_unit"] / (1 + p["gm_unit"] * p["rs"])
+    z_a = 1 / (1 / p["r_a"] + 1 / p["r2"] + s * p["c_a"])
+    z_b = 1 / (1 / (p["r1"] + p["r_b"]) + 1 / p["r2"] + s * p["c_b"])
+    return stage1 * stage2 * gm_branch * (z_b - z_a)
+
+
+def analyse(parts, frequencies=FREQUENCIES):
+    values = loop_gain(frequencies, parts)
+    magnitude = 20 * np.log10(np.abs(values))
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    gain_1k = float(np.interp(3.0, np.log10(frequencies), magnitude))
+
+    # unity gain by interpolation on the first downward crossing
+    below = np.nonzero(magnitude < 0)[0]
+    if len(below) == 0 or below[0] == 0:
+        unity, margin = float("nan"), float("nan")
+    else:
+        k = below[0]
+        fraction = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
+        log_unity = math.log10(frequencies[k - 1]) + fraction * (
+            math.log10(frequencies[k]) - math.log10(frequencies[k - 1]))
+        unity = 10 ** log_unity
+        margin = 180.0 + float(np.interp(log_unity, np.log10(frequencies), phase))
+
+    p = parts
+    dominant = (p["gds_pair"] + p["gds_load"]) / (2 * math.pi * (p["cc"] + p["cgg_second"] + p["c_out"]))
+    z_diode = p["rs"] + 1 / p["gm_unit"]
+    vbp_pole = 1 / (2 * math.pi * z_diode * p["cgg_unit"] * p["units_on_vbp"])
+    mirror_pole = p["gm_load"] / (2 * math.pi * 2 * p["cgg_load"])
+    zero = 1 / (2 * math.pi * p["rc"] * p["cc"]) if p["rc"] > 0 and p["cc"] > 0 else float("inf")
+    return Loop(gain_1k, unity, margin, dominant, vbp_pole, mirror_pole, zero,
+                float(magnitude[0]))

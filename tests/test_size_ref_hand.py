@@ -1,0 +1,93 @@
+# Equations of obeyspec size ref against hand calculations
+
+import math
+import tomllib
+
+import pytest
+
+from obeyspec import amplifier, core, reference
+
+
+@pytest.fixture(scope="module")
+def design(repo_root):
+    path = repo_root / "design" / "ref_pmu.toml"
+    assert path.is_file(), "design/ref_pmu.toml is missing; run obeyspec size ref first"
+    return tomllib.loads(path.read_text())
+
+
+def test_r1_carries_dvbe_as_the_ptat_current(design):
+    # R1 = dVbe / I_P at 27 C
+    values = design["core"]
+    assert values["dvbe_v"] / values["r1_ohm"] == pytest.approx(values["i_p_a"], rel=1e-3)
+
+
+def test_vref_is_r3_times_the_branch_current(design):
+    # vref = R3 (I_P + Vbe1 / R2)
+    values = design["core"]
+    branch = values["i_p_a"] + values["vbe1_v"] / values["r2_ohm"]
+    assert values["vref_v"] == pytest.approx(values["r3_ohm"] * branch, rel=1e-3)
+
+
+def test_the_segment_follows_the_kit_formula():
+    # 260 ohm/sq x 17.48 um / 1.006 um + 70 ohm of contacts = 4588 ohm
+    assert core.MATERIALS["rppd"].segment(17.48e-6, 1e-6) == pytest.approx(4588.0, abs=1.0)
+
+
+def test_the_resistors_hold_their_tc_one_way():
+    # +170 ppm/K body over 98 K lifts the body by 1.67 %, less the contacts' fall
+    hot = core.MATERIALS["rppd"].segment(17.48e-6, 1e-6, "typ", 125.0)
+    body = 260 * 17.48 / 1.006 * (1 + 170e-6 * 98 + 0.4e-6 * 98 ** 2)
+    contacts = 70 * (1 - 950e-6 * 98)
+    assert hot == pytest.approx(body + contacts, rel=1e-6)
+
+
+def test_the_degeneration_drops_about_0_3_v(design):
+    resistors = design["resistors"]
+    drop = resistors["degeneration_segments"] * resistors["segment_ohm"] * \
+        design["core"]["i_branch_a"]
+    assert 0.28 < drop < 0.32
+
+
+def test_quantisation_picks_the_nearest_counts():
+    n1, n2, n3, _, error = reference.quantise(60e3, 480e3, 300e3, core.MATERIALS["rppd"],
+                                              counts=range(4, 5))
+    assert (n1, n2, n3) == (4, 32, 20) and error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_row_spreads_each_resistor_with_a_dummy_at_each_end():
+    row = reference.interleave({"R1": 2, "R2A": 4})
+    assert row[0] == row[-1] == "dummy"
+    assert row[1:-1].count("R1") == 2 and row[1:-1].count("R2A") == 4
+
+
+def test_the_offset_by_hand():
+    # pair 4.5 mV um / sqrt(100) = 0.45 mV, load 7 mV um / sqrt(49) x 0.5 = 0.5 mV
+    sigma = amplifier.offset_sigma(100.0, 49.0, 2e-6, 1e-6)
+    assert sigma == pytest.approx(math.sqrt(2) * math.hypot(0.45e-3, 0.5e-3), rel=1e-9)
+
+
+PARTS = dict(gm_pair=20e-6, gds_pair=1e-9, gm_load=10e-6, gds_load=1e-9, cgg_load=1e-16,
+             cgg_second=0.0, gm_second=10e-6, gm_unit=10e-6, cgg_unit=1e-18, units_on_vbp=1,
+             rs=100e3, cc=10e-12, rc=0.0, c_out=0.0, r_a=26e3, r_b=26e3, r1=55e3, r2=450e3,
+             c_a=1e-18, c_b=1e-18)
+
+
+def test_the_loop_gain_at_low_frequency_by_hand():
+    # gm1 / (gds2 + gds4) x gm5 (Rs + 1/gm) x gm / (1 + gm Rs) x (Zb - Za)
+    stage1 = 20e-6 / 2e-9
+    stage2 = 10e-6 * (100e3 + 1e5)
+    branch = 10e-6 / (1 + 10e-6 * 100e3)
+    z_a = 1 / (1 / 26e3 + 1 / 450e3)
+    z_b = 1 / (1 / (55e3 + 26e3) + 1 / 450e3)
+    hand = stage1 * stage2 * branch * (z_b - z_a)
+    value = amplifier.loop_gain([1e-3], PARTS)[0]
+    assert value.real == pytest.approx(hand, rel=1e-4) and value.real > 0
+
+
+def test_a_single_pole_gives_unity_at_gain_times_pole():
+    result = amplifier.analyse(PARTS)
+    dc = 10 ** (result.dc_gain_db / 20)
+    pole = 2e-9 / (2 * math.pi * 10e-12)
+    assert result.dominant_hz == pytest.approx(pole, rel=1e-9)
+    assert result.unity_hz == pytest.approx(dc * pole, rel=0.02)
+    assert result.phase_margin == pytest.approx(90.0, abs=2.0)

@@ -1,6 +1,6 @@
 # obeyspec-refsizer
 
-obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell, and the only one built so far, is `hbt_array`, the 1:8 npn13G2 array of the reference core.
+obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized and drawn as a schematic.
 
 ## Setting up
 
@@ -50,7 +50,7 @@ Two parts of the usual flow do not serve this project, and something else stands
 |---|---|---|
 | `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared; `--out` writes under another root |
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
-| `obeyspec size ref` | not built yet | says so, writes nothing and exits non-zero |
+| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | sizes the reference and prints its hand analysis; exits 1 when a figure misses its target, unless `--allow-miss` is given | `design/ref_pmu.toml`, `xschem/ref_pmu/ref_pmu.sch` and `.sym`, `layout/ref_pmu/params.tcl`, and the `hbt_array` views at the chosen side |
 | `obeyspec verify` | not built yet | says so, writes nothing and exits non-zero |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
@@ -109,6 +109,29 @@ The run ended in `SIGNOFF OPEN`, because every row that failed belongs to a part
 
 The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it gives the same figures as the `dvbe` row after extraction at typ (2.350 % and 4.780 %). At 125 C the error climbs fast below 40 nA a device, so the limit of 5 % holds only while the current density stays near that of the bench or above it. When `obeyspec size ref` chooses M and the branch current, it must keep the Q1 device current at about 40 nA or more, or fit the dVbe ideality at the real density (`obeyspec characterise --devices`).
 
+## The sized reference
+
+`obeyspec size ref --spec specs/pmu.toml --ratio 8` reads the locked specification and the characterised device (`tests/cases/npn13G2.toml`, or `--device-data`), solves the Banba core with the fitted Vbe and dVbe laws at the in-circuit current, and picks R2/R1 for the least box TC from -40 to 125 C at typ. R3 then sets vref to the specification's 0.6 V at 27 C. The four core resistors are cut from one rppd segment 1 um wide (`--resistor rhigh` is the other choice). The tool probes every MOS device in ngspice at its predicted current at each corner and at -40, 27 and 125 C, and builds from those gm, gds and gate capacitances the small-signal model of the loop. Nothing special to `ref_pmu` is coded in the tool, so `specs/sensor.toml` sizes `ref_sensor` the same way.
+
+The cell has a PMOS mirror of five degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode. Its dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS, and while the copy is the smaller one an hv NMOS pulls the cascode diode down.
+
+The run of 2026-12-25 (`design/ref_pmu.toml`) gives these figures.
+
+| Quantity | Tool | Schematic in ngspice |
+|---|---|---|
+| R2/R1 for the least box TC | 8.416 (101/12 segments drawn) | 8.356 |
+| vref at typ, 3.3 V, 27 C | 0.59929 V | 0.59925 V |
+| T0 | 35.8 C | top near 35 C, with a second rise above 95 C to 0.6003 V at 125 C |
+| box TC at typ, 3.3 V | 8.6 ppm/C | 18.4 ppm/C |
+| supply current at fast, 3.6 V, 125 C | 12.59 uA | 12.70 uA |
+| array sigma/mean of vref at 125 C | 0.650 % | 0.678 % (200 samples of the array alone) |
+| spread budget at 125 C | 0.81 % | not measured yet |
+| M | 25 (side 5) | |
+
+The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_size_ref_spread.py`. Their decks start at 27 C with a `.nodeset` on `vbp` and `vo1` taken from the design file and reach other temperatures by `.dc temp` steps, because an operating point found from nothing at -40 or 125 C often fails to converge or lands in a stuck state.
+
+Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz and the phase margin of the tool's model miss 55 dB and 45 degrees at several corners, and the ngspice loop run at typ disagrees with the model by far more than 3 dB, so the row `release:command:size_ref:vbp_pole` stays open. The area estimate before routing is about 36,400 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+
 ## The characterised device
 
 `obeyspec characterise` measures the kit's npn13G2 in ngspice and fits the two temperature laws that `size ref` works from:
@@ -164,7 +187,7 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 |---|---|
 | `src/obeyspec/` | the tool and its jinja2 templates |
 | `specs/` | the locked sizing specifications |
-| `design/` | sizes written by the tool (empty until `size ref` is built) |
+| `design/` | sizes and hand analysis written by `obeyspec size ref` |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice testbenches |
 | `layout/` | Magic Tcl scripts and their parameters |
