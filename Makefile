@@ -5,7 +5,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
+# ref_pmu has a schematic but no layout script yet
 CELLS := hbt_array ref_pmu
+LAYOUT_CELLS := hbt_array
 
 .PHONY: all venv generate netlists gds test signoff clean check-kit study-density
 
@@ -45,7 +47,7 @@ netlists: check-kit
 # GDS from the Magic scripts
 gds: check-kit
 	mkdir -p build/gds
-	for cell in $(CELLS); do \
+	for cell in $(LAYOUT_CELLS); do \
 	  rm -f build/gds/$$cell.gds; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell/$$cell.tcl \
 	    > build/gds/$$cell.log 2>&1 </dev/null; \

@@ -133,6 +133,20 @@ def test_array_without_side_fails(capsys):
     assert "--side" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("arguments, option", [
+    (["size", "ref", "--spec", "specs/pmu.toml"], "--ratio"),
+    (["size", "ref", "--ratio", "8"], "--spec"),
+], ids=["no ratio", "no spec"])
+def test_size_ref_without_a_required_option_fails(arguments, option, tmp_path, monkeypatch,
+                                                  capsys):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as caught:
+        cli.main(arguments)
+    assert caught.value.code == 2
+    assert option in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
 @pytest.mark.parametrize("arguments", [["size", "bias", "--ptat", "4x1u"],
                                        ["verify", "--mc", "40"]],
                          ids=lambda a: a[0])
