@@ -47,7 +47,7 @@ Findings
      - high
      - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
      - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
-     - Not written yet. The locked ``psrr`` row is not measured. The tool's loop-gain table, compared at one point with an ngspice loop-gain run, waits for ``size ref`` and the ref_pmu benches. Case 1 below questions this fix.
+     - In part. The locked ``psrr`` row is not measured. The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` (see case 1 below, which replaced this fix).
    * - 6
      - The zero-TC ratio taken from a constant-current slope is wrong.
      - medium
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. Its model still misses both targets at some corners, and ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` is a listed miss, because the ngspice run disagrees with the model by far more than 3 dB.
+     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (49.9 dB and 15.4 degrees against 50.0 dB and 18.8 degrees at typ, 27 C). Both targets still miss at every corner, because the self-biased tail feeds the pair past the slow NMOS mirror, so the row stays open.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - ``release:command:size_ref:vbp_pole``
    * - 2

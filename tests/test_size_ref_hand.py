@@ -69,7 +69,7 @@ def test_the_offset_by_hand():
 PARTS = dict(gm_pair=20e-6, gds_pair=1e-9, gm_load=10e-6, gds_load=1e-9, cgg_load=1e-16,
              cgg_second=0.0, gm_second=10e-6, gm_unit=10e-6, cgg_unit=1e-18, units_on_vbp=1,
              rs=100e3, cc=10e-12, rc=0.0, c_out=0.0, r_a=26e3, r_b=26e3, r1=55e3, r2=450e3,
-             c_a=1e-18, c_b=1e-18)
+             c_a=1e-18, c_b=1e-18, c_bridge=1e-18, tail_units=1.0)
 
 
 def test_the_loop_gain_at_low_frequency_by_hand():

@@ -157,19 +157,15 @@ def test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent(repo_root, 
     assert abs(simulated / predicted - 1) < 0.10
 
 
-LOOP_MISS = ("listed miss: the tool's loop model and the ngspice loop run disagree by far "
-             "more than 3 dB at 1 kHz; the model lacks a pole that the run shows below "
-             "the unity-gain frequency")
-
-
-@pytest.mark.xfail(reason=LOOP_MISS, strict=False)
 def test_loop_gain_and_margin_agree_with_an_ngspice_loop_run(repo_root, design, netlist, report):
     folder = repo_root / "build" / "tests" / "size_ref"
 
-    # break the loop at MP2's gate with a large inductor and capacitor
-    assert "XMP2 vo1 vb tail tail" in netlist, "MP2 is not where the loop test expects it"
-    broken = netlist.replace("XMP2 vo1 vb tail tail", "XMP2 vo1 g2 tail tail")
-    broken = broken.replace("\n.ends", "\nLbreak vb g2 1e9\nCbreak g2 acin 1\n"
+    # Break the loop at MN5's gate, the second stage's input, with a large inductor and
+    # capacitor. Both first-stage inputs carry loop signal, so a break at one of them
+    # leaves the path through the other closed; the whole loop passes MN5's gate.
+    assert "XMN5 vbc vo1 vss vss" in netlist, "MN5 is not where the loop test expects it"
+    broken = netlist.replace("XMN5 vbc vo1 vss vss", "XMN5 vbc g5 vss vss")
+    broken = broken.replace("\n.ends", "\nLbreak vo1 g5 1e9\nCbreak g5 acin 1\n"
                             "Vac acin 0 dc 0 ac 1\n.ends", 1)
 
     # the bias cell's estimated load, four mirror units on vbp
@@ -179,18 +175,19 @@ def test_loop_gain_and_margin_agree_with_an_ngspice_loop_run(repo_root, design, 
                      f"l={length * 1e6:g}u ng=1 m=1" for index in range(units))
     load += "\nRLOAD load 0 100k"
     control = ["ac dec 40 10 100meg",
-               "let lg = -(v(xdut.vb) - v(xdut.va)) / (v(xdut.g2) - v(xdut.va))",
+               "let lg = -v(xdut.vo1) / v(xdut.g5)",
                "let lgdb = db(lg)", "let phase = 180 / pi * cph(lg)",
-               "meas ac gain_1k find lgdb at=1k", "meas ac unity when lgdb=0",
-               "meas ac phase_unity find phase when lgdb=0",
-               "echo \"loop_gain_db = $&gain_1k\"", "echo \"unity_hz = $&unity\"",
-               "echo \"phase_unity = $&phase_unity\""]
+               "meas ac measured_gain find lgdb at=1k", "meas ac measured_unity when lgdb=0",
+               "meas ac measured_phase find phase when lgdb=0",
+               "echo \"loop_gain_db = $&measured_gain\"", "echo \"unity_hz = $&measured_unity\"",
+               "echo \"phase_unity = $&measured_phase\""]
     values = run(deck(broken, design, "typ", 3.3, control, extra=load), folder, "loop_typ.cir",
                  ["loop_gain_db", "unity_hz", "phase_unity"])
-    margin = 180 + values["phase_unity"] if values["phase_unity"] < 0 else values["phase_unity"]
-    tool = design["loop"]["typ_3.3v_27c"]
-    report(f"loop at typ, 27 C: {values['loop_gain_db']:.1f} dB at 1 kHz and {margin:.1f} "
-           f"degrees simulated; {tool['gain_1k_db']:.1f} dB and "
+    margin = 180 + values["phase_unity"]
+    tool = design["loop"]["typ_3v3_27c"]
+    report(f"loop at typ, 27 C: {values['loop_gain_db']:.1f} dB at 1 kHz, unity at "
+           f"{values['unity_hz'] / 1e3:.0f} kHz, {margin:.1f} degrees simulated; "
+           f"{tool['gain_1k_db']:.1f} dB, {tool['unity_hz'] / 1e3:.0f} kHz, "
            f"{tool['phase_margin_deg']:.1f} degrees from the tool")
     assert abs(values["loop_gain_db"] - tool["gain_1k_db"]) <= 3
     assert abs(margin - tool["phase_margin_deg"]) <= 10

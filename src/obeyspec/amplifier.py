@@ -36,26 +36,35 @@ def loop_gain(frequencies, parts):
     parts holds small-signal values in SI units: gm_pair, gds_pair, gm_load, gds_load,
     cgg_load, cgg_second, gm_second, gm_unit, cgg_unit, units_on_vbp, rs, cc, rc,
     c_out (first-stage output wiring and drains), r_a, r_b (diode resistances), r1, r2,
-    c_a, c_b (core node capacitances)."""
+    c_a, c_b (core node capacitances to ground), c_bridge (between va and vb),
+    tail_units (the tail's current against a branch's)."""
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
     p = parts
 
-    # first stage: pair, mirror doublet, output node with Cc behind Rc
-    mirror = 0.5 * (1 + 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"]))
+    # first-stage output node, with Cc behind Rc
     branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
     y_out = p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
-    stage1 = p["gm_pair"] * mirror / y_out
 
-    # second stage into the degenerated diode at vbp
+    # second stage into the degenerated diode at vbp, then the branch transconductance
     z_diode = p["rs"] + 1 / p["gm_unit"]
     z_vbp = 1 / (1 / z_diode + s * p["cgg_unit"] * p["units_on_vbp"])
-    stage2 = p["gm_second"] * z_vbp
-
-    # branch current into the core, read as vb - va
     gm_branch = p["gm_unit"] / (1 + p["gm_unit"] * p["rs"])
-    z_a = 1 / (1 / p["r_a"] + 1 / p["r2"] + s * p["c_a"])
-    z_b = 1 / (1 / (p["r1"] + p["r_b"]) + 1 / p["r2"] + s * p["c_b"])
-    return stage1 * stage2 * gm_branch * (z_b - z_a)
+
+    # The core turns a branch current into vb - va. The pair's gates couple va and vb
+    # through their gate-source capacitance, since the tail follows the mean of the two.
+    y_a = 1 / p["r_a"] + 1 / p["r2"] + s * p["c_a"]
+    y_b = 1 / (p["r1"] + p["r_b"]) + 1 / p["r2"] + s * p["c_b"]
+    y_bridge = s * p["c_bridge"]
+    difference = (y_a - y_b) / (y_a * y_b + y_bridge * (y_a + y_b))
+
+    # Per unit of branch current, the pair turns vb - va into output current through the
+    # mirror doublet. The tail is a mirror unit too, so the same current change enters the
+    # pair; its half through MP1 reaches the output only through the mirror's pole, and
+    # what the mirror has not yet passed appears at the output with the opposite sign.
+    mirror_pole = 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
+    differential = p["gm_pair"] * 0.5 * (1 + mirror_pole) * difference
+    tail = 0.5 * (1 - mirror_pole) * p["tail_units"]
+    return (differential - tail) / y_out * p["gm_second"] * z_vbp * gm_branch
 
 
 def analyse(parts, frequencies=FREQUENCIES):

@@ -117,8 +117,8 @@ def parser():
     ref.add_argument("--allow-miss", action="store_true",
                      help="list figures that miss their targets and exit 0")
     ref.set_defaults(handler=run_size_ref)
-    kinds.add_parser("bias", help="sizes the bias cell (not built yet)").set_defaults(
-        handler=lambda arguments: run_planned("size bias"))
+    # main answers size bias before parsing; this entry only lists it in the help
+    kinds.add_parser("bias", help="sizes the bias cell (not built yet)")
 
     # commands of later issues, listed in the help only
     for name, summary in PLANNED.items():
@@ -148,5 +148,6 @@ def main(argv=None):
     except (array.ArrayError, characterise.CharacteriseError, kit.KitError,
             ngspice.NgspiceError, spec.SpecError, core.CoreError, reference.SizingError,
             mosfet.MosfetError, OSError) as error:
-        print(f"obeyspec {arguments.command}: {error}", file=sys.stderr)
+        command = " ".join(filter(None, (arguments.command, getattr(arguments, "kind", None))))
+        print(f"obeyspec {command}: {error}", file=sys.stderr)
         return 2

@@ -80,6 +80,13 @@ def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
         raise CoreError(f"{path}: not a readable device file ({error})") from None
     try:
         inputs = data["inputs"]
+        ratio_read = inputs["ratio"]
+        if isinstance(ratio_read, bool) or not isinstance(ratio_read, int):
+            raise CoreError(f"{path}: ratio must be a whole number, got {ratio_read!r}")
+        current = float(inputs["device_current_a"])
+        if not (math.isfinite(current) and current > 0):
+            raise CoreError(f"{path}: device_current_a must be a positive current, "
+                            f"got {inputs['device_current_a']!r}")
         if inputs["kit"] != kit_name:
             raise CoreError(f"{path}: characterised on kit {inputs['kit']!r}, not {kit_name}")
         if inputs["device"] != device:
@@ -94,6 +101,8 @@ def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
                                      float(fit["n1_per_k"]), float(inputs["device_current_a"]))
     except KeyError as error:
         raise CoreError(f"{path}: the device file lacks {error.args[0]!r}") from None
+    except (TypeError, ValueError) as error:
+        raise CoreError(f"{path}: a value of the device file has the wrong type ({error})") from None
     return devices, inputs
 
 

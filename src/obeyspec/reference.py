@@ -102,6 +102,11 @@ def interleave(counts):
     return ["dummy"] + order + ["dummy"]
 
 
+def condition_key(corner, vdd, celsius):
+    """A bare TOML key for one condition, such as typ_3v3_27c (a dot would nest tables)."""
+    return f"{corner}_{vdd:.1f}".replace(".", "v") + f"_{celsius:g}c"
+
+
 def second_size(width, length):
     """MN5 carries twice a load device's current at its current density, on a shorter
     gate so that it loads the first stage's output less."""
@@ -273,8 +278,8 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
             cgg_unit=points["unit"].cgg, units_on_vbp=5 + BIAS_UNITS, rs=rs * scale,
             cc=cc, rc=rc * scale, c_out=10e-15, r_a=n_vt / state.i_p, r_b=n_vt / state.i_p,
             r1=sized.r1 * scale, r2=sized.r2 * scale,
-            c_a=points["pair"].cgg + (m + Q3_DEVICES) * HBT_CAP,
-            c_b=points["pair"].cgg + m * ratio * HBT_CAP)
+            c_a=(m + Q3_DEVICES) * HBT_CAP, c_b=m * ratio * HBT_CAP,
+            c_bridge=points["pair"].cgg / 2, tail_units=1.0)
 
     # compensation: the largest least margin that keeps 55 dB at 1 kHz everywhere
     capacitance = float(kit.CAP_DENSITY)
@@ -303,7 +308,7 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
         for vdd in (spec.vdd_min, spec.vdd_max):
             for celsius in (cold, hot):
                 result = amplifier.analyse(parts(corner, celsius, cc, rc))
-                loop_values[f"{corner}_{vdd:g}v_{celsius:g}c"] = result
+                loop_values[condition_key(corner, vdd, celsius)] = result
                 rows.append([corner, f"{vdd:g}", f"{celsius:g}", f"{result.dominant_hz:.0f}",
                              f"{result.vbp_pole_hz / 1e3:.0f}", f"{result.zero_hz / 1e3:.0f}",
                              f"{result.unity_hz / 1e3:.0f}", f"{result.gain_1k_db:.1f}",
@@ -315,7 +320,7 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                     design.miss(f"phase margin {result.phase_margin:.1f} degrees below "
                                 f"{MARGIN_TARGET:g} at {corner}, {vdd:g} V, {celsius:g} C")
     nominal_loop = amplifier.analyse(parts("typ", 27.0, cc, rc))
-    loop_values["typ_3.3v_27c"] = nominal_loop
+    loop_values[condition_key("typ", spec.vdd_nominal, 27.0)] = nominal_loop
     rows.insert(0, ["typ", f"{spec.vdd_nominal:g}", "27", f"{nominal_loop.dominant_hz:.0f}",
                     f"{nominal_loop.vbp_pole_hz / 1e3:.0f}", f"{nominal_loop.zero_hz / 1e3:.0f}",
                     f"{nominal_loop.unity_hz / 1e3:.0f}", f"{nominal_loop.gain_1k_db:.1f}",
@@ -335,6 +340,9 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
         ["output branch alone (R3 against its cascoded source)", f"{branch_psrr:.1f}"],
         ["loop gain at 1 kHz less 8 dB", f"{loop_psrr:.1f}"],
         ["estimate (the lesser)", f"{min(branch_psrr, loop_psrr):.1f}"]])
+    if min(branch_psrr, loop_psrr) < spec.psrr_db_min:
+        design.miss(f"PSRR estimate {min(branch_psrr, loop_psrr):.1f} dB at 1 kHz below "
+                    f"{spec.psrr_db_min:g} dB")
 
     # VCE of every npn13G2, and the start-up's threshold
     vce_rows, startup_rows, supply_rows = [], [], []

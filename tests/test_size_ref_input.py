@@ -1,0 +1,297 @@
+# Inputs of obeyspec size ref, and the runs that must write nothing
+
+import contextlib
+import io
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from obeyspec import cli
+
+PMU = "specs/pmu.toml"
+SENSOR = "specs/sensor.toml"
+DEVICE_DATA = "tests/cases/npn13G2.toml"
+COMMAND = "obeyspec size ref --spec specs/pmu.toml --ratio 8"
+CELL_VIEWS = ("design/ref_pmu.toml",
+              "xschem/ref_pmu/ref_pmu.sch",
+              "xschem/ref_pmu/ref_pmu.sym",
+              "layout/ref_pmu/params.tcl")
+ARRAY_VIEWS = ("xschem/hbt_array/hbt_array.sch",
+               "xschem/hbt_array/hbt_array.sym",
+               "layout/hbt_array/placement.tcl")
+OLD_DESIGN = "# an earlier design\n"
+
+
+# ---------------------------------------------------------------- helpers
+
+def run_command(arguments, capsys):
+    status = cli.main(arguments)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def edited(source, folder, name, old, new):
+    """A copy of source with one piece of text replaced, refused if the piece is absent."""
+    text = Path(source).read_text()
+    assert old in text, f"{source} no longer holds {old!r}; update this test"
+    path = folder / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.fixture
+def inputs(tmp_path_factory):
+    """A folder for edited copies of the specification and the device file."""
+    return tmp_path_factory.mktemp("inputs")
+
+
+@pytest.fixture
+def out(tmp_path, monkeypatch):
+    """The folder to write into, also made the working folder so that a stray write shows."""
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def arguments(repo_root, out, spec=None, device_data=None, extra=()):
+    # pass absolute inputs, since the working folder is the empty output folder
+    return ["size", "ref", "--spec", str(spec or repo_root / PMU), "--ratio", "8",
+            "--device-data", str(device_data or repo_root / DEVICE_DATA),
+            "--out", str(out), *extra]
+
+
+def check_refused(result, words, out, files_under, written=()):
+    status, stdout, stderr = result
+    assert status == 2, f"exit {status}\n{stdout}\n{stderr}"
+    for word in words:
+        assert word in stderr, stderr
+    assert "Traceback" not in stderr, stderr
+    assert "wrote" not in stdout, stdout
+    assert files_under(out) == sorted(written)
+
+
+# ---------------------------------------------------------------- the specification
+
+def test_a_missing_specification_is_named(repo_root, inputs, out, capsys, files_under):
+    spec = inputs / "absent.toml"
+    result = run_command(arguments(repo_root, out, spec=spec), capsys)
+    check_refused(result, [str(spec), "no such file"], out, files_under)
+
+
+SPEC_EDITS = {
+    "garbled": ("vref = 0.6", "vref = = 0.6", "not valid TOML"),
+    "nokit": ('kit = "ihp-sg13g2"', 'kit = "nokit"', "'nokit'"),
+    "unknown key": ("vref = 0.6\n", "vref = 0.6\ncolour = \"red\"\n",
+                    "colour is not a known key"),
+    "unknown row key": ("tc_ppm_per_c = { max = 100 }", "tc_ppm_per_c = { max = 100, typ = 50 }",
+                        "rows.tc_ppm_per_c.typ is not a known key"),
+    "missing key": ("vref = 0.6\n", "", "vref is missing"),
+    "missing row": ("psrr_db = {", "# psrr_db = {", "rows.psrr_db is missing"),
+    "supply min above max": ("min = 3.0\nnominal = 3.3\nmax = 3.6",
+                             "min = 3.6\nnominal = 3.3\nmax = 3.0", "supply.min (3.6)"),
+    "vref above the supply": ("vref = 0.6", "vref = 4.0", "vref (4)"),
+    "vref below 0": ("vref = 0.6", "vref = -0.6", "vref (-0.6)"),
+}
+
+
+@pytest.mark.parametrize("case", SPEC_EDITS)
+def test_a_bad_specification_is_named(case, repo_root, inputs, out, capsys, files_under):
+    old, new, words = SPEC_EDITS[case]
+    spec = edited(repo_root / PMU, inputs, "pmu.toml", old, new)
+    result = run_command(arguments(repo_root, out, spec=spec), capsys)
+    check_refused(result, [str(spec), words], out, files_under)
+
+
+# ---------------------------------------------------------------- the device file
+
+def test_a_missing_device_file_is_named(repo_root, inputs, out, capsys, files_under):
+    device_data = inputs / "absent.toml"
+    result = run_command(arguments(repo_root, out, device_data=device_data), capsys)
+    check_refused(result, [str(device_data), "no such device file"], out, files_under)
+
+
+DEVICE_EDITS = {
+    "another device": ('device = "npn13G2"', 'device = "npn13G2v"', "'npn13G2v'"),
+    "another kit": ('kit = "ihp-sg13g2"', 'kit = "nokit"', "'nokit'"),
+    "another ratio": ("ratio = 8\n", "ratio = 4\n", "1:4"),
+    "garbled": ("[inputs]", "[inputs", "not a readable device file"),
+    "a ratio of true": ("ratio = 8\n", "ratio = true\n", "ratio must be a whole number"),
+    "a ratio of 8.0": ("ratio = 8\n", "ratio = 8.0\n", "ratio must be a whole number"),
+    "a zero current": ("device_current_a = 1e-06", "device_current_a = 0.0",
+                       "device_current_a must be a positive current"),
+    "a negative current": ("device_current_a = 1e-06", "device_current_a = -1e-06",
+                           "device_current_a must be a positive current"),
+    "a text in a fit": ("vg0_v = 0.9810732", 'vg0_v = "x"', "the wrong type"),
+}
+
+
+@pytest.mark.parametrize("case", DEVICE_EDITS)
+def test_a_bad_device_file_is_named(case, repo_root, inputs, out, capsys, files_under):
+    old, new, words = DEVICE_EDITS[case]
+    device_data = edited(repo_root / DEVICE_DATA, inputs, "npn13G2.toml", old, new)
+    result = run_command(arguments(repo_root, out, device_data=device_data), capsys)
+    check_refused(result, [str(device_data), words], out, files_under)
+
+
+def test_a_device_file_without_the_slow_corner_is_named(repo_root, inputs, out, capsys,
+                                                        files_under):
+    # cut the file at the slow table, which is its last
+    text = (repo_root / DEVICE_DATA).read_text()
+    assert "[corner.slow]" in text
+    device_data = inputs / "npn13G2.toml"
+    device_data.write_text(text.split("[corner.slow]")[0])
+    result = run_command(arguments(repo_root, out, device_data=device_data), capsys)
+    check_refused(result, [str(device_data), "'slow'"], out, files_under)
+
+
+# ---------------------------------------------------------------- options and the kit
+
+@pytest.mark.parametrize("extra, words", [
+    (["--ratio", "7"], "--ratio '7'"),
+    (["--ratio", "x"], "--ratio 'x'"),
+    (["--resistor", "nores"], "--resistor 'nores'"),
+])
+def test_a_bad_option_is_named(extra, words, repo_root, out, capsys, files_under):
+    # a later --ratio overrides the one given by arguments()
+    result = run_command(arguments(repo_root, out, extra=extra), capsys)
+    check_refused(result, [words], out, files_under)
+
+
+def test_an_unset_pdk_root_is_named(repo_root, out, capsys, files_under, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    result = run_command(arguments(repo_root, out), capsys)
+    check_refused(result, ["PDK_ROOT"], out, files_under)
+
+
+@pytest.mark.parametrize("case", ["ratio", "resistor", "spec", "device file"])
+def test_a_refused_run_leaves_an_earlier_design_alone(case, repo_root, inputs, out, capsys,
+                                                      files_under):
+    design = out / "design" / "ref_pmu.toml"
+    design.parent.mkdir()
+    design.write_text(OLD_DESIGN)
+    if case == "ratio":
+        command = arguments(repo_root, out, extra=["--ratio", "7"])
+    elif case == "resistor":
+        command = arguments(repo_root, out, extra=["--resistor", "nores"])
+    elif case == "spec":
+        spec = edited(repo_root / PMU, inputs, "pmu.toml", 'kit = "ihp-sg13g2"', 'kit = "nokit"')
+        command = arguments(repo_root, out, spec=spec)
+    else:
+        device_data = edited(repo_root / DEVICE_DATA, inputs, "npn13G2.toml",
+                             "ratio = 8\n", "ratio = 4\n")
+        command = arguments(repo_root, out, device_data=device_data)
+
+    check_refused(run_command(command, capsys), [], out, files_under,
+                  written=["design/ref_pmu.toml"])
+    assert design.read_text() == OLD_DESIGN
+
+
+# ---------------------------------------------------------------- good runs
+
+@dataclass
+class Run:
+    status: int
+    stdout: str
+    stderr: str
+    folder: Path
+    seconds: float
+
+
+def size_ref(repo_root, folder, spec, extra=()):
+    """One run from the repository root, as the Makefile runs it, into folder."""
+    stdout, stderr = io.StringIO(), io.StringIO()
+    start = time.monotonic()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(repo_root)
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            status = cli.main(["size", "ref", "--spec", spec, "--ratio", "8",
+                               "--out", str(folder), *extra])
+    return Run(status, stdout.getvalue(), stderr.getvalue(), folder, time.monotonic() - start)
+
+
+def miss_lines(text):
+    return [line.strip()[len("miss: "):] for line in text.splitlines()
+            if line.strip().startswith("miss: ")]
+
+
+def listing(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+# capsys and tmp_path are per test, so the module's runs capture their own output
+@pytest.fixture(scope="module")
+def allowed(repo_root, tmp_path_factory):
+    return size_ref(repo_root, tmp_path_factory.mktemp("allowed"), PMU, ["--allow-miss"])
+
+
+@pytest.fixture(scope="module")
+def strict(repo_root, tmp_path_factory):
+    return size_ref(repo_root, tmp_path_factory.mktemp("strict"), PMU)
+
+
+@pytest.fixture(scope="module")
+def misses(allowed):
+    path = allowed.folder / "design" / "ref_pmu.toml"
+    assert path.is_file(), f"no design file after the run\n{allowed.stderr}"
+    return tomllib.loads(path.read_text())["misses"]["list"]
+
+
+def test_a_run_with_allow_miss_writes_every_view(allowed, report):
+    report(f"size ref --allow-miss took {allowed.seconds:.1f} s")
+    assert allowed.status == 0, allowed.stderr
+    assert listing(allowed.folder) == sorted(CELL_VIEWS + ARRAY_VIEWS)
+    wrote = [line for line in allowed.stdout.splitlines() if line.startswith("wrote ")]
+    assert wrote == [f"wrote {allowed.folder / name}" for name in CELL_VIEWS + ARRAY_VIEWS]
+
+
+@pytest.mark.parametrize("name", CELL_VIEWS)
+def test_each_view_begins_with_the_command(name, allowed):
+    first = (allowed.folder / name).read_text().splitlines()[0]
+    assert f"by {COMMAND};" in first, first
+
+
+def test_the_array_views_name_the_chosen_side(allowed):
+    design = tomllib.loads((allowed.folder / "design" / "ref_pmu.toml").read_text())
+    side = design["array"]["side"]
+    for name in ARRAY_VIEWS:
+        first = (allowed.folder / name).read_text().splitlines()[0]
+        assert f"by obeyspec array --side {side};" in first, first
+
+
+def test_the_output_lists_each_miss(allowed, misses, report):
+    # the first sizing misses its loop and area targets; a clean run makes this test moot
+    report(f"{len(misses)} misses")
+    assert misses, "the design meets every target now; drop the miss tests"
+    assert miss_lines(allowed.stdout) == misses
+    assert f"{len(misses)} figure(s) miss their targets" in allowed.stdout
+
+
+def test_without_allow_miss_the_misses_exit_1(strict, misses):
+    assert strict.status == 1, strict.stderr
+    assert miss_lines(strict.stdout) == misses
+    assert "--allow-miss" in strict.stderr
+
+
+def test_a_second_run_writes_identical_files(allowed, strict):
+    # --allow-miss changes the exit status only, so the strict run serves as the second
+    assert listing(strict.folder) == listing(allowed.folder)
+    for name in listing(allowed.folder):
+        assert (strict.folder / name).read_bytes() == (allowed.folder / name).read_bytes(), name
+
+
+def test_the_sensor_specification_sizes_ref_sensor(repo_root, tmp_path, report):
+    run = size_ref(repo_root, tmp_path, SENSOR, ["--allow-miss"])
+    report(f"size ref of the sensor took {run.seconds:.1f} s")
+    assert run.status == 0, run.stderr
+    assert (tmp_path / "design" / "ref_sensor.toml").is_file()
+    assert (tmp_path / "xschem" / "ref_sensor" / "ref_sensor.sch").is_file()
+
+    # check that nothing of ref_pmu is written, by name or inside a file
+    names = listing(tmp_path)
+    assert not [name for name in names if "ref_pmu" in name], names
+    for name in names:
+        assert "ref_pmu" not in (tmp_path / name).read_text(), name
+    first = (tmp_path / "design" / "ref_sensor.toml").read_text().splitlines()[0]
+    assert "by obeyspec size ref --spec specs/sensor.toml --ratio 8;" in first, first

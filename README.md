@@ -113,7 +113,7 @@ The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it g
 
 `obeyspec size ref --spec specs/pmu.toml --ratio 8` reads the locked specification and the characterised device (`tests/cases/npn13G2.toml`, or `--device-data`), solves the Banba core with the fitted Vbe and dVbe laws at the in-circuit current, and picks R2/R1 for the least box TC from -40 to 125 C at typ. R3 then sets vref to the specification's 0.6 V at 27 C. The four core resistors are cut from one rppd segment 1 um wide (`--resistor rhigh` is the other choice). The tool probes every MOS device in ngspice at its predicted current at each corner and at -40, 27 and 125 C, and builds from those gm, gds and gate capacitances the small-signal model of the loop. Nothing special to `ref_pmu` is coded in the tool, so `specs/sensor.toml` sizes `ref_sensor` the same way.
 
-The cell has a PMOS mirror of five degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode. Its dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS, and while the copy is the smaller one an hv NMOS pulls the cascode diode down.
+The cell has a PMOS mirror of five degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a sixth copy of the mirror. Its dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS, and while the copy is the smaller one an hv NMOS pulls the cascode diode down.
 
 The run of 2026-12-25 (`design/ref_pmu.toml`) gives these figures.
 
@@ -124,13 +124,17 @@ The run of 2026-12-25 (`design/ref_pmu.toml`) gives these figures.
 | T0 | 35.8 C | top near 35 C, with a second rise above 95 C to 0.6003 V at 125 C |
 | box TC at typ, 3.3 V | 8.6 ppm/C | 18.4 ppm/C |
 | supply current at fast, 3.6 V, 125 C | 12.59 uA | 12.70 uA |
+| loop gain at 1 kHz, typ, 3.3 V, 27 C | 49.9 dB | 50.0 dB |
+| phase margin there | 15.4 degrees | 18.8 degrees |
 | array sigma/mean of vref at 125 C | 0.650 % | 0.678 % (200 samples of the array alone) |
-| spread budget at 125 C | 0.81 % | not measured yet |
+| spread budget at 125 C | 0.77 % | not measured yet |
 | M | 25 (side 5) | |
 
-The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_size_ref_spread.py`. Their decks start at 27 C with a `.nodeset` on `vbp` and `vo1` taken from the design file and reach other temperatures by `.dc temp` steps, because an operating point found from nothing at -40 or 125 C often fails to converge or lands in a stuck state.
+The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_size_ref_spread.py`. Their decks start at 27 C with a `.nodeset` on `vbp` and `vo1` taken from the design file and reach other temperatures by `.dc temp` steps, because an operating point found from nothing at -40 or 125 C often fails to converge or lands in a stuck state. The loop run breaks the loop at MN5's gate, since both inputs of the first stage carry loop signal.
 
-Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz and the phase margin of the tool's model miss 55 dB and 45 degrees at several corners, and the ngspice loop run at typ disagrees with the model by far more than 3 dB, so the row `release:command:size_ref:vbp_pole` stays open. The area estimate before routing is about 36,400 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. With the load devices made large for a low offset (20/40 um), the mirror pole lies near 300 kHz, and this path costs about 30 degrees at the unity-gain frequency.
+
+Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (46 to 53 dB) and the phase margin (10 to 22 degrees) miss 55 dB and 45 degrees at every corner, and so does the PSRR estimate (41.9 dB at typ), so the row `release:command:size_ref:vbp_pole` stays open. Smaller load devices raise the margin to about 30 to 44 degrees in the model but give an offset of 0.6 to 1.1 mV and a block spread of 0.93 to 1.35 %, so the amplifier needs another form of load or tail before both hold. The area estimate before routing is about 37,300 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
 
 ## The characterised device
 
