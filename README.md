@@ -134,7 +134,7 @@ The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_s
 
 The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. With the load devices made large for a low offset (20/40 um), the mirror pole lies near 300 kHz, and this path costs about 30 degrees at the unity-gain frequency.
 
-Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (46 to 53 dB) and the phase margin (10 to 22 degrees) miss 55 dB and 45 degrees at every corner, and so does the PSRR estimate (41.9 dB at typ), so the row `release:command:size_ref:vbp_pole` stays open. Smaller load devices raise the margin to about 30 to 44 degrees in the model but give an offset of 0.6 to 1.1 mV and a block spread of 0.93 to 1.35 %, so the amplifier needs another form of load or tail before both hold. The area estimate before routing is about 37,300 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (46 to 53 dB) and the phase margin (10 to 22 degrees) miss 55 dB and 45 degrees at every corner, and so does the PSRR estimate (41.9 dB at typ), so the row `release:command:size_ref:vbp_pole` stays open. Smaller load devices raise the margin to about 30 to 44 degrees in the model but give an offset of 0.6 to 1.1 mV and a block spread of 0.93 to 1.35 %, so the amplifier needs another form of load or tail before both hold. In a scratch copy of the tool on 2026-12-25, a low-pass filter of 4 Mohm (rhigh) and 1 pF ahead of the tail's gate raised the simulated margin at typ, 27 C from 18.8 to 27.5 degrees at 54.8 dB, against 38.6 degrees from the model, but one operating point of the R2 sweep then failed to converge, so the filter is not in the tool yet. The area estimate before routing is about 37,300 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
 
 ## The characterised device
 
