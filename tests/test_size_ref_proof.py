@@ -1,6 +1,5 @@
 # Predictions of obeyspec size ref against ngspice on the generated schematic
 
-import math
 import re
 import tomllib
 

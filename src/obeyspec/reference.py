@@ -4,8 +4,6 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
 from obeyspec import amplifier, array, bandgap, core, kit, mosfet, spread
 from obeyspec.render import render, write_text
 
