@@ -136,8 +136,7 @@ class State:
 
 
 def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
-          r1_error=0.0, r2a_error=0.0, r2b_error=0.0, r3_error=0.0, q1_area=0.0,
-          q2_area=0.0):
+          r1_error=0.0, r2a_error=0.0, r2b_error=0.0, r3_error=0.0):
     """Operating point of the core with the loop closed: va - vb = offset,
     IB = IA (1 + ab_error), vref = R3 IA (1 + c_error). The errors are relative."""
     kelvins = float(bandgap.kelvin(celsius))
@@ -145,8 +144,8 @@ def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
     r2a = core.scaled(corner, celsius, "r2") * (1 + r2a_error)
     r2b = core.scaled(corner, celsius, "r2") * (1 + r2b_error)
     r3 = core.scaled(corner, celsius, "r3") * (1 + r3_error)
-    q1 = core.m * (1 + q1_area)
-    q2 = core.m * core.ratio * (1 + q2_area)
+    q1 = core.m
+    q2 = core.m * core.ratio
 
     def vb_of(i_2):
         return device.vbe(kelvins, i_2 / q2) + i_2 * r1
@@ -195,7 +194,7 @@ def peak(core, device, corner, low, high):
 
 
 def zero_tc_ratio(core, device, temps):
-    """R2/R1 with the least box TC at typ, R3 following so that vref stays put."""
+    """R2/R1 with the least box TC at typ. R3 only scales vref, so it does not enter."""
     def tc_of(ratio):
         trial = replace(core, r2=core.r1 * ratio)
         return box_tc(sweep(trial, device, "typ", temps), solve(trial, device, "typ", 27.0).vref)
