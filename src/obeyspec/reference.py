@@ -100,9 +100,11 @@ def interleave(counts):
     return ["dummy"] + order + ["dummy"]
 
 
-def condition_key(corner, vdd, celsius):
-    """A bare TOML key for one condition, such as typ_3v3_27c (a dot would nest tables)."""
-    return f"{corner}_{vdd:.1f}".replace(".", "v") + f"_{celsius:g}c"
+def condition_key(corner, celsius, vdd=None):
+    """A bare TOML key for one condition, such as typ_3v3_27c or typ_-40c where the value
+    holds at every supply (a dot would nest tables)."""
+    supply = "" if vdd is None else f"_{vdd:.1f}".replace(".", "v")
+    return f"{corner}{supply}_{celsius:g}c"
 
 
 def second_size(width, length):
@@ -180,8 +182,7 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
         design.miss(f"box TC {tc:.1f} ppm/C above {spec.tc_ppm_per_c_max:g}")
 
     # resistors
-    per_current = unit_ohm
-    degeneration = max(1, round(DEGENERATION / (nominal.i_branch * per_current)))
+    degeneration = max(1, round(DEGENERATION / (nominal.i_branch * unit_ohm)))
     design.values["resistors"] = dict(
         material=resistor, width_um=WIDTH * 1e6, segment_um=length * 1e6,
         segment_ohm=unit_ohm, r1_segments=n1, r2a_segments=n2, r2b_segments=n2,
@@ -231,16 +232,13 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
 
     # load length from the offset at typ, 27 C
     state, points = probes["typ", 27.0]
-    chosen = len(loads) - 1
-    for index in range(len(loads)):
-        sigma = amplifier.offset_sigma(PAIR[0] * PAIR[1] * 1e12, loads[index][0] * loads[index][1]
-                                       * 1e12, points["pair"].gm, points[f"load{index}"].gm)
-        if sigma <= OFFSET_TARGET:
-            chosen = index
-            break
+    offsets = [amplifier.offset_sigma(PAIR[0] * PAIR[1] * 1e12, w * l * 1e12, points["pair"].gm,
+                                      points[f"load{index}"].gm)
+               for index, (w, l) in enumerate(loads)]
+    chosen = next((index for index, sigma in enumerate(offsets) if sigma <= OFFSET_TARGET),
+                  len(loads) - 1)
     load = loads[chosen]
-    offset = amplifier.offset_sigma(PAIR[0] * PAIR[1] * 1e12, load[0] * load[1] * 1e12,
-                                    points["pair"].gm, points[f"load{chosen}"].gm)
+    offset = offsets[chosen]
     if offset > OFFSET_TARGET:
         design.miss(f"amplifier offset sigma {offset * 1e3:.3f} mV above "
                     f"{OFFSET_TARGET * 1e3:.1f} mV")
@@ -300,25 +298,27 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
     _, cap_side, rc_segments = best
     cc = cap_side ** 2 * capacitance
     rc = rc_segments * unit_ohm
+    # The devices are probed per corner and temperature, so the model gives one result for
+    # both supply ends; each row stands for both.
     rows = []
     loop_values = {}
+    supplies = f"{spec.vdd_min:g} and {spec.vdd_max:g}"
     for corner in core.CORNERS:
-        for vdd in (spec.vdd_min, spec.vdd_max):
-            for celsius in (cold, hot):
-                result = amplifier.analyse(parts(corner, celsius, cc, rc))
-                loop_values[condition_key(corner, vdd, celsius)] = result
-                rows.append([corner, f"{vdd:g}", f"{celsius:g}", f"{result.dominant_hz:.0f}",
-                             f"{result.vbp_pole_hz / 1e3:.0f}", f"{result.zero_hz / 1e3:.0f}",
-                             f"{result.unity_hz / 1e3:.0f}", f"{result.gain_1k_db:.1f}",
-                             f"{result.phase_margin:.1f}"])
-                if result.gain_1k_db < LOOP_GAIN_TARGET:
-                    design.miss(f"loop gain {result.gain_1k_db:.1f} dB at 1 kHz below "
-                                f"{LOOP_GAIN_TARGET:g} dB at {corner}, {vdd:g} V, {celsius:g} C")
-                if result.phase_margin < MARGIN_TARGET:
-                    design.miss(f"phase margin {result.phase_margin:.1f} degrees below "
-                                f"{MARGIN_TARGET:g} at {corner}, {vdd:g} V, {celsius:g} C")
+        for celsius in (cold, hot):
+            result = amplifier.analyse(parts(corner, celsius, cc, rc))
+            loop_values[condition_key(corner, celsius)] = result
+            rows.append([corner, supplies, f"{celsius:g}", f"{result.dominant_hz:.0f}",
+                         f"{result.vbp_pole_hz / 1e3:.0f}", f"{result.zero_hz / 1e3:.0f}",
+                         f"{result.unity_hz / 1e3:.0f}", f"{result.gain_1k_db:.1f}",
+                         f"{result.phase_margin:.1f}"])
+            if result.gain_1k_db < LOOP_GAIN_TARGET:
+                design.miss(f"loop gain {result.gain_1k_db:.1f} dB at 1 kHz below "
+                            f"{LOOP_GAIN_TARGET:g} dB at {corner}, {supplies} V, {celsius:g} C")
+            if result.phase_margin < MARGIN_TARGET:
+                design.miss(f"phase margin {result.phase_margin:.1f} degrees below "
+                            f"{MARGIN_TARGET:g} at {corner}, {supplies} V, {celsius:g} C")
     nominal_loop = amplifier.analyse(parts("typ", 27.0, cc, rc))
-    loop_values[condition_key("typ", spec.vdd_nominal, 27.0)] = nominal_loop
+    loop_values[condition_key("typ", 27.0, spec.vdd_nominal)] = nominal_loop
     rows.insert(0, ["typ", f"{spec.vdd_nominal:g}", "27", f"{nominal_loop.dominant_hz:.0f}",
                     f"{nominal_loop.vbp_pole_hz / 1e3:.0f}", f"{nominal_loop.zero_hz / 1e3:.0f}",
                     f"{nominal_loop.unity_hz / 1e3:.0f}", f"{nominal_loop.gain_1k_db:.1f}",
@@ -388,7 +388,6 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
 
     # spread budget at 125 C, typ
     _, points = probes["typ", hot]
-    hot_state = core.solve(sized, typ, "typ", hot)
     vref = hot_state.vref
     array_pct = spread.array_sigma(hot, sized.r3 / sized.r1, sized.r3 / sized.r2, m) / vref * 100
     offset_gain = abs(core.sensitivity(sized, typ, "typ", hot, "offset", 1e-4)) * vref
