@@ -23,31 +23,31 @@ Findings
      - high
      - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
      - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
-     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5), with an array term of 0.650 % and a budget total of about 0.81 %. ``test_the_prediction_lies_within_15_percent_of_the_monte_carlo`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.648 % against 0.678 % on 2026-12-25). The locked ``spread`` row is not measured yet and stands on the pending list (``ref_pmu:spec:spread``).
+     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5), with an array term of 0.650 % and a budget total of about 0.81 %. ``test_the_prediction_lies_within_15_percent_of_the_monte_carlo`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.648 % against 0.678 % on 2026-12-25). On the schematic the locked ``spread`` row gave 0.794 % at 125 C (40 samples, 3.0 and 3.6 V) in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25. The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
    * - 2
      - The other spread terms were understated.
      - high
      - The amplifier offset reaches vref with a gain of about 5.2, not 4.1. Mirror pairs of 198 um2 give 0.29 %, not 0.2 %. Segments of rppd 0.5 um wide give about 1 % each. All terms but the array came to 0.65 % at 27 C.
      - Count the load in the offset gain (5.2), degenerate the mirrors by about 0.3 V and cut resistors from segments of 1 um or more.
-     - Not written yet. The spread budget printed by ``size ref``, held against the Monte Carlo of the ``spread`` row, waits for ``size ref`` and the ref_pmu benches.
+     - ``size ref`` prints the spread budget (0.770 % at 125 C, with 0.299 % for the offset, 0.271 % for the mirror pairs and 0.084 % for the resistors). The ``spread`` row on the schematic measured 0.794 % at 125 C, 0.629 % at 27 C and 0.534 % at -40 C (``doc/spread_attempts.md``). The terms are not held one by one.
    * - 3
      - The start-up released on the branch current, which cannot see the Banba dead zone.
      - high
      - At -40 C, below 1.27 uA of 2.39 uA both diodes are off and va - vb is under 62 uV. An offset of -0.4 mV then parks vref at about 0.12 to 0.3 V.
      - Sense the Q3 copy of the diode current (picoamps when stuck, about 120 nA when running).
-     - Not written yet. The locked ``startup_mc`` row is not measured, and the schematic run with a 3-sigma offset of each sign at the amplifier input is not written. Both wait for ``size ref`` and the ref_pmu benches.
+     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 28.9 to 32.9 us). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV) of each sign in series with MP2's gate, and both settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` now lists that as a miss. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs, so it is not in the tool. The benches walk their operating point from 27 C instead.
    * - 4
      - A DC bench can print figures from a stuck state.
      - high
      - An ideal-amplifier core at -40 C converged at 1.21 uA with vref at 0.294 V, which the 0.3 V guard only just excluded.
      - Every bench requires vdd - v(vbpp) above 0.5 V and vref between 0.5 and 0.7 V before it prints.
-     - Not written yet. The bench test that a netlist with Q1 removed prints no figure waits for the ref_pmu benches.
+     - Every bench carries the guard. ``test_the_op_bench_prints_no_figure_without_q1`` in ``tests/test_startup_checks.py`` runs the op bench on a copy of the schematic without Q1 at 27 and -40 C and gets no figure. ``test_op_guard_prints_nothing`` and ``test_every_deck_is_silent_when_stuck`` in ``tests/test_benches.py`` hold each deck silent on ideal cells with vref at 0.3 V or no diode current.
    * - 5
      - Miller compensation trades phase margin against PSRR.
      - high
      - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
      - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
-     - In part. The locked ``psrr`` row is not measured. The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` (see case 1 below, which replaced this fix).
+     - In part. The locked ``psrr`` row passes on the schematic at every corner (84.8 to 94.2 dB), because the cascoded branches keep the supply out of vref whatever the loop gain. The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner (see case 1 below, which replaced this fix).
    * - 6
      - The zero-TC ratio taken from a constant-current slope is wrong.
      - medium
@@ -59,13 +59,13 @@ Findings
      - medium
      - At a VCE of 2.1 to 2.9 V and 125 C, -5.6 to -33.7 nA flow into va. Vref moves by +0.14 to +0.8 %, PSRR is capped near 48.8 dB and the TC costs about 26 ppm/C.
      - An hv NMOS cascode holds VCE at 0.8 V or less. The tool checks that VCE of every npn13G2 stays below 1 V at every corner.
-     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.56 to 0.89 V. The locked ``psrr`` and ``tc`` rows wait for the ref_pmu benches.
+     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.56 to 0.89 V. On the schematic the locked ``psrr`` row passes (84.8 dB or more) and so does the ``tc`` row (10.3 to 38.2 ppm/C).
    * - 8
      - Swapping the amplifier inputs cannot fail the TC row.
      - medium
      - With the loop's sense reversed, ``.op`` from the same nodeset gives vref of 0.6012 V against 0.6009 V and the same box TC.
      - ``amp_swapped`` must fail ``spec:startup`` only.
-     - Not written yet. The ``amp_swapped`` fault entry waits for the planted faults.
+     - ``test_exchanged_inputs_fail_the_start_up_bench`` in ``tests/test_startup_checks.py`` exchanges the pair's gates in a copy of the schematic. The start-up bench then prints no figure (vref stays near 0.36 V), so ``spec:startup`` catches it. With this circuit and nodeset the op bench also refuses the copy (its operating point lands at 0.32 V). The ``amp_swapped`` fault entry waits for the planted faults.
    * - 9
      - The layout faults' words appeared in a clean run.
      - medium
@@ -77,13 +77,13 @@ Findings
      - medium
      - With a 1 ms ramp and no hold the core regulates from about 2.2 V, so the last entry minus the end of the ramp is about -390 us, which signoff fails by its sign.
      - Take the last exit from the band after the end of the ramp, minus the end of the ramp, or 0. Compute it in ``.control`` and print it with ``echo``.
-     - Not written yet. The bench tests of a case settled before the ramp ends and of a case settling late wait for the ref_pmu benches. Case 2 below adds to this definition.
+     - ``test_settle_us_is_zero_inside_the_ramp`` and ``test_settle_us_follows_the_rc`` in ``tests/test_benches.py`` run the start-up deck on RC cells with known answers (0, and 91.61 us against 91.61 us worked by hand). With a 1 ms ramp and no hold the schematic gives 0 at every corner. Case 2 below adds to this definition.
    * - 11
      - The ``area`` and ``noise`` stretch rows are at risk at the plan's sizes.
      - medium
      - The plan put M = 25 at 13,800 um2 alone. Mirror flicker gave 32.6 uVrms and the input pair about 29 uVrms, 44 uVrms in all.
      - Save area in the resistors, the MOS devices and the device pitch, never in M. Degenerate the mirrors to a gm Rs of about 2 and give the pair about 1000 um2. Record the best figures reached.
-     - Not written yet. Both stretch rows are locked but not measured, and wait for the ref_pmu benches and the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
+     - In part. The ``noise`` stretch row measured 26.6 to 27.7 uVrms on the schematic against 20 uVrms. The ``area`` row waits for the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -101,11 +101,11 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (49.9 dB and 15.4 degrees against 50.0 dB and 18.8 degrees at typ, 27 C). Both targets still miss at every corner, because the self-biased tail feeds the pair past the slow NMOS mirror, so the row stays open.
+     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (49.9 dB and 15.4 degrees against 50.0 dB and 18.8 degrees at typ, 27 C). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp`` and measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. Both targets miss everywhere, because the self-biased tail feeds the pair past the slow NMOS mirror, so the row stays open. ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - ``release:command:size_ref:vbp_pole``
    * - 2
      - The start-up bench can pass a reference that is still more than 1 % off. The plan centres the 1 % band on the last value of the transient and only requires that value to lie within 2 % of the operating point. Take an operating point of 0.600 V and a slow tail that reaches 0.584 V at 100 us and 0.589 V at the end of the run. The band is then 0.583 to 0.595 V and is entered before 100 us, so the row passes, although the true band starts at 0.594 V.
-     - Not built yet. The start-up bench comes with the ref_pmu benches.
+     - Built. The start-up bench centres its band on the operating-point vref of the same sample at the final supply and the run's temperature, and prints no figure when the run ends outside it. ``test_settle_us_is_absent_with_a_slow_tail`` in ``tests/test_benches.py`` runs an RC cell still 1.8 % low at the end of the run and gets no figure.
      - Centre the 1 % band on the operating-point vref of the same sample, supply and temperature, and print no figure when the run ends outside that band. The same definition serves ``startup_mc`` and the sensor.
-     - ``release:command:verify:settle_band``
+     - none (``release:command:verify:settle_band`` is removed)

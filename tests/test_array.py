@@ -348,8 +348,11 @@ def test_generate_side_3(tmp_path):
         first = (tmp_path / name).read_text().splitlines()[0]
         assert re.search(r"obeyspec array --side 3(?!\d)", first), f"{name}: {first!r}"
     schematic = (tmp_path / CELL_FILES[0]).read_text()
-    for bus in ("Q1[8:0]", "Q2[71:0]", "QD[39:0]"):
+    for bus in ("Q1[8:0]", "Q2[71:0]"):
         assert bus in schematic
+    # the dummy ring is drawn in the layout only, and the schematic says so
+    assert "QD[" not in schematic
+    assert "40 devices in the layout only" in schematic
     side, sites, rows = parse_placement((tmp_path / CELL_FILES[2]).read_text())
     assert (side, sites) == (3, 11)
     assert rows == array.role_rows(3)

@@ -90,7 +90,6 @@ def test_bad_side_through_main(side, tmp_path, capsys, files_under):
 
 PLANNED = [
     ["size", "bias", "--from", "ref_pmu"],
-    ["verify", "ref_pmu"],
 ]
 
 
@@ -147,8 +146,7 @@ def test_size_ref_without_a_required_option_fails(arguments, option, tmp_path, m
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("arguments", [["size", "bias", "--ptat", "4x1u"],
-                                       ["verify", "--mc", "40"]],
+@pytest.mark.parametrize("arguments", [["size", "bias", "--ptat", "4x1u"]],
                          ids=lambda a: a[0])
 def test_planned_command_with_an_option_first(arguments, tmp_path):
     result = run_module(*arguments, cwd=tmp_path)

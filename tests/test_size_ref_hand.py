@@ -91,3 +91,22 @@ def test_a_single_pole_gives_unity_at_gain_times_pole():
     assert result.dominant_hz == pytest.approx(pole, rel=1e-9)
     assert result.unity_hz == pytest.approx(dc * pole, rel=0.02)
     assert result.phase_margin == pytest.approx(90.0, abs=2.0)
+
+
+# ---------------------------------------------------------------- start-up device
+
+@pytest.mark.parametrize("starter, branch, weak", [
+    (2.249e-6, 2.25e-6, True),     # just short of the branch current
+    (2.251e-6, 2.25e-6, False),    # just past it
+    (2.25e-6, 2.249e-6, False),
+    (2.249e-6, 2.251e-6, True),
+])
+def test_the_starter_must_carry_the_branch_current(starter, branch, weak):
+    assert reference.starter_too_weak(starter, branch) is weak
+
+
+@pytest.mark.parametrize("starter, branch", [(float("nan"), 2e-6), (1e-6, 0.0), (-1e-9, 2e-6),
+                                             (None, 2e-6)])
+def test_the_starter_check_refuses_garbled_currents(starter, branch):
+    with pytest.raises(reference.SizingError):
+        reference.starter_too_weak(starter, branch)

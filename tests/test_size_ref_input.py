@@ -19,6 +19,8 @@ CELL_VIEWS = ("design/ref_pmu.toml",
               "xschem/ref_pmu/ref_pmu.sch",
               "xschem/ref_pmu/ref_pmu.sym",
               "layout/ref_pmu/params.tcl")
+BENCH_VIEWS = tuple(f"benches/ref_pmu/{name}.sp"
+                    for name in ("op", "tc", "psrr", "startup", "line", "noise", "loop"))
 ARRAY_VIEWS = ("xschem/hbt_array/hbt_array.sch",
                "xschem/hbt_array/hbt_array.sym",
                "layout/hbt_array/placement.tcl")
@@ -241,12 +243,13 @@ def misses(allowed):
 def test_a_run_with_allow_miss_writes_every_view(allowed, report):
     report(f"size ref --allow-miss took {allowed.seconds:.1f} s")
     assert allowed.status == 0, allowed.stderr
-    assert listing(allowed.folder) == sorted(CELL_VIEWS + ARRAY_VIEWS)
+    views = CELL_VIEWS + BENCH_VIEWS + ARRAY_VIEWS
+    assert listing(allowed.folder) == sorted(views)
     wrote = [line for line in allowed.stdout.splitlines() if line.startswith("wrote ")]
-    assert wrote == [f"wrote {allowed.folder / name}" for name in CELL_VIEWS + ARRAY_VIEWS]
+    assert wrote == [f"wrote {allowed.folder / name}" for name in views]
 
 
-@pytest.mark.parametrize("name", CELL_VIEWS)
+@pytest.mark.parametrize("name", CELL_VIEWS + BENCH_VIEWS)
 def test_each_view_begins_with_the_command(name, allowed):
     first = (allowed.folder / name).read_text().splitlines()[0]
     assert f"by {COMMAND};" in first, first

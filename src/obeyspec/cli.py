@@ -3,11 +3,10 @@
 import argparse
 import sys
 
-from obeyspec import array, characterise, core, kit, mosfet, ngspice, reference, spec
+from obeyspec import (array, characterise, core, kit, mosfet, ngspice, reference, spec,
+                      verify)
 
-PLANNED = {
-    "verify": "runs signoff sim on every bench of a cell",
-}
+PLANNED = {}
 DEVICE_DATA = "tests/cases/npn13G2.toml"
 
 
@@ -70,6 +69,10 @@ def run_size_ref(arguments):
     return 0
 
 
+def run_verify(arguments):
+    return verify.verify(arguments.cell, arguments.corners, arguments.mc, arguments.seed)
+
+
 def run_planned(command):
     # say plainly that nothing was done, so that no script mistakes this for a result
     print(f"obeyspec {command} is not built yet; nothing was run or written", file=sys.stderr)
@@ -120,6 +123,17 @@ def parser():
     # main answers size bias before parsing; this entry only lists it in the help
     kinds.add_parser("bias", help="sizes the bias cell (not built yet)")
 
+    # the benches of a cell, judged by signoff sim
+    checker = commands.add_parser("verify", help="runs signoff sim on every bench of a cell")
+    checker.add_argument("cell", help="the cell, such as ref_pmu or hbt_array")
+    checker.add_argument("--corners", help="corners of the configuration, with commas between "
+                         "them, such as typ,slow,fast (default each row's own)")
+    checker.add_argument("--mc", help="Monte Carlo samples for the rows that have any; 0 leaves "
+                         "those rows out (default each row's own)")
+    checker.add_argument("--seed", help="another draw of the samples, 1 or more "
+                         "(default signoff's first draw)")
+    checker.set_defaults(handler=run_verify)
+
     # commands of later issues, listed in the help only
     for name, summary in PLANNED.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
@@ -147,7 +161,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (array.ArrayError, characterise.CharacteriseError, kit.KitError,
             ngspice.NgspiceError, spec.SpecError, core.CoreError, reference.SizingError,
-            mosfet.MosfetError, OSError) as error:
+            mosfet.MosfetError, verify.VerifyError, OSError) as error:
         command = " ".join(filter(None, (arguments.command, getattr(arguments, "kind", None))))
         print(f"obeyspec {command}: {error}", file=sys.stderr)
         return 2

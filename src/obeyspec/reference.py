@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from obeyspec import amplifier, array, bandgap, core, kit, mosfet, spread
+from obeyspec import amplifier, array, bandgap, benches, core, kit, mosfet, spread
 from obeyspec.render import render, write_text
 
 # design targets of the first sizing
@@ -35,6 +35,7 @@ SENSE_DIODE = (0.5e-6, 5e-6)
 SENSE_MIRROR = (1e-6, 5e-6)
 PULL_UP = (0.3e-6, 600e-6)
 STARTER = (0.3e-6, 50e-6)
+STARTER_VDS = 0.6   # vbc in a dead-zone state
 SECOND_LENGTH = 10e-6
 LOAD_LENGTHS = (8e-6, 12e-6, 16e-6, 20e-6, 24e-6, 32e-6, 40e-6)
 CAP_SIDES = tuple(side * 1e-6 for side in range(14, 62, 2))
@@ -105,6 +106,16 @@ def condition_key(corner, celsius, vdd=None):
     holds at every supply (a dot would nest tables)."""
     supply = "" if vdd is None else f"_{vdd:.1f}".replace(".", "v")
     return f"{corner}{supply}_{celsius:g}c"
+
+
+def starter_too_weak(starter, branch):
+    """The starter, fully on, must carry the whole branch current, so that with the
+    amplifier's second stage off the core is driven out of the dead zone."""
+    if not (isinstance(starter, float) and isinstance(branch, float)
+            and starter >= 0 and branch > 0):
+        raise SizingError(f"start-up check: starter {starter!r} A and branch {branch!r} A "
+                          f"must be a current and a positive current")
+    return starter < branch
 
 
 def second_size(width, length):
@@ -227,6 +238,8 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                                           current=current))
             for vdd in (spec.vdd_min, spec.vdd_nominal, spec.vdd_max):
                 biases.append(mosfet.Bias(f"pull_up{vdd:g}", "pmos", *PULL_UP, vdd, vgs=vdd))
+            biases.append(mosfet.Bias("starter", "nmos", *STARTER, STARTER_VDS,
+                                      vgs=spec.vdd_min))
             probes[corner, celsius] = (state, mosfet.probe(kit_root, corner, celsius, biases,
                                                            Path(folder) / "mos"))
 
@@ -358,11 +371,17 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                                 f"outside 0.1 to {VCE_LIMIT:g} V")
             q3 = Q3_DEVICES * state.device_current
             sense = q3 * (SENSE_MIRROR[0] / SENSE_MIRROR[1]) / (SENSE_DIODE[0] / SENSE_DIODE[1])
+            starter = points["starter"].ids
+            if starter_too_weak(starter, state.i_branch):
+                design.miss(f"start-up device carries {starter * 1e6:.2f} uA at {corner}, "
+                            f"{celsius:g} C, less than the branch current "
+                            f"{state.i_branch * 1e6:.2f} uA")
             for vdd in (spec.vdd_min, spec.vdd_max):
                 threshold = points[f"pull_up{vdd:g}"].ids
                 startup_rows.append([corner, f"{vdd:g}", f"{celsius:g}",
                                      f"{threshold * 1e9:.1f}", f"{sense * 1e9:.1f}",
-                                     f"{sense / threshold:.2f}"])
+                                     f"{sense / threshold:.2f}", f"{starter * 1e6:.2f}",
+                                     f"{state.i_branch * 1e6:.2f}"])
                 if sense < 1.5 * threshold:
                     design.miss(f"start-up sense {sense * 1e9:.1f} nA less than 1.5 times its "
                                 f"threshold {threshold * 1e9:.1f} nA at {corner}, {vdd:g} V, "
@@ -377,7 +396,8 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                  ["corner", "T (C)", "Q1", "Q2", "Q3"], vce_rows)
     design.table("Start-up: threshold of the pull-up against the sensed Q3 copy at the "
                  "operating point (0 A in the zero-current state)",
-                 ["corner", "vdd (V)", "T (C)", "threshold (nA)", "sense (nA)", "ratio"],
+                 ["corner", "vdd (V)", "T (C)", "threshold (nA)", "sense (nA)", "ratio",
+                  "starter on (uA)", "branch (uA)"],
                  startup_rows)
     design.table("Supply current: five mirror units (D, A, B, C, tail), the Q3 copy twice, "
                  "the start-up pull-up", ["corner", "vdd (V)", "T (C)", "unit (uA)",
@@ -476,11 +496,18 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                              for key, value in loop_values.items()}
     design.values["supply"] = dict(fast_max_hot_a=worst_supply, target_a=SUPPLY_TARGET)
 
-    # starting values for the benches' .nodeset at typ, nominal supply, 27 C
+    # starting values for the benches' .nodeset at typ, 27 C; nodes that follow the supply are
+    # given as drops below vdd, so that one deck starts well at every supply
     state, points = probes["typ", 27.0]
+    vbp_drop = state.i_branch * rs + points["unit"].vgs
     design.values["nodeset"] = dict(
-        vbp_v=spec.vdd_nominal - state.i_branch * rs - points["unit"].vgs,
-        vo1_v=points[f"second{chosen}"].vgs)
+        vbp_v=spec.vdd_nominal - vbp_drop, vbp_below_vdd_v=vbp_drop,
+        source_below_vdd_v=state.i_branch * rs,
+        vbc_below_vdd_v=vbp_drop + points["cascode"].vgs,
+        vbpp_below_vdd_v=points["ptat_diode"].vgs,
+        vo1_v=points[f"second{chosen}"].vgs, d1_v=points[f"load{chosen}"].vgs,
+        tail_v=state.vbe1 + points["pair"].vgs, va_v=state.vbe1, vb_v=state.vbe1,
+        vq2_v=state.vbe1 - state.dvbe, vref_v=state.vref)
     design.values["psrr"] = dict(branch_db=branch_psrr, loop_db=loop_psrr)
     return design
 
@@ -673,6 +700,7 @@ def write(design, root, command):
                                                       name=cell, params=layout_params(design)),
     }
     written = [write_text(path, text) for path, text in texts.items()]
+    written += benches.write(design, root, command)
 
     # the array at the side chosen here, with the existing generator
     command_array = f"obeyspec array --side {design.values['array']['side']}"

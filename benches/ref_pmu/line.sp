@@ -1,0 +1,67 @@
+* line bench of ref_pmu, slope of vref from 3.0 to 3.6 V, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
+* supply, swept below from 3.0 V, and the cell
+Vdd vdd 0 DC 3.0
+Xdut vdd 0 vref vbp vbpp ref_pmu
+
+* start from the intended operating point; the walk below moves these values, and shunts
+* of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
+.option rshunt=1e13
+.param start_vbp={3.0 - 1.5370} start_vbc={3.0 - 2.2690} start_vbpp={3.0 - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993 start_drop=0.2996
+.nodeset v(vbp)={start_vbp} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+
+.control
+set num_threads=1
+* walk the operating point from 27 C to this temperature, each step starting from the last,
+* since a point found from the 27 C values at -40 C can land in the dead zone
+if $temp ne 27
+  let step = ($temp - 27) / 20
+  dc temp 27 $temp $&step
+  let last = length(v(vref)) - 1
+else
+  * two points, since ngspice will not index the vectors of a one-point sweep
+  dc temp 27 28 1
+  let last = 0
+end
+
+* start the analysis below from where the walk ended
+let walked = (v(vbp))[last]
+alterparam start_vbp = $&walked
+let walked = (v(xdut.vbc))[last]
+alterparam start_vbc = $&walked
+let walked = (v(vbpp))[last]
+alterparam start_vbpp = $&walked
+let walked = (v(xdut.vo1))[last]
+alterparam start_vo1 = $&walked
+let walked = (v(xdut.d1))[last]
+alterparam start_d1 = $&walked
+let walked = (v(xdut.tail))[last]
+alterparam start_tail = $&walked
+let walked = (v(xdut.va))[last]
+alterparam start_va = $&walked
+let walked = (v(xdut.vb))[last]
+alterparam start_vb = $&walked
+let walked = (v(xdut.vq2))[last]
+alterparam start_vq2 = $&walked
+let walked = (v(vref))[last]
+alterparam start_vref = $&walked
+let walked = (v(vdd) - v(xdut.sd))[last]
+alterparam start_drop = $&walked
+reset
+
+dc Vdd 3.0 3.6 0.05
+let vref = v(vref)
+let last = length(vref) - 1
+let headroom = v(vdd) - v(vbpp)
+let lowest_headroom = vecmin(headroom)
+let lowest = vecmin(vref)
+let highest = vecmax(vref)
+echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&lowest_headroom V"
+let line_mv_per_v = (vref[last] - vref[0]) / (v(vdd)[last] - v(vdd)[0]) * 1000
+if (lowest_headroom gt 0.5) & (lowest gt 0.5) & (highest lt 0.7)
+  echo "line_mv_per_v = $&line_mv_per_v"
+else
+  echo "line: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+end
+.endc
+
+.end

@@ -1,0 +1,75 @@
+# Bench decks of the reference
+
+from pathlib import Path
+
+from obeyspec.render import render, write_text
+
+BENCHES = ("op", "tc", "psrr", "startup", "line", "noise", "loop")
+PORTS = "vdd 0 vref vbp vbpp"
+# time simulated after the supply ramp ends; the start-up row allows 100 us
+WINDOW = 300e-6
+
+
+def nodeset(values, inner="xdut.", loop=False, supply="vdd"):
+    """The starting values from the design's [nodeset] table, as (parameter, node, value,
+    probe); node is None for a value that only sets others. Nodes that follow the supply
+    are written as drops below it."""
+    first = "loop_out" if loop else f"{inner}vo1"
+    entries = [("start_vbp", "vbp", f"{{{supply} - {values['vbp_below_vdd_v']:.4f}}}"),
+               ("start_vbc", f"{inner}vbc", f"{{{supply} - {values['vbc_below_vdd_v']:.4f}}}"),
+               ("start_vbpp", "vbpp", f"{{{supply} - {values['vbpp_below_vdd_v']:.4f}}}"),
+               ("start_vo1", first, f"{values['vo1_v']:.4f}"),
+               ("start_d1", f"{inner}d1", f"{values['d1_v']:.4f}"),
+               ("start_tail", f"{inner}tail", f"{values['tail_v']:.4f}"),
+               ("start_va", f"{inner}va", f"{values['va_v']:.4f}"),
+               ("start_vb", f"{inner}vb", f"{values['vb_v']:.4f}"),
+               ("start_vq2", f"{inner}vq2", f"{values['vq2_v']:.4f}"),
+               ("start_vref", "vref", f"{values['vref_v']:.4f}")]
+    nodes = [(name, node, value, f"v({node})") for name, node, value in entries]
+    nodes.append(("start_drop", None, f"{values['source_below_vdd_v']:.4f}",
+                  f"v(vdd) - v({inner}sd)"))
+    return nodes
+
+
+def bias_load(design):
+    """The bias cell's estimated load on vbp: its mirror units, gates on vbp, drains into a
+    resistor that stands for the rest of the cell."""
+    units = design.values["compensation"]["bias_units_on_vbp"]
+    width, length = design.values["devices"]["unit"]
+    lines = [f"XLOAD{index} bias_load vbp vdd vdd sg13_hv_pmos w={width * 1e6:g}u "
+             f"l={length * 1e6:g}u ng=1 m=1" for index in range(units)]
+    lines.append("RLOAD bias_load 0 100k")
+    return "\n".join(lines)
+
+
+def deck(name, cell, command, dut, nodes, load=""):
+    """One bench deck; dut holds the lines that place the circuit under test, and nodes the
+    starting values as (parameter, node, value, probe)."""
+    if name not in BENCHES:
+        raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
+    return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,
+                  nodes=nodes, window=f"{WINDOW:g}", load=load)
+
+
+def decks(design, command):
+    """Every bench of the reference, by file name."""
+    cell = design.name
+    values = design.values["nodeset"]
+    dut = f"Xdut {PORTS} {cell}"
+    texts = {}
+    for name in BENCHES:
+        if name == "loop":
+            texts[name] = deck(name, cell, command, f"Xdut {PORTS} loop_out loop_in {cell}_loop",
+                               nodeset(values, loop=True), load=bias_load(design))
+        elif name == "line":
+            # the line bench sweeps its supply up from 3.0 V, so it starts there
+            texts[name] = deck(name, cell, command, dut, nodeset(values, supply="3.0"))
+        else:
+            texts[name] = deck(name, cell, command, dut, nodeset(values))
+    return texts
+
+
+def write(design, root, command):
+    folder = Path(root) / "benches" / design.name
+    return [write_text(folder / f"{name}.sp", text)
+            for name, text in decks(design, command).items()]

@@ -1,0 +1,25 @@
+* noise bench of {{ cell }}, output noise from 0.1 to 10 Hz, written by {{ command }}; run it again rather than editing this file
+{% import "bench_macros.j2" as m %}
+* supply, the noise analysis's input source, and the cell
+Vdd vdd 0 DC {vdd} AC 1
+{{ dut }}
+
+{{ m.start(nodes) }}
+
+.control
+set num_threads=1
+{{ m.walk(nodes, true) }}
+op
+{{ m.guard("noise") }}
+* integrate the output noise; the totals land in the second plot of the analysis
+noise v(vref) Vdd dec 40 0.1 10
+{{ m.recall() }}
+let vn_uvrms = onoise_total * 1e6
+if running
+  echo "vn_uvrms = $&vn_uvrms"
+else
+  {{ m.stuck("noise") }}
+end
+.endc
+
+.end

@@ -1,0 +1,24 @@
+* psrr bench of {{ cell }}, 1 V of ripple on vdd at 1 kHz and no load on vref, written by {{ command }}; run it again rather than editing this file
+{% import "bench_macros.j2" as m %}
+* supply with the ripple, and the cell
+Vdd vdd 0 DC {vdd} AC 1
+{{ dut }}
+
+{{ m.start(nodes) }}
+
+.control
+set num_threads=1
+{{ m.walk(nodes, true) }}
+op
+{{ m.guard("psrr") }}
+ac lin 1 1k 1k
+{{ m.recall() }}
+let psrr_db = -db(v(vref))
+if running
+  echo "psrr_db = $&psrr_db"
+else
+  {{ m.stuck("psrr") }}
+end
+.endc
+
+.end

@@ -1,0 +1,73 @@
+* startup bench of {{ cell }}, settle time after a supply ramp from 0 V, written by {{ command }}; run it again rather than editing this file
+{% import "bench_macros.j2" as m %}
+* supply ramp from 0 V in {ramp}; the DC value serves the operating point
+Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+{{ dut }}
+
+* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating point)
+Shold vdd vbp hold 0 holdswitch
+Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1e-9} 0)
+.model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
+
+* the ramp time, read back in .control
+Vramp ramp_time 0 DC {ramp}
+Rramp ramp_time 0 1k
+
+{{ m.start(nodes) }}
+
+.control
+set num_threads=1
+
+* operating point of this sample at the final supply and this temperature, the hold
+* switch open, from the walk's last step
+{{ m.walk(nodes, false) }}
+{{ m.guard("startup", "[last]") }}
+let ramp = v(ramp_time)[last]
+set operating_text = "$&vref $&ramp $&running"
+
+* ramp the supply; the transient's own operating point, with vdd at 0 V, puts every node
+* at 0 V (uic would do the same, but the HBT model fails its first step from it)
+let stop = ramp + {{ window }}
+let most = stop / 4000
+tran 1n $&stop 0 $&most
+
+* the last time after the ramp's end at which vref lies outside the 1 % band
+let operating = vector(3)
+compose operating values $operating_text
+let vop = operating[0]
+let ramp = operating[1]
+let band = 0.01 * vop
+let t = time
+let vr = v(vref)
+let last = length(t) - 1
+let flagged = (t ge ramp) & (abs(vr - vop) gt band)
+let marked = flagged * (vector(length(t)) + 1)
+let k = vecmax(marked) - 1
+let end_headroom = v(vdd)[last] - v(vbpp)[last]
+let end_vref = vr[last]
+echo "startup: operating vref $&vop V, at the end vref $&end_vref V and vdd - vbpp $&end_headroom V"
+if operating[2] = 0
+  {{ m.stuck("startup") }}
+else
+  if (k ge last) | (end_headroom le 0.5)
+    echo "startup: vref is outside the 1 % band or the diode carries no current when the run ends, so no figure is printed"
+  else
+    if k lt 0
+      let settle_us = 0
+    else
+      * interpolate to the band's edge between the last point outside and the next
+      let before = vr[k] - vop
+      let after = vr[k + 1] - vop
+      let edge = band
+      if before lt 0
+        let edge = -band
+      end
+      let crossing = t[k] + (edge - before) / (after - before) * (t[k + 1] - t[k])
+      let settle_us = (crossing - ramp) * 1e6
+    end
+    echo "settle_us = $&settle_us"
+  end
+end
+.endc
+
+.end

@@ -50,15 +50,15 @@ Two parts of the usual flow do not serve this project, and something else stands
 |---|---|---|
 | `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared; `--out` writes under another root |
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
-| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | sizes the reference and prints its hand analysis; exits 1 when a figure misses its target, unless `--allow-miss` is given | `design/ref_pmu.toml`, `xschem/ref_pmu/ref_pmu.sch` and `.sym`, `layout/ref_pmu/params.tcl`, and the `hbt_array` views at the chosen side |
-| `obeyspec verify` | not built yet | says so, writes nothing and exits non-zero |
+| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | sizes the reference and prints its hand analysis; exits 1 when a figure misses its target, unless `--allow-miss` is given | `design/ref_pmu.toml`, `xschem/ref_pmu/ref_pmu.sch` and `.sym`, `layout/ref_pmu/params.tcl`, the benches `benches/ref_pmu/*.sp`, and the `hbt_array` views at the chosen side |
+| `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)); signoff's output and exit code are the result |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
 Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
 
 ## The cell hbt_array
 
-The array is a 3 x 3 grid of units, and every unit is 5 x 5 npn13G2 devices (M = 25). Q1 is the centre unit and Q2 is the eight units around it (200 devices), so both share one centroid. A ring of 64 dummy devices, with collector, base and emitter on `vss`, surrounds the grid, and a closed ptap guard ring surrounds the dummies. That makes 17 x 17 device sites and 289 devices in all.
+The array is a 3 x 3 grid of units, and every unit is 5 x 5 npn13G2 devices (M = 25). Q1 is the centre unit and Q2 is the eight units around it (200 devices), so both share one centroid. A ring of 64 dummy devices, with collector, base and emitter on `vss`, surrounds the grid, and a closed ptap guard ring surrounds the dummies. That makes 17 x 17 device sites and 289 devices in all. The dummies are drawn in the layout only. LVS drops devices whose terminals are all on one net, and in the schematic their zero-bias devices gave the HBT model NaN on the first Newton step of the reference's operating points.
 
 The kit's `npn13G2` cell is placed at a pitch of 5.8 x 6.21 um instead of its 6.7 x 7.11 um outline. At this pitch the substrate ring of each device lies on its neighbour's, and the shared rings carry contacts and a Metal1 grid to `vss`.
 
@@ -134,7 +134,58 @@ The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_s
 
 The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. With the load devices made large for a low offset (20/40 um), the mirror pole lies near 300 kHz, and this path costs about 30 degrees at the unity-gain frequency.
 
-Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (46 to 53 dB) and the phase margin (10 to 22 degrees) miss 55 dB and 45 degrees at every corner, and so does the PSRR estimate (41.9 dB at typ), so the row `release:command:size_ref:vbp_pole` stays open. Smaller load devices raise the margin to about 30 to 44 degrees in the model but give an offset of 0.6 to 1.1 mV and a block spread of 0.93 to 1.35 %, so the amplifier needs another form of load or tail before both hold. In a scratch copy of the tool on 2026-12-25, a low-pass filter of 4 Mohm (rhigh) and 1 pF ahead of the tail's gate raised the simulated margin at typ, 27 C from 18.8 to 27.5 degrees at 54.8 dB, against 38.6 degrees from the model, but one operating point of the R2 sweep then failed to converge, so the filter is not in the tool yet. The area estimate before routing is about 37,300 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (46 to 53 dB) and the phase margin (10 to 22 degrees) miss 55 dB and 45 degrees at every corner, so the row `release:command:size_ref:vbp_pole` stays open. The tool's PSRR estimate (41.9 dB at typ) misses too, but it counts the loop alone, and the psrr bench measures 84.8 dB or more, because the cascoded branches keep the supply out of vref. The start-up device (0.3/50 um) carries only 0.6 to 1.3 uA when fully on, less than the branch current, so the tool lists it as a miss (see [Benches](#benches)). Smaller load devices raise the margin to about 30 to 44 degrees in the model but give an offset of 0.6 to 1.1 mV and a block spread of 0.93 to 1.35 %, so the amplifier needs another form of load or tail before both hold. In a scratch copy of the tool on 2026-12-25, a low-pass filter of 4 Mohm (rhigh) and 1 pF ahead of the tail's gate raised the simulated margin at typ, 27 C from 18.8 to 27.5 degrees at 54.8 dB, against 38.6 degrees from the model, but one operating point of the R2 sweep then failed to converge, so the filter is not in the tool yet. The area estimate before routing is about 37,300 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+
+## Benches
+
+`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/ref_pmu/`, and `signoff/ref_pmu.toml` lists each as a `[[bench]]` of the cell `ref_pmu`, which has its schematic and no layout yet. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `op` | operating point | `vref` (V), `idd_ua` (supply current) |
+| `tc` | `.dc temp` from 27 C up to 125 C and down to -40 C in 1 C steps | `tc_ppm`, (max - min) / (vref at 27 C x 165 C) x 1e6 |
+| `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at 1 kHz |
+| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends | `settle_us` |
+| `line` | `.dc` of `vdd` from 3.0 to 3.6 V | `line_mv_per_v`, the slope of vref |
+| `noise` | `.noise` from 0.1 to 10 Hz | `vn_uvrms` |
+| `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at 1 kHz, `unity_hz`, `phase_margin_deg` |
+
+Every bench prints no figure unless `vdd - v(vbpp)` is above 0.5 V and vref lies between 0.5 and 0.7 V, so a stuck circuit can never pass. `settle_us` is the last time after the end of the ramp at which vref lies outside 1 % of the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
+
+The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `ref_pmu_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/ref_pmu/loop.sp` on the copy.
+
+Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from 27 C to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. Found straight from the 27 C values, the operating point at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples, and a few samples failed to converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+
+Run every bench of the cell with
+
+```sh
+make
+.venv/bin/obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11
+```
+
+`verify` prints the `signoff sim` command that it runs (with `--schematic` while the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
+
+### Figures on the schematic
+
+`signoff run signoff/ref_pmu.toml` on 2026-12-25 judged every row of `ref_pmu` on the schematic.
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| tc | 100 ppm/C or less | 38.2 ppm/C (typ 18.4, fast 10.3) | slow, 3.6 V |
+| spread | sigma/mean 1 % or less | 0.794 % (0.629 % at 27 C, 0.534 % at -40 C) | typ, 125 C, 40 samples |
+| supply_current | 15 uA or less | 12.70 uA | fast, 3.6 V, 125 C |
+| psrr | 45 dB or more | 84.8 dB | slow, 3.0 V, 125 C |
+| startup | 100 us or less | 40.7 us | slow, held, 1 us ramp, 3.0 V, -40 C |
+| startup_mc | 100 us or less | 32.9 us (from 28.9 us) | typ, held, 1 us ramp, 3.0 V, -40 C, 40 samples |
+| vref (stretch) | none | 0.59925 V at typ (0.59732 to 0.60239 V over the corners) | 3.3 V, 27 C |
+| line (stretch) | none | 0.0039 to 0.0076 mV/V | 3.0 to 3.6 V |
+| noise (stretch) | 20 uVrms or less | 27.7 uVrms, missed | slow, 3.3 V, 27 C |
+| loop_gain (own, stretch) | 55 dB or more | 45.1 dB, missed (up to 53.9 dB) | slow, 3.0 V, 125 C |
+| loop_margin (own, stretch) | 45 degrees or more | 6.9 degrees, missed (up to 32.6 degrees) | fast, 3.6 V, -40 C |
+
+The locked rows stand on the pending list until they hold after extraction. The two loop rows of the project's own are stretch rows for now. They are printed on every run, and `release:command:size_ref:vbp_pole` stays open with these figures until the compensation meets them. The noise row misses by 38 %, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
+
+The tests in `tests/test_benches.py` run each deck's own measurement on ideal cells with answers worked by hand (an RC settling before and after the ramp's end and a slow tail, a resistor with set tc1 and tc2, a resistive divider, a resistor's thermal noise, a two-pole amplifier, and cells stuck at 0.3 V or with no diode current). `tests/test_startup_checks.py` runs the start-up bench on copies of the schematic with 3 sigma of offset (0.89 mV) of each sign in series with MP2's gate (both settle) and with the pair's gates exchanged (no figure), and the op bench on a copy without Q1 (no figure).
 
 ## The characterised device
 
