@@ -23,19 +23,19 @@ Findings
      - high
      - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
      - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
-     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5), with an array term of 0.650 % and a budget total of about 0.81 %. ``test_the_prediction_lies_within_15_percent_of_the_monte_carlo`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.648 % against 0.678 % on 2026-12-25). On the schematic the locked ``spread`` row gave 0.794 % at 125 C (40 samples, 3.0 and 3.6 V) in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25. The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
+     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5), with an array term of 0.650 % and a budget total of about 0.81 %. ``test_the_prediction_lies_within_15_percent_of_the_monte_carlo`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.648 % against 0.678 % on 2026-12-25). On the schematic the locked ``spread`` row gave 0.585 % at 125 C (40 samples, 3.0 and 3.6 V) in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25. The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
    * - 2
      - The other spread terms were understated.
      - high
      - The amplifier offset reaches vref with a gain of about 5.2, not 4.1. Mirror pairs of 198 um2 give 0.29 %, not 0.2 %. Segments of rppd 0.5 um wide give about 1 % each. All terms but the array came to 0.65 % at 27 C.
      - Count the load in the offset gain (5.2), degenerate the mirrors by about 0.3 V and cut resistors from segments of 1 um or more.
-     - ``size ref`` prints the spread budget (0.770 % at 125 C, with 0.299 % for the offset, 0.271 % for the mirror pairs and 0.084 % for the resistors). The ``spread`` row on the schematic measured 0.794 % at 125 C, 0.629 % at 27 C and 0.534 % at -40 C (``doc/spread_attempts.md``). The terms are not held one by one.
+     - ``size ref`` prints the spread budget (0.770 % at 125 C, with 0.299 % for the offset, 0.271 % for the mirror pairs and 0.084 % for the resistors). The ``spread`` row on the schematic measured 0.585 % at 125 C, 0.483 % at 27 C and 0.423 % at -40 C (``doc/spread_attempts.md``, which also holds an earlier draw of 0.794 %). The terms are not held one by one.
    * - 3
      - The start-up released on the branch current, which cannot see the Banba dead zone.
      - high
      - At -40 C, below 1.27 uA of 2.39 uA both diodes are off and va - vb is under 62 uV. An offset of -0.4 mV then parks vref at about 0.12 to 0.3 V.
      - Sense the Q3 copy of the diode current (picoamps when stuck, about 120 nA when running).
-     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 28.9 to 32.9 us). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV) of each sign in series with MP2's gate, and both settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` now lists that as a miss. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs, so it is not in the tool. The benches walk their operating point from 27 C instead.
+     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 36.4 to 40.1 us). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV) of each sign in series with MP2's gate, and both settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` now lists that as a miss. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs, so it is not in the tool. The benches walk their operating point from 27 C instead.
    * - 4
      - A DC bench can print figures from a stuck state.
      - high
@@ -47,7 +47,7 @@ Findings
      - high
      - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
      - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
-     - In part. The locked ``psrr`` row passes on the schematic at every corner (84.8 to 94.2 dB), because the cascoded branches keep the supply out of vref whatever the loop gain. The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner (see case 1 below, which replaced this fix).
+     - In part. The locked ``psrr`` row passes on the schematic at every corner (80.2 to 92.3 dB), because the cascoded branches keep the supply out of vref whatever the loop gain. The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner (see case 1 below, which replaced this fix).
    * - 6
      - The zero-TC ratio taken from a constant-current slope is wrong.
      - medium
@@ -59,7 +59,7 @@ Findings
      - medium
      - At a VCE of 2.1 to 2.9 V and 125 C, -5.6 to -33.7 nA flow into va. Vref moves by +0.14 to +0.8 %, PSRR is capped near 48.8 dB and the TC costs about 26 ppm/C.
      - An hv NMOS cascode holds VCE at 0.8 V or less. The tool checks that VCE of every npn13G2 stays below 1 V at every corner.
-     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.56 to 0.89 V. On the schematic the locked ``psrr`` row passes (84.8 dB or more) and so does the ``tc`` row (10.3 to 38.2 ppm/C).
+     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.56 to 0.89 V. On the schematic the locked ``psrr`` row passes (80.2 dB or more) and so does the ``tc`` row (10.3 to 38.2 ppm/C).
    * - 8
      - Swapping the amplifier inputs cannot fail the TC row.
      - medium
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (49.9 dB and 15.4 degrees against 50.0 dB and 18.8 degrees at typ, 27 C). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp`` and measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. Both targets miss everywhere, because the self-biased tail feeds the pair past the slow NMOS mirror, so the row stays open. ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
+     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.9 dB and 73.2 degrees against 47.0 dB and 66.0 degrees at typ, 27 C). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB, so the row stays open for the loop gain. ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - ``release:command:size_ref:vbp_pole``
    * - 2

@@ -156,6 +156,20 @@ def test_line_mv_per_v_is_the_tap(tmp_path, report):
     assert values["line_mv_per_v"] == pytest.approx(hand, rel=1e-3)
 
 
+@pytest.mark.parametrize("supply", [3.0, 3.3, 3.6])
+@pytest.mark.parametrize("slope", [-0.1, 0.05])
+def test_line_mv_per_v_from_either_end_and_the_middle(supply, slope, tmp_path, report):
+    # vref = 0.6 + slope (vdd - 3.3), so both sweeps run from 3.3 V and one from either end
+    subcircuit = cell(f"Evref vref offset vdd vss {slope}",
+                      f"Voffset offset vss DC {0.6 - slope * 3.3}",
+                      "Rbpp vbpp vss 10k", "Rbp vbp vss 100k")
+    values, _ = simulate(tmp_path, "line", subcircuit, expect=["line_mv_per_v"],
+                         parameters=(f".param vdd={supply}",))
+    report(f"slope {slope * 1000:g} mV/V from {supply} V: line_mv_per_v = "
+           f"{values['line_mv_per_v']:.4f}")
+    assert values["line_mv_per_v"] == pytest.approx(slope * 1000, rel=1e-4)
+
+
 # ---------------------------------------------------------------- vn_uvrms
 
 def test_vn_uvrms_is_the_resistor_noise(tmp_path, report):

@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from obeyspec import kit, ngspice
+from obeyspec import benches, kit, ngspice
 
 NETLIST = "build/netlist/ref_pmu.spice"
 DESIGN = "design/ref_pmu.toml"
@@ -29,10 +29,13 @@ def netlist(repo_root):
 def deck(netlist_text, design, corner, vdd, control, extra=""):
     """A deck of the cell alone from a copy of the netlist, with the design's nodeset."""
     root = kit.root()
-    nodeset = design["nodeset"]
+    nodes = benches.nodeset(design["nodeset"])
+    starts = " ".join(f"{name}={value}" for name, _, value, _ in nodes)
+    sets = " ".join(f"v({node})={{{name}}}" for name, node, _, _ in nodes if node)
     lines = [f"* ref_pmu at {corner}, {vdd} V"] + kit.corner_lines(root, corner)
-    lines += [netlist_text, f"Vdd vdd 0 {vdd}", "Xdut vdd 0 vref vbp vbpp ref_pmu", extra,
-              f".nodeset v(vbp)={nodeset['vbp_v']:.4f} v(xdut.vo1)={nodeset['vo1_v']:.4f}",
+    lines += [netlist_text, f".param vdd={vdd}", "Vdd vdd 0 {vdd}",
+              "Xdut vdd 0 vref vbp vbpp ref_pmu", extra,
+              ".option rshunt=1e13", f".param {starts}", f".nodeset {sets}",
               ".control", "set num_threads=1", "option temp=27", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 

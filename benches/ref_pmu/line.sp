@@ -1,13 +1,13 @@
 * line bench of ref_pmu, slope of vref from 3.0 to 3.6 V, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
-* supply, swept below from 3.0 V, and the cell
-Vdd vdd 0 DC 3.0
+* supply, swept below from its own value up to 3.6 V and down to 3.0 V, and the cell
+Vdd vdd 0 DC {vdd}
 Xdut vdd 0 vref vbp vbpp ref_pmu
 
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={3.0 - 1.5370} start_vbc={3.0 - 2.2690} start_vbpp={3.0 - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993 start_drop=0.2996
-.nodeset v(vbp)={start_vbp} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+.param start_vbp={vdd - 1.5370} start_vbt={vdd - 1.5370} start_vbc={vdd - 2.2690} start_vbpp={vdd - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993 start_drop=0.2996
+.nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 .control
 set num_threads=1
@@ -23,9 +23,31 @@ else
   let last = 0
 end
 
+* the walk's last step stands for a sweep that has no points beyond it
+let supply = v(vdd)[last]
+let here = v(vref)[last]
+let headroom = v(vdd)[last] - v(vbpp)[last]
+let up_step = (3.6 - supply) / 6
+let down_step = (3.0 - supply) / 6
+set supply_text = "$&supply"
+set up_text = "$&up_step"
+set down_text = "$&down_step"
+set up_change = 0
+set up_span = 0
+set up_lowest = "$&here"
+set up_highest = "$&here"
+set up_least = "$&headroom"
+set down_change = 0
+set down_span = 0
+set down_lowest = "$&here"
+set down_highest = "$&here"
+set down_least = "$&headroom"
+
 * start the analysis below from where the walk ended
 let walked = (v(vbp))[last]
 alterparam start_vbp = $&walked
+let walked = (v(xdut.vbt))[last]
+alterparam start_vbt = $&walked
 let walked = (v(xdut.vbc))[last]
 alterparam start_vbc = $&walked
 let walked = (v(vbpp))[last]
@@ -48,16 +70,55 @@ let walked = (v(vdd) - v(xdut.sd))[last]
 alterparam start_drop = $&walked
 reset
 
-dc Vdd 3.0 3.6 0.05
-let vref = v(vref)
-let last = length(vref) - 1
-let headroom = v(vdd) - v(vbpp)
-let lowest_headroom = vecmin(headroom)
-let lowest = vecmin(vref)
-let highest = vecmax(vref)
-echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&lowest_headroom V"
-let line_mv_per_v = (vref[last] - vref[0]) / (v(vdd)[last] - v(vdd)[0]) * 1000
-if (lowest_headroom gt 0.5) & (lowest gt 0.5) & (highest lt 0.7)
+* sweep from the supply up to 3.6 V and down to 3.0 V, each sweep starting from the walk's
+* last step; every figure goes into a variable of its own, because compose would read a
+* minus sign between two numbers as a subtraction
+if $up_text gt 1e-4
+  dc Vdd $supply_text 3.6 $up_text
+  let n = length(v(vref)) - 1
+  let change = (v(vref)[n] - v(vref)[0]) * 1e6
+  let span = v(vdd)[n] - v(vdd)[0]
+  let lowest = vecmin(v(vref))
+  let highest = vecmax(v(vref))
+  let least = vecmin(v(vdd) - v(vbpp))
+  set up_change = "$&change"
+  set up_span = "$&span"
+  set up_lowest = "$&lowest"
+  set up_highest = "$&highest"
+  set up_least = "$&least"
+end
+if $down_text lt -1e-4
+  dc Vdd $supply_text 3.0 $down_text
+  let n = length(v(vref)) - 1
+  let change = (v(vref)[n] - v(vref)[0]) * 1e6
+  let span = v(vdd)[n] - v(vdd)[0]
+  let lowest = vecmin(v(vref))
+  let highest = vecmax(v(vref))
+  let least = vecmin(v(vdd) - v(vbpp))
+  set down_change = "$&change"
+  set down_span = "$&span"
+  set down_lowest = "$&lowest"
+  set down_highest = "$&highest"
+  set down_least = "$&least"
+end
+
+* slope between the two ends (the changes are in uV, to keep their digits through the
+* variables), and the guard over both sweeps
+let line_mv_per_v = ($up_change - $down_change) / ($up_span - $down_span) / 1000
+let lowest = $up_lowest
+if $down_lowest lt lowest
+  let lowest = $down_lowest
+end
+let highest = $up_highest
+if $down_highest gt highest
+  let highest = $down_highest
+end
+let least = $up_least
+if $down_least lt least
+  let least = $down_least
+end
+echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
+if (least gt 0.5) & (lowest gt 0.5) & (highest lt 0.7)
   echo "line_mv_per_v = $&line_mv_per_v"
 else
   echo "line: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"

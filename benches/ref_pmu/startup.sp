@@ -3,9 +3,10 @@
 Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 Xdut vdd 0 vref vbp vbpp ref_pmu
 
-* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating point)
+* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating
+* point); it lets go over 100 ns, since a release in 1 ns stalled the HBT model's time step
 Shold vdd vbp hold 0 holdswitch
-Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1e-9} 0)
+Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 100n} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 * the ramp time, read back in .control
@@ -15,8 +16,8 @@ Rramp ramp_time 0 1k
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={vdd - 1.5370} start_vbc={vdd - 2.2690} start_vbpp={vdd - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993 start_drop=0.2996
-.nodeset v(vbp)={start_vbp} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+.param start_vbp={vdd - 1.5370} start_vbt={vdd - 1.5370} start_vbc={vdd - 2.2690} start_vbpp={vdd - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993 start_drop=0.2996
+.nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 .control
 set num_threads=1
@@ -34,7 +35,6 @@ else
   dc temp 27 28 1
   let last = 0
 end
-
 * confirm the diode current before any figure
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]

@@ -37,7 +37,8 @@ def loop_gain(frequencies, parts):
     cgg_load, cgg_second, gm_second, gm_unit, cgg_unit, units_on_vbp, rs, cc, rc,
     c_out (first-stage output wiring and drains), r_a, r_b (diode resistances), r1, r2,
     c_a, c_b (core node capacitances to ground), c_bridge (between va and vb),
-    tail_units (the tail's current against a branch's)."""
+    tail_units (the tail's current against a branch's) and tail_tau (the time constant of
+    the low-pass ahead of the tail's gate, 0 for none)."""
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
     p = parts
 
@@ -63,7 +64,7 @@ def loop_gain(frequencies, parts):
     # what the mirror has not yet passed appears at the output with the opposite sign.
     mirror_pole = 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
     differential = p["gm_pair"] * 0.5 * (1 + mirror_pole) * difference
-    tail = 0.5 * (1 - mirror_pole) * p["tail_units"]
+    tail = 0.5 * (1 - mirror_pole) * p["tail_units"] / (1 + s * p.get("tail_tau", 0.0))
     return (differential - tail) / y_out * p["gm_second"] * z_vbp * gm_branch
 
 

@@ -10,14 +10,15 @@ PORTS = "vdd 0 vref vbp vbpp"
 WINDOW = 300e-6
 
 
-def nodeset(values, inner="xdut.", loop=False, supply="vdd"):
+def nodeset(values, inner="xdut.", loop=False):
     """The starting values from the design's [nodeset] table, as (parameter, node, value,
     probe); node is None for a value that only sets others. Nodes that follow the supply
-    are written as drops below it."""
+    are written as drops below {vdd}."""
     first = "loop_out" if loop else f"{inner}vo1"
-    entries = [("start_vbp", "vbp", f"{{{supply} - {values['vbp_below_vdd_v']:.4f}}}"),
-               ("start_vbc", f"{inner}vbc", f"{{{supply} - {values['vbc_below_vdd_v']:.4f}}}"),
-               ("start_vbpp", "vbpp", f"{{{supply} - {values['vbpp_below_vdd_v']:.4f}}}"),
+    entries = [("start_vbp", "vbp", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
+               ("start_vbt", f"{inner}vbt", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
+               ("start_vbc", f"{inner}vbc", f"{{vdd - {values['vbc_below_vdd_v']:.4f}}}"),
+               ("start_vbpp", "vbpp", f"{{vdd - {values['vbpp_below_vdd_v']:.4f}}}"),
                ("start_vo1", first, f"{values['vo1_v']:.4f}"),
                ("start_d1", f"{inner}d1", f"{values['d1_v']:.4f}"),
                ("start_tail", f"{inner}tail", f"{values['tail_v']:.4f}"),
@@ -61,9 +62,6 @@ def decks(design, command):
         if name == "loop":
             texts[name] = deck(name, cell, command, f"Xdut {PORTS} loop_out loop_in {cell}_loop",
                                nodeset(values, loop=True), load=bias_load(design))
-        elif name == "line":
-            # the line bench sweeps its supply up from 3.0 V, so it starts there
-            texts[name] = deck(name, cell, command, dut, nodeset(values, supply="3.0"))
         else:
             texts[name] = deck(name, cell, command, dut, nodeset(values))
     return texts

@@ -7,7 +7,6 @@ from pathlib import Path
 
 from obeyspec import ngspice
 
-
 FIGURES = ("loop_gain_db", "unity_hz", "phase_margin_deg")
 
 
@@ -18,7 +17,7 @@ class LoopError(Exception):
 def broken(netlist, cell):
     """A copy of the cell as CELL_loop, with two more ports: loop_out, the net that drives the
     second stage's gate, and loop_in, that gate cut away from it. The second stage is found by
-    its connections (an NMOS with its drain on vbc and its source on vss), not by its name."""
+    its connections (an NMOS from vbc to vss with its gate on vo1), not by its name."""
     lines = netlist.split("\n")
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)

@@ -19,6 +19,9 @@ OFFSET_TARGET = 0.3e-3     # V, amplifier input offset sigma
 MIRROR_TARGET = 0.15       # % sigma of each mirror pair
 LOOP_GAIN_TARGET = 55.0    # dB at 1 kHz
 MARGIN_TARGET = 45.0       # degrees
+# The loop bench on the schematic read 14 to 16 degrees less margin than the model at
+# -40 C (2026-12-25), so the model must keep this much above the target.
+MARGIN_GUARD = 22.0        # degrees
 VCE_LIMIT = 1.0            # V, every npn13G2
 BIAS_UNITS = 4             # the bias cell's zero-TC copies on vbp
 HBT_CAP = 2.2e-15          # emitter junction capacitance of one npn13G2 at these currents
@@ -35,10 +38,14 @@ SENSE_DIODE = (0.5e-6, 5e-6)
 SENSE_MIRROR = (1e-6, 5e-6)
 PULL_UP = (0.3e-6, 600e-6)
 STARTER = (0.3e-6, 50e-6)
+# low-pass ahead of the tail's gate: a PMOS fully on as the resistor, a MIM to vdd
+TAIL_FILTER = (0.3e-6, 50e-6)
+TAIL_FILTER_CAP_SIDE = 26e-6
 STARTER_VDS = 0.6   # vbc in a dead-zone state
+TAIL_FILTER_VBP_DROP = 1.6   # vdd - vbp, about, for the filter's gate drive
 SECOND_LENGTH = 10e-6
 LOAD_LENGTHS = (8e-6, 12e-6, 16e-6, 20e-6, 24e-6, 32e-6, 40e-6)
-CAP_SIDES = tuple(side * 1e-6 for side in range(14, 62, 2))
+CAP_SIDES = tuple(side * 1e-6 for side in range(14, 82, 2))
 RC_SEGMENTS = tuple(range(0, 25))
 TC_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
 
@@ -240,6 +247,9 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                 biases.append(mosfet.Bias(f"pull_up{vdd:g}", "pmos", *PULL_UP, vdd, vgs=vdd))
             biases.append(mosfet.Bias("starter", "nmos", *STARTER, STARTER_VDS,
                                       vgs=spec.vdd_min))
+            # the filter's PMOS sits between vbp and the tail's gate, its gate on vss
+            biases.append(mosfet.Bias("tail_filter", "pmos", *TAIL_FILTER, 0.01,
+                                      vgs=spec.vdd_min - TAIL_FILTER_VBP_DROP))
             probes[corner, celsius] = (state, mosfet.probe(kit_root, corner, celsius, biases,
                                                            Path(folder) / "mos"))
 
@@ -273,6 +283,7 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
 
     # loop parts at one condition
     rs = degeneration * unit_ohm
+    tail_filter_cap = TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY)
 
     def parts(corner, celsius, cc, rc):
         state, points = probes[corner, celsius]
@@ -288,9 +299,11 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
             cc=cc, rc=rc * scale, c_out=10e-15, r_a=n_vt / state.i_p, r_b=n_vt / state.i_p,
             r1=sized.r1 * scale, r2=sized.r2 * scale,
             c_a=(m + Q3_DEVICES) * HBT_CAP, c_b=m * ratio * HBT_CAP,
-            c_bridge=points["pair"].cgg / 2, tail_units=1.0)
+            c_bridge=points["pair"].cgg / 2, tail_units=1.0,
+            tail_tau=tail_filter_cap / points["tail_filter"].gds)
 
-    # compensation: the largest least margin that keeps 55 dB at 1 kHz everywhere
+    # compensation: the most loop gain at 1 kHz that keeps the margin everywhere, or else
+    # the largest least margin
     capacitance = float(kit.CAP_DENSITY)
     loop_points = [(c, t) for c in core.CORNERS for t in (cold, hot)] + [("typ", 27.0)]
     best = None
@@ -303,8 +316,9 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
             worst_margin = min(result.phase_margin for result in results)
             if any(math.isnan(result.phase_margin) for result in results):
                 continue
-            score = min(worst_gain - LOOP_GAIN_TARGET, (worst_margin - MARGIN_TARGET) / 3)
-            if best is None or score > best[0] + 1e-9:
+            score = ((1, worst_gain) if worst_margin >= MARGIN_TARGET + MARGIN_GUARD
+                     else (0, worst_margin))
+            if best is None or score > best[0]:
                 best = (score, cap_side, segments)
     if best is None:
         raise SizingError("no compensation gives a unity-gain crossing")
@@ -458,9 +472,9 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
     resistor_area = segments * (WIDTH + 1e-6) * (length + 2e-6)
     mos_devices = ([UNIT] * 5 + [CASCODE] * 4 + [PAIR] * 2 + [load] * 2
                    + [second_size(*load), Q3_CASCODE, PTAT_DIODE, PTAT_DIODE, SENSE_DIODE,
-                      SENSE_MIRROR, PULL_UP, STARTER])
+                      SENSE_MIRROR, PULL_UP, STARTER, TAIL_FILTER])
     mos_area = sum((w + 1e-6) * (l + 1.5e-6) for w, l in mos_devices)
-    cap_area = (cap_side + 2e-6) ** 2
+    cap_area = (cap_side + 2e-6) ** 2 + (TAIL_FILTER_CAP_SIDE + 2e-6) ** 2
     area = (array_area + resistor_area + mos_area + cap_area) * 1e12
     q3_area = Q3_DEVICES * SITE[0] * SITE[1] * 1e12
     area += q3_area
@@ -485,9 +499,11 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
         "unit": UNIT, "cascode": CASCODE, "pair": PAIR, "load": load,
         "second": second_size(*load), "q3_cascode": Q3_CASCODE, "ptat_diode": PTAT_DIODE,
         "sense_diode": SENSE_DIODE, "sense_mirror": SENSE_MIRROR, "pull_up": PULL_UP,
-        "starter": STARTER}
+        "starter": STARTER, "tail_filter": TAIL_FILTER}
     design.values["compensation"] = dict(cc_side_um=cap_side * 1e6, cc_f=cc,
                                          rc_segments=rc_segments, rc_ohm=rc,
+                                         tail_filter_cap_side_um=TAIL_FILTER_CAP_SIDE * 1e6,
+                                         tail_filter_cap_f=tail_filter_cap,
                                          bias_units_on_vbp=BIAS_UNITS)
     design.values["loop"] = {key: dict(gain_1k_db=value.gain_1k_db, unity_hz=value.unity_hz,
                                        phase_margin_deg=value.phase_margin,
@@ -551,9 +567,18 @@ def netlist_devices(design):
 
     # mirror units with their degeneration, and the cascodes
     degeneration = resistors["degeneration_segments"]
-    for unit, drain in (("D", "vbp"), ("A", "ca"), ("B", "cb"), ("C", "cc"), ("T", "tail")):
+    for unit, drain, gate in (("D", "vbp", "vbp"), ("A", "ca", "vbp"), ("B", "cb", "vbp"),
+                              ("C", "cc", "vbp"), ("T", "tail", "vbt")):
         chain(f"RS{unit}", "vdd", f"s{unit.lower()}", degeneration)
-        mos(f"MP{unit}", "pmos", drain, "vbp", f"s{unit.lower()}", "vdd", sizes["unit"])
+        mos(f"MP{unit}", "pmos", drain, gate, f"s{unit.lower()}", "vdd", sizes["unit"])
+
+    # The tail's gate follows vbp through a low-pass, so that above the loop's dominant
+    # frequencies a change of the branch current no longer reaches the pair through its tail.
+    mos("MRF", "pmos", "vbt", "vss", "vbp", "vdd", sizes["tail_filter"])
+    filter_side = micron(values["compensation"]["tail_filter_cap_side_um"] * 1e-6)
+    items.append(("CF", "sg13g2_pr/cap_cmim.sym", ("vbt", "vdd"),
+                  [("model", "cap_cmim"), ("spiceprefix", "X"), ("w", filter_side),
+                   ("l", filter_side), ("m", "1")]))
     for unit, source, drain in (("D", "vbp", "vbc"), ("A", "ca", "va"), ("B", "cb", "vb"),
                                 ("C", "cc", "vref")):
         # each cascode sits in its own well, tied to its source, to avoid body effect

@@ -17,7 +17,9 @@ Vac loop_ac 0 DC 0 AC 1
 
 .control
 set num_threads=1
-{{ m.walk(nodes, true) }}
+{{ m.walk() }}
+
+{{ m.restart(nodes) }}
 op
 {{ m.guard("loop") }}
 ac dec 40 1 1g

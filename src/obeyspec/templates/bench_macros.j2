@@ -7,7 +7,7 @@
 .nodeset {% for name, node, value, probe in nodes if node %}v({{ node }})={{ "{" }}{{ name }}{{ "}" }}{{ " " if not loop.last }}{% endfor %}
 {%- endmacro %}
 
-{% macro walk(nodes, restart) -%}
+{% macro walk() -%}
 * walk the operating point from 27 C to this temperature, each step starting from the last,
 * since a point found from the 27 C values at -40 C can land in the dead zone
 if $temp ne 27
@@ -19,15 +19,15 @@ else
   dc temp 27 28 1
   let last = 0
 end
-{% if restart %}
+{%- endmacro %}
 
+{% macro restart(nodes) -%}
 * start the analysis below from where the walk ended
 {% for name, node, value, probe in nodes %}
 let walked = ({{ probe }})[last]
 alterparam {{ name }} = $&walked
 {% endfor %}
 reset
-{% endif %}
 {%- endmacro %}
 
 {% macro guard(bench, at="") -%}

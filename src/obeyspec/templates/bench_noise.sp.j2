@@ -8,7 +8,9 @@ Vdd vdd 0 DC {vdd} AC 1
 
 .control
 set num_threads=1
-{{ m.walk(nodes, true) }}
+{{ m.walk() }}
+
+{{ m.restart(nodes) }}
 op
 {{ m.guard("noise") }}
 * integrate the output noise; the totals land in the second plot of the analysis

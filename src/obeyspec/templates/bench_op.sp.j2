@@ -8,7 +8,7 @@ Vdd vdd 0 DC {vdd}
 
 .control
 set num_threads=1
-{{ m.walk(nodes, false) }}
+{{ m.walk() }}
 {{ m.guard("op", "[last]") }}
 let idd_ua = -i(vdd)[last] * 1e6
 if running

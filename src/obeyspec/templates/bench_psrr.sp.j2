@@ -8,7 +8,9 @@ Vdd vdd 0 DC {vdd} AC 1
 
 .control
 set num_threads=1
-{{ m.walk(nodes, true) }}
+{{ m.walk() }}
+
+{{ m.restart(nodes) }}
 op
 {{ m.guard("psrr") }}
 ac lin 1 1k 1k

@@ -4,9 +4,10 @@
 Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 {{ dut }}
 
-* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating point)
+* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating
+* point); it lets go over 100 ns, since a release in 1 ns stalled the HBT model's time step
 Shold vdd vbp hold 0 holdswitch
-Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1e-9} 0)
+Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 100n} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 * the ramp time, read back in .control
@@ -20,7 +21,7 @@ set num_threads=1
 
 * operating point of this sample at the final supply and this temperature, the hold
 * switch open, from the walk's last step
-{{ m.walk(nodes, false) }}
+{{ m.walk() }}
 {{ m.guard("startup", "[last]") }}
 let ramp = v(ramp_time)[last]
 set operating_text = "$&vref $&ramp $&running"

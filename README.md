@@ -113,7 +113,7 @@ The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it g
 
 `obeyspec size ref --spec specs/pmu.toml --ratio 8` reads the locked specification and the characterised device (`tests/cases/npn13G2.toml`, or `--device-data`), solves the Banba core with the fitted Vbe and dVbe laws at the in-circuit current, and picks R2/R1 for the least box TC from -40 to 125 C at typ. R3 then sets vref to the specification's 0.6 V at 27 C. The four core resistors are cut from one rppd segment 1 um wide (`--resistor rhigh` is the other choice). The tool probes every MOS device in ngspice at its predicted current at each corner and at -40, 27 and 125 C, and builds from those gm, gds and gate capacitances the small-signal model of the loop. Nothing special to `ref_pmu` is coded in the tool, so `specs/sensor.toml` sizes `ref_sensor` the same way.
 
-The cell has a PMOS mirror of five degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a sixth copy of the mirror. Its dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS, and while the copy is the smaller one an hv NMOS pulls the cascode diode down.
+The cell has a PMOS mirror of five degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a sixth copy of the mirror, whose gate follows `vbp` through a low-pass (a PMOS of 0.3/50 um held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS, and while the copy is the smaller one an hv NMOS pulls the cascode diode down.
 
 The run of 2026-12-25 (`design/ref_pmu.toml`) gives these figures.
 
@@ -124,17 +124,17 @@ The run of 2026-12-25 (`design/ref_pmu.toml`) gives these figures.
 | T0 | 35.8 C | top near 35 C, with a second rise above 95 C to 0.6003 V at 125 C |
 | box TC at typ, 3.3 V | 8.6 ppm/C | 18.4 ppm/C |
 | supply current at fast, 3.6 V, 125 C | 12.59 uA | 12.70 uA |
-| loop gain at 1 kHz, typ, 3.3 V, 27 C | 49.9 dB | 50.0 dB |
-| phase margin there | 15.4 degrees | 18.8 degrees |
+| loop gain at 1 kHz, typ, 3.3 V, 27 C | 46.9 dB | 47.0 dB |
+| phase margin there | 73.2 degrees | 66.0 degrees |
 | array sigma/mean of vref at 125 C | 0.650 % | 0.678 % (200 samples of the array alone) |
 | spread budget at 125 C | 0.77 % | not measured yet |
 | M | 25 (side 5) | |
 
 The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_size_ref_spread.py`. Their decks start at 27 C with a `.nodeset` on `vbp` and `vo1` taken from the design file and reach other temperatures by `.dc temp` steps, because an operating point found from nothing at -40 or 125 C often fails to converge or lands in a stuck state. The loop run breaks the loop at MN5's gate, since both inputs of the first stage carry loop signal.
 
-The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. With the load devices made large for a low offset (20/40 um), the mirror pole lies near 300 kHz, and this path costs about 30 degrees at the unity-gain frequency.
+The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. With the load devices made large for a low offset (20/40 um), the mirror pole lies near 300 kHz, and without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency (7 to 33 degrees of margin on the loop bench). The low-pass keeps the tail's current still above a few kHz. The model still reads 14 to 16 degrees more margin than the loop bench at -40 C, so the tool chooses Cc (7.78 pF, 72 um square) and Rc (20 segments) for the most loop gain that keeps the model's margin 22 degrees above the target at every corner.
 
-Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (46 to 53 dB) and the phase margin (10 to 22 degrees) miss 55 dB and 45 degrees at every corner, so the row `release:command:size_ref:vbp_pole` stays open. The tool's PSRR estimate (41.9 dB at typ) misses too, but it counts the loop alone, and the psrr bench measures 84.8 dB or more, because the cascoded branches keep the supply out of vref. The start-up device (0.3/50 um) carries only 0.6 to 1.3 uA when fully on, less than the branch current, so the tool lists it as a miss (see [Benches](#benches)). Smaller load devices raise the margin to about 30 to 44 degrees in the model but give an offset of 0.6 to 1.1 mV and a block spread of 0.93 to 1.35 %, so the amplifier needs another form of load or tail before both hold. In a scratch copy of the tool on 2026-12-25, a low-pass filter of 4 Mohm (rhigh) and 1 pF ahead of the tail's gate raised the simulated margin at typ, 27 C from 18.8 to 27.5 degrees at 54.8 dB, against 38.6 degrees from the model, but one operating point of the R2 sweep then failed to converge, so the filter is not in the tool yet. The area estimate before routing is about 37,300 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (42.9 to 49.9 dB in the model, 42.1 to 50.9 dB on the loop bench) misses 55 dB at every corner, so the row `release:command:size_ref:vbp_pole` stays open, while the phase margin meets 45 degrees (52.9 degrees or more on the loop bench). The tool's PSRR estimate (38.9 dB at typ) misses too, but it counts the loop alone, and the psrr bench measures 80.2 dB or more, because the cascoded branches keep the supply out of vref. The start-up device (0.3/50 um) carries only 0.6 to 1.3 uA when fully on, less than the branch current, so the tool lists it as a miss (see [Benches](#benches)). More loop gain needs a smaller Cc, which moves the unity-gain frequency up to the mirror and `vbp` poles, so the amplifier needs faster non-dominant poles before both targets hold. The area estimate before routing is about 39,800 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
 
 ## Benches
 
@@ -145,8 +145,8 @@ Some figures still miss their targets, and the tool lists them at the end of its
 | `op` | operating point | `vref` (V), `idd_ua` (supply current) |
 | `tc` | `.dc temp` from 27 C up to 125 C and down to -40 C in 1 C steps | `tc_ppm`, (max - min) / (vref at 27 C x 165 C) x 1e6 |
 | `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at 1 kHz |
-| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends | `settle_us` |
-| `line` | `.dc` of `vdd` from 3.0 to 3.6 V | `line_mv_per_v`, the slope of vref |
+| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends (it lets go over 100 ns, since a release in 1 ns stalled the HBT model's time step) | `settle_us` |
+| `line` | `.dc` of `vdd` from the row's supply up to 3.6 V and down to 3.0 V | `line_mv_per_v`, the slope of vref between 3.0 and 3.6 V |
 | `noise` | `.noise` from 0.1 to 10 Hz | `vn_uvrms` |
 | `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at 1 kHz, `unity_hz`, `phase_margin_deg` |
 
@@ -172,20 +172,20 @@ make
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | tc | 100 ppm/C or less | 38.2 ppm/C (typ 18.4, fast 10.3) | slow, 3.6 V |
-| spread | sigma/mean 1 % or less | 0.794 % (0.629 % at 27 C, 0.534 % at -40 C) | typ, 125 C, 40 samples |
+| spread | sigma/mean 1 % or less | 0.585 % (0.483 % at 27 C, 0.423 % at -40 C) | typ, 125 C, 40 samples |
 | supply_current | 15 uA or less | 12.70 uA | fast, 3.6 V, 125 C |
-| psrr | 45 dB or more | 84.8 dB | slow, 3.0 V, 125 C |
-| startup | 100 us or less | 40.7 us | slow, held, 1 us ramp, 3.0 V, -40 C |
-| startup_mc | 100 us or less | 32.9 us (from 28.9 us) | typ, held, 1 us ramp, 3.0 V, -40 C, 40 samples |
+| psrr | 45 dB or more | 80.2 dB | slow, 3.0 V, 125 C |
+| startup | 100 us or less | 61.2 us | slow, held, 1 us ramp, 3.0 V, 125 C |
+| startup_mc | 100 us or less | 40.1 us (from 36.4 us) | typ, held, 1 us ramp, 3.0 V, -40 C, 40 samples |
 | vref (stretch) | none | 0.59925 V at typ (0.59732 to 0.60239 V over the corners) | 3.3 V, 27 C |
 | line (stretch) | none | 0.0039 to 0.0076 mV/V | 3.0 to 3.6 V |
 | noise (stretch) | 20 uVrms or less | 27.7 uVrms, missed | slow, 3.3 V, 27 C |
-| loop_gain (own, stretch) | 55 dB or more | 45.1 dB, missed (up to 53.9 dB) | slow, 3.0 V, 125 C |
-| loop_margin (own, stretch) | 45 degrees or more | 6.9 degrees, missed (up to 32.6 degrees) | fast, 3.6 V, -40 C |
+| loop_gain (own, stretch) | 55 dB or more | 42.1 dB, missed (up to 50.9 dB) | slow, 3.0 V, 125 C |
+| loop_margin (own, stretch) | 45 degrees or more | 52.9 degrees, met (up to 80.5 degrees) | fast, 3.0 V, -40 C |
 
-The locked rows stand on the pending list until they hold after extraction. The two loop rows of the project's own are stretch rows for now. They are printed on every run, and `release:command:size_ref:vbp_pole` stays open with these figures until the compensation meets them. The noise row misses by 38 %, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
+The locked rows stand on the pending list until they hold after extraction. The two loop rows of the project's own are stretch rows for now, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. They are printed on every run, and `release:command:size_ref:vbp_pole` stays open with the loop gain's figures. Before the low-pass ahead of the tail's gate was added, the same run gave 45.1 to 53.9 dB and 6.9 to 32.6 degrees, a spread of 0.794 % and start-up within 40.7 us (`doc/spread_attempts.md` records both spread figures). The noise row misses by 38 %, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
-The tests in `tests/test_benches.py` run each deck's own measurement on ideal cells with answers worked by hand (an RC settling before and after the ramp's end and a slow tail, a resistor with set tc1 and tc2, a resistive divider, a resistor's thermal noise, a two-pole amplifier, and cells stuck at 0.3 V or with no diode current). `tests/test_startup_checks.py` runs the start-up bench on copies of the schematic with 3 sigma of offset (0.89 mV) of each sign in series with MP2's gate (both settle) and with the pair's gates exchanged (no figure), and the op bench on a copy without Q1 (no figure).
+The tests in `tests/test_benches.py` run each deck's own measurement on ideal cells with answers worked by hand (an RC settling before and after the ramp's end and a slow tail, a resistor with set tc1 and tc2, a resistive divider, a resistor's thermal noise, a two-pole amplifier, and cells stuck at 0.3 V or with no diode current). `tests/test_startup_checks.py` runs the start-up bench on copies of the schematic with 3 sigma of offset (0.89 mV) of each sign in series with MP2's gate (both settle, in 39.1 and 37.7 us) and with the pair's gates exchanged (no figure), and the op bench on a copy without Q1 (no figure).
 
 ## The characterised device
 

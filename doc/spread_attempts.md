@@ -5,7 +5,8 @@ The locked `spread` row holds the sigma/mean of `op.vref` over 40 mismatch sampl
 | Attempt | What was changed | Budget of `size ref` at 125 C | Measured at 125 C (40 samples) | Run |
 |---|---|---|---|---|
 | 1 | None. The sizing of issue 9 as `size ref` writes it: M = 25, an offset of 0.297 mV (pair 80/14 um, load 20/40 um), mirror units 5/10 um with 29 rppd segments of degeneration, rppd segments 1 um wide. | 0.770 % (array 0.650, offset 0.299, mirror 0.271, resistors 0.084) | 0.794 % at 3.0 V and at 3.6 V | `signoff run signoff/ref_pmu.toml` on the schematic, 2026-12-25 |
+| 2 | Not aimed at the spread. A low-pass ahead of the tail's gate (a PMOS of 0.3/50 um and a MIM of 26 um square) and Cc of 7.78 pF were added for the phase margin. | 0.770 % (unchanged) | 0.585 % at 3.0 V and at 3.6 V | `signoff run signoff/ref_pmu.toml` on the schematic, 2026-12-25 |
 
-The first attempt meets the row, so no other sizing was tried. At the other temperatures the same run gave 0.629 % at 27 C and 0.534 % at -40 C, at both supplies. The measured figure lies 3 % above the tool's budget, which is within the 11 % that a 40-sample sigma spreads by.
+Both attempts meet the row, so no sizing was aimed at it. At the other temperatures attempt 1 gave 0.629 % at 27 C and 0.534 % at -40 C, and attempt 2 gave 0.483 % and 0.423 %, at both supplies. The new devices of attempt 2 change the order of the random draws, so its 40 samples are not those of attempt 1. Its figure lies below the 0.678 % that 200 samples of the array alone gave, which shows how far a 40-sample figure moves, and why the budget keeps the whole block near 0.85 %.
 
 Note that the samples that signoff draws are the same in every run, so this figure repeats exactly until the circuit changes.
