@@ -12,8 +12,7 @@ WINDOW = 300e-6
 
 def nodeset(values, inner="xdut.", loop=False):
     """The starting values from the design's [nodeset] table, as (parameter, node, value,
-    probe); node is None for a value that only sets others. Nodes that follow the supply
-    are written as drops below {vdd}."""
+    probe). Nodes that follow the supply are written as drops below {vdd}."""
     first = "loop_out" if loop else f"{inner}vo1"
     entries = [("start_vbp", "vbp", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
                ("start_vbt", f"{inner}vbt", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
@@ -26,10 +25,7 @@ def nodeset(values, inner="xdut.", loop=False):
                ("start_vb", f"{inner}vb", f"{values['vb_v']:.4f}"),
                ("start_vq2", f"{inner}vq2", f"{values['vq2_v']:.4f}"),
                ("start_vref", "vref", f"{values['vref_v']:.4f}")]
-    nodes = [(name, node, value, f"v({node})") for name, node, value in entries]
-    nodes.append(("start_drop", None, f"{values['source_below_vdd_v']:.4f}",
-                  f"v(vdd) - v({inner}sd)"))
-    return nodes
+    return [(name, node, value, f"v({node})") for name, node, value in entries]
 
 
 def bias_load(design):

@@ -38,10 +38,10 @@ SENSE_DIODE = (0.5e-6, 5e-6)
 SENSE_MIRROR = (1e-6, 5e-6)
 PULL_UP = (0.3e-6, 600e-6)
 STARTER = (0.3e-6, 50e-6)
+STARTER_VDS = 0.6   # vbc in a dead-zone state
 # low-pass ahead of the tail's gate: a PMOS fully on as the resistor, a MIM to vdd
 TAIL_FILTER = (0.3e-6, 50e-6)
 TAIL_FILTER_CAP_SIDE = 26e-6
-STARTER_VDS = 0.6   # vbc in a dead-zone state
 TAIL_FILTER_VBP_DROP = 1.6   # vdd - vbp, about, for the filter's gate drive
 SECOND_LENGTH = 10e-6
 LOAD_LENGTHS = (8e-6, 12e-6, 16e-6, 20e-6, 24e-6, 32e-6, 40e-6)
@@ -518,7 +518,6 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
     vbp_drop = state.i_branch * rs + points["unit"].vgs
     design.values["nodeset"] = dict(
         vbp_v=spec.vdd_nominal - vbp_drop, vbp_below_vdd_v=vbp_drop,
-        source_below_vdd_v=state.i_branch * rs,
         vbc_below_vdd_v=vbp_drop + points["cascode"].vgs,
         vbpp_below_vdd_v=points["ptat_diode"].vgs,
         vo1_v=points[f"second{chosen}"].vgs, d1_v=points[f"load{chosen}"].vgs,
