@@ -65,7 +65,7 @@ Findings
      - medium
      - With the loop's sense reversed, ``.op`` from the same nodeset gives vref of 0.6012 V against 0.6009 V and the same box TC.
      - ``amp_swapped`` must fail ``spec:startup`` only.
-     - ``test_exchanged_inputs_fail_the_start_up_bench`` in ``tests/test_startup_checks.py`` exchanges the pair's gates in a copy of the schematic. The start-up bench then prints no figure (vref stays near 0.36 V), so ``spec:startup`` catches it. With this circuit and nodeset the op bench also refuses the copy (its operating point lands at 0.32 V). The ``amp_swapped`` fault entry waits for the planted faults.
+     - ``test_exchanged_inputs_fail_the_start_up_bench`` in ``tests/test_startup_checks.py`` exchanges the pair's gates in a copy of the schematic. The start-up bench then prints no figure (vref stays near 0.36 V), so ``spec:startup`` catches it. The op bench on the same copy still gives vref of 0.5993 V at typ, 27 C, as drawn (``test_exchanged_inputs_keep_the_operating_point``). The ``amp_swapped`` fault entry waits for the planted faults.
    * - 9
      - The layout faults' words appeared in a clean run.
      - medium

@@ -72,6 +72,16 @@ def test_exchanged_inputs_fail_the_start_up_bench(repo_root, netlist, report):
 
 
 
+def test_exchanged_inputs_keep_the_operating_point(repo_root, netlist, report):
+    # the same equilibrium holds with either sense, which is why only the transient can tell
+    values = run_bench(repo_root, swapped(netlist), "op", "op_swapped", temp=27, vdd=3.3)
+    plain = run_bench(repo_root, netlist, "op", "op_plain", temp=27, vdd=3.3)
+    report(f"op at typ, 27 C, 3.3 V: vref {values.get('vref')} V with the inputs exchanged, "
+           f"{plain['vref']} V as drawn")
+    assert "vref" in values
+    assert abs(values["vref"] - plain["vref"]) < 0.01 * plain["vref"]
+
+
 def test_the_op_bench_prints_no_figure_without_q1(repo_root, netlist, report):
     # with Q1's devices gone va has no diode, so the guard must hold every figure back
     cut = "\n".join(line for line in netlist.split("\n") if not line.startswith("XQ1["))
