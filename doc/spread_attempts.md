@@ -9,4 +9,6 @@ The locked `spread` row holds the sigma/mean of `op.vref` over 40 mismatch sampl
 
 Both attempts meet the row, so no sizing was aimed at it. At the other temperatures attempt 1 gave 0.629 % at 27 C and 0.534 % at -40 C, and attempt 2 gave 0.483 % and 0.423 %, at both supplies. The new devices of attempt 2 change the order of the random draws, so its 40 samples are not those of attempt 1. Its figure lies below the 0.678 % that 200 samples of the array alone gave, which shows how far a 40-sample figure moves, and why the budget keeps the whole block near 0.85 %.
 
+Another draw of the same sizing as attempt 2, `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` on 2026-12-25, gave 0.793 % at typ, 0.788 % at slow and 0.797 % at fast, all at 125 C, so the 0.585 % of the default draw is a low one and the block's spread at 125 C lies near 0.8 %.
+
 Note that the samples that signoff draws are the same in every run, so this figure repeats exactly until the circuit changes.
