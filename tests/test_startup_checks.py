@@ -71,7 +71,6 @@ def test_exchanged_inputs_fail_the_start_up_bench(repo_root, netlist, report):
     assert settle is None or settle > LIMIT_US
 
 
-
 def test_exchanged_inputs_keep_the_operating_point(repo_root, netlist, report):
     # the same equilibrium holds with either sense, which is why only the transient can tell
     values = run_bench(repo_root, swapped(netlist), "op", "op_swapped", temp=27, vdd=3.3)

@@ -6,7 +6,6 @@ import sys
 from obeyspec import (array, characterise, core, kit, mosfet, ngspice, reference, spec,
                       verify)
 
-PLANNED = {}
 DEVICE_DATA = "tests/cases/npn13G2.toml"
 
 
@@ -133,19 +132,13 @@ def parser():
     checker.add_argument("--seed", help="another draw of the samples, 1 or more "
                          "(default signoff's first draw)")
     checker.set_defaults(handler=run_verify)
-
-    # commands of later issues, listed in the help only
-    for name, summary in PLANNED.items():
-        commands.add_parser(name, help=f"{summary} (not built yet)")
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
-    # answer a planned command before parsing, whatever options follow it
-    if argv and argv[0] in PLANNED:
-        return run_planned(argv[0])
+    # answer size bias before parsing, whatever options follow it
     if argv[:2] == ["size", "bias"]:
         return run_planned("size bias")
 
