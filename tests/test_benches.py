@@ -25,7 +25,7 @@ def cell(*lines, name="ref_pmu", ports=PORTS):
 def simulate(folder, bench, subcircuit, nodeset="v(vref)=0.6", dut=DUT, parameters=(),
              expect=()):
     """Render one bench, wrap it as signoff does and return its printed figures and log."""
-    nodes = [(f"start_{node}", node, value, f"v({node})")
+    nodes = [(f"start_{node}", node, value)
              for node, value in re.findall(r"v\(([\w.]+)\)=(\S+)", nodeset)]
     text = benches.deck(bench, "ref_pmu", "tests/test_benches.py", dut, nodes)
     title, _, body = text.partition("\n")

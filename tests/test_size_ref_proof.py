@@ -30,8 +30,8 @@ def deck(netlist_text, design, corner, vdd, control, extra=""):
     """A deck of the cell alone from a copy of the netlist, with the design's nodeset."""
     root = kit.root()
     nodes = benches.nodeset(design["nodeset"])
-    starts = " ".join(f"{name}={value}" for name, _, value, _ in nodes)
-    sets = " ".join(f"v({node})={{{name}}}" for name, node, _, _ in nodes if node)
+    starts = " ".join(f"{name}={value}" for name, _, value in nodes)
+    sets = " ".join(f"v({node})={{{name}}}" for name, node, _ in nodes)
     lines = [f"* ref_pmu at {corner}, {vdd} V"] + kit.corner_lines(root, corner)
     lines += [netlist_text, f".param vdd={vdd}", "Vdd vdd 0 {vdd}",
               "Xdut vdd 0 vref vbp vbpp ref_pmu", extra,

@@ -44,27 +44,27 @@ set down_highest = "$&here"
 set down_least = "$&headroom"
 
 * start the analysis below from where the walk ended
-let walked = (v(vbp))[last]
+let walked = v(vbp)[last]
 alterparam start_vbp = $&walked
-let walked = (v(xdut.vbt))[last]
+let walked = v(xdut.vbt)[last]
 alterparam start_vbt = $&walked
-let walked = (v(xdut.vbc))[last]
+let walked = v(xdut.vbc)[last]
 alterparam start_vbc = $&walked
-let walked = (v(vbpp))[last]
+let walked = v(vbpp)[last]
 alterparam start_vbpp = $&walked
-let walked = (v(xdut.vo1))[last]
+let walked = v(xdut.vo1)[last]
 alterparam start_vo1 = $&walked
-let walked = (v(xdut.d1))[last]
+let walked = v(xdut.d1)[last]
 alterparam start_d1 = $&walked
-let walked = (v(xdut.tail))[last]
+let walked = v(xdut.tail)[last]
 alterparam start_tail = $&walked
-let walked = (v(xdut.va))[last]
+let walked = v(xdut.va)[last]
 alterparam start_va = $&walked
-let walked = (v(xdut.vb))[last]
+let walked = v(xdut.vb)[last]
 alterparam start_vb = $&walked
-let walked = (v(xdut.vq2))[last]
+let walked = v(xdut.vq2)[last]
 alterparam start_vq2 = $&walked
-let walked = (v(vref))[last]
+let walked = v(vref)[last]
 alterparam start_vref = $&walked
 reset
 

@@ -11,21 +11,20 @@ WINDOW = 300e-6
 
 
 def nodeset(values, inner="xdut.", loop=False):
-    """The starting values from the design's [nodeset] table, as (parameter, node, value,
-    probe). Nodes that follow the supply are written as drops below {vdd}."""
+    """The starting values from the design's [nodeset] table, as (parameter, node, value).
+    Nodes that follow the supply are written as drops below {vdd}."""
     first = "loop_out" if loop else f"{inner}vo1"
-    entries = [("start_vbp", "vbp", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
-               ("start_vbt", f"{inner}vbt", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
-               ("start_vbc", f"{inner}vbc", f"{{vdd - {values['vbc_below_vdd_v']:.4f}}}"),
-               ("start_vbpp", "vbpp", f"{{vdd - {values['vbpp_below_vdd_v']:.4f}}}"),
-               ("start_vo1", first, f"{values['vo1_v']:.4f}"),
-               ("start_d1", f"{inner}d1", f"{values['d1_v']:.4f}"),
-               ("start_tail", f"{inner}tail", f"{values['tail_v']:.4f}"),
-               ("start_va", f"{inner}va", f"{values['va_v']:.4f}"),
-               ("start_vb", f"{inner}vb", f"{values['vb_v']:.4f}"),
-               ("start_vq2", f"{inner}vq2", f"{values['vq2_v']:.4f}"),
-               ("start_vref", "vref", f"{values['vref_v']:.4f}")]
-    return [(name, node, value, f"v({node})") for name, node, value in entries]
+    return [("start_vbp", "vbp", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
+            ("start_vbt", f"{inner}vbt", f"{{vdd - {values['vbp_below_vdd_v']:.4f}}}"),
+            ("start_vbc", f"{inner}vbc", f"{{vdd - {values['vbc_below_vdd_v']:.4f}}}"),
+            ("start_vbpp", "vbpp", f"{{vdd - {values['vbpp_below_vdd_v']:.4f}}}"),
+            ("start_vo1", first, f"{values['vo1_v']:.4f}"),
+            ("start_d1", f"{inner}d1", f"{values['d1_v']:.4f}"),
+            ("start_tail", f"{inner}tail", f"{values['tail_v']:.4f}"),
+            ("start_va", f"{inner}va", f"{values['va_v']:.4f}"),
+            ("start_vb", f"{inner}vb", f"{values['vb_v']:.4f}"),
+            ("start_vq2", f"{inner}vq2", f"{values['vq2_v']:.4f}"),
+            ("start_vref", "vref", f"{values['vref_v']:.4f}")]
 
 
 def bias_load(design):
@@ -41,7 +40,7 @@ def bias_load(design):
 
 def deck(name, cell, command, dut, nodes, load=""):
     """One bench deck; dut holds the lines that place the circuit under test, and nodes the
-    starting values as (parameter, node, value, probe)."""
+    starting values as (parameter, node, value)."""
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,

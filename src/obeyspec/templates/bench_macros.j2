@@ -2,9 +2,9 @@
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param {% for name, node, value, probe in nodes %}{{ name }}={{ value }}{{ " " if not loop.last }}{% endfor %}
+.param {% for name, node, value in nodes %}{{ name }}={{ value }}{{ " " if not loop.last }}{% endfor %}
 
-.nodeset {% for name, node, value, probe in nodes if node %}v({{ node }})={{ "{" }}{{ name }}{{ "}" }}{{ " " if not loop.last }}{% endfor %}
+.nodeset {% for name, node, value in nodes %}v({{ node }})={{ "{" }}{{ name }}{{ "}" }}{{ " " if not loop.last }}{% endfor %}
 {%- endmacro %}
 
 {% macro walk() -%}
@@ -23,8 +23,8 @@ end
 
 {% macro restart(nodes) -%}
 * start the analysis below from where the walk ended
-{% for name, node, value, probe in nodes %}
-let walked = ({{ probe }})[last]
+{% for name, node, value in nodes %}
+let walked = v({{ node }})[last]
 alterparam {{ name }} = $&walked
 {% endfor %}
 reset
