@@ -5,8 +5,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
-# ref_pmu has a schematic but no layout script yet
-CELLS := hbt_array ref_pmu
+# the references have a schematic but no layout script yet
+CELLS := hbt_array ref_pmu ref_sensor
 LAYOUT_CELLS := hbt_array
 
 .PHONY: all venv generate netlists gds test signoff clean check-kit study-density
@@ -31,6 +31,7 @@ generate: venv
 	$(BIN)/obeyspec characterise npn13G2 --ic 1u --temps -40:125:15 \
 	  --out build/generated/tests/cases/npn13G2.toml
 	$(BIN)/obeyspec size ref --spec specs/pmu.toml --ratio 8 --allow-miss --out build/generated
+	$(BIN)/obeyspec size ref --spec specs/sensor.toml --ratio 8 --allow-miss --out build/generated
 
 # xschem netlists, each cell as a subcircuit
 netlists: check-kit

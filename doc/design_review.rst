@@ -23,19 +23,19 @@ Findings
      - high
      - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
      - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
-     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5), with an array term of 0.650 % and a budget total of about 0.81 %. ``test_the_prediction_lies_within_15_percent_of_the_monte_carlo`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.648 % against 0.678 % on 2026-12-25). On the schematic the locked ``spread`` row gave 0.585 % at 125 C (40 samples, 3.0 and 3.6 V) in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25. The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
+     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5) for both cells, with an array term of 0.648 % (pmu) and a budget total of 0.764 %. ``test_array_spread_matches_the_prediction`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.646 % against 0.675 % in ``make test`` on 2026-12-25). On the schematic the locked ``spread`` row gave 0.790 % at 125 C for pmu and 0.784 % for the sensor (40 samples, 3.0 and 3.6 V), and 200 samples of pmu gave 0.770 % (``doc/spread_attempts.md``), all on 2026-12-25. The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
    * - 2
      - The other spread terms were understated.
      - high
      - The amplifier offset reaches vref with a gain of about 5.2, not 4.1. Mirror pairs of 198 um2 give 0.29 %, not 0.2 %. Segments of rppd 0.5 um wide give about 1 % each. All terms but the array came to 0.65 % at 27 C.
      - Count the load in the offset gain (5.2), degenerate the mirrors by about 0.3 V and cut resistors from segments of 1 um or more.
-     - ``size ref`` prints the spread budget (0.770 % at 125 C, with 0.299 % for the offset, 0.271 % for the mirror pairs and 0.084 % for the resistors). The ``spread`` row on the schematic measured 0.585 % at 125 C, 0.483 % at 27 C and 0.423 % at -40 C (``doc/spread_attempts.md``, which also holds an earlier draw of 0.794 %). The terms are not held one by one.
+     - ``size ref`` prints the spread budget (0.764 % at 125 C for pmu, with 0.295 % for the offset, 0.262 % for the mirror pairs and 0.087 % for the resistors). The ``spread`` row on the schematic measured 0.790 % at 125 C, 0.655 % at 27 C and 0.572 % at -40 C (``doc/spread_attempts.md``, which also holds the earlier sizings). The terms are not held one by one.
    * - 3
      - The start-up released on the branch current, which cannot see the Banba dead zone.
      - high
      - At -40 C, below 1.27 uA of 2.39 uA both diodes are off and va - vb is under 62 uV. An offset of -0.4 mV then parks vref at about 0.12 to 0.3 V.
      - Sense the Q3 copy of the diode current (picoamps when stuck, about 120 nA when running).
-     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 36.4 to 40.1 us). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV) of each sign in series with MP2's gate, and both settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` now lists that as a miss. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs, so it is not in the tool. The benches walk their operating point from 27 C instead.
+     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 19.2 to 19.6 us for pmu and 48.5 to 49.4 us for the sensor, 2026-12-25). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV for pmu, 0.90 mV for the sensor) of each sign in series with MP2's gate, and all four settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` now lists that as a miss. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs, so it is not in the tool. The benches walk their operating point from 27 C instead. A kick that lifts the second stage's gate while the start-up node is high now shortens the start-up (see the README).
    * - 4
      - A DC bench can print figures from a stuck state.
      - high
@@ -53,19 +53,19 @@ Findings
      - medium
      - The constant-current slope with an ideal (k/q) ln 8 gives R2/R1 = 9.1 and 214 ppm/C. The kit's core needs 7.85 (7 ppm/C).
      - Take both slopes under the in-circuit current law, with the fitted ideality of dVbe.
-     - In part. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws, and ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` in ``tests/test_size_ref_proof.py`` finds the least box TC of the generated schematic at R2/R1 = 8.356 against the tool's 8.416 (0.7 %). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C. The T0 test is a listed miss, because the simulated vref rises again above about 95 C.
+     - In part. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws, and ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` in ``tests/test_size_ref_proof.py`` finds the least box TC of the generated schematic of pmu at R2/R1 = 8.337 against the tool's 8.381 (0.5 %, ``make test`` on 2026-12-25). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C. The T0 test is a listed miss, because the simulated vref rises again above about 95 C.
    * - 7
      - Q3 ran above the model's VCE range, and its base current reversed.
      - medium
      - At a VCE of 2.1 to 2.9 V and 125 C, -5.6 to -33.7 nA flow into va. Vref moves by +0.14 to +0.8 %, PSRR is capped near 48.8 dB and the TC costs about 26 ppm/C.
      - An hv NMOS cascode holds VCE at 0.8 V or less. The tool checks that VCE of every npn13G2 stays below 1 V at every corner.
-     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.56 to 0.89 V. On the schematic the locked ``psrr`` row passes (80.2 dB or more) and so does the ``tc`` row (10.3 to 38.2 ppm/C).
+     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.55 to 0.88 V for pmu and 0.41 to 0.79 V for the sensor. On the schematic the locked ``psrr`` row passes (80.0 dB or more for pmu, 70.6 dB or more for the sensor) and so does the ``tc`` row (9.6 to 35.1 ppm/C for pmu, 28.7 to 36.3 ppm/C for the sensor), on 2026-12-25.
    * - 8
      - Swapping the amplifier inputs cannot fail the TC row.
      - medium
      - With the loop's sense reversed, ``.op`` from the same nodeset gives vref of 0.6012 V against 0.6009 V and the same box TC.
      - ``amp_swapped`` must fail ``spec:startup`` only.
-     - ``test_exchanged_inputs_fail_the_start_up_bench`` in ``tests/test_startup_checks.py`` exchanges the pair's gates in a copy of the schematic. The start-up bench then prints no figure (vref stays near 0.36 V), so ``spec:startup`` catches it. The op bench on the same copy still gives vref of 0.5993 V at typ, 27 C, as drawn (``test_exchanged_inputs_keep_the_operating_point``). The ``amp_swapped`` fault entry waits for the planted faults.
+     - ``test_exchanged_inputs_fail_the_start_up_bench`` in ``tests/test_startup_checks.py`` exchanges the pair's gates in a copy of the schematic of each cell. The start-up bench then prints no figure, so ``spec:startup`` catches it. The op bench on the same copy still gives vref of 0.59935 V at typ, 27 C, against 0.59931 V as drawn for pmu (``test_exchanged_inputs_keep_the_operating_point``, 2026-12-25). The ``amp_swapped`` fault entry waits for the planted faults.
    * - 9
      - The layout faults' words appeared in a clean run.
      - medium
@@ -83,7 +83,7 @@ Findings
      - medium
      - The plan put M = 25 at 13,800 um2 alone. Mirror flicker gave 32.6 uVrms and the input pair about 29 uVrms, 44 uVrms in all.
      - Save area in the resistors, the MOS devices and the device pitch, never in M. Degenerate the mirrors to a gm Rs of about 2 and give the pair about 1000 um2. Record the best figures reached.
-     - In part. The ``noise`` stretch row measured 26.6 to 27.7 uVrms on the schematic against 20 uVrms. The ``area`` row waits for the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
+     - In part. The ``noise`` stretch row measured 25.9 to 26.9 uVrms for pmu and 21.6 to 22.7 uVrms for the sensor on the schematic against 20 uVrms (2026-12-25). The ``area`` row waits for the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.9 dB and 73.2 degrees against 47.0 dB and 66.0 degrees at typ, 27 C). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB, so the row stays open for the loop gain. ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
+     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - ``release:command:size_ref:vbp_pole``
    * - 2
@@ -109,3 +109,33 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Built. The start-up bench centres its band on the operating-point vref of the same sample at the final supply and the run's temperature, and prints no figure when the run ends outside it. ``test_settle_us_is_absent_with_a_slow_tail`` in ``tests/test_benches.py`` runs an RC cell still 1.8 % low at the end of the run and gets no figure.
      - Centre the 1 % band on the operating-point vref of the same sample, supply and temperature, and print no figure when the run ends outside that band. The same definition serves ``startup_mc`` and the sensor.
      - none (``release:command:verify:settle_band`` is removed)
+
+Cases found by running the tool and the schematic
+-------------------------------------------------
+
+The cases below were found after the benches landed, by running ``size ref`` and the schematic rather than by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 12 30 15
+
+   * - No.
+     - Case
+     - Status
+     - Rule for that part
+     - Pending row
+   * - 14
+     - The budgets were written with the pmu's numbers, so a second specification got the pmu's design. ``size ref --spec specs/sensor.toml`` wrote the same currents and devices as for pmu, with 12.59 uA predicted at fast, 3.6 V, 125 C against the sensor's 6 uA, and printed no miss, because the supply target was a constant of 13.5 uA and I_P a constant of 1 uA.
+     - Built. ``size ref`` derives every target from the specification (``Targets from the specification`` in its output), solves I_P for 90 % of the supply row at fast and at the row's own supply and temperature, sizes every device from its current, and names the row in every miss. ``test_the_sensor_budget_by_hand`` in ``tests/test_size_budget.py`` holds the sensor's I_P within 5 % of a hand calculation from the 5.4 uA target. ``test_a_third_specification_holds_its_own_supply_and_vref`` and ``test_a_third_specification_scales_i_p_by_its_budget`` size a specification written in the test at 0.55 V and 9 uA. ``test_a_specification_out_of_reach_is_named_and_nothing_is_written`` and ``test_a_supply_row_just_past_the_least_circuit`` hold the refusals. ``test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent`` in ``tests/test_size_ref_proof.py`` compares the prediction with the schematic for both cells, and CI runs every bench of ``ref_sensor`` on its schematic with ``signoff sim signoff/ref_sensor.toml``.
+     - Derive each budget from the specification that the tool reads, and give a size that does not follow its current a named constant with its reason.
+     - none (``release:proof:sensor`` is removed)
+   * - 15
+     - Sampled operating points cannot show that no false state exists. The starter carries 0.57 to 1.30 uA fully on against a branch current of 2.0 to 2.5 uA, and operating points found straight from the 27 C values landed at vref of 0.30 or 0.46 V in 6 of 240 samples at -40 C.
+     - Open. ``size ref`` lists the starter against the branch current at every corner and temperature as a miss.
+     - A DC sweep with the loop broken at one node finds every equilibrium, exactly one with the starter and two without it, and the starter carries more than the branch current.
+     - ``release:cell:ref_pmu`` (the start-up sweep is not built yet)
+   * - 16
+     - The reference's schematic cannot be read. It holds 445 instances on a grid joined by net labels, 418 of them rppd segments, so the mirror, the amplifier and the start-up are lost in the rendered sheet.
+     - Open.
+     - The resistor row becomes its own cell, and the top schematic is drawn as a circuit with the array and the row as symbols.
+     - ``release:cell:ref_pmu``

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from obeyspec import amplifier, core, reference
+from obeyspec import amplifier, core, reference, startup
 
 
 @pytest.fixture(scope="module")
@@ -102,11 +102,11 @@ def test_a_single_pole_gives_unity_at_gain_times_pole():
     (2.249e-6, 2.251e-6, True),
 ])
 def test_the_starter_must_carry_the_branch_current(starter, branch, weak):
-    assert reference.starter_too_weak(starter, branch) is weak
+    assert startup.too_weak(starter, branch) is weak
 
 
 @pytest.mark.parametrize("starter, branch", [(float("nan"), 2e-6), (1e-6, 0.0), (-1e-9, 2e-6),
                                              (None, 2e-6)])
 def test_the_starter_check_refuses_garbled_currents(starter, branch):
-    with pytest.raises(reference.SizingError):
-        reference.starter_too_weak(starter, branch)
+    with pytest.raises(ValueError):
+        startup.too_weak(starter, branch)

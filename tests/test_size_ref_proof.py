@@ -26,15 +26,15 @@ def netlist(repo_root):
     return path.read_text()
 
 
-def deck(netlist_text, design, corner, vdd, control, extra=""):
+def deck(netlist_text, design, corner, vdd, control, extra="", cell="ref_pmu"):
     """A deck of the cell alone from a copy of the netlist, with the design's nodeset."""
     root = kit.root()
     nodes = benches.nodeset(design["nodeset"])
     starts = " ".join(f"{name}={value}" for name, _, value in nodes)
     sets = " ".join(f"v({node})={{{name}}}" for name, node, _ in nodes)
-    lines = [f"* ref_pmu at {corner}, {vdd} V"] + kit.corner_lines(root, corner)
+    lines = [f"* {cell} at {corner}, {vdd} V"] + kit.corner_lines(root, corner)
     lines += [netlist_text, f".param vdd={vdd}", "Vdd vdd 0 {vdd}",
-              "Xdut vdd 0 vref vbp vbpp ref_pmu", extra,
+              f"Xdut vdd 0 vref vbp vbpp {cell}", extra,
               ".option rshunt=1e13", f".param {starts}", f".nodeset {sets}",
               ".control", "set num_threads=1", "option temp=27", *control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -96,9 +96,9 @@ def test_vref_at_27_c_lies_within_1_percent_of_the_prediction(design, typical_cu
     assert abs(simulated / predicted - 1) < 0.01
 
 
-T0_MISS = ("listed miss: the simulated vref has its top near 35 C as predicted, but rises "
-           "again above about 95 C (1.3 mV up to 125 C) in the core alone, which the 1 uA "
-           "device fit does not predict, so the highest vref lies at 125 C")
+T0_MISS = ("listed miss: the simulated vref rises again at the hot end in the core alone, "
+           "which the 1 uA device fit does not predict, so the highest vref lies at 125 C (the "
+           "first sizing had its top near 35 C, as predicted, and rose by 1.3 mV above 95 C)")
 
 
 @pytest.mark.xfail(reason=T0_MISS, strict=False)
@@ -147,14 +147,19 @@ def test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best(repo_root, d
     assert abs(predicted / simulated - 1) < 0.02
 
 
-def test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent(repo_root, design, netlist,
-                                                                     report):
+@pytest.mark.parametrize("cell", ["ref_pmu", "ref_sensor"])
+def test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent(repo_root, cell, report):
     folder = repo_root / "build" / "tests" / "size_ref"
-    values = run(deck(netlist, design, "fast", 3.6, ["op"] + sweep_control(step=5)), folder,
-                 "supply_fast.cir", ["hot_idd_19"])
+    design = tomllib.loads((repo_root / "design" / f"{cell}.toml").read_text())
+    netlist = (repo_root / "build" / "netlist" / f"{cell}.spice").read_text()
+    targets = design["targets"]
+    assert (targets["supply_vdd_v"], targets["supply_temp_c"]) == (3.6, 125), \
+        "the deck below sweeps to 125 C at 3.6 V"
+    values = run(deck(netlist, design, "fast", 3.6, ["op"] + sweep_control(step=5), cell=cell),
+                 folder, f"supply_fast_{cell}.cir", ["hot_idd_19"])
     simulated = values["hot_idd_19"]
-    predicted = design["supply"]["fast_max_hot_a"]
-    report(f"supply at fast, 3.6 V, 125 C: {simulated * 1e6:.2f} uA simulated, "
+    predicted = design["budget"]["fast_row_a"]
+    report(f"{cell} supply at fast, 3.6 V, 125 C: {simulated * 1e6:.2f} uA simulated, "
            f"{predicted * 1e6:.2f} uA predicted")
     assert abs(simulated / predicted - 1) < 0.10
 

@@ -1,22 +1,25 @@
 # The benches on test-only copies of the generated schematic
 
+import re
 import tomllib
 
 import pytest
 
 from obeyspec import kit, ngspice
 
-NETLIST = "build/netlist/ref_pmu.spice"
-DECKS = "benches/ref_pmu"
-DESIGN = "design/ref_pmu.toml"
 PAIR = ("XMP1 d1 va tail tail", "XMP2 vo1 vb tail tail")
 LIMIT_US = 100
 
 
+@pytest.fixture(scope="module", params=["ref_pmu", "ref_sensor"])
+def cell(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def netlist(repo_root):
-    path = repo_root / NETLIST
-    assert path.is_file(), f"{NETLIST} is missing; run make netlists first"
+def netlist(repo_root, cell):
+    path = repo_root / "build" / "netlist" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing; run make netlists first"
     text = path.read_text()
     for line in PAIR:
         assert line in text, f"the pair is not where the checks expect it ({line})"
@@ -24,13 +27,17 @@ def netlist(repo_root):
 
 
 @pytest.fixture(scope="module")
-def offset_sigma(repo_root):
-    return tomllib.loads((repo_root / DESIGN).read_text())["spread"]["offset_sigma_mv"] * 1e-3
+def offset_sigma(repo_root, cell):
+    design = tomllib.loads((repo_root / "design" / f"{cell}.toml").read_text())
+    return design["spread"]["offset_sigma_mv"] * 1e-3
 
 
 def run_bench(repo_root, netlist_text, bench, name, temp=-40, vdd=3.0, params=""):
-    """A bench deck as signoff would run it on the schematic, at typ, with a test-only netlist."""
-    body = (repo_root / DECKS / f"{bench}.sp").read_text().split("\n", 1)[1]
+    """A bench deck as signoff would run it on the schematic, at typ, with a test-only netlist.
+    The cell is the one that the netlist's subcircuit names."""
+    cell = re.search(r"^\.subckt (ref_[a-z]+) ", netlist_text, re.M).group(1)
+    name = f"{cell}_{name}"
+    body = (repo_root / "benches" / cell / f"{bench}.sp").read_text().split("\n", 1)[1]
     lines = [f"* {name}"] + kit.corner_lines(kit.root(), "typ")
     lines += [f".temp {temp}", f".param vdd={vdd} {params}", netlist_text, body]
     folder = repo_root / "build" / "tests" / "startup_checks"

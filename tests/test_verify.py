@@ -123,6 +123,23 @@ def test_cell_without_benches(demo, runs, capsys, report):
     assert "bare" in err and "bench" in err
 
 
+@pytest.mark.parametrize("first", ["demo", "other"])
+def test_a_shared_cell_goes_to_the_configuration_that_benches_it(demo, first):
+    # a second configuration lists core without benching it, in either file order
+    other = CONFIG.replace('cells = ["core"]', 'cells = ["core", "more"]').split("[[bench]]")[0]
+    benching, listing = ("demo", "zz") if first == "demo" else ("zz", "demo")
+    (demo / "signoff" / f"{listing}.toml").write_text(other)
+    (demo / "signoff" / f"{benching}.toml").write_text(CONFIG)
+    (demo / "signoff" / "zz.limits.toml").write_text(LIMITS)
+    _, sim = verify.plan("core")
+    assert sim[2] == f"signoff/{benching}.toml"
+
+
+def test_a_shared_cell_that_two_configurations_bench_is_refused(demo, runs, capsys):
+    (demo / "signoff" / "zz.toml").write_text(CONFIG)
+    assert "unclear" in refused(["verify", "core"], runs, capsys)
+
+
 def test_missing_include(demo, runs, capsys):
     (demo / "signoff" / "demo.limits.toml").unlink()
     assert "demo.limits.toml" in refused(["verify", "core"], runs, capsys)

@@ -6,7 +6,7 @@ Xdut vdd 0 vref vbp vbpp ref_pmu
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={vdd - 1.5370} start_vbt={vdd - 1.5370} start_vbc={vdd - 2.2690} start_vbpp={vdd - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993
+.param start_vbp={vdd - 1.5408} start_vbt={vdd - 1.5408} start_vbc={vdd - 2.2727} start_vbpp={vdd - 1.8868} start_vo1=0.7892 start_d1=0.7839 start_tail=1.3351 start_va=0.5819 start_vb=0.5819 start_vq2=0.5269 start_vref=0.5994
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 .control

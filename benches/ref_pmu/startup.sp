@@ -4,9 +4,10 @@ Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 Xdut vdd 0 vref vbp vbpp ref_pmu
 
 * with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating
-* point); it lets go over 100 ns, since a release in 1 ns stalled the HBT model's time step
+* point); it lets go over 1 us, since a faster release stalled the HBT model's time step
+* (at 1 ns always, and at 100 ns at 125 C once the kick had lifted vo1 during the hold)
 Shold vdd vbp hold 0 holdswitch
-Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 100n} 0)
+Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1u} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 * the ramp time, read back in .control
@@ -16,8 +17,14 @@ Rramp ramp_time 0 1k
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={vdd - 1.5370} start_vbt={vdd - 1.5370} start_vbc={vdd - 2.2690} start_vbpp={vdd - 1.8870} start_vo1=0.7896 start_d1=0.7842 start_tail=1.3279 start_va=0.5802 start_vb=0.5802 start_vq2=0.5251 start_vref=0.5993
+.param start_vbp={vdd - 1.5408} start_vbt={vdd - 1.5408} start_vbc={vdd - 2.2727} start_vbpp={vdd - 1.8868} start_vo1=0.7892 start_d1=0.7839 start_tail=1.3351 start_va=0.5819 start_vb=0.5819 start_vq2=0.5269 start_vref=0.5994
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+
+* Integrate by Gear's method with an absolute current tolerance of 10 fA, because with the
+* trapezoidal rule and the default of 1 pA the HBT model's time step stalled where the hold
+* lets go at 125 C after a 1 ms ramp. Where both settings converge they agree within 2 us
+* of settle time.
+.option method=gear abstol=1e-14
 
 .control
 set num_threads=1

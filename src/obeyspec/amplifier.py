@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from obeyspec.mosfet import by_density
+
 # pelgrom coefficients of the hv devices, V um
 AVT = {"nmos": 7e-3, "pmos": 4.5e-3}
 
@@ -36,7 +38,8 @@ def loop_gain(frequencies, parts):
     parts holds small-signal values in SI units: gm_pair, gds_pair, gm_load, gds_load,
     cgg_load, cgg_second, gm_second, gm_unit, cgg_unit, units_on_vbp, rs, cc, rc,
     c_out (first-stage output wiring and drains), r_a, r_b (diode resistances), r1, r2,
-    c_a, c_b (core node capacitances to ground), c_bridge (between va and vb),
+    c_a, c_b (core node capacitances to ground), c_bridge (between va and vb), diode_share
+    (the mirror diode's current against a branch's, 1 when left out),
     tail_units (the tail's current against a branch's) and tail_tau (the time constant of
     the low-pass ahead of the tail's gate, 0 for none)."""
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
@@ -46,8 +49,10 @@ def loop_gain(frequencies, parts):
     branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
     y_out = p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
 
-    # second stage into the degenerated diode at vbp, then the branch transconductance
-    z_diode = p["rs"] + 1 / p["gm_unit"]
+    # second stage into the degenerated diode at vbp, then the branch transconductance; a
+    # diode that copies a share of the branch current is that much narrower over a longer
+    # resistor, so its impedance is that much higher
+    z_diode = (p["rs"] + 1 / p["gm_unit"]) / p.get("diode_share", 1.0)
     z_vbp = 1 / (1 / z_diode + s * p["cgg_unit"] * p["units_on_vbp"])
     gm_branch = p["gm_unit"] / (1 + p["gm_unit"] * p["rs"])
 
@@ -88,9 +93,59 @@ def analyse(parts, frequencies=FREQUENCIES):
 
     p = parts
     dominant = (p["gds_pair"] + p["gds_load"]) / (2 * math.pi * (p["cc"] + p["cgg_second"] + p["c_out"]))
-    z_diode = p["rs"] + 1 / p["gm_unit"]
+    z_diode = (p["rs"] + 1 / p["gm_unit"]) / p.get("diode_share", 1.0)
     vbp_pole = 1 / (2 * math.pi * z_diode * p["cgg_unit"] * p["units_on_vbp"])
     mirror_pole = p["gm_load"] / (2 * math.pi * 2 * p["cgg_load"])
     zero = 1 / (2 * math.pi * p["rc"] * p["cc"]) if p["rc"] > 0 and p["cc"] > 0 else float("inf")
     return Loop(gain_1k, unity, margin, dominant, vbp_pole, mirror_pole, zero,
                 float(magnitude[0]))
+
+
+# ---------------------------------------------------------------- sizing
+
+# The pair's area is set by offset and flicker noise (about 1000 um2 a device), not by its
+# current, and at every current that a budget gives it sits in weak inversion.
+PAIR = (80e-6, 14e-6)
+# the NMOS load and the second stage share one inversion level, so the second stage's
+# current follows the load's by their widths
+LOAD_DENSITY = 2.25e-6
+LOAD_LENGTHS = tuple(length * 1e-6 for length in (8, 12, 16, 20, 24, 32, 40, 56, 80))
+SECOND_LENGTH = 10e-6
+CAP_SIDES = tuple(side * 1e-6 for side in range(14, 82, 2))
+RC_SEGMENTS = tuple(range(0, 25))
+
+
+def loads(current):
+    """The load's candidates: one inversion level, each gate length of LOAD_LENGTHS."""
+    return [by_density(current, LOAD_DENSITY, length) for length in LOAD_LENGTHS]
+
+
+def second_size(current):
+    return by_density(current, LOAD_DENSITY, SECOND_LENGTH)
+
+
+def choose_load(offsets, target):
+    """The shortest load whose offset meets the target, or else the longest."""
+    return next((index for index, sigma in enumerate(offsets) if sigma <= target),
+                len(offsets) - 1)
+
+
+def compensate(parts_of, points, capacitance, unit_ohm, margin_floor):
+    """Cc (side of a square MIM) and Rc (segments) for the most loop gain at 1 kHz that keeps
+    the least margin over points at margin_floor, or else the largest least margin.
+    parts_of(point, cc, rc) gives the loop's parts at one point."""
+    best = None
+    for cap_side in CAP_SIDES:
+        cc = cap_side ** 2 * capacitance
+        for segments in RC_SEGMENTS:
+            results = [analyse(parts_of(point, cc, segments * unit_ohm)) for point in points]
+            if any(math.isnan(result.phase_margin) for result in results):
+                continue
+            worst_gain = min(result.gain_1k_db for result in results)
+            worst_margin = min(result.phase_margin for result in results)
+            score = (1, worst_gain) if worst_margin >= margin_floor else (0, worst_margin)
+            if best is None or score > best[0]:
+                best = (score, cap_side, segments)
+    if best is None:
+        return None
+    return best[1], best[2]

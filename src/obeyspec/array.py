@@ -79,7 +79,8 @@ def role_rows(side):
             for row in range(count)]
 
 
-def generate(side, root=".", command=None):
+def views(side, root=".", command=None):
+    """The array's views at a side, as text by the path that they are written to."""
     check_side(side)
     command = command or f"obeyspec array --side {side}"
     tally = counts(side)
@@ -92,5 +93,8 @@ def generate(side, root=".", command=None):
         root / "xschem" / CELL / f"{CELL}.sym": "hbt_array.sym.j2",
         root / "layout" / CELL / "placement.tcl": "hbt_array_placement.tcl.j2",
     }
-    texts = {path: render(template, **values) for path, template in outputs.items()}
-    return [write_text(path, text) for path, text in texts.items()]
+    return {path: render(template, **values) for path, template in outputs.items()}
+
+
+def generate(side, root=".", command=None):
+    return [write_text(path, text) for path, text in views(side, root, command).items()]

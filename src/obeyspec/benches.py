@@ -6,8 +6,10 @@ from obeyspec.render import render, write_text
 
 BENCHES = ("op", "tc", "psrr", "startup", "line", "noise", "loop")
 PORTS = "vdd 0 vref vbp vbpp"
-# time simulated after the supply ramp ends; the start-up row allows 100 us
-WINDOW = 300e-6
+# the guard's window around the specification's vref, as a share of it
+GUARD = (5 / 6, 7 / 6)
+# time simulated after the supply ramp ends, as a multiple of the start-up row's limit
+WINDOW_LIMITS = 3
 
 
 def nodeset(values, inner="xdut.", loop=False):
@@ -38,27 +40,33 @@ def bias_load(design):
     return "\n".join(lines)
 
 
-def deck(name, cell, command, dut, nodes, load=""):
+def deck(name, cell, command, dut, nodes, load="", vref=0.6, band_pct=1.0, window=300e-6):
     """One bench deck; dut holds the lines that place the circuit under test, and nodes the
-    starting values as (parameter, node, value)."""
+    starting values as (parameter, node, value). vref and band_pct are the specification's,
+    and window the time simulated after the supply ramp."""
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,
-                  nodes=nodes, window=f"{WINDOW:g}", load=load)
+                  nodes=nodes, window=f"{window:g}", load=load,
+                  guard_low=f"{vref * GUARD[0]:.4g}", guard_high=f"{vref * GUARD[1]:.4g}",
+                  band_pct=f"{band_pct:g}", band=f"{band_pct / 100:g}")
 
 
 def decks(design, command):
     """Every bench of the reference, by file name."""
     cell = design.name
     values = design.values["nodeset"]
+    bench = design.values["bench"]
+    spec = dict(vref=bench["vref_v"], band_pct=bench["band_pct"],
+                window=WINDOW_LIMITS * bench["startup_limit_s"])
     dut = f"Xdut {PORTS} {cell}"
     texts = {}
     for name in BENCHES:
         if name == "loop":
             texts[name] = deck(name, cell, command, f"Xdut {PORTS} loop_out loop_in {cell}_loop",
-                               nodeset(values, loop=True), load=bias_load(design))
+                               nodeset(values, loop=True), load=bias_load(design), **spec)
         else:
-            texts[name] = deck(name, cell, command, dut, nodeset(values))
+            texts[name] = deck(name, cell, command, dut, nodeset(values), **spec)
     return texts
 
 

@@ -12,8 +12,13 @@ GATE_START = 0.8
 GATE_STEPS = 12
 STEP_LIMIT = 0.3
 
+# the least gate width of the hv devices as the sizing draws them
+LEAST_WIDTH = 0.3e-6
+
+
 class MosfetError(ValueError):
     pass
+
 
 
 @dataclass(frozen=True)
@@ -120,3 +125,21 @@ def probe(kit_root, corner, temp_c, biases, folder):
                 raise MosfetError(f"{bias.name}: the probe reached {points[bias.name].ids:.4e} A "
                                   f"instead of {bias.current:.4e} A at {corner}, {temp_c} C")
     return points
+
+
+def by_density(current, density, length, least_width=LEAST_WIDTH):
+    """W and L for a current at a current per square: W/L = I / density on the given gate,
+    or at the least width on a longer gate where the width would fall below it."""
+    if not (current > 0 and density > 0 and length > 0):
+        raise MosfetError(f"a size needs a positive current, density and length, not "
+                          f"{current!r}, {density!r} and {length!r}")
+    squares = current / density
+    width = squares * length
+    if width >= least_width:
+        return (round(width * 1e8) / 1e8, length)
+    return (least_width, round(least_width / squares * 1e8) / 1e8)
+
+
+def narrow(current, density):
+    """A device of the least width whose gate length gives W/L = I / density."""
+    return by_density(current, density, LEAST_WIDTH * 1e-3)

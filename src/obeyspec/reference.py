@@ -1,53 +1,74 @@
 # Sizing of the current-mode reference
 
 import math
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from obeyspec import amplifier, array, bandgap, benches, core, kit, mosfet, spread
+import numpy as np
+from scipy.optimize import brentq
+
+from obeyspec import (amplifier, array, bandgap, benches, characterise, core, kit, mosfet,
+                      spread, startup)
+from obeyspec.mosfet import by_density, narrow
 from obeyspec.render import render, write_text
 
-# design targets of the first sizing
-I_P = 1e-6                 # Q1 current at typ, 27 C
-DENSITY_MIN = 40e-9        # least Q1 device current at 125 C
-DEGENERATION = 0.3         # V across each mirror resistor
-WIDTH = 1e-6               # resistor segment width
-SUPPLY_TARGET = 13.5e-6    # at fast, vdd max, 125 C
-SPREAD_TARGET = 0.85       # % sigma/mean of the block at 125 C
-ARRAY_TARGET = 0.70        # % sigma/mean of the array at 125 C
-OFFSET_TARGET = 0.3e-3     # V, amplifier input offset sigma
-MIRROR_TARGET = 0.15       # % sigma of each mirror pair
-LOOP_GAIN_TARGET = 55.0    # dB at 1 kHz
+# shares of the specification's rows that the sizing aims at
+SUPPLY_SHARE = 0.9         # of the supply current row, at the fast corner
+# a sigma from 40 samples itself spreads by about 11 %, so the block aims 15 % below the row
+SAMPLING_SHARE = 0.85
+ARRAY_SHARE = 0.82         # of the block's spread target, the array alone
+OFFSET_SHARE = 0.35        # the amplifier's offset
+MIRROR_SHARE = 0.176       # each mirror pair
+PSRR_LOOP_GAP = 10.0       # dB of loop gain above the PSRR row: 8 dB of the estimate, 2 in hand
 MARGIN_TARGET = 45.0       # degrees
 # The loop bench on the schematic read 14 to 16 degrees less margin than the model at
 # -40 C (2026-12-25), so the model must keep this much above the target.
-MARGIN_GUARD = 22.0        # degrees
-VCE_LIMIT = 1.0            # V, every npn13G2
-BIAS_UNITS = 4             # the bias cell's zero-TC copies on vbp
+MARGIN_GUARD = 22.0
+VCE_LIMIT = 1.0            # V, every npn13G2, below the model's fitted range
+
+# facts of the array and its devices
+DENSITY_MIN = 40e-9        # Q1 device current at the hottest temperature, where the 1 uA fit holds
+DEVICE_CURRENT_LEAST = 4e-9   # the lowest density of the array's study
+REFIT_STEP = 15.0          # C, between the temperatures of an in-circuit fit
+LARGEST_SIDE = 9
+Q3_DEVICES = 3             # Q3's current follows Q1's by this device count
 HBT_CAP = 2.2e-15          # emitter junction capacitance of one npn13G2 at these currents
 SITE = (5.8e-6, 6.21e-6)   # array device pitch as drawn
 
-# fixed devices: (w, l) in metres
-UNIT = (5e-6, 10e-6)
-CASCODE = (10e-6, 1e-6)
-PAIR = (80e-6, 14e-6)
-Q3_DEVICES = 3
-Q3_CASCODE = (2e-6, 2e-6)
-PTAT_DIODE = (0.3e-6, 60e-6)
-SENSE_DIODE = (0.5e-6, 5e-6)
-SENSE_MIRROR = (1e-6, 5e-6)
-PULL_UP = (0.3e-6, 600e-6)
-STARTER = (0.3e-6, 50e-6)
-STARTER_VDS = 0.6   # vbc in a dead-zone state
-# low-pass ahead of the tail's gate: a PMOS fully on as the resistor, a MIM to vdd
-TAIL_FILTER = (0.3e-6, 50e-6)
+# mirror: each unit drops DEGENERATION across its resistor, and its gate runs at one
+# inversion level; the gate length is chosen for the pair's matching
+DEGENERATION = 0.3         # V
+WIDTH = 1e-6               # resistor segment width; a 0.5 um segment mismatches by about 1 %
+UNIT_DENSITY = 4.5e-6      # A per square, strong inversion
+UNIT_LENGTHS = tuple(length * 1e-6 for length in (10, 14, 20, 28, 40))
+CASCODE_DENSITY = 0.225e-6   # weak inversion, so that the cascode needs little headroom
+CASCODE_LENGTH = 1e-6
+Q3_CASCODE_DENSITY = 0.12e-6
+Q3_CASCODE_LENGTH = 2e-6
+# strong inversion, so that vbpp sits well below vdd for the benches' guard
+PTAT_DIODE_DENSITY = 24e-6
+# The tail's gate follows vbp through a PMOS held fully on and a MIM. The MIM is fixed,
+# since it costs area, and the PMOS's length follows the branch current, so that the
+# filter's corner moves with the loop's frequencies.
+TAIL_FILTER_DENSITY = 375e-6
 TAIL_FILTER_CAP_SIDE = 26e-6
 TAIL_FILTER_VBP_DROP = 1.6   # vdd - vbp, about, for the filter's gate drive
-SECOND_LENGTH = 10e-6
-LOAD_LENGTHS = (8e-6, 12e-6, 16e-6, 20e-6, 24e-6, 32e-6, 40e-6)
-CAP_SIDES = tuple(side * 1e-6 for side in range(14, 82, 2))
-RC_SEGMENTS = tuple(range(0, 25))
+BIAS_UNITS = 4             # the bias cell's zero-TC copies on vbp
+# copies of the branch current in the tail and in the second stage (the mirror's diode)
+COPIES = ((0.5, 0.5), (0.5, 1.0), (1.0, 0.5), (1.0, 1.0))
+GAIN_TIE = 0.5             # dB of loop gain within which the copy of less current is drawn
 TC_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
+
+# sizes that do not follow a current, with the reason written into the design file
+FIXED = {
+    "pair": "area set by offset and flicker noise, about 1000 um2 a device; weak inversion "
+            "at every current that a budget gives",
+    "tail_filter_cap": "a MIM of 26 um square; the filter's PMOS follows the current instead",
+    "q3_devices": "Q3 is three npn13G2 devices, so its current follows Q1's by 3/M",
+    "segment_width": "1 um, since a 0.5 um rppd segment mismatches by about 1 %",
+    "degeneration": "0.3 V across every mirror resistor, whatever the current",
+}
 
 
 class SizingError(ValueError):
@@ -69,13 +90,214 @@ class Design:
         self.misses.append(text)
 
 
-def conditions(spec):
-    """Every corner at each supply end and each temperature end, then the nominal point."""
-    points = [(corner, vdd, temp) for corner in core.CORNERS
-              for vdd in (spec.vdd_min, spec.vdd_max)
-              for temp in (spec.temp_min, spec.temp_max)]
-    return [("typ", spec.vdd_nominal, spec.temp_nominal)] + points
+@dataclass(frozen=True)
+class Targets:
+    supply_a: float
+    spread_pct: float
+    array_pct: float
+    offset_pct: float
+    mirror_pct: float
+    loop_gain_db: float
 
+
+def targets(spec):
+    """The sizing's targets, each a share of a row of the specification."""
+    block = spec.spread_3sigma_pct_max / 3 * SAMPLING_SHARE
+    return Targets(supply_a=SUPPLY_SHARE * spec.supply_current_ua_max * 1e-6,
+                   spread_pct=block, array_pct=block * ARRAY_SHARE,
+                   offset_pct=block * OFFSET_SHARE, mirror_pct=block * MIRROR_SHARE,
+                   loop_gain_db=spec.psrr_db_min + PSRR_LOOP_GAP)
+
+
+def condition_key(corner, celsius, vdd=None):
+    """A bare TOML key for one condition, such as typ_3v3_27c or typ_-40c where the value
+    holds at every supply (a dot would nest tables)."""
+    supply = "" if vdd is None else f"_{vdd:.1f}".replace(".", "v")
+    return f"{corner}{supply}_{celsius:g}c"
+
+
+def worst(values, key, pick=max):
+    """The entry of values with the largest (or, with pick=min, least) key."""
+    values = list(values)
+    if not values:
+        raise SizingError("no values to pick the worst of")
+    figures = [key(value) for value in values]
+    if any(not math.isfinite(figure) for figure in figures):
+        raise SizingError(f"a figure to pick the worst of is not a number: {figures}")
+    return values[figures.index(pick(figures))]
+
+
+# ---------------------------------------------------------------- core
+
+def check_vref(spec, state, k):
+    """A sub-bandgap core divides the bandgap voltage Vbe1 + (R2/R1) dVbe down by R3/R2, so
+    vref must lie below it."""
+    gap = state.vbe1 + k * state.dvbe
+    if not spec.vref < gap:
+        raise SizingError(f"{spec.path}: vref ({spec.vref:g} V) lies at or above the core's "
+                          f"bandgap voltage ({gap:.3f} V at 27 C), which a sub-bandgap core "
+                          f"cannot reach")
+    return gap
+
+
+def core_at(i_p, side, k, device, ratio, material, vref):
+    """The core before quantising: R1 carries dVbe at I_P at 27 C, R2 = k R1, and R3 sets
+    vref at 27 C."""
+    r1 = float(bandgap.dvbe_law(bandgap.kelvin(27.0), device.n0, device.n1, ratio)) / i_p
+    trial = core.Core(r1, k * r1, 2 * r1, side ** 2, ratio, material, WIDTH)
+    state = core.solve(trial, device, "typ", 27.0)
+    return replace(trial, r3=vref / state.i_branch)
+
+
+_zero_tc_found = {}
+
+
+def zero_tc(i_p, side, device, ratio, material):
+    """R2/R1 for the least box TC. It moves with the current of a Q1 device only through the
+    logarithm in Vbe, so it is found once for each current a device to two figures."""
+    current = float(f"{i_p / side ** 2:.2g}")
+    key = (device, current, ratio, material.name)
+    if key not in _zero_tc_found:
+        r1 = float(bandgap.dvbe_law(bandgap.kelvin(27.0), device.n0, device.n1, ratio)) / \
+            (current * side ** 2)
+        base = core.Core(r1, 8.0 * r1, 2.0 * r1, side ** 2, ratio, material, WIDTH)
+        _zero_tc_found[key] = core.zero_tc_ratio(base, device, TC_TEMPS)
+    return _zero_tc_found[key]
+
+
+def array_spread(spec, sized, device):
+    """sigma/mean of vref in % from the array alone at the hottest temperature."""
+    hot = core.solve(sized, device, "typ", spec.temp_max)
+    return spread.array_sigma(spec.temp_max, sized.r3 / sized.r1, sized.r3 / sized.r2,
+                              sized.m) / hot.vref * 100
+
+
+def choose_side(spec, goals, i_p, device, ratio, material, side=None):
+    """The least side of a unit whose array spread at the hottest temperature meets its
+    target; the spread follows the resistor ratios and M, not the current."""
+    for trial in ([side] if side else range(1, LARGEST_SIDE + 1)):
+        k = zero_tc(i_p, trial, device, ratio, material)
+        sized = core_at(i_p, trial, k, device, ratio, material, spec.vref)
+        if array_spread(spec, sized, device) <= goals.array_pct:
+            break
+    return trial
+
+
+# ---------------------------------------------------------------- budget
+
+def supply_parts(state, copies, threshold):
+    """The supply current branch by branch, in amperes."""
+    tail, second = copies
+    q3 = Q3_DEVICES * state.device_current
+    return {"A": state.i_branch, "B": state.i_branch, "C": state.i_branch,
+            "diode (second stage)": second * state.i_branch, "tail": tail * state.i_branch,
+            "Q3 copy": q3, "sense copy": q3, "pull-up": threshold}
+
+
+def budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio):
+    """I_P at typ, 27 C that puts the supply current at its target at the fast corner, at
+    the supply row's vdd and temperature. The pull-up's threshold is a share of the sensed
+    copy at typ, 27 C, and pull_up_ratio moves it to the row's condition."""
+    typ, fast = devices["typ"], devices["fast"]
+
+    def supply(i_p):
+        sized = core_at(i_p, side, k, typ, ratio, material, spec.vref)
+        nominal = core.solve(sized, typ, "typ", 27.0)
+        state = core.solve(sized, fast, "fast", spec.supply_current_temp)
+        threshold = (startup.THRESHOLD_SHARE * startup.SENSE_GAIN * Q3_DEVICES
+                     * nominal.device_current * pull_up_ratio)
+        return sum(supply_parts(state, copies, threshold).values())
+
+    least = DEVICE_CURRENT_LEAST * side ** 2
+    if supply(least) >= goals.supply_a:
+        raise SizingError(
+            f"{spec.path}: rows.supply_current_ua.max ({spec.supply_current_ua_max:g} uA) "
+            f"cannot hold the circuit: {SUPPLY_SHARE:.0%} of it, {goals.supply_a * 1e6:.3g} uA, "
+            f"is less than the {supply(least) * 1e6:.3g} uA that a Q1 current of "
+            f"{least * 1e9:.0f} nA "
+            f"({DEVICE_CURRENT_LEAST * 1e9:g} nA in each of {side ** 2} devices, the lowest "
+            f"density characterised) draws at fast, {spec.supply_current_vdd:g} V, "
+            f"{spec.supply_current_temp:g} C")
+    return brentq(lambda i_p: supply(i_p) - goals.supply_a, least, 20e-6, xtol=1e-12)
+
+
+def sized_budget(spec, goals, devices, side, copies, ratio, material, pull_up_ratio, i_p):
+    """Budget and zero-TC ratio solved together; the ratio moves a little with the current."""
+    for _ in range(3):
+        k = zero_tc(i_p, side, devices["typ"], ratio, material)
+        i_p = budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio)
+    return i_p, k
+
+
+# ---------------------------------------------------------------- density
+
+def refit(kit_root, current, spec, folder):
+    """The device law fitted at the in-circuit current of one Q1 device, at every corner.
+    One device at that current stands for the unit, since without mismatch its M devices
+    share the current equally."""
+    count = int(round((spec.temp_max - spec.temp_min) / REFIT_STEP))
+    temps = [float(t) for t in np.linspace(spec.temp_min, spec.temp_max, count + 1)]
+    command = f"obeyspec size ref, in-circuit fit at {current:g} A a device"
+    runs = [characterise.simulate(kit_root, "npn13G2", corner, current, 1, temps,
+                                  Path(folder) / "characterise" / corner, command)
+            for corner in core.CORNERS]
+    fits = characterise.fit_corners(runs)
+    return {corner: core.Device(corner, fit.vg0, fit.eta, fit.vbe0, fit.n0, fit.n1, current)
+            for corner, fit in fits.items()}
+
+
+def density(spec, goals, devices, kit_root, side, copies, ratio, material, pull_up_ratio, i_p,
+            folder, fixed_side):
+    """Where the Q1 device current at the hottest temperature falls below DENSITY_MIN, either
+    fit the device law at the in-circuit density or keep the density with a smaller M; the
+    array's spread at the hottest temperature decides. Returns the devices, side, I_P, ratio
+    and a record of the choice."""
+    typ = devices["typ"]
+    k = zero_tc(i_p, side, typ, ratio, material)
+    sized = core_at(i_p, side, k, typ, ratio, material, spec.vref)
+    hot_current = core.solve(sized, typ, "typ", spec.temp_max).device_current
+    record = dict(device_current_hot_a=hot_current, least_a=DENSITY_MIN)
+    if hot_current >= DENSITY_MIN:
+        record.update(choice="characterised device", reason="at or above the least density")
+        return devices, side, i_p, k, record
+
+    # a smaller M at the characterised density
+    options = []
+    for smaller in range(side - 1, 0, -1):
+        if fixed_side:
+            break
+        trial_i_p, trial_k = sized_budget(spec, goals, devices, smaller, copies, ratio, material,
+                                          pull_up_ratio, i_p)
+        trial = core_at(trial_i_p, smaller, trial_k, typ, ratio, material, spec.vref)
+        if core.solve(trial, typ, "typ", spec.temp_max).device_current >= DENSITY_MIN:
+            options.append((array_spread(spec, trial, typ), smaller, trial_i_p, trial_k,
+                            devices, "smaller M"))
+            break
+
+    # the law fitted at the in-circuit density, with the side kept
+    nominal = core.solve(sized, typ, "typ", 27.0).device_current
+    current = float(f"{nominal:.2g}")
+    fitted = refit(kit_root, current, spec, folder)
+    fit_i_p, fit_k = sized_budget(spec, goals, fitted, side, copies, ratio, material,
+                                  pull_up_ratio, i_p)
+    trial = core_at(fit_i_p, side, fit_k, fitted["typ"], ratio, material, spec.vref)
+    options.append((array_spread(spec, trial, fitted["typ"]), side, fit_i_p, fit_k, fitted,
+                    f"device law fitted at {current * 1e9:g} nA a device"))
+
+    # the smaller M only where it still meets the array's target
+    chosen = options[-1]
+    if options[0][5] == "smaller M" and options[0][0] <= goals.array_pct:
+        chosen = options[0]
+    spread_pct, side, i_p, k, devices, label = chosen
+    record.update(choice=label, fit_current_a=current if label != "smaller M" else 0.0,
+                  options=[f"{option[5]}: M = {option[1] ** 2}, array spread "
+                           f"{option[0]:.3f} % at {spec.temp_max:g} C" for option in options],
+                  reason=f"the array spread at {spec.temp_max:g} C decides, against "
+                         f"{goals.array_pct:.3f} %")
+    return devices, side, i_p, k, record
+
+
+# ---------------------------------------------------------------- resistors
 
 def quantise(r1, r2, r3, material, counts=range(4, 17)):
     """Choose the unit segment and the segment counts for the smallest ratio error."""
@@ -83,9 +305,13 @@ def quantise(r1, r2, r3, material, counts=range(4, 17)):
     for n1 in counts:
         unit = r1 / n1
         n2, n3 = round(r2 / unit), round(r3 / unit)
+        if n3 < 1:
+            continue
         error = max(abs(n2 / n1 - r2 / r1) / (r2 / r1), abs(n3 / n1 - r3 / r1) / (r3 / r1))
         if best is None or error < best[0] - 1e-4:
             best = (error, n1, n2, n3, unit)
+    if best is None:
+        raise SizingError(f"R3 ({r3:.0f} ohm) is shorter than one segment of R1 ({r1:.0f} ohm)")
     error, n1, n2, n3, unit = best
 
     # length of the segment from the kit's formula at typ, 27 C
@@ -108,304 +334,598 @@ def interleave(counts):
     return ["dummy"] + order + ["dummy"]
 
 
-def condition_key(corner, celsius, vdd=None):
-    """A bare TOML key for one condition, such as typ_3v3_27c or typ_-40c where the value
-    holds at every supply (a dot would nest tables)."""
-    supply = "" if vdd is None else f"_{vdd:.1f}".replace(".", "v")
-    return f"{corner}{supply}_{celsius:g}c"
+# ---------------------------------------------------------------- mirror
+
+@dataclass(frozen=True)
+class Mirror:
+    """Sizes of the PMOS mirror: a unit of A, B and C, the diode's and the tail's copies (a
+    copy of half the current is half as wide over twice the resistor), and the cascodes."""
+    units: tuple          # (w, l) of each unit length candidate
+    segments: int         # degeneration segments of a full unit
+    copies: tuple         # (tail, second stage) shares of the branch current
+    cascode: tuple
+
+    def copy(self, unit, share):
+        return (round(unit[0] * share * 1e8) / 1e8, unit[1])
+
+    def copy_segments(self, share):
+        return int(round(self.segments / share))
 
 
-def starter_too_weak(starter, branch):
-    """The starter, fully on, must carry the whole branch current, so that with the
-    amplifier's second stage off the core is driven out of the dead zone."""
-    if not (isinstance(starter, float) and isinstance(branch, float)
-            and starter >= 0 and branch > 0):
-        raise SizingError(f"start-up check: starter {starter!r} A and branch {branch!r} A "
-                          f"must be a current and a positive current")
-    return starter < branch
+def size_mirror(branch, unit_ohm, copies):
+    segments = max(1, round(DEGENERATION / (branch * unit_ohm)))
+    units = tuple(by_density(branch, UNIT_DENSITY, length) for length in UNIT_LENGTHS)
+    cascode = by_density(branch, CASCODE_DENSITY, CASCODE_LENGTH)
+    return Mirror(units, segments, copies, cascode)
 
 
-def second_size(width, length):
-    """MN5 carries twice a load device's current at its current density, on a shorter
-    gate so that it loads the first stage's output less."""
-    return (round(2 * width * SECOND_LENGTH / length * 1e8) / 1e8, SECOND_LENGTH)
+def mirror_pair_pct(unit, point, rs, branch, material, length, segments):
+    """sigma of the current ratio of two mirror units in %, from the gate's threshold and
+    the degeneration resistor's mismatch, each through its share of the loop gm Rs."""
+    vt_unit = amplifier.AVT["pmos"] / math.sqrt(unit[0] * unit[1] * 1e12)
+    resistor_unit = material.matching / math.sqrt(WIDTH * length * segments)
+    loop_factor = point.gm * rs
+    unit_pct = math.hypot(vt_unit * point.gm / (1 + loop_factor) / branch,
+                          resistor_unit * loop_factor / (1 + loop_factor)) * 100
+    return unit_pct * math.sqrt(2), loop_factor
 
+
+# ---------------------------------------------------------------- probes
+
+def probe_list(spec, state, mirror, amp_loads, second, copies, starter_sizes, tail_filter,
+               ptat_diode, q3_cascode):
+    """Every device to probe at one corner and temperature, at its predicted current."""
+    tail, second_copy = copies
+    branch = state.i_branch
+    q3 = Q3_DEVICES * state.device_current
+    pair_current = tail * branch / 2
+    biases = [mosfet.Bias(f"unit{index}", "pmos", *unit, 1.0, current=branch)
+              for index, unit in enumerate(mirror.units)]
+    biases += [mosfet.Bias("cascode", "pmos", *mirror.cascode, 1.0, current=branch),
+               mosfet.Bias("pair", "pmos", *amplifier.PAIR, 0.6, current=pair_current),
+               mosfet.Bias("q3_cascode", "nmos", *q3_cascode, 1.0, current=q3),
+               mosfet.Bias("ptat_diode", "pmos", *ptat_diode, 1.5, current=q3)]
+    for index, load in enumerate(amp_loads):
+        biases.append(mosfet.Bias(f"load{index}", "nmos", *load, 0.8, current=pair_current))
+    biases.append(mosfet.Bias("second", "nmos", *second, 0.7, current=second_copy * branch))
+    for vdd in sorted({spec.vdd_min, spec.vdd_nominal, spec.vdd_max, spec.supply_current_vdd}):
+        biases.append(mosfet.Bias(f"pull_up{vdd:g}", "pmos", mosfet.LEAST_WIDTH,
+                                  startup.PULL_UP_PROBE_LENGTH, vdd, vgs=vdd))
+    biases.append(mosfet.Bias("starter", "nmos", *starter_sizes.starter, startup.STARTER_VDS,
+                              vgs=spec.vdd_min))
+    biases.append(mosfet.Bias("kick", "nmos", mosfet.LEAST_WIDTH, startup.KICK_PROBE_LENGTH,
+                              spec.vdd_min - startup.KICK_DRIVE, vgs=startup.KICK_DRIVE))
+    # the filter's PMOS sits between vbp and the tail's gate, its gate on vss
+    biases.append(mosfet.Bias("tail_filter", "pmos", *tail_filter, 0.01,
+                              vgs=spec.vdd_min - TAIL_FILTER_VBP_DROP))
+    return biases
+
+
+def pull_up_ratio(spec, kit_root, folder):
+    """The pull-up's current at fast, at the supply row's vdd and temperature, against its
+    current at typ, 27 C and the nominal supply."""
+    currents = []
+    for corner, celsius, vdd in (("typ", 27.0, spec.vdd_nominal),
+                                 ("fast", spec.supply_current_temp, spec.supply_current_vdd)):
+        bias = mosfet.Bias("pull_up", "pmos", mosfet.LEAST_WIDTH, startup.PULL_UP_PROBE_LENGTH,
+                           vdd, vgs=vdd)
+        points = mosfet.probe(kit_root, corner, celsius, [bias], Path(folder) / "pull_up")
+        currents.append(points["pull_up"].ids)
+    return currents[1] / currents[0], currents[0]
+
+
+# ---------------------------------------------------------------- the whole cell
 
 def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec size ref",
          folder=Path("build") / "size_ref", side=None):
+    """Size the reference for each choice of copies in the tail and the second stage. Of those
+    whose least model margin keeps MARGIN_GUARD above the target, the one with the most loop
+    gain at 1 kHz is drawn, and of two within GAIN_TIE the one with less current; where none
+    keeps the margin, the one with the largest least margin."""
     if resistor not in core.MATERIALS:
         raise SizingError(f"--resistor {resistor!r}: choose rppd or rhigh")
-    material = core.MATERIALS[resistor]
-    design = Design(spec.name, command)
-    typ = devices["typ"]
-    hot, cold = spec.temp_max, spec.temp_min
-
-    # dVbe of the pair at 27 and 125 C
+    folder = Path(folder) / spec.name
+    ratio_pull_up, pull_up_typ = pull_up_ratio(spec, kit_root, folder)
+    designs = [size_with(spec, devices, kit_root, ratio, resistor, command, folder, side,
+                         copies, ratio_pull_up, pull_up_typ) for copies in COPIES]
+    floor = MARGIN_TARGET + MARGIN_GUARD
+    design = choose_copies(designs, floor)
     rows = []
-    for celsius in (27.0, hot):
+    for candidate in designs:
+        values = candidate.values
+        rows.append([f"{values['budget']['tail_copy']:g}", f"{values['budget']['second_copy']:g}",
+                     f"{values['budget']['i_p_a'] * 1e9:.0f}",
+                     f"{values['compensation']['least_model_margin_deg']:.1f}",
+                     f"{values['compensation']['least_model_gain_db']:.1f}",
+                     "yes" if candidate is design else ""])
+    design.tables.insert(1, (
+        f"Copies of the branch current in the tail and the second stage (the most loop gain "
+        f"with a least model margin of {floor:g} degrees or more)",
+        ["tail", "second stage", "I_P (nA)", "least margin (deg)", "least gain at 1 kHz (dB)",
+         "drawn"], rows))
+    return design
+
+
+def choose_copies(designs, floor):
+    """The design whose loop keeps the margin floor with the most gain (the least current
+    within GAIN_TIE), or else the one with the largest least margin."""
+    def margin(design):
+        return design.values["compensation"]["least_model_margin_deg"]
+
+    def gain(design):
+        return design.values["compensation"]["least_model_gain_db"]
+
+    def current(design):
+        return design.values["budget"]["i_branch_a"] * (
+            design.values["budget"]["tail_copy"] + design.values["budget"]["second_copy"])
+
+    keeping = [design for design in designs if margin(design) >= floor]
+    if not keeping:
+        return worst(designs, margin)
+    best = worst(keeping, gain)
+    close = [design for design in keeping if gain(design) >= gain(best) - GAIN_TIE]
+    return worst(close, current, min)
+
+
+@dataclass
+class Work:
+    """What the steps of one sizing hand on to each other."""
+    spec: object
+    goals: Targets
+    devices: dict
+    kit_root: object
+    ratio: int
+    resistor: str
+    copies: tuple
+    folder: Path
+    design: Design
+    side: int = None
+    m: int = None
+    k: float = None
+    sized: object = None
+    nominal: object = None
+    hot_state: object = None
+    segments: tuple = None
+    length: float = None
+    unit_ohm: float = None
+    order: list = None
+    mirror: Mirror = None
+    sizes: dict = field(default_factory=dict)
+    probes: dict = field(default_factory=dict)
+    temps: list = None
+    unit: tuple = None
+    chosen_unit: int = None
+    pairs: list = None
+    load: tuple = None
+    chosen_load: int = None
+    offset_gain: float = None
+    cap_side: float = None
+    rc_segments: int = None
+    cc: float = None
+    results: list = None
+    i_p: float = None
+    quant_error: float = None
+    q3_typ: float = None
+    pair_current: float = None
+    starter: object = None
+    kick: tuple = None
+    loop_values: dict = None
+    nominal_loop: object = None
+    least_margin: float = None
+    least_gain: float = None
+    branch_psrr: float = None
+    loop_psrr: float = None
+
+    @property
+    def material(self):
+        return core.MATERIALS[self.resistor]
+
+    @property
+    def typ(self):
+        return self.devices["typ"]
+
+    @property
+    def rs(self):
+        return self.mirror.segments * self.unit_ohm
+
+
+def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, copies,
+              ratio_pull_up, pull_up_typ):
+    """One sizing with the given copies in the tail and the second stage, step by step."""
+    w = Work(spec, targets(spec), devices, kit_root, ratio, resistor, copies, Path(folder),
+             Design(spec.name, command))
+    report_targets(w)
+    report_dvbe(w)
+    size_array_and_budget(w, side, ratio_pull_up)
+    size_resistors(w)
+    predict_core(w)
+    size_resistor_row(w)
+    report_q1(w)
+    size_devices(w, pull_up_typ)
+    probe_devices(w)
+    choose_unit_length(w)
+    size_amplifier(w)
+    size_compensation(w)
+    check_psrr(w)
+    check_operation(w)
+    budget_spread(w)
+    size_kick(w)
+    estimate_area(w)
+    record(w)
+    return w.design
+
+
+def report_targets(w):
+    spec, goals = w.spec, w.goals
+    w.design.values["targets"] = dict(
+        supply_a=goals.supply_a, supply_vdd_v=spec.supply_current_vdd,
+        supply_temp_c=spec.supply_current_temp, spread_pct=goals.spread_pct,
+        array_pct=goals.array_pct, offset_pct=goals.offset_pct, mirror_pair_pct=goals.mirror_pct,
+        loop_gain_db=goals.loop_gain_db, phase_margin_deg=MARGIN_TARGET)
+    w.design.table("Targets from the specification", ["target", "value", "from"], [
+        ["supply current at fast (uA)", f"{goals.supply_a * 1e6:.3g}",
+         f"{SUPPLY_SHARE:.0%} of rows.supply_current_ua.max at {spec.supply_current_vdd:g} V, "
+         f"{spec.supply_current_temp:g} C"],
+        ["block spread, sigma/mean (%)", f"{goals.spread_pct:.3f}",
+         f"{SAMPLING_SHARE:g} of rows.spread_3sigma_pct.max / 3"],
+        ["array spread (%)", f"{goals.array_pct:.3f}", f"{ARRAY_SHARE:g} of the block's"],
+        ["amplifier offset in vref (%)", f"{goals.offset_pct:.3f}",
+         f"{OFFSET_SHARE:g} of the block's"],
+        ["each mirror pair (%)", f"{goals.mirror_pct:.3f}", f"{MIRROR_SHARE:g} of the block's"],
+        ["loop gain at 1 kHz (dB)", f"{goals.loop_gain_db:g}",
+         f"rows.psrr_db.min + {PSRR_LOOP_GAP:g} dB"],
+        ["phase margin (deg)", f"{MARGIN_TARGET:g}", "every corner, both supply ends"]])
+
+
+def report_dvbe(w):
+    """dVbe of the pair at 27 C and at the hottest temperature."""
+    rows = []
+    for celsius in (27.0, w.spec.temp_max):
         kelvins = bandgap.kelvin(celsius)
-        ideal = float(bandgap.dvbe_ideal(celsius, ratio))
-        fitted = float(bandgap.dvbe_law(kelvins, typ.n0, typ.n1, ratio))
+        ideal = float(bandgap.dvbe_ideal(celsius, w.ratio))
+        fitted = float(bandgap.dvbe_law(kelvins, w.typ.n0, w.typ.n1, w.ratio))
         rows.append([f"{celsius:g}", f"{ideal * 1e3:.2f}", f"{fitted * 1e3:.2f}",
                      f"{(fitted / ideal - 1) * 100:.2f}"])
-    design.table("dVbe of the 1:8 pair at typ", ["T (C)", "VT ln n (mV)", "fitted (mV)",
-                                                 "above (%)"], rows)
+    w.design.table("dVbe of the 1:8 pair at typ, 1 uA fit", ["T (C)", "VT ln n (mV)",
+                                                             "fitted (mV)", "above (%)"], rows)
 
-    # choose the side of the array from the spread at 125 C
-    r1 = float(bandgap.dvbe_law(bandgap.kelvin(27.0), typ.n0, typ.n1, ratio)) / I_P
-    trial_side = side or 1
-    while True:
-        m = trial_side ** 2
-        base = core.Core(r1, 8.0 * r1, 2.0 * r1, m, ratio, material, WIDTH)
-        k = core.zero_tc_ratio(base, typ, TC_TEMPS)
-        trial = replace(base, r2=k * r1)
-        state = core.solve(trial, typ, "typ", 27.0)
-        trial = replace(trial, r3=spec.vref / state.i_branch)
-        hot_state = core.solve(trial, typ, "typ", hot)
-        array_pct = spread.array_sigma(hot, trial.r3 / trial.r1, trial.r3 / trial.r2, m) \
-            / hot_state.vref * 100
-        if side is not None or (array_pct <= ARRAY_TARGET) or trial_side >= 9:
-            break
-        trial_side += 1
-    side = trial_side
 
-    # quantise onto one unit segment
-    n1, n2, n3, length, quant_error = quantise(trial.r1, trial.r2, trial.r3, material)
-    unit_ohm = float(material.segment(length, WIDTH))
-    sized = replace(trial, r1=n1 * unit_ohm, r2=n2 * unit_ohm, r3=n3 * unit_ohm)
-    m = side ** 2
+def size_array_and_budget(w, side, ratio_pull_up):
+    """The side from the array's spread, the budget, then the density."""
+    spec, goals = w.spec, w.goals
+    first_guess = goals.supply_a / 13.0
+    fixed_side = side is not None
+    side = choose_side(spec, goals, first_guess, w.typ, w.ratio, w.material, side)
+    i_p, k = sized_budget(spec, goals, w.devices, side, w.copies, w.ratio, w.material,
+                          ratio_pull_up, first_guess)
+    w.devices, w.side, w.i_p, w.k, found = density(spec, goals, w.devices, w.kit_root, side,
+                                                   w.copies, w.ratio, w.material, ratio_pull_up,
+                                                   i_p, w.folder, fixed_side)
+    w.m = w.side ** 2
+    w.design.values["density"] = found
+    rows = [[f"Q1 device current at typ, {spec.temp_max:g} C (nA)",
+             f"{found['device_current_hot_a'] * 1e9:.1f}"],
+            ["least for the 1 uA fit (nA)", f"{DENSITY_MIN * 1e9:g}"],
+            ["choice", found["choice"]], ["reason", found["reason"]]]
+    rows += [["option", text] for text in found.get("options", [])]
+    w.design.table("Current density of the array", ["quantity", "value"], rows)
 
-    # predictions at typ
+
+def size_resistors(w):
+    """Quantise the core onto one unit segment."""
+    trial = core_at(w.i_p, w.side, w.k, w.typ, w.ratio, w.material, w.spec.vref)
+    n1, n2, n3, w.length, w.quant_error = quantise(trial.r1, trial.r2, trial.r3, w.material)
+    w.segments = (n1, n2, n3)
+    w.unit_ohm = float(w.material.segment(w.length, WIDTH))
+    w.sized = replace(trial, r1=n1 * w.unit_ohm, r2=n2 * w.unit_ohm, r3=n3 * w.unit_ohm)
+
+
+def predict_core(w):
+    """vref over temperature at typ, and the zero-TC figures."""
+    spec, sized, typ, k = w.spec, w.sized, w.typ, w.k
+    cold, hot = spec.temp_min, spec.temp_max
+    n1, n2, _ = w.segments
     states = core.sweep(sized, typ, "typ", TC_TEMPS)
-    nominal = core.solve(sized, typ, "typ", 27.0)
+    w.nominal = nominal = core.solve(sized, typ, "typ", 27.0)
+    check_vref(spec, nominal, k)
     tc = core.box_tc(states, nominal.vref)
     t0, v0 = core.peak(sized, typ, "typ", cold, hot)
-    hot_state = core.solve(sized, typ, "typ", hot)
+    w.hot_state = core.solve(sized, typ, "typ", hot)
     cold_state = core.solve(sized, typ, "typ", cold)
-    design.values["core"] = dict(
+    w.design.values["core"] = dict(
         r1_ohm=sized.r1, r2_ohm=sized.r2, r3_ohm=sized.r3, ratio_r2_r1=sized.r2 / sized.r1,
         ratio_r2_r1_unrounded=k, ratio_r3_r2=sized.r3 / sized.r2, i_p_a=nominal.i_p,
         i_branch_a=nominal.i_branch, vbe1_v=nominal.vbe1, dvbe_v=nominal.dvbe,
         vref_v=nominal.vref, t0_c=t0, vref_t0_v=v0, tc_ppm=tc,
-        vref_cold_v=cold_state.vref, vref_hot_v=hot_state.vref)
-    design.table("Zero TC at typ", ["quantity", "value"], [
+        vref_cold_v=cold_state.vref, vref_hot_v=w.hot_state.vref)
+    w.design.table("Zero TC at typ", ["quantity", "value"], [
         ["R2/R1 (unrounded, in-circuit slopes)", f"{k:.4f}"],
         ["R2/R1 (segments)", f"{n2}/{n1} = {n2 / n1:.4f}"],
         ["R3/R2", f"{sized.r3 / sized.r2:.4f}"],
         ["T0 (C)", f"{t0:.1f}"], ["vref at T0 (V)", f"{v0:.5f}"],
-        ["vref at 27 C (V)", f"{nominal.vref:.5f}"],
-        ["vref at -40 / 125 C (V)", f"{cold_state.vref:.5f} / {hot_state.vref:.5f}"],
-        ["box TC, -40 to 125 C (ppm/C)", f"{tc:.1f}"]])
+        ["vref at 27 C (V)", f"{nominal.vref:.5f} (specification {spec.vref:g})"],
+        [f"vref at {cold:g} / {hot:g} C (V)",
+         f"{cold_state.vref:.5f} / {w.hot_state.vref:.5f}"],
+        [f"box TC, {cold:g} to {hot:g} C (ppm/C)", f"{tc:.1f}"]])
     if tc > spec.tc_ppm_per_c_max:
-        design.miss(f"box TC {tc:.1f} ppm/C above {spec.tc_ppm_per_c_max:g}")
+        w.design.miss(f"box TC {tc:.1f} ppm/C above rows.tc_ppm_per_c.max "
+                      f"({spec.tc_ppm_per_c_max:g})")
 
-    # resistors
-    degeneration = max(1, round(DEGENERATION / (nominal.i_branch * unit_ohm)))
-    design.values["resistors"] = dict(
-        material=resistor, width_um=WIDTH * 1e6, segment_um=length * 1e6,
+
+def size_resistor_row(w):
+    """The mirror's degeneration, and the row of every core segment."""
+    tail_copy, second_copy = w.copies
+    n1, n2, n3 = w.segments
+    w.mirror = mirror = size_mirror(w.nominal.i_branch, w.unit_ohm, w.copies)
+    degeneration, unit_ohm, sized = mirror.segments, w.unit_ohm, w.sized
+    w.design.values["resistors"] = dict(
+        material=w.resistor, width_um=WIDTH * 1e6, segment_um=w.length * 1e6,
         segment_ohm=unit_ohm, r1_segments=n1, r2a_segments=n2, r2b_segments=n2,
-        r3_segments=n3, degeneration_segments=degeneration, ratio_error_pct=quant_error * 100)
-    order = interleave({"R1": n1, "R2A": n2, "R2B": n2, "R3": n3})
-    design.values["resistors"]["row"] = order
-    design.table("Resistors", ["resistor", "segments", "ohm at typ, 27 C"], [
-        ["unit segment", f"w {WIDTH * 1e6:g} um, l {length * 1e6:.2f} um", f"{unit_ohm:.0f}"],
+        r3_segments=n3, degeneration_segments=degeneration,
+        diode_degeneration_segments=mirror.copy_segments(second_copy),
+        tail_degeneration_segments=mirror.copy_segments(tail_copy),
+        ratio_error_pct=w.quant_error * 100)
+    w.order = interleave({"R1": n1, "R2A": n2, "R2B": n2, "R3": n3})
+    w.design.values["resistors"]["row"] = w.order
+    w.design.table("Resistors", ["resistor", "segments", "ohm at typ, 27 C"], [
+        ["unit segment", f"w {WIDTH * 1e6:g} um, l {w.length * 1e6:.2f} um", f"{unit_ohm:.0f}"],
         ["R1", n1, f"{sized.r1:.0f}"], ["R2a", n2, f"{sized.r2:.0f}"],
         ["R2b", n2, f"{sized.r2:.0f}"], ["R3", n3, f"{sized.r3:.0f}"],
-        ["mirror degeneration (each)", degeneration, f"{degeneration * unit_ohm:.0f}"],
-        ["row", f"{len(order)} sites with the end dummies", ""]])
+        [f"mirror degeneration (A, B, C), {DEGENERATION:g} V", degeneration,
+         f"{degeneration * unit_ohm:.0f}"],
+        [f"diode's degeneration ({second_copy:g} copy)", mirror.copy_segments(second_copy),
+         f"{mirror.copy_segments(second_copy) * unit_ohm:.0f}"],
+        [f"tail's degeneration ({tail_copy:g} copy)", mirror.copy_segments(tail_copy),
+         f"{mirror.copy_segments(tail_copy) * unit_ohm:.0f}"],
+        ["row", f"{len(w.order)} sites with the end dummies", ""]])
 
-    # device current of Q1 at every corner and temperature
+
+def report_q1(w):
+    """The device current of Q1 at every corner and temperature."""
     rows = []
     for corner in core.CORNERS:
-        for celsius in (cold, 27.0, hot):
-            state = core.solve(sized, devices[corner], corner, celsius)
+        for celsius in (w.spec.temp_min, 27.0, w.spec.temp_max):
+            state = core.solve(w.sized, w.devices[corner], corner, celsius)
             rows.append([corner, f"{celsius:g}", f"{state.i_p * 1e9:.0f}",
                          f"{state.device_current * 1e9:.1f}"])
-            if celsius == hot and state.device_current < DENSITY_MIN:
-                design.miss(f"Q1 device current {state.device_current * 1e9:.1f} nA at "
-                            f"{corner}, {celsius:g} C is below {DENSITY_MIN * 1e9:.0f} nA")
-    design.table("Q1 current", ["corner", "T (C)", "Q1 (nA)", "a device (nA)"], rows)
+    w.design.table("Q1 current", ["corner", "T (C)", "Q1 (nA)", "a device (nA)"], rows)
 
-    # amplifier and devices, probed at each corner and temperature
-    loads = [(l / 2, l) for l in LOAD_LENGTHS]
-    probes = {}
+
+def size_devices(w, pull_up_typ):
+    """Every device from its current at typ, 27 C."""
+    tail_copy, second_copy = w.copies
+    branch = w.nominal.i_branch
+    w.q3_typ = Q3_DEVICES * w.nominal.device_current
+    w.pair_current = tail_copy * branch / 2
+    w.sizes = dict(
+        loads=amplifier.loads(w.pair_current),
+        q3_cascode=by_density(w.q3_typ, Q3_CASCODE_DENSITY, Q3_CASCODE_LENGTH),
+        ptat_diode=narrow(w.q3_typ, PTAT_DIODE_DENSITY),
+        tail_filter=narrow(branch, TAIL_FILTER_DENSITY),
+        second=amplifier.second_size(second_copy * branch))
+    w.starter = startup.size(w.q3_typ, branch, pull_up_typ)
+
+
+def probe_devices(w):
+    """Probe every device at each corner and temperature, and at the supply row's."""
+    spec = w.spec
+    w.temps = sorted({spec.temp_min, 27.0, spec.temp_max, spec.supply_current_temp})
     for corner in core.CORNERS:
-        for celsius in (cold, 27.0, hot):
-            state = core.solve(sized, devices[corner], corner, celsius)
-            current = state.i_branch
-            q3 = Q3_DEVICES * state.device_current
-            biases = [mosfet.Bias("unit", "pmos", *UNIT, 1.0, current=current),
-                      mosfet.Bias("cascode", "pmos", *CASCODE, 1.0, current=current),
-                      mosfet.Bias("pair", "pmos", *PAIR, 0.6, current=current / 2),
-                      mosfet.Bias("q3_cascode", "nmos", *Q3_CASCODE, 1.0, current=q3),
-                      mosfet.Bias("ptat_diode", "pmos", *PTAT_DIODE, 1.5, current=q3)]
-            for index, (w, l) in enumerate(loads):
-                biases.append(mosfet.Bias(f"load{index}", "nmos", w, l, 0.8, current=current / 2))
-                biases.append(mosfet.Bias(f"second{index}", "nmos", *second_size(w, l), 0.7,
-                                          current=current))
-            for vdd in (spec.vdd_min, spec.vdd_nominal, spec.vdd_max):
-                biases.append(mosfet.Bias(f"pull_up{vdd:g}", "pmos", *PULL_UP, vdd, vgs=vdd))
-            biases.append(mosfet.Bias("starter", "nmos", *STARTER, STARTER_VDS,
-                                      vgs=spec.vdd_min))
-            # the filter's PMOS sits between vbp and the tail's gate, its gate on vss
-            biases.append(mosfet.Bias("tail_filter", "pmos", *TAIL_FILTER, 0.01,
-                                      vgs=spec.vdd_min - TAIL_FILTER_VBP_DROP))
-            probes[corner, celsius] = (state, mosfet.probe(kit_root, corner, celsius, biases,
-                                                           Path(folder) / "mos"))
+        for celsius in w.temps:
+            state = core.solve(w.sized, w.devices[corner], corner, celsius)
+            biases = probe_list(spec, state, w.mirror, w.sizes["loads"], w.sizes["second"],
+                                w.copies, w.starter, w.sizes["tail_filter"],
+                                w.sizes["ptat_diode"], w.sizes["q3_cascode"])
+            w.probes[corner, celsius] = (state, mosfet.probe(w.kit_root, corner, celsius,
+                                                             biases, w.folder / "mos"))
 
-    # load length from the offset at typ, 27 C
-    state, points = probes["typ", 27.0]
-    offsets = [amplifier.offset_sigma(PAIR[0] * PAIR[1] * 1e12, w * l * 1e12, points["pair"].gm,
+
+def choose_unit_length(w):
+    """The unit's gate length for the pair's matching at the hottest temperature."""
+    hot = w.spec.temp_max
+    hot_points = w.probes["typ", hot][1]
+    w.pairs = [mirror_pair_pct(unit, hot_points[f"unit{index}"], w.rs, w.hot_state.i_branch,
+                               w.material, w.length, w.mirror.segments)
+               for index, unit in enumerate(w.mirror.units)]
+    w.chosen_unit = next((index for index, (pct, _) in enumerate(w.pairs)
+                          if pct <= w.goals.mirror_pct), len(w.pairs) - 1)
+    w.unit = w.mirror.units[w.chosen_unit]
+    w.design.table(f"Mirror unit at {w.nominal.i_branch * 1e6:.3g} uA, "
+                   f"{UNIT_DENSITY * 1e6:g} uA a square (typ, {hot:g} C)",
+                   ["W/L (um)", "pair sigma (%)", "gm Rs", "drawn"],
+                   [[f"{width * 1e6:g}/{length * 1e6:g}", f"{pct:.3f}", f"{factor:.2f}",
+                     "yes" if index == w.chosen_unit else ""]
+                    for index, ((width, length), (pct, factor))
+                    in enumerate(zip(w.mirror.units, w.pairs))])
+
+
+def size_amplifier(w):
+    """The load's length from the offset at typ, 27 C, and the table of every device."""
+    spec, mirror, unit = w.spec, w.mirror, w.unit
+    tail_copy, second_copy = w.copies
+    hot_state = w.hot_state
+    state, points = w.probes["typ", 27.0]
+    w.offset_gain = abs(core.sensitivity(w.sized, w.typ, "typ", spec.temp_max, "offset",
+                                         1e-4)) * hot_state.vref
+    offset_target = w.goals.offset_pct / 100 * hot_state.vref / w.offset_gain
+    loads = w.sizes["loads"]
+    offsets = [amplifier.offset_sigma(amplifier.PAIR[0] * amplifier.PAIR[1] * 1e12,
+                                      width * length * 1e12, points["pair"].gm,
                                       points[f"load{index}"].gm)
-               for index, (w, l) in enumerate(loads)]
-    chosen = next((index for index, sigma in enumerate(offsets) if sigma <= OFFSET_TARGET),
-                  len(loads) - 1)
-    load = loads[chosen]
-    offset = offsets[chosen]
-    if offset > OFFSET_TARGET:
-        design.miss(f"amplifier offset sigma {offset * 1e3:.3f} mV above "
-                    f"{OFFSET_TARGET * 1e3:.1f} mV")
+               for index, (width, length) in enumerate(loads)]
+    w.chosen_load = chosen = amplifier.choose_load(offsets, offset_target)
+    w.load = loads[chosen]
+    if offsets[chosen] > offset_target:
+        w.design.miss(f"amplifier offset sigma {offsets[chosen] * 1e3:.3f} mV above "
+                      f"{offset_target * 1e3:.3f} mV ({OFFSET_SHARE:g} of the block's share of "
+                      f"rows.spread_3sigma_pct.max in vref)")
+    q3_typ, starter = w.q3_typ, w.starter
     rows = []
-    for label, key, (w, l), current in (
-            ("mirror unit (D, A, B, C, tail)", "unit", UNIT, state.i_branch),
-            ("cascode (D, A, B, C)", "cascode", CASCODE, state.i_branch),
-            ("pair MP1, MP2", "pair", PAIR, state.i_branch / 2),
-            ("load MN3, MN4", f"load{chosen}", load, state.i_branch / 2),
-            ("second stage MN5", f"second{chosen}", second_size(*load), state.i_branch),
-            ("Q3 cascode", "q3_cascode", Q3_CASCODE, Q3_DEVICES * state.device_current),
-            ("PTAT diode and sense copy", "ptat_diode", PTAT_DIODE,
-             Q3_DEVICES * state.device_current)):
-        point = points[key]
-        rows.append([label, f"{w * 1e6:g}/{l * 1e6:g}", f"{current * 1e9:.0f}",
-                     f"{point.vgs:.3f}", f"{point.gm_over_id:.1f}", f"{point.gm * 1e6:.2f}"])
-    design.table("Devices at typ, 27 C", ["device", "W/L (um)", "I (nA)", "|Vgs| (V)",
-                                          "gm/ID (1/V)", "gm (uS)"], rows)
+    for label, key, (width, length), current in (
+            ("mirror unit (A, B, C)", f"unit{w.chosen_unit}", unit, state.i_branch),
+            ("diode unit (second stage's load)", None, mirror.copy(unit, second_copy),
+             second_copy * state.i_branch),
+            ("tail unit", None, mirror.copy(unit, tail_copy), tail_copy * state.i_branch),
+            ("cascode (A, B, C)", "cascode", mirror.cascode, state.i_branch),
+            ("pair MP1, MP2", "pair", amplifier.PAIR, w.pair_current),
+            ("load MN3, MN4", f"load{chosen}", w.load, w.pair_current),
+            ("second stage MN5", "second", w.sizes["second"], second_copy * state.i_branch),
+            ("Q3 cascode", "q3_cascode", w.sizes["q3_cascode"], q3_typ),
+            ("PTAT diode and sense copy", "ptat_diode", w.sizes["ptat_diode"], q3_typ),
+            ("sense diode", None, starter.sense_diode, q3_typ),
+            ("sense mirror", None, starter.sense_mirror, startup.sense_current(q3_typ, starter)),
+            ("pull-up (threshold)", None, starter.pull_up,
+             startup.threshold(points[f"pull_up{spec.vdd_nominal:g}"].ids, starter.pull_up)),
+            ("starter", None, starter.starter, w.nominal.i_branch),
+            ("tail filter", None, w.sizes["tail_filter"], 0.0)):
+        point = points[key] if key else None
+        rows.append([label, f"{width * 1e6:g}/{length * 1e6:g}", f"{current * 1e9:.0f}",
+                     f"{point.vgs:.3f}" if point else "",
+                     f"{point.gm_over_id:.1f}" if point else "",
+                     f"{point.gm * 1e6:.2f}" if point else ""])
+    w.design.table("Devices at typ, 27 C, each sized from its current", [
+        "device", "W/L (um)", "I (nA)", "|Vgs| (V)", "gm/ID (1/V)", "gm (uS)"], rows)
 
-    # loop parts at one condition
-    rs = degeneration * unit_ohm
-    tail_filter_cap = TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY)
 
-    def parts(corner, celsius, cc, rc):
-        state, points = probes[corner, celsius]
-        kelvins = float(bandgap.kelvin(celsius))
-        n_vt = devices[corner].ideality(kelvins) * float(bandgap.thermal_voltage(kelvins))
-        scale = material.segment(length, WIDTH, corner, celsius) / unit_ohm
-        return dict(
-            gm_pair=points["pair"].gm, gds_pair=points["pair"].gds,
-            gm_load=points[f"load{chosen}"].gm, gds_load=points[f"load{chosen}"].gds,
-            cgg_load=points[f"load{chosen}"].cgg, cgg_second=points[f"second{chosen}"].cgg,
-            gm_second=points[f"second{chosen}"].gm, gm_unit=points["unit"].gm,
-            cgg_unit=points["unit"].cgg, units_on_vbp=5 + BIAS_UNITS, rs=rs * scale,
-            cc=cc, rc=rc * scale, c_out=10e-15, r_a=n_vt / state.i_p, r_b=n_vt / state.i_p,
-            r1=sized.r1 * scale, r2=sized.r2 * scale,
-            c_a=(m + Q3_DEVICES) * HBT_CAP, c_b=m * ratio * HBT_CAP,
-            c_bridge=points["pair"].cgg / 2, tail_units=1.0,
-            tail_tau=tail_filter_cap / points["tail_filter"].gds)
+def loop_parts(w, point, cc, rc):
+    """The small-signal parts of the loop at one corner and temperature."""
+    corner, celsius = point
+    tail_copy, second_copy = w.copies
+    state, points = w.probes[corner, celsius]
+    kelvins = float(bandgap.kelvin(celsius))
+    n_vt = w.devices[corner].ideality(kelvins) * float(bandgap.thermal_voltage(kelvins))
+    scale = w.material.segment(w.length, WIDTH, corner, celsius) / w.unit_ohm
+    unit_point = points[f"unit{w.chosen_unit}"]
+    load = points[f"load{w.chosen_load}"]
+    return dict(
+        gm_pair=points["pair"].gm, gds_pair=points["pair"].gds,
+        gm_load=load.gm, gds_load=load.gds, cgg_load=load.cgg, cgg_second=points["second"].cgg,
+        gm_second=points["second"].gm, gm_unit=unit_point.gm, cgg_unit=unit_point.cgg,
+        units_on_vbp=3 + tail_copy + second_copy + BIAS_UNITS, diode_share=second_copy,
+        rs=w.rs * scale, cc=cc, rc=rc * scale, c_out=10e-15,
+        r_a=n_vt / state.i_p, r_b=n_vt / state.i_p,
+        r1=w.sized.r1 * scale, r2=w.sized.r2 * scale,
+        c_a=(w.m + Q3_DEVICES) * HBT_CAP, c_b=w.m * w.ratio * HBT_CAP,
+        c_bridge=points["pair"].cgg / 2, tail_units=tail_copy,
+        tail_tau=TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY) / points["tail_filter"].gds)
 
-    # compensation: the most loop gain at 1 kHz that keeps the margin everywhere, or else
-    # the largest least margin
+
+def size_compensation(w):
+    """Cc and Rc for the most loop gain at 1 kHz that keeps the margin everywhere, and the
+    loop at every corner."""
+    spec, goals, design = w.spec, w.goals, w.design
+    cold, hot = spec.temp_min, spec.temp_max
     capacitance = float(kit.CAP_DENSITY)
     loop_points = [(c, t) for c in core.CORNERS for t in (cold, hot)] + [("typ", 27.0)]
-    best = None
-    for cap_side in CAP_SIDES:
-        cc = cap_side ** 2 * capacitance
-        for segments in RC_SEGMENTS:
-            results = [amplifier.analyse(parts(c, t, cc, segments * unit_ohm))
-                       for c, t in loop_points]
-            worst_gain = min(result.gain_1k_db for result in results)
-            worst_margin = min(result.phase_margin for result in results)
-            if any(math.isnan(result.phase_margin) for result in results):
-                continue
-            score = ((1, worst_gain) if worst_margin >= MARGIN_TARGET + MARGIN_GUARD
-                     else (0, worst_margin))
-            if best is None or score > best[0]:
-                best = (score, cap_side, segments)
-    if best is None:
+    found = amplifier.compensate(lambda point, cc, rc: loop_parts(w, point, cc, rc), loop_points,
+                                 capacitance, w.unit_ohm, MARGIN_TARGET + MARGIN_GUARD)
+    if found is None:
         raise SizingError("no compensation gives a unity-gain crossing")
-    _, cap_side, rc_segments = best
-    cc = cap_side ** 2 * capacitance
-    rc = rc_segments * unit_ohm
+    w.cap_side, w.rc_segments = found
+    w.cc = cc = w.cap_side ** 2 * capacitance
+    rc = w.rc_segments * w.unit_ohm
+
     # The devices are probed per corner and temperature, so the model gives one result for
     # both supply ends; each row stands for both.
     rows = []
-    loop_values = {}
+    w.loop_values = {}
     supplies = f"{spec.vdd_min:g} and {spec.vdd_max:g}"
+    w.results = []
     for corner in core.CORNERS:
         for celsius in (cold, hot):
-            result = amplifier.analyse(parts(corner, celsius, cc, rc))
-            loop_values[condition_key(corner, celsius)] = result
+            result = amplifier.analyse(loop_parts(w, (corner, celsius), cc, rc))
+            w.loop_values[condition_key(corner, celsius)] = result
+            w.results.append(((corner, celsius), result))
             rows.append([corner, supplies, f"{celsius:g}", f"{result.dominant_hz:.0f}",
                          f"{result.vbp_pole_hz / 1e3:.0f}", f"{result.zero_hz / 1e3:.0f}",
                          f"{result.unity_hz / 1e3:.0f}", f"{result.gain_1k_db:.1f}",
                          f"{result.phase_margin:.1f}"])
-            if result.gain_1k_db < LOOP_GAIN_TARGET:
+            if result.gain_1k_db < goals.loop_gain_db:
                 design.miss(f"loop gain {result.gain_1k_db:.1f} dB at 1 kHz below "
-                            f"{LOOP_GAIN_TARGET:g} dB at {corner}, {supplies} V, {celsius:g} C")
+                            f"{goals.loop_gain_db:g} dB (rows.psrr_db.min + {PSRR_LOOP_GAP:g}) "
+                            f"at {corner}, {supplies} V, {celsius:g} C")
             if result.phase_margin < MARGIN_TARGET:
                 design.miss(f"phase margin {result.phase_margin:.1f} degrees below "
                             f"{MARGIN_TARGET:g} at {corner}, {supplies} V, {celsius:g} C")
-    nominal_loop = amplifier.analyse(parts("typ", 27.0, cc, rc))
-    loop_values[condition_key("typ", 27.0, spec.vdd_nominal)] = nominal_loop
-    rows.insert(0, ["typ", f"{spec.vdd_nominal:g}", "27", f"{nominal_loop.dominant_hz:.0f}",
-                    f"{nominal_loop.vbp_pole_hz / 1e3:.0f}", f"{nominal_loop.zero_hz / 1e3:.0f}",
-                    f"{nominal_loop.unity_hz / 1e3:.0f}", f"{nominal_loop.gain_1k_db:.1f}",
-                    f"{nominal_loop.phase_margin:.1f}"])
-    design.table(f"Loop (Cc {cc * 1e12:.2f} pF, {cap_side * 1e6:g} um square, Rc {rc_segments} "
-                 f"segments, {BIAS_UNITS} bias-cell units on vbp)",
+    w.nominal_loop = nominal = amplifier.analyse(loop_parts(w, ("typ", 27.0), cc, rc))
+    w.loop_values[condition_key("typ", 27.0, spec.vdd_nominal)] = nominal
+    w.results.append((("typ", 27.0), nominal))
+    rows.insert(0, ["typ", f"{spec.vdd_nominal:g}", "27", f"{nominal.dominant_hz:.0f}",
+                    f"{nominal.vbp_pole_hz / 1e3:.0f}", f"{nominal.zero_hz / 1e3:.0f}",
+                    f"{nominal.unity_hz / 1e3:.0f}", f"{nominal.gain_1k_db:.1f}",
+                    f"{nominal.phase_margin:.1f}"])
+    w.least_margin = worst(w.results, lambda item: item[1].phase_margin, min)[1].phase_margin
+    w.least_gain = worst(w.results, lambda item: item[1].gain_1k_db, min)[1].gain_1k_db
+    design.table(f"Loop (Cc {cc * 1e12:.2f} pF, {w.cap_side * 1e6:g} um square, Rc "
+                 f"{w.rc_segments} segments, {BIAS_UNITS} bias-cell units on vbp)",
                  ["corner", "vdd (V)", "T (C)", "dominant (Hz)", "vbp pole (kHz)", "zero (kHz)",
                   "unity (kHz)", "gain at 1 kHz (dB)", "margin (deg)"], rows)
 
-    # PSRR left by the cascoded output branch, beside the loop
-    _, points = probes["typ", 27.0]
-    r_unit = (1 + points["unit"].gm * rs) / points["unit"].gds
-    r_out = r_unit * (1 + points["cascode"].gm / points["cascode"].gds)
-    branch_psrr = 20 * math.log10(r_out / sized.r3)
-    loop_psrr = nominal_loop.gain_1k_db - 8.0
-    design.table("PSRR at 1 kHz, typ, 27 C", ["part", "dB"], [
-        ["output branch alone (R3 against its cascoded source)", f"{branch_psrr:.1f}"],
-        ["loop gain at 1 kHz less 8 dB", f"{loop_psrr:.1f}"],
-        ["estimate (the lesser)", f"{min(branch_psrr, loop_psrr):.1f}"]])
-    if min(branch_psrr, loop_psrr) < spec.psrr_db_min:
-        design.miss(f"PSRR estimate {min(branch_psrr, loop_psrr):.1f} dB at 1 kHz below "
-                    f"{spec.psrr_db_min:g} dB")
 
-    # VCE of every npn13G2, and the start-up's threshold
-    vce_rows, startup_rows, supply_rows = [], [], []
-    worst_supply = 0.0
+def check_psrr(w):
+    """The PSRR left by the cascoded output branch, beside the loop."""
+    spec = w.spec
+    _, points = w.probes["typ", 27.0]
+    unit_point = points[f"unit{w.chosen_unit}"]
+    r_unit = (1 + unit_point.gm * w.rs) / unit_point.gds
+    r_out = r_unit * (1 + points["cascode"].gm / points["cascode"].gds)
+    w.branch_psrr = 20 * math.log10(r_out / w.sized.r3)
+    w.loop_psrr = w.nominal_loop.gain_1k_db - 8.0
+    estimate = min(w.branch_psrr, w.loop_psrr)
+    w.design.table(f"PSRR at {spec.psrr_frequency_hz:g} Hz, typ, 27 C", ["part", "dB"], [
+        ["output branch alone (R3 against its cascoded source)", f"{w.branch_psrr:.1f}"],
+        ["loop gain at 1 kHz less 8 dB", f"{w.loop_psrr:.1f}"],
+        ["estimate (the lesser)", f"{estimate:.1f}"]])
+    if estimate < spec.psrr_db_min:
+        w.design.miss(f"PSRR estimate {estimate:.1f} dB at {spec.psrr_frequency_hz:g} Hz below "
+                      f"rows.psrr_db.min ({spec.psrr_db_min:g} dB)")
+
+
+def check_operation(w):
+    """VCE of every npn13G2, the start-up's threshold and the supply current branch by
+    branch, at every corner and temperature."""
+    spec, design, starter_sizes = w.spec, w.design, w.starter
+    cold, hot = spec.temp_min, spec.temp_max
+    vce_rows, startup_rows, supply_rows, supplies_at, thresholds = [], [], [], [], {}
     for corner in core.CORNERS:
-        for celsius in (cold, 27.0, hot):
-            state, points = probes[corner, celsius]
-            tail = state.vbe1 + points["pair"].vgs
-            vce3 = tail - points["q3_cascode"].vgs
-            vce_rows.append([corner, f"{celsius:g}", f"{state.vbe1:.3f}",
-                             f"{state.vbe1 - state.dvbe:.3f}", f"{vce3:.3f}"])
-            for vce, label in ((state.vbe1, "Q1"), (state.vbe1 - state.dvbe, "Q2"), (vce3, "Q3")):
-                if vce > VCE_LIMIT or vce < 0.1:
-                    design.miss(f"VCE of {label} {vce:.3f} V at {corner}, {celsius:g} C "
-                                f"outside 0.1 to {VCE_LIMIT:g} V")
+        for celsius in w.temps:
+            state, points = w.probes[corner, celsius]
+            vce3 = state.vbe1 + points["pair"].vgs - points["q3_cascode"].vgs
+            if celsius in (cold, 27.0, hot):
+                vce_rows.append([corner, f"{celsius:g}", f"{state.vbe1:.3f}",
+                                 f"{state.vbe1 - state.dvbe:.3f}", f"{vce3:.3f}"])
+                for vce, label in ((state.vbe1, "Q1"), (state.vbe1 - state.dvbe, "Q2"),
+                                   (vce3, "Q3")):
+                    if vce > VCE_LIMIT or vce < 0.1:
+                        design.miss(f"VCE of {label} {vce:.3f} V at {corner}, {celsius:g} C "
+                                    f"outside 0.1 to {VCE_LIMIT:g} V")
             q3 = Q3_DEVICES * state.device_current
-            sense = q3 * (SENSE_MIRROR[0] / SENSE_MIRROR[1]) / (SENSE_DIODE[0] / SENSE_DIODE[1])
+            sense = startup.sense_current(q3, starter_sizes)
             starter = points["starter"].ids
-            if starter_too_weak(starter, state.i_branch):
+            if celsius in (cold, 27.0, hot) and startup.too_weak(starter, state.i_branch):
                 design.miss(f"start-up device carries {starter * 1e6:.2f} uA at {corner}, "
                             f"{celsius:g} C, less than the branch current "
                             f"{state.i_branch * 1e6:.2f} uA")
-            for vdd in (spec.vdd_min, spec.vdd_max):
-                threshold = points[f"pull_up{vdd:g}"].ids
-                startup_rows.append([corner, f"{vdd:g}", f"{celsius:g}",
-                                     f"{threshold * 1e9:.1f}", f"{sense * 1e9:.1f}",
-                                     f"{sense / threshold:.2f}", f"{starter * 1e6:.2f}",
-                                     f"{state.i_branch * 1e6:.2f}"])
-                if sense < 1.5 * threshold:
-                    design.miss(f"start-up sense {sense * 1e9:.1f} nA less than 1.5 times its "
-                                f"threshold {threshold * 1e9:.1f} nA at {corner}, {vdd:g} V, "
-                                f"{celsius:g} C")
-                supply = 5 * state.i_branch + 2 * q3 + threshold
-                supply_rows.append([corner, f"{vdd:g}", f"{celsius:g}",
-                                    f"{state.i_branch * 1e6:.3f}", f"{q3 * 1e9:.0f}",
-                                    f"{threshold * 1e9:.0f}", f"{supply * 1e6:.2f}"])
-                if (corner, vdd, celsius) == ("fast", spec.vdd_max, hot):
-                    worst_supply = supply
+            for vdd in sorted({spec.vdd_min, spec.vdd_max, spec.supply_current_vdd}):
+                threshold = startup.threshold(points[f"pull_up{vdd:g}"].ids, starter_sizes.pull_up)
+                parts_now = supply_parts(state, w.copies, threshold)
+                supply = sum(parts_now.values())
+                supplies_at.append(((corner, vdd, celsius), supply))
+                thresholds[corner, vdd, celsius] = threshold
+                if vdd in (spec.vdd_min, spec.vdd_max) and celsius in (cold, 27.0, hot):
+                    startup_rows.append([corner, f"{vdd:g}", f"{celsius:g}",
+                                         f"{threshold * 1e9:.1f}", f"{sense * 1e9:.1f}",
+                                         f"{sense / threshold:.2f}", f"{starter * 1e6:.2f}",
+                                         f"{state.i_branch * 1e6:.2f}"])
+                    if sense < startup.SENSE_MARGIN * threshold:
+                        design.miss(f"start-up sense {sense * 1e9:.1f} nA less than "
+                                    f"{startup.SENSE_MARGIN:g} times its threshold "
+                                    f"{threshold * 1e9:.1f} nA at {corner}, {vdd:g} V, "
+                                    f"{celsius:g} C")
+                if vdd == spec.supply_current_vdd or celsius == spec.supply_current_temp:
+                    supply_rows.append([corner, f"{vdd:g}", f"{celsius:g}"]
+                                       + [f"{value * 1e6:.3f}" for value in parts_now.values()]
+                                       + [f"{supply * 1e6:.2f}"])
     design.table("VCE of the npn13G2 devices (V), Q3 behind its cascode",
                  ["corner", "T (C)", "Q1", "Q2", "Q3"], vce_rows)
     design.table("Start-up: threshold of the pull-up against the sensed Q3 copy at the "
@@ -413,118 +933,189 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                  ["corner", "vdd (V)", "T (C)", "threshold (nA)", "sense (nA)", "ratio",
                   "starter on (uA)", "branch (uA)"],
                  startup_rows)
-    design.table("Supply current: five mirror units (D, A, B, C, tail), the Q3 copy twice, "
-                 "the start-up pull-up", ["corner", "vdd (V)", "T (C)", "unit (uA)",
-                                          "Q3 (nA)", "pull-up (nA)", "total (uA)"], supply_rows)
-    if worst_supply > SUPPLY_TARGET:
-        design.miss(f"supply current {worst_supply * 1e6:.2f} uA at fast, {spec.vdd_max:g} V, "
-                    f"{hot:g} C above {SUPPLY_TARGET * 1e6:g} uA")
+    design.table("Supply current branch by branch (uA)",
+                 ["corner", "vdd (V)", "T (C)"] + list(supply_parts(w.nominal, w.copies, 0.0))
+                 + ["total"], supply_rows)
+    row_condition = ("fast", spec.supply_current_vdd, spec.supply_current_temp)
+    row_supply = dict(supplies_at)[row_condition]
+    worst_condition, worst_supply = worst(supplies_at, lambda item: item[1])
+    if row_supply > spec.supply_current_ua_max * 1e-6:
+        design.miss(f"supply current {row_supply * 1e6:.2f} uA at fast, "
+                    f"{spec.supply_current_vdd:g} V, {spec.supply_current_temp:g} C above "
+                    f"rows.supply_current_ua.max ({spec.supply_current_ua_max:g} uA)")
+    design.values["budget"] = dict(
+        target_a=w.goals.supply_a, fast_row_a=row_supply, threshold_a=thresholds[row_condition],
+        i_p_a=w.nominal.i_p, i_branch_a=w.nominal.i_branch, tail_copy=w.copies[0],
+        second_copy=w.copies[1], q3_a=w.q3_typ, worst_a=worst_supply,
+        worst_corner=worst_condition[0], worst_vdd_v=worst_condition[1],
+        worst_temp_c=worst_condition[2])
 
-    # spread budget at 125 C, typ
-    _, points = probes["typ", hot]
-    vref = hot_state.vref
-    array_pct = spread.array_sigma(hot, sized.r3 / sized.r1, sized.r3 / sized.r2, m) / vref * 100
-    offset_gain = abs(core.sensitivity(sized, typ, "typ", hot, "offset", 1e-4)) * vref
-    offset_hot = amplifier.offset_sigma(PAIR[0] * PAIR[1] * 1e12, load[0] * load[1] * 1e12,
-                                        points["pair"].gm, points[f"load{chosen}"].gm)
-    offset_pct = offset_hot * offset_gain / vref * 100
-    gm_unit = points["unit"].gm
-    vt_unit = amplifier.AVT["pmos"] / math.sqrt(UNIT[0] * UNIT[1] * 1e12)
-    resistor_unit = material.matching / math.sqrt(WIDTH * length * degeneration)
-    loop_factor = gm_unit * rs
-    unit_pct = math.hypot(vt_unit * gm_unit / (1 + loop_factor) / hot_state.i_branch,
-                          resistor_unit * loop_factor / (1 + loop_factor)) * 100
-    pair_pct = unit_pct * math.sqrt(2)
+
+def budget_spread(w):
+    """The spread budget at the hottest temperature, typ."""
+    spec, goals, design, sized, typ = w.spec, w.goals, w.design, w.sized, w.typ
+    hot = spec.temp_max
+    _, points = w.probes["typ", hot]
+    vref = w.hot_state.vref
+    array_pct = spread.array_sigma(hot, sized.r3 / sized.r1, sized.r3 / sized.r2, w.m) / vref * 100
+    offset_hot = amplifier.offset_sigma(amplifier.PAIR[0] * amplifier.PAIR[1] * 1e12,
+                                        w.load[0] * w.load[1] * 1e12,
+                                        points["pair"].gm, points[f"load{w.chosen_load}"].gm)
+    offset_pct = offset_hot * w.offset_gain / vref * 100
+    pair_pct, loop_factor = w.pairs[w.chosen_unit]
     c_gain = abs(core.sensitivity(sized, typ, "typ", hot, "c_error"))
     ab_gain = abs(core.sensitivity(sized, typ, "typ", hot, "ab_error"))
     mirror_pct = pair_pct * math.hypot(c_gain, ab_gain)
+    n1, n2, n3 = w.segments
     resistor_terms = []
     for name, count in (("r1_error", n1), ("r2a_error", n2), ("r2b_error", n2), ("r3_error", n3)):
-        sigma = material.matching / math.sqrt(WIDTH * length * count)
+        sigma = w.material.matching / math.sqrt(WIDTH * w.length * count)
         resistor_terms.append(abs(core.sensitivity(sized, typ, "typ", hot, name)) * sigma * 100)
     resistor_pct = math.sqrt(sum(term ** 2 for term in resistor_terms))
     total_pct = math.sqrt(array_pct ** 2 + offset_pct ** 2 + mirror_pct ** 2 + resistor_pct ** 2)
     design.values["spread"] = dict(
-        temp_c=hot, array_q1_current_a=hot_state.i_p, array_pct=array_pct,
-        offset_sigma_mv=offset_hot * 1e3, offset_gain=offset_gain, offset_pct=offset_pct,
+        temp_c=hot, array_q1_current_a=w.hot_state.i_p, array_pct=array_pct,
+        offset_sigma_mv=offset_hot * 1e3, offset_gain=w.offset_gain, offset_pct=offset_pct,
         mirror_pair_pct=pair_pct, mirror_pct=mirror_pct, resistor_pct=resistor_pct,
-        total_pct=total_pct)
-    design.table(f"Spread budget, sigma/mean of vref at typ, {hot:g} C (M = {m})",
+        total_pct=total_pct, limit_pct=spec.spread_3sigma_pct_max / 3)
+    design.table(f"Spread budget, sigma/mean of vref at typ, {hot:g} C (M = {w.m})",
                  ["part", "sigma (%)"], [
                      ["array, (R3/R1 + R3/R2) and R3/R1 terms", f"{array_pct:.3f}"],
-                     [f"amplifier offset {offset_hot * 1e3:.3f} mV x {offset_gain:.2f}",
+                     [f"amplifier offset {offset_hot * 1e3:.3f} mV x {w.offset_gain:.2f}",
                       f"{offset_pct:.3f}"],
                      [f"mirror pairs ({pair_pct:.3f} % each, degeneration gm Rs "
                       f"{loop_factor:.2f})", f"{mirror_pct:.3f}"],
                      ["resistors R1, R2a, R2b, R3", f"{resistor_pct:.3f}"],
-                     ["total", f"{total_pct:.3f}"]])
-    if array_pct > ARRAY_TARGET:
-        design.miss(f"array spread {array_pct:.3f} % above {ARRAY_TARGET:g} %")
-    if pair_pct > MIRROR_TARGET:
-        design.miss(f"mirror pair sigma {pair_pct:.3f} % above {MIRROR_TARGET:g} %")
-    if total_pct > SPREAD_TARGET:
-        design.miss(f"block spread {total_pct:.3f} % above {SPREAD_TARGET:g} %")
+                     ["total", f"{total_pct:.3f}"],
+                     ["rows.spread_3sigma_pct.max / 3", f"{spec.spread_3sigma_pct_max / 3:.3f}"]])
+    share = "of the block's share of rows.spread_3sigma_pct.max"
+    if array_pct > goals.array_pct:
+        design.miss(f"array spread {array_pct:.3f} % above {goals.array_pct:.3f} % "
+                    f"({ARRAY_SHARE:g} {share})")
+    if pair_pct > goals.mirror_pct:
+        design.miss(f"mirror pair sigma {pair_pct:.3f} % above {goals.mirror_pct:.3f} % "
+                    f"({MIRROR_SHARE:g} {share})")
+    if total_pct > goals.spread_pct:
+        design.miss(f"block spread {total_pct:.3f} % above {goals.spread_pct:.3f} % "
+                    f"({SAMPLING_SHARE:g} of rows.spread_3sigma_pct.max / 3)")
 
-    # area before routing and the noise of the white sources
-    sites = array.sites_across(side)
-    array_area = sites ** 2 * SITE[0] * SITE[1]
-    segments = len(order) + 5 * degeneration + rc_segments
-    resistor_area = segments * (WIDTH + 1e-6) * (length + 2e-6)
-    mos_devices = ([UNIT] * 5 + [CASCODE] * 4 + [PAIR] * 2 + [load] * 2
-                   + [second_size(*load), Q3_CASCODE, PTAT_DIODE, PTAT_DIODE, SENSE_DIODE,
-                      SENSE_MIRROR, PULL_UP, STARTER, TAIL_FILTER])
-    mos_area = sum((w + 1e-6) * (l + 1.5e-6) for w, l in mos_devices)
-    cap_area = (cap_side + 2e-6) ** 2 + (TAIL_FILTER_CAP_SIDE + 2e-6) ** 2
-    area = (array_area + resistor_area + mos_area + cap_area) * 1e12
+
+def size_kick(w):
+    """The kick that lifts the second stage's gate, sized from Cc, and a rough start-up time:
+    the kick lifts vo1 through Cc, the tail's filter charges, and the loop settles into the
+    band at its least unity-gain frequency."""
+    spec = w.spec
+    _, points = w.probes["typ", 27.0]
+    w.kick, kick_current = startup.kick(w.cc, points["second"].vgs, spec.startup_us_max * 1e-6,
+                                        points["kick"].ids)
+    band = math.log(100 / spec.startup_band_pct)
+    slew = w.cc * points["second"].vgs / kick_current
+    filter_time = (TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY)
+                   / points["tail_filter"].gds * band)
+    slowest = worst(w.results, lambda item: item[1].unity_hz, min)[1].unity_hz
+    settle = band / (2 * math.pi * slowest)
+    startup_us = (slew + filter_time + settle) * 1e6
+    w.design.values["startup"] = dict(slew_us=slew * 1e6, filter_us=filter_time * 1e6,
+                                      settle_us=settle * 1e6, estimate_us=startup_us,
+                                      kick_a=kick_current)
+    w.design.table("Start-up time, a rough estimate (the startup bench measures it)",
+                   ["part", "us"], [[f"Cc lifted by the kick's {kick_current * 1e9:.0f} nA",
+                                     f"{slew * 1e6:.1f}"],
+                                    ["the tail's filter into the band",
+                                     f"{filter_time * 1e6:.1f}"],
+                                    ["the loop into the band", f"{settle * 1e6:.1f}"],
+                                    ["total", f"{startup_us:.1f}"],
+                                    ["rows.startup_us.max", f"{spec.startup_us_max:g}"]])
+    if startup_us > spec.startup_us_max:
+        w.design.miss(f"start-up estimate {startup_us:.1f} us above rows.startup_us.max "
+                      f"({spec.startup_us_max:g} us)")
+
+
+def drawn_devices(w):
+    """Every MOS device as drawn, by its key in the design file."""
+    mirror, unit = w.mirror, w.unit
+    tail_copy, second_copy = w.copies
+    return {
+        "unit": unit, "diode_unit": mirror.copy(unit, second_copy),
+        "tail_unit": mirror.copy(unit, tail_copy), "cascode": mirror.cascode,
+        "diode_cascode": mirror.copy(mirror.cascode, second_copy), "pair": amplifier.PAIR,
+        "load": w.load, "second": w.sizes["second"], "q3_cascode": w.sizes["q3_cascode"],
+        "ptat_diode": w.sizes["ptat_diode"], "sense_diode": w.starter.sense_diode,
+        "sense_mirror": w.starter.sense_mirror, "pull_up": w.starter.pull_up,
+        "starter": w.starter.starter, "kick": w.kick, "tail_filter": w.sizes["tail_filter"]}
+
+
+def estimate_area(w):
+    """The area before routing, and the white noise of R3."""
+    spec, mirror = w.spec, w.mirror
+    tail_copy, second_copy = w.copies
+    array_area = array.sites_across(w.side) ** 2 * SITE[0] * SITE[1]
+    degeneration_segments = (3 * mirror.segments + mirror.copy_segments(second_copy)
+                             + mirror.copy_segments(tail_copy))
+    segments = len(w.order) + degeneration_segments + w.rc_segments
+    resistor_area = segments * (WIDTH + 1e-6) * (w.length + 2e-6)
+    drawn = drawn_devices(w)
+    # the PTAT diode has a twin in the sense copy
+    mos_devices = list(drawn.values()) + [drawn["unit"]] * 2 + [drawn["cascode"]] * 2 + \
+        [drawn["pair"], drawn["load"], drawn["ptat_diode"]]
+    mos_area = sum((width + 1e-6) * (length + 1.5e-6) for width, length in mos_devices)
+    cap_area = (w.cap_side + 2e-6) ** 2 + (TAIL_FILTER_CAP_SIDE + 2e-6) ** 2
     q3_area = Q3_DEVICES * SITE[0] * SITE[1] * 1e12
-    area += q3_area
-    design.values["area"] = dict(array_um2=array_area * 1e12, resistors_um2=resistor_area * 1e12,
-                                 mos_um2=mos_area * 1e12, capacitor_um2=cap_area * 1e12,
-                                 q3_um2=q3_area, total_um2=area)
+    area = (array_area + resistor_area + mos_area + cap_area) * 1e12 + q3_area
+    w.design.values["area"] = dict(array_um2=array_area * 1e12,
+                                   resistors_um2=resistor_area * 1e12, mos_um2=mos_area * 1e12,
+                                   capacitor_um2=cap_area * 1e12, q3_um2=q3_area,
+                                   total_um2=area)
     kt = bandgap.BOLTZMANN * float(bandgap.kelvin(27.0))
-    white = math.sqrt(4 * kt * sized.r3 * 9.9) * 1e6
-    design.table("Area before routing and noise", ["part", "value"], [
-        ["array (um2)", f"{array_area * 1e12:.0f}"], ["resistors (um2)", f"{resistor_area * 1e12:.0f}"],
+    band = spec.noise_band_hz or (0.1, 10.0)
+    white = math.sqrt(4 * kt * w.sized.r3 * (band[1] - band[0])) * 1e6
+    w.design.table("Area before routing and noise", ["part", "value"], [
+        ["array (um2)", f"{array_area * 1e12:.0f}"],
+        ["resistors (um2)", f"{resistor_area * 1e12:.0f}"],
         ["MOS (um2)", f"{mos_area * 1e12:.0f}"], ["Cc (um2)", f"{cap_area * 1e12:.0f}"],
         ["Q3 (um2)", f"{q3_area:.0f}"], ["total (um2)", f"{area:.0f}"],
-        ["R3 thermal noise, 0.1 to 10 Hz (uVrms)", f"{white:.3f}"],
+        [f"R3 thermal noise, {band[0]:g} to {band[1]:g} Hz (uVrms)", f"{white:.3f}"],
         ["flicker of mirror and pair", "not estimated; the noise bench measures it"]])
     if spec.area_mm2_max is not None and area > spec.area_mm2_max * 1e6:
-        design.miss(f"area {area:.0f} um2 above the stretch row's "
-                    f"{spec.area_mm2_max * 1e6:.0f} um2")
+        w.design.miss(f"area {area:.0f} um2 above stretch.area_mm2.max "
+                      f"({spec.area_mm2_max * 1e6:.0f} um2)")
+    if spec.noise_uvrms_max is not None and white > spec.noise_uvrms_max:
+        w.design.miss(f"R3's thermal noise {white:.2f} uVrms alone above "
+                      f"stretch.noise_uvrms.max ({spec.noise_uvrms_max:g} uVrms)")
 
-    # sizes for the schematic and the layout
-    design.values["array"] = dict(side=side, m=m, ratio=ratio, q3_devices=Q3_DEVICES)
-    design.values["devices"] = {
-        "unit": UNIT, "cascode": CASCODE, "pair": PAIR, "load": load,
-        "second": second_size(*load), "q3_cascode": Q3_CASCODE, "ptat_diode": PTAT_DIODE,
-        "sense_diode": SENSE_DIODE, "sense_mirror": SENSE_MIRROR, "pull_up": PULL_UP,
-        "starter": STARTER, "tail_filter": TAIL_FILTER}
-    design.values["compensation"] = dict(cc_side_um=cap_side * 1e6, cc_f=cc,
-                                         rc_segments=rc_segments, rc_ohm=rc,
-                                         tail_filter_cap_side_um=TAIL_FILTER_CAP_SIDE * 1e6,
-                                         tail_filter_cap_f=tail_filter_cap,
-                                         bias_units_on_vbp=BIAS_UNITS)
-    design.values["loop"] = {key: dict(gain_1k_db=value.gain_1k_db, unity_hz=value.unity_hz,
-                                       phase_margin_deg=value.phase_margin,
-                                       dominant_hz=value.dominant_hz,
-                                       vbp_pole_hz=value.vbp_pole_hz, zero_hz=value.zero_hz)
-                             for key, value in loop_values.items()}
-    design.values["supply"] = dict(fast_max_hot_a=worst_supply, target_a=SUPPLY_TARGET)
 
-    # starting values for the benches' .nodeset at typ, 27 C; nodes that follow the supply are
-    # given as drops below vdd, so that one deck starts well at every supply
-    state, points = probes["typ", 27.0]
-    vbp_drop = state.i_branch * rs + points["unit"].vgs
-    design.values["nodeset"] = dict(
+def record(w):
+    """The sizes for the schematic and the layout, and the benches' starting values."""
+    spec, values = w.spec, w.design.values
+    values["array"] = dict(side=w.side, m=w.m, ratio=w.ratio, q3_devices=Q3_DEVICES)
+    values["devices"] = drawn_devices(w)
+    values["fixed"] = dict(FIXED)
+    values["compensation"] = dict(
+        cc_side_um=w.cap_side * 1e6, cc_f=w.cc, rc_segments=w.rc_segments,
+        rc_ohm=w.rc_segments * w.unit_ohm, tail_filter_cap_side_um=TAIL_FILTER_CAP_SIDE * 1e6,
+        tail_filter_cap_f=TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY),
+        bias_units_on_vbp=BIAS_UNITS, least_model_margin_deg=w.least_margin,
+        least_model_gain_db=w.least_gain)
+    values["loop"] = {key: dict(gain_1k_db=value.gain_1k_db, unity_hz=value.unity_hz,
+                                phase_margin_deg=value.phase_margin,
+                                dominant_hz=value.dominant_hz,
+                                vbp_pole_hz=value.vbp_pole_hz, zero_hz=value.zero_hz)
+                      for key, value in w.loop_values.items()}
+
+    # starting values for the benches' .nodeset at typ, 27 C; nodes that follow the supply
+    # are given as drops below vdd, so that one deck starts well at every supply
+    state, points = w.probes["typ", 27.0]
+    vbp_drop = state.i_branch * w.rs + points[f"unit{w.chosen_unit}"].vgs
+    values["nodeset"] = dict(
         vbp_v=spec.vdd_nominal - vbp_drop, vbp_below_vdd_v=vbp_drop,
         vbc_below_vdd_v=vbp_drop + points["cascode"].vgs,
         vbpp_below_vdd_v=points["ptat_diode"].vgs,
-        vo1_v=points[f"second{chosen}"].vgs, d1_v=points[f"load{chosen}"].vgs,
+        vo1_v=points["second"].vgs, d1_v=points[f"load{w.chosen_load}"].vgs,
         tail_v=state.vbe1 + points["pair"].vgs, va_v=state.vbe1, vb_v=state.vbe1,
         vq2_v=state.vbe1 - state.dvbe, vref_v=state.vref)
-    design.values["psrr"] = dict(branch_db=branch_psrr, loop_db=loop_psrr)
-    return design
+    values["psrr"] = dict(branch_db=w.branch_psrr, loop_db=w.loop_psrr)
+    values["bench"] = dict(vref_v=spec.vref, band_pct=spec.startup_band_pct,
+                           startup_limit_s=spec.startup_us_max * 1e-6)
 
 
 # ---------------------------------------------------------------- views
@@ -564,12 +1155,15 @@ def netlist_devices(design):
                           [("model", material), ("spiceprefix", "X"), ("w", width),
                            ("l", segment), ("b", "0"), ("m", "1"), ("body", "vss")]))
 
-    # mirror units with their degeneration, and the cascodes
-    degeneration = resistors["degeneration_segments"]
-    for unit, drain, gate in (("D", "vbp", "vbp"), ("A", "ca", "vbp"), ("B", "cb", "vbp"),
-                              ("C", "cc", "vbp"), ("T", "tail", "vbt")):
-        chain(f"RS{unit}", "vdd", f"s{unit.lower()}", degeneration)
-        mos(f"MP{unit}", "pmos", drain, gate, f"s{unit.lower()}", "vdd", sizes["unit"])
+    # mirror units with their degeneration, and the cascodes; the diode and the tail may
+    # copy a share of the branch current, narrower over a longer resistor
+    full = (sizes["unit"], resistors["degeneration_segments"])
+    for unit, drain, gate, (size, segments) in (
+            ("D", "vbp", "vbp", (sizes["diode_unit"], resistors["diode_degeneration_segments"])),
+            ("A", "ca", "vbp", full), ("B", "cb", "vbp", full), ("C", "cc", "vbp", full),
+            ("T", "tail", "vbt", (sizes["tail_unit"], resistors["tail_degeneration_segments"]))):
+        chain(f"RS{unit}", "vdd", f"s{unit.lower()}", segments)
+        mos(f"MP{unit}", "pmos", drain, gate, f"s{unit.lower()}", "vdd", size)
 
     # The tail's gate follows vbp through a low-pass, so that above the loop's dominant
     # frequencies a change of the branch current no longer reaches the pair through its tail.
@@ -578,10 +1172,12 @@ def netlist_devices(design):
     items.append(("CF", "sg13g2_pr/cap_cmim.sym", ("vbt", "vdd"),
                   [("model", "cap_cmim"), ("spiceprefix", "X"), ("w", filter_side),
                    ("l", filter_side), ("m", "1")]))
-    for unit, source, drain in (("D", "vbp", "vbc"), ("A", "ca", "va"), ("B", "cb", "vb"),
-                                ("C", "cc", "vref")):
+    for unit, source, drain, size in (("D", "vbp", "vbc", sizes["diode_cascode"]),
+                                      ("A", "ca", "va", sizes["cascode"]),
+                                      ("B", "cb", "vb", sizes["cascode"]),
+                                      ("C", "cc", "vref", sizes["cascode"])):
         # each cascode sits in its own well, tied to its source, to avoid body effect
-        mos(f"MC{unit}", "pmos", drain, "vbc", source, source, sizes["cascode"])
+        mos(f"MC{unit}", "pmos", drain, "vbc", source, source, size)
 
     # core
     items.append(("XARR", "hbt_array/hbt_array.sym", ("va", "vq2", "vss"), []))
@@ -625,6 +1221,8 @@ def netlist_devices(design):
     mos("MNS", "nmos", "ng", "nq", "vss", "vss", sizes["sense_mirror"])
     mos("MPW", "pmos", "ng", "vss", "vdd", "vdd", sizes["pull_up"])
     mos("MSU", "nmos", "vbc", "ng", "vss", "vss", sizes["starter"])
+    # the kick, a follower from vdd that lifts the second stage's gate while ng is high
+    mos("MSV", "nmos", "vdd", "ng", "vo1", "vss", sizes["kick"])
     return items
 
 
@@ -712,9 +1310,33 @@ def design_text(design, command):
     return "\n".join(lines)
 
 
+def shared_users(root, cell, side):
+    """Other designs under root whose array has another side, by name."""
+    users = []
+    for path in sorted((Path(root) / "design").glob("*.toml")):
+        if path.stem == cell:
+            continue
+        match = re.search(r"^\[array\]\s*\nside = ([0-9]+)", path.read_text(), re.M)
+        if match and int(match.group(1)) != side:
+            users.append(f"{path.stem} (side {match.group(1)})")
+    return users
+
+
 def write(design, root, command):
+    """Write every view of the design. The HBT array is one cell that every design shares, so
+    a view of it that differs from the one on disk is refused while another design uses the
+    one on disk, and nothing is written then."""
     root = Path(root)
     cell = design.name
+    side = design.values["array"]["side"]
+    command_array = f"obeyspec array --side {side}"
+    shared = array.views(side, root=root, command=command_array)
+    users = shared_users(root, cell, side)
+    for path, text in shared.items():
+        if users and path.exists() and path.read_text() != text:
+            raise SizingError(f"{path} is the array of {', '.join(users)}; {cell} needs side "
+                              f"{side}, so writing it would change another design's view")
+
     texts = {
         root / "design" / f"{cell}.toml": design_text(design, command),
         root / "xschem" / cell / f"{cell}.sch": schematic(design, command),
@@ -725,10 +1347,7 @@ def write(design, root, command):
     }
     written = [write_text(path, text) for path, text in texts.items()]
     written += benches.write(design, root, command)
-
-    # the array at the side chosen here, with the existing generator
-    command_array = f"obeyspec array --side {design.values['array']['side']}"
-    written += array.generate(design.values["array"]["side"], root=root, command=command_array)
+    written += [write_text(path, text) for path, text in shared.items()]
     return written
 
 

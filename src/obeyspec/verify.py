@@ -67,7 +67,8 @@ def check_cell(cell):
 
 
 def find_configuration(cell, folder=FOLDER):
-    # signoff/CELL.toml, else the one configuration that lists the cell (hbt_array is in ref_pmu.toml)
+    # signoff/CELL.toml, else the one configuration that lists the cell, or of several the one that
+    # benches it (hbt_array is benched in ref_pmu.toml)
     own = Path(folder) / f"{check_cell(cell)}.toml"
     if not Path(folder).is_dir():
         raise VerifyError(f"there is no {folder}/ folder here, so no configuration for {cell}; "
@@ -78,6 +79,11 @@ def find_configuration(cell, folder=FOLDER):
               if not path.name.endswith(".limits.toml")]
     listed = {path: cell_names(read_toml(path)) for path in others}
     naming = [path for path, names in listed.items() if cell in names]
+    if len(naming) > 1:
+        # a shared cell, such as the array, belongs to the configuration that benches it
+        benching = [path for path in naming
+                    if any(entry.get("cell") == cell for entry in read_toml(path).get("bench", []))]
+        naming = benching if len(benching) == 1 else naming
     if len(naming) > 1:
         raise VerifyError(f"{cell} is listed in {len(naming)} configurations "
                           f"({', '.join(map(str, naming))}), so which one is meant is unclear")

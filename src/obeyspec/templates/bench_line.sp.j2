@@ -1,5 +1,5 @@
 * line bench of {{ cell }}, slope of vref from 3.0 to 3.6 V, written by {{ command }}; run it again rather than editing this file
-{% import "bench_macros.j2" as m %}
+{% import "bench_macros.j2" as m with context %}
 * supply, swept below from its own value up to 3.6 V and down to 3.0 V, and the cell
 Vdd vdd 0 DC {vdd}
 {{ dut }}
@@ -65,7 +65,7 @@ if $down_least lt least
   let least = $down_least
 end
 echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
-if (least gt 0.5) & (lowest gt 0.5) & (highest lt 0.7)
+if (least gt 0.5) & (lowest gt {{ guard_low }}) & (highest lt {{ guard_high }})
   echo "line_mv_per_v = $&line_mv_per_v"
 else
   {{ m.stuck("line") }}

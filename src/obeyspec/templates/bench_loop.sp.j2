@@ -1,5 +1,5 @@
 * loop bench of {{ cell }}, loop gain broken at the second stage's gate, written by {{ command }}; run it again rather than editing this file
-{% import "bench_macros.j2" as m %}
+{% import "bench_macros.j2" as m with context %}
 * supply, and the cell with its second stage's gate brought out as loop_in and the
 * first stage's output as loop_out
 Vdd vdd 0 DC {vdd}

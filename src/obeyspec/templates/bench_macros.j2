@@ -35,7 +35,7 @@ reset
 let vref = v(vref){{ at }}
 let headroom = v(vdd){{ at }} - v(vbpp){{ at }}
 echo "{{ bench }}: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.5) & (vref gt {{ guard_low }}) & (vref lt {{ guard_high }})
 set running_text = "$&running"
 {%- endmacro %}
 
@@ -45,5 +45,5 @@ let running = $running_text
 {%- endmacro %}
 
 {% macro stuck(bench) -%}
-echo "{{ bench }}: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+echo "{{ bench }}: no diode current, or vref outside {{ guard_low }} to {{ guard_high }} V, so no figure is printed"
 {%- endmacro %}

@@ -1,5 +1,5 @@
 * noise bench of {{ cell }}, output noise from 0.1 to 10 Hz, written by {{ command }}; run it again rather than editing this file
-{% import "bench_macros.j2" as m %}
+{% import "bench_macros.j2" as m with context %}
 * supply, the noise analysis's input source, and the cell
 Vdd vdd 0 DC {vdd} AC 1
 {{ dut }}

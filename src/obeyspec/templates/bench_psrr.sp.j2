@@ -1,5 +1,5 @@
 * psrr bench of {{ cell }}, 1 V of ripple on vdd at 1 kHz and no load on vref, written by {{ command }}; run it again rather than editing this file
-{% import "bench_macros.j2" as m %}
+{% import "bench_macros.j2" as m with context %}
 * supply with the ripple, and the cell
 Vdd vdd 0 DC {vdd} AC 1
 {{ dut }}

@@ -1,13 +1,14 @@
 * startup bench of {{ cell }}, settle time after a supply ramp from 0 V, written by {{ command }}; run it again rather than editing this file
-{% import "bench_macros.j2" as m %}
+{% import "bench_macros.j2" as m with context %}
 * supply ramp from 0 V in {ramp}; the DC value serves the operating point
 Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 {{ dut }}
 
 * with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating
-* point); it lets go over 100 ns, since a release in 1 ns stalled the HBT model's time step
+* point); it lets go over 1 us, since a faster release stalled the HBT model's time step
+* (at 1 ns always, and at 100 ns at 125 C once the kick had lifted vo1 during the hold)
 Shold vdd vbp hold 0 holdswitch
-Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 100n} 0)
+Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1u} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 * the ramp time, read back in .control
@@ -15,6 +16,12 @@ Vramp ramp_time 0 DC {ramp}
 Rramp ramp_time 0 1k
 
 {{ m.start(nodes) }}
+
+* Integrate by Gear's method with an absolute current tolerance of 10 fA, because with the
+* trapezoidal rule and the default of 1 pA the HBT model's time step stalled where the hold
+* lets go at 125 C after a 1 ms ramp. Where both settings converge they agree within 2 us
+* of settle time.
+.option method=gear abstol=1e-14
 
 .control
 set num_threads=1
@@ -32,12 +39,12 @@ let stop = ramp + {{ window }}
 let most = stop / 4000
 tran 1n $&stop 0 $&most
 
-* the last time after the ramp's end at which vref lies outside the 1 % band
+* the last time after the ramp's end at which vref lies outside the {{ band_pct }} % band
 let operating = vector(3)
 compose operating values $operating_text
 let vop = operating[0]
 let ramp = operating[1]
-let band = 0.01 * vop
+let band = {{ band }} * vop
 let t = time
 let vr = v(vref)
 let last = length(t) - 1
@@ -51,7 +58,7 @@ if operating[2] = 0
   {{ m.stuck("startup") }}
 else
   if (k ge last) | (end_headroom le 0.5)
-    echo "startup: vref is outside the 1 % band or the diode carries no current when the run ends, so no figure is printed"
+    echo "startup: vref is outside the {{ band_pct }} % band or the diode carries no current when the run ends, so no figure is printed"
   else
     if k lt 0
       let settle_us = 0

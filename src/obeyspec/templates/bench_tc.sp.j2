@@ -1,5 +1,5 @@
 * tc bench of {{ cell }}, box TC from -40 to 125 C, written by {{ command }}; run it again rather than editing this file
-{% import "bench_macros.j2" as m %}
+{% import "bench_macros.j2" as m with context %}
 * supply and the cell
 Vdd vdd 0 DC {vdd}
 {{ dut }}

@@ -1,0 +1,126 @@
+* line bench of ref_sensor, slope of vref from 3.0 to 3.6 V, written by obeyspec size ref --spec specs/sensor.toml --ratio 8; run it again rather than editing this file
+* supply, swept below from its own value up to 3.6 V and down to 3.0 V, and the cell
+Vdd vdd 0 DC {vdd}
+Xdut vdd 0 vref vbp vbpp ref_sensor
+
+* start from the intended operating point; the walk below moves these values, and shunts
+* of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
+.option rshunt=1e13
+.param start_vbp={vdd - 1.5285} start_vbt={vdd - 1.5285} start_vbc={vdd - 2.2594} start_vbpp={vdd - 1.8880} start_vo1=0.7929 start_d1=0.7879 start_tail=1.2170 start_va=0.5612 start_vb=0.5612 start_vq2=0.5062 start_vref=0.6016
+.nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+
+.control
+set num_threads=1
+* walk the operating point from 27 C to this temperature, each step starting from the last,
+* since a point found from the 27 C values at -40 C can land in the dead zone
+if $temp ne 27
+  let step = ($temp - 27) / 20
+  dc temp 27 $temp $&step
+  let last = length(v(vref)) - 1
+else
+  * two points, since ngspice will not index the vectors of a one-point sweep
+  dc temp 27 28 1
+  let last = 0
+end
+
+* the walk's last step stands for a sweep that has no points beyond it
+let supply = v(vdd)[last]
+let here = v(vref)[last]
+let headroom = v(vdd)[last] - v(vbpp)[last]
+let up_step = (3.6 - supply) / 6
+let down_step = (3.0 - supply) / 6
+set supply_text = "$&supply"
+set up_text = "$&up_step"
+set down_text = "$&down_step"
+set up_change = 0
+set up_span = 0
+set up_lowest = "$&here"
+set up_highest = "$&here"
+set up_least = "$&headroom"
+set down_change = 0
+set down_span = 0
+set down_lowest = "$&here"
+set down_highest = "$&here"
+set down_least = "$&headroom"
+
+* start the analysis below from where the walk ended
+let walked = v(vbp)[last]
+alterparam start_vbp = $&walked
+let walked = v(xdut.vbt)[last]
+alterparam start_vbt = $&walked
+let walked = v(xdut.vbc)[last]
+alterparam start_vbc = $&walked
+let walked = v(vbpp)[last]
+alterparam start_vbpp = $&walked
+let walked = v(xdut.vo1)[last]
+alterparam start_vo1 = $&walked
+let walked = v(xdut.d1)[last]
+alterparam start_d1 = $&walked
+let walked = v(xdut.tail)[last]
+alterparam start_tail = $&walked
+let walked = v(xdut.va)[last]
+alterparam start_va = $&walked
+let walked = v(xdut.vb)[last]
+alterparam start_vb = $&walked
+let walked = v(xdut.vq2)[last]
+alterparam start_vq2 = $&walked
+let walked = v(vref)[last]
+alterparam start_vref = $&walked
+reset
+
+* sweep from the supply up to 3.6 V and down to 3.0 V, each sweep starting from the walk's
+* last step; every figure goes into a variable of its own, because compose would read a
+* minus sign between two numbers as a subtraction
+if $up_text gt 1e-4
+  dc Vdd $supply_text 3.6 $up_text
+  let n = length(v(vref)) - 1
+  let change = (v(vref)[n] - v(vref)[0]) * 1e6
+  let span = v(vdd)[n] - v(vdd)[0]
+  let lowest = vecmin(v(vref))
+  let highest = vecmax(v(vref))
+  let least = vecmin(v(vdd) - v(vbpp))
+  set up_change = "$&change"
+  set up_span = "$&span"
+  set up_lowest = "$&lowest"
+  set up_highest = "$&highest"
+  set up_least = "$&least"
+end
+if $down_text lt -1e-4
+  dc Vdd $supply_text 3.0 $down_text
+  let n = length(v(vref)) - 1
+  let change = (v(vref)[n] - v(vref)[0]) * 1e6
+  let span = v(vdd)[n] - v(vdd)[0]
+  let lowest = vecmin(v(vref))
+  let highest = vecmax(v(vref))
+  let least = vecmin(v(vdd) - v(vbpp))
+  set down_change = "$&change"
+  set down_span = "$&span"
+  set down_lowest = "$&lowest"
+  set down_highest = "$&highest"
+  set down_least = "$&least"
+end
+
+* slope between the two ends (the changes are in uV, to keep their digits through the
+* variables), and the guard over both sweeps
+let line_mv_per_v = ($up_change - $down_change) / ($up_span - $down_span) / 1000
+let lowest = $up_lowest
+if $down_lowest lt lowest
+  let lowest = $down_lowest
+end
+let highest = $up_highest
+if $down_highest gt highest
+  let highest = $down_highest
+end
+let least = $up_least
+if $down_least lt least
+  let least = $down_least
+end
+echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
+if (least gt 0.5) & (lowest gt 0.5) & (highest lt 0.7)
+  echo "line_mv_per_v = $&line_mv_per_v"
+else
+  echo "line: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+end
+.endc
+
+.end

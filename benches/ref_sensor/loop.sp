@@ -1,0 +1,91 @@
+* loop bench of ref_sensor, loop gain broken at the second stage's gate, written by obeyspec size ref --spec specs/sensor.toml --ratio 8; run it again rather than editing this file
+* supply, and the cell with its second stage's gate brought out as loop_in and the
+* first stage's output as loop_out
+Vdd vdd 0 DC {vdd}
+Xdut vdd 0 vref vbp vbpp loop_out loop_in ref_sensor_loop
+
+* the break: DC closes through the inductor, the test signal enters through the capacitor
+Lbreak loop_out loop_in 1e9
+Cbreak loop_in loop_ac 1
+Vac loop_ac 0 DC 0 AC 1
+
+* the bias cell's estimated load on vbp
+XLOAD0 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
+XLOAD1 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
+XLOAD2 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
+XLOAD3 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
+RLOAD bias_load 0 100k
+* start from the intended operating point; the walk below moves these values, and shunts
+* of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
+.option rshunt=1e13
+.param start_vbp={vdd - 1.5285} start_vbt={vdd - 1.5285} start_vbc={vdd - 2.2594} start_vbpp={vdd - 1.8880} start_vo1=0.7929 start_d1=0.7879 start_tail=1.2170 start_va=0.5612 start_vb=0.5612 start_vq2=0.5062 start_vref=0.6016
+.nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(loop_out)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+
+.control
+set num_threads=1
+* walk the operating point from 27 C to this temperature, each step starting from the last,
+* since a point found from the 27 C values at -40 C can land in the dead zone
+if $temp ne 27
+  let step = ($temp - 27) / 20
+  dc temp 27 $temp $&step
+  let last = length(v(vref)) - 1
+else
+  * two points, since ngspice will not index the vectors of a one-point sweep
+  dc temp 27 28 1
+  let last = 0
+end
+
+* start the analysis below from where the walk ended
+let walked = v(vbp)[last]
+alterparam start_vbp = $&walked
+let walked = v(xdut.vbt)[last]
+alterparam start_vbt = $&walked
+let walked = v(xdut.vbc)[last]
+alterparam start_vbc = $&walked
+let walked = v(vbpp)[last]
+alterparam start_vbpp = $&walked
+let walked = v(loop_out)[last]
+alterparam start_vo1 = $&walked
+let walked = v(xdut.d1)[last]
+alterparam start_d1 = $&walked
+let walked = v(xdut.tail)[last]
+alterparam start_tail = $&walked
+let walked = v(xdut.va)[last]
+alterparam start_va = $&walked
+let walked = v(xdut.vb)[last]
+alterparam start_vb = $&walked
+let walked = v(xdut.vq2)[last]
+alterparam start_vq2 = $&walked
+let walked = v(vref)[last]
+alterparam start_vref = $&walked
+reset
+op
+* confirm the diode current before any figure
+let vref = v(vref)
+let headroom = v(vdd) - v(vbpp)
+echo "loop: vref $&vref V, vdd - vbpp $&headroom V"
+let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+set running_text = "$&running"
+ac dec 40 1 1g
+let loop = -v(loop_out) / v(loop_in)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+* measures under names of their own, since ngspice prints each measure as name = value
+meas ac gain_at_1k find loop_db at=1k
+meas ac unity when loop_db=0 fall=1
+meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
+let loop_gain_db = gain_at_1k
+let unity_hz = unity
+let phase_margin_deg = 180 + phase_at_unity
+* the guard's verdict, kept across the plot that the analysis opened
+let running = $running_text
+if running
+  echo "loop_gain_db = $&loop_gain_db"
+  echo "unity_hz = $&unity_hz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "loop: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+end
+.endc
+
+.end

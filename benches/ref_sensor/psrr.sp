@@ -1,0 +1,68 @@
+* psrr bench of ref_sensor, 1 V of ripple on vdd at 1 kHz and no load on vref, written by obeyspec size ref --spec specs/sensor.toml --ratio 8; run it again rather than editing this file
+* supply with the ripple, and the cell
+Vdd vdd 0 DC {vdd} AC 1
+Xdut vdd 0 vref vbp vbpp ref_sensor
+
+* start from the intended operating point; the walk below moves these values, and shunts
+* of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
+.option rshunt=1e13
+.param start_vbp={vdd - 1.5285} start_vbt={vdd - 1.5285} start_vbc={vdd - 2.2594} start_vbpp={vdd - 1.8880} start_vo1=0.7929 start_d1=0.7879 start_tail=1.2170 start_va=0.5612 start_vb=0.5612 start_vq2=0.5062 start_vref=0.6016
+.nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+
+.control
+set num_threads=1
+* walk the operating point from 27 C to this temperature, each step starting from the last,
+* since a point found from the 27 C values at -40 C can land in the dead zone
+if $temp ne 27
+  let step = ($temp - 27) / 20
+  dc temp 27 $temp $&step
+  let last = length(v(vref)) - 1
+else
+  * two points, since ngspice will not index the vectors of a one-point sweep
+  dc temp 27 28 1
+  let last = 0
+end
+
+* start the analysis below from where the walk ended
+let walked = v(vbp)[last]
+alterparam start_vbp = $&walked
+let walked = v(xdut.vbt)[last]
+alterparam start_vbt = $&walked
+let walked = v(xdut.vbc)[last]
+alterparam start_vbc = $&walked
+let walked = v(vbpp)[last]
+alterparam start_vbpp = $&walked
+let walked = v(xdut.vo1)[last]
+alterparam start_vo1 = $&walked
+let walked = v(xdut.d1)[last]
+alterparam start_d1 = $&walked
+let walked = v(xdut.tail)[last]
+alterparam start_tail = $&walked
+let walked = v(xdut.va)[last]
+alterparam start_va = $&walked
+let walked = v(xdut.vb)[last]
+alterparam start_vb = $&walked
+let walked = v(xdut.vq2)[last]
+alterparam start_vq2 = $&walked
+let walked = v(vref)[last]
+alterparam start_vref = $&walked
+reset
+op
+* confirm the diode current before any figure
+let vref = v(vref)
+let headroom = v(vdd) - v(vbpp)
+echo "psrr: vref $&vref V, vdd - vbpp $&headroom V"
+let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+set running_text = "$&running"
+ac lin 1 1k 1k
+* the guard's verdict, kept across the plot that the analysis opened
+let running = $running_text
+let psrr_db = -db(v(vref))
+if running
+  echo "psrr_db = $&psrr_db"
+else
+  echo "psrr: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+end
+.endc
+
+.end

@@ -1,0 +1,48 @@
+* tc bench of ref_sensor, box TC from -40 to 125 C, written by obeyspec size ref --spec specs/sensor.toml --ratio 8; run it again rather than editing this file
+* supply and the cell
+Vdd vdd 0 DC {vdd}
+Xdut vdd 0 vref vbp vbpp ref_sensor
+
+* start from the intended operating point; the walk below moves these values, and shunts
+* of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
+.option rshunt=1e13
+.param start_vbp={vdd - 1.5285} start_vbt={vdd - 1.5285} start_vbc={vdd - 2.2594} start_vbpp={vdd - 1.8880} start_vo1=0.7929 start_d1=0.7879 start_tail=1.2170 start_va=0.5612 start_vb=0.5612 start_vq2=0.5062 start_vref=0.6016
+.nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
+
+.control
+set num_threads=1
+* sweep out of 27 C both ways, each point starting from the last, because an operating
+* point found from nothing at -40 or 125 C can land in a stuck state
+dc temp 27 125 1
+let hot_top = vecmax(v(vref))
+let hot_bottom = vecmin(v(vref))
+let hot_headroom = vecmin(v(vdd) - v(vbpp))
+let vref27 = v(vref)[0]
+set vref27_text = "$&vref27"
+set hot_text = "$&hot_top $&hot_bottom $&hot_headroom"
+dc temp 27 -40 -1
+let top = vecmax(v(vref))
+let bottom = vecmin(v(vref))
+let headroom = vecmin(v(vdd) - v(vbpp))
+let hot = vector(3)
+compose hot values $hot_text
+if hot[0] gt top
+  let top = hot[0]
+end
+if hot[1] lt bottom
+  let bottom = hot[1]
+end
+if hot[2] lt headroom
+  let headroom = hot[2]
+end
+let vref27 = $vref27_text
+let tc_ppm = (top - bottom) / (vref27 * 165) * 1e6
+echo "tc: vref $&bottom to $&top V, $&vref27 V at 27 C, vdd - vbpp at least $&headroom V"
+if (headroom gt 0.5) & (bottom gt 0.5) & (top lt 0.7)
+  echo "tc_ppm = $&tc_ppm"
+else
+  echo "tc: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+end
+.endc
+
+.end

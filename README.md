@@ -1,6 +1,6 @@
 # obeyspec-refsizer
 
-obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized and drawn as a schematic.
+obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized and drawn as a schematic. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
 
 ## Setting up
 
@@ -14,7 +14,7 @@ make test
 
 `make` creates the virtual environment in `.venv`, builds every netlist and GDS from source and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It regenerates the typed-out views into `build/generated`, builds the netlists and GDS, then runs pytest. Everything that make or signoff writes goes under `build/`, which is never committed.
 
-CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole and prints `signoff/pending`.
+CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop --schematic`, and prints `signoff/pending`. It fails when either signoff command fails; `signoff sim` exits 1 on a missed row.
 
 ## Sign-off
 
@@ -50,7 +50,7 @@ Two parts of the usual flow do not serve this project, and something else stands
 |---|---|---|
 | `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared; `--out` writes under another root |
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
-| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | sizes the reference and prints its hand analysis; exits 1 when a figure misses its target, unless `--allow-miss` is given | `design/ref_pmu.toml`, `xschem/ref_pmu/ref_pmu.sch` and `.sym`, `layout/ref_pmu/params.tcl`, the benches `benches/ref_pmu/*.sp`, and the `hbt_array` views at the chosen side |
+| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis; exits 1 when a figure misses its target, unless `--allow-miss` is given. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
 | `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)); signoff's output and exit code are the result |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
@@ -111,50 +111,102 @@ The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it g
 
 ## The sized reference
 
-`obeyspec size ref --spec specs/pmu.toml --ratio 8` reads the locked specification and the characterised device (`tests/cases/npn13G2.toml`, or `--device-data`), solves the Banba core with the fitted Vbe and dVbe laws at the in-circuit current, and picks R2/R1 for the least box TC from -40 to 125 C at typ. R3 then sets vref to the specification's 0.6 V at 27 C. The four core resistors are cut from one rppd segment 1 um wide (`--resistor rhigh` is the other choice). The tool probes every MOS device in ngspice at its predicted current at each corner and at -40, 27 and 125 C, and builds from those gm, gds and gate capacitances the small-signal model of the loop. Nothing special to `ref_pmu` is coded in the tool, so `specs/sensor.toml` sizes `ref_sensor` the same way.
+`obeyspec size ref --spec SPEC --ratio 8` reads a specification and the characterised device (`tests/cases/npn13G2.toml`, or `--device-data`) and sizes the reference that the specification names. Nothing special to one chip is coded in the tool. Every target of the sizing is a share of a row of the specification, and the tool prints them first:
 
-The cell has a PMOS mirror of five degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a sixth copy of the mirror, whose gate follows `vbp` through a low-pass (a PMOS of 0.3/50 um held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS, and while the copy is the smaller one an hv NMOS pulls the cascode diode down.
+| Target | Share | pmu | sensor |
+|---|---|---|---|
+| supply current at fast, at the row's vdd and temperature | 90 % of `rows.supply_current_ua.max` | 13.5 uA | 5.4 uA |
+| block spread at the hottest temperature, sigma/mean | 0.85 of `rows.spread_3sigma_pct.max` / 3, since a 40-sample sigma itself spreads by about 11 % | 0.850 % | 0.850 % |
+| array, offset and each mirror pair | 0.82, 0.35 and 0.176 of the block's | 0.697, 0.297 and 0.150 % | the same |
+| loop gain at 1 kHz | `rows.psrr_db.min` + 10 dB | 55 dB | 55 dB |
 
-The run of 2026-12-25 (`design/ref_pmu.toml`) gives these figures.
+The sizing runs in steps, each a function that you can find by its name in `src/obeyspec/reference.py`, `amplifier.py` and `startup.py`:
 
-| Quantity | Tool | Schematic in ngspice |
+1. The side of a unit (M = side squared) is the least whose array spread at the hottest temperature meets its target (`choose_side`).
+2. The budget (`budget`) solves I_P, the Q1 current at typ and 27 C, so that the supply current predicted at the fast corner, at the row's own vdd and temperature, equals the target. The supply is counted branch by branch: branches A, B and C, the mirror's diode (the second stage's load), the tail, the Q3 copy, the sense copy of it and the start-up pull-up. R2/R1 for the least box TC moves a little with the current, so the two are solved together. A row that cannot hold the circuit at the lowest density that the device is characterised for (4 nA a device) is refused, naming `rows.supply_current_ua.max`.
+3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/CELL/characterise/`), and the array spread at the hottest temperature decides. It prints both options and the choice.
+4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
+5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
+6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
+7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy, the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C, and the starter from the branch current.
+8. The compensation (`amplifier.compensate`) chooses Cc and Rc for the most loop gain at 1 kHz that keeps the model's margin 22 degrees above 45 degrees at every corner, and the kick (`startup.kick`) is sized from Cc.
+9. The tail and the second stage need not carry full copies of the branch current. The tool sizes the cell with each of the copies 1/2 and 1 in the tail and in the second stage, and draws the one with the most loop gain among those that keep the margin (`choose_copies`). Copies of half the current are half as wide over a resistor of twice the segments.
+
+Every device whose size depends on its current is sized from that current at typ and 27 C. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM, the three Q3 devices, the segment width and the degeneration drop.
+
+Sizing one specification changes no file of another. The array is one cell that both references share, and both choose side 5, so its views are the same for both. Where a design would need another side while a second design uses the array on disk, `size ref` refuses before it writes anything and names that design.
+
+### pmu and sensor side by side
+
+The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, written by `make generate` on 2026-12-25.
+
+| Quantity | ref_pmu | ref_sensor |
 |---|---|---|
-| R2/R1 for the least box TC | 8.416 (101/12 segments drawn) | 8.356 |
-| vref at typ, 3.3 V, 27 C | 0.59929 V | 0.59925 V |
-| T0 | 35.8 C | top near 35 C, with a second rise above 95 C to 0.6003 V at 125 C |
-| box TC at typ, 3.3 V | 8.6 ppm/C | 18.4 ppm/C |
-| supply current at fast, 3.6 V, 125 C | 12.59 uA | 12.70 uA |
-| loop gain at 1 kHz, typ, 3.3 V, 27 C | 46.9 dB | 47.0 dB |
-| phase margin there | 73.2 degrees | 66.0 degrees |
-| array sigma/mean of vref at 125 C | 0.650 % | 0.678 % (200 samples of the array alone) |
-| spread budget at 125 C | 0.77 % | not measured yet |
-| M | 25 (side 5) | |
+| supply row | 15 uA at 3.6 V, 125 C | 6 uA at 3.6 V, 125 C |
+| I_P at typ, 27 C | 1068 nA | 488 nA |
+| branch current at typ, 27 C | 2.42 uA | 1.07 uA |
+| copies in the tail and the second stage | 1 and 1 | 1/2 and 1 |
+| Q1 device current at 125 C | 56.6 nA, the 1 uA fit kept | 26.1 nA, the device law fitted at 20 nA a device (a smaller M of 9 would give an array spread of 1.07 %) |
+| M | 25 | 25 |
+| R1, R2a and R2b, R3 | 16, 134 and 77 segments of 12.20 um (3223 ohm) | 5, 43 and 25 segments of 87.06 um (22571 ohm) |
+| R2/R1 for the least box TC (drawn) | 8.381 (8.375) | 8.576 (8.600) |
+| vref at typ, 3.3 V, 27 C, predicted | 0.59935 V | 0.60159 V |
+| box TC at typ, predicted | 9.5 ppm/C | 6.0 ppm/C |
+| mirror unit, degeneration | 5.37/10 um, 39 segments | 4.74/20 um, 12 segments |
+| cascode | 10.73/1 um | 4.74/1 um |
+| pair, load | 80/14 um, 21.47/40 um | 80/14 um, 6.63/56 um |
+| second stage MN5 | 10.73/10 um | 4.74/10 um |
+| Q3 cascode, PTAT diode | 2.14/2 um, 0.3/56.2 um | 0.98/2 um, 0.3/123 um |
+| sense diode, pull-up, starter | 0.53/5, 0.3/582, 0.3/46.6 um | 0.3/6.15, 0.3/1273, 0.3/105.5 um |
+| Cc, Rc | 8.66 pF (76 um square), 22 segments | 6.94 pF (68 um square), 13 segments |
+| predicted supply at fast, 3.6 V, 125 C | 13.50 uA | 5.39 uA |
+| spread budget at 125 C | 0.764 % | 0.765 % |
+| start-up estimate, rough | 36.6 us | 70.8 us |
 
-The schematic figures come from `tests/test_size_ref_proof.py` and `tests/test_size_ref_spread.py`. Their decks start at 27 C with a `.nodeset` on `vbp` and `vo1` taken from the design file and reach other temperatures by `.dc temp` steps, because an operating point found from nothing at -40 or 125 C often fails to converge or lands in a stuck state. The loop run breaks the loop at MN5's gate, since both inputs of the first stage carry loop signal.
+The predictions were held against ngspice on the generated schematics by the tests of `make test` on 2026-12-25:
 
-The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. With the load devices made large for a low offset (20/40 um), the mirror pole lies near 300 kHz, and without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency (7 to 33 degrees of margin on the loop bench). The low-pass keeps the tail's current still above a few kHz. The model still reads 14 to 16 degrees more margin than the loop bench at -40 C, so the tool chooses Cc (7.78 pF, 72 um square) and Rc (20 segments) for the most loop gain that keeps the model's margin 22 degrees above the target at every corner.
+| Quantity | Tool | Schematic in ngspice | Test |
+|---|---|---|---|
+| R2/R1 for the least box TC, pmu | 8.381 (134/16 = 8.375 drawn) | 8.337 | `test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best` |
+| vref at typ, 3.3 V, 27 C, pmu | 0.59935 V | 0.59931 V | `test_vref_at_27_c_lies_within_1_percent_of_the_prediction` |
+| T0 and box TC at typ, 3.3 V, pmu | 31.3 C, 9.5 ppm/C | vref highest at 125 C, 15.3 ppm/C | a listed miss (`release:proof:ztc`) |
+| supply at fast, 3.6 V, 125 C | pmu 13.50 uA, sensor 5.39 uA | pmu 13.61 uA, sensor 5.44 uA | `test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent` |
+| loop at typ, 3.3 V, 27 C, pmu | 46.4 dB at 1 kHz, 72.1 degrees | 46.5 dB, 64.3 degrees | `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run` |
+| array sigma/mean of vref at 125 C, pmu | 0.646 % | 0.675 % (200 samples of the array alone) | `test_array_spread_matches_the_prediction` |
+| block sigma/mean of vref at 125 C, pmu | 0.764 % (budget) | 0.770 % at 3.0 and 3.6 V (200 samples) | the run in `doc/spread_attempts.md` |
 
-Some figures still miss their targets, and the tool lists them at the end of its output. The loop gain at 1 kHz (42.9 to 49.9 dB in the model, 42.1 to 50.9 dB on the loop bench) misses 55 dB at every corner, so the row `release:command:size_ref:vbp_pole` stays open, while the phase margin meets 45 degrees (52.9 degrees or more on the loop bench). The tool's PSRR estimate (38.9 dB at typ) misses too, but it counts the loop alone, and the psrr bench measures 80.2 dB or more, because the cascoded branches keep the supply out of vref. The start-up device (0.3/50 um) carries only 0.6 to 1.3 uA when fully on, less than the branch current, so the tool lists it as a miss (see [Benches](#benches)). More loop gain needs a smaller Cc, which moves the unity-gain frequency up to the mirror and `vbp` poles, so the amplifier needs faster non-dominant poles before both targets hold. The area estimate before routing is about 39,800 um2 against the stretch row's 20,000 um2, mostly because of the resistors. The T0 prediction misses, because the simulated vref of the core alone rises again above about 95 C, which the 1 uA device fit does not show. Flicker noise is not estimated by the tool, and the noise bench will measure it.
+The budget itself is held by hand in `tests/test_size_budget.py`. For the sensor's 5.4 uA the hand calculation gives I_P = 487 nA against the tool's 488 nA. A specification written in the test at 0.55 V and 9 uA sizes to I_P = 653 nA, vref of 0.54893 V and 8.10 uA at fast, 3.6 V, 125 C, and its I_P stands to the pmu's at 0.611, against 0.612 from the two budgets by hand.
+| area before routing | 39,926 um2 | 58,733 um2 |
+
+The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a copy of the mirror whose gate follows `vbp` through a low-pass (a long PMOS held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS. While the copy is the smaller one, an hv NMOS (the starter) pulls the cascode diode down, and a source follower from `vdd` (the kick, MSV) lifts the second stage's gate.
+
+The kick was added when the sensor's first run on its schematic settled in up to 188 us. In a dead-zone state va and vb differ by tens of millivolts at most, so the pair lifts the second stage's gate through Cc with a small share of its tail current. At the sensor's current that took about 150 us at slow, -40 C. The kick lifts that gate within a tenth of the start-up row's limit and is off at the operating point, where its gate sits near 0 V and its source near 0.87 V.
+
+The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model still reads 14 to 16 degrees more margin than the loop bench at -40 C, so the compensation keeps the model's margin 22 degrees above the target at every corner.
+
+The tool lists the figures that miss their targets at the end of its output and in the design file. Both designs miss the loop gain of 55 dB at 1 kHz (42.4 to 49.4 dB for pmu and 34.3 to 42.2 dB for the sensor in the model), so `release:command:size_ref:vbp_pole` stays open. At the sensor's lower current the non-dominant poles are lower, so the margin needs a larger Cc against a smaller gm and the loop gain falls further. The tool's PSRR estimate misses too, but it counts the loop alone, and the psrr bench measures 70 dB or more, because the cascoded branches keep the supply out of vref. The starter carries about 0.4 of the branch current fully on, less than the branch current, so the tool lists it as a miss at every corner and temperature (design review, case 15). The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors. Flicker noise is not estimated by the tool, and the noise bench measures it.
 
 ## Benches
 
-`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/ref_pmu/`, and `signoff/ref_pmu.toml` lists each as a `[[bench]]` of the cell `ref_pmu`, which has its schematic and no layout yet. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells.
+`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell, which has its schematic and no layout yet. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. The figures that a deck takes from the specification (vref for the guard, the start-up band and limit) come from the design file.
 
 | Bench | What it does | Figures |
 |---|---|---|
 | `op` | operating point | `vref` (V), `idd_ua` (supply current) |
 | `tc` | `.dc temp` from 27 C up to 125 C and down to -40 C in 1 C steps | `tc_ppm`, (max - min) / (vref at 27 C x 165 C) x 1e6 |
 | `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at 1 kHz |
-| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends (it lets go over 100 ns, since a release in 1 ns stalled the HBT model's time step) | `settle_us` |
+| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends and lets go over 1 us; the run lasts three times the start-up row's limit after the ramp | `settle_us` |
 | `line` | `.dc` of `vdd` from the row's supply up to 3.6 V and down to 3.0 V | `line_mv_per_v`, the slope of vref between 3.0 and 3.6 V |
 | `noise` | `.noise` from 0.1 to 10 Hz | `vn_uvrms` |
 | `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at 1 kHz, `unity_hz`, `phase_margin_deg` |
 
-Every bench prints no figure unless `vdd - v(vbpp)` is above 0.5 V and vref lies between 0.5 and 0.7 V, so a stuck circuit can never pass. `settle_us` is the last time after the end of the ramp at which vref lies outside 1 % of the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
+Every bench prints no figure unless `vdd - v(vbpp)` is above 0.5 V and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
 
-The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `ref_pmu_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/ref_pmu/loop.sp` on the copy.
+The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy.
 
 Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from 27 C to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. Found straight from the 27 C values, the operating point at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples, and a few samples failed to converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+
+The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA, and its hold lets go over 1 us. With the trapezoidal rule, the default tolerance of 1 pA and a release over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
 Run every bench of the cell with
 
@@ -163,29 +215,31 @@ make
 .venv/bin/obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11
 ```
 
-On 2026-12-25 this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. `verify` prints the `signoff sim` command that it runs (with `--schematic` while the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
+On 2026-12-25, on the sizing before the budget followed the specification (I_P of 1 uA, no kick), this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. It has not been run on the present sizing. `verify` prints the `signoff sim` command that it runs (with `--schematic` while the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
 
 ### Figures on the schematic
 
-`signoff run signoff/ref_pmu.toml` on 2026-12-25 judged every row of `ref_pmu` on the schematic.
+`signoff sim signoff/ref_pmu.toml op tc psrr startup line noise loop --schematic` and the same command on `signoff/ref_sensor.toml` judged every row of both cells on their schematics on 2026-12-25, and the start-up rows come from a second run of the `startup` bench alone with the final deck. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
 
-| Row | Limit | Worst on the schematic | Where |
+| Row | Limit | ref_pmu, worst | ref_sensor, worst |
 |---|---|---|---|
-| tc | 100 ppm/C or less | 38.2 ppm/C (typ 18.4, fast 10.3) | slow, 3.6 V |
-| spread | sigma/mean 1 % or less | 0.585 % (0.483 % at 27 C, 0.423 % at -40 C) | typ, 125 C, 40 samples |
-| supply_current | 15 uA or less | 12.70 uA | fast, 3.6 V, 125 C |
-| psrr | 45 dB or more | 80.2 dB | slow, 3.0 V, 125 C |
-| startup | 100 us or less | 61.2 us | slow, held, 1 us ramp, 3.0 V, 125 C |
-| startup_mc | 100 us or less | 40.1 us (from 36.4 us) | typ, held, 1 us ramp, 3.0 V, -40 C, 40 samples |
-| vref (stretch) | none | 0.59925 V at typ (0.59732 to 0.60239 V over the corners) | 3.3 V, 27 C |
-| line (stretch) | none | 0.0039 to 0.0076 mV/V | 3.0 to 3.6 V |
-| noise (stretch) | 20 uVrms or less | 27.7 uVrms, missed | slow, 3.3 V, 27 C |
-| loop_gain (own, stretch) | 55 dB or more | 42.1 dB, missed (up to 50.9 dB) | slow, 3.0 V, 125 C |
-| loop_margin (own, stretch) | 45 degrees or more | 52.9 degrees, met (up to 80.5 degrees) | fast, 3.0 V, -40 C |
+| tc | 100 ppm/C or less | 35.1 ppm/C at slow, 3.3 V (9.6 at best) | 36.3 ppm/C at slow, 3.6 V (28.7 at best) |
+| spread | sigma/mean 1 % or less | 0.790 % at typ, 125 C, 3.6 V (40 samples) | 0.784 % at typ, 125 C, 3.0 V (40 samples) |
+| supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.61 uA at fast, 3.6 V, 125 C | 5.44 uA at fast, 3.6 V, 125 C |
+| psrr | 45 dB or more | 80.0 dB at slow, 3.0 V, 125 C | 70.6 dB at slow, 3.0 V, 125 C |
+| startup | 100 us or less | 34.9 us at slow, held, 1 us ramp, 3.0 V, 125 C | 79.2 us at slow, held, 1 us ramp, 3.0 V, 125 C |
+| startup_mc | 100 us or less | 19.6 us (from 19.2 us), 40 samples | 49.4 us (from 48.5 us), 40 samples |
+| vref (stretch) | none | 0.59931 V at typ (0.59737 to 0.60246 V over the corners) | 0.60158 V at typ (0.59964 to 0.60475 V) |
+| line (stretch) | none | 0.0020 to 0.0078 mV/V | 0.0013 to 0.0441 mV/V |
+| noise (stretch) | 20 uVrms or less | 26.9 uVrms, missed | 22.7 uVrms, missed |
+| loop_gain (own, stretch) | 55 dB or more | 41.6 to 50.4 dB, missed | 33.3 to 43.0 dB, missed |
+| loop_margin (own, stretch) | 45 degrees or more | 53.4 to 78.4 degrees, met | 58.0 to 82.2 degrees, met |
 
-The locked rows stand on the pending list until they hold after extraction. The two loop rows of the project's own are stretch rows for now, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. They are printed on every run, and `release:command:size_ref:vbp_pole` stays open with the loop gain's figures. Before the low-pass ahead of the tail's gate was added, the same run gave 45.1 to 53.9 dB and 6.9 to 32.6 degrees, a spread of 0.794 % and start-up within 40.7 us (`doc/spread_attempts.md` records both spread figures). The noise row misses by 38 %, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
+The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. `release:command:size_ref:vbp_pole` stays open with the loop gain's figures. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
-The tests in `tests/test_benches.py` run each deck's own measurement on ideal cells with answers worked by hand (an RC settling before and after the ramp's end and a slow tail, a resistor with set tc1 and tc2, a resistive divider, a resistor's thermal noise, a two-pole amplifier, and cells stuck at 0.3 V or with no diode current). `tests/test_startup_checks.py` runs the start-up bench on copies of the schematic with 3 sigma of offset (0.89 mV) of each sign in series with MP2's gate (both settle, in 39.1 and 37.7 us) and with the pair's gates exchanged (no figure), and the op bench on a copy without Q1 (no figure).
+Before the kick was added, the sensor's first run settled in up to 188 us (slow, held, 1 us ramp, 3.0 V, -40 C) and its 40 samples in 133.7 to 149.3 us, with every other row as above. The pmu's run on the sizing before this one (I_P of 1 uA) is recorded in `doc/spread_attempts.md`.
+
+The tests in `tests/test_benches.py` run each deck's own measurement on ideal cells with answers worked by hand (an RC settling before and after the ramp's end and a slow tail, a resistor with set tc1 and tc2, a resistive divider, a resistor's thermal noise, a two-pole amplifier, and cells stuck at 0.3 V or with no diode current). `tests/test_startup_checks.py` runs the start-up bench on copies of the schematic of each cell with 3 sigma of offset of each sign in series with MP2's gate and with the pair's gates exchanged, and the op bench on a copy without Q1.
 
 ## The characterised device
 
