@@ -27,7 +27,8 @@ def simulate(folder, bench, subcircuit, nodeset="v(vref)=0.6", dut=DUT, paramete
     """Render one bench, wrap it as signoff does and return its printed figures and log."""
     nodes = [(f"start_{node}", node, value)
              for node, value in re.findall(r"v\(([\w.]+)\)=(\S+)", nodeset)]
-    text = benches.deck(bench, "ref_pmu", "tests/test_benches.py", dut, nodes)
+    text = benches.deck(bench, "ref_pmu", "tests/test_benches.py", dut, nodes, vref=VREF,
+                        band_pct=1.0, window=WINDOW)
     title, _, body = text.partition("\n")
     deck = "\n".join([title, ".temp 27", f".param vdd={VDD}", *parameters, subcircuit, body])
     values = ngspice.run(deck, folder, name=f"{bench}.cir", expect=expect)

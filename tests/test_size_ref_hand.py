@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from obeyspec import amplifier, core, reference, startup
+from obeyspec import amplifier, core, mosfet, reference, startup
 
 
 @pytest.fixture(scope="module")
@@ -110,3 +110,46 @@ def test_the_starter_must_carry_the_branch_current(starter, branch, weak):
 def test_the_starter_check_refuses_garbled_currents(starter, branch):
     with pytest.raises(ValueError):
         startup.too_weak(starter, branch)
+
+
+# ---------------------------------------------------------------- sizes from currents
+
+def test_a_device_at_its_inversion_level():
+    # 2.25 uA at 4.5 uA a square is half a square, 5 um wide on a 10 um gate
+    assert mosfet.by_density(2.25e-6, 4.5e-6, 10e-6) == (5e-6, 10e-6)
+
+
+@pytest.mark.parametrize("current, size", [
+    (0.9e-6, (0.3e-6, 33.33e-6)),  # 0.27 um would be too narrow, so 0.009 squares at 0.3 um
+    (1.0e-6, (0.3e-6, 30e-6)),     # exactly the least width
+    (1.1e-6, (0.33e-6, 30e-6)),    # just past it
+])
+def test_a_narrow_device_takes_a_longer_gate(current, size):
+    # at 100 uA a square on a 30 um gate, W = I / 100 uA x 30 um
+    width, length = mosfet.by_density(current, 100e-6, 30e-6)
+    assert (width, length) == pytest.approx(size, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, density, length", [(0.0, 1e-6, 1e-6), (1e-6, -1e-6, 1e-6),
+                                                      (1e-6, 1e-6, 0.0), (float("nan"), 1e-6,
+                                                                          1e-6)])
+def test_a_size_refuses_a_current_density_or_length_that_is_not_positive(current, density,
+                                                                         length):
+    with pytest.raises(mosfet.MosfetError):
+        mosfet.by_density(current, density, length)
+
+
+def test_the_kick_by_hand():
+    # 8.66 pF lifted by 0.79 V within a tenth of 100 us needs 684 nA; at 1 uA on a 10 um gate
+    # the device is 10 x 1 / 0.684 = 14.62 um long
+    size, current = startup.kick(8.66e-12, 0.79, 100e-6, 1e-6)
+    assert current == pytest.approx(8.66e-12 * 0.79 / 10e-6, rel=1e-9)
+    assert size == pytest.approx((0.3e-6, 14.62e-6), abs=0.01e-6)
+
+
+def test_the_pull_up_sets_a_fifth_of_the_sensed_copy():
+    # 120 nA of Q3 copy is sensed as 240 nA; a fifth is 48 nA, from 300 nA at 100 um
+    sizes = startup.size(120e-9, 2.25e-6, 300e-9)
+    assert startup.sense_current(120e-9, sizes) == pytest.approx(240e-9, rel=1e-6)
+    assert startup.threshold(300e-9, sizes.pull_up) == pytest.approx(48e-9, rel=1e-3)
+    assert sizes.pull_up == pytest.approx((0.3e-6, 625e-6), rel=1e-6)

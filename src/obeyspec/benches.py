@@ -40,7 +40,7 @@ def bias_load(design):
     return "\n".join(lines)
 
 
-def deck(name, cell, command, dut, nodes, load="", vref=0.6, band_pct=1.0, window=300e-6):
+def deck(name, cell, command, dut, nodes, vref, band_pct, window, load=""):
     """One bench deck; dut holds the lines that place the circuit under test, and nodes the
     starting values as (parameter, node, value). vref and band_pct are the specification's,
     and window the time simulated after the supply ramp."""

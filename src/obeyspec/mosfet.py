@@ -20,7 +20,6 @@ class MosfetError(ValueError):
     pass
 
 
-
 @dataclass(frozen=True)
 class Bias:
     """One device to probe: its drain current (forced) or its gate-source voltage (fixed)."""

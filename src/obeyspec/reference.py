@@ -209,15 +209,15 @@ def budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio
         return sum(supply_parts(state, copies, threshold).values())
 
     least = DEVICE_CURRENT_LEAST * side ** 2
-    if supply(least) >= goals.supply_a:
+    least_supply = supply(least)
+    if least_supply >= goals.supply_a:
         raise SizingError(
             f"{spec.path}: rows.supply_current_ua.max ({spec.supply_current_ua_max:g} uA) "
             f"cannot hold the circuit: {SUPPLY_SHARE:.0%} of it, {goals.supply_a * 1e6:.3g} uA, "
-            f"is less than the {supply(least) * 1e6:.3g} uA that a Q1 current of "
-            f"{least * 1e9:.0f} nA "
-            f"({DEVICE_CURRENT_LEAST * 1e9:g} nA in each of {side ** 2} devices, the lowest "
-            f"density characterised) draws at fast, {spec.supply_current_vdd:g} V, "
-            f"{spec.supply_current_temp:g} C")
+            f"is less than the {least_supply * 1e6:.3g} uA that a Q1 current of "
+            f"{least * 1e9:.0f} nA ({DEVICE_CURRENT_LEAST * 1e9:g} nA in each of {side ** 2} "
+            f"devices, the lowest density characterised) draws at fast, "
+            f"{spec.supply_current_vdd:g} V, {spec.supply_current_temp:g} C")
     return brentq(lambda i_p: supply(i_p) - goals.supply_a, least, 20e-6, xtol=1e-12)
 
 
