@@ -112,6 +112,26 @@ def test_the_starter_check_refuses_garbled_currents(starter, branch):
         startup.too_weak(starter, branch)
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["weakest last", "weakest first"])
+def test_the_starter_is_sized_where_it_is_weakest(order):
+    # 4 uA at 10 um against 2 uA and 3 uA against 2.5 uA: the second pair is the weaker, at
+    # 1.2 times its branch current the starter is 10 * 1.2 / 1.2 = 10 um long
+    pairs = [(4e-6, 2e-6), (3e-6, 2.5e-6)][::order]
+    assert startup.starter(pairs) == pytest.approx((startup.LEAST_WIDTH, 10e-6))
+
+
+def test_a_short_starter_is_widened():
+    # the probe carries 1.2 times the branch current at 1 um, so 0.6 um wide at 2 um
+    assert startup.starter([(1.2e-7, 1e-6)]) == pytest.approx((0.6e-6, 2e-6))
+
+
+@pytest.mark.parametrize("pairs", [[], [(float("nan"), 2e-6)], [(1e-6, 0.0)], [(-1e-9, 2e-6)],
+                                   [(None, 2e-6)], [(4e-6, 2e-6), (1e-6, float("inf"))]])
+def test_the_starter_refuses_garbled_currents(pairs):
+    with pytest.raises(ValueError):
+        startup.starter(pairs)
+
+
 # ---------------------------------------------------------------- sizes from currents
 
 def test_a_device_at_its_inversion_level():
@@ -149,7 +169,7 @@ def test_the_kick_by_hand():
 
 def test_the_pull_up_sets_a_fifth_of_the_sensed_copy():
     # 120 nA of Q3 copy is sensed as 240 nA; a fifth is 48 nA, from 300 nA at 100 um
-    sizes = startup.size(120e-9, 2.25e-6, 300e-9)
+    sizes = startup.size(120e-9, 300e-9)
     assert startup.sense_current(120e-9, sizes) == pytest.approx(240e-9, rel=1e-6)
     assert startup.threshold(300e-9, sizes.pull_up) == pytest.approx(48e-9, rel=1e-3)
     assert sizes.pull_up == pytest.approx((0.3e-6, 625e-6), rel=1e-6)

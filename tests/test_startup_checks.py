@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from obeyspec import kit, ngspice
+from obeyspec import kit, loop, mosfet, ngspice, sweep
 
 PAIR = ("XMP1 d1 va tail tail", "XMP2 vo1 vb tail tail")
 LIMIT_US = 100
@@ -32,13 +32,14 @@ def offset_sigma(repo_root, cell):
     return design["spread"]["offset_sigma_mv"] * 1e-3
 
 
-def run_bench(repo_root, netlist_text, bench, name, temp=-40, vdd=3.0, params=""):
-    """A bench deck as signoff would run it on the schematic, at typ, with a test-only netlist.
-    The cell is the one that the netlist's subcircuit names."""
+def run_bench(repo_root, netlist_text, bench, name, temp=-40, vdd=3.0, params="",
+              corner="typ"):
+    """A bench deck as signoff would run it on the schematic, with a test-only netlist. The
+    cell is the one that the netlist's subcircuit names."""
     cell = re.search(r"^\.subckt (ref_[a-z]+) ", netlist_text, re.M).group(1)
     name = f"{cell}_{name}"
     body = (repo_root / "benches" / cell / f"{bench}.sp").read_text().split("\n", 1)[1]
-    lines = [f"* {name}"] + kit.corner_lines(kit.root(), "typ")
+    lines = [f"* {name}"] + kit.corner_lines(kit.root(), corner)
     lines += [f".temp {temp}", f".param vdd={vdd} {params}", netlist_text, body]
     folder = repo_root / "build" / "tests" / "startup_checks"
     return ngspice.run("\n".join(lines), folder, name=f"{name}.cir",
@@ -96,3 +97,156 @@ def test_the_op_bench_prints_no_figure_without_q1(repo_root, netlist, report):
         values = run_bench(repo_root, cut, "op", f"op_without_q1_{temp}", temp=temp, vdd=3.3)
         report(f"op without Q1 at {temp} C: figures {sorted(values)}")
         assert values == {}
+
+
+# ---------------------------------------------------------------- the start-up sweep
+
+def command_inputs(repo_root, netlist_text, bench, name, corner, temp, vdd):
+    """What signoff gives a command bench, for a test-only copy: the cell, the deck's text,
+    and the netlist, header and folder."""
+    cell = re.search(r"^\.subckt (ref_[a-z]+) ", netlist_text, re.M).group(1)
+    folder = repo_root / "build" / "tests" / "startup_checks" / f"{cell}_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist_text)
+    header = [f"* {name}"] + kit.corner_lines(kit.root(), corner)
+    (folder / "header.spice").write_text("\n".join(header + [f".temp {temp}",
+                                                              f".param vdd={vdd}", ""]))
+    body = (repo_root / "benches" / cell / f"{bench}.sp").read_text()
+    return cell, body, folder / "cells.spice", folder / "header.spice", folder
+
+
+def sweep_cell(repo_root, netlist_text, name, temp=27, vdd=3.0, corner="typ"):
+    """The equilibria of a test-only copy, found by the startup_sweep bench."""
+    inputs = command_inputs(repo_root, netlist_text, "startup_sweep", name, corner, temp, vdd)
+    return sweep.run(*inputs, osdi=kit.osdi_files(kit.root()))
+
+
+def without_start_up(netlist_text):
+    # the starter pulls the cascode diode down and the kick lifts the second stage's gate
+    lines = [line for line in netlist_text.split("\n")
+             if not line.startswith(("XMSU ", "XMSV "))]
+    assert len(lines) == netlist_text.count("\n") + 1 - 2, "expected one starter and one kick"
+    return "\n".join(lines)
+
+
+def test_the_sweep_finds_one_equilibrium_as_drawn(repo_root, netlist, cell, report):
+    design = tomllib.loads((repo_root / "design" / f"{cell}.toml").read_text())
+    found, supply = sweep_cell(repo_root, netlist, "as_drawn")
+    report(f"as drawn, typ, 27 C, 3.0 V: equilibria at vdd - vbc = "
+           f"{', '.join(f'{supply - value:.3f}' for value in found)} V")
+    # the design's drop is the benches' starting value, an estimate of the operating point
+    assert len(found) == 1
+    assert supply - found[0] == pytest.approx(design["nodeset"]["vbc_below_vdd_v"], abs=0.2)
+
+
+def test_without_the_start_up_the_sweep_finds_the_zero_current_state(repo_root, netlist, cell,
+                                                                    report):
+    # a bistable loop crosses an odd number of times: the zero-current state, the operating
+    # point and the unstable state between them
+    design = tomllib.loads((repo_root / "design" / f"{cell}.toml").read_text())
+    found, supply = sweep_cell(repo_root, without_start_up(netlist), "without_start_up")
+    drops = [supply - value for value in found]
+    report(f"without the starter and the kick: equilibria at vdd - vbc = "
+           f"{', '.join(f'{drop:.3f}' for drop in drops)} V")
+    assert len(found) >= 2
+    assert any(abs(drop - design["nodeset"]["vbc_below_vdd_v"]) < 0.2 for drop in drops)
+    assert min(drops) < design["nodeset"]["vbc_below_vdd_v"] - 0.5, \
+        "no equilibrium on the zero-current side of the operating point"
+
+
+def test_a_strong_starter_without_the_kick_makes_no_false_state(repo_root, netlist, cell,
+                                                                report):
+    # the 1/10 um starter that latched near 0 V in the first sizing's start-up runs, in place of
+    # the one drawn and with the kick taken out, at slow, -40 C, where the start-up is slowest
+    lines = netlist.split("\n")
+    starter = [index for index, line in enumerate(lines) if line.startswith("XMSU ")]
+    assert len(starter) == 1, "expected one starter"
+    words = lines[starter[0]].split()
+    words = ["w=1u" if word.startswith("w=") else "l=10u" if word.startswith("l=") else word
+             for word in words]
+    lines[starter[0]] = " ".join(words)
+    copy = "\n".join(line for line in lines if not line.startswith("XMSV "))
+    found, supply = sweep_cell(repo_root, copy, "starter_1_10_without_kick", temp=-40,
+                               corner="slow")
+    report(f"1/10 um starter, no kick, slow, -40 C, 3.0 V: equilibria at vdd - vbc = "
+           f"{', '.join(f'{supply - value:.3f}' for value in found)} V")
+    assert len(found) == 1
+
+
+def with_starter_length(netlist_text, scale):
+    """The starter's length divided by scale, so that fully on it carries about scale times
+    its drawn current."""
+    lines = netlist_text.split("\n")
+    index = [number for number, line in enumerate(lines) if line.startswith("XMSU ")]
+    assert len(index) == 1, "expected one starter"
+    words = lines[index[0]].split()
+    length = next(word for word in words if word.startswith("l="))
+    value = float(length[2:].rstrip("u")) / scale
+    lines[index[0]] = " ".join(f"l={value:.4g}u" if word == length else word for word in words)
+    return "\n".join(lines)
+
+
+def test_a_starter_half_as_strong_again_still_settles(repo_root, netlist, report):
+    # A starter that is too strong lifts the core past its operating point before the
+    # amplifier can hold it, then lets it fall, in a cycle. pmu at slow, -40 C cycled with
+    # twice the drawn strength, so this holds the margin of 1.5 times.
+    values = run_bench(repo_root, with_starter_length(netlist, 1.5), "startup",
+                       "startup_strong_starter", params="ramp=1u hold=1", corner="slow")
+    settle = values.get("settle_us")
+    report("starter 1.5 times as strong, slow, -40 C, 3.0 V, held: "
+           + ("no settle time" if settle is None else f"settles in {settle:.1f} us"))
+    assert settle is not None and settle <= LIMIT_US
+
+
+def loop_figures(repo_root, netlist_text, name, corner="slow", temp=-40, vdd=3.0):
+    """The loop bench's figures on a test-only copy, run as signoff runs its command."""
+    inputs = command_inputs(repo_root, netlist_text, "loop", name, corner, temp, vdd)
+    lines = loop.measure(*inputs, osdi=kit.osdi_files(kit.root()))
+    return {key.strip(): float(value) for key, _, value in
+            (line.partition("=") for line in lines if not line.startswith("loop:"))}
+
+
+def test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer(repo_root, netlist,
+                                                                      report):
+    # The starter is off at the operating point, so 0.3 % of its length must not show. With
+    # the default gmin of 1 pS the sensor read 44.2 dB and 45.8 degrees as drawn here.
+    drawn = loop_figures(repo_root, netlist, "loop_drawn")
+    longer = loop_figures(repo_root, with_starter_length(netlist, 1 / 1.003), "loop_longer")
+    report(f"loop at slow, -40 C, 3.0 V: {drawn['loop_gain_db']:.2f} dB, "
+           f"{drawn['phase_margin_deg']:.1f} degrees as drawn, "
+           f"{longer['loop_gain_db']:.2f} dB, {longer['phase_margin_deg']:.1f} degrees with the "
+           f"starter 0.3 % longer")
+    assert drawn["loop_gain_db"] == pytest.approx(longer["loop_gain_db"], abs=0.5)
+    assert drawn["phase_margin_deg"] == pytest.approx(longer["phase_margin_deg"], abs=2)
+
+
+def test_the_starter_leaks_less_than_a_thousandth_of_vref_at_125_c(repo_root, netlist, report):
+    cut = "\n".join(line for line in netlist.split("\n") if not line.startswith("XMSU "))
+    plain = run_bench(repo_root, netlist, "op", "op_hot", temp=125, vdd=3.6)
+    without = run_bench(repo_root, cut, "op", "op_hot_without_starter", temp=125, vdd=3.6)
+    change = abs(plain["vref"] / without["vref"] - 1)
+    report(f"vref at typ, 125 C, 3.6 V: {plain['vref']:.6f} V with the starter, "
+           f"{without['vref']:.6f} V without, {change * 100:.4f} %")
+    assert change < 1e-3
+
+
+@pytest.mark.parametrize("cell_name", ["ref_pmu", "ref_sensor"])
+def test_the_starter_on_current_by_the_square_law(repo_root, cell_name, report):
+    # The triode law I = beta ((Vgs - Vt) Vds - Vds^2 / 2) with beta and Vt from the channel's
+    # conductance at 50 mV with 3.0 and 2.0 V on the gate, against ngspice at 0.6 V, typ, 27 C
+    design = tomllib.loads((repo_root / "design" / f"{cell_name}.toml").read_text())
+    width, length = design["devices"]["starter"]
+    biases = [mosfet.Bias("on", "nmos", width, length, 0.6, vgs=3.0),
+              mosfet.Bias("high", "nmos", width, length, 0.05, vgs=3.0),
+              mosfet.Bias("low", "nmos", width, length, 0.05, vgs=2.0)]
+    points = mosfet.probe(kit.root(), "typ", 27.0, biases,
+                          repo_root / "build" / "tests" / "startup_checks" / f"{cell_name}_starter")
+    high = points["high"].ids / 0.05
+    low = points["low"].ids / 0.05
+    beta = high - low
+    threshold = 3.0 - 0.025 - high / beta
+    hand = beta * ((3.0 - threshold) * 0.6 - 0.6 ** 2 / 2)
+    report(f"{cell_name} starter {width * 1e6:g}/{length * 1e6:g} um on at 3.0 V: "
+           f"{points['on'].ids * 1e6:.3f} uA in ngspice, {hand * 1e6:.3f} uA by hand "
+           f"(beta {beta * 1e6:.3f} uA/V2, Vt {threshold:.3f} V)")
+    assert hand == pytest.approx(points["on"].ids, rel=0.2)

@@ -20,19 +20,21 @@ Rramp ramp_time 0 1k
 .param start_vbp={vdd - 1.5408} start_vbt={vdd - 1.5408} start_vbc={vdd - 2.2727} start_vbpp={vdd - 1.8868} start_vo1=0.7892 start_d1=0.7839 start_tail=1.3351 start_va=0.5819 start_vb=0.5819 start_vq2=0.5269 start_vref=0.5994
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
-* Integrate by Gear's method with an absolute current tolerance of 10 fA, because with the
-* trapezoidal rule and the default of 1 pA the HBT model's time step stalled where the hold
-* lets go at 125 C after a 1 ms ramp. Where both settings converge they agree within 2 us
-* of settle time.
-.option method=gear abstol=1e-14
+* Integrate by Gear's method with a relative tolerance of 1e-4 and an absolute current
+* tolerance of 10 fA, because with the trapezoidal rule and the defaults the HBT model's time
+* step stalled where the hold lets go at 125 C after a 1 ms ramp. Where both settings
+* converge they agree within 2 us of settle time.
+.option method=gear reltol=1e-4 abstol=1e-14
 
 .control
 set num_threads=1
 
 * operating point of this sample at the final supply and this temperature, the hold
 * switch open, from the walk's last step
-* walk the operating point from 27 C to this temperature, each step starting from the last,
-* since a point found from the 27 C values at -40 C can land in the dead zone
+* Walk the operating point from 27 C to this temperature, each step starting from the last.
+* The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
+* kept for convergence, because points found straight from the 27 C values failed to
+* converge in 2 of 40 samples of ref_sensor at typ, -40 C, 3.6 V.
 if $temp ne 27
   let step = ($temp - 27) / 20
   dc temp 27 $temp $&step

@@ -11,8 +11,8 @@ Xdut vdd 0 vref vbp vbpp ref_sensor
 
 .control
 set num_threads=1
-* sweep out of 27 C both ways, each point starting from the last, because an operating
-* point found from nothing at -40 or 125 C can land in a stuck state
+* sweep out of 27 C both ways, each point starting from the last, for convergence as in the
+* walk of the other benches
 dc temp 27 125 1
 let hot_top = vecmax(v(vref))
 let hot_bottom = vecmin(v(vref))

@@ -37,7 +37,7 @@ set sense_mirror_l 5
 set pull_up_w 0.3
 set pull_up_l 582
 set starter_w 0.3
-set starter_l 46.58
+set starter_l 10.92
 set kick_w 0.3
 set kick_l 3.22
 set tail_filter_w 0.3

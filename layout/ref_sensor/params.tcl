@@ -37,7 +37,7 @@ set sense_mirror_l 6.15
 set pull_up_w 0.3
 set pull_up_l 1273
 set starter_w 0.3
-set starter_l 105.5
+set starter_l 24.72
 set kick_w 0.3
 set kick_l 4.01
 set tail_filter_w 0.3

@@ -2,9 +2,10 @@
 
 from pathlib import Path
 
+from obeyspec import sweep
 from obeyspec.render import render, write_text
 
-BENCHES = ("op", "tc", "psrr", "startup", "line", "noise", "loop")
+BENCHES = ("op", "tc", "psrr", "startup", "line", "noise", "loop", "startup_sweep")
 PORTS = "vdd 0 vref vbp vbpp"
 # the guard's window around the specification's vref, as a share of it
 GUARD = (5 / 6, 7 / 6)
@@ -47,7 +48,8 @@ def deck(name, cell, command, dut, nodes, vref, band_pct, window, load=""):
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,
-                  nodes=nodes, window=f"{window:g}", load=load,
+                  nodes=nodes, window=f"{window:g}", load=load, step=f"{1 / sweep.STEPS:g}",
+                  data=sweep.DATA, shunt=f"{sweep.SHUNT:g}",
                   guard_low=f"{vref * GUARD[0]:.4g}", guard_high=f"{vref * GUARD[1]:.4g}",
                   band_pct=f"{band_pct:g}", band=f"{band_pct / 100:g}")
 
@@ -65,6 +67,9 @@ def decks(design, command):
         if name == "loop":
             texts[name] = deck(name, cell, command, f"Xdut {PORTS} loop_out loop_in {cell}_loop",
                                nodeset(values, loop=True), load=bias_load(design), **spec)
+        elif name == "startup_sweep":
+            texts[name] = deck(name, cell, command, f"Xdut {PORTS} vbc {cell}_sweep", [],
+                               load=bias_load(design), **spec)
         else:
             texts[name] = deck(name, cell, command, dut, nodeset(values), **spec)
     return texts

@@ -1,11 +1,9 @@
 # Loop-gain bench runner
 
-import os
-import re
 import sys
 from pathlib import Path
 
-from obeyspec import ngspice
+from obeyspec import command, ngspice
 
 FIGURES = ("loop_gain_db", "unity_hz", "phase_margin_deg")
 
@@ -19,14 +17,7 @@ def broken(netlist, cell):
     second stage's gate, and loop_in, that gate cut away from it. The second stage is found by
     its connections (an NMOS from vbc to vss with its gate on vo1), not by its name."""
     lines = netlist.split("\n")
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
-    if start is None:
-        raise LoopError(f"the netlist holds no subcircuit {cell}")
-    end = next((index for index in range(start, len(lines))
-                if re.match(r"\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise LoopError(f"the subcircuit {cell} has no .ends")
+    start, end = command.span(lines, cell, LoopError)
 
     # find the second stage
     found = []
@@ -47,46 +38,22 @@ def broken(netlist, cell):
     return "\n".join(lines[start:end + 1]) + "\n", gate
 
 
-def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 2:
-        print("usage: python -m obeyspec.loop CELL DECK (run by signoff as a bench command)",
-              file=sys.stderr)
-        return 2
-    cell, deck_path = arguments
-    try:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"obeyspec.loop: {missing} is not set; signoff runs this as a bench command",
-              file=sys.stderr)
-        return 2
-    try:
-        body = Path(deck_path).read_text()
-        cells = netlist.read_text()
-        cut, gate = broken(cells, cell)
-    except (OSError, LoopError) as error:
-        print(f"obeyspec.loop: {error}", file=sys.stderr)
-        return 1
+def measure(cell, body, netlist, header, folder, osdi=()):
+    """Run the bench on a copy of the cell cut at the second stage's gate and return the
+    lines to print: where the cut lies, the loop lines of the log and the figures. signoff's
+    own environment loads the compiled models, so osdi is for runs of the tests alone."""
+    cut, gate = broken(Path(netlist).read_text(), cell)
+    values = ngspice.run(command.deck(body, header, netlist, cut), folder, name="loop.cir",
+                         expect=[], osdi=osdi)
+    lines = [f"loop: the second stage's gate is cut from {gate}"]
+    log = (Path(folder) / "loop.log").read_text()
+    lines += [line for line in log.splitlines() if line.startswith("loop:")]
+    lines += [f"{name} = {values[name]:.6g}" for name in FIGURES if name in values]
+    return lines
 
-    # the deck's title, the header, the whole netlist and the broken copy, then the bench
-    title, _, rest = body.partition("\n")
-    text = "\n".join([title, f".include {header}", f".include {netlist}", cut, rest])
-    print(f"loop: the second stage's gate is cut from {gate}")
-    try:
-        values = ngspice.run(text, folder, name="loop.cir", expect=[])
-    except ngspice.NgspiceError as error:
-        print(f"obeyspec.loop: {error}", file=sys.stderr)
-        return 1
-    log = (folder / "loop.log").read_text()
-    for line in log.splitlines():
-        if line.startswith("loop:"):
-            print(line)
-    for name in FIGURES:
-        if name in values:
-            print(f"{name} = {values[name]:.6g}")
-    return 0
+
+def main(arguments=None):
+    return command.main("loop", arguments, measure, (LoopError,))
 
 
 if __name__ == "__main__":

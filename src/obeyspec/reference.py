@@ -391,7 +391,8 @@ def probe_list(spec, state, mirror, amp_loads, second, copies, starter_sizes, ta
     for vdd in sorted({spec.vdd_min, spec.vdd_nominal, spec.vdd_max, spec.supply_current_vdd}):
         biases.append(mosfet.Bias(f"pull_up{vdd:g}", "pmos", mosfet.LEAST_WIDTH,
                                   startup.PULL_UP_PROBE_LENGTH, vdd, vgs=vdd))
-    biases.append(mosfet.Bias("starter", "nmos", *starter_sizes.starter, startup.STARTER_VDS,
+    biases.append(mosfet.Bias("starter", "nmos", mosfet.LEAST_WIDTH,
+                              startup.STARTER_PROBE_LENGTH, startup.STARTER_VDS,
                               vgs=spec.vdd_min))
     biases.append(mosfet.Bias("kick", "nmos", mosfet.LEAST_WIDTH, startup.KICK_PROBE_LENGTH,
                               spec.vdd_min - startup.KICK_DRIVE, vgs=startup.KICK_DRIVE))
@@ -508,6 +509,7 @@ class Work:
     q3_typ: float = None
     pair_current: float = None
     starter: object = None
+    starter_size: tuple = None
     kick: tuple = None
     loop_values: dict = None
     nominal_loop: object = None
@@ -543,6 +545,7 @@ def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, c
     report_q1(w)
     size_devices(w, pull_up_typ)
     probe_devices(w)
+    size_starter(w)
     choose_unit_length(w)
     size_amplifier(w)
     size_compensation(w)
@@ -703,7 +706,7 @@ def size_devices(w, pull_up_typ):
         ptat_diode=narrow(w.q3_typ, PTAT_DIODE_DENSITY),
         tail_filter=narrow(branch, TAIL_FILTER_DENSITY),
         second=amplifier.second_size(second_copy * branch))
-    w.starter = startup.size(w.q3_typ, branch, pull_up_typ)
+    w.starter = startup.size(w.q3_typ, pull_up_typ)
 
 
 def probe_devices(w):
@@ -718,6 +721,12 @@ def probe_devices(w):
                                 w.sizes["ptat_diode"], w.sizes["q3_cascode"])
             w.probes[corner, celsius] = (state, mosfet.probe(w.kit_root, corner, celsius,
                                                              biases, w.folder / "mos"))
+
+
+def size_starter(w):
+    """The starter from the branch current where it is weakest against it."""
+    w.starter_size = startup.starter(
+        (points["starter"].ids, state.i_branch) for state, points in w.probes.values())
 
 
 def choose_unit_length(w):
@@ -776,7 +785,9 @@ def size_amplifier(w):
             ("sense mirror", None, starter.sense_mirror, startup.sense_current(q3_typ, starter)),
             ("pull-up (threshold)", None, starter.pull_up,
              startup.threshold(points[f"pull_up{spec.vdd_nominal:g}"].ids, starter.pull_up)),
-            ("starter", None, starter.starter, w.nominal.i_branch),
+            ("starter", None, w.starter_size,
+             startup.scaled(points["starter"].ids, startup.STARTER_PROBE_LENGTH,
+                            w.starter_size)),
             ("tail filter", None, w.sizes["tail_filter"], 0.0)):
         point = points[key] if key else None
         rows.append([label, f"{width * 1e6:g}/{length * 1e6:g}", f"{current * 1e9:.0f}",
@@ -901,7 +912,8 @@ def check_operation(w):
                                     f"outside 0.1 to {VCE_LIMIT:g} V")
             q3 = Q3_DEVICES * state.device_current
             sense = startup.sense_current(q3, starter_sizes)
-            starter = points["starter"].ids
+            starter = startup.scaled(points["starter"].ids, startup.STARTER_PROBE_LENGTH,
+                                     w.starter_size)
             if celsius in (cold, 27.0, hot) and startup.too_weak(starter, state.i_branch):
                 design.miss(f"start-up device carries {starter * 1e6:.2f} uA at {corner}, "
                             f"{celsius:g} C, less than the branch current "
@@ -1042,7 +1054,7 @@ def drawn_devices(w):
         "load": w.load, "second": w.sizes["second"], "q3_cascode": w.sizes["q3_cascode"],
         "ptat_diode": w.sizes["ptat_diode"], "sense_diode": w.starter.sense_diode,
         "sense_mirror": w.starter.sense_mirror, "pull_up": w.starter.pull_up,
-        "starter": w.starter.starter, "kick": w.kick, "tail_filter": w.sizes["tail_filter"]}
+        "starter": w.starter_size, "kick": w.kick, "tail_filter": w.sizes["tail_filter"]}
 
 
 def estimate_area(w):

@@ -15,6 +15,8 @@ Vac loop_ac 0 DC 0 AC 1
 {% endif %}
 {{ m.start(nodes) }}
 
+{{ m.small_signal() }}
+
 .control
 set num_threads=1
 {{ m.walk() }}

@@ -7,9 +7,19 @@
 .nodeset {% for name, node, value in nodes %}v({{ node }})={{ "{" }}{{ name }}{{ "}" }}{{ " " if not loop.last }}{% endfor %}
 {%- endmacro %}
 
+{% macro small_signal() -%}
+* Put 1 fS across every junction, not the default 1 pS, because at slow, -40 C, 3.0 V the
+* tail filter's PMOS barely conducts and the default's picoamperes set its gate. The loop
+* bench of ref_sensor read 44.1 dB and 45.8 degrees there on one convergence path and 40.0 dB
+* and 65.2 degrees on another, and 40.0 dB and 65.2 degrees on both with 1 fS.
+.option gmin=1e-15
+{%- endmacro %}
+
 {% macro walk() -%}
-* walk the operating point from 27 C to this temperature, each step starting from the last,
-* since a point found from the 27 C values at -40 C can land in the dead zone
+* Walk the operating point from 27 C to this temperature, each step starting from the last.
+* The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
+* kept for convergence, because points found straight from the 27 C values failed to
+* converge in 2 of 40 samples of ref_sensor at typ, -40 C, 3.6 V.
 if $temp ne 27
   let step = ($temp - 27) / 20
   dc temp 27 $temp $&step

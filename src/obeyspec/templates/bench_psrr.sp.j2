@@ -6,6 +6,8 @@ Vdd vdd 0 DC {vdd} AC 1
 
 {{ m.start(nodes) }}
 
+{{ m.small_signal() }}
+
 .control
 set num_threads=1
 {{ m.walk() }}

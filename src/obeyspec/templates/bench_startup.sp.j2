@@ -17,11 +17,11 @@ Rramp ramp_time 0 1k
 
 {{ m.start(nodes) }}
 
-* Integrate by Gear's method with an absolute current tolerance of 10 fA, because with the
-* trapezoidal rule and the default of 1 pA the HBT model's time step stalled where the hold
-* lets go at 125 C after a 1 ms ramp. Where both settings converge they agree within 2 us
-* of settle time.
-.option method=gear abstol=1e-14
+* Integrate by Gear's method with a relative tolerance of 1e-4 and an absolute current
+* tolerance of 10 fA, because with the trapezoidal rule and the defaults the HBT model's time
+* step stalled where the hold lets go at 125 C after a 1 ms ramp. Where both settings
+* converge they agree within 2 us of settle time.
+.option method=gear reltol=1e-4 abstol=1e-14
 
 .control
 set num_threads=1

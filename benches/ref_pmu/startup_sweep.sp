@@ -1,0 +1,33 @@
+* startup_sweep bench of ref_pmu, every equilibrium with the loop broken at vbc, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
+* supply, and the cell with its node vbc brought out
+Vdd vdd 0 DC {vdd}
+Xdut vdd 0 vref vbp vbpp vbc ref_pmu_sweep
+
+XLOAD0 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
+XLOAD1 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
+XLOAD2 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
+XLOAD3 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
+RLOAD bias_load 0 100k
+
+* force vbc from vdd down to 0 V, with cosine spacing so that the steps are finest near both
+* rails, where the zero-current state and the fully-on state lie; the returned value is the
+* current that the cell drives out of vbc, which is nothing at every equilibrium
+Vmeter vbc forced 0
+Vsweep sweep 0 DC 0
+Bforce forced 0 V = {vdd} * (1 + cos(pi * v(sweep))) / 2
+
+* Shunts of 1e+11 ohm on every node. With 10 Tohm the sweep of pmu at slow, 27 C, 3.0 V
+* and with 1 Tohm 4 of 40 mismatch samples at typ, 125 C, 3.0 V failed to converge where vbc
+* nears 0.2 V and the second stage's gate swings from rail to rail. The shunt's own current at
+* vbc is taken off the returned current below; the others are leakage of 36 pA at most.
+.option rshunt=1e+11
+
+.control
+set num_threads=1
+* each step starts from the last, from the zero-current end
+dc Vsweep 0 1 0.0025
+set wr_singlescale
+let returned = i(vmeter) + v(vbc) / 1e+11
+wrdata sweep.data v(vbc) returned
+.endc
+.end

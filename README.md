@@ -14,7 +14,7 @@ make test
 
 `make` creates the virtual environment in `.venv`, builds every netlist and GDS from source and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It regenerates the typed-out views into `build/generated`, builds the netlists and GDS, then runs pytest. Everything that make or signoff writes goes under `build/`, which is never committed.
 
-CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop --schematic`, and prints `signoff/pending`. It fails when either signoff command fails; `signoff sim` exits 1 on a missed row.
+CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, and prints `signoff/pending`. It fails when either signoff command fails; `signoff sim` exits 1 on a missed row.
 
 ## Sign-off
 
@@ -128,7 +128,7 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
 5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
 6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
-7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy, the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C, and the starter from the branch current.
+7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy and the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C. The starter (`startup.starter`) is sized after the devices are probed, so that fully on (3.0 V on its gate, 0.6 V across it) it carries 1.2 times the branch current where it is weakest against it, over every corner and temperature. A starter that would be shorter than 2 um is widened instead, since its current scales with 1/L only while it is long.
 8. The compensation (`amplifier.compensate`) chooses Cc and Rc for the most loop gain at 1 kHz that keeps the model's margin 22 degrees above 45 degrees at every corner, and the kick (`startup.kick`) is sized from Cc.
 9. The tail and the second stage need not carry full copies of the branch current. The tool sizes the cell with each of the copies 1/2 and 1 in the tail and in the second stage, and draws the one with the most loop gain among those that keep the margin (`choose_copies`). Copies of half the current are half as wide over a resistor of twice the segments.
 
@@ -178,13 +178,13 @@ The predictions were held against ngspice on the generated schematics by the tes
 The budget itself is held by hand in `tests/test_size_budget.py`. For the sensor's 5.4 uA the hand calculation gives I_P = 487 nA against the tool's 488 nA. A specification written in the test at 0.55 V and 9 uA sizes to I_P = 653 nA, vref of 0.54893 V and 8.10 uA at fast, 3.6 V, 125 C, and its I_P stands to the pmu's at 0.611, against 0.612 from the two budgets by hand.
 | area before routing | 39,926 um2 | 58,733 um2 |
 
-The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a copy of the mirror whose gate follows `vbp` through a low-pass (a long PMOS held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS. While the copy is the smaller one, an hv NMOS (the starter) pulls the cascode diode down, and a source follower from `vdd` (the kick, MSV) lifts the second stage's gate.
+The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a copy of the mirror whose gate follows `vbp` through a low-pass (a long PMOS held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS. While the copy is the smaller one, an hv NMOS (the starter, MSU) pulls the cascode diode down with more than the branch current, and a source follower from `vdd` (the kick, MSV) lifts the second stage's gate.
 
 The kick was added when the sensor's first run on its schematic settled in up to 188 us. In a dead-zone state va and vb differ by tens of millivolts at most, so the pair lifts the second stage's gate through Cc with a small share of its tail current. At the sensor's current that took about 150 us at slow, -40 C. The kick lifts that gate within a tenth of the start-up row's limit and is off at the operating point, where its gate sits near 0 V and its source near 0.87 V.
 
 The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model still reads 14 to 16 degrees more margin than the loop bench at -40 C, so the compensation keeps the model's margin 22 degrees above the target at every corner.
 
-The tool lists the figures that miss their targets at the end of its output and in the design file. Both designs miss the loop gain of 55 dB at 1 kHz (42.4 to 49.4 dB for pmu and 34.3 to 42.2 dB for the sensor in the model), so `release:command:size_ref:vbp_pole` stays open. At the sensor's lower current the non-dominant poles are lower, so the margin needs a larger Cc against a smaller gm and the loop gain falls further. The tool's PSRR estimate misses too, but it counts the loop alone, and the psrr bench measures 70 dB or more, because the cascoded branches keep the supply out of vref. The starter carries about 0.4 of the branch current fully on, less than the branch current, so the tool lists it as a miss at every corner and temperature (design review, case 15). The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors. Flicker noise is not estimated by the tool, and the noise bench measures it.
+The tool lists the figures that miss their targets at the end of its output and in the design file. Both designs miss the loop gain of 55 dB at 1 kHz (42.4 to 49.4 dB for pmu and 34.3 to 42.2 dB for the sensor in the model), so `release:command:size_ref:vbp_pole` stays open. At the sensor's lower current the non-dominant poles are lower, so the margin needs a larger Cc against a smaller gm and the loop gain falls further. The tool's PSRR estimate misses too, but it counts the loop alone, and the psrr bench measures 70 dB or more, because the cascoded branches keep the supply out of vref. The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors. Flicker noise is not estimated by the tool, and the noise bench measures it.
 
 ## Benches
 
@@ -199,12 +199,13 @@ The tool lists the figures that miss their targets at the end of its output and 
 | `line` | `.dc` of `vdd` from the row's supply up to 3.6 V and down to 3.0 V | `line_mv_per_v`, the slope of vref between 3.0 and 3.6 V |
 | `noise` | `.noise` from 0.1 to 10 Hz | `vn_uvrms` |
 | `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at 1 kHz, `unity_hz`, `phase_margin_deg` |
+| `startup_sweep` | the loop broken at `vbc`, which is forced from `vdd` down to 0 V in 400 steps, finest near both rails (see [Every equilibrium](#every-equilibrium)) | `crossings`, the number of equilibria, and `drive_v`, vdd - vbc at the operating point |
 
 Every bench prints no figure unless `vdd - v(vbpp)` is above 0.5 V and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
 
 The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy.
 
-Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from 27 C to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. Found straight from the 27 C values, the operating point at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples, and a few samples failed to converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from 27 C to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
 
 The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA, and its hold lets go over 1 us. With the trapezoidal rule, the default tolerance of 1 pA and a release over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
@@ -217,9 +218,21 @@ make
 
 On 2026-12-25, on the sizing before the budget followed the specification (I_P of 1 uA, no kick), this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. It has not been run on the present sizing. `verify` prints the `signoff sim` command that it runs (with `--schematic` while the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
 
+### Every equilibrium
+
+A transient from zero shows one path and a sampled operating point shows one state, so neither shows that no false state exists. The `startup_sweep` bench breaks the loop at `vbc` and finds every equilibrium. `vbc` joins the cascode diode (MCD, which hangs from the mirror's diode at `vbp`), the gates of the other cascodes, and the drains of the second stage (MN5) and the starter (MSU). The bench copies the cell with `vbc` brought out as a port, forces it from `vdd` down to 0 V in 400 steps with cosine spacing, so that the steps are finest near both rails (0.06 mV at the rails and 14 mV in the middle at 3.6 V), and lets each step of the DC sweep start from the last. The deck sets shunts of 100 Gohm on every node. With the 10 Tohm of the other benches the sweep of pmu at slow, 27 C, 3.0 V failed to converge, and with 1 Tohm 4 of 40 mismatch samples at typ, 125 C, 3.0 V failed where `vbc` nears 0.2 V and the second stage's gate swings from rail to rail. The shunt's own current at `vbc` is taken off the returned value, and the others act as leakage of 36 pA at most, against branch currents of about 1 uA. The returned value is the current that the cell drives out of `vbc`, that is what the diode chain supplies less what MN5 and the starter pull. It is nothing at every equilibrium of the closed cell, so each sign change of it is one, and so is every run of steps within 10 pA of nothing, which counts the zero-current state where it lies at a rail. The bench prints `crossings` and, as an analog figure that mismatch moves, `drive_v`, vdd - vbc at the equilibrium of largest drive. It prints nothing when a step fails or the data holds fewer steps than the sweep.
+
+`vbc` is chosen because every loop of the cell passes through it and, with it forced, the rest of the cell is feed-forward. The diode chain from `vdd` to `vbc` sets `vbp`, `vbp` sets the branches, the tail (through its filter) and so the core, the pair and `vo1`, the core sets Q3 and the sense path, and these set the currents of MN5, the starter and the kick, which end at `vbc` again. The cascode gates also sit on `vbc`, so they are forced too. A break at `vbp` was tried first. It left the path through the cascode gates closed, and where the sweep drove the cascodes towards cut-off that path held a strong loop: the sensor's sweep at slow, 125 C, 3.6 V then ran for more than 11 minutes in ngspice's gmin stepping. A sweep at `vbc` takes 3 to 36 s for pmu and 1 to 12 s for the sensor (58 sweeps each, eight at a time on 8 cores, 2026-12-26).
+
+`tests/test_sweep.py` holds the counting on lists and on ideal cells with known answers (one crossing, three, a touch at the rail, a touch that does not cross, a touch just inside and just past its limit, both directions of the sweep, a repeated first step, and a run that ngspice cannot finish, which gives no figure). `tests/test_startup_checks.py` runs the bench on both cells: as drawn it finds one equilibrium, near the design's operating point, and on a copy without the starter and the kick it finds the zero-current state as well. A bistable return changes sign an odd number of times, so that copy shows three equilibria: the zero-current state, the operating point, and the unstable state between them.
+
+The sweeps of 2026-12-26 (the runs of [Figures on the schematic](#figures-on-the-schematic)) found one equilibrium for both cells at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C, and in each of 40 samples at typ, 3.0 V, 125 C, where the starter stands least above the branch current (1.21 times it at slow, 125 C, for both cells). The equilibrium lies at `drive_v` (vdd - vbc) of 2.214 to 2.577 V over the corners for pmu and 2.193 to 2.560 V for the sensor, and over the samples at 2.271 to 2.300 V (sigma 7.6 mV) and 2.246 to 2.277 V (sigma 7.4 mV). On a copy without the starter and the kick at typ, 27 C, 3.0 V the test finds equilibria at vdd - vbc of 0.948, 1.366 and 2.418 V for pmu and 1.007, 1.445 and 2.399 V for the sensor. The first is the zero-current state, where the diode chain carries only leakage, so it lies inside the range and not at a rail.
+
+A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of its start-up transients. The sweep shows that this was no DC state. With a 1/10 um starter and no kick, both cells have one equilibrium at slow, -40 C, 3.0 V (`test_a_strong_starter_without_the_kick_makes_no_false_state`). The start-up transient of that copy (slow, -40 C, 3.0 V, held, 1 us ramp, run on 2026-12-26) shows what happened instead, a relaxation cycle. The starter lifts the core past its operating point (vref up to 0.72 V) while `vo1`, which the pair lifts through Cc with a small current, is still low, so MN5 does not yet hold `vbc`. The Q3 copy then turns the starter off, and with neither device holding `vbc` down the core falls back towards zero current (vref 0.02 V). The sense path, whose nodes charge at a few nanoamperes, then turns the starter on again. vref cycled with a period of about 140 us for pmu, and the sensor with a starter of 0.3/20 um and no kick ended its run at vref 0.03 V. The kick shortens the cycle's slow part, because `vo1` is up by the time the starter lets go, but it does not remove the cycle for every starter. With the kick, pmu at slow, -40 C still cycled with the 1/10 um starter (period about 80 us), did not settle within the run with a starter of twice the drawn strength (0.3/5.46 um), and settled in 24.7 us with 1.5 times the drawn strength (0.3/7.28 um). The sensor settled with twice its drawn strength (52.1 us). The starter therefore has a ceiling as well as a floor. The sweep sets the floor (the branch current) and the start-up transient the ceiling. The tool draws 1.2 times the branch current where the starter is weakest, and `test_a_starter_half_as_strong_again_still_settles` holds the margin of 1.5 times below the ceiling at slow, -40 C.
+
 ### Figures on the schematic
 
-`signoff sim signoff/ref_pmu.toml op tc psrr startup line noise loop --schematic` and the same command on `signoff/ref_sensor.toml` judged every row of both cells on their schematics on 2026-12-25, and the start-up rows come from a second run of the `startup` bench alone with the final deck. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
+`signoff sim signoff/ref_pmu.toml op tc psrr startup line noise loop startup_sweep --schematic` and the same command on `signoff/ref_sensor.toml` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the starter at 1.2 times the branch current and with the decks as committed. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
 
 | Row | Limit | ref_pmu, worst | ref_sensor, worst |
 |---|---|---|---|
@@ -227,13 +240,17 @@ On 2026-12-25, on the sizing before the budget followed the specification (I_P o
 | spread | sigma/mean 1 % or less | 0.790 % at typ, 125 C, 3.6 V (40 samples) | 0.784 % at typ, 125 C, 3.0 V (40 samples) |
 | supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.61 uA at fast, 3.6 V, 125 C | 5.44 uA at fast, 3.6 V, 125 C |
 | psrr | 45 dB or more | 80.0 dB at slow, 3.0 V, 125 C | 70.6 dB at slow, 3.0 V, 125 C |
-| startup | 100 us or less | 34.9 us at slow, held, 1 us ramp, 3.0 V, 125 C | 79.2 us at slow, held, 1 us ramp, 3.0 V, 125 C |
-| startup_mc | 100 us or less | 19.6 us (from 19.2 us), 40 samples | 49.4 us (from 48.5 us), 40 samples |
+| startup | 100 us or less | 31.7 us at slow, held, 1 us ramp, 3.0 V, 125 C | 68.5 us at slow, held, 1 us ramp, 3.0 V, 125 C |
+| startup_mc | 100 us or less | 19.0 us (from 17.9 us), 40 samples | 42.6 us (from 42.0 us), 40 samples |
 | vref (stretch) | none | 0.59931 V at typ (0.59737 to 0.60246 V over the corners) | 0.60158 V at typ (0.59964 to 0.60475 V) |
 | line (stretch) | none | 0.0020 to 0.0078 mV/V | 0.0013 to 0.0441 mV/V |
 | noise (stretch) | 20 uVrms or less | 26.9 uVrms, missed | 22.7 uVrms, missed |
 | loop_gain (own, stretch) | 55 dB or more | 41.6 to 50.4 dB, missed | 33.3 to 43.0 dB, missed |
-| loop_margin (own, stretch) | 45 degrees or more | 53.4 to 78.4 degrees, met | 58.0 to 82.2 degrees, met |
+| loop_margin (own, stretch) | 45 degrees or more | 53.4 to 78.4 degrees, met | 58.1 to 82.2 degrees, met |
+| crossings (own, stretch) | exactly 1 | 1 at all 18 conditions | 1 at all 18 conditions |
+| crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples at typ, 3.0 V, 125 C | 1 in 40 samples at typ, 3.0 V, 125 C |
+
+The small-signal benches (`psrr`, `noise` and `loop`) put 1 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 1 fS every pair reads the same, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation.
 
 The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. `release:command:size_ref:vbp_pole` stays open with the loop gain's figures. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
