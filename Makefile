@@ -5,9 +5,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
-# the references have a schematic but no layout script yet
-CELLS := hbt_array ref_pmu ref_sensor
-LAYOUT_CELLS := hbt_array
+# ref_pmu and ref_sensor have a schematic but no layout script yet; the resistor rows and
+# the array are laid out
+CELLS := hbt_array ref_pmu_res ref_pmu ref_sensor_res ref_sensor
+LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res
 
 .PHONY: all venv generate netlists gds test signoff clean check-kit study-density
 
@@ -45,14 +46,22 @@ netlists: check-kit
 	    echo "xschem found no symbol for an instance of $$cell"; exit 1; fi; \
 	done
 
-# GDS from the Magic scripts
+# GDS from the Magic scripts; the resistor row cells share one script that reads the
+# cell's params.tcl, and a KLayout step adds the EXTBlock that Magic leaves out of rppd
 gds: check-kit
 	mkdir -p build/gds
 	for cell in $(LAYOUT_CELLS); do \
-	  rm -f build/gds/$$cell.gds; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell/$$cell.tcl \
-	    > build/gds/$$cell.log 2>&1 </dev/null; \
-	  test -s build/gds/$$cell.gds || { echo "Magic wrote no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
+	  rm -f build/gds/$$cell.gds build/gds/$$cell.magic.gds; \
+	  case $$cell in \
+	    *_res) RES_PARAMS=layout/$$cell/params.tcl magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        layout/res_row/res_row.tcl > build/gds/$$cell.log 2>&1 </dev/null \
+	      && $${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} \
+	        layout/res_row/extblock.py build/gds/$$cell.magic.gds build/gds/$$cell.gds \
+	        >> build/gds/$$cell.log 2>&1 ;; \
+	    *) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell/$$cell.tcl \
+	        > build/gds/$$cell.log 2>&1 </dev/null ;; \
+	  esac; \
+	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
 	done
 
 test: generate netlists gds
@@ -73,6 +82,27 @@ study-density: netlists
 	cd build/study && ngspice -b dvbe_density.cir > dvbe_density.log 2>&1 \
 	  || { echo "ngspice failed, see build/study/dvbe_density.log"; exit 1; }
 	grep '^density:' build/study/dvbe_density.log
+
+# PNG pictures of every schematic and layout for the documents, at most 300 kB each
+PICTURE_PYTHON ?= $(PYTHON_EXE)
+PICTURE := $(PICTURE_PYTHON) layout/picture.py
+SCHEMATICS := $(wildcard xschem/*/*.sch)
+PICTURES := $(foreach sch,$(SCHEMATICS),doc/pictures/$(basename $(notdir $(sch)))_schematic.png) \
+  $(LAYOUT_CELLS:%=doc/pictures/%_layout.png)
+
+.PHONY: pictures
+pictures: check-kit gds
+	@test -n "$(PICTURE_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	mkdir -p build/pictures doc/pictures "$$HOME/.xschem"
+	for sch in $(SCHEMATICS); do \
+	  cell=$$(basename $$sch .sch); \
+	  $(PICTURE) schematic $$sch doc/pictures/$${cell}_schematic.png --rcfile xschem/xschemrc \
+	    --library xschem --svg build/pictures/$${cell}_schematic.svg || exit 1; \
+	done
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PICTURE) layout build/gds/$$cell.gds doc/pictures/$${cell}_layout.png || exit 1; \
+	done
+	$(PICTURE) check $(PICTURES)
 
 clean:
 	rm -rf build

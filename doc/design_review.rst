@@ -136,6 +136,6 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - none
    * - 16
      - The reference's schematic cannot be read. It holds 445 instances on a grid joined by net labels, 418 of them rppd segments, so the mirror, the amplifier and the start-up are lost in the rendered sheet.
-     - Open.
+     - Built. Every resistor lies in the row cell (``ref_pmu_res``, ``ref_sensor_res``), and ``size ref`` draws the top schematic as a circuit with 28 instances: the mirror row on top, the core and the array below, the amplifier and the start-up beside them, and a text block with the key sizes and currents. ``tests/test_top_schematic.py`` holds the flattened device list of both cells against the flat schematic of before. ``ref_pmu_res`` passes DRC and LVS in ``signoff run signoff/ref_pmu.toml``.
      - The resistor row becomes its own cell, and the top schematic is drawn as a circuit with the array and the row as symbols.
-     - ``release:cell:ref_pmu``
+     - none

@@ -18,7 +18,10 @@ COMMAND = "obeyspec size ref --spec specs/pmu.toml --ratio 8"
 CELL_VIEWS = ("design/ref_pmu.toml",
               "xschem/ref_pmu/ref_pmu.sch",
               "xschem/ref_pmu/ref_pmu.sym",
-              "layout/ref_pmu/params.tcl")
+              "layout/ref_pmu/params.tcl",
+              "xschem/ref_pmu_res/ref_pmu_res.sch",
+              "xschem/ref_pmu_res/ref_pmu_res.sym",
+              "layout/ref_pmu_res/params.tcl")
 BENCH_VIEWS = tuple(f"benches/ref_pmu/{name}.sp"
                     for name in ("op", "tc", "psrr", "startup", "line", "noise", "loop",
                                  "startup_sweep"))

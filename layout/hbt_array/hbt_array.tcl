@@ -22,14 +22,7 @@ set ring_outer_top 3.58
 set guard_gap 0.6
 set guard_width 0.8
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join $here .. drawing.tcl]
 
 proc site_x {column} {
     return [expr {$column * $::pitch_x}]
@@ -73,25 +66,7 @@ set guard_mid_bottom [expr {$guard_bottom + $guard_width / 2.0}]
 set guard_mid_top [expr {$guard_top - $guard_width / 2.0}]
 
 # draw the substrate guard ring
-foreach {x1 y1 x2 y2} [list \
-        $guard_left $guard_bottom $guard_right [expr {$guard_bottom + $guard_width}] \
-        $guard_left [expr {$guard_top - $guard_width}] $guard_right $guard_top \
-        $guard_left $guard_bottom [expr {$guard_left + $guard_width}] $guard_top \
-        [expr {$guard_right - $guard_width}] $guard_bottom $guard_right $guard_top] {
-    rect psd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list \
-        [expr {$guard_left + 0.15}] [expr {$guard_mid_bottom - 0.25}] \
-        [expr {$guard_right - 0.15}] [expr {$guard_mid_bottom + 0.25}] \
-        [expr {$guard_left + 0.15}] [expr {$guard_mid_top - 0.25}] \
-        [expr {$guard_right - 0.15}] [expr {$guard_mid_top + 0.25}] \
-        [expr {$guard_mid_left - 0.25}] [expr {$guard_bottom + 0.15}] \
-        [expr {$guard_mid_left + 0.25}] [expr {$guard_top - 0.15}] \
-        [expr {$guard_mid_right - 0.25}] [expr {$guard_bottom + 0.15}] \
-        [expr {$guard_mid_right + 0.25}] [expr {$guard_top - 0.15}]] {
-    rect psc $x1 $y1 $x2 $y2
-}
+substrate_ring $guard_left $guard_bottom $guard_right $guard_top $guard_width
 
 # tie the shared device rings to the Metal1 grid, joined to the guard ring
 for {set column -1} {$column < $sites} {incr column} {

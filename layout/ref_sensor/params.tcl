@@ -9,7 +9,7 @@ set segment_l 87.06
 set degeneration_segments 12
 set rc_segments 13
 set cc_side 68
-set resistor_row {dummy R2B R2A R3 R2B R2A R3 R2B R2A R1 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R1 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R1 R3 R2B R2A R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R3 R2B R2A R1 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A R1 R2B R2A R3 R2B R2A R3 R2B R2A R2B R2A R3 R2B R2A dummy}
+set resistor_row {dummy r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r1 r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r1 r3 r2b r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r2b r2a r3 r1 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a dummy}
 set unit_w 4.74
 set unit_l 20
 set diode_unit_w 4.74

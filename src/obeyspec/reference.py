@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from obeyspec import (amplifier, array, bandgap, benches, characterise, core, kit, mosfet,
-                      spread, startup)
+from obeyspec import (amplifier, array, bandgap, benches, characterise, core, drawing, kit,
+                      mosfet, resistor_row, spread, startup)
 from obeyspec.mosfet import by_density, narrow
 from obeyspec.render import render, write_text
 
@@ -322,16 +322,8 @@ def quantise(r1, r2, r3, material, counts=range(4, 17)):
 
 
 def interleave(counts):
-    """One row of segments, each resistor spread along it, with a dummy at each end."""
-    total = sum(counts.values())
-    order = []
-    placed = {name: 0 for name in counts}
-    for slot in range(total):
-        # take the resistor that is furthest behind its even share
-        name = max(counts, key=lambda key: (counts[key] * (slot + 1) / total - placed[key], key))
-        placed[name] += 1
-        order.append(name)
-    return ["dummy"] + order + ["dummy"]
+    """One row of segments in common centroid, with a dummy at each end."""
+    return resistor_row.core_row(counts)
 
 
 # ---------------------------------------------------------------- mirror
@@ -549,6 +541,7 @@ def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, c
     choose_unit_length(w)
     size_amplifier(w)
     size_compensation(w)
+    arrange_rows(w)
     check_psrr(w)
     check_operation(w)
     budget_spread(w)
@@ -668,7 +661,7 @@ def size_resistor_row(w):
         diode_degeneration_segments=mirror.copy_segments(second_copy),
         tail_degeneration_segments=mirror.copy_segments(tail_copy),
         ratio_error_pct=w.quant_error * 100)
-    w.order = interleave({"R1": n1, "R2A": n2, "R2B": n2, "R3": n3})
+    w.order = interleave({"r1": n1, "r2a": n2, "r2b": n2, "r3": n3})
     w.design.values["resistors"]["row"] = w.order
     w.design.table("Resistors", ["resistor", "segments", "ohm at typ, 27 C"], [
         ["unit segment", f"w {WIDTH * 1e6:g} um, l {w.length * 1e6:.2f} um", f"{unit_ohm:.0f}"],
@@ -871,6 +864,32 @@ def size_compensation(w):
                  f"{w.rc_segments} segments, {BIAS_UNITS} bias-cell units on vbp)",
                  ["corner", "vdd (V)", "T (C)", "dominant (Hz)", "vbp pole (kHz)", "zero (kHz)",
                   "unity (kHz)", "gain at 1 kHz (dB)", "margin (deg)"], rows)
+
+
+def arrange_rows(w):
+    """The mirror's row of the row cell, and each resistor's centroid in both rows."""
+    resistors = w.design.values["resistors"]
+    degeneration = dict(zip(resistor_row.DEGENERATION, (
+        resistors["diode_degeneration_segments"], resistors["degeneration_segments"],
+        resistors["degeneration_segments"], resistors["degeneration_segments"],
+        resistors["tail_degeneration_segments"])))
+    resistors["mirror_row"] = resistor_row.mirror_row(degeneration, w.rc_segments)
+    table = []
+    for label, row, names in (("core", resistors["row"], ("r1", "r2a", "r2b", "r3")),
+                              ("mirror", resistors["mirror_row"],
+                               resistor_row.DEGENERATION + ("rc",) * bool(w.rc_segments))):
+        try:
+            found = resistor_row.offsets(row, names)
+        except resistor_row.RowError as error:
+            raise SizingError(f"the {label} row of the resistor row cell: {error}") from error
+        for name, offset in found.items():
+            table.append([label, name, row.count(name), f"{float(offset):+.3f}"])
+            if abs(offset) > resistor_row.LIMIT:
+                w.design.miss(f"the centroid of {name} lies {float(offset):+.3f} segments from "
+                              f"the centre of its part of the {label} row, more than "
+                              f"{resistor_row.LIMIT}")
+    w.design.table("Resistor rows: each centroid from the centre of its part (segments)",
+                   ["row", "resistor", "segments", "offset"], table)
 
 
 def check_psrr(w):
@@ -1134,9 +1153,6 @@ def record(w):
 
 PORTS = (("vdd", "iopin.sym"), ("vss", "iopin.sym"), ("vref", "opin.sym"), ("vbp", "opin.sym"),
          ("vbpp", "opin.sym"))
-MOS_PINS = {"sg13_hv_pmos": ((20, 30), (-20, 0), (20, -30), (20, 0)),
-            "sg13_hv_nmos": ((20, -30), (-20, 0), (20, 30), (20, 0))}
-PITCH = (160, 140)
 
 
 def micron(value):
@@ -1238,32 +1254,113 @@ def netlist_devices(design):
     return items
 
 
+def row_cell(design):
+    """The resistor chains of the cell, by their name in the row, and the row cell's name."""
+    material = design.values["resistors"]["material"]
+    try:
+        found = resistor_row.chains(netlist_devices(design), material)
+    except resistor_row.RowError as error:
+        raise SizingError(f"{design.name}: {error}") from error
+    return found, f"{design.name}_res"
+
+
+def top_devices(design):
+    """The instances of the top schematic: every device but the resistors, and the row cell
+    with each end of each resistor on the net that its chain joins."""
+    found, res_cell = row_cell(design)
+    material = design.values["resistors"]["material"]
+    devices = [device for device in netlist_devices(design)
+               if not device[1].endswith(f"/{material}.sym")]
+    nets = tuple(found[resistor][end] for resistor in found for end in "ab") + ("vss",)
+    devices.append(("XRES", f"{res_cell}/{res_cell}.sym", nets, []))
+    return devices
+
+
+def facts(design):
+    """The key sizes and currents of the design file, a line each, for the top schematic."""
+    values = design.values
+    sizes, resistors, compensation = values["devices"], values["resistors"], values["compensation"]
+    budget, array_values, targets = values["budget"], values["array"], values["targets"]
+
+    def size(key):
+        width, length = sizes[key]
+        return f"{width * 1e6:.4g}/{length * 1e6:.4g}"
+
+    return [
+        f"I_P {values['core']['i_p_a'] * 1e9:.0f} nA and branch current "
+        f"{budget['i_branch_a'] * 1e6:.3g} uA at typ, 27 C",
+        f"tail copy {budget['tail_copy']:g} and second stage copy {budget['second_copy']:g} "
+        "of the branch current",
+        f"array 1:{array_values['ratio']} with M = {array_values['m']}, Q3 of "
+        f"{array_values['q3_devices']} npn13G2 devices",
+        f"R1 {resistors['r1_segments']}, R2a and R2b {resistors['r2a_segments']}, R3 "
+        f"{resistors['r3_segments']} segments of w {resistors['width_um']:g} um, l "
+        f"{resistors['segment_um']:.4g} um ({resistors['segment_ohm']:.0f} ohm)",
+        f"mirror unit {size('unit')} over {resistors['degeneration_segments']} segments, diode "
+        f"{size('diode_unit')} over {resistors['diode_degeneration_segments']}, tail "
+        f"{size('tail_unit')} over {resistors['tail_degeneration_segments']}",
+        f"cascodes {size('cascode')}, the diode's {size('diode_cascode')}",
+        f"tail filter {size('tail_filter')} with a MIM of "
+        f"{compensation['tail_filter_cap_side_um']:.4g} um square",
+        f"pair {size('pair')}, load {size('load')}, second stage {size('second')}",
+        f"Cc {compensation['cc_f'] * 1e12:.3g} pF ({compensation['cc_side_um']:.4g} um square), "
+        f"Rc {compensation['rc_segments']} segments",
+        f"Q3 cascode {size('q3_cascode')}, PTAT diode and sense copy {size('ptat_diode')}",
+        f"sense diode {size('sense_diode')}, sense mirror {size('sense_mirror')}, pull-up "
+        f"{size('pull_up')}",
+        f"starter {size('starter')}, kick {size('kick')}",
+        f"vref {values['core']['vref_v']:.4f} V at typ, 27 C (predicted)",
+        f"supply {budget['fast_row_a'] * 1e6:.2f} uA at fast, {targets['supply_vdd_v']:g} V, "
+        f"{targets['supply_temp_c']:g} C (predicted)",
+        "sizes W/L in um",
+    ]
+
+
 def schematic(design, command):
-    placed = []
-    per_row = 16
-    for index, (name, symbol, nets, params) in enumerate(netlist_devices(design)):
-        x = (index % per_row) * PITCH[0]
-        y = (index // per_row) * PITCH[1]
-        model = dict(params).get("model", "")
-        if model in MOS_PINS:
-            offsets = MOS_PINS[model]
-        elif symbol.endswith("npn13G2.sym"):
-            offsets = ((20, -30), (-20, 0), (20, 30), (20, 0))
-        elif symbol.endswith("hbt_array.sym"):
-            offsets = ((-80, -20), (-80, 20), (0, 60))
-        else:
-            offsets = ((0, -30), (0, 30))
-        pins = [(dx, dy, net) for (dx, dy), net in zip(offsets, nets)]
-        placed.append(dict(index=index, name=name, symbol=symbol, x=x, y=y, pins=pins,
-                           params=params))
+    values = design.values
+    found, res_cell = row_cell(design)
+    pins = resistor_row.pin_offsets(found)
+    sides = {"_a": drawing.UP, "_b": drawing.DOWN}
+    extra_pins = {res_cell: tuple((port, *pins[port], sides.get(port[-2:], drawing.RIGHT))
+                                  for port in resistor_row.ports(found))}
+    title = (f"{design.name}: current-mode sub-bandgap reference, 1:{values['array']['ratio']} "
+             f"array with M = {values['array']['m']}, vref {values['core']['vref_v']:.3f} V")
+    try:
+        return drawing.schematic(design.name, top_devices(design), extra_pins, PORTS, title,
+                                 facts(design), command)
+    except drawing.DrawingError as error:
+        raise SizingError(f"{design.name}: {error}") from error
+
+
+def array_aspect(side):
+    """Width over height of the array's layout, and the two as text."""
+    across = array.sites_across(side)
+    width, height = across * SITE[0] * 1e6, across * SITE[1] * 1e6
+    return width / height, f"{across} x {SITE[0] * 1e6:g} um by {across} x {SITE[1] * 1e6:g} um"
+
+
+def row_cell_views(design, root, command):
+    """The row cell's schematic, symbol and layout parameters, by path."""
     values = design.values
     resistors = values["resistors"]
-    return render("ref.sch.j2", command=command, name=design.name, ports=PORTS,
-                  devices=placed, ratio=values["array"]["ratio"], m=values["array"]["m"],
-                  vref=f"{values['core']['vref_v']:.3f}",
-                  r1=resistors["r1_segments"], r2=resistors["r2a_segments"],
-                  r3=resistors["r3_segments"],
-                  segment=f"w {resistors['width_um']:g} um, l {resistors['segment_um']:.2f} um")
+    found, res_cell = row_cell(design)
+    aspect, array_text = array_aspect(values["array"]["side"])
+    segment_text = f"w {resistors['width_um']:g} um, l {resistors['segment_um']:.4g} um"
+    rows = [resistors["row"], resistors["mirror_row"]]
+    try:
+        resistor_row.check_counts(rows, found, values["compensation"]["rc_segments"])
+    except resistor_row.RowError as error:
+        raise SizingError(f"{design.name}: {error}") from error
+    root = Path(root)
+    return {
+        root / "xschem" / res_cell / f"{res_cell}.sch": resistor_row.schematic(
+            res_cell, found, command, segment_text),
+        root / "xschem" / res_cell / f"{res_cell}.sym": resistor_row.symbol(
+            res_cell, found, command),
+        root / "layout" / res_cell / "params.tcl": resistor_row.layout_params(
+            res_cell, command, resistors["material"], resistors["width_um"],
+            resistors["segment_um"], aspect, array_text, rows, found),
+    }
 
 
 def layout_params(design):
@@ -1357,6 +1454,7 @@ def write(design, root, command):
         root / "layout" / cell / "params.tcl": render("ref_params.tcl.j2", command=command,
                                                       name=cell, params=layout_params(design)),
     }
+    texts.update(row_cell_views(design, root, command))
     written = [write_text(path, text) for path, text in texts.items()]
     written += benches.write(design, root, command)
     written += [write_text(path, text) for path, text in shared.items()]

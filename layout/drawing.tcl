@@ -1,0 +1,37 @@
+# drawing procedures of the layout scripts
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a closed ptap ring with Metal1 over it and a row of contacts along its middle
+proc substrate_ring {left bottom right top width} {
+    set mid_left [expr {$left + $width / 2.0}]
+    set mid_right [expr {$right - $width / 2.0}]
+    set mid_bottom [expr {$bottom + $width / 2.0}]
+    set mid_top [expr {$top - $width / 2.0}]
+    foreach {x1 y1 x2 y2} [list \
+            $left $bottom $right [expr {$bottom + $width}] \
+            $left [expr {$top - $width}] $right $top \
+            $left $bottom [expr {$left + $width}] $top \
+            [expr {$right - $width}] $bottom $right $top] {
+        rect psd $x1 $y1 $x2 $y2
+        rect m1 $x1 $y1 $x2 $y2
+    }
+    foreach {x1 y1 x2 y2} [list \
+            [expr {$left + 0.15}] [expr {$mid_bottom - 0.25}] \
+            [expr {$right - 0.15}] [expr {$mid_bottom + 0.25}] \
+            [expr {$left + 0.15}] [expr {$mid_top - 0.25}] \
+            [expr {$right - 0.15}] [expr {$mid_top + 0.25}] \
+            [expr {$mid_left - 0.25}] [expr {$bottom + 0.15}] \
+            [expr {$mid_left + 0.25}] [expr {$top - 0.15}] \
+            [expr {$mid_right - 0.25}] [expr {$bottom + 0.15}] \
+            [expr {$mid_right + 0.25}] [expr {$top - 0.15}]] {
+        rect psc $x1 $y1 $x2 $y2
+    }
+}

@@ -1,0 +1,222 @@
+# The top schematic against the flat one it replaced, netlisted by xschem
+
+import os
+import shutil
+import subprocess
+import tomllib
+
+import jinja2
+import pytest
+
+from obeyspec import array, drawing, flatten, kit, ngspice, reference
+
+CELLS = ("ref_pmu", "ref_sensor")
+COMMAND = "obeyspec size ref, rendered by the test"
+LIMIT = 60
+NOT_INSTANCES = {"lab_pin.sym", "lab_wire.sym", "iopin.sym", "ipin.sym", "opin.sym"}
+
+# the flat drawing as size ref wrote it before the row cell, kept in tests/cases
+FLAT_PINS = {"sg13_hv_pmos": ((20, 30), (-20, 0), (20, -30), (20, 0)),
+             "sg13_hv_nmos": ((20, -30), (-20, 0), (20, 30), (20, 0))}
+FLAT_PITCH = (160, 140)
+
+
+def flat_schematic(repo_root, design):
+    """The flat schematic of the design: every device on a grid of 16 a row, each of its
+    pins labelled with its net."""
+    placed = []
+    for index, (name, symbol, nets, params) in enumerate(reference.netlist_devices(design)):
+        x, y = (index % 16) * FLAT_PITCH[0], (index // 16) * FLAT_PITCH[1]
+        model = dict(params).get("model", "")
+        if model in FLAT_PINS:
+            offsets = FLAT_PINS[model]
+        elif symbol.endswith("npn13G2.sym"):
+            offsets = ((20, -30), (-20, 0), (20, 30), (20, 0))
+        elif symbol.endswith("hbt_array.sym"):
+            offsets = ((-80, -20), (-80, 20), (0, 60))
+        else:
+            offsets = ((0, -30), (0, 30))
+        pins = [(dx, dy, net) for (dx, dy), net in zip(offsets, nets)]
+        placed.append(dict(index=index, name=name, symbol=symbol, x=x, y=y, pins=pins,
+                           params=params))
+    values = design.values
+    resistors = values["resistors"]
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(repo_root / "tests" / "cases"),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
+        lstrip_blocks=True)
+    return environment.get_template("ref_flat.sch.j2").render(
+        command=COMMAND, name=design.name, ports=reference.PORTS, devices=placed,
+        ratio=values["array"]["ratio"], m=values["array"]["m"],
+        vref=f"{values['core']['vref_v']:.3f}", r1=resistors["r1_segments"],
+        r2=resistors["r2a_segments"], r3=resistors["r3_segments"],
+        segment=f"w {resistors['width_um']:g} um, l {resistors['segment_um']:.2f} um")
+
+
+def load_design(repo_root, cell):
+    path = repo_root / "design" / f"{cell}.toml"
+    assert path.is_file(), f"{path} is missing; run obeyspec size ref first"
+    values = tomllib.loads(path.read_text())
+    values.pop("misses")
+    return reference.Design(cell, COMMAND, values)
+
+
+def write(views):
+    for path, text in views.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+def netlist(repo_root, root, cell):
+    """The cell's netlist from xschem as make netlists writes it, with root/xschem first on
+    the library path."""
+    assert shutil.which("xschem"), "xschem is not on the PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    out = root / "netlist"
+    out.mkdir(parents=True, exist_ok=True)
+    (root / "home" / ".xschem").mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, XSCHEM_USER_LIBRARY_PATH=str(root / "xschem"),
+                       HOME=str(root / "home"))
+    run = subprocess.run(
+        ["xschem", "--rcfile", str(repo_root / "xschem" / "xschemrc"), "-n", "-s", "-q", "-x",
+         "--tcl", "set top_is_subckt 1", "-o", str(out), "-N", f"{cell}.spice",
+         str(root / "xschem" / cell / f"{cell}.sch")],
+        capture_output=True, text=True, timeout=300, env=environment)
+    path = out / f"{cell}.spice"
+    assert run.returncode == 0 and path.is_file(), f"xschem failed\n{run.stdout}\n{run.stderr}"
+    text = path.read_text()
+    assert "IS MISSING" not in text, f"xschem found no symbol for an instance of {cell}"
+    return text
+
+
+def instances(text):
+    """The instances of a schematic, pins and labels not counted."""
+    names = []
+    for line in text.splitlines():
+        if line.startswith("C {"):
+            symbol = line[3:line.index("}")]
+            if symbol.rsplit("/", 1)[-1] not in NOT_INSTANCES:
+                names.append(symbol)
+    return names
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def netlists(request, repo_root, tmp_path_factory):
+    """The flat and the new netlist of one cell, both from its design file."""
+    cell = request.param
+    design = load_design(repo_root, cell)
+    side = design.values["array"]["side"]
+    flat_root, new_root = (tmp_path_factory.mktemp(f"{cell}_{name}") for name in ("flat", "new"))
+    write({flat_root / "xschem" / cell / f"{cell}.sch": flat_schematic(repo_root, design)})
+    write(array.views(side, root=flat_root))
+    write({new_root / "xschem" / cell / f"{cell}.sch": reference.schematic(design, COMMAND)})
+    write(reference.row_cell_views(design, new_root, COMMAND))
+    write(array.views(side, root=new_root))
+    return cell, netlist(repo_root, flat_root, cell), netlist(repo_root, new_root, cell), \
+        (new_root / "xschem" / cell / f"{cell}.sch").read_text()
+
+
+# ---------------------------------------------------------------- the device list
+
+def test_the_flattened_devices_equal_those_of_the_flat_schematic(netlists, report):
+    cell, flat, new = netlists[:3]
+    before, after = (flatten.netlist_signature(text, cell) for text in (flat, new))
+    report(f"{cell}: {sum(before.values())} entries before and {sum(after.values())} after, "
+           f"resistor chains counted once")
+    assert before - after == {} and after - before == {}, (
+        f"only before: {list((before - after).items())[:3]}\n"
+        f"only after: {list((after - before).items())[:3]}")
+
+
+def test_every_device_keeps_its_name(netlists, report):
+    cell, flat, new = netlists[:3]
+    before, after = ([device.path.rsplit("/", 1)[-1] for device in flatten.flatten(text, cell)]
+                     for text in (flat, new))
+    report(f"{cell}: {len(before)} devices")
+    assert sorted(before) == sorted(after)
+
+
+def test_the_cell_keeps_its_ports_in_order(netlists):
+    cell, flat, new = netlists[:3]
+    assert flatten.parse(flat)[cell].ports == flatten.parse(new)[cell].ports == \
+        ("vdd", "vss", "vref", "vbp", "vbpp")
+
+
+def test_the_resistor_chains_now_lie_in_the_row_cell(netlists):
+    cell, _, new = netlists[:3]
+    top = flatten.parse(new)[cell]
+    assert not [name for name, _, model, _ in top.instances if model == "rppd"]
+    assert [model for name, _, model, _ in top.instances if name == "XRES"] == [f"{cell}_res"]
+
+
+def op_figures(repo_root, text, cell, name):
+    """The op bench's figures on a netlist at typ, 27 C, 3.3 V."""
+    body = (repo_root / "benches" / cell / "op.sp").read_text().split("\n", 1)[1]
+    lines = [f"* {name}"] + kit.corner_lines(kit.root(), "typ")
+    lines += [".temp 27", ".param vdd=3.3", text, body]
+    folder = repo_root / "build" / "tests" / "top_schematic"
+    return ngspice.run("\n".join(lines), folder, name=f"{name}.cir", expect=["vref", "idd_ua"],
+                       osdi=kit.osdi_files(kit.root()))
+
+
+def test_the_op_bench_reads_the_same_on_both_netlists(netlists, repo_root, report):
+    cell, flat, new = netlists[:3]
+    before = op_figures(repo_root, flat, cell, f"{cell}_flat")
+    after = op_figures(repo_root, new, cell, f"{cell}_redrawn")
+    report(f"{cell} at typ, 27 C, 3.3 V: vref {before['vref']:.7f} and {after['vref']:.7f} V, "
+           f"supply {before['idd_ua']:.5f} and {after['idd_ua']:.5f} uA")
+    assert after["vref"] == pytest.approx(before["vref"], rel=1e-6)
+    assert after["idd_ua"] == pytest.approx(before["idd_ua"], rel=1e-6)
+
+
+# ---------------------------------------------------------------- the size of the drawing
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_committed_top_schematic_has_at_most_60_instances(repo_root, cell, report):
+    path = repo_root / "xschem" / cell / f"{cell}.sch"
+    assert path.is_file(), f"{path} is missing; run obeyspec size ref first"
+    count = len(instances(path.read_text()))
+    report(f"{cell}: {count} instances at the top level")
+    assert 0 < count <= LIMIT
+
+
+def test_the_rendered_top_schematic_has_at_most_60_instances(netlists):
+    assert 0 < len(instances(netlists[3])) <= LIMIT
+
+
+def test_the_count_leaves_out_pins_and_labels():
+    text = "\n".join(["C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1}", "C {lab_pin.sym} 0 0 0 0 {}",
+                      "C {devices/iopin.sym} 0 0 0 0 {}", "C {opin.sym} 0 0 0 0 {}",
+                      "C {hbt_array/hbt_array.sym} 0 0 0 0 {name=XARR}", "N 0 0 1 0 {}"])
+    assert instances(text) == ["sg13g2_pr/rppd.sym", "hbt_array/hbt_array.sym"]
+
+
+# ---------------------------------------------------------------- the drawing's own checks
+
+def mos(name, drain, gate, source):
+    return (name, "sg13g2_pr/sg13_hv_pmos.sym", (drain, gate, source, "vdd"),
+            [("model", "sg13_hv_pmos")])
+
+
+def test_a_wire_between_two_nets_is_refused():
+    pins = {"MPA": drawing.pins_of(mos("MPA", "ca", "vbp", "sa"), {}),
+            "MCA": drawing.pins_of(mos("MCA", "va", "vbc", "cb"), {})}
+    with pytest.raises(drawing.DrawingError, match=r"joins the nets \['ca', 'cb'\]"):
+        drawing.connect(pins, [[("MPA", "d"), ("MCA", "s")]])
+
+
+def test_a_pin_inside_a_wire_is_refused():
+    pins = {"MPA": drawing.pins_of(mos("MPA", "ca", "vbp", "sa"), {})}
+    with pytest.raises(drawing.DrawingError, match="inside the wire"):
+        drawing.connect(pins, [[("MPA", "s"), (260, 60)]])
+
+
+def test_a_slanted_wire_is_refused():
+    pins = {"MPA": drawing.pins_of(mos("MPA", "ca", "vbp", "sa"), {})}
+    with pytest.raises(drawing.DrawingError, match="not straight"):
+        drawing.connect(pins, [[("MPA", "d"), (300, 100)]])
+
+
+def test_a_device_without_a_place_is_refused():
+    with pytest.raises(drawing.DrawingError, match="no place for MXX"):
+        drawing.pins_of(mos("MXX", "a", "b", "c"), {})

@@ -14,7 +14,7 @@ make test
 
 `make` creates the virtual environment in `.venv`, builds every netlist and GDS from source and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It regenerates the typed-out views into `build/generated`, builds the netlists and GDS, then runs pytest. Everything that make or signoff writes goes under `build/`, which is never committed.
 
-CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, and prints `signoff/pending`. It fails when either signoff command fails; `signoff sim` exits 1 on a missed row.
+CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, checks the sensor's resistor rows with `signoff run signoff/ref_sensor.toml --only drc,lvs`, and prints `signoff/pending`. It fails when any of the signoff commands fails, and `signoff sim` exits 1 on a missed row.
 
 ## Sign-off
 
@@ -33,6 +33,8 @@ The specification is locked. The files `signoff/*.limits.toml` and `specs/*.toml
 | netgen | 1.5.321 | the machine |
 | ngspice | 45 | the machine |
 | KLayout | 0.30.8 (used by signoff for DRC) | the machine |
+| klayout Python module | 0.30.12, in the Python that `PYTHON_EXE` names (used by `make gds` for the EXTBlock step and by `make pictures`) | the machine |
+| rsvg-convert and ImageMagick | 2.60.0 and 7.1.1 (used by `make pictures` alone) | the Debian packages `librsvg2-bin` and `imagemagick` |
 | ihp-sg13g2 PDK | 0.3.0 | the machine, under `PDK_ROOT` |
 | signoff | 1.6c | the machine |
 | GNU make | 4.4.1 | the machine |
@@ -48,10 +50,10 @@ Two parts of the usual flow do not serve this project, and something else stands
 
 | Command | State | What it does |
 |---|---|---|
-| `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared; `--out` writes under another root |
+| `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared. `--out` writes under another root |
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
-| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis; exits 1 when a figure misses its target, unless `--allow-miss` is given. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
-| `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)); signoff's output and exit code are the result |
+| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis. It exits 1 when a figure misses its target, unless `--allow-miss` is given. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the resistor row cell's `xschem/CELL_res/CELL_res.sch` and `.sym` and `layout/CELL_res/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
+| `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)). signoff's output and exit code are the result |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
 Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
@@ -71,6 +73,34 @@ The kit's `npn13G2` cell is placed at a pitch of 5.8 x 6.21 um instead of its 6.
 The side of a unit is a parameter of the generator and of the layout script, because `obeyspec size ref` will choose it. In a scratch copy of this repository on 2026-12-25, `obeyspec array` with sides 1, 3 and 4, followed by `make netlists gds` and `signoff run signoff/ref_pmu.toml --only drc,lvs`, passed DRC and LVS at each side.
 
 The emitters of each column run on Metal2 to the guard ring. Each collector is strapped to its base on Metal1. Q1 and Q2 are gathered on Metal3 row lines and Metal4 verticals, and the ports `va` and `vq2` are labelled on Metal4 above the guard ring. `vss` is labelled on the guard ring's Metal1.
+
+## The resistor rows
+
+Every resistor of a reference lies in one cell, `ref_pmu_res` or `ref_sensor_res`, which `size ref` writes with the reference. It holds two rows of rppd segments, one segment a row entry:
+
+- The core row holds R1, R2a, R2b and R3 in common centroid, mirrored about the row's centre, with a dummy at each end.
+- The mirror row holds a dummy, the five degeneration resistors of the mirror (the diode's, branches A, B and C, and the tail's) interleaved in common centroid, a dummy, Rc and a dummy. Rc need not match the others, so it only shares the row.
+
+Resistors that must match share a row. `size ref` prints the offset of each resistor's centroid from the centre of its part of the row and lists any offset above one segment as a miss. `tests/test_resistor_row.py` holds the check, and a row with one resistor moved to the end of its part fails it for every resistor of both cells. A single segment moved to the end shifts a long resistor's centroid by less than one segment, which the check lets pass (listed misses in the same file).
+
+A resistor's segments join in series in the order of the row. Its ends are the ports `NAME_a` (first segment) and `NAME_b` (last segment).
+
+| Port | Connects |
+|---|---|
+| `r1_a`, `r1_b` | R1, from `vb` to `vq2` in the reference |
+| `r2a_a`, `r2a_b` and `r2b_a`, `r2b_b` | R2a from `va` and R2b from `vb`, each to `vss` |
+| `r3_a`, `r3_b` | R3, from `vref` to `vss` |
+| `rsd_a` to `rst_b` | the degeneration resistors, from `vdd` to the sources of MPD, MPA, MPB, MPC and MPT |
+| `rc_a`, `rc_b` | Rc, from `vo1` to Cc |
+| `vss` | the substrate ring, every dummy and the rppd body terminal |
+
+The schematic holds each segment as its own rppd, as the flat schematic did, and Rc as one rppd of its whole length. The dummies are drawn in the layout only, where both their ends sit on `vss`.
+
+`layout/res_row/res_row.tcl` draws either cell from its `layout/CELL_res/params.tcl`. Every segment comes from Magic's own SG13G2 rppd generator with `bar 0`, at a pitch of 1.48 um (the generator's poly space). The two rows are joined into one serpentine path and folded into lines of equal length, and the script takes the number of lines whose width over height comes nearest that of `hbt_array` (0.934). Each joint is a Metal2 strap on a track beside the line, one track a resistor on each side, and a joint into the next line runs out to the end of the line and up a Metal3 vertical there. Both ends of every dummy go to a `vss` track in each channel, and a ptap ring on `vss` surrounds the cell. The ports leave at the left or right ring and are labelled on Metal2 over it (`vss` on the ring's Metal1). Magic writes rppd without EXTBlock (111/0), so `layout/res_row/extblock.py` adds it over every rppd body after streaming and fills the gaps under 0.31 um between neighbouring segments, which the kit's deck would otherwise report. `tests/test_res_row_layout.py` runs both steps on bad inputs and on small cells.
+
+`signoff run signoff/ref_pmu.toml --only drc,lvs` passed on 2026-12-26 for `ref_pmu_res`, in 8 s. The cell is 134.6 x 136.5 um in 7 lines (18,370 um2, aspect 0.986). `ref_sensor_res`, whose segments are 87.06 um long, folds into 2 lines (161.5 x 196.0 um, 31,658 um2). CI checks it with `signoff run signoff/ref_sensor.toml --only drc,lvs`, which passed on 2026-12-26, since the rest of the sensor is judged on its schematic.
+
+![ref_pmu_res layout](doc/pictures/ref_pmu_res_layout.png)
 
 ## First sign-off
 
@@ -107,7 +137,7 @@ The run ended in `SIGNOFF OPEN`, because every row that failed belongs to a part
 | 400 nA | 2.35 % | 4.10 % |
 | 4 uA | 2.52 % | 4.17 % |
 
-The 40 nA line is the `dvbe` bench's 1 uA into 25 devices; on the schematic it gives the same figures as the `dvbe` row after extraction at typ (2.350 % and 4.780 %). At 125 C the error climbs fast below 40 nA a device, so the limit of 5 % holds only while the current density stays near that of the bench or above it. When `obeyspec size ref` chooses M and the branch current, it must keep the Q1 device current at about 40 nA or more, or fit the dVbe ideality at the real density (`obeyspec characterise --devices`).
+The 40 nA line is the `dvbe` bench's 1 uA into 25 devices. On the schematic it gives the same figures as the `dvbe` row after extraction at typ (2.350 % and 4.780 %). At 125 C the error climbs fast below 40 nA a device, so the limit of 5 % holds only while the current density stays near that of the bench or above it. When `obeyspec size ref` chooses M and the branch current, it must keep the Q1 device current at about 40 nA or more, or fit the dVbe ideality at the real density (`obeyspec characterise --devices`).
 
 ## The sized reference
 
@@ -125,7 +155,7 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 1. The side of a unit (M = side squared) is the least whose array spread at the hottest temperature meets its target (`choose_side`).
 2. The budget (`budget`) solves I_P, the Q1 current at typ and 27 C, so that the supply current predicted at the fast corner, at the row's own vdd and temperature, equals the target. The supply is counted branch by branch: branches A, B and C, the mirror's diode (the second stage's load), the tail, the Q3 copy, the sense copy of it and the start-up pull-up. R2/R1 for the least box TC moves a little with the current, so the two are solved together. A row that cannot hold the circuit at the lowest density that the device is characterised for (4 nA a device) is refused, naming `rows.supply_current_ua.max`.
 3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/CELL/characterise/`), and the array spread at the hottest temperature decides. It prints both options and the choice.
-4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
+4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. The segments are placed in a row in common centroid, mirrored about the row's centre, and the mirror's degeneration resistors in a second row (`arrange_rows`, see [The resistor rows](#the-resistor-rows)). A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
 5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
 6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
 7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy and the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C. The starter (`startup.starter`) is sized after the devices are probed, so that fully on (3.0 V on its gate, 0.6 V across it) it carries 1.2 times the branch current where it is weakest against it, over every corner and temperature. A starter that would be shorter than 2 um is widened instead, since its current scales with 1/L only while it is long.
@@ -135,6 +165,12 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 Every device whose size depends on its current is sized from that current at typ and 27 C. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM, the three Q3 devices, the segment width and the degeneration drop.
 
 Sizing one specification changes no file of another. The array is one cell that both references share, and both choose side 5, so its views are the same for both. Where a design would need another side while a second design uses the array on disk, `size ref` refuses before it writes anything and names that design.
+
+### The schematic
+
+`size ref` draws `xschem/CELL/CELL.sch` as a circuit with 28 instances: the mirror row and its cascodes on top, the core with the `hbt_array` symbol below them, the amplifier and the tail filter to the right, then the PTAT copy and the start-up, and the resistor row cell as one symbol. A text block gives the key sizes and currents from the design file. `tests/test_top_schematic.py` renders the flat schematic of before from the same design, netlists both with xschem, flattens them and holds the device lists equal (each device's type, size and nets, with every series chain of resistor segments taken as one), for both cells.
+
+![ref_pmu schematic](doc/pictures/ref_pmu_schematic.png)
 
 ### pmu and sensor side by side
 
@@ -195,7 +231,7 @@ The tool lists the figures that miss their targets at the end of its output and 
 | `op` | operating point | `vref` (V), `idd_ua` (supply current) |
 | `tc` | `.dc temp` from 27 C up to 125 C and down to -40 C in 1 C steps | `tc_ppm`, (max - min) / (vref at 27 C x 165 C) x 1e6 |
 | `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at 1 kHz |
-| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends and lets go over 1 us; the run lasts three times the start-up row's limit after the ramp | `settle_us` |
+| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends and lets go over 1 us, and the run lasts three times the start-up row's limit after the ramp | `settle_us` |
 | `line` | `.dc` of `vdd` from the row's supply up to 3.6 V and down to 3.0 V | `line_mv_per_v`, the slope of vref between 3.0 and 3.6 V |
 | `noise` | `.noise` from 0.1 to 10 Hz | `vn_uvrms` |
 | `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at 1 kHz, `unity_hz`, `phase_margin_deg` |
@@ -307,6 +343,14 @@ Vbe at every temperature is lowest at the fast corner and highest at the slow on
 
 Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name, expect)`. It writes the deck into its own folder, runs `ngspice -b` there and returns every printed `name = number` line as a float. It refuses a deck that does not `set num_threads=1`. A non-zero exit, an error line in the log (ngspice can exit 0 after an error in `.control`), a garbled or repeated value, or a missing expected name raises `NgspiceError`, whose message names the deck, the first error line and the log.
 
+## Pictures
+
+The pictures under `doc/pictures/` show every schematic under `xschem/` and the layout of every cell that `make gds` builds. `make pictures` wrote them on 2026-12-26, and you run it again after you change a schematic or a layout. xschem prints each schematic as SVG, `rsvg-convert` turns it into PNG, and `layout/picture.py` draws each GDS in KLayout with the kit's layer colours and a white frame at the cell's bounds. A picture larger than 300 kB is quantised to 256 colours, and the target fails if one is still larger. `tests/test_pictures.py` checks that every cell has its pictures and that each is a sound PNG within the limit.
+
+![hbt_array layout](doc/pictures/hbt_array_layout.png)
+
+The other pictures are `hbt_array_schematic.png`, `ref_pmu_res_schematic.png`, `ref_sensor_schematic.png`, `ref_sensor_res_schematic.png` and `ref_sensor_res_layout.png`.
+
 ## Repository
 
 | Folder | Contents |
@@ -320,7 +364,7 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 | `checks/` | the layout check and the rule scripts of the project's own (not written yet) |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs the project writes itself), `fixtures/` (files taken from elsewhere, with their source named) and `faults/` (planted patches) |
-| `doc/` | documents, among them the design review |
+| `doc/` | documents, among them the design review, and `pictures/` |
 
 ## Further reading
 
