@@ -35,7 +35,7 @@ Findings
      - high
      - At -40 C, below 1.27 uA of 2.39 uA both diodes are off and va - vb is under 62 uV. An offset of -0.4 mV then parks vref at about 0.12 to 0.3 V.
      - Sense the Q3 copy of the diode current (picoamps when stuck, about 120 nA when running).
-     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 17.9 to 19.0 us for pmu and 42.0 to 42.6 us for the sensor, 2026-12-26). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV for pmu, 0.90 mV for the sensor) of each sign in series with MP2's gate, and all four settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` listed that as a miss until the starter was sized from the branch current. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs. The sweep shows that latch to be no DC state (``test_a_strong_starter_without_the_kick_makes_no_false_state``), and the README describes the relaxation cycle that it was. The benches still walk their operating point from 27 C, now for convergence alone. A kick that lifts the second stage's gate while the start-up node is high now shortens the start-up, and the starter carries 1.2 times the branch current where it is weakest (see the README). The ``startup_sweep`` bench breaks the loop at ``vbc`` and counts every equilibrium. ``test_the_sweep_finds_one_equilibrium_as_drawn`` and ``test_without_the_start_up_the_sweep_finds_the_zero_current_state`` in ``tests/test_startup_checks.py`` run it on both cells as drawn (one equilibrium) and on copies without the starter and the kick (the zero-current state as well), and the stretch rows ``crossings`` and ``crossings_mc`` hold it over the corners and over 40 samples.
+     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 17.8 to 18.7 us for pmu and 41.8 to 43.0 us for the sensor, 2026-12-26). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV for pmu, 0.90 mV for the sensor) of each sign in series with MP2's gate, and all four settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` listed that as a miss until the starter was sized from the branch current. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs. The sweep shows that latch to be no DC state (``test_a_strong_starter_without_the_kick_makes_no_false_state``), and the README describes the relaxation cycle that it was. The benches still walk their operating point from 27 C, now for convergence alone. A kick that lifts the second stage's gate while the start-up node is high now shortens the start-up, and the starter carries 1.2 times the branch current where it is weakest (see the README). The ``startup_sweep`` bench breaks the loop at ``vbc`` and counts every equilibrium. ``test_the_sweep_finds_one_equilibrium_as_drawn`` and ``test_without_the_start_up_the_sweep_finds_the_zero_current_state`` in ``tests/test_startup_checks.py`` run it on both cells as drawn (one equilibrium) and on copies without the starter and the kick (the zero-current state as well), and the stretch rows ``crossings`` and ``crossings_mc`` hold it over the corners and over 40 samples.
    * - 4
      - A DC bench can print figures from a stuck state.
      - high
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 1 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
+     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - ``release:command:size_ref:vbp_pole``
    * - 2

@@ -9,11 +9,14 @@ Xdut vdd 0 vref vbp vbpp ref_sensor
 .param start_vbp={vdd - 1.5285} start_vbt={vdd - 1.5285} start_vbc={vdd - 2.2594} start_vbpp={vdd - 1.8880} start_vo1=0.7929 start_d1=0.7879 start_tail=1.2170 start_va=0.5612 start_vb=0.5612 start_vq2=0.5062 start_vref=0.6016
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
-* Put 1 fS across every junction, not the default 1 pS, because at slow, -40 C, 3.0 V the
+* Put 100 fS across every junction, not the default 1 pS, because at slow, -40 C, 3.0 V the
 * tail filter's PMOS barely conducts and the default's picoamperes set its gate. The loop
 * bench of ref_sensor read 44.1 dB and 45.8 degrees there on one convergence path and 40.0 dB
-* and 65.2 degrees on another, and 40.0 dB and 65.2 degrees on both with 1 fS.
-.option gmin=1e-15
+* and 65.2 degrees on another, and 40.0 dB and 65.2 degrees on both with 100 fS. With 1 pS
+* the line bench of ref_pmu at typ, 125 C also fell back to ngspice's transient operating
+* point once the resistors moved into their row cell and ran for more than 9 minutes. With
+* 1 fS the psrr bench of ref_pmu at slow, 125 C, 3.0 V did not converge within 100 s.
+.option gmin=1e-13
 
 .control
 set num_threads=1

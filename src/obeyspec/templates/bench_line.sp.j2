@@ -6,6 +6,8 @@ Vdd vdd 0 DC {vdd}
 
 {{ m.start(nodes) }}
 
+{{ m.fine_gmin() }}
+
 .control
 set num_threads=1
 {{ m.walk() }}

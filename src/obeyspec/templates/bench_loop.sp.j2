@@ -15,7 +15,7 @@ Vac loop_ac 0 DC 0 AC 1
 {% endif %}
 {{ m.start(nodes) }}
 
-{{ m.small_signal() }}
+{{ m.fine_gmin() }}
 
 .control
 set num_threads=1

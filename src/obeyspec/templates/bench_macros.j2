@@ -7,12 +7,15 @@
 .nodeset {% for name, node, value in nodes %}v({{ node }})={{ "{" }}{{ name }}{{ "}" }}{{ " " if not loop.last }}{% endfor %}
 {%- endmacro %}
 
-{% macro small_signal() -%}
-* Put 1 fS across every junction, not the default 1 pS, because at slow, -40 C, 3.0 V the
+{% macro fine_gmin() -%}
+* Put 100 fS across every junction, not the default 1 pS, because at slow, -40 C, 3.0 V the
 * tail filter's PMOS barely conducts and the default's picoamperes set its gate. The loop
 * bench of ref_sensor read 44.1 dB and 45.8 degrees there on one convergence path and 40.0 dB
-* and 65.2 degrees on another, and 40.0 dB and 65.2 degrees on both with 1 fS.
-.option gmin=1e-15
+* and 65.2 degrees on another, and 40.0 dB and 65.2 degrees on both with 100 fS. With 1 pS
+* the line bench of ref_pmu at typ, 125 C also fell back to ngspice's transient operating
+* point once the resistors moved into their row cell and ran for more than 9 minutes. With
+* 1 fS the psrr bench of ref_pmu at slow, 125 C, 3.0 V did not converge within 100 s.
+.option gmin=1e-13
 {%- endmacro %}
 
 {% macro walk() -%}

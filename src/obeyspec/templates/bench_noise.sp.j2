@@ -6,7 +6,7 @@ Vdd vdd 0 DC {vdd} AC 1
 
 {{ m.start(nodes) }}
 
-{{ m.small_signal() }}
+{{ m.fine_gmin() }}
 
 .control
 set num_threads=1

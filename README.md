@@ -262,22 +262,22 @@ A transient from zero shows one path and a sampled operating point shows one sta
 
 `tests/test_sweep.py` holds the counting on lists and on ideal cells with known answers (one crossing, three, a touch at the rail, a touch that does not cross, a touch just inside and just past its limit, both directions of the sweep, a repeated first step, and a run that ngspice cannot finish, which gives no figure). `tests/test_startup_checks.py` runs the bench on both cells: as drawn it finds one equilibrium, near the design's operating point, and on a copy without the starter and the kick it finds the zero-current state as well. A bistable return changes sign an odd number of times, so that copy shows three equilibria: the zero-current state, the operating point, and the unstable state between them.
 
-The sweeps of 2026-12-26 (the runs of [Figures on the schematic](#figures-on-the-schematic)) found one equilibrium for both cells at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C, and in each of 40 samples at typ, 3.0 V, 125 C, where the starter stands least above the branch current (1.21 times it at slow, 125 C, for both cells). The equilibrium lies at `drive_v` (vdd - vbc) of 2.214 to 2.577 V over the corners for pmu and 2.193 to 2.560 V for the sensor, and over the samples at 2.271 to 2.300 V (sigma 7.6 mV) and 2.246 to 2.277 V (sigma 7.4 mV). On a copy without the starter and the kick at typ, 27 C, 3.0 V the test finds equilibria at vdd - vbc of 0.948, 1.366 and 2.418 V for pmu and 1.007, 1.445 and 2.399 V for the sensor. The first is the zero-current state, where the diode chain carries only leakage, so it lies inside the range and not at a rail.
+The sweeps of 2026-12-26 (the runs of [Figures on the schematic](#figures-on-the-schematic)) found one equilibrium for both cells at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C, and in each of 40 samples at typ, 3.0 V, 125 C, where the starter stands least above the branch current (1.21 times it at slow, 125 C, for both cells). The equilibrium lies at `drive_v` (vdd - vbc) of 2.214 to 2.577 V over the corners for pmu and 2.193 to 2.560 V for the sensor, and over the samples at 2.279 to 2.309 V (sigma 7.5 mV) and 2.255 to 2.286 V (sigma 7.9 mV). On a copy without the starter and the kick at typ, 27 C, 3.0 V the test finds equilibria at vdd - vbc of 0.948, 1.366 and 2.418 V for pmu and 1.007, 1.445 and 2.399 V for the sensor. The first is the zero-current state, where the diode chain carries only leakage, so it lies inside the range and not at a rail.
 
 A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of its start-up transients. The sweep shows that this was no DC state. With a 1/10 um starter and no kick, both cells have one equilibrium at slow, -40 C, 3.0 V (`test_a_strong_starter_without_the_kick_makes_no_false_state`). The start-up transient of that copy (slow, -40 C, 3.0 V, held, 1 us ramp, run on 2026-12-26) shows what happened instead, a relaxation cycle. The starter lifts the core past its operating point (vref up to 0.72 V) while `vo1`, which the pair lifts through Cc with a small current, is still low, so MN5 does not yet hold `vbc`. The Q3 copy then turns the starter off, and with neither device holding `vbc` down the core falls back towards zero current (vref 0.02 V). The sense path, whose nodes charge at a few nanoamperes, then turns the starter on again. vref cycled with a period of about 140 us for pmu, and the sensor with a starter of 0.3/20 um and no kick ended its run at vref 0.03 V. The kick shortens the cycle's slow part, because `vo1` is up by the time the starter lets go, but it does not remove the cycle for every starter. With the kick, pmu at slow, -40 C still cycled with the 1/10 um starter (period about 80 us), did not settle within the run with a starter of twice the drawn strength (0.3/5.46 um), and settled in 24.7 us with 1.5 times the drawn strength (0.3/7.28 um). The sensor settled with twice its drawn strength (52.1 us). The starter therefore has a ceiling as well as a floor. The sweep sets the floor (the branch current) and the start-up transient the ceiling. The tool draws 1.2 times the branch current where the starter is weakest, and `test_a_starter_half_as_strong_again_still_settles` holds the margin of 1.5 times below the ceiling at slow, -40 C.
 
 ### Figures on the schematic
 
-`signoff sim signoff/ref_pmu.toml op tc psrr startup line noise loop startup_sweep --schematic` and the same command on `signoff/ref_sensor.toml` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the starter at 1.2 times the branch current and with the decks as committed. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
+`signoff sim signoff/ref_pmu.toml op tc psrr startup line noise loop startup_sweep --schematic` and the same command on `signoff/ref_sensor.toml` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the starter at 1.2 times the branch current, with the resistors in their row cell and with the decks as committed. The same commands on the flat schematic of before (every resistor segment at the top level) gave every figure at a corner within 0.01 % of these, apart from the line figures, whose decks changed gmin between the two runs (within 0.33 uV/V). The mismatch figures moved (spread 0.790 and 0.784 % before), which points to a new draw of the samples, since the row cell changes the order in which the netlist places the devices. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
 
 | Row | Limit | ref_pmu, worst | ref_sensor, worst |
 |---|---|---|---|
 | tc | 100 ppm/C or less | 35.1 ppm/C at slow, 3.3 V (9.6 at best) | 36.3 ppm/C at slow, 3.6 V (28.7 at best) |
-| spread | sigma/mean 1 % or less | 0.790 % at typ, 125 C, 3.6 V (40 samples) | 0.784 % at typ, 125 C, 3.0 V (40 samples) |
+| spread | sigma/mean 1 % or less | 0.838 % at typ, 125 C, 3.0 V (40 samples) | 0.815 % at typ, 125 C, 3.0 V (40 samples) |
 | supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.61 uA at fast, 3.6 V, 125 C | 5.44 uA at fast, 3.6 V, 125 C |
 | psrr | 45 dB or more | 80.0 dB at slow, 3.0 V, 125 C | 70.6 dB at slow, 3.0 V, 125 C |
 | startup | 100 us or less | 31.7 us at slow, held, 1 us ramp, 3.0 V, 125 C | 68.5 us at slow, held, 1 us ramp, 3.0 V, 125 C |
-| startup_mc | 100 us or less | 19.0 us (from 17.9 us), 40 samples | 42.6 us (from 42.0 us), 40 samples |
+| startup_mc | 100 us or less | 18.7 us (from 17.8 us), 40 samples | 43.0 us (from 41.8 us), 40 samples |
 | vref (stretch) | none | 0.59931 V at typ (0.59737 to 0.60246 V over the corners) | 0.60158 V at typ (0.59964 to 0.60475 V) |
 | line (stretch) | none | 0.0020 to 0.0078 mV/V | 0.0013 to 0.0441 mV/V |
 | noise (stretch) | 20 uVrms or less | 26.9 uVrms, missed | 22.7 uVrms, missed |
@@ -286,7 +286,7 @@ A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of it
 | crossings (own, stretch) | exactly 1 | 1 at all 18 conditions | 1 at all 18 conditions |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples at typ, 3.0 V, 125 C | 1 in 40 samples at typ, 3.0 V, 125 C |
 
-The small-signal benches (`psrr`, `noise` and `loop`) put 1 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 1 fS every pair reads the same, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation.
+The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
 The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. `release:command:size_ref:vbp_pole` stays open with the loop gain's figures. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
