@@ -10,12 +10,12 @@ Xdut vdd 0 vref vbp vbpp ref_pmu
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 * Put 100 fS across every junction, not the default 1 pS, because at slow, -40 C, 3.0 V the
-* tail filter's PMOS barely conducts and the default's picoamperes set its gate. The loop
-* bench of ref_sensor read 44.1 dB and 45.8 degrees there on one convergence path and 40.0 dB
-* and 65.2 degrees on another, and 40.0 dB and 65.2 degrees on both with 100 fS. With 1 pS
-* the line bench of ref_pmu at typ, 125 C also fell back to ngspice's transient operating
-* point once the resistors moved into their row cell and ran for more than 9 minutes. With
-* 1 fS the psrr bench of ref_pmu at slow, 125 C, 3.0 V did not converge within 100 s.
+* tail filter's PMOS barely conducts and the default's picoamperes set its gate. The sensor's
+* loop bench read 44.1 dB and 45.8 degrees there on one convergence path and 40.0 dB and 65.2
+* degrees on another, and 40.0 dB and 65.2 degrees on both with 100 fS. With 1 pS the pmu
+* reference's line bench at typ, 125 C also fell back to ngspice's transient operating point
+* once the resistors moved into their row cell and ran for more than 9 minutes. With 1 fS its
+* psrr bench at slow, 125 C, 3.0 V did not converge within 100 s.
 .option gmin=1e-13
 
 .control
@@ -23,7 +23,7 @@ set num_threads=1
 * Walk the operating point from 27 C to this temperature, each step starting from the last.
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to
-* converge in 2 of 40 samples of ref_sensor at typ, -40 C, 3.6 V.
+* converge in 2 of 40 samples of the sensor reference at typ, -40 C, 3.6 V.
 if $temp ne 27
   let step = ($temp - 27) / 20
   dc temp 27 $temp $&step

@@ -14,7 +14,7 @@ set num_threads=1
 * Walk the operating point from 27 C to this temperature, each step starting from the last.
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to
-* converge in 2 of 40 samples of ref_sensor at typ, -40 C, 3.6 V.
+* converge in 2 of 40 samples of the sensor reference at typ, -40 C, 3.6 V.
 if $temp ne 27
   let step = ($temp - 27) / 20
   dc temp 27 $temp $&step
