@@ -41,13 +41,13 @@ Findings
      - high
      - An ideal-amplifier core at -40 C converged at 1.21 uA with vref at 0.294 V, which the 0.3 V guard only just excluded.
      - Every bench requires vdd - v(vbpp) above 0.5 V and vref between 0.5 and 0.7 V before it prints.
-     - Every bench carries the guard. ``test_the_op_bench_prints_no_figure_without_q1`` in ``tests/test_startup_checks.py`` runs the op bench on a copy of the schematic without Q1 at 27 and -40 C and gets no figure. ``test_op_guard_prints_nothing`` and ``test_every_deck_is_silent_when_stuck`` in ``tests/test_benches.py`` hold each deck silent on ideal cells with vref at 0.3 V or no diode current.
+     - Every bench carries the guard. ``test_the_op_bench_prints_no_figure_without_q1`` in ``tests/test_startup_checks.py`` runs the op bench on a copy of the schematic without Q1 at 27 and -40 C and gets no figure. ``test_op_guard_prints_nothing`` and ``test_every_deck_is_silent_when_stuck`` in ``tests/test_benches.py`` hold each deck silent on ideal cells with vref at 0.3 V or no diode current. The guard's bounds now come from the design file: vref between 5/6 and 7/6 of the specification's vref, and vdd - v(vbpp) above half the PTAT diode's least drop at its current (0.806 V for pmu), since in the zero-current state the diode drops 0.45 to 0.55 V and the first 0.5 V did not exclude it at slow. ``test_every_guard_follows_vref`` in ``tests/test_bench_bounds.py`` holds every guard of every deck for specifications at 0.45 and 0.75 V.
    * - 5
      - Miller compensation trades phase margin against PSRR.
      - high
      - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
      - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
-     - In part. The locked ``psrr`` row passes on the schematic at every corner (80.2 to 92.3 dB), because the cascoded branches keep the supply out of vref whatever the loop gain. The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner (see case 1 below, which replaced this fix).
+     - Built in another form. The dominant pole sits at the first-stage output (case 1 below), and the locked ``psrr`` row passes on the schematic at every corner (80.0 to 91.9 dB for pmu, 70.6 to 85.6 dB for the sensor), because the diode-connected mirror and the cascodes keep most of the supply out of the branches whatever the loop gain (case 24). ``size ref`` estimates PSRR from the supply's paths into the branches, divided by the loop, at every corner, both supply ends and three temperatures, and ``test_the_estimate_agrees_with_the_psrr_bench`` in ``tests/test_supply_rejection.py`` holds it within 6 dB of the bench at slow, 3.0 V, 125 C (78.6 against 80.0 dB for pmu, 68.7 against 70.6 dB for the sensor, 2026-12-26). The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner.
    * - 6
      - The zero-TC ratio taken from a constant-current slope is wrong.
      - medium
@@ -101,9 +101,9 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Open. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand.
+     - Built. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand. The 55 dB came from the first plan's rule that PSRR is the loop gain less 8 dB, which case 24 refutes. The loop gain's targets are now derived from the error and PSRR budgets (19.4 dB at 1 kHz and 23.5 dB at DC for pmu, 20.3 and 23.1 dB for the sensor), and the loop bench meets them with 13 dB or more in hand for both cells (41.6 and 33.3 dB at worst), so the row is closed.
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
-     - ``release:command:size_ref:vbp_pole``
+     - none (``release:command:size_ref:vbp_pole`` is removed)
    * - 2
      - The start-up bench can pass a reference that is still more than 1 % off. The plan centres the 1 % band on the last value of the transient and only requires that value to lie within 2 % of the operating point. Take an operating point of 0.600 V and a slow tail that reaches 0.584 V at 100 us and 0.589 V at the end of the run. The band is then 0.583 to 0.595 V and is entered before 100 us, so the row passes, although the true band starts at 0.594 V.
      - Built. The start-up bench centres its band on the operating-point vref of the same sample at the final supply and the run's temperature, and prints no figure when the run ends outside it. ``test_settle_us_is_absent_with_a_slow_tail`` in ``tests/test_benches.py`` runs an RC cell still 1.8 % low at the end of the run and gets no figure.
@@ -138,4 +138,9 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - The reference's schematic cannot be read. It holds 445 instances on a grid joined by net labels, 418 of them rppd segments, so the mirror, the amplifier and the start-up are lost in the rendered sheet.
      - Built. Every resistor lies in the row cell (``ref_pmu_res``, ``ref_sensor_res``), and ``size ref`` draws the top schematic as a circuit with 28 instances: the mirror row on top, the core and the array below, the amplifier and the start-up beside them, and a text block with the key sizes and currents. ``tests/test_top_schematic.py`` holds the flattened device list of both cells against the flat schematic of before. ``ref_pmu_res`` passes DRC and LVS in ``signoff run signoff/ref_pmu.toml``.
      - The resistor row becomes its own cell, and the top schematic is drawn as a circuit with the array and the row as symbols.
+     - none
+   * - 24
+     - The plan's rule that PSRR at 1 kHz is the loop gain less 8 dB does not hold for this circuit, so the tool printed false misses and chased a loop-gain target with no basis. The psrr bench reads 80.0 dB for pmu and 70.6 dB for the sensor at loop gains of 41.6 and 33.3 dB at 1 kHz. ``size ref`` estimated PSRR as the lesser of the output branch (120.6 dB) and the loop gain less 8 dB (38.4 dB), listed a PSRR miss for a specification whose bench read 76.9 dB against its 50 dB row, and set the loop-gain target at the PSRR row plus 10 dB.
+     - Built. ``size ref`` models the supply's path into the branches with the loop open (the second stage's drain conductance, the cascoded branches, the second stage's gate-drain overlap and the tail's ripple through the pair's common mode), divides it by 1 + T and takes it into R3, and prints every part at every corner, both supply ends and three temperatures. The estimate lies 2.6 dB below to 2.2 dB above the bench over the 18 conditions of both cells, and ``test_the_estimate_agrees_with_the_psrr_bench`` holds the worst condition within 6 dB. The loop-gain target is derived at DC from the error that a finite gain leaves in vref and its TC, and at 1 kHz from the PSRR row with the model's 6 dB in hand. ``test_the_target_at_the_psrr_frequency_by_hand`` and ``test_the_dc_target_by_hand`` work both by hand at the governing condition, and the project's own ``loop_gain`` rows follow the targets.
+     - Model the supply's path to vref in this circuit and derive the loop gain from what it buys. Hold the estimate against the psrr bench within 6 dB.
      - none

@@ -15,6 +15,10 @@ VREF = 0.6
 WINDOW = 300e-6
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
+# the bounds of pmu's decks, with the guard's least vdd - vbpp of the ideal cells
+LIMITS = benches.Bounds(vref=VREF, headroom=0.5, vdd_min=3.0, vdd_max=3.6, temp_min=-40.0,
+                        temp_nominal=27.0, temp_max=125.0, psrr_hz=1e3, noise_band=(0.1, 10.0),
+                        band_pct=1.0, window=WINDOW)
 
 
 def cell(*lines, name="ref_pmu", ports=PORTS):
@@ -27,8 +31,7 @@ def simulate(folder, bench, subcircuit, nodeset="v(vref)=0.6", dut=DUT, paramete
     """Render one bench, wrap it as signoff does and return its printed figures and log."""
     nodes = [(f"start_{node}", node, value)
              for node, value in re.findall(r"v\(([\w.]+)\)=(\S+)", nodeset)]
-    text = benches.deck(bench, "ref_pmu", "tests/test_benches.py", dut, nodes, vref=VREF,
-                        band_pct=1.0, window=WINDOW)
+    text = benches.deck(bench, "ref_pmu", "tests/test_benches.py", dut, nodes, LIMITS)
     title, _, body = text.partition("\n")
     deck = "\n".join([title, ".temp 27", f".param vdd={VDD}", *parameters, subcircuit, body])
     values = ngspice.run(deck, folder, name=f"{bench}.cir", expect=expect)

@@ -1,14 +1,11 @@
 # The current budget of obeyspec size ref, and its choices over corners
 
-import contextlib
-import io
 import shutil
 import tomllib
-from pathlib import Path
 
 import pytest
 
-from obeyspec import array, cli, core, reference, spec, startup
+from obeyspec import array, core, reference, spec, startup
 
 PMU = "specs/pmu.toml"
 SENSOR = "specs/sensor.toml"
@@ -19,28 +16,6 @@ def load_design(repo_root, cell):
     path = repo_root / "design" / f"{cell}.toml"
     assert path.is_file(), f"{path} is missing; run obeyspec size ref first"
     return tomllib.loads(path.read_text())
-
-
-def size_ref(repo_root, folder, spec_path):
-    """One run of the command line from the repository root; (status, stdout, stderr)."""
-    stdout, stderr = io.StringIO(), io.StringIO()
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(repo_root)
-        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-            status = cli.main(["size", "ref", "--spec", str(spec_path), "--ratio", "8",
-                               "--out", str(folder), "--allow-miss"])
-    return status, stdout.getvalue(), stderr.getvalue()
-
-
-def written_spec(repo_root, folder, name, replacements):
-    """A copy of the pmu specification with some lines replaced."""
-    text = (repo_root / PMU).read_text()
-    for old, new in replacements:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = Path(folder) / name
-    path.write_text(text)
-    return path
 
 
 # ---------------------------------------------------------------- the budget by hand
@@ -97,8 +72,8 @@ def least_supply(sizing, devices, side, k, copies):
     material = core.MATERIALS["rppd"]
     least = reference.DEVICE_CURRENT_LEAST * side ** 2
     typ, fast = devices["typ"], devices["fast"]
-    sized = reference.core_at(least, side, k, typ, 8, material, sizing.vref)
-    nominal = core.solve(sized, typ, "typ", 27.0)
+    sized = reference.core_at(sizing, least, side, k, typ, 8, material)
+    nominal = core.solve(sized, typ, "typ", sizing.temp_nominal)
     state = core.solve(sized, fast, "fast", sizing.supply_current_temp)
     threshold = (startup.THRESHOLD_SHARE * startup.SENSE_GAIN * reference.Q3_DEVICES
                  * nominal.device_current)
@@ -129,10 +104,10 @@ def test_a_supply_row_just_past_the_least_circuit(pmu_inputs, factor, refused):
     ([("vref = 0.6", "vref = 1.2")], "vref"),
 ], ids=["supply", "vref"])
 def test_a_specification_out_of_reach_is_named_and_nothing_is_written(
-        repo_root, tmp_path, replacements, key, files_under):
-    path = written_spec(repo_root, tmp_path, "edited.toml", replacements)
+        tmp_path, replacements, key, files_under, spec_copy, size_spec):
+    path = spec_copy(tmp_path, "edited.toml", replacements)
     out = tmp_path / "out"
-    status, stdout, stderr = size_ref(repo_root, out, path)
+    status, stdout, stderr = size_spec(out, path)
     assert status == 2, stdout
     assert key in stderr, stderr
     assert files_under(out) == []
@@ -141,12 +116,12 @@ def test_a_specification_out_of_reach_is_named_and_nothing_is_written(
 # ---------------------------------------------------------------- another specification
 
 @pytest.fixture(scope="module")
-def third(repo_root, tmp_path_factory):
+def third(tmp_path_factory, spec_copy, size_spec):
     folder = tmp_path_factory.mktemp("third")
-    path = written_spec(repo_root, folder, "third.toml", [
+    path = spec_copy(folder, "third.toml", [
         ('name = "ref_pmu"', 'name = "ref_third"'), ("vref = 0.6", "vref = 0.55"),
         ("supply_current_ua = { max = 15,", "supply_current_ua = { max = 9,")])
-    status, stdout, stderr = size_ref(repo_root, folder / "out", path)
+    status, stdout, stderr = size_spec(folder / "out", path)
     assert status == 0, stderr
     return tomllib.loads((folder / "out" / "design" / "ref_third.toml").read_text())
 

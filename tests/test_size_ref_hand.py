@@ -85,7 +85,7 @@ def test_the_loop_gain_at_low_frequency_by_hand():
 
 
 def test_a_single_pole_gives_unity_at_gain_times_pole():
-    result = amplifier.analyse(PARTS)
+    result = amplifier.analyse(PARTS, 1e3)
     dc = 10 ** (result.dc_gain_db / 20)
     pole = 2e-9 / (2 * math.pi * 10e-12)
     assert result.dominant_hz == pytest.approx(pole, rel=1e-9)

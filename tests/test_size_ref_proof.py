@@ -184,7 +184,8 @@ def test_loop_gain_and_margin_agree_with_an_ngspice_loop_run(repo_root, design, 
     control = ["ac dec 40 10 100meg",
                "let lg = -v(xdut.vo1) / v(xdut.g5)",
                "let lgdb = db(lg)", "let phase = 180 / pi * cph(lg)",
-               "meas ac measured_gain find lgdb at=1k", "meas ac measured_unity when lgdb=0",
+               f"meas ac measured_gain find lgdb at={design['bench']['psrr_hz']:g}",
+               "meas ac measured_unity when lgdb=0",
                "meas ac measured_phase find phase when lgdb=0",
                "echo \"loop_gain_db = $&measured_gain\"", "echo \"unity_hz = $&measured_unity\"",
                "echo \"phase_unity = $&measured_phase\""]
@@ -194,7 +195,7 @@ def test_loop_gain_and_margin_agree_with_an_ngspice_loop_run(repo_root, design, 
     tool = design["loop"]["typ_3v3_27c"]
     report(f"loop at typ, 27 C: {values['loop_gain_db']:.1f} dB at 1 kHz, unity at "
            f"{values['unity_hz'] / 1e3:.0f} kHz, {margin:.1f} degrees simulated; "
-           f"{tool['gain_1k_db']:.1f} dB, {tool['unity_hz'] / 1e3:.0f} kHz, "
+           f"{tool['gain_db']:.1f} dB, {tool['unity_hz'] / 1e3:.0f} kHz, "
            f"{tool['phase_margin_deg']:.1f} degrees from the tool")
-    assert abs(values["loop_gain_db"] - tool["gain_1k_db"]) <= 3
+    assert abs(values["loop_gain_db"] - tool["gain_db"]) <= 3
     assert abs(margin - tool["phase_margin_deg"]) <= 10

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from obeyspec import kit, loop, mosfet, ngspice, sweep
+from obeyspec import kit, loop, mosfet, sweep
 
 PAIR = ("XMP1 d1 va tail tail", "XMP2 vo1 vb tail tail")
 LIMIT_US = 100
@@ -32,18 +32,17 @@ def offset_sigma(repo_root, cell):
     return design["spread"]["offset_sigma_mv"] * 1e-3
 
 
-def run_bench(repo_root, netlist_text, bench, name, temp=-40, vdd=3.0, params="",
-              corner="typ"):
+@pytest.fixture(scope="module")
+def run_bench(repo_root, run_deck):
     """A bench deck as signoff would run it on the schematic, with a test-only netlist. The
     cell is the one that the netlist's subcircuit names."""
-    cell = re.search(r"^\.subckt (ref_[a-z]+) ", netlist_text, re.M).group(1)
-    name = f"{cell}_{name}"
-    body = (repo_root / "benches" / cell / f"{bench}.sp").read_text().split("\n", 1)[1]
-    lines = [f"* {name}"] + kit.corner_lines(kit.root(), corner)
-    lines += [f".temp {temp}", f".param vdd={vdd} {params}", netlist_text, body]
-    folder = repo_root / "build" / "tests" / "startup_checks"
-    return ngspice.run("\n".join(lines), folder, name=f"{name}.cir",
-                       osdi=kit.osdi_files(kit.root()))
+    def run(netlist_text, bench, name, temp=-40, vdd=3.0, params="", corner="typ"):
+        cell = re.search(r"^\.subckt (ref_[a-z]+) ", netlist_text, re.M).group(1)
+        deck = (repo_root / "benches" / cell / f"{bench}.sp").read_text()
+        folder = repo_root / "build" / "tests" / "startup_checks"
+        return run_deck(netlist_text, deck, f"{cell}_{name}", folder, corner=corner, temp=temp,
+                        vdd=vdd, params=params)
+    return run
 
 
 def with_offset(netlist_text, volts):
@@ -59,9 +58,9 @@ def swapped(netlist_text):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["positive", "negative"])
 def test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state(
-        repo_root, netlist, offset_sigma, sign, report):
+        run_bench, netlist, offset_sigma, sign, report):
     volts = 3 * sign * offset_sigma
-    values = run_bench(repo_root, with_offset(netlist, volts), "startup",
+    values = run_bench(with_offset(netlist, volts), "startup",
                        f"startup_offset_{'plus' if sign > 0 else 'minus'}",
                        params="ramp=1u hold=1")
     assert "settle_us" in values, f"no settle time with {volts * 1e3:+.3f} mV at the input"
@@ -70,8 +69,8 @@ def test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state(
     assert values["settle_us"] <= LIMIT_US
 
 
-def test_exchanged_inputs_fail_the_start_up_bench(repo_root, netlist, report):
-    values = run_bench(repo_root, swapped(netlist), "startup", "startup_swapped",
+def test_exchanged_inputs_fail_the_start_up_bench(run_bench, netlist, report):
+    values = run_bench(swapped(netlist), "startup", "startup_swapped",
                        params="ramp=1u hold=1")
     settle = values.get("settle_us")
     report("inputs exchanged, -40 C, 3.0 V, held: "
@@ -79,22 +78,22 @@ def test_exchanged_inputs_fail_the_start_up_bench(repo_root, netlist, report):
     assert settle is None or settle > LIMIT_US
 
 
-def test_exchanged_inputs_keep_the_operating_point(repo_root, netlist, report):
+def test_exchanged_inputs_keep_the_operating_point(run_bench, netlist, report):
     # the same equilibrium holds with either sense, which is why only the transient can tell
-    values = run_bench(repo_root, swapped(netlist), "op", "op_swapped", temp=27, vdd=3.3)
-    plain = run_bench(repo_root, netlist, "op", "op_plain", temp=27, vdd=3.3)
+    values = run_bench(swapped(netlist), "op", "op_swapped", temp=27, vdd=3.3)
+    plain = run_bench(netlist, "op", "op_plain", temp=27, vdd=3.3)
     report(f"op at typ, 27 C, 3.3 V: vref {values.get('vref')} V with the inputs exchanged, "
            f"{plain['vref']} V as drawn")
     assert "vref" in values
     assert abs(values["vref"] - plain["vref"]) < 0.01 * plain["vref"]
 
 
-def test_the_op_bench_prints_no_figure_without_q1(repo_root, netlist, report):
+def test_the_op_bench_prints_no_figure_without_q1(run_bench, netlist, report):
     # with Q1's devices gone va has no diode, so the guard must hold every figure back
     cut = "\n".join(line for line in netlist.split("\n") if not line.startswith("XQ1["))
     assert cut.count("\n") < netlist.count("\n"), "the netlist holds no XQ1 devices"
     for temp in (27, -40):
-        values = run_bench(repo_root, cut, "op", f"op_without_q1_{temp}", temp=temp, vdd=3.3)
+        values = run_bench(cut, "op", f"op_without_q1_{temp}", temp=temp, vdd=3.3)
         report(f"op without Q1 at {temp} C: figures {sorted(values)}")
         assert values == {}
 
@@ -186,11 +185,11 @@ def with_starter_length(netlist_text, scale):
     return "\n".join(lines)
 
 
-def test_a_starter_half_as_strong_again_still_settles(repo_root, netlist, report):
+def test_a_starter_half_as_strong_again_still_settles(run_bench, netlist, report):
     # A starter that is too strong lifts the core past its operating point before the
     # amplifier can hold it, then lets it fall, in a cycle. pmu at slow, -40 C cycled with
     # twice the drawn strength, so this holds the margin of 1.5 times.
-    values = run_bench(repo_root, with_starter_length(netlist, 1.5), "startup",
+    values = run_bench(with_starter_length(netlist, 1.5), "startup",
                        "startup_strong_starter", params="ramp=1u hold=1", corner="slow")
     settle = values.get("settle_us")
     report("starter 1.5 times as strong, slow, -40 C, 3.0 V, held: "
@@ -220,10 +219,10 @@ def test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer(repo_root,
     assert drawn["phase_margin_deg"] == pytest.approx(longer["phase_margin_deg"], abs=2)
 
 
-def test_the_starter_leaks_less_than_a_thousandth_of_vref_at_125_c(repo_root, netlist, report):
+def test_the_starter_leaks_less_than_a_thousandth_of_vref_at_125_c(run_bench, netlist, report):
     cut = "\n".join(line for line in netlist.split("\n") if not line.startswith("XMSU "))
-    plain = run_bench(repo_root, netlist, "op", "op_hot", temp=125, vdd=3.6)
-    without = run_bench(repo_root, cut, "op", "op_hot_without_starter", temp=125, vdd=3.6)
+    plain = run_bench(netlist, "op", "op_hot", temp=125, vdd=3.6)
+    without = run_bench(cut, "op", "op_hot_without_starter", temp=125, vdd=3.6)
     change = abs(plain["vref"] / without["vref"] - 1)
     report(f"vref at typ, 125 C, 3.6 V: {plain['vref']:.6f} V with the starter, "
            f"{without['vref']:.6f} V without, {change * 100:.4f} %")

@@ -1,14 +1,11 @@
 # The top schematic against the flat one it replaced, netlisted by xschem
 
-import os
-import shutil
-import subprocess
 import tomllib
 
 import jinja2
 import pytest
 
-from obeyspec import array, drawing, flatten, kit, ngspice, reference
+from obeyspec import array, drawing, flatten, reference
 
 CELLS = ("ref_pmu", "ref_sensor")
 COMMAND = "obeyspec size ref, rendered by the test"
@@ -67,28 +64,6 @@ def write(views):
         path.write_text(text)
 
 
-def netlist(repo_root, root, cell):
-    """The cell's netlist from xschem as make netlists writes it, with root/xschem first on
-    the library path."""
-    assert shutil.which("xschem"), "xschem is not on the PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    out = root / "netlist"
-    out.mkdir(parents=True, exist_ok=True)
-    (root / "home" / ".xschem").mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, XSCHEM_USER_LIBRARY_PATH=str(root / "xschem"),
-                       HOME=str(root / "home"))
-    run = subprocess.run(
-        ["xschem", "--rcfile", str(repo_root / "xschem" / "xschemrc"), "-n", "-s", "-q", "-x",
-         "--tcl", "set top_is_subckt 1", "-o", str(out), "-N", f"{cell}.spice",
-         str(root / "xschem" / cell / f"{cell}.sch")],
-        capture_output=True, text=True, timeout=300, env=environment)
-    path = out / f"{cell}.spice"
-    assert run.returncode == 0 and path.is_file(), f"xschem failed\n{run.stdout}\n{run.stderr}"
-    text = path.read_text()
-    assert "IS MISSING" not in text, f"xschem found no symbol for an instance of {cell}"
-    return text
-
-
 def instances(text):
     """The instances of a schematic, pins and labels not counted."""
     names = []
@@ -101,7 +76,7 @@ def instances(text):
 
 
 @pytest.fixture(scope="module", params=CELLS)
-def netlists(request, repo_root, tmp_path_factory):
+def netlists(request, repo_root, tmp_path_factory, xschem_netlist):
     """The flat and the new netlist of one cell, both from its design file."""
     cell = request.param
     design = load_design(repo_root, cell)
@@ -112,7 +87,7 @@ def netlists(request, repo_root, tmp_path_factory):
     write({new_root / "xschem" / cell / f"{cell}.sch": reference.schematic(design, COMMAND)})
     write(reference.row_cell_views(design, new_root, COMMAND))
     write(array.views(side, root=new_root))
-    return cell, netlist(repo_root, flat_root, cell), netlist(repo_root, new_root, cell), \
+    return cell, xschem_netlist(flat_root, cell), xschem_netlist(new_root, cell), \
         (new_root / "xschem" / cell / f"{cell}.sch").read_text()
 
 
@@ -149,20 +124,17 @@ def test_the_resistor_chains_now_lie_in_the_row_cell(netlists):
     assert [model for name, _, model, _ in top.instances if name == "XRES"] == [f"{cell}_res"]
 
 
-def op_figures(repo_root, text, cell, name):
+def op_figures(run_deck, repo_root, text, cell, name):
     """The op bench's figures on a netlist at typ, 27 C, 3.3 V."""
-    body = (repo_root / "benches" / cell / "op.sp").read_text().split("\n", 1)[1]
-    lines = [f"* {name}"] + kit.corner_lines(kit.root(), "typ")
-    lines += [".temp 27", ".param vdd=3.3", text, body]
-    folder = repo_root / "build" / "tests" / "top_schematic"
-    return ngspice.run("\n".join(lines), folder, name=f"{name}.cir", expect=["vref", "idd_ua"],
-                       osdi=kit.osdi_files(kit.root()))
+    deck = (repo_root / "benches" / cell / "op.sp").read_text()
+    return run_deck(text, deck, name, repo_root / "build" / "tests" / "top_schematic",
+                    expect=["vref", "idd_ua"])
 
 
-def test_the_op_bench_reads_the_same_on_both_netlists(netlists, repo_root, report):
+def test_the_op_bench_reads_the_same_on_both_netlists(netlists, repo_root, run_deck, report):
     cell, flat, new = netlists[:3]
-    before = op_figures(repo_root, flat, cell, f"{cell}_flat")
-    after = op_figures(repo_root, new, cell, f"{cell}_redrawn")
+    before = op_figures(run_deck, repo_root, flat, cell, f"{cell}_flat")
+    after = op_figures(run_deck, repo_root, new, cell, f"{cell}_redrawn")
     report(f"{cell} at typ, 27 C, 3.3 V: vref {before['vref']:.7f} and {after['vref']:.7f} V, "
            f"supply {before['idd_ua']:.5f} and {after['idd_ua']:.5f} uA")
     assert after["vref"] == pytest.approx(before["vref"], rel=1e-6)

@@ -1,5 +1,5 @@
-* line bench of ref_pmu, slope of vref from 3.0 to 3.6 V, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
-* supply, swept below from its own value up to 3.6 V and down to 3.0 V, and the cell
+* line bench of ref_pmu, slope of vref from 3 to 3.6 V, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
+* supply, swept below from its own value up to 3.6 V and down to 3 V, and the cell
 Vdd vdd 0 DC {vdd}
 Xdut vdd 0 vref vbp vbpp ref_pmu
 
@@ -39,7 +39,7 @@ let supply = v(vdd)[last]
 let here = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 let up_step = (3.6 - supply) / 6
-let down_step = (3.0 - supply) / 6
+let down_step = (3 - supply) / 6
 set supply_text = "$&supply"
 set up_text = "$&up_step"
 set down_text = "$&down_step"
@@ -79,7 +79,7 @@ let walked = v(vref)[last]
 alterparam start_vref = $&walked
 reset
 
-* sweep from the supply up to 3.6 V and down to 3.0 V, each sweep starting from the walk's
+* sweep from the supply up to 3.6 V and down to 3 V, each sweep starting from the walk's
 * last step; every figure goes into a variable of its own, because compose would read a
 * minus sign between two numbers as a subtraction
 if $up_text gt 1e-4
@@ -97,7 +97,7 @@ if $up_text gt 1e-4
   set up_least = "$&least"
 end
 if $down_text lt -1e-4
-  dc Vdd $supply_text 3.0 $down_text
+  dc Vdd $supply_text 3 $down_text
   let n = length(v(vref)) - 1
   let change = (v(vref)[n] - v(vref)[0]) * 1e6
   let span = v(vdd)[n] - v(vdd)[0]
@@ -127,10 +127,10 @@ if $down_least lt least
   let least = $down_least
 end
 echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
-if (least gt 0.5) & (lowest gt 0.5) & (highest lt 0.7)
+if (least gt 0.806) & (lowest gt 0.5) & (highest lt 0.7)
   echo "line_mv_per_v = $&line_mv_per_v"
 else
-  echo "line: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "line: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

@@ -1,4 +1,4 @@
-* loop bench of ref_pmu, loop gain broken at the second stage's gate, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
+* loop bench of ref_pmu, loop gain at 1000 Hz broken at the second stage's gate, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
 * supply, and the cell with its second stage's gate brought out as loop_in and the
 * first stage's output as loop_out
 Vdd vdd 0 DC {vdd}
@@ -75,17 +75,17 @@ op
 let vref = v(vref)
 let headroom = v(vdd) - v(vbpp)
 echo "loop: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.806) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 ac dec 40 1 1g
 let loop = -v(loop_out) / v(loop_in)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 * measures under names of their own, since ngspice prints each measure as name = value
-meas ac gain_at_1k find loop_db at=1k
+meas ac gain_at_frequency find loop_db at=1000
 meas ac unity when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-let loop_gain_db = gain_at_1k
+let loop_gain_db = gain_at_frequency
 let unity_hz = unity
 let phase_margin_deg = 180 + phase_at_unity
 * the guard's verdict, kept across the plot that the analysis opened
@@ -95,7 +95,7 @@ if running
   echo "unity_hz = $&unity_hz"
   echo "phase_margin_deg = $&phase_margin_deg"
 else
-  echo "loop: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "loop: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

@@ -28,14 +28,14 @@ end
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 echo "op: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.806) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 let idd_ua = -i(vdd)[last] * 1e6
 if running
   echo "vref = $&vref"
   echo "idd_ua = $&idd_ua"
 else
-  echo "op: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "op: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

@@ -1,4 +1,4 @@
-* psrr bench of ref_pmu, 1 V of ripple on vdd at 1 kHz and no load on vref, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
+* psrr bench of ref_pmu, 1 V of ripple on vdd at 1000 Hz and no load on vref, written by obeyspec size ref --spec specs/pmu.toml --ratio 8; run it again rather than editing this file
 * supply with the ripple, and the cell
 Vdd vdd 0 DC {vdd} AC 1
 Xdut vdd 0 vref vbp vbpp ref_pmu
@@ -63,16 +63,16 @@ op
 let vref = v(vref)
 let headroom = v(vdd) - v(vbpp)
 echo "psrr: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.806) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
-ac lin 1 1k 1k
+ac lin 1 1000 1000
 * the guard's verdict, kept across the plot that the analysis opened
 let running = $running_text
 let psrr_db = -db(v(vref))
 if running
   echo "psrr_db = $&psrr_db"
 else
-  echo "psrr: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "psrr: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

@@ -17,8 +17,8 @@ dc temp 27 125 1
 let hot_top = vecmax(v(vref))
 let hot_bottom = vecmin(v(vref))
 let hot_headroom = vecmin(v(vdd) - v(vbpp))
-let vref27 = v(vref)[0]
-set vref27_text = "$&vref27"
+let nominal = v(vref)[0]
+set nominal_text = "$&nominal"
 set hot_text = "$&hot_top $&hot_bottom $&hot_headroom"
 dc temp 27 -40 -1
 let top = vecmax(v(vref))
@@ -35,13 +35,13 @@ end
 if hot[2] lt headroom
   let headroom = hot[2]
 end
-let vref27 = $vref27_text
-let tc_ppm = (top - bottom) / (vref27 * 165) * 1e6
-echo "tc: vref $&bottom to $&top V, $&vref27 V at 27 C, vdd - vbpp at least $&headroom V"
-if (headroom gt 0.5) & (bottom gt 0.5) & (top lt 0.7)
+let nominal = $nominal_text
+let tc_ppm = (top - bottom) / (nominal * 165) * 1e6
+echo "tc: vref $&bottom to $&top V, $&nominal V at 27 C, vdd - vbpp at least $&headroom V"
+if (headroom gt 0.806) & (bottom gt 0.5) & (top lt 0.7)
   echo "tc_ppm = $&tc_ppm"
 else
-  echo "tc: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "tc: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

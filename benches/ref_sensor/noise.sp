@@ -63,7 +63,7 @@ op
 let vref = v(vref)
 let headroom = v(vdd) - v(vbpp)
 echo "noise: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 * integrate the output noise; the totals land in the second plot of the analysis
 noise v(vref) Vdd dec 40 0.1 10
@@ -73,7 +73,7 @@ let vn_uvrms = onoise_total * 1e6
 if running
   echo "vn_uvrms = $&vn_uvrms"
 else
-  echo "noise: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "noise: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

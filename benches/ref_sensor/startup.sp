@@ -48,7 +48,7 @@ end
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 echo "startup: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 let ramp = v(ramp_time)[last]
 set operating_text = "$&vref $&ramp $&running"
@@ -75,9 +75,9 @@ let end_headroom = v(vdd)[last] - v(vbpp)[last]
 let end_vref = vr[last]
 echo "startup: operating vref $&vop V, at the end vref $&end_vref V and vdd - vbpp $&end_headroom V"
 if operating[2] = 0
-  echo "startup: no diode current, or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "startup: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 else
-  if (k ge last) | (end_headroom le 0.5)
+  if (k ge last) | (end_headroom le 0.805)
     echo "startup: vref is outside the 1 % band or the diode carries no current when the run ends, so no figure is printed"
   else
     if k lt 0

@@ -15,7 +15,7 @@ FREQUENCIES = np.logspace(0, 8, 1601)
 
 @dataclass(frozen=True)
 class Loop:
-    gain_1k_db: float
+    gain_db: float
     unity_hz: float
     phase_margin: float
     dominant_hz: float
@@ -73,11 +73,65 @@ def loop_gain(frequencies, parts):
     return (differential - tail) / y_out * p["gm_second"] * z_vbp * gm_branch
 
 
-def analyse(parts, frequencies=FREQUENCIES):
+def supply_paths(frequency, parts):
+    """Ripple of the branch current per volt of ripple on vdd with the loop open (the second
+    stage's gate held), by path, as complex amperes per volt.
+
+    The diode-connected mirror follows vdd, so a branch moves only where the diode's current
+    moves or a branch's own output conductance lets the supply through. parts holds, beside
+    the loop's parts: gds_second_in and cgd_second (the second stage at its drain voltage in
+    the circuit), gm_cascode and gds_cascode, gds_unit and cgd_unit, filter_gds and
+    filter_cgg (the tail filter's PMOS in the circuit) and tail_cap (its MIM to vdd)."""
+    s = 2j * math.pi * frequency
+    p = parts
+    share = p.get("diode_share", 1.0)
+
+    # the first stage's output, as in the loop
+    branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
+    y_out = p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
+
+    # vbc follows vdd, so the second stage's drain conductance changes the diode's current,
+    # which every branch copies
+    drain = p["gds_second_in"] / share
+
+    # each branch against its cascode, whose gate follows vdd
+    r_unit = (1 + p["gm_unit"] * p["rs"]) / p["gds_unit"]
+    cascoded = 1 / (r_unit * (1 + p["gm_cascode"] / p["gds_cascode"]))
+
+    # vbc couples into the first stage's output through the second stage's gate-drain overlap
+    overlap = s * p["cgd_second"] / y_out * p["gm_second"] / share
+
+    # The tail's gate follows vdd through its MIM and vbp through the filter's PMOS, but the
+    # filter's own gate capacitance holds it towards vss. The tail's ripple enters the pair
+    # in common mode, and its halves differ at the output by the load's output conductance
+    # and the mirror's pole.
+    held = p["filter_cgg"] / 2 + p["cgd_unit"] * p["tail_units"]
+    lag = s * held / (p["filter_gds"] + s * (p["tail_cap"] + held))
+    degenerated = 1 + p["gm_unit"] * p["rs"]
+    tail = p["tail_units"] * (p["gm_unit"] * lag + p["gds_unit"]) / degenerated
+    mirror_pole = 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
+    common = tail / 2 * ((p["gds_load"] + p["gds_pair"]) / p["gm_load"] + 1 - mirror_pole)
+    amplifier = common / y_out * p["gm_second"] / share
+    return {"second stage's drain conductance": drain, "cascoded branches": cascoded,
+            "second stage's gate-drain overlap": overlap,
+            "tail through the pair's common mode": amplifier}
+
+
+def psrr(frequency, parts, r3):
+    """PSRR in dB at one frequency: the open loop's ripple of the branch current, reduced by
+    the loop, into R3. Returns the figure, the paths and the loop gain there."""
+    paths = supply_paths(frequency, parts)
+    loop = loop_gain([frequency], parts)[0]
+    ripple = r3 * abs(sum(paths.values()) / (1 + loop))
+    return -20 * math.log10(ripple), paths, loop
+
+
+def analyse(parts, frequency, frequencies=FREQUENCIES):
+    """The loop's figures, with its gain at frequency (the PSRR row's)."""
     values = loop_gain(frequencies, parts)
     magnitude = 20 * np.log10(np.abs(values))
     phase = np.degrees(np.unwrap(np.angle(values)))
-    gain_1k = float(np.interp(3.0, np.log10(frequencies), magnitude))
+    gain = float(np.interp(math.log10(frequency), np.log10(frequencies), magnitude))
 
     # unity gain by interpolation on the first downward crossing
     below = np.nonzero(magnitude < 0)[0]
@@ -97,7 +151,7 @@ def analyse(parts, frequencies=FREQUENCIES):
     vbp_pole = 1 / (2 * math.pi * z_diode * p["cgg_unit"] * p["units_on_vbp"])
     mirror_pole = p["gm_load"] / (2 * math.pi * 2 * p["cgg_load"])
     zero = 1 / (2 * math.pi * p["rc"] * p["cc"]) if p["rc"] > 0 and p["cc"] > 0 else float("inf")
-    return Loop(gain_1k, unity, margin, dominant, vbp_pole, mirror_pole, zero,
+    return Loop(gain, unity, margin, dominant, vbp_pole, mirror_pole, zero,
                 float(magnitude[0]))
 
 
@@ -130,18 +184,19 @@ def choose_load(offsets, target):
                 len(offsets) - 1)
 
 
-def compensate(parts_of, points, capacitance, unit_ohm, margin_floor):
-    """Cc (side of a square MIM) and Rc (segments) for the most loop gain at 1 kHz that keeps
-    the least margin over points at margin_floor, or else the largest least margin.
+def compensate(parts_of, points, capacitance, unit_ohm, margin_floor, frequency):
+    """Cc (side of a square MIM) and Rc (segments) for the most loop gain at frequency that
+    keeps the least margin over points at margin_floor, or else the largest least margin.
     parts_of(point, cc, rc) gives the loop's parts at one point."""
     best = None
     for cap_side in CAP_SIDES:
         cc = cap_side ** 2 * capacitance
         for segments in RC_SEGMENTS:
-            results = [analyse(parts_of(point, cc, segments * unit_ohm)) for point in points]
+            results = [analyse(parts_of(point, cc, segments * unit_ohm), frequency)
+                       for point in points]
             if any(math.isnan(result.phase_margin) for result in results):
                 continue
-            worst_gain = min(result.gain_1k_db for result in results)
+            worst_gain = min(result.gain_db for result in results)
             worst_margin = min(result.phase_margin for result in results)
             score = (1, worst_gain) if worst_margin >= margin_floor else (0, worst_margin)
             if best is None or score > best[0]:

@@ -1,5 +1,6 @@
 # Bench decks of the reference
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from obeyspec import sweep
@@ -11,6 +12,49 @@ PORTS = "vdd 0 vref vbp vbpp"
 GUARD = (5 / 6, 7 / 6)
 # time simulated after the supply ramp ends, as a multiple of the start-up row's limit
 WINDOW_LIMITS = 3
+
+
+@dataclass(frozen=True)
+class Bounds:
+    """Every figure of a deck that comes from the specification, through the design file:
+    vref and the least vdd - vbpp that shows diode current (V), the supply's ends (V), the
+    temperatures (C), the PSRR frequency and the noise band (Hz), the start-up band (%) and
+    the time simulated after the supply ramp (s)."""
+    vref: float
+    headroom: float
+    vdd_min: float
+    vdd_max: float
+    temp_min: float
+    temp_nominal: float
+    temp_max: float
+    psrr_hz: float
+    noise_band: tuple
+    band_pct: float
+    window: float
+
+    def render_values(self):
+        """The values that the templates take, formatted as the decks print them."""
+        return dict(guard_low=f"{self.vref * GUARD[0]:.4g}",
+                    guard_high=f"{self.vref * GUARD[1]:.4g}",
+                    headroom=f"{self.headroom:.4g}", vdd_min=f"{self.vdd_min:g}",
+                    vdd_max=f"{self.vdd_max:g}", temp_min=f"{self.temp_min:g}",
+                    temp_nominal=f"{self.temp_nominal:g}", temp_max=f"{self.temp_max:g}",
+                    temp_next=f"{self.temp_nominal + 1:g}",
+                    temp_span=f"{self.temp_max - self.temp_min:g}",
+                    psrr_hz=f"{self.psrr_hz:g}", noise_low=f"{self.noise_band[0]:g}",
+                    noise_high=f"{self.noise_band[1]:g}", band_pct=f"{self.band_pct:g}",
+                    band=f"{self.band_pct / 100:g}", window=f"{self.window:g}")
+
+
+def bounds(design):
+    """The bounds of the design's decks, from its [bench] table."""
+    bench = design.values["bench"]
+    return Bounds(vref=bench["vref_v"], headroom=bench["headroom_v"],
+                  vdd_min=bench["vdd_min_v"], vdd_max=bench["vdd_max_v"],
+                  temp_min=bench["temp_min_c"], temp_nominal=bench["temp_nominal_c"],
+                  temp_max=bench["temp_max_c"], psrr_hz=bench["psrr_hz"],
+                  noise_band=tuple(bench["noise_band_hz"]), band_pct=bench["band_pct"],
+                  window=WINDOW_LIMITS * bench["startup_limit_s"])
 
 
 def nodeset(values, inner="xdut.", loop=False):
@@ -41,37 +85,32 @@ def bias_load(design):
     return "\n".join(lines)
 
 
-def deck(name, cell, command, dut, nodes, vref, band_pct, window, load=""):
-    """One bench deck; dut holds the lines that place the circuit under test, and nodes the
-    starting values as (parameter, node, value). vref and band_pct are the specification's,
-    and window the time simulated after the supply ramp."""
+def deck(name, cell, command, dut, nodes, limits, load=""):
+    """One bench deck; dut holds the lines that place the circuit under test, nodes the
+    starting values as (parameter, node, value) and limits the deck's Bounds."""
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,
-                  nodes=nodes, window=f"{window:g}", load=load, step=f"{1 / sweep.STEPS:g}",
-                  data=sweep.DATA, shunt=f"{sweep.SHUNT:g}",
-                  guard_low=f"{vref * GUARD[0]:.4g}", guard_high=f"{vref * GUARD[1]:.4g}",
-                  band_pct=f"{band_pct:g}", band=f"{band_pct / 100:g}")
+                  nodes=nodes, load=load, step=f"{1 / sweep.STEPS:g}",
+                  data=sweep.DATA, shunt=f"{sweep.SHUNT:g}", **limits.render_values())
 
 
 def decks(design, command):
     """Every bench of the reference, by file name."""
     cell = design.name
     values = design.values["nodeset"]
-    bench = design.values["bench"]
-    spec = dict(vref=bench["vref_v"], band_pct=bench["band_pct"],
-                window=WINDOW_LIMITS * bench["startup_limit_s"])
+    limits = bounds(design)
     dut = f"Xdut {PORTS} {cell}"
     texts = {}
     for name in BENCHES:
         if name == "loop":
             texts[name] = deck(name, cell, command, f"Xdut {PORTS} loop_out loop_in {cell}_loop",
-                               nodeset(values, loop=True), load=bias_load(design), **spec)
+                               nodeset(values, loop=True), limits, load=bias_load(design))
         elif name == "startup_sweep":
             texts[name] = deck(name, cell, command, f"Xdut {PORTS} vbc {cell}_sweep", [],
-                               load=bias_load(design), **spec)
+                               limits, load=bias_load(design))
         else:
-            texts[name] = deck(name, cell, command, dut, nodeset(values), **spec)
+            texts[name] = deck(name, cell, command, dut, nodeset(values), limits)
     return texts
 
 

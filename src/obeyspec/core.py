@@ -175,14 +175,14 @@ def sweep(core, device, corner, temps):
     return [solve(core, device, corner, celsius) for celsius in temps]
 
 
-def box_tc(states, vref_27):
-    """(max - min) / (vref at 27 C x span) in ppm/C."""
+def box_tc(states, vref_nominal):
+    """(max - min) / (vref at the nominal temperature x span) in ppm/C."""
     values = [state.vref for state in states]
     temps = [state.celsius for state in states]
-    if len(values) < 2 or vref_27 <= 0:
+    if len(values) < 2 or vref_nominal <= 0:
         raise CoreError("a box TC needs two temperatures or more and a positive vref")
     span = max(temps) - min(temps)
-    return (max(values) - min(values)) / (vref_27 * span) * 1e6
+    return (max(values) - min(values)) / (vref_nominal * span) * 1e6
 
 
 def peak(core, device, corner, low, high):
@@ -193,11 +193,13 @@ def peak(core, device, corner, low, high):
     return float(result.x), -float(result.fun)
 
 
-def zero_tc_ratio(core, device, temps):
-    """R2/R1 with the least box TC at typ. R3 only scales vref, so it does not enter."""
+def zero_tc_ratio(core, device, temps, nominal):
+    """R2/R1 with the least box TC at typ, against vref at the nominal temperature. R3 only
+    scales vref, so it does not enter."""
     def tc_of(ratio):
         trial = replace(core, r2=core.r1 * ratio)
-        return box_tc(sweep(trial, device, "typ", temps), solve(trial, device, "typ", 27.0).vref)
+        return box_tc(sweep(trial, device, "typ", temps),
+                      solve(trial, device, "typ", nominal).vref)
     result = minimize_scalar(tc_of, bounds=(3.0, 20.0), method="bounded",
                              options={"xatol": 1e-4})
     return float(result.x)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from obeyspec import kit, ngspice
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-PROBES = ("gm", "gds", "cgg", "ids")
+PROBES = ("gm", "gds", "cgg", "ids", "cgdol")
 
 # gate search: log-domain Newton steps, each at most 0.3 V, from 0.8 V
 GATE_START = 0.8
@@ -22,7 +22,8 @@ class MosfetError(ValueError):
 
 @dataclass(frozen=True)
 class Bias:
-    """One device to probe: its drain current (forced) or its gate-source voltage (fixed)."""
+    """One device to probe: its drain current (forced) or its gate-source voltage (fixed),
+    and its source's reverse bias against the bulk, vsb."""
     name: str
     kind: str
     w: float
@@ -30,6 +31,7 @@ class Bias:
     vds: float
     current: float = None
     vgs: float = None
+    vsb: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -40,6 +42,7 @@ class Point:
     gm: float
     gds: float
     cgg: float
+    cgd: float = 0.0
 
     @property
     def gm_over_id(self):
@@ -55,13 +58,16 @@ def check(bias):
         raise MosfetError(f"{bias.name}: give either a current or a gate voltage")
     if bias.current is not None and bias.current <= 0:
         raise MosfetError(f"{bias.name}: the current must be positive")
+    if bias.vsb < 0:
+        raise MosfetError(f"{bias.name}: vsb must be 0 or more, since the bulk junction "
+                          "must not conduct")
     return bias
 
 
 def deck(kit_root, corner, temp_c, biases, title="MOS operating points"):
-    """Each device sits alone with its source and bulk on ground, written with
-    negative voltages for PMOS. The gate of a current bias is found in .control by
-    Newton steps on ln(ids), which hold in weak and strong inversion alike."""
+    """Each device sits alone with its source on ground and its bulk there too, or vsb
+    beyond it, written with negative voltages for PMOS. The gate of a current bias is found
+    in .control by Newton steps on ln(ids), which hold in weak and strong inversion alike."""
     lines = [f"* {title} at {corner}, {temp_c} C"]
     lines += kit.corner_lines(kit_root, corner)
     for index, bias in enumerate(biases):
@@ -71,7 +77,11 @@ def deck(kit_root, corner, temp_c, biases, title="MOS operating points"):
         lines.append(f"* {bias.name}")
         lines.append(f"Vd{index} d{index} 0 {sign * bias.vds:.6e}")
         lines.append(f"Vg{index} g{index} 0 {sign * start:.6e}")
-        lines.append(f"XM{index} d{index} g{index} 0 0 {MODELS[bias.kind]} "
+        bulk = "0"
+        if bias.vsb:
+            bulk = f"b{index}"
+            lines.append(f"Vb{index} {bulk} 0 {-sign * bias.vsb:.6e}")
+        lines.append(f"XM{index} d{index} g{index} 0 {bulk} {MODELS[bias.kind]} "
                      f"w={bias.w:.4e} l={bias.l:.4e} ng=1 m=1")
     lines += [".control", "set num_threads=1", f"option temp={temp_c}"]
 
@@ -117,7 +127,8 @@ def probe(kit_root, corner, temp_c, biases, folder):
     for index, bias in enumerate(biases):
         points[bias.name] = Point(name=bias.name, vgs=abs(values[f"vgs_{index}"]),
                                   ids=abs(values[f"ids_{index}"]), gm=values[f"gm_{index}"],
-                                  gds=values[f"gds_{index}"], cgg=values[f"cgg_{index}"])
+                                  gds=values[f"gds_{index}"], cgg=values[f"cgg_{index}"],
+                                  cgd=values[f"cgdol_{index}"])
         if bias.current is not None:
             error = abs(points[bias.name].ids / bias.current - 1)
             if error > 1e-3:

@@ -20,7 +20,10 @@ SAMPLING_SHARE = 0.85
 ARRAY_SHARE = 0.82         # of the block's spread target, the array alone
 OFFSET_SHARE = 0.35        # the amplifier's offset
 MIRROR_SHARE = 0.176       # each mirror pair
-PSRR_LOOP_GAP = 10.0       # dB of loop gain above the PSRR row: 8 dB of the estimate, 2 in hand
+# the loop gain's shares: of the spread row's 3-sigma and of the TC row, the error that a
+# finite DC gain leaves in vref; of the PSRR row, the estimate's agreement with the bench
+LOOP_ERROR_SHARE = 0.1
+PSRR_GUARD = 6.0           # dB
 MARGIN_TARGET = 45.0       # degrees
 # The loop bench on the schematic read 14 to 16 degrees less margin than the model at
 # -40 C (2026-12-25), so the model must keep this much above the target.
@@ -54,11 +57,17 @@ PTAT_DIODE_DENSITY = 24e-6
 TAIL_FILTER_DENSITY = 375e-6
 TAIL_FILTER_CAP_SIDE = 26e-6
 TAIL_FILTER_VBP_DROP = 1.6   # vdd - vbp, about, for the filter's gate drive
+FILTER_VDS = 0.01          # V, the filter's PMOS carries only the gate's charge
+SECOND_LEAST_VDS = 0.1     # V, across the second stage, for it to stay saturated
 BIAS_UNITS = 4             # the bias cell's zero-TC copies on vbp
 # copies of the branch current in the tail and in the second stage (the mirror's diode)
 COPIES = ((0.5, 0.5), (0.5, 1.0), (1.0, 0.5), (1.0, 1.0))
 GAIN_TIE = 0.5             # dB of loop gain within which the copy of less current is drawn
-TC_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
+TC_STEP = 5.0             # C, between the temperatures of the box TC's sweep
+# the customary band of a reference's low-frequency noise, where the specification gives none
+NOISE_BAND = (0.1, 10.0)
+# the benches' guard on vdd - vbpp, as a share of the PTAT diode's least drop
+HEADROOM_SHARE = 0.5
 
 # sizes that do not follow a current, with the reason written into the design file
 FIXED = {
@@ -97,7 +106,6 @@ class Targets:
     array_pct: float
     offset_pct: float
     mirror_pct: float
-    loop_gain_db: float
 
 
 def targets(spec):
@@ -105,8 +113,7 @@ def targets(spec):
     block = spec.spread_3sigma_pct_max / 3 * SAMPLING_SHARE
     return Targets(supply_a=SUPPLY_SHARE * spec.supply_current_ua_max * 1e-6,
                    spread_pct=block, array_pct=block * ARRAY_SHARE,
-                   offset_pct=block * OFFSET_SHARE, mirror_pct=block * MIRROR_SHARE,
-                   loop_gain_db=spec.psrr_db_min + PSRR_LOOP_GAP)
+                   offset_pct=block * OFFSET_SHARE, mirror_pct=block * MIRROR_SHARE)
 
 
 def condition_key(corner, celsius, vdd=None):
@@ -135,33 +142,41 @@ def check_vref(spec, state, k):
     gap = state.vbe1 + k * state.dvbe
     if not spec.vref < gap:
         raise SizingError(f"{spec.path}: vref ({spec.vref:g} V) lies at or above the core's "
-                          f"bandgap voltage ({gap:.3f} V at 27 C), which a sub-bandgap core "
+                          f"bandgap voltage ({gap:.3f} V at {spec.temp_nominal:g} C), which a sub-bandgap core "
                           f"cannot reach")
     return gap
 
 
-def core_at(i_p, side, k, device, ratio, material, vref):
-    """The core before quantising: R1 carries dVbe at I_P at 27 C, R2 = k R1, and R3 sets
-    vref at 27 C."""
-    r1 = float(bandgap.dvbe_law(bandgap.kelvin(27.0), device.n0, device.n1, ratio)) / i_p
+def tc_temps(spec):
+    """The temperatures of the box TC, from the coldest to the hottest of the specification."""
+    count = max(2, int(math.ceil((spec.temp_max - spec.temp_min) / TC_STEP)) + 1)
+    return tuple(float(celsius) for celsius in np.linspace(spec.temp_min, spec.temp_max, count))
+
+
+def core_at(spec, i_p, side, k, device, ratio, material):
+    """The core before quantising: R1 carries dVbe at I_P at the nominal temperature,
+    R2 = k R1, and R3 sets the specification's vref there."""
+    nominal = spec.temp_nominal
+    r1 = float(bandgap.dvbe_law(bandgap.kelvin(nominal), device.n0, device.n1, ratio)) / i_p
     trial = core.Core(r1, k * r1, 2 * r1, side ** 2, ratio, material, WIDTH)
-    state = core.solve(trial, device, "typ", 27.0)
-    return replace(trial, r3=vref / state.i_branch)
+    state = core.solve(trial, device, "typ", nominal)
+    return replace(trial, r3=spec.vref / state.i_branch)
 
 
 _zero_tc_found = {}
 
 
-def zero_tc(i_p, side, device, ratio, material):
+def zero_tc(spec, i_p, side, device, ratio, material):
     """R2/R1 for the least box TC. It moves with the current of a Q1 device only through the
     logarithm in Vbe, so it is found once for each current a device to two figures."""
     current = float(f"{i_p / side ** 2:.2g}")
-    key = (device, current, ratio, material.name)
+    temps = tc_temps(spec)
+    key = (device, current, ratio, material.name, temps, spec.temp_nominal)
     if key not in _zero_tc_found:
-        r1 = float(bandgap.dvbe_law(bandgap.kelvin(27.0), device.n0, device.n1, ratio)) / \
-            (current * side ** 2)
+        r1 = float(bandgap.dvbe_law(bandgap.kelvin(spec.temp_nominal), device.n0, device.n1,
+                                    ratio)) / (current * side ** 2)
         base = core.Core(r1, 8.0 * r1, 2.0 * r1, side ** 2, ratio, material, WIDTH)
-        _zero_tc_found[key] = core.zero_tc_ratio(base, device, TC_TEMPS)
+        _zero_tc_found[key] = core.zero_tc_ratio(base, device, temps, spec.temp_nominal)
     return _zero_tc_found[key]
 
 
@@ -176,8 +191,8 @@ def choose_side(spec, goals, i_p, device, ratio, material, side=None):
     """The least side of a unit whose array spread at the hottest temperature meets its
     target; the spread follows the resistor ratios and M, not the current."""
     for trial in ([side] if side else range(1, LARGEST_SIDE + 1)):
-        k = zero_tc(i_p, trial, device, ratio, material)
-        sized = core_at(i_p, trial, k, device, ratio, material, spec.vref)
+        k = zero_tc(spec, i_p, trial, device, ratio, material)
+        sized = core_at(spec, i_p, trial, k, device, ratio, material)
         if array_spread(spec, sized, device) <= goals.array_pct:
             break
     return trial
@@ -195,14 +210,14 @@ def supply_parts(state, copies, threshold):
 
 
 def budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio):
-    """I_P at typ, 27 C that puts the supply current at its target at the fast corner, at
+    """I_P at typ and the nominal temperature that puts the supply current at its target at the fast corner, at
     the supply row's vdd and temperature. The pull-up's threshold is a share of the sensed
-    copy at typ, 27 C, and pull_up_ratio moves it to the row's condition."""
+    copy at typ and the nominal temperature, and pull_up_ratio moves it to the row's condition."""
     typ, fast = devices["typ"], devices["fast"]
 
     def supply(i_p):
-        sized = core_at(i_p, side, k, typ, ratio, material, spec.vref)
-        nominal = core.solve(sized, typ, "typ", 27.0)
+        sized = core_at(spec, i_p, side, k, typ, ratio, material)
+        nominal = core.solve(sized, typ, "typ", spec.temp_nominal)
         state = core.solve(sized, fast, "fast", spec.supply_current_temp)
         threshold = (startup.THRESHOLD_SHARE * startup.SENSE_GAIN * Q3_DEVICES
                      * nominal.device_current * pull_up_ratio)
@@ -224,7 +239,7 @@ def budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio
 def sized_budget(spec, goals, devices, side, copies, ratio, material, pull_up_ratio, i_p):
     """Budget and zero-TC ratio solved together; the ratio moves a little with the current."""
     for _ in range(3):
-        k = zero_tc(i_p, side, devices["typ"], ratio, material)
+        k = zero_tc(spec, i_p, side, devices["typ"], ratio, material)
         i_p = budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio)
     return i_p, k
 
@@ -253,8 +268,8 @@ def density(spec, goals, devices, kit_root, side, copies, ratio, material, pull_
     array's spread at the hottest temperature decides. Returns the devices, side, I_P, ratio
     and a record of the choice."""
     typ = devices["typ"]
-    k = zero_tc(i_p, side, typ, ratio, material)
-    sized = core_at(i_p, side, k, typ, ratio, material, spec.vref)
+    k = zero_tc(spec, i_p, side, typ, ratio, material)
+    sized = core_at(spec, i_p, side, k, typ, ratio, material)
     hot_current = core.solve(sized, typ, "typ", spec.temp_max).device_current
     record = dict(device_current_hot_a=hot_current, least_a=DENSITY_MIN)
     if hot_current >= DENSITY_MIN:
@@ -268,19 +283,19 @@ def density(spec, goals, devices, kit_root, side, copies, ratio, material, pull_
             break
         trial_i_p, trial_k = sized_budget(spec, goals, devices, smaller, copies, ratio, material,
                                           pull_up_ratio, i_p)
-        trial = core_at(trial_i_p, smaller, trial_k, typ, ratio, material, spec.vref)
+        trial = core_at(spec, trial_i_p, smaller, trial_k, typ, ratio, material)
         if core.solve(trial, typ, "typ", spec.temp_max).device_current >= DENSITY_MIN:
             options.append((array_spread(spec, trial, typ), smaller, trial_i_p, trial_k,
                             devices, "smaller M"))
             break
 
     # the law fitted at the in-circuit density, with the side kept
-    nominal = core.solve(sized, typ, "typ", 27.0).device_current
+    nominal = core.solve(sized, typ, "typ", spec.temp_nominal).device_current
     current = float(f"{nominal:.2g}")
     fitted = refit(kit_root, current, spec, folder)
     fit_i_p, fit_k = sized_budget(spec, goals, fitted, side, copies, ratio, material,
                                   pull_up_ratio, i_p)
-    trial = core_at(fit_i_p, side, fit_k, fitted["typ"], ratio, material, spec.vref)
+    trial = core_at(spec, fit_i_p, side, fit_k, fitted["typ"], ratio, material)
     options.append((array_spread(spec, trial, fitted["typ"]), side, fit_i_p, fit_k, fitted,
                     f"device law fitted at {current * 1e9:g} nA a device"))
 
@@ -389,16 +404,16 @@ def probe_list(spec, state, mirror, amp_loads, second, copies, starter_sizes, ta
     biases.append(mosfet.Bias("kick", "nmos", mosfet.LEAST_WIDTH, startup.KICK_PROBE_LENGTH,
                               spec.vdd_min - startup.KICK_DRIVE, vgs=startup.KICK_DRIVE))
     # the filter's PMOS sits between vbp and the tail's gate, its gate on vss
-    biases.append(mosfet.Bias("tail_filter", "pmos", *tail_filter, 0.01,
+    biases.append(mosfet.Bias("tail_filter", "pmos", *tail_filter, FILTER_VDS,
                               vgs=spec.vdd_min - TAIL_FILTER_VBP_DROP))
     return biases
 
 
 def pull_up_ratio(spec, kit_root, folder):
     """The pull-up's current at fast, at the supply row's vdd and temperature, against its
-    current at typ, 27 C and the nominal supply."""
+    current at typ and the nominal temperature and supply."""
     currents = []
-    for corner, celsius, vdd in (("typ", 27.0, spec.vdd_nominal),
+    for corner, celsius, vdd in (("typ", spec.temp_nominal, spec.vdd_nominal),
                                  ("fast", spec.supply_current_temp, spec.supply_current_vdd)):
         bias = mosfet.Bias("pull_up", "pmos", mosfet.LEAST_WIDTH, startup.PULL_UP_PROBE_LENGTH,
                            vdd, vgs=vdd)
@@ -413,16 +428,18 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
          folder=Path("build") / "size_ref", side=None):
     """Size the reference for each choice of copies in the tail and the second stage. Of those
     whose least model margin keeps MARGIN_GUARD above the target, the one with the most loop
-    gain at 1 kHz is drawn, and of two within GAIN_TIE the one with less current; where none
+    gain at the PSRR row's frequency is drawn, and of two within GAIN_TIE the one with less current; where none
     keeps the margin, the one with the largest least margin."""
     if resistor not in core.MATERIALS:
         raise SizingError(f"--resistor {resistor!r}: choose rppd or rhigh")
     folder = Path(folder) / spec.name
     ratio_pull_up, pull_up_typ = pull_up_ratio(spec, kit_root, folder)
-    designs = [size_with(spec, devices, kit_root, ratio, resistor, command, folder, side,
-                         copies, ratio_pull_up, pull_up_typ) for copies in COPIES]
+    works = [size_with(spec, devices, kit_root, ratio, resistor, command, folder, side,
+                       copies, ratio_pull_up, pull_up_typ) for copies in COPIES]
+    designs = [work.design for work in works]
     floor = MARGIN_TARGET + MARGIN_GUARD
     design = choose_copies(designs, floor)
+    supply_rejection(works[designs.index(design)])
     rows = []
     for candidate in designs:
         values = candidate.values
@@ -434,7 +451,8 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
     design.tables.insert(1, (
         f"Copies of the branch current in the tail and the second stage (the most loop gain "
         f"with a least model margin of {floor:g} degrees or more)",
-        ["tail", "second stage", "I_P (nA)", "least margin (deg)", "least gain at 1 kHz (dB)",
+        ["tail", "second stage", "I_P (nA)", "least margin (deg)",
+         f"least gain at {spec.psrr_frequency_hz:g} Hz (dB)",
          "drawn"], rows))
     return design
 
@@ -504,11 +522,8 @@ class Work:
     starter_size: tuple = None
     kick: tuple = None
     loop_values: dict = None
-    nominal_loop: object = None
     least_margin: float = None
     least_gain: float = None
-    branch_psrr: float = None
-    loop_psrr: float = None
 
     @property
     def material(self):
@@ -525,7 +540,8 @@ class Work:
 
 def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, copies,
               ratio_pull_up, pull_up_typ):
-    """One sizing with the given copies in the tail and the second stage, step by step."""
+    """One sizing with the given copies in the tail and the second stage, step by step,
+    handed back as its Work."""
     w = Work(spec, targets(spec), devices, kit_root, ratio, resistor, copies, Path(folder),
              Design(spec.name, command))
     report_targets(w)
@@ -542,13 +558,12 @@ def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, c
     size_amplifier(w)
     size_compensation(w)
     arrange_rows(w)
-    check_psrr(w)
     check_operation(w)
     budget_spread(w)
     size_kick(w)
     estimate_area(w)
     record(w)
-    return w.design
+    return w
 
 
 def report_targets(w):
@@ -557,7 +572,7 @@ def report_targets(w):
         supply_a=goals.supply_a, supply_vdd_v=spec.supply_current_vdd,
         supply_temp_c=spec.supply_current_temp, spread_pct=goals.spread_pct,
         array_pct=goals.array_pct, offset_pct=goals.offset_pct, mirror_pair_pct=goals.mirror_pct,
-        loop_gain_db=goals.loop_gain_db, phase_margin_deg=MARGIN_TARGET)
+        phase_margin_deg=MARGIN_TARGET)
     w.design.table("Targets from the specification", ["target", "value", "from"], [
         ["supply current at fast (uA)", f"{goals.supply_a * 1e6:.3g}",
          f"{SUPPLY_SHARE:.0%} of rows.supply_current_ua.max at {spec.supply_current_vdd:g} V, "
@@ -568,15 +583,14 @@ def report_targets(w):
         ["amplifier offset in vref (%)", f"{goals.offset_pct:.3f}",
          f"{OFFSET_SHARE:g} of the block's"],
         ["each mirror pair (%)", f"{goals.mirror_pct:.3f}", f"{MIRROR_SHARE:g} of the block's"],
-        ["loop gain at 1 kHz (dB)", f"{goals.loop_gain_db:g}",
-         f"rows.psrr_db.min + {PSRR_LOOP_GAP:g} dB"],
+        ["loop gain", "derived below", "the error and PSRR budgets"],
         ["phase margin (deg)", f"{MARGIN_TARGET:g}", "every corner, both supply ends"]])
 
 
 def report_dvbe(w):
-    """dVbe of the pair at 27 C and at the hottest temperature."""
+    """dVbe of the pair at the nominal and the hottest temperature."""
     rows = []
-    for celsius in (27.0, w.spec.temp_max):
+    for celsius in (w.spec.temp_nominal, w.spec.temp_max):
         kelvins = bandgap.kelvin(celsius)
         ideal = float(bandgap.dvbe_ideal(celsius, w.ratio))
         fitted = float(bandgap.dvbe_law(kelvins, w.typ.n0, w.typ.n1, w.ratio))
@@ -609,7 +623,7 @@ def size_array_and_budget(w, side, ratio_pull_up):
 
 def size_resistors(w):
     """Quantise the core onto one unit segment."""
-    trial = core_at(w.i_p, w.side, w.k, w.typ, w.ratio, w.material, w.spec.vref)
+    trial = core_at(w.spec, w.i_p, w.side, w.k, w.typ, w.ratio, w.material)
     n1, n2, n3, w.length, w.quant_error = quantise(trial.r1, trial.r2, trial.r3, w.material)
     w.segments = (n1, n2, n3)
     w.unit_ohm = float(w.material.segment(w.length, WIDTH))
@@ -621,8 +635,8 @@ def predict_core(w):
     spec, sized, typ, k = w.spec, w.sized, w.typ, w.k
     cold, hot = spec.temp_min, spec.temp_max
     n1, n2, _ = w.segments
-    states = core.sweep(sized, typ, "typ", TC_TEMPS)
-    w.nominal = nominal = core.solve(sized, typ, "typ", 27.0)
+    states = core.sweep(sized, typ, "typ", tc_temps(spec))
+    w.nominal = nominal = core.solve(sized, typ, "typ", spec.temp_nominal)
     check_vref(spec, nominal, k)
     tc = core.box_tc(states, nominal.vref)
     t0, v0 = core.peak(sized, typ, "typ", cold, hot)
@@ -639,7 +653,8 @@ def predict_core(w):
         ["R2/R1 (segments)", f"{n2}/{n1} = {n2 / n1:.4f}"],
         ["R3/R2", f"{sized.r3 / sized.r2:.4f}"],
         ["T0 (C)", f"{t0:.1f}"], ["vref at T0 (V)", f"{v0:.5f}"],
-        ["vref at 27 C (V)", f"{nominal.vref:.5f} (specification {spec.vref:g})"],
+        [f"vref at {spec.temp_nominal:g} C (V)",
+         f"{nominal.vref:.5f} (specification {spec.vref:g})"],
         [f"vref at {cold:g} / {hot:g} C (V)",
          f"{cold_state.vref:.5f} / {w.hot_state.vref:.5f}"],
         [f"box TC, {cold:g} to {hot:g} C (ppm/C)", f"{tc:.1f}"]])
@@ -663,7 +678,8 @@ def size_resistor_row(w):
         ratio_error_pct=w.quant_error * 100)
     w.order = interleave({"r1": n1, "r2a": n2, "r2b": n2, "r3": n3})
     w.design.values["resistors"]["row"] = w.order
-    w.design.table("Resistors", ["resistor", "segments", "ohm at typ, 27 C"], [
+    w.design.table("Resistors", ["resistor", "segments",
+                                 f"ohm at typ, {w.spec.temp_nominal:g} C"], [
         ["unit segment", f"w {WIDTH * 1e6:g} um, l {w.length * 1e6:.2f} um", f"{unit_ohm:.0f}"],
         ["R1", n1, f"{sized.r1:.0f}"], ["R2a", n2, f"{sized.r2:.0f}"],
         ["R2b", n2, f"{sized.r2:.0f}"], ["R3", n3, f"{sized.r3:.0f}"],
@@ -680,7 +696,7 @@ def report_q1(w):
     """The device current of Q1 at every corner and temperature."""
     rows = []
     for corner in core.CORNERS:
-        for celsius in (w.spec.temp_min, 27.0, w.spec.temp_max):
+        for celsius in (w.spec.temp_min, w.spec.temp_nominal, w.spec.temp_max):
             state = core.solve(w.sized, w.devices[corner], corner, celsius)
             rows.append([corner, f"{celsius:g}", f"{state.i_p * 1e9:.0f}",
                          f"{state.device_current * 1e9:.1f}"])
@@ -688,7 +704,7 @@ def report_q1(w):
 
 
 def size_devices(w, pull_up_typ):
-    """Every device from its current at typ, 27 C."""
+    """Every device from its current at typ and the nominal temperature."""
     tail_copy, second_copy = w.copies
     branch = w.nominal.i_branch
     w.q3_typ = Q3_DEVICES * w.nominal.device_current
@@ -705,7 +721,8 @@ def size_devices(w, pull_up_typ):
 def probe_devices(w):
     """Probe every device at each corner and temperature, and at the supply row's."""
     spec = w.spec
-    w.temps = sorted({spec.temp_min, 27.0, spec.temp_max, spec.supply_current_temp})
+    w.temps = sorted({spec.temp_min, spec.temp_nominal, spec.temp_max,
+                      spec.supply_current_temp})
     for corner in core.CORNERS:
         for celsius in w.temps:
             state = core.solve(w.sized, w.devices[corner], corner, celsius)
@@ -742,11 +759,12 @@ def choose_unit_length(w):
 
 
 def size_amplifier(w):
-    """The load's length from the offset at typ, 27 C, and the table of every device."""
+    """The load's length from the offset at typ and the nominal temperature, and the table of
+    every device."""
     spec, mirror, unit = w.spec, w.mirror, w.unit
     tail_copy, second_copy = w.copies
     hot_state = w.hot_state
-    state, points = w.probes["typ", 27.0]
+    state, points = w.probes["typ", spec.temp_nominal]
     w.offset_gain = abs(core.sensitivity(w.sized, w.typ, "typ", spec.temp_max, "offset",
                                          1e-4)) * hot_state.vref
     offset_target = w.goals.offset_pct / 100 * hot_state.vref / w.offset_gain
@@ -787,7 +805,7 @@ def size_amplifier(w):
                      f"{point.vgs:.3f}" if point else "",
                      f"{point.gm_over_id:.1f}" if point else "",
                      f"{point.gm * 1e6:.2f}" if point else ""])
-    w.design.table("Devices at typ, 27 C, each sized from its current", [
+    w.design.table(f"Devices at typ, {spec.temp_nominal:g} C, each sized from its current", [
         "device", "W/L (um)", "I (nA)", "|Vgs| (V)", "gm/ID (1/V)", "gm (uS)"], rows)
 
 
@@ -815,14 +833,17 @@ def loop_parts(w, point, cc, rc):
 
 
 def size_compensation(w):
-    """Cc and Rc for the most loop gain at 1 kHz that keeps the margin everywhere, and the
-    loop at every corner."""
-    spec, goals, design = w.spec, w.goals, w.design
+    """Cc and Rc for the most loop gain at the PSRR row's frequency that keeps the margin
+    everywhere, and the loop at every corner."""
+    spec, design = w.spec, w.design
+    frequency = spec.psrr_frequency_hz
     cold, hot = spec.temp_min, spec.temp_max
     capacitance = float(kit.CAP_DENSITY)
-    loop_points = [(c, t) for c in core.CORNERS for t in (cold, hot)] + [("typ", 27.0)]
+    nominal_point = ("typ", spec.temp_nominal)
+    loop_points = [(c, t) for c in core.CORNERS for t in (cold, hot)] + [nominal_point]
     found = amplifier.compensate(lambda point, cc, rc: loop_parts(w, point, cc, rc), loop_points,
-                                 capacitance, w.unit_ohm, MARGIN_TARGET + MARGIN_GUARD)
+                                 capacitance, w.unit_ohm, MARGIN_TARGET + MARGIN_GUARD,
+                                 frequency)
     if found is None:
         raise SizingError("no compensation gives a unity-gain crossing")
     w.cap_side, w.rc_segments = found
@@ -837,33 +858,30 @@ def size_compensation(w):
     w.results = []
     for corner in core.CORNERS:
         for celsius in (cold, hot):
-            result = amplifier.analyse(loop_parts(w, (corner, celsius), cc, rc))
+            result = amplifier.analyse(loop_parts(w, (corner, celsius), cc, rc), frequency)
             w.loop_values[condition_key(corner, celsius)] = result
             w.results.append(((corner, celsius), result))
             rows.append([corner, supplies, f"{celsius:g}", f"{result.dominant_hz:.0f}",
                          f"{result.vbp_pole_hz / 1e3:.0f}", f"{result.zero_hz / 1e3:.0f}",
-                         f"{result.unity_hz / 1e3:.0f}", f"{result.gain_1k_db:.1f}",
+                         f"{result.unity_hz / 1e3:.0f}", f"{result.gain_db:.1f}",
                          f"{result.phase_margin:.1f}"])
-            if result.gain_1k_db < goals.loop_gain_db:
-                design.miss(f"loop gain {result.gain_1k_db:.1f} dB at 1 kHz below "
-                            f"{goals.loop_gain_db:g} dB (rows.psrr_db.min + {PSRR_LOOP_GAP:g}) "
-                            f"at {corner}, {supplies} V, {celsius:g} C")
             if result.phase_margin < MARGIN_TARGET:
                 design.miss(f"phase margin {result.phase_margin:.1f} degrees below "
                             f"{MARGIN_TARGET:g} at {corner}, {supplies} V, {celsius:g} C")
-    w.nominal_loop = nominal = amplifier.analyse(loop_parts(w, ("typ", 27.0), cc, rc))
-    w.loop_values[condition_key("typ", 27.0, spec.vdd_nominal)] = nominal
-    w.results.append((("typ", 27.0), nominal))
-    rows.insert(0, ["typ", f"{spec.vdd_nominal:g}", "27", f"{nominal.dominant_hz:.0f}",
+    nominal = amplifier.analyse(loop_parts(w, nominal_point, cc, rc), frequency)
+    w.loop_values[condition_key("typ", spec.temp_nominal, spec.vdd_nominal)] = nominal
+    w.results.append((nominal_point, nominal))
+    rows.insert(0, ["typ", f"{spec.vdd_nominal:g}", f"{spec.temp_nominal:g}",
+                    f"{nominal.dominant_hz:.0f}",
                     f"{nominal.vbp_pole_hz / 1e3:.0f}", f"{nominal.zero_hz / 1e3:.0f}",
-                    f"{nominal.unity_hz / 1e3:.0f}", f"{nominal.gain_1k_db:.1f}",
+                    f"{nominal.unity_hz / 1e3:.0f}", f"{nominal.gain_db:.1f}",
                     f"{nominal.phase_margin:.1f}"])
     w.least_margin = worst(w.results, lambda item: item[1].phase_margin, min)[1].phase_margin
-    w.least_gain = worst(w.results, lambda item: item[1].gain_1k_db, min)[1].gain_1k_db
+    w.least_gain = worst(w.results, lambda item: item[1].gain_db, min)[1].gain_db
     design.table(f"Loop (Cc {cc * 1e12:.2f} pF, {w.cap_side * 1e6:g} um square, Rc "
                  f"{w.rc_segments} segments, {BIAS_UNITS} bias-cell units on vbp)",
                  ["corner", "vdd (V)", "T (C)", "dominant (Hz)", "vbp pole (kHz)", "zero (kHz)",
-                  "unity (kHz)", "gain at 1 kHz (dB)", "margin (deg)"], rows)
+                  "unity (kHz)", f"gain at {frequency:g} Hz (dB)", "margin (deg)"], rows)
 
 
 def arrange_rows(w):
@@ -892,23 +910,137 @@ def arrange_rows(w):
                    ["row", "resistor", "segments", "offset"], table)
 
 
-def check_psrr(w):
-    """The PSRR left by the cascoded output branch, beside the loop."""
-    spec = w.spec
-    _, points = w.probes["typ", 27.0]
-    unit_point = points[f"unit{w.chosen_unit}"]
-    r_unit = (1 + unit_point.gm * w.rs) / unit_point.gds
-    r_out = r_unit * (1 + points["cascode"].gm / points["cascode"].gds)
-    w.branch_psrr = 20 * math.log10(r_out / w.sized.r3)
-    w.loop_psrr = w.nominal_loop.gain_1k_db - 8.0
-    estimate = min(w.branch_psrr, w.loop_psrr)
-    w.design.table(f"PSRR at {spec.psrr_frequency_hz:g} Hz, typ, 27 C", ["part", "dB"], [
-        ["output branch alone (R3 against its cascoded source)", f"{w.branch_psrr:.1f}"],
-        ["loop gain at 1 kHz less 8 dB", f"{w.loop_psrr:.1f}"],
-        ["estimate (the lesser)", f"{estimate:.1f}"]])
-    if estimate < spec.psrr_db_min:
-        w.design.miss(f"PSRR estimate {estimate:.1f} dB at {spec.psrr_frequency_hz:g} Hz below "
-                      f"rows.psrr_db.min ({spec.psrr_db_min:g} dB)")
+def supply_probes(w, corner, celsius):
+    """The diode chain's drop below vdd, and the second stage and the tail filter's PMOS as
+    they sit at each supply end. The diode's source lies its degeneration below its bulk on
+    vdd, and the filter's source at vbp lies far below its bulk."""
+    spec, (tail_copy, second_copy) = w.spec, w.copies
+    state, points = w.probes[corner, celsius]
+    scale = w.material.segment(w.length, WIDTH, corner, celsius) / w.unit_ohm
+    degeneration = state.i_branch * w.rs * scale
+    current = second_copy * state.i_branch
+    folder = w.folder / "supply"
+    chain = mosfet.probe(w.kit_root, corner, celsius, [
+        mosfet.Bias("diode", "pmos", *w.mirror.copy(w.unit, second_copy),
+                    points[f"unit{w.chosen_unit}"].vgs, current=current, vsb=degeneration),
+        mosfet.Bias("diode_cascode", "pmos", *w.mirror.copy(w.mirror.cascode, second_copy),
+                    points["cascode"].vgs, current=current)], folder)
+    vbp_drop = degeneration + chain["diode"].vgs
+    vbc_drop = vbp_drop + chain["diode_cascode"].vgs
+    biases = []
+    for vdd in (spec.vdd_min, spec.vdd_max):
+        if vdd - vbc_drop < SECOND_LEAST_VDS:
+            raise SizingError(f"the second stage has {vdd - vbc_drop:.3f} V across it at "
+                              f"{corner}, {vdd:g} V, {celsius:g} C, below "
+                              f"{SECOND_LEAST_VDS:g} V")
+        biases += [mosfet.Bias(f"second{vdd:g}", "nmos", *w.sizes["second"], vdd - vbc_drop,
+                               current=current),
+                   mosfet.Bias(f"filter{vdd:g}", "pmos", *w.sizes["tail_filter"], FILTER_VDS,
+                               vgs=vdd - vbp_drop, vsb=vbp_drop)]
+    return vbc_drop, mosfet.probe(w.kit_root, corner, celsius, biases, folder)
+
+
+def supply_rejection(w):
+    """PSRR at the row's frequency at every corner, at the coldest, nominal and hottest
+    temperatures and at both supply ends, by path, and the loop gain that the error and PSRR
+    budgets ask for."""
+    spec, design = w.spec, w.design
+    frequency = spec.psrr_frequency_hz
+    rc = w.rc_segments * w.unit_ohm
+    rows, least, needs, errors, estimates = [], None, [], {}, {}
+    for corner in core.CORNERS:
+        for celsius in (spec.temp_min, spec.temp_nominal, spec.temp_max):
+            state, points = w.probes[corner, celsius]
+            vbc_drop, at = supply_probes(w, corner, celsius)
+            scale = w.material.segment(w.length, WIDTH, corner, celsius) / w.unit_ohm
+            r3 = w.sized.r3 * scale
+            base = loop_parts(w, (corner, celsius), w.cc, rc)
+            unit_point = points[f"unit{w.chosen_unit}"]
+
+            # the error that a finite DC gain leaves: the second stage's gate must sit away
+            # from the level at which the first stage is balanced (its load's gate)
+            offset = points["second"].vgs - points[f"load{w.chosen_load}"].vgs
+            errors[corner, celsius] = r3 * base["gm_second"] / w.copies[1] * offset
+            for vdd in (spec.vdd_min, spec.vdd_max):
+                parts = dict(base, gds_second_in=at[f"second{vdd:g}"].gds,
+                             cgd_second=at[f"second{vdd:g}"].cgd,
+                             gm_cascode=points["cascode"].gm, gds_cascode=points["cascode"].gds,
+                             gds_unit=unit_point.gds, cgd_unit=unit_point.cgd,
+                             filter_gds=at[f"filter{vdd:g}"].gds,
+                             filter_cgg=at[f"filter{vdd:g}"].cgg,
+                             tail_cap=TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY))
+                figure, paths, loop = amplifier.psrr(frequency, parts, r3)
+                open_loop = r3 * abs(sum(paths.values()))
+                rows.append([corner, f"{vdd:g}", f"{celsius:g}", f"{vdd - vbc_drop:.3f}"]
+                            + [f"{abs(value) * 1e9:.2f}" for value in paths.values()]
+                            + [f"{-20 * math.log10(open_loop):.1f}",
+                               f"{20 * math.log10(abs(1 + loop)):.1f}", f"{figure:.1f}"])
+                estimates[condition_key(corner, celsius, vdd)] = figure
+                if least is None or figure < least[0]:
+                    least = (figure, corner, vdd, celsius)
+                # |1 + T| is at least |T| - 1, so this |T| leaves the row PSRR_GUARD in hand
+                needed = open_loop * 10 ** ((spec.psrr_db_min + PSRR_GUARD) / 20) + 1
+                needs.append((20 * math.log10(needed), corner, vdd, celsius,
+                              -20 * math.log10(open_loop)))
+    design.table(f"PSRR at {frequency:g} Hz: ripple of the branch current per volt on vdd "
+                 f"with the loop open (nA/V), by path, then into R3 and through the loop",
+                 ["corner", "vdd (V)", "T (C)", "second stage's vds (V)"]
+                 + list(paths) + ["open loop (dB)", "|1 + T| (dB)", "estimate (dB)"], rows)
+    if least[0] < spec.psrr_db_min:
+        design.miss(f"PSRR estimate {least[0]:.1f} dB at {frequency:g} Hz below "
+                    f"rows.psrr_db.min ({spec.psrr_db_min:g} dB) at {least[1]}, {least[2]:g} V, "
+                    f"{least[3]:g} C")
+    design.values["psrr"] = dict(least_db=least[0], corner=least[1], vdd_v=least[2],
+                                 temp_c=least[3], estimate_db=estimates)
+    loop_target(w, needs, errors)
+
+
+def loop_target(w, needs, errors):
+    """The loop gain that the budgets ask for: at DC, where a finite gain leaves an error in
+    vref and in its TC, and at the PSRR row's frequency, where the loop divides the supply's
+    ripple. needs holds the |T| that each condition asks for, with the condition and its
+    open-loop PSRR, and errors R3 gm5 (vgs5 - vgs_load) at each corner and temperature, the
+    error in vref times the DC loop gain."""
+    spec, design = w.spec, w.design
+    frequency = spec.psrr_frequency_hz
+    vref_budget = LOOP_ERROR_SHARE * spec.spread_3sigma_pct_max / 100 * spec.vref
+    tc_budget = (LOOP_ERROR_SHARE * spec.tc_ppm_per_c_max * 1e-6 * spec.vref
+                 * (spec.temp_max - spec.temp_min))
+    largest = worst(errors.items(), lambda item: abs(item[1]))
+    for_vref = abs(largest[1]) / vref_budget
+    over_temperature = {}
+    for (corner, _), value in errors.items():
+        over_temperature.setdefault(corner, []).append(value)
+    for_tc = max(max(values) - min(values) for values in over_temperature.values()) / tc_budget
+    dc_target = 20 * math.log10(max(for_vref, for_tc, 1.0))
+    ac_target, corner, vdd, celsius, open_loop = worst(needs, lambda item: item[0])
+    dc_least = min(amplifier.analyse(loop_parts(w, point, w.cc, w.rc_segments * w.unit_ohm),
+                                     frequency).dc_gain_db for point in
+                   [(name, temp) for name in core.CORNERS
+                    for temp in (spec.temp_min, spec.temp_nominal, spec.temp_max)])
+    design.values["targets"].update(loop_gain_dc_db=dc_target, loop_gain_db=ac_target)
+    design.values["loop_target"] = dict(
+        dc_db=dc_target, error_times_gain_v=largest[1], error_corner=largest[0][0],
+        error_temp_c=largest[0][1], error_share=LOOP_ERROR_SHARE,
+        tc_spread_times_gain_v=for_tc * tc_budget, db=ac_target, corner=corner, vdd_v=vdd,
+        temp_c=celsius, open_loop_db=open_loop, guard_db=PSRR_GUARD)
+    design.table("Loop-gain target", ["target", "dB", "reason"], [
+        ["DC", f"{dc_target:.1f}",
+         f"the error in vref that the finite gain leaves stays within {LOOP_ERROR_SHARE:g} of "
+         f"rows.spread_3sigma_pct.max ({20 * math.log10(max(for_vref, 1.0)):.1f} dB) and its "
+         f"change over temperature within {LOOP_ERROR_SHARE:g} of rows.tc_ppm_per_c.max "
+         f"({20 * math.log10(max(for_tc, 1.0)):.1f} dB)"],
+        [f"at {frequency:g} Hz", f"{ac_target:.1f}",
+         f"the PSRR estimate stays {PSRR_GUARD:g} dB above rows.psrr_db.min at {corner}, "
+         f"{vdd:g} V, {celsius:g} C, where the open loop lets most ripple through"],
+        ["least DC gain of the model", f"{dc_least:.1f}", "every corner and temperature"],
+        [f"least gain at {frequency:g} Hz of the model", f"{w.least_gain:.1f}",
+         "every corner and temperature"]])
+    if dc_least < dc_target:
+        design.miss(f"DC loop gain {dc_least:.1f} dB below its target {dc_target:.1f} dB")
+    if w.least_gain < ac_target:
+        design.miss(f"loop gain {w.least_gain:.1f} dB at {frequency:g} Hz below its target "
+                    f"{ac_target:.1f} dB")
 
 
 def check_operation(w):
@@ -921,7 +1053,7 @@ def check_operation(w):
         for celsius in w.temps:
             state, points = w.probes[corner, celsius]
             vce3 = state.vbe1 + points["pair"].vgs - points["q3_cascode"].vgs
-            if celsius in (cold, 27.0, hot):
+            if celsius in (cold, spec.temp_nominal, hot):
                 vce_rows.append([corner, f"{celsius:g}", f"{state.vbe1:.3f}",
                                  f"{state.vbe1 - state.dvbe:.3f}", f"{vce3:.3f}"])
                 for vce, label in ((state.vbe1, "Q1"), (state.vbe1 - state.dvbe, "Q2"),
@@ -933,7 +1065,7 @@ def check_operation(w):
             sense = startup.sense_current(q3, starter_sizes)
             starter = startup.scaled(points["starter"].ids, startup.STARTER_PROBE_LENGTH,
                                      w.starter_size)
-            if celsius in (cold, 27.0, hot) and startup.too_weak(starter, state.i_branch):
+            if celsius in (cold, spec.temp_nominal, hot) and startup.too_weak(starter, state.i_branch):
                 design.miss(f"start-up device carries {starter * 1e6:.2f} uA at {corner}, "
                             f"{celsius:g} C, less than the branch current "
                             f"{state.i_branch * 1e6:.2f} uA")
@@ -943,7 +1075,8 @@ def check_operation(w):
                 supply = sum(parts_now.values())
                 supplies_at.append(((corner, vdd, celsius), supply))
                 thresholds[corner, vdd, celsius] = threshold
-                if vdd in (spec.vdd_min, spec.vdd_max) and celsius in (cold, 27.0, hot):
+                if vdd in (spec.vdd_min, spec.vdd_max) and celsius in (cold, spec.temp_nominal,
+                                                                       hot):
                     startup_rows.append([corner, f"{vdd:g}", f"{celsius:g}",
                                          f"{threshold * 1e9:.1f}", f"{sense * 1e9:.1f}",
                                          f"{sense / threshold:.2f}", f"{starter * 1e6:.2f}",
@@ -1036,7 +1169,7 @@ def size_kick(w):
     the kick lifts vo1 through Cc, the tail's filter charges, and the loop settles into the
     band at its least unity-gain frequency."""
     spec = w.spec
-    _, points = w.probes["typ", 27.0]
+    _, points = w.probes["typ", spec.temp_nominal]
     w.kick, kick_current = startup.kick(w.cc, points["second"].vgs, spec.startup_us_max * 1e-6,
                                         points["kick"].ids)
     band = math.log(100 / spec.startup_band_pct)
@@ -1097,8 +1230,8 @@ def estimate_area(w):
                                    resistors_um2=resistor_area * 1e12, mos_um2=mos_area * 1e12,
                                    capacitor_um2=cap_area * 1e12, q3_um2=q3_area,
                                    total_um2=area)
-    kt = bandgap.BOLTZMANN * float(bandgap.kelvin(27.0))
-    band = spec.noise_band_hz or (0.1, 10.0)
+    kt = bandgap.BOLTZMANN * float(bandgap.kelvin(spec.temp_nominal))
+    band = noise_band(spec)
     white = math.sqrt(4 * kt * w.sized.r3 * (band[1] - band[0])) * 1e6
     w.design.table("Area before routing and noise", ["part", "value"], [
         ["array (um2)", f"{array_area * 1e12:.0f}"],
@@ -1127,15 +1260,15 @@ def record(w):
         tail_filter_cap_f=TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY),
         bias_units_on_vbp=BIAS_UNITS, least_model_margin_deg=w.least_margin,
         least_model_gain_db=w.least_gain)
-    values["loop"] = {key: dict(gain_1k_db=value.gain_1k_db, unity_hz=value.unity_hz,
+    values["loop"] = {key: dict(gain_db=value.gain_db, unity_hz=value.unity_hz,
                                 phase_margin_deg=value.phase_margin,
                                 dominant_hz=value.dominant_hz,
                                 vbp_pole_hz=value.vbp_pole_hz, zero_hz=value.zero_hz)
                       for key, value in w.loop_values.items()}
 
-    # starting values for the benches' .nodeset at typ, 27 C; nodes that follow the supply
+    # starting values for the benches' .nodeset at typ and the nominal temperature; nodes that follow the supply
     # are given as drops below vdd, so that one deck starts well at every supply
-    state, points = w.probes["typ", 27.0]
+    state, points = w.probes["typ", spec.temp_nominal]
     vbp_drop = state.i_branch * w.rs + points[f"unit{w.chosen_unit}"].vgs
     values["nodeset"] = dict(
         vbp_v=spec.vdd_nominal - vbp_drop, vbp_below_vdd_v=vbp_drop,
@@ -1144,9 +1277,24 @@ def record(w):
         vo1_v=points["second"].vgs, d1_v=points[f"load{w.chosen_load}"].vgs,
         tail_v=state.vbe1 + points["pair"].vgs, va_v=state.vbe1, vb_v=state.vbe1,
         vq2_v=state.vbe1 - state.dvbe, vref_v=state.vref)
-    values["psrr"] = dict(branch_db=w.branch_psrr, loop_db=w.loop_psrr)
-    values["bench"] = dict(vref_v=spec.vref, band_pct=spec.startup_band_pct,
-                           startup_limit_s=spec.startup_us_max * 1e-6)
+    values["bench"] = bench_values(w)
+
+
+def bench_values(w):
+    """The figures that the benches take from the specification, and the guard's least
+    vdd - vbpp: a share of the PTAT diode's least drop at its current over the corners and
+    temperatures, far above its drop when it carries leakage alone."""
+    spec = w.spec
+    least_drop = min(points["ptat_diode"].vgs for _, points in w.probes.values())
+    return dict(vref_v=spec.vref, headroom_v=round(HEADROOM_SHARE * least_drop, 3),
+                vdd_min_v=spec.vdd_min, vdd_max_v=spec.vdd_max, temp_min_c=spec.temp_min,
+                temp_nominal_c=spec.temp_nominal, temp_max_c=spec.temp_max,
+                psrr_hz=spec.psrr_frequency_hz, noise_band_hz=list(noise_band(spec)),
+                band_pct=spec.startup_band_pct, startup_limit_s=spec.startup_us_max * 1e-6)
+
+
+def noise_band(spec):
+    return spec.noise_band_hz or NOISE_BAND
 
 
 # ---------------------------------------------------------------- views
@@ -1281,6 +1429,7 @@ def facts(design):
     values = design.values
     sizes, resistors, compensation = values["devices"], values["resistors"], values["compensation"]
     budget, array_values, targets = values["budget"], values["array"], values["targets"]
+    nominal = f"typ, {values['bench']['temp_nominal_c']:g} C"
 
     def size(key):
         width, length = sizes[key]
@@ -1288,7 +1437,7 @@ def facts(design):
 
     return [
         f"I_P {values['core']['i_p_a'] * 1e9:.0f} nA and branch current "
-        f"{budget['i_branch_a'] * 1e6:.3g} uA at typ, 27 C",
+        f"{budget['i_branch_a'] * 1e6:.3g} uA at {nominal}",
         f"tail copy {budget['tail_copy']:g} and second stage copy {budget['second_copy']:g} "
         "of the branch current",
         f"array 1:{array_values['ratio']} with M = {array_values['m']}, Q3 of "
@@ -1309,7 +1458,7 @@ def facts(design):
         f"sense diode {size('sense_diode')}, sense mirror {size('sense_mirror')}, pull-up "
         f"{size('pull_up')}",
         f"starter {size('starter')}, kick {size('kick')}",
-        f"vref {values['core']['vref_v']:.4f} V at typ, 27 C (predicted)",
+        f"vref {values['core']['vref_v']:.4f} V at {nominal} (predicted)",
         f"supply {budget['fast_row_a'] * 1e6:.2f} uA at fast, {targets['supply_vdd_v']:g} V, "
         f"{targets['supply_temp_c']:g} C (predicted)",
         "sizes W/L in um",

@@ -1,6 +1,6 @@
-* line bench of {{ cell }}, slope of vref from 3.0 to 3.6 V, written by {{ command }}; run it again rather than editing this file
+* line bench of {{ cell }}, slope of vref from {{ vdd_min }} to {{ vdd_max }} V, written by {{ command }}; run it again rather than editing this file
 {% import "bench_macros.j2" as m with context %}
-* supply, swept below from its own value up to 3.6 V and down to 3.0 V, and the cell
+* supply, swept below from its own value up to {{ vdd_max }} V and down to {{ vdd_min }} V, and the cell
 Vdd vdd 0 DC {vdd}
 {{ dut }}
 
@@ -16,8 +16,8 @@ set num_threads=1
 let supply = v(vdd)[last]
 let here = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
-let up_step = (3.6 - supply) / 6
-let down_step = (3.0 - supply) / 6
+let up_step = ({{ vdd_max }} - supply) / 6
+let down_step = ({{ vdd_min }} - supply) / 6
 set supply_text = "$&supply"
 set up_text = "$&up_step"
 set down_text = "$&down_step"
@@ -31,10 +31,10 @@ set {{ side }}_least = "$&headroom"
 
 {{ m.restart(nodes) }}
 
-* sweep from the supply up to 3.6 V and down to 3.0 V, each sweep starting from the walk's
+* sweep from the supply up to {{ vdd_max }} V and down to {{ vdd_min }} V, each sweep starting from the walk's
 * last step; every figure goes into a variable of its own, because compose would read a
 * minus sign between two numbers as a subtraction
-{% for side, end, sense in (("up", "3.6", "gt 1e-4"), ("down", "3.0", "lt -1e-4")) %}
+{% for side, end, sense in (("up", vdd_max, "gt 1e-4"), ("down", vdd_min, "lt -1e-4")) %}
 if ${{ side }}_text {{ sense }}
   dc Vdd $supply_text {{ end }} ${{ side }}_text
   let n = length(v(vref)) - 1
@@ -67,7 +67,7 @@ if $down_least lt least
   let least = $down_least
 end
 echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
-if (least gt 0.5) & (lowest gt {{ guard_low }}) & (highest lt {{ guard_high }})
+if (least gt {{ headroom }}) & (lowest gt {{ guard_low }}) & (highest lt {{ guard_high }})
   echo "line_mv_per_v = $&line_mv_per_v"
 else
   {{ m.stuck("line") }}

@@ -1,4 +1,4 @@
-* loop bench of {{ cell }}, loop gain broken at the second stage's gate, written by {{ command }}; run it again rather than editing this file
+* loop bench of {{ cell }}, loop gain at {{ psrr_hz }} Hz broken at the second stage's gate, written by {{ command }}; run it again rather than editing this file
 {% import "bench_macros.j2" as m with context %}
 * supply, and the cell with its second stage's gate brought out as loop_in and the
 * first stage's output as loop_out
@@ -29,10 +29,10 @@ let loop = -v(loop_out) / v(loop_in)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 * measures under names of their own, since ngspice prints each measure as name = value
-meas ac gain_at_1k find loop_db at=1k
+meas ac gain_at_frequency find loop_db at={{ psrr_hz }}
 meas ac unity when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-let loop_gain_db = gain_at_1k
+let loop_gain_db = gain_at_frequency
 let unity_hz = unity
 let phase_margin_deg = 180 + phase_at_unity
 {{ m.recall() }}

@@ -19,17 +19,17 @@
 {%- endmacro %}
 
 {% macro walk() -%}
-* Walk the operating point from 27 C to this temperature, each step starting from the last.
+* Walk the operating point from {{ temp_nominal }} C to this temperature, each step starting from the last.
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to
 * converge in 2 of 40 samples of the sensor reference at typ, -40 C, 3.6 V.
-if $temp ne 27
-  let step = ($temp - 27) / 20
-  dc temp 27 $temp $&step
+if $temp ne {{ temp_nominal }}
+  let step = ($temp - {{ temp_nominal }}) / 20
+  dc temp {{ temp_nominal }} $temp $&step
   let last = length(v(vref)) - 1
 else
   * two points, since ngspice will not index the vectors of a one-point sweep
-  dc temp 27 28 1
+  dc temp {{ temp_nominal }} {{ temp_next }} 1
   let last = 0
 end
 {%- endmacro %}
@@ -48,7 +48,7 @@ reset
 let vref = v(vref){{ at }}
 let headroom = v(vdd){{ at }} - v(vbpp){{ at }}
 echo "{{ bench }}: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.5) & (vref gt {{ guard_low }}) & (vref lt {{ guard_high }})
+let running = (headroom gt {{ headroom }}) & (vref gt {{ guard_low }}) & (vref lt {{ guard_high }})
 set running_text = "$&running"
 {%- endmacro %}
 
@@ -58,5 +58,5 @@ let running = $running_text
 {%- endmacro %}
 
 {% macro stuck(bench) -%}
-echo "{{ bench }}: no diode current, or vref outside {{ guard_low }} to {{ guard_high }} V, so no figure is printed"
+echo "{{ bench }}: vdd - vbpp at {{ headroom }} V or less (no diode current), or vref outside {{ guard_low }} to {{ guard_high }} V, so no figure is printed"
 {%- endmacro %}

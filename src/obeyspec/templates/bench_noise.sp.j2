@@ -1,4 +1,4 @@
-* noise bench of {{ cell }}, output noise from 0.1 to 10 Hz, written by {{ command }}; run it again rather than editing this file
+* noise bench of {{ cell }}, output noise from {{ noise_low }} to {{ noise_high }} Hz, written by {{ command }}; run it again rather than editing this file
 {% import "bench_macros.j2" as m with context %}
 * supply, the noise analysis's input source, and the cell
 Vdd vdd 0 DC {vdd} AC 1
@@ -16,7 +16,7 @@ set num_threads=1
 op
 {{ m.guard("noise") }}
 * integrate the output noise; the totals land in the second plot of the analysis
-noise v(vref) Vdd dec 40 0.1 10
+noise v(vref) Vdd dec 40 {{ noise_low }} {{ noise_high }}
 {{ m.recall() }}
 let vn_uvrms = onoise_total * 1e6
 if running

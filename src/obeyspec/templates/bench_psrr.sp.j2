@@ -1,4 +1,4 @@
-* psrr bench of {{ cell }}, 1 V of ripple on vdd at 1 kHz and no load on vref, written by {{ command }}; run it again rather than editing this file
+* psrr bench of {{ cell }}, 1 V of ripple on vdd at {{ psrr_hz }} Hz and no load on vref, written by {{ command }}; run it again rather than editing this file
 {% import "bench_macros.j2" as m with context %}
 * supply with the ripple, and the cell
 Vdd vdd 0 DC {vdd} AC 1
@@ -15,7 +15,7 @@ set num_threads=1
 {{ m.restart(nodes) }}
 op
 {{ m.guard("psrr") }}
-ac lin 1 1k 1k
+ac lin 1 {{ psrr_hz }} {{ psrr_hz }}
 {{ m.recall() }}
 let psrr_db = -db(v(vref))
 if running

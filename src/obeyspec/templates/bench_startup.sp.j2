@@ -57,7 +57,7 @@ echo "startup: operating vref $&vop V, at the end vref $&end_vref V and vdd - vb
 if operating[2] = 0
   {{ m.stuck("startup") }}
 else
-  if (k ge last) | (end_headroom le 0.5)
+  if (k ge last) | (end_headroom le {{ headroom }})
     echo "startup: vref is outside the {{ band_pct }} % band or the diode carries no current when the run ends, so no figure is printed"
   else
     if k lt 0

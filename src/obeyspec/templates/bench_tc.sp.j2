@@ -1,4 +1,4 @@
-* tc bench of {{ cell }}, box TC from -40 to 125 C, written by {{ command }}; run it again rather than editing this file
+* tc bench of {{ cell }}, box TC from {{ temp_min }} to {{ temp_max }} C, written by {{ command }}; run it again rather than editing this file
 {% import "bench_macros.j2" as m with context %}
 * supply and the cell
 Vdd vdd 0 DC {vdd}
@@ -8,16 +8,16 @@ Vdd vdd 0 DC {vdd}
 
 .control
 set num_threads=1
-* sweep out of 27 C both ways, each point starting from the last, for convergence as in the
+* sweep out of {{ temp_nominal }} C both ways, each point starting from the last, for convergence as in the
 * walk of the other benches
-dc temp 27 125 1
+dc temp {{ temp_nominal }} {{ temp_max }} 1
 let hot_top = vecmax(v(vref))
 let hot_bottom = vecmin(v(vref))
 let hot_headroom = vecmin(v(vdd) - v(vbpp))
-let vref27 = v(vref)[0]
-set vref27_text = "$&vref27"
+let nominal = v(vref)[0]
+set nominal_text = "$&nominal"
 set hot_text = "$&hot_top $&hot_bottom $&hot_headroom"
-dc temp 27 -40 -1
+dc temp {{ temp_nominal }} {{ temp_min }} -1
 let top = vecmax(v(vref))
 let bottom = vecmin(v(vref))
 let headroom = vecmin(v(vdd) - v(vbpp))
@@ -32,10 +32,10 @@ end
 if hot[2] lt headroom
   let headroom = hot[2]
 end
-let vref27 = $vref27_text
-let tc_ppm = (top - bottom) / (vref27 * 165) * 1e6
-echo "tc: vref $&bottom to $&top V, $&vref27 V at 27 C, vdd - vbpp at least $&headroom V"
-if (headroom gt 0.5) & (bottom gt 0.5) & (top lt 0.7)
+let nominal = $nominal_text
+let tc_ppm = (top - bottom) / (nominal * {{ temp_span }}) * 1e6
+echo "tc: vref $&bottom to $&top V, $&nominal V at {{ temp_nominal }} C, vdd - vbpp at least $&headroom V"
+if (headroom gt {{ headroom }}) & (bottom gt {{ guard_low }}) & (top lt {{ guard_high }})
   echo "tc_ppm = $&tc_ppm"
 else
   {{ m.stuck("tc") }}

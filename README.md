@@ -148,21 +148,25 @@ The 40 nA line is the `dvbe` bench's 1 uA into 25 devices. On the schematic it g
 | supply current at fast, at the row's vdd and temperature | 90 % of `rows.supply_current_ua.max` | 13.5 uA | 5.4 uA |
 | block spread at the hottest temperature, sigma/mean | 0.85 of `rows.spread_3sigma_pct.max` / 3, since a 40-sample sigma itself spreads by about 11 % | 0.850 % | 0.850 % |
 | array, offset and each mirror pair | 0.82, 0.35 and 0.176 of the block's | 0.697, 0.297 and 0.150 % | the same |
-| loop gain at 1 kHz | `rows.psrr_db.min` + 10 dB | 55 dB | 55 dB |
+
+The loop gain's targets are derived after the sizing, from the supply's path to vref (see [Supply rejection and the loop-gain target](#supply-rejection-and-the-loop-gain-target)).
 
 The sizing runs in steps, each a function that you can find by its name in `src/obeyspec/reference.py`, `amplifier.py` and `startup.py`:
 
 1. The side of a unit (M = side squared) is the least whose array spread at the hottest temperature meets its target (`choose_side`).
-2. The budget (`budget`) solves I_P, the Q1 current at typ and 27 C, so that the supply current predicted at the fast corner, at the row's own vdd and temperature, equals the target. The supply is counted branch by branch: branches A, B and C, the mirror's diode (the second stage's load), the tail, the Q3 copy, the sense copy of it and the start-up pull-up. R2/R1 for the least box TC moves a little with the current, so the two are solved together. A row that cannot hold the circuit at the lowest density that the device is characterised for (4 nA a device) is refused, naming `rows.supply_current_ua.max`.
+2. The budget (`budget`) solves I_P, the Q1 current at typ and the nominal temperature, so that the supply current predicted at the fast corner, at the row's own vdd and temperature, equals the target. The supply is counted branch by branch: branches A, B and C, the mirror's diode (the second stage's load), the tail, the Q3 copy, the sense copy of it and the start-up pull-up. R2/R1 for the least box TC moves a little with the current, so the two are solved together. A row that cannot hold the circuit at the lowest density that the device is characterised for (4 nA a device) is refused, naming `rows.supply_current_ua.max`.
 3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/CELL/characterise/`), and the array spread at the hottest temperature decides. It prints both options and the choice.
 4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. The segments are placed in a row in common centroid, mirrored about the row's centre, and the mirror's degeneration resistors in a second row (`arrange_rows`, see [The resistor rows](#the-resistor-rows)). A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
 5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
 6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
 7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy and the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C. The starter (`startup.starter`) is sized after the devices are probed, so that fully on (3.0 V on its gate, 0.6 V across it) it carries 1.2 times the branch current where it is weakest against it, over every corner and temperature. A starter that would be shorter than 2 um is widened instead, since its current scales with 1/L only while it is long.
-8. The compensation (`amplifier.compensate`) chooses Cc and Rc for the most loop gain at 1 kHz that keeps the model's margin 22 degrees above 45 degrees at every corner, and the kick (`startup.kick`) is sized from Cc.
+8. The compensation (`amplifier.compensate`) chooses Cc and Rc for the most loop gain at the PSRR row's frequency that keeps the model's margin 22 degrees above 45 degrees at every corner, and the kick (`startup.kick`) is sized from Cc.
 9. The tail and the second stage need not carry full copies of the branch current. The tool sizes the cell with each of the copies 1/2 and 1 in the tail and in the second stage, and draws the one with the most loop gain among those that keep the margin (`choose_copies`). Copies of half the current are half as wide over a resistor of twice the segments.
+10. The drawn design's supply rejection and loop-gain targets (`supply_rejection`, `loop_target`), described below.
 
-Every device whose size depends on its current is sized from that current at typ and 27 C. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM, the three Q3 devices, the segment width and the degeneration drop.
+Every temperature that the sizing names comes from the specification: the nominal temperature at which I_P, vref and the device sizes are set, and the span of the box TC (`tc_temps`, every 5 C from `temperature.min` to `temperature.max`).
+
+Every device whose size depends on its current is sized from that current at typ and the nominal temperature. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM, the three Q3 devices, the segment width and the degeneration drop.
 
 Sizing one specification changes no file of another. The array is one cell that both references share, and both choose side 5, so its views are the same for both. Where a design would need another side while a second design uses the array on disk, `size ref` refuses before it writes anything and names that design.
 
@@ -220,28 +224,61 @@ The kick was added when the sensor's first run on its schematic settled in up to
 
 The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model still reads 14 to 16 degrees more margin than the loop bench at -40 C, so the compensation keeps the model's margin 22 degrees above the target at every corner.
 
-The tool lists the figures that miss their targets at the end of its output and in the design file. Both designs miss the loop gain of 55 dB at 1 kHz (42.4 to 49.4 dB for pmu and 34.3 to 42.2 dB for the sensor in the model), so `release:command:size_ref:vbp_pole` stays open. At the sensor's lower current the non-dominant poles are lower, so the margin needs a larger Cc against a smaller gm and the loop gain falls further. The tool's PSRR estimate misses too, but it counts the loop alone, and the psrr bench measures 70 dB or more, because the cascoded branches keep the supply out of vref. The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors. Flicker noise is not estimated by the tool, and the noise bench measures it.
+The tool lists the figures that miss their targets at the end of its output and in the design file. The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors, and no other figure of either design misses. Flicker noise is not estimated by the tool, and the noise bench measures it.
+
+### Supply rejection and the loop-gain target
+
+The mirror's diode (MPD) carries the current that the second stage (MN5) sinks, so with the amplifier's output held its gate follows `vdd`, and so do `vbp`, the cascode gates on `vbc` and every branch. A branch then moves with the supply only where the diode's current moves or where a branch's own output conductance lets the supply through. `supply_rejection` models these paths at every corner, at the coldest, nominal and hottest temperatures and at both supply ends, as the ripple of the branch current per volt on `vdd` with the loop open:
+
+| Path | How it enters |
+|---|---|
+| the second stage's drain conductance | `vbc` follows `vdd`, so MN5's current changes by its gds at its drain voltage in the circuit, and every branch copies the diode |
+| the cascoded branches | each branch against its cascode, R_unit (1 + gm/gds) of the cascode |
+| the second stage's gate-drain overlap | `vbc` couples into the first stage's output, whose impedance is Cc at these frequencies |
+| the tail through the pair's common mode | the tail's gate follows `vdd` through its MIM and `vbp` through the filter's PMOS, but that PMOS's gate capacitance holds it towards `vss`; the tail's ripple enters the pair in common mode, whose halves differ at the output by the load's output conductance and the mirror's pole |
+
+The sum, into R3 and divided by 1 + T of the loop model at the PSRR row's frequency, is the estimate. The second stage's drain voltage is vdd less the diode chain's drop, which the tool probes with the diode's source its degeneration below its bulk, and the filter's PMOS is probed with its source at `vbp`, 1.7 V below its bulk on `vdd`. Both body effects matter. Without the first the drain voltage came out 157 mV high at slow, 125 C, 3.0 V, and without the second the tail's path came out eight times too small. The model is what sets PSRR in this circuit: MN5's gds and the tail's path dominate at 3.0 V, where MN5 sits 0.43 to 0.79 V from its source and the filter's PMOS barely conducts. Both fall at 3.6 V, which is why the psrr bench reads about 6 dB more there.
+
+| Condition | pmu, estimate | pmu, bench | sensor, estimate | sensor, bench |
+|---|---|---|---|---|
+| slow, 3.0 V, 125 C (the row's worst) | 78.6 dB | 80.0 dB | 68.7 dB | 70.6 dB |
+| typ, 3.0 V, -40 C | 81.7 dB | 83.9 dB | 73.1 dB | 75.7 dB |
+| fast, 3.6 V, -40 C | 91.0 dB | 91.9 dB | 84.7 dB | 85.6 dB |
+
+Over all 18 conditions of the row, the estimate lay 0.3 dB above to 2.2 dB below the bench for pmu and 2.2 dB above to 2.6 dB below it for the sensor (the psrr bench on the schematics, and the estimates of `make generate`, on 2026-12-26). `test_the_estimate_agrees_with_the_psrr_bench` in `tests/test_supply_rejection.py` holds the worst condition within 6 dB for both cells.
+
+The loop gain buys two things here, and `loop_target` derives a target for each:
+
+- At DC, the finite gain leaves an error in vref. The second stage's gate must sit at its own Vgs, away from the level at which the first stage is balanced (its load's Vgs), so the input settles off balance by that difference over the first stage's gain. In vref this is R3 gm5 (Vgs5 - Vgs_load) / T0. It must stay within a tenth of the spread row's 3-sigma (1.8 mV for pmu), and its change over temperature at each corner within a tenth of the TC row. The largest product, 26.9 mV at fast, 125 C for pmu, asks for 23.5 dB.
+- At the PSRR row's frequency, the loop divides the open loop's ripple. |T| must lift the estimate 6 dB above the PSRR row at every condition, the model's agreement with the bench. |1 + T| is at least |T| - 1, so the target is 20 log10(10^((row + 6 - open loop) / 20) + 1) at the condition where the open loop lets most ripple through.
+
+| Target | pmu | sensor | the model's least |
+|---|---|---|---|
+| DC | 23.5 dB (fast, 125 C) | 23.1 dB (fast, 125 C) | 60.5 dB and 63.9 dB |
+| at 1 kHz | 19.4 dB (slow, 3.0 V, -40 C, open loop 32.6 dB) | 20.3 dB (typ, 3.0 V, -40 C, open loop 31.5 dB) | 42.4 dB and 34.3 dB |
+
+The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule that PSRR is the loop gain less 8 dB. That rule does not hold here: pmu reads 80 dB of PSRR at 42 dB of loop gain, because the diode-connected mirror and the cascodes already keep most of the supply out of the branches. Both designs meet the derived targets. The project's own `loop_gain` rows follow them, rounded up, at 20 dB for pmu and 21 dB for the sensor, and `test_the_loop_gain_row_follows_the_target` holds each row to its design. `test_the_target_at_the_psrr_frequency_by_hand` runs the psrr bench with the amplifier's inputs held (a farad to ground on `va` and `vb`), which opens the loop, and works the target by hand from that figure (17.2 dB for pmu and 19.0 dB for the sensor against the tool's 19.4 and 20.3 dB, since the model's open loop lets 1.6 to 2.5 dB more ripple through). `test_the_dc_target_by_hand` probes MN5 and the load at the governing corner on their own and works the DC target by hand, within 0.1 dB of the tool's.
 
 ## Benches
 
-`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell, which has its schematic and no layout yet. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. The figures that a deck takes from the specification (vref for the guard, the start-up band and limit) come from the design file.
+`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell, which has its schematic and no layout yet. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. Every figure that a deck takes from the specification comes from the design file's `[bench]` table: vref for the guard, the supply's ends, the nominal, coldest and hottest temperatures, the PSRR row's frequency, the noise band (0.1 to 10 Hz where the specification has no noise row) and the start-up band and limit. No template holds a figure of one design, and `tests/test_bench_bounds.py` renders every deck for two specifications written in the test, at 0.45 and 0.75 V with another supply range, temperature range, PSRR frequency, noise band and start-up band, and holds that every guard follows vref and that no figure of pmu's design appears in their decks. Its TC bench runs on the schematic of both and gives 8.0 ppm/C at 0.45 V, where the first template's guard of 0.5 to 0.7 V printed nothing.
 
 | Bench | What it does | Figures |
 |---|---|---|
 | `op` | operating point | `vref` (V), `idd_ua` (supply current) |
-| `tc` | `.dc temp` from 27 C up to 125 C and down to -40 C in 1 C steps | `tc_ppm`, (max - min) / (vref at 27 C x 165 C) x 1e6 |
-| `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at 1 kHz |
+| `tc` | `.dc temp` from the nominal temperature up to the hottest and down to the coldest, in 1 C steps | `tc_ppm`, (max - min) / (vref at the nominal temperature x the span) x 1e6 |
+| `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at the PSRR row's frequency |
 | `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends and lets go over 1 us, and the run lasts three times the start-up row's limit after the ramp | `settle_us` |
-| `line` | `.dc` of `vdd` from the row's supply up to 3.6 V and down to 3.0 V | `line_mv_per_v`, the slope of vref between 3.0 and 3.6 V |
-| `noise` | `.noise` from 0.1 to 10 Hz | `vn_uvrms` |
-| `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at 1 kHz, `unity_hz`, `phase_margin_deg` |
+| `line` | `.dc` of `vdd` from the row's supply up to `supply.max` and down to `supply.min` | `line_mv_per_v`, the slope of vref between the two ends |
+| `noise` | `.noise` over the noise row's band | `vn_uvrms` |
+| `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at the PSRR row's frequency, `unity_hz`, `phase_margin_deg` |
 | `startup_sweep` | the loop broken at `vbc`, which is forced from `vdd` down to 0 V in 400 steps, finest near both rails (see [Every equilibrium](#every-equilibrium)) | `crossings`, the number of equilibria, and `drive_v`, vdd - vbc at the operating point |
 
-Every bench prints no figure unless `vdd - v(vbpp)` is above 0.5 V and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
+Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode's least drop at its current over the corners and temperatures (0.806 V for pmu and 0.805 V for the sensor), and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. In the zero-current state, with `vbp` held at `vdd`, the PTAT diode carries leakage alone and drops 0.45 to 0.55 V (pmu at each corner, -40 and 125 C, 3.6 V, op runs on the schematic on 2026-12-26). The first decks typed 0.5 V for this guard, which that state passed at slow, so there the guard on vref alone held the figure back. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
 
 The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy.
 
-Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from 27 C to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
 
 The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA, and its hold lets go over 1 us. With the trapezoidal rule, the default tolerance of 1 pA and a release over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
@@ -281,14 +318,14 @@ A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of it
 | vref (stretch) | none | 0.59931 V at typ (0.59737 to 0.60246 V over the corners) | 0.60158 V at typ (0.59964 to 0.60475 V) |
 | line (stretch) | none | 0.0020 to 0.0078 mV/V | 0.0013 to 0.0441 mV/V |
 | noise (stretch) | 20 uVrms or less | 26.9 uVrms, missed | 22.7 uVrms, missed |
-| loop_gain (own, stretch) | 55 dB or more | 41.6 to 50.4 dB, missed | 33.3 to 43.0 dB, missed |
+| loop_gain (own, stretch) | 20 dB (pmu) and 21 dB (sensor) or more, the derived targets | 41.6 to 50.4 dB, met | 33.3 to 43.0 dB, met |
 | loop_margin (own, stretch) | 45 degrees or more | 53.4 to 78.4 degrees, met | 58.1 to 82.2 degrees, met |
 | crossings (own, stretch) | exactly 1 | 1 at all 18 conditions | 1 at all 18 conditions |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples at typ, 3.0 V, 125 C | 1 in 40 samples at typ, 3.0 V, 125 C |
 
 The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
-The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. `release:command:size_ref:vbp_pole` stays open with the loop gain's figures. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
+The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
 Before the kick was added, the sensor's first run settled in up to 188 us (slow, held, 1 us ramp, 3.0 V, -40 C) and its 40 samples in 133.7 to 149.3 us, with every other row as above. The pmu's run on the sizing before this one (I_P of 1 uA) is recorded in `doc/spread_attempts.md`.
 
