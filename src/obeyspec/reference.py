@@ -914,7 +914,7 @@ def supply_probes(w, corner, celsius):
     """The diode chain's drop below vdd, and the second stage and the tail filter's PMOS as
     they sit at each supply end. The diode's source lies its degeneration below its bulk on
     vdd, and the filter's source at vbp lies far below its bulk."""
-    spec, (tail_copy, second_copy) = w.spec, w.copies
+    spec, second_copy = w.spec, w.copies[1]
     state, points = w.probes[corner, celsius]
     scale = w.material.segment(w.length, WIDTH, corner, celsius) / w.unit_ohm
     degeneration = state.i_branch * w.rs * scale
@@ -947,10 +947,10 @@ def supply_rejection(w):
     spec, design = w.spec, w.design
     frequency = spec.psrr_frequency_hz
     rc = w.rc_segments * w.unit_ohm
-    rows, least, needs, errors, estimates = [], None, [], {}, {}
+    rows, figures, needs, errors, estimates = [], [], [], {}, {}
     for corner in core.CORNERS:
         for celsius in (spec.temp_min, spec.temp_nominal, spec.temp_max):
-            state, points = w.probes[corner, celsius]
+            _, points = w.probes[corner, celsius]
             vbc_drop, at = supply_probes(w, corner, celsius)
             scale = w.material.segment(w.length, WIDTH, corner, celsius) / w.unit_ohm
             r3 = w.sized.r3 * scale
@@ -976,8 +976,7 @@ def supply_rejection(w):
                             + [f"{-20 * math.log10(open_loop):.1f}",
                                f"{20 * math.log10(abs(1 + loop)):.1f}", f"{figure:.1f}"])
                 estimates[condition_key(corner, celsius, vdd)] = figure
-                if least is None or figure < least[0]:
-                    least = (figure, corner, vdd, celsius)
+                figures.append((figure, corner, vdd, celsius))
                 # |1 + T| is at least |T| - 1, so this |T| leaves the row PSRR_GUARD in hand
                 needed = open_loop * 10 ** ((spec.psrr_db_min + PSRR_GUARD) / 20) + 1
                 needs.append((20 * math.log10(needed), corner, vdd, celsius,
@@ -986,6 +985,7 @@ def supply_rejection(w):
                  f"with the loop open (nA/V), by path, then into R3 and through the loop",
                  ["corner", "vdd (V)", "T (C)", "second stage's vds (V)"]
                  + list(paths) + ["open loop (dB)", "|1 + T| (dB)", "estimate (dB)"], rows)
+    least = worst(figures, lambda item: item[0], min)
     if least[0] < spec.psrr_db_min:
         design.miss(f"PSRR estimate {least[0]:.1f} dB at {frequency:g} Hz below "
                     f"rows.psrr_db.min ({spec.psrr_db_min:g} dB) at {least[1]}, {least[2]:g} V, "
