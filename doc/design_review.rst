@@ -144,3 +144,22 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - Built. ``size ref`` models the supply's path into the branches with the loop open (the second stage's drain conductance, the cascoded branches, the second stage's gate-drain overlap and the tail's ripple through the pair's common mode), divides it by 1 + T and takes it into R3, and prints every part at every corner, both supply ends and three temperatures. The estimate lies 2.6 dB below to 2.2 dB above the bench over the 18 conditions of both cells, and ``test_the_estimate_agrees_with_the_psrr_bench`` holds the worst condition within 6 dB. The loop-gain target is derived at DC from the error that a finite gain leaves in vref and its TC, and at 1 kHz from the PSRR row with the model's 6 dB in hand. ``test_the_target_at_the_psrr_frequency_by_hand`` and ``test_the_dc_target_by_hand`` work both by hand at the governing condition, and the project's own ``loop_gain`` rows follow the targets.
      - Model the supply's path to vref in this circuit and derive the loop gain from what it buys. Hold the estimate against the psrr bench within 6 dB.
      - none
+
+Defects of the benches found by a run on a new specification
+------------------------------------------------------------
+
+A review run sized a specification that the project had never seen and ran every bench of the result on its schematic. Most rows held with margin, but two decks failed in ways that pmu and the sensor had not shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Defect
+     - Status
+     - Pending row
+   * - The TC bench printed no figure in 6 of 9 runs, because its template typed the guard's 0.5 and 0.7 V into its condition, and that design's vref lay between 0.49888 and 0.50035 V.
+     - Built. Every bound of every deck comes from the design file's ``[bench]`` table, and the guard on ``vdd - v(vbpp)`` is half the PTAT diode's least drop. ``tests/test_bench_bounds.py`` renders every deck for specifications at 0.45 and 0.75 V with other supply and temperature ranges, PSRR frequency, noise band and start-up band, holds every guard against vref, finds no figure of pmu's design in their decks, and runs the TC bench of both on their schematics (8.0 ppm/C at 0.45 V).
+     - none
+   * - One start-up run of 48 gave no value. At fast, held, 1 ms ramp, 125 C, 3.6 V ngspice stopped just after the ramp's end, where the hold switch let go.
+     - Built. The switch cut about ten times the branch current within one time step. The hold is now a conductance that falls by a factor e every 100 ns from the ramp's end, and every run of the start-up rows and of 40 samples at that condition gives a value for pmu, the sensor and the new design, with settle times within 0.46 us of the switch's. ``tests/test_startup_release.py`` runs the samples that stalled.
+     - none

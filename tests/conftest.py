@@ -100,12 +100,17 @@ def xschem_netlist(repo_root):
 @pytest.fixture(scope="session")
 def run_deck():
     """A bench deck as signoff would run it on a schematic: its title, the corner's model
-    sections, the temperature and supply, the netlist, then the rest of the deck. Returns
-    the printed figures."""
+    sections (a mismatch sample's with a seed), the temperature and supply, the netlist,
+    then the rest of the deck. Returns the printed figures."""
     def run(netlist_text, deck_text, name, folder, corner="typ", temp=27, vdd=3.3, params="",
-            expect=()):
+            expect=(), seed=None):
         body = deck_text.split("\n", 1)[1]
-        lines = [f"* {name}"] + kit.corner_lines(kit.root(), corner)
+        sections = kit.corner_lines(kit.root(), corner)
+        if seed is not None:
+            # a mismatch sample takes each section's _mismatch twin, as signoff runs one
+            sections = [line if "cornerDIO" in line else f"{line}_mismatch"
+                        for line in sections] + [f".option seed={seed}"]
+        lines = [f"* {name}"] + sections
         lines += [f".temp {temp}", f".param vdd={vdd} {params}", netlist_text, body]
         return ngspice.run("\n".join(lines), folder, name=f"{name}.cir", expect=expect,
                            osdi=kit.osdi_files(kit.root()))

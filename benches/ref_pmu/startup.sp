@@ -3,12 +3,20 @@
 Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 Xdut vdd 0 vref vbp vbpp ref_pmu
 
-* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating
-* point); it lets go over 1 us, since a faster release stalled the HBT model's time step
-* (at 1 ns always, and at 100 ns at 125 C once the kick had lifted vo1 during the hold)
-Shold vdd vbp hold 0 holdswitch
-Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1u} 0)
-.model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
+* with hold = 1, a bench conductance holds vbp at vdd until the ramp ends (open at the
+* operating point); from the ramp's end it falls from 10 mS by a factor e every 100 ns
+* Let go smoothly, not with a switch. The hold carries what the second stage and the starter
+* pull from vbc, about ten times the branch current, and a switch that cut it within one
+* time step stalled the HBT model's time step at fast, 125 C, after a 1 ms ramp. The fall
+* has a corner every 100 ns, because each corner restarts ngspice's time step; a smooth
+* exponential let the step grow to 150 ns before vbp moved, and a fall by e every 50 ns
+* stalled as the switch did.
+Bhold vdd vbp I = v(vdd, vbp) * ({hold} * 1e-2 * exp(-v(folds)) + 1e-14)
+Vfolds folds 0 DC 28 PWL(0 0 {ramp} 0
++ {ramp + 1 * 100n} 1 {ramp + 2 * 100n} 2 {ramp + 3 * 100n} 3 {ramp + 4 * 100n} 4 {ramp + 5 * 100n} 5 {ramp + 6 * 100n} 6 {ramp + 7 * 100n} 7
++ {ramp + 8 * 100n} 8 {ramp + 9 * 100n} 9 {ramp + 10 * 100n} 10 {ramp + 11 * 100n} 11 {ramp + 12 * 100n} 12 {ramp + 13 * 100n} 13 {ramp + 14 * 100n} 14
++ {ramp + 15 * 100n} 15 {ramp + 16 * 100n} 16 {ramp + 17 * 100n} 17 {ramp + 18 * 100n} 18 {ramp + 19 * 100n} 19 {ramp + 20 * 100n} 20 {ramp + 21 * 100n} 21
++ {ramp + 22 * 100n} 22 {ramp + 23 * 100n} 23 {ramp + 24 * 100n} 24 {ramp + 25 * 100n} 25 {ramp + 26 * 100n} 26 {ramp + 27 * 100n} 27 {ramp + 28 * 100n} 28)
 
 * the ramp time, read back in .control
 Vramp ramp_time 0 DC {ramp}
@@ -22,15 +30,15 @@ Rramp ramp_time 0 1k
 
 * Integrate by Gear's method with a relative tolerance of 1e-4 and an absolute current
 * tolerance of 10 fA, because with the trapezoidal rule and the defaults the HBT model's time
-* step stalled where the hold lets go at 125 C after a 1 ms ramp. Where both settings
-* converge they agree within 2 us of settle time.
+* step stalled where the hold switch of the first decks let go at 125 C after a 1 ms ramp.
+* Where both settings converge they agree within 2 us of settle time.
 .option method=gear reltol=1e-4 abstol=1e-14
 
 .control
 set num_threads=1
 
 * operating point of this sample at the final supply and this temperature, the hold
-* switch open, from the walk's last step
+* open, from the walk's last step
 * Walk the operating point from 27 C to this temperature, each step starting from the last.
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to

@@ -4,12 +4,18 @@
 Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 {{ dut }}
 
-* with hold = 1, a bench switch holds vbp at vdd until the ramp ends (open at the operating
-* point); it lets go over 1 us, since a faster release stalled the HBT model's time step
-* (at 1 ns always, and at 100 ns at 125 C once the kick had lifted vo1 during the hold)
-Shold vdd vbp hold 0 holdswitch
-Vhold hold 0 DC 0 PWL(0 {hold} {ramp} {hold} {ramp + 1u} 0)
-.model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e14
+* with hold = 1, a bench conductance holds vbp at vdd until the ramp ends (open at the
+* operating point); from the ramp's end it falls from 10 mS by a factor e every 100 ns
+* Let go smoothly, not with a switch. The hold carries what the second stage and the starter
+* pull from vbc, about ten times the branch current, and a switch that cut it within one
+* time step stalled the HBT model's time step at fast, 125 C, after a 1 ms ramp. The fall
+* has a corner every 100 ns, because each corner restarts ngspice's time step; a smooth
+* exponential let the step grow to 150 ns before vbp moved, and a fall by e every 50 ns
+* stalled as the switch did.
+{% set folds = 28 -%}
+Bhold vdd vbp I = v(vdd, vbp) * ({hold} * 1e-2 * exp(-v(folds)) + 1e-14)
+Vfolds folds 0 DC {{ folds }} PWL(0 0 {ramp} 0
+{%- for fold in range(1, folds + 1) %}{{ "\n+" if fold % 7 == 1 }} {ramp + {{ fold }} * 100n} {{ fold }}{% endfor %})
 
 * the ramp time, read back in .control
 Vramp ramp_time 0 DC {ramp}
@@ -19,15 +25,15 @@ Rramp ramp_time 0 1k
 
 * Integrate by Gear's method with a relative tolerance of 1e-4 and an absolute current
 * tolerance of 10 fA, because with the trapezoidal rule and the defaults the HBT model's time
-* step stalled where the hold lets go at 125 C after a 1 ms ramp. Where both settings
-* converge they agree within 2 us of settle time.
+* step stalled where the hold switch of the first decks let go at 125 C after a 1 ms ramp.
+* Where both settings converge they agree within 2 us of settle time.
 .option method=gear reltol=1e-4 abstol=1e-14
 
 .control
 set num_threads=1
 
 * operating point of this sample at the final supply and this temperature, the hold
-* switch open, from the walk's last step
+* open, from the walk's last step
 {{ m.walk() }}
 {{ m.guard("startup", "[last]") }}
 let ramp = v(ramp_time)[last]

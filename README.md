@@ -268,7 +268,7 @@ The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule th
 | `op` | operating point | `vref` (V), `idd_ua` (supply current) |
 | `tc` | `.dc temp` from the nominal temperature up to the hottest and down to the coldest, in 1 C steps | `tc_ppm`, (max - min) / (vref at the nominal temperature x the span) x 1e6 |
 | `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at the PSRR row's frequency |
-| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench switch holds `vbp` at `vdd` until the ramp ends and lets go over 1 us, and the run lasts three times the start-up row's limit after the ramp | `settle_us` |
+| `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench conductance holds `vbp` at `vdd` until the ramp ends and then falls by a factor e every 100 ns, and the run lasts three times the start-up row's limit after the ramp | `settle_us` |
 | `line` | `.dc` of `vdd` from the row's supply up to `supply.max` and down to `supply.min` | `line_mv_per_v`, the slope of vref between the two ends |
 | `noise` | `.noise` over the noise row's band | `vn_uvrms` |
 | `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at the PSRR row's frequency, `unity_hz`, `phase_margin_deg` |
@@ -280,7 +280,9 @@ The loop is cut at MN5's gate and not at an input of the pair, because both inpu
 
 Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
 
-The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA, and its hold lets go over 1 us. With the trapezoidal rule, the default tolerance of 1 pA and a release over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
+The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA. With the trapezoidal rule, the default tolerance of 1 pA and the first decks' switch released over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
+
+The hold is a conductance of 10 mS that falls from the ramp's end by a factor e every 100 ns, a corner of its control every step, until it is open (10 fS and less). The first decks held `vbp` with an ngspice switch, whose control fell over 1 us. Just before the release the hold carries what the second stage and the starter pull from `vbc`, about ten times the branch current (25.1 uA for pmu), because the core is still off. The switch's own time-step control took a step of about 100 ns across its threshold, cut that current within one step, and ngspice then shrank the step to 4e-19 s at a Q1 device and gave up. A specification never seen before (pmu's at 0.5 V with a PSRR row of 50 dB) stalled there in 26 of 40 mismatch samples at fast, held, 1 ms ramp, 125 C, 3.6 V, and pmu in 2 of 40 (samples 12 and 35), while the sensor did not. Starting the release 1 or 5 us later, other tolerances, more iterations and a release spread over 10 us all stalled in the same way. A release over 10 ns, the trapezoidal rule, a maximum step of 50 ns (five times slower) or a smooth fall converged. A single smooth exponential let the step grow to 150 ns before `vbp` moved and stalled when it fell by e every 50 ns, so the fall has its corners. With the present hold every run of those 41 (nominal and 40 samples) gave a value for all three designs, and so did both start-up rows, the 48 runs and the 40 samples, of each (signoff sim in a scratch copy, 2026-12-26). Against the switch, the settle times moved by -0.46 to +0.23 us for pmu, -0.04 to +0.09 us for the sensor and -0.31 to +0.25 us for the third design in the 48 runs, and by -0.05 to +0.12, +0.01 to +0.02 and -0.22 to -0.10 us over the samples. `vbp` now lets go about 0.3 us earlier than with the switch, so a settle time can be shorter by that much. `tests/test_startup_release.py` runs the bench at that condition on pmu (nominal, samples 12 and 35), the sensor, and the third design sized in the test (nominal and sample 1), and every run gives a value. The switch's deck, run in the same way once on 2026-12-26, stalled at samples 12 and 35 of pmu as in signoff.
 
 Run every bench of the cell with
 
