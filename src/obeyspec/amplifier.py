@@ -32,6 +32,17 @@ def offset_sigma(pair_area, load_area, gm_pair, gm_load):
     return math.sqrt(2.0) * math.hypot(pair, load)
 
 
+def first_stage_output(s, p):
+    """The admittance of the first stage's output node, with Cc behind Rc."""
+    branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
+    return p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
+
+
+def mirror_pole(s, p):
+    """The NMOS mirror's transfer from MN3's drain current to MN4's."""
+    return 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
+
+
 def loop_gain(frequencies, parts):
     """Loop gain of the reference, broken at the amplifier's input, as a complex array.
 
@@ -45,9 +56,7 @@ def loop_gain(frequencies, parts):
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
     p = parts
 
-    # first-stage output node, with Cc behind Rc
-    branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
-    y_out = p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
+    y_out = first_stage_output(s, p)
 
     # second stage into the degenerated diode at vbp, then the branch transconductance; a
     # diode that copies a share of the branch current is that much narrower over a longer
@@ -67,9 +76,9 @@ def loop_gain(frequencies, parts):
     # mirror doublet. The tail is a mirror unit too, so the same current change enters the
     # pair; its half through MP1 reaches the output only through the mirror's pole, and
     # what the mirror has not yet passed appears at the output with the opposite sign.
-    mirror_pole = 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
-    differential = p["gm_pair"] * 0.5 * (1 + mirror_pole) * difference
-    tail = 0.5 * (1 - mirror_pole) * p["tail_units"] / (1 + s * p.get("tail_tau", 0.0))
+    mirror = mirror_pole(s, p)
+    differential = p["gm_pair"] * 0.5 * (1 + mirror) * difference
+    tail = 0.5 * (1 - mirror) * p["tail_units"] / (1 + s * p.get("tail_tau", 0.0))
     return (differential - tail) / y_out * p["gm_second"] * z_vbp * gm_branch
 
 
@@ -85,10 +94,7 @@ def supply_paths(frequency, parts):
     s = 2j * math.pi * frequency
     p = parts
     share = p.get("diode_share", 1.0)
-
-    # the first stage's output, as in the loop
-    branch = 1 / (p["rc"] + 1 / (s * p["cc"])) if p["cc"] > 0 else 0
-    y_out = p["gds_pair"] + p["gds_load"] + s * (p["cgg_second"] + p["c_out"]) + branch
+    y_out = first_stage_output(s, p)
 
     # vbc follows vdd, so the second stage's drain conductance changes the diode's current,
     # which every branch copies
@@ -109,8 +115,8 @@ def supply_paths(frequency, parts):
     lag = s * held / (p["filter_gds"] + s * (p["tail_cap"] + held))
     degenerated = 1 + p["gm_unit"] * p["rs"]
     tail = p["tail_units"] * (p["gm_unit"] * lag + p["gds_unit"]) / degenerated
-    mirror_pole = 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
-    common = tail / 2 * ((p["gds_load"] + p["gds_pair"]) / p["gm_load"] + 1 - mirror_pole)
+    rejection = (p["gds_load"] + p["gds_pair"]) / p["gm_load"] + 1 - mirror_pole(s, p)
+    common = tail / 2 * rejection
     amplifier = common / y_out * p["gm_second"] / share
     return {"second stage's drain conductance": drain, "cascoded branches": cascoded,
             "second stage's gate-drain overlap": overlap,
@@ -149,9 +155,9 @@ def analyse(parts, frequency, frequencies=FREQUENCIES):
     dominant = (p["gds_pair"] + p["gds_load"]) / (2 * math.pi * (p["cc"] + p["cgg_second"] + p["c_out"]))
     z_diode = (p["rs"] + 1 / p["gm_unit"]) / p.get("diode_share", 1.0)
     vbp_pole = 1 / (2 * math.pi * z_diode * p["cgg_unit"] * p["units_on_vbp"])
-    mirror_pole = p["gm_load"] / (2 * math.pi * 2 * p["cgg_load"])
+    mirror = p["gm_load"] / (2 * math.pi * 2 * p["cgg_load"])
     zero = 1 / (2 * math.pi * p["rc"] * p["cc"]) if p["rc"] > 0 and p["cc"] > 0 else float("inf")
-    return Loop(gain, unity, margin, dominant, vbp_pole, mirror_pole, zero,
+    return Loop(gain, unity, margin, dominant, vbp_pole, mirror, zero,
                 float(magnitude[0]))
 
 
