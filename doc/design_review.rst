@@ -161,5 +161,5 @@ A review run sized a specification that the project had never seen and ran every
      - Built. Every bound of every deck comes from the design file's ``[bench]`` table, and the guard on ``vdd - v(vbpp)`` is half the PTAT diode's least drop. ``tests/test_bench_bounds.py`` renders every deck for specifications at 0.45 and 0.75 V with other supply and temperature ranges, PSRR frequency, noise band and start-up band, holds every guard against vref, finds no figure of pmu's design in their decks, and runs the TC bench of both on their schematics (8.0 ppm/C at 0.45 V).
      - none
    * - One start-up run of 48 gave no value. At fast, held, 1 ms ramp, 125 C, 3.6 V ngspice stopped just after the ramp's end, where the hold switch let go.
-     - Built. The switch cut about ten times the branch current within one time step. The hold is now a conductance that falls by a factor e every 100 ns from the ramp's end, and every run of the start-up rows and of 40 samples at that condition gives a value for pmu, the sensor and the new design, with settle times within 0.46 us of the switch's. ``tests/test_startup_release.py`` runs the samples that stalled.
+     - Built. The switch cut about ten times the branch current within one time step. The hold is now a conductance that follows time and falls by a factor e every 100 ns from the ramp's end, and every run of the start-up rows and of 40 samples at that condition gives a value for pmu, the sensor and the new design, with settle times within 0.46 us of the switch's. ``tests/test_startup_release.py`` runs the samples that stalled.
      - none

@@ -26,9 +26,9 @@ CONSTANTS = {
     ("tc", "vector(3)"): "three figures kept across the two sweeps",
     ("startup", "vector(3)"): "three figures kept across the transient",
     ("startup", "Rramp ramp_time 0 1k"): "a load on the source that reads back the ramp",
-    ("startup", "Vfolds folds 0 DC 28"): "the hold's 28 folds of e, open at the operating point",
-    ("startup", " * 100n} "): "the hold's folds, one every 100 ns after the ramp",
-    ("startup", "Bhold vdd vbp I = v(vdd, vbp) * ({hold} * 1e-2"): "the hold's 10 mS",
+    ("startup", " * 100n} "): "the breakpoints of the hold's folds, one every 100 ns",
+    ("startup", "Bhold vdd vbp I = v(vdd, vbp) * ({hold} * u(time - 1p) * 1e-2"):
+        "the hold's 10 mS and its 28 folds of e, one every 100 ns",
 }
 # the variables that each deck compares with the guard's bounds
 VREF_NAMES = ("vref", "bottom", "top", "lowest", "highest")

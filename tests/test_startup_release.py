@@ -1,5 +1,6 @@
 # The start-up bench where the supply ramp ends and the hold lets go
 
+import math
 import re
 
 import pytest
@@ -64,10 +65,17 @@ def test_the_hold_is_open_at_the_operating_point_and_closed_during_the_ramp():
                             noise_band=(0.1, 10.0), band_pct=1.0, window=300e-6)
     text = benches.deck("startup", "ref_pmu", "test", "Xdut vdd 0 vref vbp vbpp ref_pmu", [],
                         limits)
-    hold = re.search(r"^Bhold vdd vbp I = v\(vdd, vbp\) \* \(\{hold\} \* ([\d.e-]+) \* "
-                     r"exp\(-v\(folds\)\) \+ ([\d.e-]+)\)$", text, re.MULTILINE)
-    folds = re.search(r"^Vfolds folds 0 DC (\d+) PWL\(0 0 \{ramp\} 0", text, re.MULTILINE)
-    assert hold and folds
-    closed, leak = float(hold.group(1)), float(hold.group(2))
-    fully_open = closed * 2.718281828 ** -int(folds.group(1)) + leak
-    assert closed >= 1e-3 and fully_open <= 1e-13
+    hold = re.search(r"^Bhold vdd vbp I = v\(vdd, vbp\) \* \(\{hold\} \* u\(time - 1p\) \* "
+                     r"([\d.e-]+) \* exp\(-pwl\(time - \{ramp\}, -1, 0, 0, 0, (.*)\)\) \+ "
+                     r"([\d.e-]+)\)$", text, re.MULTILINE)
+    assert hold, "the hold is not written as the test expects"
+    closed, leak = float(hold.group(1)), float(hold.group(3))
+    folds = [float(value) for value in hold.group(2).split(", ")[1::2]]
+    times = [value for value in hold.group(2).split(", ")[0::2]]
+    breakpoints = re.findall(r"\{ramp \+ (\d+) \* 100n\} (\d+)", text)
+
+    # closed while the ramp runs, open at the operating point (time 0, u() is 0) and at the end
+    assert closed >= 1e-3 and leak <= 1e-13
+    assert closed * math.exp(-folds[-1]) + leak <= 1e-13
+    assert folds == sorted(folds) and len(folds) == len(breakpoints)
+    assert [f"{int(step) * 100}n" for step, _ in breakpoints] == times

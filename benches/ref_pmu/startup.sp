@@ -8,11 +8,13 @@ Xdut vdd 0 vref vbp vbpp ref_pmu
 * Let go smoothly, not with a switch. The hold carries what the second stage and the starter
 * pull from vbc, about ten times the branch current, and a switch that cut it within one
 * time step stalled the HBT model's time step at fast, 125 C, after a 1 ms ramp. The fall
-* has a corner every 100 ns, because each corner restarts ngspice's time step; a smooth
-* exponential let the step grow to 150 ns before vbp moved, and a fall by e every 50 ns
-* stalled as the switch did.
-Bhold vdd vbp I = v(vdd, vbp) * ({hold} * 1e-2 * exp(-v(folds)) + 1e-14)
-Vfolds folds 0 DC 28 PWL(0 0 {ramp} 0
+* has a corner every 100 ns, each a breakpoint of Vfolds, because each breakpoint restarts
+* ngspice's time step; a smooth exponential let the step grow to 150 ns before vbp moved,
+* and a fall by e every 50 ns stalled as the switch did. The hold follows time rather than
+* a node, since a control node's entries in the rows of vdd and vbp led ngspice's solver to
+* a pivot order that filled the matrix in (one run of 9 s took 395 s).
+Bhold vdd vbp I = v(vdd, vbp) * ({hold} * u(time - 1p) * 1e-2 * exp(-pwl(time - {ramp}, -1, 0, 0, 0, 100n, 1, 200n, 2, 300n, 3, 400n, 4, 500n, 5, 600n, 6, 700n, 7, 800n, 8, 900n, 9, 1000n, 10, 1100n, 11, 1200n, 12, 1300n, 13, 1400n, 14, 1500n, 15, 1600n, 16, 1700n, 17, 1800n, 18, 1900n, 19, 2000n, 20, 2100n, 21, 2200n, 22, 2300n, 23, 2400n, 24, 2500n, 25, 2600n, 26, 2700n, 27, 2800n, 28)) + 1e-14)
+Vfolds folds 0 DC 0 PWL(0 0 {ramp} 0
 + {ramp + 1 * 100n} 1 {ramp + 2 * 100n} 2 {ramp + 3 * 100n} 3 {ramp + 4 * 100n} 4 {ramp + 5 * 100n} 5 {ramp + 6 * 100n} 6 {ramp + 7 * 100n} 7
 + {ramp + 8 * 100n} 8 {ramp + 9 * 100n} 9 {ramp + 10 * 100n} 10 {ramp + 11 * 100n} 11 {ramp + 12 * 100n} 12 {ramp + 13 * 100n} 13 {ramp + 14 * 100n} 14
 + {ramp + 15 * 100n} 15 {ramp + 16 * 100n} 16 {ramp + 17 * 100n} 17 {ramp + 18 * 100n} 18 {ramp + 19 * 100n} 19 {ramp + 20 * 100n} 20 {ramp + 21 * 100n} 21

@@ -9,12 +9,15 @@ Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 * Let go smoothly, not with a switch. The hold carries what the second stage and the starter
 * pull from vbc, about ten times the branch current, and a switch that cut it within one
 * time step stalled the HBT model's time step at fast, 125 C, after a 1 ms ramp. The fall
-* has a corner every 100 ns, because each corner restarts ngspice's time step; a smooth
-* exponential let the step grow to 150 ns before vbp moved, and a fall by e every 50 ns
-* stalled as the switch did.
+* has a corner every 100 ns, each a breakpoint of Vfolds, because each breakpoint restarts
+* ngspice's time step; a smooth exponential let the step grow to 150 ns before vbp moved,
+* and a fall by e every 50 ns stalled as the switch did. The hold follows time rather than
+* a node, since a control node's entries in the rows of vdd and vbp led ngspice's solver to
+* a pivot order that filled the matrix in (one run of 9 s took 395 s).
 {% set folds = 28 -%}
-Bhold vdd vbp I = v(vdd, vbp) * ({hold} * 1e-2 * exp(-v(folds)) + 1e-14)
-Vfolds folds 0 DC {{ folds }} PWL(0 0 {ramp} 0
+Bhold vdd vbp I = v(vdd, vbp) * ({hold} * u(time - 1p) * 1e-2 * exp(-pwl(time - {ramp}, -1, 0, 0, 0
+{%- for fold in range(1, folds + 1) %}, {{ fold * 100 }}n, {{ fold }}{% endfor %})) + 1e-14)
+Vfolds folds 0 DC 0 PWL(0 0 {ramp} 0
 {%- for fold in range(1, folds + 1) %}{{ "\n+" if fold % 7 == 1 }} {ramp + {{ fold }} * 100n} {{ fold }}{% endfor %})
 
 * the ramp time, read back in .control

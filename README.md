@@ -282,7 +282,7 @@ Operating points of this circuit need care. Each deck starts from a `.nodeset` o
 
 The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA. With the trapezoidal rule, the default tolerance of 1 pA and the first decks' switch released over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
-The hold is a conductance of 10 mS that falls from the ramp's end by a factor e every 100 ns, a corner of its control every step, until it is open (10 fS and less). The first decks held `vbp` with an ngspice switch, whose control fell over 1 us. Just before the release the hold carries what the second stage and the starter pull from `vbc`, about ten times the branch current (25.1 uA for pmu), because the core is still off. The switch's own time-step control took a step of about 100 ns across its threshold, cut that current within one step, and ngspice then shrank the step to 4e-19 s at a Q1 device and gave up. A specification never seen before (pmu's at 0.5 V with a PSRR row of 50 dB) stalled there in 26 of 40 mismatch samples at fast, held, 1 ms ramp, 125 C, 3.6 V, and pmu in 2 of 40 (samples 12 and 35), while the sensor did not. Starting the release 1 or 5 us later, other tolerances, more iterations and a release spread over 10 us all stalled in the same way. A release over 10 ns, the trapezoidal rule, a maximum step of 50 ns (five times slower) or a smooth fall converged. A single smooth exponential let the step grow to 150 ns before `vbp` moved and stalled when it fell by e every 50 ns, so the fall has its corners. With the present hold every run of those 41 (nominal and 40 samples) gave a value for all three designs, and so did both start-up rows, the 48 runs and the 40 samples, of each (signoff sim in a scratch copy, 2026-12-26). Against the switch, the settle times (every run in `doc/startup_release.md`) moved by -0.46 to +0.23 us for pmu, -0.04 to +0.09 us for the sensor and -0.31 to +0.25 us for the third design in the 48 runs, and by -0.05 to +0.12, +0.01 to +0.02 and -0.22 to -0.10 us over the samples. `vbp` now lets go about 0.3 us earlier than with the switch, so a settle time can be shorter by that much. `tests/test_startup_release.py` runs the bench at that condition on pmu (nominal, samples 12 and 35), the sensor, and the third design sized in the test (nominal and sample 1), and every run gives a value. The switch's deck, run in the same way once on 2026-12-26, stalled at samples 12 and 35 of pmu as in signoff.
+The hold is a conductance of 10 mS that falls from the ramp's end by a factor e every 100 ns, with a breakpoint at every corner of the fall, until it is open (10 fS and less). It follows time, not a node: a first form drove it from a control node, whose entries in the rows of `vdd` and `vbp` led ngspice's default solver to a pivot order that filled the matrix in, so that one run of the sensor with 3 sigma of offset at the pair took 395 s (338 s of it factoring) against 9 s. KLU instead of the default solver brought that run back to 9 s but failed the transient's operating point in one of pmu's 40 start-up samples, so the hold changed rather than the solver. The two forms gave the same settle time within 1 ns in each of the 88 start-up runs of pmu and of the sensor. The first decks held `vbp` with an ngspice switch, whose control fell over 1 us. Just before the release the hold carries what the second stage and the starter pull from `vbc`, about ten times the branch current (25.1 uA for pmu), because the core is still off. The switch's own time-step control took a step of about 100 ns across its threshold, cut that current within one step, and ngspice then shrank the step to 4e-19 s at a Q1 device and gave up. A specification never seen before (pmu's at 0.5 V with a PSRR row of 50 dB) stalled there in 26 of 40 mismatch samples at fast, held, 1 ms ramp, 125 C, 3.6 V, and pmu in 2 of 40 (samples 12 and 35), while the sensor did not. Starting the release 1 or 5 us later, other tolerances, more iterations and a release spread over 10 us all stalled in the same way. A release over 10 ns, the trapezoidal rule, a maximum step of 50 ns (five times slower) or a smooth fall converged. A single smooth exponential let the step grow to 150 ns before `vbp` moved and stalled when it fell by e every 50 ns, so the fall has its corners. With the falling hold every run of those 41 (nominal and 40 samples) gave a value for all three designs, and so did both start-up rows, the 48 runs and the 40 samples, of each (signoff sim, 2026-12-26, the third design with the first form of the hold). Against the switch, the settle times (every run in `doc/startup_release.md`) moved by -0.46 to +0.23 us for pmu, -0.04 to +0.09 us for the sensor and -0.31 to +0.25 us for the third design in the 48 runs, and by -0.05 to +0.12, +0.01 to +0.02 and -0.22 to -0.10 us over the samples. `vbp` now lets go about 0.3 us earlier than with the switch, so a settle time can be shorter by that much. `tests/test_startup_release.py` runs the bench at that condition on pmu (nominal, samples 12 and 35), the sensor, and the third design sized in the test (nominal and sample 1), and every run gives a value. The switch's deck, run in the same way once on 2026-12-26, stalled at samples 12 and 35 of pmu as in signoff.
 
 Run every bench of the cell with
 

@@ -1,6 +1,6 @@
 # The start-up hold before and after
 
-The tables below compare the start-up bench whose hold was an ngspice switch (the decks of commit 4e1adc8) with the same decks given the present hold, which falls by a factor e every 100 ns from the ramp's end. The guards of the present decks, which came from the design file later, do not move a settle time. Both ran with `signoff sim ... startup --schematic` in a scratch copy of this repository on 2026-12-26, on pmu, the sensor and a third design sized from pmu's specification with vref at 0.5 V and a PSRR row of 50 dB. The settle times are in us.
+The tables below compare the start-up bench whose hold was an ngspice switch (the decks of commit 4e1adc8) with the same decks given the present hold, which falls by a factor e every 100 ns from the ramp's end. The guards of the present decks, which came from the design file later, do not move a settle time. These runs drove the falling hold from a control node, and the present decks drive it from time. For pmu and the sensor both rows ran again with the present decks on 2026-12-26 and gave every settle time within 1 ns of the column after, while the third design was not run again. Both ran with `signoff sim ... startup --schematic` in a scratch copy of this repository on 2026-12-26, on pmu, the sensor and a third design sized from pmu's specification with vref at 0.5 V and a PSRR row of 50 dB. The settle times are in us.
 
 ## The start-up row, 48 runs
 
