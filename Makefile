@@ -10,7 +10,8 @@ MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
 CELLS := hbt_array ref_pmu_res ref_pmu ref_sensor_res ref_sensor
 LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res
 
-.PHONY: all venv generate netlists gds test signoff clean check-kit study-density
+.PHONY: all venv generate netlists gds test signoff clean check-kit study-density \
+  study-balancing
 
 all: venv netlists gds signoff
 
@@ -83,7 +84,13 @@ study-density: netlists
 	  || { echo "ngspice failed, see build/study/dvbe_density.log"; exit 1; }
 	grep '^density:' build/study/dvbe_density.log
 
-# PNG pictures of every schematic and layout for the documents, at most 300 kB each
+# a study, not a check: the box TC of each reference on its schematic at every corner with no
+# balancing devices, the drawn count and the count that balances Q2's extra devices in full
+study-balancing: venv netlists
+	$(BIN)/obeyspec balancing ref_pmu ref_sensor --out doc/leakage_balancing.md
+
+# PNG pictures of every schematic and layout for the documents, at most 300 kB each, and
+# vref(T) of each reference on its schematic at every corner beside the core model's
 PICTURE_PYTHON ?= $(PYTHON_EXE)
 PICTURE := $(PICTURE_PYTHON) layout/picture.py
 SCHEMATICS := $(wildcard xschem/*/*.sch)
@@ -91,7 +98,7 @@ PICTURES := $(foreach sch,$(SCHEMATICS),doc/pictures/$(basename $(notdir $(sch))
   $(LAYOUT_CELLS:%=doc/pictures/%_layout.png)
 
 .PHONY: pictures
-pictures: check-kit gds
+pictures: check-kit venv netlists gds
 	@test -n "$(PICTURE_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	mkdir -p build/pictures doc/pictures "$$HOME/.xschem"
 	for sch in $(SCHEMATICS); do \
@@ -102,7 +109,10 @@ pictures: check-kit gds
 	for cell in $(LAYOUT_CELLS); do \
 	  $(PICTURE) layout build/gds/$$cell.gds doc/pictures/$${cell}_layout.png || exit 1; \
 	done
-	$(PICTURE) check $(PICTURES)
+	for cell in ref_pmu ref_sensor; do \
+	  $(BIN)/obeyspec curves $$cell --out doc/pictures/$${cell}_vref.png || exit 1; \
+	done
+	$(PICTURE) check $(PICTURES) doc/pictures/ref_pmu_vref.png doc/pictures/ref_sensor_vref.png
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from obeyspec import bandgap, characterise, cli, kit
+from obeyspec import bandgap, characterise, cli, kit, leakage
 
 COMMAND = ["characterise", "npn13G2", "--ic", "1u", "--temps", "-40:125:15"]
 FIRST_LINE = "# written by obeyspec characterise npn13G2 --ic 1u --temps -40:125:15;"
@@ -95,16 +95,27 @@ def test_the_tools_dvbe_against_the_ngspice_pair(celsius, hand, pair, report):
 # ---------------------------------------------------------------- fit quality
 
 def test_every_simulated_point_lies_on_its_fit(fresh, report):
+    # the fit is of the junctions alone, so each point is given back its leakage first
     case = fresh["case"]
     kelvins = kelvins_of(case)
+    inputs = case["inputs"]
     for corner, fit in corner_fits(case):
         vbe = bandgap.vbe_law(kelvins, fit["vg0_v"], fit["eta"], fit["vbe0_v"])
-        dvbe = bandgap.dvbe_law(kelvins, fit["n0"], fit["n1_per_k"], case["inputs"]["ratio"])
-        vbe_worst = np.max(np.abs(vbe - fit["vbe_v"])) * 1e3
-        dvbe_worst = np.max(np.abs(dvbe - fit["dvbe_v"])) * 1e3
-        report(f"{corner}: worst Vbe residual {vbe_worst:.4f} mV, dVbe {dvbe_worst:.4f} mV")
+        dvbe = bandgap.dvbe_law(kelvins, fit["n0"], fit["n1_per_k"], inputs["ratio"])
+        points = characterise.Points(corner, tuple(inputs["temps_c"]), tuple(fit["vbe_v"]),
+                                     tuple(fit["dvbe_v"]))
+        law = leakage.Leakage(**fit["leakage"])
+        shape = characterise.Fit(corner, fit["vg0_v"], fit["eta"], fit["vbe0_v"], fit["n0"],
+                                 fit["n1_per_k"], 0.0, 0.0)
+        junctions = characterise.without_leakage(points, law, shape, inputs["ic_a"],
+                                                 inputs["devices"])
+        vbe_worst = np.max(np.abs(vbe - junctions.vbe)) * 1e3
+        dvbe_worst = np.max(np.abs(dvbe - junctions.dvbe)) * 1e3
+        raw_worst = np.max(np.abs(dvbe - fit["dvbe_v"])) * 1e3
+        report(f"{corner}: worst Vbe residual {vbe_worst:.4f} mV, dVbe {dvbe_worst:.4f} mV, "
+               f"{raw_worst:.4f} mV against the points as simulated")
         assert vbe_worst <= 1.0
-        assert dvbe_worst <= 0.2
+        assert dvbe_worst <= 0.2 and raw_worst <= 0.2
         assert fit["vbe_residual_mv"] == pytest.approx(vbe_worst, abs=2e-4)
         assert fit["dvbe_residual_mv"] == pytest.approx(dvbe_worst, abs=2e-4)
 

@@ -1,5 +1,6 @@
 # Equations of obeyspec size ref against hand calculations
 
+import cmath
 import math
 import tomllib
 
@@ -67,6 +68,7 @@ def test_the_offset_by_hand():
 
 
 PARTS = dict(gm_pair=20e-6, gds_pair=1e-9, gm_load=10e-6, gds_load=1e-9, cgg_load=1e-16,
+             cdg_pair=0.0, cdg_load=0.0,
              cgg_second=0.0, gm_second=10e-6, gm_unit=10e-6, cgg_unit=1e-18, units_on_vbp=1,
              rs=100e3, cc=10e-12, rc=0.0, c_out=0.0, r_a=26e3, r_b=26e3, r1=55e3, r2=450e3,
              c_a=1e-18, c_b=1e-18, c_bridge=1e-18, tail_units=1.0)
@@ -91,6 +93,34 @@ def test_a_single_pole_gives_unity_at_gain_times_pole():
     assert result.dominant_hz == pytest.approx(pole, rel=1e-9)
     assert result.unity_hz == pytest.approx(dc * pole, rel=0.02)
     assert result.phase_margin == pytest.approx(90.0, abs=2.0)
+
+
+def test_the_mirror_has_its_pole_and_its_right_half_plane_zero_by_hand():
+    # gm 6 uS, each gate 3 pF, the drain's charge 1 pF: the diode node holds 3 + 3 - 1 = 5 pF,
+    # so the pole lies at 6 uS / (2 pi 5 pF) = 191.0 kHz, and the zero at
+    # 6 uS / (2 pi 1 pF) = 954.9 kHz; at the zero the transfer is (1 - j) / (1 + j 5), in
+    # magnitude sqrt(2) / sqrt(26) and lagging by 45 + atan(5) = 123.7 degrees
+    parts = dict(gm_load=6e-6, cgg_load=3e-12, cdg_load=1e-12)
+    zero = 6e-6 / (2 * math.pi * 1e-12)
+    value = amplifier.mirror_pole(2j * math.pi * zero, parts)
+    assert abs(value) == pytest.approx(math.sqrt(2 / 26), rel=1e-9)
+    assert math.degrees(cmath.phase(value)) == pytest.approx(-(45 + math.degrees(math.atan(5))),
+                                                           abs=1e-6)
+    pole = amplifier.mirror_pole(2j * math.pi * 6e-6 / (2 * math.pi * 5e-12), parts)
+    assert abs(pole) == pytest.approx(abs(1 - 1j / 5) / math.sqrt(2), rel=1e-9)
+
+
+def test_the_pairs_drain_charge_delays_the_loop_as_a_right_half_plane_zero():
+    # the pair's zero at 20 uS / (2 pi 1 pF) = 3.18 MHz takes atan(0.1) = 5.7 degrees at a
+    # tenth of it, and leaves the magnitude sqrt(1.01) times larger (the mirror, whose pole lies
+    # near 8 GHz, moves it by a few parts in a million)
+    zero = 20e-6 / (2 * math.pi * 1e-12)
+    plain = amplifier.loop_gain([zero / 10], PARTS)[0]
+    delayed = amplifier.loop_gain([zero / 10], dict(PARTS, cdg_pair=1e-12))[0]
+    ratio = delayed / plain
+    assert abs(ratio) == pytest.approx(math.sqrt(1.01), rel=1e-5)
+    assert math.degrees(cmath.phase(ratio)) == pytest.approx(-math.degrees(math.atan(0.1)),
+                                                           abs=1e-4)
 
 
 # ---------------------------------------------------------------- start-up device

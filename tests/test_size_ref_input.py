@@ -129,7 +129,8 @@ DEVICE_EDITS = {
                        "device_current_a must be a positive current"),
     "a negative current": ("device_current_a = 1e-06", "device_current_a = -1e-06",
                            "device_current_a must be a positive current"),
-    "a text in a fit": ("vg0_v = 0.9810732", 'vg0_v = "x"', "the wrong type"),
+    "a text in a fit": ("vg0_v = 0.9811084", 'vg0_v = "x"', "the wrong type"),
+    "a text in a leakage term": ("eais = 1.12", 'eais = "x"', "the wrong type"),
 }
 
 

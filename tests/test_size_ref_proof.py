@@ -6,7 +6,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from obeyspec import benches, kit, ngspice
+from obeyspec import curves, kit, ngspice
+from obeyspec.curves import deck
 
 NETLIST = "build/netlist/ref_pmu.spice"
 DESIGN = "design/ref_pmu.toml"
@@ -26,65 +27,20 @@ def netlist(repo_root):
     return path.read_text()
 
 
-def deck(netlist_text, design, corner, vdd, control, extra="", cell="ref_pmu"):
-    """A deck of the cell alone from a copy of the netlist, with the design's nodeset."""
-    root = kit.root()
-    nodes = benches.nodeset(design["nodeset"])
-    starts = " ".join(f"{name}={value}" for name, _, value in nodes)
-    sets = " ".join(f"v({node})={{{name}}}" for name, node, _ in nodes)
-    lines = [f"* {cell} at {corner}, {vdd} V"] + kit.corner_lines(root, corner)
-    lines += [netlist_text, f".param vdd={vdd}", "Vdd vdd 0 {vdd}",
-              f"Xdut vdd 0 vref vbp vbpp {cell}", extra,
-              ".option rshunt=1e13", f".param {starts}", f".nodeset {sets}",
-              ".control", "set num_threads=1", "option temp=27", *control, ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def run(text, folder, name, expect):
     return ngspice.run(text, folder, name=name, expect=expect, osdi=kit.osdi_files(kit.root()))
 
 
-def sweep_control(step=1):
-    """Temperature sweeps out of 27 C in both directions, each point starting from the last,
-    since a cold or hot operating point found from nothing can land in a stuck state."""
-    lines = []
-    for label, stop, sign in (("hot", 125, 1), ("cold", -40, -1)):
-        count = int(abs(stop - 27) / step) + 1
-        lines += [f"dc temp 27 {stop} {sign * step}"]
-        lines += [f"let {label} = v(vref)", f"let {label}_idd = -i(vdd)"]
-        for index in range(count):
-            lines += [f"let value = {label}[{index}]", f"echo \"{label}_{index} = $&value\"",
-                      f"let value = {label}_idd[{index}]",
-                      f"echo \"{label}_idd_{index} = $&value\""]
-    return lines
-
-
-def curve(values, step=1):
-    """vref(T) from -40 to 125 C out of the two sweeps, and the supply current."""
-    temps, vref, idd = [], [], []
-    for label, stop, sign in (("cold", -40, -1), ("hot", 125, 1)):
-        count = int(abs(stop - 27) / step) + 1
-        indices = range(count - 1, -1, -1) if label == "cold" else range(1, count)
-        for index in indices:
-            temps.append(27 + sign * step * index)
-            vref.append(values[f"{label}_{index}"])
-            idd.append(values[f"{label}_idd_{index}"])
-    return np.array(temps, dtype=float), np.array(vref), np.array(idd)
-
-
-def box_tc(temps, vref):
-    reference = float(np.interp(27.0, temps, vref))
-    return (vref.max() - vref.min()) / (reference * (temps.max() - temps.min())) * 1e6
+def box_tc(design, temps, vref):
+    return curves.box_tc(temps, vref, design["bench"]["temp_nominal_c"])
 
 
 @pytest.fixture(scope="module")
 def typical_curve(repo_root, design, netlist):
     folder = repo_root / "build" / "tests" / "size_ref"
-    count = int((125 - 27) / 1) + 1
-    expect = [f"hot_{count - 1}", "cold_67"]
-    values = run(deck(netlist, design, "typ", 3.3, ["op"] + sweep_control()), folder,
-                 "tc_typ.cir", expect)
-    return curve(values)
+    values = run(deck(netlist, design, "typ", 3.3, curves.sweep_control(design)),
+                 folder, "tc_typ.cir", curves.expected(design))
+    return curves.curve(design, values)
 
 
 def test_vref_at_27_c_lies_within_1_percent_of_the_prediction(design, typical_curve, report):
@@ -96,20 +52,90 @@ def test_vref_at_27_c_lies_within_1_percent_of_the_prediction(design, typical_cu
     assert abs(simulated / predicted - 1) < 0.01
 
 
-T0_MISS = ("listed miss: the simulated vref rises again at the hot end in the core alone, "
-           "which the 1 uA device fit does not predict, so the highest vref lies at 125 C (the "
-           "first sizing had its top near 35 C, as predicted, and rose by 1.3 mV above 95 C)")
+def zero_slopes(temps, vref):
+    """Every temperature where the simulated vref(T) turns, with its kind, by the sign
+    changes of its slope between neighbouring points. The printed vref holds six figures,
+    so near a turn the slope can read 0 over a few steps; the turn then lies in the middle
+    of that flat run."""
+    slopes = np.diff(vref)
+    middles = (temps[:-1] + temps[1:]) / 2
+    moving = [index for index in range(len(slopes)) if slopes[index] != 0]
+    found = []
+    for here, there in zip(moving, moving[1:]):
+        if slopes[here] * slopes[there] < 0:
+            if there == here + 1:
+                fraction = slopes[here] / (slopes[here] - slopes[there])
+                celsius = middles[here] + fraction * (middles[there] - middles[here])
+            else:
+                celsius = (middles[here] + middles[there]) / 2
+            found.append((float(celsius), "maximum" if slopes[here] > 0 else "minimum"))
+    return found
 
 
-@pytest.mark.xfail(reason=T0_MISS, strict=False)
-def test_the_zero_tc_temperature_lies_within_15_c_of_the_prediction(design, typical_curve,
-                                                                  report):
+@pytest.mark.parametrize("slopes, expected", [
+    ([1.0, 0.5, -0.5, -1.0], [(2.0, "maximum")]),
+    ([-1.0, -0.5, 0.5, 1.0], [(2.0, "minimum")]),
+    ([1.0, -1.0, 1.0], [(1.0, "maximum"), (2.0, "minimum")]),
+    ([1.0, 0.0, 0.0, -1.0], [(2.0, "maximum")]),
+    ([1.0, 2.0, 3.0], [])])
+def test_the_zero_slopes_of_a_curve(slopes, expected):
+    temps = np.arange(len(slopes) + 1, dtype=float)
+    vref = np.concatenate([[0.0], np.cumsum(slopes)])
+    assert zero_slopes(temps, vref) == [(pytest.approx(celsius), kind)
+                                        for celsius, kind in expected]
+
+
+def test_each_zero_slope_lies_within_10_c_of_the_prediction(design, typical_curve, report):
     temps, vref, _ = typical_curve
-    simulated = float(temps[int(np.argmax(vref))])
-    predicted = design["core"]["t0_c"]
-    report(f"T0 {simulated:.0f} C simulated, {predicted:.1f} C predicted; box TC "
-           f"{box_tc(temps, vref):.1f} ppm/C simulated, {design['core']['tc_ppm']:.1f} predicted")
-    assert abs(simulated - predicted) <= 15
+    simulated = zero_slopes(temps, vref)
+    predicted = list(zip(design["core"]["zero_slope_c"], design["core"]["zero_slope_kind"]))
+    report(f"zero slopes at typ, 3.3 V: simulated "
+           f"{', '.join(f'{kind} at {celsius:.1f} C' for celsius, kind in simulated)}; "
+           f"predicted {', '.join(f'{kind} at {celsius:.1f} C' for celsius, kind in predicted)}; "
+           f"T0 {design['core']['t0_c']:.1f} C predicted; box TC "
+           f"{box_tc(design, temps, vref):.1f} "
+           f"ppm/C simulated, {design['core']['tc_ppm']:.1f} predicted")
+    assert simulated, "the simulated curve has no zero slope"
+    for celsius, kind in simulated:
+        near = [value for value, other in predicted if other == kind]
+        assert near and min(abs(value - celsius) for value in near) <= 10, (celsius, kind)
+    highest = max(simulated, key=lambda point: np.interp(point[0], temps, vref))
+    assert abs(highest[0] - design["core"]["t0_c"]) <= 10
+
+
+@pytest.fixture(scope="module", params=["slow", "fast"])
+def corner_curve(request, repo_root, design, netlist):
+    folder = repo_root / "build" / "tests" / "size_ref"
+    values = run(deck(netlist, design, request.param, 3.3,
+                      curves.sweep_control(design)), folder,
+                 f"tc_{request.param}.cir", curves.expected(design))
+    return request.param, curves.curve(design, values)
+
+
+def check_curve(design, corner, temps, vref, report):
+    predicted = design["curves"][corner]["vref_v"]
+    report_temps = design["core"]["report_temps_c"]
+    simulated = np.interp(report_temps, temps, vref)
+    errors = (np.asarray(predicted) / simulated - 1) * 100
+    report(f"{corner}, 3.3 V: vref "
+           + ", ".join(f"{value:.5f} ({error:+.3f} %) at {celsius:g} C"
+                       for celsius, value, error in zip(report_temps, simulated, errors))
+           + f"; box TC {box_tc(design, temps, vref):.1f} ppm/C simulated, "
+             f"{design['curves'][corner]['tc_ppm']:.1f} predicted")
+    assert np.all(np.abs(errors) < 0.1)
+
+
+def test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ(design, typical_curve,
+                                                                    report):
+    temps, vref, _ = typical_curve
+    check_curve(design, "typ", temps, vref, report)
+
+
+def test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_the_corners(design,
+                                                                            corner_curve,
+                                                                            report):
+    corner, (temps, vref, _) = corner_curve
+    check_curve(design, corner, temps, vref, report)
 
 
 def scaled_r2(netlist_text, factor):
@@ -131,10 +157,10 @@ def test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best(repo_root, d
     tcs = []
     for factor in factors:
         values = run(deck(scaled_r2(netlist, factor), design, "typ", 3.3,
-                          ["op"] + sweep_control(step=5)), folder, f"r2_{factor:.2f}.cir",
-                     ["hot_19", "cold_13"])
-        temps, vref, _ = curve(values, step=5)
-        tcs.append(box_tc(temps, vref))
+                          curves.sweep_control(design, 5)), folder,
+                     f"r2_{factor:.2f}.cir", curves.expected(design, 5))
+        temps, vref, _ = curves.curve(design, values, 5)
+        tcs.append(box_tc(design, temps, vref))
         report(f"R2/R1 {drawn * factor:.4f}: box TC {tcs[-1]:.1f} ppm/C")
 
     # fit a parabola through the least point and its neighbours
@@ -142,8 +168,10 @@ def test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best(repo_root, d
     assert 0 < best < len(factors) - 1, "the best ratio lies at the end of the sweep"
     a, b, _ = np.polyfit(factors[best - 1:best + 2], tcs[best - 1:best + 2], 2)
     simulated = drawn * (-b / (2 * a))
-    predicted = design["core"]["ratio_r2_r1_unrounded"]
-    report(f"least box TC at R2/R1 {simulated:.4f} simulated, {predicted:.4f} from the tool")
+    predicted = design["core"]["ratio_r2_r1_typ"]
+    report(f"least box TC at typ at R2/R1 {simulated:.4f} simulated, {predicted:.4f} from the "
+           f"tool (and {design['core']['ratio_r2_r1_unrounded']:.4f} chosen for the least "
+           f"worst-corner box TC)")
     assert abs(predicted / simulated - 1) < 0.02
 
 
@@ -155,9 +183,11 @@ def test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent(repo_root, 
     targets = design["targets"]
     assert (targets["supply_vdd_v"], targets["supply_temp_c"]) == (3.6, 125), \
         "the deck below sweeps to 125 C at 3.6 V"
-    values = run(deck(netlist, design, "fast", 3.6, ["op"] + sweep_control(step=5), cell=cell),
-                 folder, f"supply_fast_{cell}.cir", ["hot_idd_19"])
-    simulated = values["hot_idd_19"]
+    (_, hot, _, points), _ = curves.legs(design, 5)
+    assert hot == 125, "the deck below reads the supply current at the hot end"
+    values = run(deck(netlist, design, "fast", 3.6, curves.sweep_control(design, 5),
+                      cell=cell), folder, f"supply_fast_{cell}.cir", curves.expected(design, 5))
+    simulated = values[f"hot_idd_{points - 1}"]
     predicted = design["budget"]["fast_row_a"]
     report(f"{cell} supply at fast, 3.6 V, 125 C: {simulated * 1e6:.2f} uA simulated, "
            f"{predicted * 1e6:.2f} uA predicted")

@@ -37,6 +37,7 @@ def psrr_run(repo_root, run_deck, netlist_text, cell, name, corner, temp, vdd):
 # ---------------------------------------------------------------- the model by hand
 
 PARTS = dict(gm_pair=20e-6, gds_pair=2e-9, gm_load=25e-6, gds_load=3e-9, cgg_load=4e-12,
+             cdg_pair=0.0, cdg_load=0.0,
              cgg_second=0.0, gm_second=15e-6, gm_unit=25e-6, cgg_unit=1e-18, units_on_vbp=1,
              rs=120e3, cc=8e-12, rc=0.0, c_out=0.0, r_a=26e3, r_b=26e3, r1=55e3, r2=450e3,
              c_a=1e-18, c_b=1e-18, c_bridge=1e-18, tail_units=1.0, diode_share=1.0,

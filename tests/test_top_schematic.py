@@ -192,3 +192,31 @@ def test_a_slanted_wire_is_refused():
 def test_a_device_without_a_place_is_refused():
     with pytest.raises(drawing.DrawingError, match="no place for MXX"):
         drawing.pins_of(mos("MXX", "a", "b", "c"), {})
+
+
+# ---------------------------------------------------------------- the balancing devices
+
+def test_the_balancing_devices_are_off_with_their_collectors_on_va_and_no_self_heating(netlists, report):
+    cell, _, new = netlists[:3]
+    lines = [line for line in new.splitlines() if line.startswith("XQB[")]
+    report(f"{cell}: {len(lines)} balancing devices")
+    assert lines, "the design draws balancing devices, but the netlist has none"
+    assert all(line.split()[1:6] == ["va", "vss", "vss", "vss", "npn13G2"]
+               and line.endswith(" selft=0") for line in lines), lines[0]
+
+
+def test_a_design_without_balancing_devices_draws_none(repo_root):
+    design = load_design(repo_root, "ref_pmu")
+    design.values["core"]["balancing_devices"] = 0
+    text = reference.schematic(design, COMMAND)
+    assert "name=QB" not in text and "name=Q3" in text
+
+
+def test_a_drawing_that_lacks_a_device_other_than_the_balancing_ones_is_refused(repo_root,
+                                                                                 monkeypatch):
+    design = load_design(repo_root, "ref_pmu")
+    devices = [device for device in reference.top_devices(design)
+               if not device[0].startswith("Q3")]
+    monkeypatch.setattr(reference, "top_devices", lambda _: devices)
+    with pytest.raises(reference.SizingError, match="Q3"):
+        reference.schematic(design, COMMAND)

@@ -6,7 +6,7 @@ Xdut vdd 0 vref vbp vbpp ref_pmu
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={vdd - 1.5408} start_vbt={vdd - 1.5408} start_vbc={vdd - 2.2727} start_vbpp={vdd - 1.8868} start_vo1=0.7892 start_d1=0.7839 start_tail=1.3351 start_va=0.5819 start_vb=0.5819 start_vq2=0.5269 start_vref=0.5994
+.param start_vbp={vdd - 1.5537} start_vbt={vdd - 1.5537} start_vbc={vdd - 2.2857} start_vbpp={vdd - 1.8863} start_vo1=0.7910 start_d1=0.7839 start_tail=1.3046 start_va=0.5872 start_vb=0.5872 start_vq2=0.5321 start_vref=0.5996
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 .control
@@ -28,14 +28,14 @@ end
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 echo "op: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.806) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 let idd_ua = -i(vdd)[last] * 1e6
 if running
   echo "vref = $&vref"
   echo "idd_ua = $&idd_ua"
 else
-  echo "op: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "op: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 end
 .endc
 

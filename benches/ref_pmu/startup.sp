@@ -27,7 +27,7 @@ Rramp ramp_time 0 1k
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={vdd - 1.5408} start_vbt={vdd - 1.5408} start_vbc={vdd - 2.2727} start_vbpp={vdd - 1.8868} start_vo1=0.7892 start_d1=0.7839 start_tail=1.3351 start_va=0.5819 start_vb=0.5819 start_vq2=0.5269 start_vref=0.5994
+.param start_vbp={vdd - 1.5537} start_vbt={vdd - 1.5537} start_vbc={vdd - 2.2857} start_vbpp={vdd - 1.8863} start_vo1=0.7910 start_d1=0.7839 start_tail=1.3046 start_va=0.5872 start_vb=0.5872 start_vq2=0.5321 start_vref=0.5996
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 * Integrate by Gear's method with a relative tolerance of 1e-4 and an absolute current
@@ -58,7 +58,7 @@ end
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 echo "startup: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.806) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 let ramp = v(ramp_time)[last]
 set operating_text = "$&vref $&ramp $&running"
@@ -85,9 +85,9 @@ let end_headroom = v(vdd)[last] - v(vbpp)[last]
 let end_vref = vr[last]
 echo "startup: operating vref $&vop V, at the end vref $&end_vref V and vdd - vbpp $&end_headroom V"
 if operating[2] = 0
-  echo "startup: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "startup: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 else
-  if (k ge last) | (end_headroom le 0.806)
+  if (k ge last) | (end_headroom le 0.805)
     echo "startup: vref is outside the 1 % band or the diode carries no current when the run ends, so no figure is printed"
   else
     if k lt 0

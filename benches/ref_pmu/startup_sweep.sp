@@ -3,10 +3,10 @@
 Vdd vdd 0 DC {vdd}
 Xdut vdd 0 vref vbp vbpp vbc ref_pmu_sweep
 
-XLOAD0 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
-XLOAD1 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
-XLOAD2 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
-XLOAD3 bias_load vbp vdd vdd sg13_hv_pmos w=5.37u l=10u ng=1 m=1
+XLOAD0 bias_load vbp vdd vdd sg13_hv_pmos w=6.64u l=10u ng=1 m=1
+XLOAD1 bias_load vbp vdd vdd sg13_hv_pmos w=6.64u l=10u ng=1 m=1
+XLOAD2 bias_load vbp vdd vdd sg13_hv_pmos w=6.64u l=10u ng=1 m=1
+XLOAD3 bias_load vbp vdd vdd sg13_hv_pmos w=6.64u l=10u ng=1 m=1
 RLOAD bias_load 0 100k
 
 * force vbc from vdd down to 0 V, with cosine spacing so that the steps are finest near both

@@ -27,7 +27,7 @@ Rramp ramp_time 0 1k
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
-.param start_vbp={vdd - 1.5285} start_vbt={vdd - 1.5285} start_vbc={vdd - 2.2594} start_vbpp={vdd - 1.8880} start_vo1=0.7929 start_d1=0.7879 start_tail=1.2170 start_va=0.5612 start_vb=0.5612 start_vq2=0.5062 start_vref=0.6016
+.param start_vbp={vdd - 1.5338} start_vbt={vdd - 1.5338} start_vbc={vdd - 2.2647} start_vbpp={vdd - 1.8880} start_vo1=0.7930 start_d1=0.7879 start_tail=1.2162 start_va=0.5611 start_vb=0.5611 start_vq2=0.5061 start_vref=0.5958
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 
 * Integrate by Gear's method with a relative tolerance of 1e-4 and an absolute current
@@ -58,7 +58,7 @@ end
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 echo "startup: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.806) & (vref gt 0.5) & (vref lt 0.7)
 set running_text = "$&running"
 let ramp = v(ramp_time)[last]
 set operating_text = "$&vref $&ramp $&running"
@@ -85,9 +85,9 @@ let end_headroom = v(vdd)[last] - v(vbpp)[last]
 let end_vref = vr[last]
 echo "startup: operating vref $&vop V, at the end vref $&end_vref V and vdd - vbpp $&end_headroom V"
 if operating[2] = 0
-  echo "startup: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "startup: vdd - vbpp at 0.806 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
 else
-  if (k ge last) | (end_headroom le 0.805)
+  if (k ge last) | (end_headroom le 0.806)
     echo "startup: vref is outside the 1 % band or the diode carries no current when the run ends, so no figure is printed"
   else
     if k lt 0

@@ -3,10 +3,10 @@
 Vdd vdd 0 DC {vdd}
 Xdut vdd 0 vref vbp vbpp vbc ref_sensor_sweep
 
-XLOAD0 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
-XLOAD1 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
-XLOAD2 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
-XLOAD3 bias_load vbp vdd vdd sg13_hv_pmos w=4.74u l=20u ng=1 m=1
+XLOAD0 bias_load vbp vdd vdd sg13_hv_pmos w=3.28u l=14u ng=1 m=1
+XLOAD1 bias_load vbp vdd vdd sg13_hv_pmos w=3.28u l=14u ng=1 m=1
+XLOAD2 bias_load vbp vdd vdd sg13_hv_pmos w=3.28u l=14u ng=1 m=1
+XLOAD3 bias_load vbp vdd vdd sg13_hv_pmos w=3.28u l=14u ng=1 m=1
 RLOAD bias_load 0 100k
 
 * force vbc from vdd down to 0 V, with cosine spacing so that the steps are finest near both

@@ -39,15 +39,20 @@ def first_stage_output(s, p):
 
 
 def mirror_pole(s, p):
-    """The NMOS mirror's transfer from MN3's drain current to MN4's."""
-    return 1 / (1 + s * 2 * p["cgg_load"] / p["gm_load"])
+    """The NMOS mirror's transfer from MN3's drain current to MN4's. MN4's drain answers its
+    gate at once with s cdg of the wrong sign, a right-half-plane zero at gm / cdg. The
+    diode node charges both gates, less what MN3's own drain hands back (cdg = -dQd/dVg,
+    and MN3's drain is its gate)."""
+    return (1 - s * p["cdg_load"] / p["gm_load"]) / (
+        1 + s * (2 * p["cgg_load"] - p["cdg_load"]) / p["gm_load"])
 
 
 def loop_gain(frequencies, parts):
     """Loop gain of the reference, broken at the amplifier's input, as a complex array.
 
-    parts holds small-signal values in SI units: gm_pair, gds_pair, gm_load, gds_load,
-    cgg_load, cgg_second, gm_second, gm_unit, cgg_unit, units_on_vbp, rs, cc, rc,
+    parts holds small-signal values in SI units: gm_pair, gds_pair, cdg_pair, gm_load,
+    gds_load, cgg_load, cdg_load (each pair and load device's drain charge against its
+    gate), cgg_second, gm_second, gm_unit, cgg_unit, units_on_vbp, rs, cc, rc,
     c_out (first-stage output wiring and drains), r_a, r_b (diode resistances), r1, r2,
     c_a, c_b (core node capacitances to ground), c_bridge (between va and vb), diode_share
     (the mirror diode's current against a branch's, 1 when left out),
@@ -77,7 +82,7 @@ def loop_gain(frequencies, parts):
     # pair; its half through MP1 reaches the output only through the mirror's pole, and
     # what the mirror has not yet passed appears at the output with the opposite sign.
     mirror = mirror_pole(s, p)
-    differential = p["gm_pair"] * 0.5 * (1 + mirror) * difference
+    differential = (p["gm_pair"] - s * p["cdg_pair"]) * 0.5 * (1 + mirror) * difference
     tail = 0.5 * (1 - mirror) * p["tail_units"] / (1 + s * p.get("tail_tau", 0.0))
     return (differential - tail) / y_out * p["gm_second"] * z_vbp * gm_branch
 
@@ -155,7 +160,7 @@ def analyse(parts, frequency, frequencies=FREQUENCIES):
     dominant = (p["gds_pair"] + p["gds_load"]) / (2 * math.pi * (p["cc"] + p["cgg_second"] + p["c_out"]))
     z_diode = (p["rs"] + 1 / p["gm_unit"]) / p.get("diode_share", 1.0)
     vbp_pole = 1 / (2 * math.pi * z_diode * p["cgg_unit"] * p["units_on_vbp"])
-    mirror = p["gm_load"] / (2 * math.pi * 2 * p["cgg_load"])
+    mirror = p["gm_load"] / (2 * math.pi * (2 * p["cgg_load"] - p["cdg_load"]))
     zero = 1 / (2 * math.pi * p["rc"] * p["cc"]) if p["rc"] > 0 and p["cc"] > 0 else float("inf")
     return Loop(gain, unity, margin, dominant, vbp_pole, mirror, zero,
                 float(magnitude[0]))

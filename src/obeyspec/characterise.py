@@ -1,13 +1,13 @@
 # Characterisation of an npn13G2 device
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from obeyspec import bandgap, kit, ngspice
+from obeyspec import bandgap, kit, leakage, ngspice
 from obeyspec.render import render, write_text
 
 RATIO = 8
@@ -213,6 +213,32 @@ def fit_corners(runs):
     return fits
 
 
+def without_leakage(points, law, fit, ic, devices, ratio=RATIO):
+    """The points as the junctions alone would give them. Each device leaks from its
+    collector into the substrate, so its junction carries the forced current less the
+    leakage, and Vbe lies lower by n VT ln(i / (i - leak)), more so on Q2's side, whose
+    devices carry a ratio-th of the current. n is the fitted ideality of dVbe."""
+    kelvins = bandgap.kelvin(np.asarray(points.celsius, dtype=float))
+    leak = np.array([law.current(celsius) for celsius in points.celsius])
+    q1, q2 = ic / devices, ic / (devices * ratio)
+    if np.any(leak >= q2):
+        raise CharacteriseError(f"at {points.corner} the leakage reaches the current of a Q2 "
+                                f"device ({q2:g} A); raise --ic")
+    step = bandgap.ideality(kelvins, fit.n0, fit.n1) * bandgap.thermal_voltage(kelvins)
+    lift_1 = step * np.log(q1 / (q1 - leak))
+    lift_2 = step * np.log(q2 / (q2 - leak))
+    return replace(points, vbe=tuple(np.asarray(points.vbe) + lift_1),
+                   dvbe=tuple(np.asarray(points.dvbe) + lift_1 - lift_2))
+
+
+def fit_junctions(runs, laws, ic, devices):
+    """A Fit per corner of the junctions alone: a first fit gives the ideality with which
+    the leakage is given back, and a second fits the points so corrected."""
+    first = fit_corners(runs)
+    return fit_corners([without_leakage(points, laws[points.corner], first[points.corner], ic,
+                                        devices) for points in runs])
+
+
 # ---------------------------------------------------------------- report
 
 HEADER = (f"{'corner':<7}{'VG0 V':>10}{'eta':>8}{'Vbe27 V':>10}{'dVbe slope':>12}"
@@ -232,11 +258,12 @@ def number_list(values):
     return "[" + ", ".join(repr(float(value)) for value in values) + "]"
 
 
-def case_text(command, device, ic, devices, temps, runs, fits, fingerprint):
+def case_text(command, device, ic, devices, temps, runs, fits, fingerprint, laws):
     corners = []
     for points in runs:
         fit = fits[points.corner]
         corners.append(dict(
+            leakage={name: f"{value:.6g}" for name, value in laws[points.corner].values().items()},
             name=points.corner,
             section=kit.HBT_SECTIONS[points.corner],
             vg0=f"{fit.vg0:.7f}",
@@ -299,8 +326,9 @@ def characterise(device, ic_text, temps_text, corners_text=DEFAULT_CORNERS,
         runs.append(simulate(kit_root, device, corner, ic, devices, temps, folder, command))
         say(f"ran {corner} in {folder}")
 
-    # fit them and print the table
-    fits = fit_corners(runs)
+    # fit the junctions alone, with the leakage law of the kit's card, and print the table
+    laws = {corner: leakage.from_kit(kit_root, corner, device) for corner in corners}
+    fits = fit_junctions(runs, laws, ic, devices)
     say(HEADER)
     say(UNITS)
     for corner in corners:
@@ -308,7 +336,7 @@ def characterise(device, ic_text, temps_text, corners_text=DEFAULT_CORNERS,
 
     # write the whole file in one step
     text = case_text(command, device, ic, devices, temps, runs, fits,
-                     kit.hbt_fingerprint(kit_root))
+                     kit.hbt_fingerprint(kit_root), laws)
     write_text(out, text)
     say(f"wrote {out}")
     return out

@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from obeyspec import (array, characterise, core, kit, mosfet, ngspice, reference, spec,
-                      verify)
+from obeyspec import (array, characterise, core, curves, kit, mosfet, ngspice, reference,
+                      spec, verify)
 
 DEVICE_DATA = "tests/cases/npn13G2.toml"
 
@@ -68,6 +69,41 @@ def run_size_ref(arguments):
     return 0
 
 
+def cell_paths(cell):
+    return f"design/{cell}.toml", f"build/netlist/{cell}.spice"
+
+
+def run_curves(arguments):
+    design_path, netlist_path = cell_paths(arguments.cell)
+    out = arguments.out or f"doc/pictures/{arguments.cell}_vref.png"
+    command = f"obeyspec curves {arguments.cell}"
+    tcs = curves.draw(arguments.cell, design_path, netlist_path, arguments.device_data, out,
+                      command, "build/curves", arguments.step)
+    for corner, (simulated, predicted) in tcs.items():
+        print(f"{arguments.cell} at {corner}: box TC {simulated:.1f} ppm/C simulated, "
+              f"{predicted:.1f} predicted")
+    print(f"wrote {out} and its table")
+    return 0
+
+
+def run_balancing(arguments):
+    command = "obeyspec balancing " + " ".join(arguments.cells)
+    found = {}
+    for cell in arguments.cells:
+        design_path, netlist_path = cell_paths(cell)
+        drawn = curves.sized_core(curves.load_design(design_path)).balancing
+        rows = curves.study_balancing(cell, design_path, netlist_path, arguments.device_data,
+                                      "build/balancing", step=arguments.step)
+        for count, corner, simulated, predicted in rows:
+            print(f"{cell}, {count} balancing devices, {corner}: box TC {simulated:.1f} ppm/C "
+                  f"simulated, {predicted:.1f} predicted")
+        found[cell] = (drawn, rows)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(curves.balancing_text(command, found))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def run_verify(arguments):
     return verify.verify(arguments.cell, arguments.corners, arguments.mc, arguments.seed)
 
@@ -122,6 +158,25 @@ def parser():
     # main answers size bias before parsing; this entry only lists it in the help
     kinds.add_parser("bias", help="sizes the bias cell (not built yet)")
 
+    # vref over temperature against the model, and the balancing study
+    plotter = commands.add_parser("curves", help="simulates vref(T) of a cell's schematic at "
+                                  "every corner and draws it beside the core model's")
+    plotter.add_argument("cell", help="the cell, such as ref_pmu")
+    plotter.add_argument("--out", help="the picture (default doc/pictures/CELL_vref.png); its "
+                         "table goes beside it as .csv")
+    plotter.add_argument("--step", type=float, default=1.0, help="C between points (default 1)")
+    plotter.add_argument("--device-data", default=DEVICE_DATA,
+                         help=f"the characterised device (default {DEVICE_DATA})")
+    plotter.set_defaults(handler=run_curves)
+    balancer = commands.add_parser("balancing", help="simulates the box TC of each cell with "
+                                   "no balancing devices, the drawn count and the full count")
+    balancer.add_argument("cells", nargs="+", help="the cells, such as ref_pmu ref_sensor")
+    balancer.add_argument("--out", default="doc/leakage_balancing.md", help="the table to write")
+    balancer.add_argument("--step", type=float, default=1.0, help="C between points (default 1)")
+    balancer.add_argument("--device-data", default=DEVICE_DATA,
+                          help=f"the characterised device (default {DEVICE_DATA})")
+    balancer.set_defaults(handler=run_balancing)
+
     # the benches of a cell, judged by signoff sim
     checker = commands.add_parser("verify", help="runs signoff sim on every bench of a cell")
     checker.add_argument("cell", help="the cell, such as ref_pmu or hbt_array")
@@ -154,7 +209,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (array.ArrayError, characterise.CharacteriseError, kit.KitError,
             ngspice.NgspiceError, spec.SpecError, core.CoreError, reference.SizingError,
-            mosfet.MosfetError, verify.VerifyError, OSError) as error:
+            mosfet.MosfetError, verify.VerifyError, curves.CurvesError, OSError) as error:
         command = " ".join(filter(None, (arguments.command, getattr(arguments, "kind", None))))
         print(f"obeyspec {command}: {error}", file=sys.stderr)
         return 2

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from obeyspec import bandgap, kit
+from obeyspec import bandgap, kit, leakage
 
 CORNERS = ("typ", "slow", "fast")
 
@@ -58,6 +58,7 @@ class Device:
     n0: float
     n1: float
     current: float
+    law: leakage.Leakage = None
 
     def ideality(self, kelvins):
         return bandgap.ideality(kelvins, self.n0, self.n1)
@@ -67,6 +68,10 @@ class Device:
         base = bandgap.vbe_law(kelvins, self.vg0, self.eta, self.vbe0)
         return base + (self.ideality(kelvins) * bandgap.thermal_voltage(kelvins)
                        * np.log(current / self.current))
+
+    def leak(self, celsius):
+        """The collector-substrate leakage of one device, or none without a law."""
+        return self.law.current(celsius) if self.law else 0.0
 
 
 def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
@@ -96,9 +101,18 @@ def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
         devices = {}
         for corner in CORNERS:
             fit = data["corner"][corner]
+            law = fit["leakage"]
+            try:
+                terms = leakage.Leakage(**{name: float(law[name]) for name in leakage.TERMS})
+            except KeyError as error:
+                raise CoreError(f"{path}: the leakage of {corner} lacks "
+                                f"{error.args[0]!r}") from None
             devices[corner] = Device(corner, float(fit["vg0_v"]), float(fit["eta"]),
                                      float(fit["vbe0_v"]), float(fit["n0"]),
-                                     float(fit["n1_per_k"]), float(inputs["device_current_a"]))
+                                     float(fit["n1_per_k"]), float(inputs["device_current_a"]),
+                                     terms)
+    except CoreError:
+        raise
     except KeyError as error:
         raise CoreError(f"{path}: the device file lacks {error.args[0]!r}") from None
     except (TypeError, ValueError) as error:
@@ -108,7 +122,8 @@ def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
 
 @dataclass(frozen=True)
 class Core:
-    """Sizes of the core: resistances in ohms at typ and 27 C, and the array."""
+    """Sizes of the core: resistances in ohms at typ and 27 C, the array, and the devices
+    on va whose collector-substrate leakage alone balances Q2's."""
     r1: float
     r2: float
     r3: float
@@ -116,6 +131,7 @@ class Core:
     ratio: int
     material: Material
     width: float = 1e-6
+    balancing: int = 0
 
     def scaled(self, corner, celsius, name):
         # every resistor shares the unit segment, so one factor moves them all
@@ -138,7 +154,10 @@ class State:
 def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
           r1_error=0.0, r2a_error=0.0, r2b_error=0.0, r3_error=0.0):
     """Operating point of the core with the loop closed: va - vb = offset,
-    IB = IA (1 + ab_error), vref = R3 IA (1 + c_error). The errors are relative."""
+    IB = IA (1 + ab_error), vref = R3 IA (1 + c_error). The errors are relative. Every
+    device leaks from its collector into the substrate, so Q1's junctions carry their
+    branch's share less the leakage of Q1 and of the balancing devices on va, and Q2's
+    less its own."""
     kelvins = float(bandgap.kelvin(celsius))
     r1 = core.scaled(corner, celsius, "r1") * (1 + r1_error)
     r2a = core.scaled(corner, celsius, "r2") * (1 + r2a_error)
@@ -146,17 +165,20 @@ def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
     r3 = core.scaled(corner, celsius, "r3") * (1 + r3_error)
     q1 = core.m
     q2 = core.m * core.ratio
+    leak = device.leak(celsius)
+    leak_a = (q1 + core.balancing) * leak
+    leak_b = q2 * leak
 
     def vb_of(i_2):
-        return device.vbe(kelvins, i_2 / q2) + i_2 * r1
+        return device.vbe(kelvins, (i_2 - leak_b) / q2) + i_2 * r1
 
     def residual(log_i1):
         i_1 = math.exp(log_i1)
         va = float(device.vbe(kelvins, i_1 / q1))
-        i_a = i_1 + va / r2a
+        i_a = i_1 + leak_a + va / r2a
         vb = va - offset
         i_2 = i_a * (1 + ab_error) - vb / r2b
-        if i_2 <= 0:
+        if i_2 <= leak_b:
             return -1.0
         return float(vb_of(i_2)) - vb
 
@@ -166,8 +188,9 @@ def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
         raise CoreError(f"the core has no operating point at {corner}, {celsius} C") from None
     i_1 = math.exp(log_i1)
     vbe1 = float(device.vbe(kelvins, i_1 / q1))
-    i_a = i_1 + vbe1 / r2a
-    vbe2 = float(device.vbe(kelvins, (i_a * (1 + ab_error) - (vbe1 - offset) / r2b) / q2))
+    i_a = i_1 + leak_a + vbe1 / r2a
+    i_2 = i_a * (1 + ab_error) - (vbe1 - offset) / r2b
+    vbe2 = float(device.vbe(kelvins, (i_2 - leak_b) / q2))
     return State(celsius, i_1, i_a, vbe1, vbe1 - vbe2, r3 * i_a * (1 + c_error), i_1 / core.m)
 
 
@@ -193,13 +216,20 @@ def peak(core, device, corner, low, high):
     return float(result.x), -float(result.fun)
 
 
-def zero_tc_ratio(core, device, temps, nominal):
-    """R2/R1 with the least box TC at typ, against vref at the nominal temperature. R3 only
-    scales vref, so it does not enter."""
+def corner_tcs(core, devices, temps, nominal):
+    """The box TC at each corner of devices (a dict by corner), against vref at the nominal
+    temperature of the same corner."""
+    return {corner: box_tc(sweep(core, device, corner, temps),
+                           solve(core, device, corner, nominal).vref)
+            for corner, device in devices.items()}
+
+
+def zero_tc_ratio(core, devices, temps, nominal):
+    """R2/R1 with the least box TC at the worst of the corners of devices (a dict by corner).
+    R3 only scales vref, so it does not enter."""
     def tc_of(ratio):
-        trial = replace(core, r2=core.r1 * ratio)
-        return box_tc(sweep(trial, device, "typ", temps),
-                      solve(trial, device, "typ", nominal).vref)
+        return max(corner_tcs(replace(core, r2=core.r1 * ratio), devices, temps,
+                              nominal).values())
     result = minimize_scalar(tc_of, bounds=(3.0, 20.0), method="bounded",
                              options={"xatol": 1e-4})
     return float(result.x)

@@ -35,9 +35,12 @@ PLACES = {
     "MN3": (940, 360, 0, 1), "MN4": (1060, 360, 0, 0),
     "MN5": (1240, 360, 0, 0), "CC": (1380, 360, 0, 0),
     "MPP": (1560, 0, 0, 0), "MNC": (1560, 160, 0, 0), "Q3": (1560, 320, 0, 0),
+    "QB": (1720, 320, 0, 0),
     "MPQ": (1800, 0, 0, 0), "MNQ": (1840, 160, 0, 1), "MNS": (1960, 160, 0, 0),
     "MPW": (1960, 0, 0, 0), "MSU": (2160, 160, 0, 0), "MSV": (2160, 0, 0, 0),
 }
+# devices that a cell may leave out: the balancing devices, where the model chooses none
+OPTIONAL = {"QB"}
 
 # Wires between neighbours, each a path of points. A point is (device, pin) or (x, y), and
 # paths meet only at their ends.
@@ -193,7 +196,7 @@ def schematic(name, devices, extra_pins, ports, title, facts, command):
         if key in pins:
             raise DrawingError(f"{key} is drawn twice")
         pins[key] = pins_of(device, extra_pins)
-    missing = sorted(set(PLACES) - set(pins))
+    missing = sorted(set(PLACES) - set(pins) - OPTIONAL)
     if missing:
         raise DrawingError(f"the top schematic places {missing}, which the cell lacks")
     segments, groups = connect(pins, WIRES)

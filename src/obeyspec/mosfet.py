@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from obeyspec import kit, ngspice
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-PROBES = ("gm", "gds", "cgg", "ids", "cgdol")
+PROBES = ("gm", "gds", "cgg", "ids", "cgdol", "cdg")
 
 # gate search: log-domain Newton steps, each at most 0.3 V, from 0.8 V
 GATE_START = 0.8
@@ -43,6 +43,10 @@ class Point:
     gds: float
     cgg: float
     cgd: float = 0.0
+    # the drain's charge against the gate, -dQd/dVg: in saturation the drain's current
+    # answers a gate step at once with s cdg of the wrong sign, a right-half-plane zero at
+    # gm / cdg that matters on long gates
+    cdg: float = 0.0
 
     @property
     def gm_over_id(self):
@@ -128,7 +132,7 @@ def probe(kit_root, corner, temp_c, biases, folder):
         points[bias.name] = Point(name=bias.name, vgs=abs(values[f"vgs_{index}"]),
                                   ids=abs(values[f"ids_{index}"]), gm=values[f"gm_{index}"],
                                   gds=values[f"gds_{index}"], cgg=values[f"cgg_{index}"],
-                                  cgd=values[f"cgdol_{index}"])
+                                  cgd=values[f"cgdol_{index}"], cdg=values[f"cdg_{index}"])
         if bias.current is not None:
             error = abs(points[bias.name].ids / bias.current - 1)
             if error > 1e-3:

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from obeyspec import (amplifier, array, bandgap, benches, characterise, core, drawing, kit,
-                      mosfet, resistor_row, spread, startup)
+                      leakage, mosfet, resistor_row, spread, startup)
 from obeyspec.mosfet import by_density, narrow
 from obeyspec.render import render, write_text
 
@@ -64,6 +64,10 @@ BIAS_UNITS = 4             # the bias cell's zero-TC copies on vbp
 COPIES = ((0.5, 0.5), (0.5, 1.0), (1.0, 0.5), (1.0, 1.0))
 GAIN_TIE = 0.5             # dB of loop gain within which the copy of less current is drawn
 TC_STEP = 5.0             # C, between the temperatures of the box TC's sweep
+REPORT_TEMPS = (0.0, 60.0, 100.0)   # C, where the predicted vref is printed beside the ends
+BALANCING_TIE = 1.0        # ppm/C of worst-corner box TC that a unit of balancing must buy
+# the balancing devices' netlist line: the kit symbol's own, with the card's self-heating off
+BALANCING_FORMAT = "@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
 # the customary band of a reference's low-frequency noise, where the specification gives none
 NOISE_BAND = (0.1, 10.0)
 # the benches' guard on vdd - vbpp, as a share of the PTAT diode's least drop
@@ -153,12 +157,12 @@ def tc_temps(spec):
     return tuple(float(celsius) for celsius in np.linspace(spec.temp_min, spec.temp_max, count))
 
 
-def core_at(spec, i_p, side, k, device, ratio, material):
+def core_at(spec, i_p, side, k, device, ratio, material, balancing=0):
     """The core before quantising: R1 carries dVbe at I_P at the nominal temperature,
     R2 = k R1, and R3 sets the specification's vref there."""
     nominal = spec.temp_nominal
     r1 = float(bandgap.dvbe_law(bandgap.kelvin(nominal), device.n0, device.n1, ratio)) / i_p
-    trial = core.Core(r1, k * r1, 2 * r1, side ** 2, ratio, material, WIDTH)
+    trial = core.Core(r1, k * r1, 2 * r1, side ** 2, ratio, material, WIDTH, balancing)
     state = core.solve(trial, device, "typ", nominal)
     return replace(trial, r3=spec.vref / state.i_branch)
 
@@ -166,17 +170,21 @@ def core_at(spec, i_p, side, k, device, ratio, material):
 _zero_tc_found = {}
 
 
-def zero_tc(spec, i_p, side, device, ratio, material):
-    """R2/R1 for the least box TC. It moves with the current of a Q1 device only through the
+def zero_tc(spec, i_p, side, devices, ratio, material, balancing=0, corners=core.CORNERS):
+    """R2/R1 for the least box TC at the worst of corners, with every device's leakage and
+    the balancing devices on va. It moves with the current of a Q1 device only through the
     logarithm in Vbe, so it is found once for each current a device to two figures."""
     current = float(f"{i_p / side ** 2:.2g}")
     temps = tc_temps(spec)
-    key = (device, current, ratio, material.name, temps, spec.temp_nominal)
+    chosen = {corner: devices[corner] for corner in corners}
+    key = (tuple(chosen.items()), current, ratio, material.name, temps, spec.temp_nominal,
+           balancing)
     if key not in _zero_tc_found:
-        r1 = float(bandgap.dvbe_law(bandgap.kelvin(spec.temp_nominal), device.n0, device.n1,
+        typ = devices["typ"]
+        r1 = float(bandgap.dvbe_law(bandgap.kelvin(spec.temp_nominal), typ.n0, typ.n1,
                                     ratio)) / (current * side ** 2)
-        base = core.Core(r1, 8.0 * r1, 2.0 * r1, side ** 2, ratio, material, WIDTH)
-        _zero_tc_found[key] = core.zero_tc_ratio(base, device, temps, spec.temp_nominal)
+        base = core.Core(r1, 8.0 * r1, 2.0 * r1, side ** 2, ratio, material, WIDTH, balancing)
+        _zero_tc_found[key] = core.zero_tc_ratio(base, chosen, temps, spec.temp_nominal)
     return _zero_tc_found[key]
 
 
@@ -187,13 +195,14 @@ def array_spread(spec, sized, device):
                               sized.m) / hot.vref * 100
 
 
-def choose_side(spec, goals, i_p, device, ratio, material, side=None):
+def choose_side(spec, goals, i_p, devices, ratio, material, side=None):
     """The least side of a unit whose array spread at the hottest temperature meets its
-    target; the spread follows the resistor ratios and M, not the current."""
+    target; the spread follows the resistor ratios and M, not the current, so the ratio for
+    typ alone serves."""
     for trial in ([side] if side else range(1, LARGEST_SIDE + 1)):
-        k = zero_tc(spec, i_p, trial, device, ratio, material)
-        sized = core_at(spec, i_p, trial, k, device, ratio, material)
-        if array_spread(spec, sized, device) <= goals.array_pct:
+        k = zero_tc(spec, i_p, trial, devices, ratio, material, corners=("typ",))
+        sized = core_at(spec, i_p, trial, k, devices["typ"], ratio, material)
+        if array_spread(spec, sized, devices["typ"]) <= goals.array_pct:
             break
     return trial
 
@@ -239,7 +248,7 @@ def budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio
 def sized_budget(spec, goals, devices, side, copies, ratio, material, pull_up_ratio, i_p):
     """Budget and zero-TC ratio solved together; the ratio moves a little with the current."""
     for _ in range(3):
-        k = zero_tc(spec, i_p, side, devices["typ"], ratio, material)
+        k = zero_tc(spec, i_p, side, devices, ratio, material)
         i_p = budget(spec, goals, devices, side, k, copies, ratio, material, pull_up_ratio)
     return i_p, k
 
@@ -256,8 +265,10 @@ def refit(kit_root, current, spec, folder):
     runs = [characterise.simulate(kit_root, "npn13G2", corner, current, 1, temps,
                                   Path(folder) / "characterise" / corner, command)
             for corner in core.CORNERS]
-    fits = characterise.fit_corners(runs)
-    return {corner: core.Device(corner, fit.vg0, fit.eta, fit.vbe0, fit.n0, fit.n1, current)
+    laws = {corner: leakage.from_kit(kit_root, corner) for corner in core.CORNERS}
+    fits = characterise.fit_junctions(runs, laws, current, 1)
+    return {corner: core.Device(corner, fit.vg0, fit.eta, fit.vbe0, fit.n0, fit.n1, current,
+                                laws[corner])
             for corner, fit in fits.items()}
 
 
@@ -268,7 +279,7 @@ def density(spec, goals, devices, kit_root, side, copies, ratio, material, pull_
     array's spread at the hottest temperature decides. Returns the devices, side, I_P, ratio
     and a record of the choice."""
     typ = devices["typ"]
-    k = zero_tc(spec, i_p, side, typ, ratio, material)
+    k = zero_tc(spec, i_p, side, devices, ratio, material)
     sized = core_at(spec, i_p, side, k, typ, ratio, material)
     hot_current = core.solve(sized, typ, "typ", spec.temp_max).device_current
     record = dict(device_current_hot_a=hot_current, least_a=DENSITY_MIN)
@@ -493,6 +504,7 @@ class Work:
     side: int = None
     m: int = None
     k: float = None
+    balancing: int = 0
     sized: object = None
     nominal: object = None
     hot_state: object = None
@@ -547,6 +559,7 @@ def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, c
     report_targets(w)
     report_dvbe(w)
     size_array_and_budget(w, side, ratio_pull_up)
+    choose_balancing(w)
     size_resistors(w)
     predict_core(w)
     size_resistor_row(w)
@@ -605,7 +618,7 @@ def size_array_and_budget(w, side, ratio_pull_up):
     spec, goals = w.spec, w.goals
     first_guess = goals.supply_a / 13.0
     fixed_side = side is not None
-    side = choose_side(spec, goals, first_guess, w.typ, w.ratio, w.material, side)
+    side = choose_side(spec, goals, first_guess, w.devices, w.ratio, w.material, side)
     i_p, k = sized_budget(spec, goals, w.devices, side, w.copies, w.ratio, w.material,
                           ratio_pull_up, first_guess)
     w.devices, w.side, w.i_p, w.k, found = density(spec, goals, w.devices, w.kit_root, side,
@@ -621,46 +634,121 @@ def size_array_and_budget(w, side, ratio_pull_up):
     w.design.table("Current density of the array", ["quantity", "value"], rows)
 
 
+def choose_balancing(w):
+    """The devices on va that balance Q2's leakage, in whole units of M up to Q2's excess:
+    the fewest whose worst-corner box TC lies within BALANCING_TIE of the best count's, each
+    with R2/R1 chosen for it."""
+    spec = w.spec
+    rows, trials = [], []
+    for count in range(0, (w.ratio - 1) * w.m + 1, w.m):
+        k = zero_tc(spec, w.i_p, w.side, w.devices, w.ratio, w.material, balancing=count)
+        trial = core_at(spec, w.i_p, w.side, k, w.typ, w.ratio, w.material, count)
+        tcs = core.corner_tcs(trial, w.devices, tc_temps(spec), spec.temp_nominal)
+        trials.append((max(tcs.values()), count, k))
+        rows.append([count, f"{k:.4f}"] + [f"{tcs[corner]:.1f}" for corner in core.CORNERS])
+    best = worst(trials, lambda item: item[0], min)[0]
+    _, w.balancing, w.k = next(item for item in trials if item[0] <= best + BALANCING_TIE)
+    hot = spec.temp_max
+    leak = w.typ.leak(hot)
+    for row in rows:
+        row.append(f"{row[0] * leak * 1e9:.2f}")
+        row.append("yes" if row[0] == w.balancing else "")
+    w.design.values["balancing"] = dict(
+        devices=w.balancing, temp_c=hot, leak_a=leak, cancelled_a=w.balancing * leak,
+        q2_excess_a=(w.ratio - 1) * w.m * leak, tie_ppm=BALANCING_TIE)
+    w.design.table(f"Leakage balancing: devices on va, in units of M, with R2/R1 for the least "
+                   f"worst-corner box TC; the fewest within {BALANCING_TIE:g} ppm/C of the best "
+                   f"are drawn. Q2's {(w.ratio - 1) * w.m} extra devices leak "
+                   f"{(w.ratio - 1) * w.m * leak * 1e9:.2f} nA at typ, {hot:g} C",
+                   ["devices", "R2/R1"] + [f"TC {corner} (ppm/C)" for corner in core.CORNERS]
+                   + [f"cancelled at {hot:g} C (nA)", "drawn"], rows)
+
+
 def size_resistors(w):
     """Quantise the core onto one unit segment."""
-    trial = core_at(w.spec, w.i_p, w.side, w.k, w.typ, w.ratio, w.material)
+    trial = core_at(w.spec, w.i_p, w.side, w.k, w.typ, w.ratio, w.material, w.balancing)
     n1, n2, n3, w.length, w.quant_error = quantise(trial.r1, trial.r2, trial.r3, w.material)
     w.segments = (n1, n2, n3)
     w.unit_ohm = float(w.material.segment(w.length, WIDTH))
     w.sized = replace(trial, r1=n1 * w.unit_ohm, r2=n2 * w.unit_ohm, r3=n3 * w.unit_ohm)
 
 
+def zero_slopes(sized, device, corner, low, high, step=1.0):
+    """Every temperature where the predicted vref(T) has zero slope, with vref there."""
+    def slope(celsius):
+        return (core.solve(sized, device, corner, celsius + 0.01).vref
+                - core.solve(sized, device, corner, celsius - 0.01).vref) / 0.02
+
+    temps = np.arange(low, high + step / 2, step)
+    slopes = [slope(celsius) for celsius in temps]
+    found = []
+    for index in range(len(temps) - 1):
+        if slopes[index] == 0 or slopes[index] * slopes[index + 1] < 0:
+            celsius = brentq(slope, temps[index], temps[index + 1], xtol=1e-3) \
+                if slopes[index] != 0 else float(temps[index])
+            kind = "maximum" if slopes[index] > 0 or slopes[index + 1] < 0 else "minimum"
+            found.append((float(celsius), core.solve(sized, device, corner, celsius).vref, kind))
+    return found
+
+
 def predict_core(w):
-    """vref over temperature at typ, and the zero-TC figures."""
+    """vref over temperature at every corner, the box TCs, and the zero-TC figures at typ."""
     spec, sized, typ, k = w.spec, w.sized, w.typ, w.k
     cold, hot = spec.temp_min, spec.temp_max
     n1, n2, _ = w.segments
-    states = core.sweep(sized, typ, "typ", tc_temps(spec))
     w.nominal = nominal = core.solve(sized, typ, "typ", spec.temp_nominal)
     check_vref(spec, nominal, k)
-    tc = core.box_tc(states, nominal.vref)
-    t0, v0 = core.peak(sized, typ, "typ", cold, hot)
+    tcs = core.corner_tcs(sized, w.devices, tc_temps(spec), spec.temp_nominal)
     w.hot_state = core.solve(sized, typ, "typ", hot)
-    cold_state = core.solve(sized, typ, "typ", cold)
+    report = sorted({cold, spec.temp_nominal, hot} | {celsius for celsius in REPORT_TEMPS
+                                                      if cold < celsius < hot})
+    curves = {corner: [core.solve(sized, w.devices[corner], corner, celsius).vref
+                       for celsius in report] for corner in core.CORNERS}
+
+    # T0 is the zero-slope point of highest vref, or the end of highest vref without one
+    slopes = zero_slopes(sized, typ, "typ", cold, hot)
+    ends = [(celsius, core.solve(sized, typ, "typ", celsius).vref) for celsius in (cold, hot)]
+    maxima = [point for point in slopes if point[2] == "maximum"]
+    if maxima:
+        t0, v0, _ = worst(maxima, lambda point: point[1])
+        called = "the zero-slope point of highest vref"
+    else:
+        t0, v0 = worst(ends, lambda point: point[1])
+        called = "the end of highest vref, since the curve has no maximum inside the range"
+    typical_k = zero_tc(spec, w.i_p, w.side, w.devices, w.ratio, w.material, w.balancing,
+                        corners=("typ",))
     w.design.values["core"] = dict(
         r1_ohm=sized.r1, r2_ohm=sized.r2, r3_ohm=sized.r3, ratio_r2_r1=sized.r2 / sized.r1,
-        ratio_r2_r1_unrounded=k, ratio_r3_r2=sized.r3 / sized.r2, i_p_a=nominal.i_p,
-        i_branch_a=nominal.i_branch, vbe1_v=nominal.vbe1, dvbe_v=nominal.dvbe,
-        vref_v=nominal.vref, t0_c=t0, vref_t0_v=v0, tc_ppm=tc,
-        vref_cold_v=cold_state.vref, vref_hot_v=w.hot_state.vref)
-    w.design.table("Zero TC at typ", ["quantity", "value"], [
-        ["R2/R1 (unrounded, in-circuit slopes)", f"{k:.4f}"],
-        ["R2/R1 (segments)", f"{n2}/{n1} = {n2 / n1:.4f}"],
-        ["R3/R2", f"{sized.r3 / sized.r2:.4f}"],
-        ["T0 (C)", f"{t0:.1f}"], ["vref at T0 (V)", f"{v0:.5f}"],
-        [f"vref at {spec.temp_nominal:g} C (V)",
-         f"{nominal.vref:.5f} (specification {spec.vref:g})"],
-        [f"vref at {cold:g} / {hot:g} C (V)",
-         f"{cold_state.vref:.5f} / {w.hot_state.vref:.5f}"],
-        [f"box TC, {cold:g} to {hot:g} C (ppm/C)", f"{tc:.1f}"]])
-    if tc > spec.tc_ppm_per_c_max:
-        w.design.miss(f"box TC {tc:.1f} ppm/C above rows.tc_ppm_per_c.max "
-                      f"({spec.tc_ppm_per_c_max:g})")
+        ratio_r2_r1_unrounded=k, ratio_r2_r1_typ=typical_k, ratio_r3_r2=sized.r3 / sized.r2,
+        balancing_devices=w.balancing, i_p_a=nominal.i_p, i_branch_a=nominal.i_branch,
+        vbe1_v=nominal.vbe1, dvbe_v=nominal.dvbe, vref_v=nominal.vref, t0_c=t0, vref_t0_v=v0,
+        tc_ppm=tcs["typ"], worst_tc_ppm=max(tcs.values()), vref_cold_v=ends[0][1],
+        vref_hot_v=w.hot_state.vref,
+        zero_slope_c=[point[0] for point in slopes],
+        zero_slope_kind=[point[2] for point in slopes], report_temps_c=report)
+    w.design.values["curves"] = {corner: dict(vref_v=values, tc_ppm=tcs[corner])
+                                 for corner, values in curves.items()}
+    w.design.table(f"Zero TC, with every device's collector leakage and {w.balancing} "
+                   f"balancing devices", ["quantity", "value"], [
+                       ["R2/R1 for the least worst-corner box TC (unrounded)", f"{k:.4f}"],
+                       ["R2/R1 for the least box TC at typ alone", f"{typical_k:.4f}"],
+                       ["R2/R1 (segments)", f"{n2}/{n1} = {n2 / n1:.4f}"],
+                       ["R3/R2", f"{sized.r3 / sized.r2:.4f}"],
+                       [f"vref at {spec.temp_nominal:g} C (V)",
+                        f"{nominal.vref:.5f} (specification {spec.vref:g})"]]
+                   + [[f"zero slope at typ, a {kind} (C)", f"{celsius:.1f}, vref {vref:.5f} V"]
+                      for celsius, vref, kind in slopes]
+                   + [[f"vref at the end, {celsius:g} C (V)", f"{vref:.5f}"]
+                      for celsius, vref in ends]
+                   + [["T0 (C)", f"{t0:.1f}, {called}"], ["vref at T0 (V)", f"{v0:.5f}"]])
+    w.design.table(f"Predicted vref (V) and box TC, {cold:g} to {hot:g} C",
+                   ["corner"] + [f"{celsius:g} C" for celsius in report] + ["box TC (ppm/C)"],
+                   [[corner] + [f"{value:.5f}" for value in curves[corner]]
+                    + [f"{tcs[corner]:.1f}"] for corner in core.CORNERS])
+    worst_corner = worst(tcs.items(), lambda item: item[1])
+    if worst_corner[1] > spec.tc_ppm_per_c_max:
+        w.design.miss(f"box TC {worst_corner[1]:.1f} ppm/C at {worst_corner[0]} above "
+                      f"rows.tc_ppm_per_c.max ({spec.tc_ppm_per_c_max:g})")
 
 
 def size_resistor_row(w):
@@ -820,14 +908,17 @@ def loop_parts(w, point, cc, rc):
     unit_point = points[f"unit{w.chosen_unit}"]
     load = points[f"load{w.chosen_load}"]
     return dict(
-        gm_pair=points["pair"].gm, gds_pair=points["pair"].gds,
-        gm_load=load.gm, gds_load=load.gds, cgg_load=load.cgg, cgg_second=points["second"].cgg,
+        gm_pair=points["pair"].gm, gds_pair=points["pair"].gds, cdg_pair=points["pair"].cdg,
+        gm_load=load.gm, gds_load=load.gds, cgg_load=load.cgg, cdg_load=load.cdg,
+        cgg_second=points["second"].cgg,
         gm_second=points["second"].gm, gm_unit=unit_point.gm, cgg_unit=unit_point.cgg,
         units_on_vbp=3 + tail_copy + second_copy + BIAS_UNITS, diode_share=second_copy,
         rs=w.rs * scale, cc=cc, rc=rc * scale, c_out=10e-15,
         r_a=n_vt / state.i_p, r_b=n_vt / state.i_p,
         r1=w.sized.r1 * scale, r2=w.sized.r2 * scale,
-        c_a=(w.m + Q3_DEVICES) * HBT_CAP, c_b=w.m * w.ratio * HBT_CAP,
+        # a balancing device adds its collector-substrate junction to va, about as much as an
+        # emitter junction (the card gives 1.5 fF against 2.2 fF at zero bias)
+        c_a=(w.m + Q3_DEVICES + w.balancing) * HBT_CAP, c_b=w.m * w.ratio * HBT_CAP,
         c_bridge=points["pair"].cgg / 2, tail_units=tail_copy,
         tail_tau=TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY) / points["tail_filter"].gds)
 
@@ -1225,11 +1316,12 @@ def estimate_area(w):
     mos_area = sum((width + 1e-6) * (length + 1.5e-6) for width, length in mos_devices)
     cap_area = (w.cap_side + 2e-6) ** 2 + (TAIL_FILTER_CAP_SIDE + 2e-6) ** 2
     q3_area = Q3_DEVICES * SITE[0] * SITE[1] * 1e12
-    area = (array_area + resistor_area + mos_area + cap_area) * 1e12 + q3_area
+    balancing_area = w.balancing * SITE[0] * SITE[1] * 1e12
+    area = (array_area + resistor_area + mos_area + cap_area) * 1e12 + q3_area + balancing_area
     w.design.values["area"] = dict(array_um2=array_area * 1e12,
                                    resistors_um2=resistor_area * 1e12, mos_um2=mos_area * 1e12,
                                    capacitor_um2=cap_area * 1e12, q3_um2=q3_area,
-                                   total_um2=area)
+                                   balancing_um2=balancing_area, total_um2=area)
     kt = bandgap.BOLTZMANN * float(bandgap.kelvin(spec.temp_nominal))
     band = noise_band(spec)
     white = math.sqrt(4 * kt * w.sized.r3 * (band[1] - band[0])) * 1e6
@@ -1237,7 +1329,9 @@ def estimate_area(w):
         ["array (um2)", f"{array_area * 1e12:.0f}"],
         ["resistors (um2)", f"{resistor_area * 1e12:.0f}"],
         ["MOS (um2)", f"{mos_area * 1e12:.0f}"], ["Cc (um2)", f"{cap_area * 1e12:.0f}"],
-        ["Q3 (um2)", f"{q3_area:.0f}"], ["total (um2)", f"{area:.0f}"],
+        ["Q3 (um2)", f"{q3_area:.0f}"],
+        [f"{w.balancing} balancing devices (um2)", f"{balancing_area:.0f}"],
+        ["total (um2)", f"{area:.0f}"],
         [f"R3 thermal noise, {band[0]:g} to {band[1]:g} Hz (uVrms)", f"{white:.3f}"],
         ["flicker of mirror and pair", "not estimated; the noise bench measures it"]])
     if spec.area_mm2_max is not None and area > spec.area_mm2_max * 1e6:
@@ -1287,8 +1381,9 @@ def bench_values(w):
     spec = w.spec
     least_drop = min(points["ptat_diode"].vgs for _, points in w.probes.values())
     return dict(vref_v=spec.vref, headroom_v=round(HEADROOM_SHARE * least_drop, 3),
-                vdd_min_v=spec.vdd_min, vdd_max_v=spec.vdd_max, temp_min_c=spec.temp_min,
-                temp_nominal_c=spec.temp_nominal, temp_max_c=spec.temp_max,
+                vdd_min_v=spec.vdd_min, vdd_nominal_v=spec.vdd_nominal, vdd_max_v=spec.vdd_max,
+                temp_min_c=spec.temp_min, temp_nominal_c=spec.temp_nominal,
+                temp_max_c=spec.temp_max,
                 psrr_hz=spec.psrr_frequency_hz, noise_band_hz=list(noise_band(spec)),
                 band_pct=spec.startup_band_pct, startup_limit_s=spec.startup_us_max * 1e-6)
 
@@ -1390,6 +1485,22 @@ def netlist_devices(design):
                   [("model", "npn13G2"), ("spiceprefix", "X"), ("Nx", "1")]))
     mos("MNC", "nmos", "vbpp", "tail", "c3", "vss", sizes["q3_cascode"])
     mos("MPP", "pmos", "vbpp", "vbpp", "vdd", "vdd", sizes["ptat_diode"])
+
+    # Devices whose collector-substrate leakage balances Q2's on Q1's side: each collector on
+    # va and each base and emitter on vss, so that the device is off and its collector carries
+    # the substrate junction's leakage and a little more (2.4 pA of reverse and transport
+    # current against 85 pA at 125 C in a single-device run, which the model leaves out).
+    # With base and emitter on va as well, one such device kept ngspice from any operating
+    # point of the sensor reference, and LVS drops a device whose terminals all lie on one
+    # net. An off device dissipates picowatts, so the card's self-heating network is switched
+    # off (selft): left on, its thermal node took NaN on the solver's first steps, and one
+    # TC sweep of the sensor then spent 19 minutes in gmin stepping against 24 s without.
+    balancing = values["core"]["balancing_devices"]
+    if balancing:
+        items.append((f"QB[{balancing - 1}:0]", "sg13g2_pr/npn13G2.sym",
+                      ("va", "vss", "vss", "vss"),
+                      [("model", "npn13G2"), ("spiceprefix", "X"), ("Nx", "1"),
+                       ("format", f'"{BALANCING_FORMAT}"')]))
 
     # start-up
     mos("MPQ", "pmos", "nq", "vbpp", "vdd", "vdd", sizes["ptat_diode"])

@@ -2,6 +2,8 @@
 # Vbe(T) = VG0 - (VG0 - Vbe0) T/T0 - eta VT ln(T/T0) of the Q1 unit at the constant collector current ic
 # dVbe(T) = (n0 + n1 (T - T0)) VT ln ratio of the 1:ratio pair at equal collector currents
 # slopes are taken at T0 and constant current; residuals are the largest of each fit
+# the fit is of the junctions alone: each simulated point is given back the collector-substrate
+# leakage of the kit's card, whose terms each corner's leakage table holds (A, eV, C)
 
 [inputs]
 device = "{{ device }}"
@@ -29,4 +31,9 @@ vbe_residual_mv = {{ corner.vbe_residual }}
 dvbe_residual_mv = {{ corner.dvbe_residual }}
 vbe_v = {{ corner.vbe }}
 dvbe_v = {{ corner.dvbe }}
+
+[corner.{{ corner.name }}.leakage]
+{% for name, value in corner.leakage.items() %}
+{{ name }} = {{ value }}
+{% endfor %}
 {% endfor %}
