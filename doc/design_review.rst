@@ -23,19 +23,19 @@ Findings
      - high
      - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
      - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
-     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5) for both cells, with an array term of 0.648 % (pmu) and a budget total of 0.764 %. ``test_array_spread_matches_the_prediction`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.646 % against 0.675 % in ``make test`` on 2026-12-25). On the schematic the locked ``spread`` row gave 0.790 % at 125 C for pmu and 0.784 % for the sensor (40 samples, 3.0 and 3.6 V), and 200 samples of pmu gave 0.770 % (``doc/spread_attempts.md``), all on 2026-12-25. The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
+     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5) for both cells, with an array term of 0.640 % (pmu) and a budget total of 0.735 % (0.648 and 0.764 % on the sizing before the collector's leakage was counted). ``test_array_spread_matches_the_prediction`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.646 % against 0.675 % in ``make test`` on 2026-12-25). On the schematic the locked ``spread`` row gave 0.790 % at 125 C for pmu and 0.784 % for the sensor (40 samples, 3.0 and 3.6 V), and 200 samples of pmu gave 0.770 % (``doc/spread_attempts.md``), all on 2026-12-25; on the sizing with the collector's leakage counted it gave 0.806 and 0.887 % (2026-12-26). The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
    * - 2
      - The other spread terms were understated.
      - high
      - The amplifier offset reaches vref with a gain of about 5.2, not 4.1. Mirror pairs of 198 um2 give 0.29 %, not 0.2 %. Segments of rppd 0.5 um wide give about 1 % each. All terms but the array came to 0.65 % at 27 C.
      - Count the load in the offset gain (5.2), degenerate the mirrors by about 0.3 V and cut resistors from segments of 1 um or more.
-     - ``size ref`` prints the spread budget (0.764 % at 125 C for pmu, with 0.295 % for the offset, 0.262 % for the mirror pairs and 0.087 % for the resistors). The ``spread`` row on the schematic measured 0.790 % at 125 C, 0.655 % at 27 C and 0.572 % at -40 C (``doc/spread_attempts.md``, which also holds the earlier sizings). The terms are not held one by one.
+     - ``size ref`` prints the spread budget (0.735 % at 125 C for pmu, with 0.257 % for the offset, 0.238 % for the mirror pairs and 0.095 % for the resistors). The ``spread`` row on the schematic measured 0.790 % at 125 C, 0.655 % at 27 C and 0.572 % at -40 C (``doc/spread_attempts.md``, which also holds the earlier sizings). The terms are not held one by one.
    * - 3
      - The start-up released on the branch current, which cannot see the Banba dead zone.
      - high
      - At -40 C, below 1.27 uA of 2.39 uA both diodes are off and va - vb is under 62 uV. An offset of -0.4 mV then parks vref at about 0.12 to 0.3 V.
      - Sense the Q3 copy of the diode current (picoamps when stuck, about 120 nA when running).
-     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 17.8 to 18.7 us for pmu and 41.8 to 43.0 us for the sensor, 2026-12-26). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV for pmu, 0.90 mV for the sensor) of each sign in series with MP2's gate, and all four settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` listed that as a miss until the starter was sized from the branch current. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs. The sweep shows that latch to be no DC state (``test_a_strong_starter_without_the_kick_makes_no_false_state``), and the README describes the relaxation cycle that it was. The benches still walk their operating point from 27 C, now for convergence alone. A kick that lifts the second stage's gate while the start-up node is high now shortens the start-up, and the starter carries 1.2 times the branch current where it is weakest (see the README). The ``startup_sweep`` bench breaks the loop at ``vbc`` and counts every equilibrium. ``test_the_sweep_finds_one_equilibrium_as_drawn`` and ``test_without_the_start_up_the_sweep_finds_the_zero_current_state`` in ``tests/test_startup_checks.py`` run it on both cells as drawn (one equilibrium) and on copies without the starter and the kick (the zero-current state as well), and the stretch rows ``crossings`` and ``crossings_mc`` hold it over the corners and over 40 samples.
+     - The locked ``startup_mc`` row passes on the schematic (40 samples, held, 1 us ramp, 3.0 V, -40 C, 29.4 to 31.7 us for pmu and 39.8 to 40.7 us for the sensor on the sizing with the collector's leakage counted, 2026-12-26). ``test_a_3_sigma_offset_of_either_sign_still_starts_from_the_held_state`` in ``tests/test_startup_checks.py`` forces 3 sigma of the offset (0.89 mV for pmu, 0.90 mV for the sensor) of each sign in series with MP2's gate, and all four settle. Operating points found from the 27 C values at -40 C landed in dead-zone states in 6 of 240 samples, because the starter (0.3/50 um) carries only 0.6 to 1.3 uA fully on, less than the branch current. ``size ref`` listed that as a miss until the starter was sized from the branch current. A starter of 1/10 um removed those states but latched the start-up transient near 0 V in most runs. The sweep shows that latch to be no DC state (``test_a_strong_starter_without_the_kick_makes_no_false_state``), and the README describes the relaxation cycle that it was. The benches still walk their operating point from 27 C, now for convergence alone. A kick that lifts the second stage's gate while the start-up node is high now shortens the start-up, and the starter carries 1.2 times the branch current where it is weakest (see the README). The ``startup_sweep`` bench breaks the loop at ``vbc`` and counts every equilibrium. ``test_the_sweep_finds_one_equilibrium_as_drawn`` and ``test_without_the_start_up_the_sweep_finds_the_zero_current_state`` in ``tests/test_startup_checks.py`` run it on both cells as drawn (one equilibrium) and on copies without the starter and the kick (the zero-current state as well), and the stretch rows ``crossings`` and ``crossings_mc`` hold it over the corners and over 40 samples.
    * - 4
      - A DC bench can print figures from a stuck state.
      - high
@@ -47,19 +47,19 @@ Findings
      - high
      - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
      - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
-     - Built in another form. The dominant pole sits at the first-stage output (case 1 below), and the locked ``psrr`` row passes on the schematic at every corner (80.0 to 91.9 dB for pmu, 70.6 to 85.6 dB for the sensor), because the diode-connected mirror and the cascodes keep most of the supply out of the branches whatever the loop gain (case 24). ``size ref`` estimates PSRR from the supply's paths into the branches, divided by the loop, at every corner, both supply ends and three temperatures, and ``test_the_estimate_agrees_with_the_psrr_bench`` in ``tests/test_supply_rejection.py`` holds it within 6 dB of the bench at slow, 3.0 V, 125 C (78.6 against 80.0 dB for pmu, 68.7 against 70.6 dB for the sensor, 2026-12-26). The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner.
+     - Built in another form. The dominant pole sits at the first-stage output (case 1 below), and the locked ``psrr`` row passes on the schematic at every corner (77.4 to 90.3 dB for pmu, 70.7 to 85.9 dB for the sensor, 2026-12-26), because the diode-connected mirror and the cascodes keep most of the supply out of the branches whatever the loop gain (case 24). ``size ref`` estimates PSRR from the supply's paths into the branches, divided by the loop, at every corner, both supply ends and three temperatures, and ``test_the_estimate_agrees_with_the_psrr_bench`` in ``tests/test_supply_rejection.py`` holds it within 6 dB of the bench at slow, 3.0 V, 125 C (76.3 against 77.4 dB for pmu, 68.7 against 70.7 dB for the sensor, 2026-12-26). The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner.
    * - 6
      - The zero-TC ratio taken from a constant-current slope is wrong.
      - medium
      - The constant-current slope with an ideal (k/q) ln 8 gives R2/R1 = 9.1 and 214 ppm/C. The kit's core needs 7.85 (7 ppm/C).
      - Take both slopes under the in-circuit current law, with the fitted ideality of dVbe.
-     - In part. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws, and ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` in ``tests/test_size_ref_proof.py`` finds the least box TC of the generated schematic of pmu at R2/R1 = 8.337 against the tool's 8.381 (0.5 %, ``make test`` on 2026-12-25). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C. The T0 test is a listed miss, because the simulated vref rises again above about 95 C.
+     - Built. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws and with every device's collector leakage (case 22), and chooses R2/R1 for the least box TC at the worst corner. In ``tests/test_size_ref_proof.py``, ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` finds the least box TC of the generated schematic of pmu at typ against the tool's ratio for typ alone, ``test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ`` and ``..._at_the_corners`` hold the predicted vref at -40, 0, 27, 60, 100 and 125 C within 0.1 % of the schematic's sweep at typ, slow and fast (within 0.048 % in ``make test`` on 2026-12-26), and ``test_each_zero_slope_lies_within_10_c_of_the_prediction``, the T0 test, holds each zero-slope temperature of the simulated curve at typ within 10 C of the predicted one (a maximum at 18.5 C and a minimum at 112.5 C simulated, 18.1 and 110.7 C predicted). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C.
    * - 7
      - Q3 ran above the model's VCE range, and its base current reversed.
      - medium
      - At a VCE of 2.1 to 2.9 V and 125 C, -5.6 to -33.7 nA flow into va. Vref moves by +0.14 to +0.8 %, PSRR is capped near 48.8 dB and the TC costs about 26 ppm/C.
      - An hv NMOS cascode holds VCE at 0.8 V or less. The tool checks that VCE of every npn13G2 stays below 1 V at every corner.
-     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.55 to 0.88 V for pmu and 0.41 to 0.79 V for the sensor. On the schematic the locked ``psrr`` row passes (80.0 dB or more for pmu, 70.6 dB or more for the sensor) and so does the ``tc`` row (9.6 to 35.1 ppm/C for pmu, 28.7 to 36.3 ppm/C for the sensor), on 2026-12-25.
+     - In part. ``size ref`` prints VCE of Q1, Q2 and Q3 (behind its hv NMOS cascode, with the gate on the amplifier's tail) at every corner and at -40, 27 and 125 C, and lists any value outside 0.1 to 1.0 V as a miss. Q3 predicts 0.55 to 0.88 V for pmu and 0.41 to 0.79 V for the sensor. On the schematic the locked ``psrr`` row passes (77.4 dB or more for pmu, 70.7 dB or more for the sensor) and so does the ``tc`` row (8.6 to 17.0 ppm/C for pmu, 6.6 to 21.6 ppm/C for the sensor), on 2026-12-26.
    * - 8
      - Swapping the amplifier inputs cannot fail the TC row.
      - medium
@@ -83,7 +83,7 @@ Findings
      - medium
      - The plan put M = 25 at 13,800 um2 alone. Mirror flicker gave 32.6 uVrms and the input pair about 29 uVrms, 44 uVrms in all.
      - Save area in the resistors, the MOS devices and the device pitch, never in M. Degenerate the mirrors to a gm Rs of about 2 and give the pair about 1000 um2. Record the best figures reached.
-     - In part. The ``noise`` stretch row measured 25.9 to 26.9 uVrms for pmu and 21.6 to 22.7 uVrms for the sensor on the schematic against 20 uVrms (2026-12-25). The ``area`` row waits for the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
+     - In part. The ``noise`` stretch row measured 25.9 to 26.9 uVrms for pmu and 21.6 to 22.7 uVrms for the sensor on the schematic against 20 uVrms (2026-12-25), and 22.9 to 23.8 and 26.6 to 27.8 uVrms on the sizing with the collector's leakage counted (2026-12-26). The ``area`` row waits for the layout of ref_pmu. The array alone measured 11,409 um2 in ``signoff run signoff/ref_pmu.toml`` on 2026-12-25.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Built. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand. The 55 dB came from the first plan's rule that PSRR is the loop gain less 8 dB, which case 24 refutes. The loop gain's targets are now derived from the error and PSRR budgets (19.4 dB at 1 kHz and 23.5 dB at DC for pmu, 20.3 and 23.1 dB for the sensor), and the loop bench meets them with 13 dB or more in hand for both cells (41.6 and 33.3 dB at worst), so the row is closed.
+     - Built. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand. The 55 dB came from the first plan's rule that PSRR is the loop gain less 8 dB, which case 24 refutes. The loop gain's targets are now derived from the error and PSRR budgets (19.3 dB at 1 kHz and 25.7 dB at DC for pmu, 20.6 and 23.1 dB for the sensor, 2026-12-26), and the loop bench meets them with 13 dB or more in hand for both cells (38.7 and 33.6 dB at worst), so the row is closed. The model now counts each long device's drain charge against its gate, a right-half-plane zero in the mirror and the pair (see the README), and reads 73.4 degrees against 71.4 degrees from the ngspice loop run at typ, 27 C (43.8 dB at 1 kHz from both, ``make test`` on 2026-12-26).
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - none (``release:command:size_ref:vbp_pole`` is removed)
    * - 2
@@ -139,6 +139,11 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - Built. Every resistor lies in the row cell (``ref_pmu_res``, ``ref_sensor_res``), and ``size ref`` draws the top schematic as a circuit with 28 instances: the mirror row on top, the core and the array below, the amplifier and the start-up beside them, and a text block with the key sizes and currents. ``tests/test_top_schematic.py`` holds the flattened device list of both cells against the flat schematic of before. ``ref_pmu_res`` passes DRC and LVS in ``signoff run signoff/ref_pmu.toml``.
      - The resistor row becomes its own cell, and the top schematic is drawn as a circuit with the array and the row as symbols.
      - none
+   * - 22
+     - Every npn13G2 leaks from its collector into the substrate, about 85 pA at 125 C at typ, and the core model left that out. Q2's 200 devices carry about 7 nA each at 125 C, so the leakage is 1.2 % of their current against 0.15 % of Q1's, which raised dVbe by about 0.37 mV and vref by 1.87 mV at 125 C. ``size ref`` predicted a peak at 31.3 C and 9.5 ppm/C for pmu, where the schematic's vref rose from 100 to 125 C and gave 15.3 ppm/C at typ and 35.1 at slow. The 1 uA characterisation cannot see the leakage.
+     - Built. ``obeyspec characterise`` reads the collector-substrate diode's law from the kit's card at each corner (``src/obeyspec/leakage.py``), records it in the device file and fits the junctions alone. The core model subtracts the leakage of Q1's, Q2's and the balancing devices from their branches at every corner and temperature, and ``size ref`` chooses R2/R1 for the least box TC at the worst corner and prints vref at -40, 0, 27, 60, 100 and 125 C, the box TC at each corner and every zero-slope point with both ends. It also weighs balancing devices on ``va`` (collector on ``va``, base and emitter on ``vss``, and the card's self-heating off, since with it on their thermal nodes took NaN on ngspice's first steps and one psrr run failed) in units of M and draws the fewest within 1 ppm/C of the best: 75 for pmu and 125 for the sensor. ``test_the_law_against_a_single_device`` and ``test_an_off_balancing_device_draws_the_law_from_va`` in ``tests/test_leakage.py`` hold the law within 10 % of single-device runs at 125 C (85.2 and 88.9 pA against 84.7 pA), ``test_the_balancing_devices_by_hand`` holds the model's rise of dVbe at 125 C against a hand calculation, and a card or device file that lacks a term is refused with its name. On the schematic at 3.3 V the box TC of pmu is 8.6, 17.0 and 16.3 ppm/C at typ, slow and fast (worst 17.0, against 35.1 before), and ``doc/leakage_balancing.md`` holds the study with none, the drawn count and 175 devices.
+     - Count every device's collector leakage in the core model at every corner, choose R2/R1 for the worst corner, and weigh balancing devices outside ``hbt_array``, which the locked ``dvbe`` row measures (case 19).
+     - none (``release:proof:ztc`` is removed)
    * - 24
      - The plan's rule that PSRR at 1 kHz is the loop gain less 8 dB does not hold for this circuit, so the tool printed false misses and chased a loop-gain target with no basis. The psrr bench reads 80.0 dB for pmu and 70.6 dB for the sensor at loop gains of 41.6 and 33.3 dB at 1 kHz. ``size ref`` estimated PSRR as the lesser of the output branch (120.6 dB) and the loop gain less 8 dB (38.4 dB), listed a PSRR miss for a specification whose bench read 76.9 dB against its 50 dB row, and set the loop-gain target at the PSRR row plus 10 dB.
      - Built. ``size ref`` models the supply's path into the branches with the loop open (the second stage's drain conductance, the cascoded branches, the second stage's gate-drain overlap and the tail's ripple through the pair's common mode), divides it by 1 + T and takes it into R3, and prints every part at every corner, both supply ends and three temperatures. The estimate lies 2.6 dB below to 2.2 dB above the bench over the 18 conditions of both cells, and ``test_the_estimate_agrees_with_the_psrr_bench`` holds the worst condition within 6 dB. The loop-gain target is derived at DC from the error that a finite gain leaves in vref and its TC, and at 1 kHz from the PSRR row with the model's 6 dB in hand. ``test_the_target_at_the_psrr_frequency_by_hand`` and ``test_the_dc_target_by_hand`` work both by hand at the governing condition, and the project's own ``loop_gain`` rows follow the targets.

@@ -27,7 +27,7 @@ The specification is locked. The files `signoff/*.limits.toml` and `specs/*.toml
 | Tool or package | Version seen on this machine | Where it comes from |
 |---|---|---|
 | Python | 3.11.7 (3.11 or later is needed) | the machine |
-| numpy, scipy, jinja2, pytest | 2.4.6, 1.17.1, 3.1.6, 9.2.0 | PyPI, installed into `.venv` by `make venv` |
+| numpy, scipy, jinja2, matplotlib, pytest | 2.4.6, 1.17.1, 3.1.6, 3.11.2, 9.2.0 (matplotlib draws the vref(T) pictures of `obeyspec curves`) | PyPI, installed into `.venv` by `make venv` |
 | xschem | 3.4.7 | the machine |
 | Magic | 8.3.629 | the machine |
 | netgen | 1.5.321 | the machine |
@@ -54,6 +54,8 @@ Two parts of the usual flow do not serve this project, and something else stands
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
 | `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis. It exits 1 when a figure misses its target, unless `--allow-miss` is given. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the resistor row cell's `xschem/CELL_res/CELL_res.sch` and `.sym` and `layout/CELL_res/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
 | `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)). signoff's output and exit code are the result |
+| `obeyspec curves ref_pmu` | built | runs vref(T) of the cell's schematic at every corner and the nominal supply in ngspice, computes the core model's vref at the same temperatures, and writes both to `doc/pictures/CELL_vref.png` and the table beside it (`.csv`). `make pictures` runs it for both references |
+| `obeyspec balancing ref_pmu ref_sensor` | built | runs the box TC of each cell's schematic at every corner with no balancing devices, the drawn count and the count that balances Q2's extra devices in full, beside the model's, into `doc/leakage_balancing.md`. `make study-balancing` runs it |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
 Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
@@ -178,51 +180,57 @@ Sizing one specification changes no file of another. The array is one cell that 
 
 ### pmu and sensor side by side
 
-The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, written by `make generate` on 2026-12-25.
+The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, written by `make generate` on 2026-12-26.
 
 | Quantity | ref_pmu | ref_sensor |
 |---|---|---|
 | supply row | 15 uA at 3.6 V, 125 C | 6 uA at 3.6 V, 125 C |
-| I_P at typ, 27 C | 1068 nA | 488 nA |
-| branch current at typ, 27 C | 2.42 uA | 1.07 uA |
-| copies in the tail and the second stage | 1 and 1 | 1/2 and 1 |
-| Q1 device current at 125 C | 56.6 nA, the 1 uA fit kept | 26.1 nA, the device law fitted at 20 nA a device (a smaller M of 9 would give an array spread of 1.07 %) |
+| I_P at typ, 27 C | 1302 nA | 486 nA |
+| branch current at typ, 27 C | 2.99 uA | 1.05 uA |
+| copies in the tail and the second stage | 1/2 and 1/2 | 1/2 and 1 |
+| Q1 device current at 125 C | 69.2 nA, the 1 uA fit kept | 26.0 nA, the device law fitted at 19 nA a device (a smaller M of 9 would give an array spread of 1.07 %) |
 | M | 25 | 25 |
-| R1, R2a and R2b, R3 | 16, 134 and 77 segments of 12.20 um (3223 ohm) | 5, 43 and 25 segments of 87.06 um (22571 ohm) |
-| R2/R1 for the least box TC (drawn) | 8.381 (8.375) | 8.576 (8.600) |
-| vref at typ, 3.3 V, 27 C, predicted | 0.59935 V | 0.60159 V |
-| box TC at typ, predicted | 9.5 ppm/C | 6.0 ppm/C |
-| mirror unit, degeneration | 5.37/10 um, 39 segments | 4.74/20 um, 12 segments |
-| cascode | 10.73/1 um | 4.74/1 um |
-| pair, load | 80/14 um, 21.47/40 um | 80/14 um, 6.63/56 um |
-| second stage MN5 | 10.73/10 um | 4.74/10 um |
-| Q3 cascode, PTAT diode | 2.14/2 um, 0.3/56.2 um | 0.98/2 um, 0.3/123 um |
-| sense diode, pull-up, starter | 0.53/5, 0.3/582, 0.3/46.6 um | 0.3/6.15, 0.3/1273, 0.3/105.5 um |
-| Cc, Rc | 8.66 pF (76 um square), 22 segments | 6.94 pF (68 um square), 13 segments |
-| predicted supply at fast, 3.6 V, 125 C | 13.50 uA | 5.39 uA |
-| spread budget at 125 C | 0.764 % | 0.765 % |
-| start-up estimate, rough | 36.6 us | 70.8 us |
+| R1, R2a and R2b, R3 | 4, 33 and 19 segments of 40.62 um (10568 ohm) | 4, 35 and 20 segments of 109.19 um (28290 ohm) |
+| R2/R1 for the least worst-corner box TC (drawn), and for typ alone | 8.240 (8.250), 8.266 | 8.723 (8.750), 8.753 |
+| balancing devices on `va` | 75 | 125 |
+| vref at typ, 3.3 V, 27 C, predicted | 0.59960 V | 0.59580 V |
+| box TC predicted at typ, slow, fast | 8.1, 19.4, 15.7 ppm/C | 7.1, 24.5, 12.7 ppm/C |
+| mirror unit, degeneration | 6.64/10 um, 10 segments | 3.28/14 um, 10 segments |
+| cascode | 13.27/1 um | 4.68/1 um |
+| pair, load | 80/14 um, 18.58/56 um | 80/14 um, 6.55/56 um |
+| second stage MN5 | 6.64/10 um | 4.68/10 um |
+| Q3 cascode, PTAT diode | 2.6/2 um, 0.3/46.07 um | 0.97/2 um, 0.3/123.37 um |
+| sense diode, pull-up, starter | 0.65/5, 0.3/477, 0.3/8.83 um | 0.3/6.17, 0.3/1277, 0.3/25.02 um |
+| Cc, Rc | 8.66 pF (76 um square), 15 segments | 6.53 pF (66 um square), 7 segments |
+| predicted supply at fast, 3.6 V, 125 C | 13.46 uA | 5.33 uA |
+| spread budget at 125 C | 0.735 % | 0.794 % |
+| start-up estimate, rough | 35.2 us | 70.9 us |
+| area before routing | 41,283 um2 (2,701 of it the balancing devices) | 62,682 um2 (4,502) |
 
-The predictions were held against ngspice on the generated schematics by the tests of `make test` on 2026-12-25:
+vref of the sensor lies 0.7 % below its specification's 0.6 V, and its worst-corner box TC is 24.5 ppm/C predicted against 19.6 before rounding. Both come from the segments: every core resistor is a whole number of one segment, R3 is about five times R1, and R1 takes 4 to 16 segments, so R3/R1 moves in steps of a twentieth or finer and `quantise` takes the count with the least of the two ratio errors (R2/R1 0.31 % high and R3/R1 0.70 % low for the sensor). The specification has no row on vref's value, and the trim DAC of the next release serves it. The sensor's TC row is 100 ppm/C.
+
+The predictions were held against ngspice on the generated schematics by the tests of `make test` on 2026-12-26:
 
 | Quantity | Tool | Schematic in ngspice | Test |
 |---|---|---|---|
-| R2/R1 for the least box TC, pmu | 8.381 (134/16 = 8.375 drawn) | 8.337 | `test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best` |
-| vref at typ, 3.3 V, 27 C, pmu | 0.59935 V | 0.59931 V | `test_vref_at_27_c_lies_within_1_percent_of_the_prediction` |
-| T0 and box TC at typ, 3.3 V, pmu | 31.3 C, 9.5 ppm/C | vref highest at 125 C, 15.3 ppm/C | a listed miss (`release:proof:ztc`) |
-| supply at fast, 3.6 V, 125 C | pmu 13.50 uA, sensor 5.39 uA | pmu 13.61 uA, sensor 5.44 uA | `test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent` |
-| loop at typ, 3.3 V, 27 C, pmu | 46.4 dB at 1 kHz, 72.1 degrees | 46.5 dB, 64.3 degrees | `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run` |
-| array sigma/mean of vref at 125 C, pmu | 0.646 % | 0.675 % (200 samples of the array alone) | `test_array_spread_matches_the_prediction` |
-| block sigma/mean of vref at 125 C, pmu | 0.764 % (budget) | 0.770 % at 3.0 and 3.6 V (200 samples) | the run in `doc/spread_attempts.md` |
+| R2/R1 for the least box TC at typ, pmu | 8.266 (8.240 chosen for the worst corner, 33/4 = 8.250 drawn) | 8.270 | `test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best` |
+| vref at typ, 3.3 V, 27 C, pmu | 0.59960 V | 0.59953 V | `test_vref_at_27_c_lies_within_1_percent_of_the_prediction` |
+| vref at -40, 0, 27, 60, 100, 125 C, pmu | the design's `[curves]` table | within 0.030 % at typ, 0.048 % at slow and 0.015 % at fast | `test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ` and `..._at_the_corners` |
+| zero slopes at typ, 3.3 V, pmu | a maximum at 18.1 C (T0) and a minimum at 110.7 C | 18.5 C and 112.5 C | `test_each_zero_slope_lies_within_10_c_of_the_prediction` |
+| box TC at typ, slow, fast, 3.3 V, pmu | 8.1, 19.4, 15.7 ppm/C | 8.6, 17.0, 16.3 ppm/C | the `tc` bench and `obeyspec curves` |
+| supply at fast, 3.6 V, 125 C | pmu 13.46 uA, sensor 5.33 uA | pmu 13.54 uA, sensor 5.36 uA | `test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent` |
+| loop at typ, 3.3 V, 27 C, pmu | 43.8 dB at 1 kHz, 143 kHz, 73.4 degrees | 43.8 dB, 145 kHz, 71.4 degrees | `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run` |
+| array sigma/mean of vref at 125 C, pmu | 0.639 % | 0.668 % (200 samples of the array alone) | `test_array_spread_matches_the_prediction` |
 
-The budget itself is held by hand in `tests/test_size_budget.py`. For the sensor's 5.4 uA the hand calculation gives I_P = 487 nA against the tool's 488 nA. A specification written in the test at 0.55 V and 9 uA sizes to I_P = 653 nA, vref of 0.54893 V and 8.10 uA at fast, 3.6 V, 125 C, and its I_P stands to the pmu's at 0.611, against 0.612 from the two budgets by hand.
-| area before routing | 39,926 um2 | 58,733 um2 |
+The budget itself is held by hand in `tests/test_size_budget.py`. A specification written in the test at 0.55 V and 9 uA is sized as well, and its I_P stands to the pmu's as the two budgets by hand give it.
 
 The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a copy of the mirror whose gate follows `vbp` through a low-pass (a long PMOS held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS. While the copy is the smaller one, an hv NMOS (the starter, MSU) pulls the cascode diode down with more than the branch current, and a source follower from `vdd` (the kick, MSV) lifts the second stage's gate.
 
 The kick was added when the sensor's first run on its schematic settled in up to 188 us. In a dead-zone state va and vb differ by tens of millivolts at most, so the pair lifts the second stage's gate through Cc with a small share of its tail current. At the sensor's current that took about 150 us at slow, -40 C. The kick lifts that gate within a tenth of the start-up row's limit and is off at the operating point, where its gate sits near 0 V and its source near 0.87 V.
 
-The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model still reads 14 to 16 degrees more margin than the loop bench at -40 C, so the compensation keeps the model's margin 22 degrees above the target at every corner.
+The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model read 14 to 16 degrees more margin than the loop bench at -40 C before it counted the drain charge (below), so the compensation keeps the model's margin 22 degrees above the target at every corner. With it, the model's least margin (67.2 degrees for pmu, 67.1 for the sensor) lies 6.3 and 2.7 degrees above the bench's worst (60.9 and 64.4 degrees at fast, -40 C, 3.0 V, 2026-12-26), and the guard was left as it is.
+
+The loop model also counts each long device's drain charge against its gate (PSP's `cdg`, minus the derivative of the drain's charge by the gate's voltage). In saturation the drain answers a gate step at once with s cdg of the wrong sign, which is a right-half-plane zero at gm / cdg. In the NMOS mirror that zero follows MN4, and the diode node holds both gates less what MN3's own drain hands back, since its drain is its gate. For pmu's load of 18.58/56 um at typ, 27 C, cdg is 0.98 pF against a cgg of 2.98 pF, so the mirror's pole lies at 190 kHz with a zero at 960 kHz behind it, and the pair (80/14 um, cdg 0.71 pF) adds a zero at 2.4 MHz. An ngspice run of the mirror alone in the broken loop showed the same shape (34 degrees of lag at 100 kHz, 95 at 473 kHz and 126 at 1 MHz, flattening 12 dB down), which a single pole does not give. Without these terms, on the copies 1/2 and 1/2 that the leakage's new R2/R1 brought, the model read 71.3 degrees of margin at typ, 27 C against 57.7 degrees from the ngspice loop run of `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`, and the loop bench's worst fell to 47.6 degrees. With them, and Cc and Rc sized on them, it reads 73.4 against 71.4 degrees (`make test`, 2026-12-26). `test_the_mirror_has_its_pole_and_its_right_half_plane_zero_by_hand` and `test_the_pairs_drain_charge_delays_the_loop_as_a_right_half_plane_zero` in `tests/test_size_ref_hand.py` hold both terms by hand.
 
 The tool lists the figures that miss their targets at the end of its output and in the design file. The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors, and no other figure of either design misses. Flicker noise is not estimated by the tool, and the noise bench measures it.
 
@@ -241,23 +249,52 @@ The sum, into R3 and divided by 1 + T of the loop model at the PSRR row's freque
 
 | Condition | pmu, estimate | pmu, bench | sensor, estimate | sensor, bench |
 |---|---|---|---|---|
-| slow, 3.0 V, 125 C (the row's worst) | 78.6 dB | 80.0 dB | 68.7 dB | 70.6 dB |
-| typ, 3.0 V, -40 C | 81.7 dB | 83.9 dB | 73.1 dB | 75.7 dB |
-| fast, 3.6 V, -40 C | 91.0 dB | 91.9 dB | 84.7 dB | 85.6 dB |
+| slow, 3.0 V, 125 C (the row's worst) | 76.3 dB | 77.4 dB | 68.7 dB | 70.7 dB |
+| typ, 3.0 V, -40 C | 79.6 dB | 81.6 dB | 73.1 dB | 75.9 dB |
+| fast, 3.6 V, -40 C | 89.3 dB | 90.3 dB | 85.0 dB | 85.9 dB |
 
-Over all 18 conditions of the row, the estimate lay 0.3 dB above to 2.2 dB below the bench for pmu and 2.2 dB above to 2.6 dB below it for the sensor (the psrr bench on the schematics, and the estimates of `make generate`, on 2026-12-26). `test_the_estimate_agrees_with_the_psrr_bench` in `tests/test_supply_rejection.py` holds the worst condition within 6 dB for both cells.
+Over all 18 conditions of the row, the estimate lay 0.4 dB above to 2.0 dB below the bench for pmu and 2.6 dB above to 2.8 dB below it for the sensor (the psrr bench on the schematics in `signoff run` and `signoff sim`, and the estimates of `make generate`, on 2026-12-26, on the sizing with the collector's leakage counted). On the sizing before it the estimate lay within 2.6 dB. `test_the_estimate_agrees_with_the_psrr_bench` in `tests/test_supply_rejection.py` holds the worst condition within 6 dB for both cells.
 
 The loop gain buys two things here, and `loop_target` derives a target for each:
 
-- At DC, the finite gain leaves an error in vref. The second stage's gate must sit at its own Vgs, away from the level at which the first stage is balanced (its load's Vgs), so the input settles off balance by that difference over the first stage's gain. In vref this is R3 gm5 (Vgs5 - Vgs_load) / T0. It must stay within a tenth of the spread row's 3-sigma (1.8 mV for pmu), and its change over temperature at each corner within a tenth of the TC row. The largest product, 26.9 mV at fast, 125 C for pmu, asks for 23.5 dB.
+- At DC, the finite gain leaves an error in vref. The second stage's gate must sit at its own Vgs, away from the level at which the first stage is balanced (its load's Vgs), so the input settles off balance by that difference over the first stage's gain. In vref this is R3 gm5 (Vgs5 - Vgs_load) / T0. It must stay within a tenth of the spread row's 3-sigma (1.8 mV for pmu), and its change over temperature at each corner within a tenth of the TC row. The largest product, 34.8 mV at fast, 27 C for pmu, asks for 25.7 dB.
 - At the PSRR row's frequency, the loop divides the open loop's ripple. |T| must lift the estimate 6 dB above the PSRR row at every condition, the model's agreement with the bench. |1 + T| is at least |T| - 1, so the target is 20 log10(10^((row + 6 - open loop) / 20) + 1) at the condition where the open loop lets most ripple through.
 
 | Target | pmu | sensor | the model's least |
 |---|---|---|---|
-| DC | 23.5 dB (fast, 125 C) | 23.1 dB (fast, 125 C) | 60.5 dB and 63.9 dB |
-| at 1 kHz | 19.4 dB (slow, 3.0 V, -40 C, open loop 32.6 dB) | 20.3 dB (typ, 3.0 V, -40 C, open loop 31.5 dB) | 42.4 dB and 34.3 dB |
+| DC | 25.7 dB (fast, 27 C) | 23.1 dB (fast, 125 C) | 62.8 dB and 63.8 dB |
+| at 1 kHz | 19.3 dB (slow, 3.0 V, -40 C, open loop 32.7 dB) | 20.6 dB (typ, 3.0 V, -40 C, open loop 31.2 dB) | 39.7 dB and 34.7 dB |
 
-The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule that PSRR is the loop gain less 8 dB. That rule does not hold here: pmu reads 80 dB of PSRR at 42 dB of loop gain, because the diode-connected mirror and the cascodes already keep most of the supply out of the branches. Both designs meet the derived targets. The project's own `loop_gain` rows follow them, rounded up, at 20 dB for pmu and 21 dB for the sensor, and `test_the_loop_gain_row_follows_the_target` holds each row to its design. `test_the_target_at_the_psrr_frequency_by_hand` runs the psrr bench with the amplifier's inputs held (a farad to ground on `va` and `vb`), which opens the loop, and works the target by hand from that figure (17.2 dB for pmu and 19.0 dB for the sensor against the tool's 19.4 and 20.3 dB, since the model's open loop lets 1.6 to 2.5 dB more ripple through). `test_the_dc_target_by_hand` probes MN5 and the load at the governing corner on their own and works the DC target by hand, within 0.1 dB of the tool's.
+The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule that PSRR is the loop gain less 8 dB. That rule does not hold here: pmu reads 80 dB of PSRR at 42 dB of loop gain, because the diode-connected mirror and the cascodes already keep most of the supply out of the branches. Both designs meet the derived targets. The project's own `loop_gain` rows follow them, rounded up, at 20 dB for pmu and 21 dB for the sensor, and `test_the_loop_gain_row_follows_the_target` holds each row to its design. `test_the_target_at_the_psrr_frequency_by_hand` runs the psrr bench with the amplifier's inputs held (a farad to ground on `va` and `vb`), which opens the loop, and works the target by hand from that figure (17.3 dB for pmu and 19.1 dB for the sensor against the tool's 19.3 and 20.6 dB, since the model's open loop lets 1.8 to 2.2 dB more ripple through, in `make test` on 2026-12-26). `test_the_dc_target_by_hand` probes MN5 and the load at the governing corner on their own and works the DC target by hand, within 0.1 dB of the tool's.
+
+### The collector's leakage, T0 and the balancing devices
+
+Every npn13G2 leaks from its collector into the substrate, about 85 pA at 125 C at typ, by the collector-substrate diode of the kit's card (see [The characterised device](#the-characterised-device)). In the core, Q1's junctions carry their branch's current less the leakage of Q1's M devices and of the balancing devices, and Q2's carry theirs less the leakage of its 8M devices. Q2's devices carry an eighth of the current each, so the leakage is a larger share of it and raises dVbe as the temperature rises: about 0.37 mV at 125 C, 1.9 mV of vref, in the first sizing of pmu. `core.solve` counts it at every corner and temperature, and `size ref` chooses R2/R1 for the least box TC at the worst of the three corners (the row holds at each), not at typ alone.
+
+The tool prints the predicted vref at -40, 0, 27, 60, 100 and 125 C and the box TC at each corner, every zero-slope point of the typ curve with its kind, and both ends. A curve whose hot tail rises has a maximum and a minimum inside the range. The tool calls the zero-slope point of highest vref T0, or the end of highest vref where the curve has no maximum, and says which.
+
+Balancing devices cancel part of Q2's extra leakage on Q1's side. Each is an npn13G2 with its collector on `va` and its base and emitter on `vss`, so that it is off and its collector carries the substrate junction's leakage and a little more: a single-device run at 125 C drew 88.9 pA from `va` against 84.7 pA from the law, the rest being 2.4 pA of reverse and transport current into its base and emitter and the solver's gmin across its reverse-biased junctions. They sit in the reference's own top cell beside Q3, never in `hbt_array`, which both references share and the locked `dvbe` row measures. The issue that asked for them wired the base and emitter to `va` as well, so that only the substrate junction is biased. One such device kept ngspice from any operating point of the sensor, and LVS drops a device whose terminals all lie on one net, so they are wired off. An off device dissipates picowatts, so the card's self-heating network is switched off for them (`selft=0`, through the instance's netlist format in the schematic). Left on, their thermal nodes took NaN on ngspice's first Newton steps and sent the operating point through gmin stepping: one TC sweep of the sensor (slow, 3.3 V) then took 19 minutes against 24 s without, and one psrr run of pmu (fast, -40 C, 3.0 V) failed in `signoff run` and took 116 s when run again, against 9 s without. A layout's extracted devices carry the card's default, so the whole layout must hold this again. `choose_balancing` weighs none and every multiple of M up to Q2's extra 7M devices, each with R2/R1 chosen for it, and draws the fewest whose worst-corner box TC lies within 1 ppm/C of the best count's, since each device costs a site of area (about 36 um2) and capacitance on `va`. For pmu the model gives 19.8 ppm/C at the worst corner with none, 17.4 with 75 and 16.8 at best with 125, and it draws 75. For the sensor it gives 36.2 with none and 19.6 with 125 (18.8 at best with 150), and it draws 125.
+
+`obeyspec balancing ref_pmu ref_sensor` (`make study-balancing`) simulates the box TC at 3.3 V on the drawn resistors with none, the drawn count and the 175 devices that balance Q2's extra devices in full, beside the model on the same resistors. `doc/leakage_balancing.md` holds its table; the run of 2026-12-26 gave:
+
+| Cell, devices | typ | slow | fast | worst |
+|---|---|---|---|---|
+| pmu, none | 8.2 (8.9) | 25.2 (27.5) | 14.1 (13.8) | 25.2 |
+| pmu, 75 (drawn) | 8.6 (8.1) | 17.0 (19.4) | 16.3 (15.7) | 17.0 |
+| pmu, 175 | 16.6 (15.3) | 13.3 (14.3) | 24.4 (23.3) | 24.4 |
+| sensor, none | 37.8 (40.1) | 60.2 (62.6) | 27.4 (29.9) | 60.2 |
+| sensor, 125 (drawn) | 6.6 (7.1) | 21.6 (24.5) | 13.2 (12.8) | 21.6 |
+| sensor, 175 | 18.7 (16.2) | 16.5 (17.0) | 26.2 (23.4) | 26.2 |
+
+Each figure is the schematic's box TC in ppm/C with the model's in brackets. The study ran on the schematic with the compensation before its last resizing (Cc and Rc, which carry no DC current and so leave a DC sweep as it was), and the pictures below, run again on the committed schematic, give the same figures for the drawn counts.
+
+On the drawn resistors, none lets slow's hot tail rise and 175 overturns fast's, so the drawn count gives the least worst corner of the three for both cells. The model follows the schematic within 2.9 ppm/C everywhere.
+
+![ref_pmu vref against temperature](doc/pictures/ref_pmu_vref.png)
+
+![ref_sensor vref against temperature](doc/pictures/ref_sensor_vref.png)
+
+`obeyspec curves CELL` (`make pictures`) drew these from ngspice on each schematic at 3.3 V in 1 C steps and from the model at the same temperatures, and wrote the numbers beside each picture (`doc/pictures/CELL_vref.csv`), on 2026-12-26. For pmu the model lies within 0.048 % (0.29 mV) of the schematic at every point of the three corners, and the box TC at typ, slow and fast reads 8.6, 17.0 and 16.3 ppm/C on the schematic against 8.1, 19.4 and 15.7 predicted. Before the leakage was counted the schematic gave 15.3 ppm/C at typ and 35.1 at slow, with vref rising from 100 to 125 C against a predicted peak at 31.3 C. For the sensor the model lies within 0.033 % (0.20 mV), and the box TC reads 6.6, 21.6 and 13.2 ppm/C on the schematic against 7.1, 24.5 and 12.8 predicted, where it read 28.7 to 36.3 ppm/C over the corners before. The model lies highest against the schematic at slow's hot end for both cells (0.29 mV at 125 C for pmu), which is why it reads slow's box TC 2.4 and 2.9 ppm/C high. The cause of that rest was not analysed.
 
 ## Benches
 
@@ -307,29 +344,31 @@ A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of it
 
 ### Figures on the schematic
 
-`signoff sim signoff/ref_pmu.toml op tc psrr startup line noise loop startup_sweep --schematic` and the same command on `signoff/ref_sensor.toml` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the starter at 1.2 times the branch current, with the resistors in their row cell and with the decks as committed. The same commands on the flat schematic of before (every resistor segment at the top level) gave every figure at a corner within 0.01 % of these, apart from the line figures, whose decks changed gmin between the two runs (within 0.33 uV/V). The mismatch figures moved (spread 0.790 and 0.784 % before), which points to a new draw of the samples, since the row cell changes the order in which the netlist places the devices. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
+`signoff run signoff/ref_pmu.toml` and `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the collector's leakage counted and the balancing devices drawn, with the decks as committed. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
 
 | Row | Limit | ref_pmu, worst | ref_sensor, worst |
 |---|---|---|---|
-| tc | 100 ppm/C or less | 35.1 ppm/C at slow, 3.3 V (9.6 at best) | 36.3 ppm/C at slow, 3.6 V (28.7 at best) |
-| spread | sigma/mean 1 % or less | 0.838 % at typ, 125 C, 3.0 V (40 samples) | 0.815 % at typ, 125 C, 3.0 V (40 samples) |
-| supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.61 uA at fast, 3.6 V, 125 C | 5.44 uA at fast, 3.6 V, 125 C |
-| psrr | 45 dB or more | 80.0 dB at slow, 3.0 V, 125 C | 70.6 dB at slow, 3.0 V, 125 C |
-| startup | 100 us or less | 31.7 us at slow, held, 1 us ramp, 3.0 V, 125 C | 68.5 us at slow, held, 1 us ramp, 3.0 V, 125 C |
-| startup_mc | 100 us or less | 18.7 us (from 17.8 us), 40 samples | 43.0 us (from 41.8 us), 40 samples |
-| vref (stretch) | none | 0.59931 V at typ (0.59737 to 0.60246 V over the corners) | 0.60158 V at typ (0.59964 to 0.60475 V) |
-| line (stretch) | none | 0.0020 to 0.0078 mV/V | 0.0013 to 0.0441 mV/V |
-| noise (stretch) | 20 uVrms or less | 26.9 uVrms, missed | 22.7 uVrms, missed |
-| loop_gain (own, stretch) | 20 dB (pmu) and 21 dB (sensor) or more, the derived targets | 41.6 to 50.4 dB, met | 33.3 to 43.0 dB, met |
-| loop_margin (own, stretch) | 45 degrees or more | 53.4 to 78.4 degrees, met | 58.1 to 82.2 degrees, met |
+| tc | 100 ppm/C or less | 17.0 ppm/C at slow, 3.6 V (8.6 at best) | 21.6 ppm/C at slow, 3.6 V (6.6 at best) |
+| spread | sigma/mean 1 % or less | 0.806 % at typ, 125 C, 3.0 V (40 samples) | 0.887 % at typ, 125 C, 3.0 V (40 samples) |
+| supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.54 uA at fast, 3.6 V, 125 C | 5.36 uA at fast, 3.6 V, 125 C |
+| psrr | 45 dB or more | 77.4 dB at slow, 3.0 V, 125 C | 70.7 dB at slow, 3.0 V, 125 C |
+| startup | 100 us or less | 44.2 us at slow, held, 1 us ramp, 3.0 V, 125 C | 66.0 us at slow, held, 1 us ramp, 3.0 V, 125 C |
+| startup_mc | 100 us or less | 31.7 us (from 29.4 us), 40 samples | 40.7 us (from 39.8 us), 40 samples |
+| vref (stretch) | none | 0.59953 V at typ (0.59761 to 0.60266 V over the corners) | 0.59587 V at typ (0.59397 to 0.59898 V) |
+| line (stretch) | none | -0.0004 to 0.0070 mV/V | 0.0004 to 0.0494 mV/V |
+| noise (stretch) | 20 uVrms or less | 23.8 uVrms, missed | 27.8 uVrms, missed |
+| loop_gain (own, stretch) | 20 dB (pmu) and 21 dB (sensor) or more, the derived targets | 38.7 to 47.9 dB, met | 33.6 to 43.5 dB, met |
+| loop_margin (own, stretch) | 45 degrees or more | 60.9 to 81.1 degrees, met | 64.4 to 83.5 degrees, met |
 | crossings (own, stretch) | exactly 1 | 1 at all 18 conditions | 1 at all 18 conditions |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples at typ, 3.0 V, 125 C | 1 in 40 samples at typ, 3.0 V, 125 C |
+
+On the sizing before (2026-12-26, the same commands) the TC row read 35.1 ppm/C for pmu and 36.3 ppm/C for the sensor at worst, the start-up row 31.7 and 68.5 us, and the noise row 26.9 and 22.7 uVrms. pmu's start-up now takes 12 us longer, and its estimate (35.2 us) lies below the bench, which the repair of the start-up estimate takes up. pmu's starter has lost margin too: with 1.5 times the drawn strength the start-up cycles with a period of about 88 us at slow, -40 C, 3.0 V, held, while 1.3 and 1.4 times settle in 37.8 and 31.7 us, so `test_a_starter_half_as_strong_again_still_settles` is a listed miss for pmu.
 
 The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
 The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
-Before the kick was added, the sensor's first run settled in up to 188 us (slow, held, 1 us ramp, 3.0 V, -40 C) and its 40 samples in 133.7 to 149.3 us, with every other row as above. The pmu's run on the sizing before this one (I_P of 1 uA) is recorded in `doc/spread_attempts.md`.
+Before the kick was added, the sensor's first run settled in up to 188 us (slow, held, 1 us ramp, 3.0 V, -40 C) and its 40 samples in 133.7 to 149.3 us (2026-12-25). The pmu's run on the sizing with I_P of 1 uA is recorded in `doc/spread_attempts.md`.
 
 The tests in `tests/test_benches.py` run each deck's own measurement on ideal cells with answers worked by hand (an RC settling before and after the ramp's end and a slow tail, a resistor with set tc1 and tc2, a resistive divider, a resistor's thermal noise, a two-pole amplifier, and cells stuck at 0.3 V or with no diode current). `tests/test_startup_checks.py` runs the start-up bench on copies of the schematic of each cell with 3 sigma of offset of each sign in series with MP2's gate and with the pair's gates exchanged, and the op bench on a copy without Q1.
 
@@ -353,26 +392,30 @@ Vbe is that of a Q1 unit at the constant collector current `--ic`, and dVbe is t
 
 The file holds the inputs, a SHA-256 of the kit's HBT model files, the fitted parameters and slopes at T0 for each corner, and every simulated point, so you can refit it. A bad input, a missing ngspice or a failed run ends with a message and a non-zero exit, and an existing file is replaced only after a complete run. One run of the command took 0.9 s of wall time on this machine on 2026-12-25.
 
-The committed `tests/cases/npn13G2.toml` comes from `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` on 2026-12-25:
+Every npn13G2 leaks from its collector into the substrate, and the fit is of the junctions alone. The command reads the collector-substrate diode's terms of the kit's own card at each corner (`ibcip`, `ncip`, `ibcnp`, `ncnp`, their activation energies `eais` and `eans`, `xii`, `xin` and `tnom`, with the card's expressions and the corner section's parameters evaluated by `src/obeyspec/leakage.py`), gives each simulated point back the leakage that its devices lost (more on Q2's side, whose devices carry an eighth of the current), and fits the points so corrected. It records the terms in each corner's `[corner.NAME.leakage]` table, and `size ref` takes the law from there. At 1 uA a unit the leakage is under 0.1 % of a device's current even at 125 C, so the fit alone could never see it. A card that lacks one of the terms, or gives one that is not a number, is refused with the term's name.
+
+The committed `tests/cases/npn13G2.toml` comes from `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` (`make generate`, 2026-12-26):
 
 | Corner | VG0 (V) | eta | Vbe at 27 C (V) | dVbe slope at 27 C (uV/K) | n0 | n1 (ppm/K) | Largest residual, Vbe / dVbe (mV) |
 |---|---|---|---|---|---|---|---|
-| typ | 0.9811 | 4.138 | 0.6654 | 192.65 | 1.02370 | 171.3 | 0.057 / 0.014 |
-| fast | 0.9807 | 4.164 | 0.6593 | 192.65 | 1.02356 | 171.8 | 0.057 / 0.014 |
-| slow | 0.9815 | 4.106 | 0.6734 | 192.65 | 1.02384 | 170.8 | 0.056 / 0.014 |
+| typ | 0.9811 | 4.137 | 0.6654 | 192.58 | 1.02369 | 170.0 | 0.056 / 0.003 |
+| fast | 0.9807 | 4.162 | 0.6593 | 192.58 | 1.02355 | 170.6 | 0.056 / 0.002 |
+| slow | 0.9815 | 4.105 | 0.6734 | 192.58 | 1.02383 | 169.5 | 0.055 / 0.003 |
 
-dVbe is 1.2 % above VT ln 8 at -40 C and 4.05 % above at 125 C, so its ideality rises with temperature and `size ref` must take both n0 and n1. Note that the fitted VG0 lies well below the model card's EA of 1.056 eV and eta well above its XIS of 2.3. The card's emission coefficient rises with temperature (TNF = 1.5e-4 per K), and the law can absorb that only in VG0 and eta. In a scratch copy of the model file with TNF set to 0, the same fit gave VG0 = 1.053 V, eta = 2.49 and n1 = 17 ppm/K. Use VG0 and eta as a pair, as fitted, and not as physical constants.
+With the leakage given back, the largest dVbe residual fell from 0.014 mV to 0.003 mV and n1 from 171.3 to 170.0 ppm/K at typ (the file of 2026-12-25, which fitted the points as simulated).
 
-The tests in `tests/test_characterise_proof.py` hold the fit against ngspice and against hand calculations. On 2026-12-25 they gave these figures:
+dVbe is 1.23 % above VT ln 8 at -40 C and 4.03 % above at 125 C (typ), so its ideality rises with temperature and `size ref` must take both n0 and n1. Note that the fitted VG0 lies well below the model card's EA of 1.056 eV and eta well above its XIS of 2.3. The card's emission coefficient rises with temperature (TNF = 1.5e-4 per K), and the law can absorb that only in VG0 and eta. In a scratch copy of the model file with TNF set to 0, the same fit gave VG0 = 1.053 V, eta = 2.49 and n1 = 17 ppm/K. Use VG0 and eta as a pair, as fitted, and not as physical constants.
+
+The tests in `tests/test_characterise_proof.py` hold the fit against ngspice and against hand calculations. In `make test` on 2026-12-26 they gave these figures:
 
 | Check | Result | Bound |
 |---|---|---|
 | VT ln 8 against the ngspice pair, 27 C | 53.78 mV against 55.06 mV, +2.37 % | 5 % |
 | VT ln 8 against the ngspice pair, 125 C | 71.35 mV against 74.25 mV, +4.07 % | 5 % |
-| largest Vbe residual, any corner | 0.057 mV | 1 mV |
-| largest dVbe residual, any corner | 0.014 mV | 0.2 mV |
+| largest Vbe residual, any corner | 0.056 mV | 1 mV |
+| largest dVbe residual, any corner | 0.003 mV (0.024 mV against the points as simulated, before the leakage is given back) | 0.2 mV |
 | VG0 + eta VT at 27.5 C against the chord through 20 and 35 C run back to 0 K | 1.0883 V against 1.0878 V (typ), 0.5 mV at every corner | 10 mV |
-| eta against the second difference of Vbe at -40, 35 and 110 C | 4.138 against 4.091 (typ) | 10 % |
+| eta against the second difference of Vbe at -40, 35 and 110 C | 4.137 against 4.091 (typ) | 10 % |
 | slopes at 27.5 C against the same chords | within 0.11 % (Vbe) and 0.05 % (dVbe) | 1 % |
 | a unit of 25 devices at 1 uA, error of dVbe at 27 / 125 C | 2.32 % / 4.74 %, against 2.35 % / 4.78 % from `make study-density` | 0.1 point |
 
@@ -384,7 +427,7 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 
 ## Pictures
 
-The pictures under `doc/pictures/` show every schematic under `xschem/` and the layout of every cell that `make gds` builds. `make pictures` wrote them on 2026-12-26, and you run it again after you change a schematic or a layout. xschem prints each schematic as SVG, `rsvg-convert` turns it into PNG, and `layout/picture.py` draws each GDS in KLayout with the kit's layer colours and a white frame at the cell's bounds. A picture larger than 300 kB is quantised to 256 colours, and the target fails if one is still larger. `tests/test_pictures.py` checks that every cell has its pictures and that each is a sound PNG within the limit.
+The pictures under `doc/pictures/` show every schematic under `xschem/`, the layout of every cell that `make gds` builds, and vref(T) of both references on their schematics beside the core model's (`obeyspec curves`, with each run's numbers in the `.csv` beside its picture). `make pictures` wrote them on 2026-12-26, and you run it again after you change a schematic, a layout or a sizing. matplotlib draws the vref(T) pictures. xschem prints each schematic as SVG, `rsvg-convert` turns it into PNG, and `layout/picture.py` draws each GDS in KLayout with the kit's layer colours and a white frame at the cell's bounds. A picture larger than 300 kB is quantised to 256 colours, and the target fails if one is still larger. `tests/test_pictures.py` checks that every cell has its pictures and that each is a sound PNG within the limit.
 
 ![hbt_array layout](doc/pictures/hbt_array_layout.png)
 
