@@ -208,14 +208,6 @@ def box_tc(states, vref_nominal):
     return (max(values) - min(values)) / (vref_nominal * span) * 1e6
 
 
-def peak(core, device, corner, low, high):
-    """Temperature of the top of vref(T), and vref there."""
-    result = minimize_scalar(lambda celsius: -solve(core, device, corner, celsius).vref,
-                             bounds=(low, high), method="bounded",
-                             options={"xatol": 1e-3})
-    return float(result.x), -float(result.fun)
-
-
 def corner_tcs(core, devices, temps, nominal):
     """The box TC at each corner of devices (a dict by corner), against vref at the nominal
     temperature of the same corner."""

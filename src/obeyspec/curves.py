@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -274,8 +275,7 @@ def study_balancing(cell, design_path, netlist_path, device_file, folder, counts
     devices = devices_of(design, device_file, Path(folder) / cell)
     rows = []
     for count in (counts if counts is not None else balancing_counts(design)):
-        trial = core.Core(sized.r1, sized.r2, sized.r3, sized.m, sized.ratio, sized.material,
-                          sized.width, count)
+        trial = replace(sized, balancing=count)
         text = with_balancing(netlist_text, count)
         for corner in CORNERS:
             temps, vref, _ = simulate(text, design, corner, vdd, Path(folder) / cell,
