@@ -65,8 +65,26 @@ gds: check-kit
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
 	done
 
+# The suite runs as two halves at once, one a core, each with its own temporary folder (in
+# one folder of mktemp, outside the repository) and log. A half is a fixed list of test
+# files, balanced by their run times in make test on 2026-12-26 (about 366 and 330 s of
+# 703 s on one core); every file not in the first half is in the second. The logs are
+# printed when both have ended, and either half's failure fails.
+TESTS_FIRST := tests/test_startup_checks.py tests/test_size_ref_input.py \
+  tests/test_size_budget.py tests/test_size_ref_spread.py
+TESTS_SECOND := $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
+
 test: generate netlists gds
-	$(BIN)/pytest
+	rm -rf build/pytest && mkdir -p build/pytest
+	temp=$$(mktemp -d); \
+	$(BIN)/pytest --basetemp=$$temp/first $(TESTS_FIRST) > build/pytest/first.log 2>&1 & \
+	first=$$!; \
+	$(BIN)/pytest --basetemp=$$temp/second $(TESTS_SECOND) > build/pytest/second.log 2>&1; \
+	second=$$?; \
+	wait $$first; first=$$?; \
+	cat build/pytest/first.log build/pytest/second.log; \
+	echo "first half exit $$first, second half exit $$second"; \
+	test $$first -eq 0 && test $$second -eq 0
 
 signoff: netlists gds generate
 	signoff run signoff/ref_pmu.toml

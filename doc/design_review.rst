@@ -23,7 +23,7 @@ Findings
      - high
      - M = 9, array alone, 200 samples. The sigma/mean is 0.85 % at 27 C and 1.14 % at 125 C, against a bound of 1 %.
      - Choose M at 125 C against a whole-block target of 0.85 %. M = 25 is expected.
-     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5) for both cells, with an array term of 0.640 % (pmu) and a budget total of 0.735 % (0.648 and 0.764 % on the sizing before the collector's leakage was counted). ``test_array_spread_matches_the_prediction`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.646 % against 0.675 % in ``make test`` on 2026-12-25). On the schematic the locked ``spread`` row gave 0.790 % at 125 C for pmu and 0.784 % for the sensor (40 samples, 3.0 and 3.6 V), and 200 samples of pmu gave 0.770 % (``doc/spread_attempts.md``), all on 2026-12-25; on the sizing with the collector's leakage counted it gave 0.806 and 0.887 % (2026-12-26). The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
+     - ``size ref`` chooses the side at 125 C and keeps M = 25 (side 5) for both cells, with an array term of 0.640 % (pmu) and a budget total of 0.735 % (0.648 and 0.764 % on the sizing before the collector's leakage was counted). ``test_array_spread_matches_the_prediction`` in ``tests/test_size_ref_spread.py`` runs 200 samples of the array alone at 125 C and holds the tool's figure within 15 % of the simulated sigma/mean (0.646 % against 0.675 % in ``make test`` on 2026-12-25). On the schematic the locked ``spread`` row gave 0.790 % at 125 C for pmu and 0.784 % for the sensor (40 samples, 3.0 and 3.6 V), and 200 samples of pmu gave 0.770 % (``doc/spread_attempts.md``), all on 2026-12-25; on the sizing with the collector's leakage counted it gave 0.806 and 0.887 %, and 0.797 and 0.875 % with the balancing devices of 10 emitters (2026-12-26). The row stays on the pending list (``ref_pmu:spec:spread``) until it holds after extraction.
    * - 2
      - The other spread terms were understated.
      - high
@@ -47,13 +47,13 @@ Findings
      - high
      - With Cc to the first stage, 1 pF gives 45 to 65 degrees and 41.9 to 46.1 dB. 0.5 pF gives 48 to 53 dB with 15 to 36 degrees.
      - Place the dominant pole at ``vbp``, returned to vdd. The tool prints a loop gain of 55 dB or more at 1 kHz and a phase margin of 45 degrees or more at every corner.
-     - Built in another form. The dominant pole sits at the first-stage output (case 1 below), and the locked ``psrr`` row passes on the schematic at every corner (77.4 to 90.3 dB for pmu, 70.7 to 85.9 dB for the sensor, 2026-12-26), because the diode-connected mirror and the cascodes keep most of the supply out of the branches whatever the loop gain (case 24). ``size ref`` estimates PSRR from the supply's paths into the branches, divided by the loop, at every corner, both supply ends and three temperatures, and ``test_the_estimate_agrees_with_the_psrr_bench`` in ``tests/test_supply_rejection.py`` holds it within 6 dB of the bench at slow, 3.0 V, 125 C (76.3 against 77.4 dB for pmu, 68.7 against 70.7 dB for the sensor, 2026-12-26). The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner.
+     - Built in another form. The dominant pole sits at the first-stage output (case 1 below), and the locked ``psrr`` row passes on the schematic at every corner (77.4 to 90.3 dB for pmu, 70.9 to 86.2 dB for the sensor, 2026-12-26), because the diode-connected mirror and the cascodes keep most of the supply out of the branches whatever the loop gain (case 24). ``size ref`` estimates PSRR from the supply's paths into the branches, divided by the loop, at every corner, both supply ends and three temperatures, and ``test_the_estimate_agrees_with_the_psrr_bench`` in ``tests/test_supply_rejection.py`` holds it within 6 dB of the bench at slow, 3.0 V, 125 C (76.3 against 77.4 dB for pmu, 68.9 against 70.9 dB for the sensor, 2026-12-26). The tool's loop-gain table is compared at typ, 27 C with an ngspice loop run by ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run``, and the ``loop`` bench measures both figures at every corner.
    * - 6
      - The zero-TC ratio taken from a constant-current slope is wrong.
      - medium
      - The constant-current slope with an ideal (k/q) ln 8 gives R2/R1 = 9.1 and 214 ppm/C. The kit's core needs 7.85 (7 ppm/C).
      - Take both slopes under the in-circuit current law, with the fitted ideality of dVbe.
-     - Built. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws and with every device's collector leakage (case 22), and chooses R2/R1 for the least box TC at the worst corner. In ``tests/test_size_ref_proof.py``, ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` finds the least box TC of the generated schematic of pmu at typ against the tool's ratio for typ alone, ``test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ`` and ``..._at_the_corners`` hold the predicted vref at -40, 0, 27, 60, 100 and 125 C within 0.1 % of the schematic's sweep at typ, slow and fast (within 0.048 % in ``make test`` on 2026-12-26), and ``test_each_zero_slope_lies_within_10_c_of_the_prediction``, the T0 test, holds each zero-slope temperature of the simulated curve at typ within 10 C of the predicted one (a maximum at 18.5 C and a minimum at 112.5 C simulated, 18.1 and 110.7 C predicted). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C.
+     - Built. The fitted ideality of dVbe is held by ``test_the_ideality_of_dvbe_rises_with_temperature`` in ``tests/test_characterise_proof.py``, with ``test_every_simulated_point_lies_on_its_fit`` and ``test_the_slopes_against_chords_at_27_5_c``. ``size ref`` solves the core with the fitted laws and with every device's collector leakage (case 22), and chooses R2/R1 for the least box TC at the worst corner. In ``tests/test_size_ref_proof.py``, ``test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best`` finds the least box TC of the generated schematic of pmu at typ against the tool's ratio for typ alone, ``test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ`` and ``..._at_the_corners`` hold the predicted vref at -40, 0, 27, 60, 100 and 125 C within 0.1 % of the schematic's sweep at typ, slow and fast (within 0.049 % in ``make test`` on 2026-12-26, with the balancing devices of 10 emitters), and ``test_each_zero_slope_lies_within_10_c_of_the_prediction``, the T0 test, holds each zero-slope temperature of the simulated curve at typ within 10 C of the predicted one (a maximum at 18.5 C and a minimum at 113.5 C simulated, 18.1 and 111.1 C predicted). ``test_vref_at_27_c_lies_within_1_percent_of_the_prediction`` holds vref at 27 C.
    * - 7
      - Q3 ran above the model's VCE range, and its base current reversed.
      - medium
@@ -101,7 +101,7 @@ The two cases below were found later by reading the plan. No reviewer simulated 
      - Pending row
    * - 1
      - A capacitor at ``vbp`` alone cannot give 55 dB of loop gain at 1 kHz together with a phase margin of 45 degrees. The first-stage output (about 10 Mohm and 0.2 pF, a pole near 80 kHz) and ``vbp`` (about 170 to 350 kohm with 20 pF, a pole near 30 kHz) make two low poles. With a loop gain of 562 (55 dB) and poles at 30 and 80 kHz, unity gain falls at sqrt(562 x 30 kHz x 80 kHz) = 1.16 MHz. There the two poles add -88.5 and -86.1 degrees, -174.6 degrees in all, which leaves a margin of about 5 degrees. No bench of the plan measures phase margin.
-     - Built. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand. The 55 dB came from the first plan's rule that PSRR is the loop gain less 8 dB, which case 24 refutes. The loop gain's targets are now derived from the error and PSRR budgets (19.3 dB at 1 kHz and 25.7 dB at DC for pmu, 20.6 and 23.1 dB for the sensor, 2026-12-26), and the loop bench meets them with 13 dB or more in hand for both cells (38.7 and 33.6 dB at worst), so the row is closed. The model now counts each long device's drain charge against its gate, a right-half-plane zero in the mirror and the pair (see the README), and reads 73.4 degrees against 71.4 degrees from the ngspice loop run at typ, 27 C (43.8 dB at 1 kHz from both, ``make test`` on 2026-12-26).
+     - Built. ``size ref`` places the dominant pole at the first-stage output with Cc to vss behind a series resistor for a zero, keeps ``vbp`` to the mirror gates and four estimated bias-cell units, and prints both poles, the zero, the loop gain at 1 kHz and the margin at every corner. ``test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`` holds the model within 3 dB and 10 degrees of an ngspice run broken at MN5's gate (46.4 dB and 72.1 degrees against 46.5 dB and 64.3 degrees at typ, 27 C, in ``make test`` on 2026-12-25). The ``loop`` bench breaks the loop at the same gate with the bias cell's load on ``vbp``. Because the self-biased tail fed the pair past the slow NMOS mirror, it first measured 45.1 to 53.9 dB and 6.9 to 32.6 degrees over the corners, 3.0 and 3.6 V, -40 and 125 C. ``size ref`` now puts a low-pass (a PMOS held on and about 1 pF) ahead of the tail's gate and keeps the model's margin 22 degrees above the target, since the model reads 14 to 16 degrees high at -40 C. The bench then measured 52.9 to 80.5 degrees, which meets 45 degrees, and 42.1 to 50.9 dB, which misses 55 dB. On the sizing that follows the specification it measured 53.4 to 78.4 degrees and 41.6 to 50.4 dB for pmu, and 58.0 to 82.2 degrees and 33.3 to 43.0 dB for the sensor (2026-12-25), so the row stays open for the loop gain. With the starter at 1.2 times the branch current (2026-12-26) both cells read within 0.1 dB and 0.1 degrees of those figures. On the way the sensor read 45.8 degrees and 44.2 dB at slow, -40 C, 3.0 V, where the tail filter's PMOS barely conducts and ngspice's default gmin set its gate. The small-signal benches now use a gmin of 100 fS, and ``test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer`` holds the figure there (see the README). ``test_loop_figures_of_two_poles`` in ``tests/test_benches.py`` holds the bench's own figures against a two-pole amplifier worked by hand. The 55 dB came from the first plan's rule that PSRR is the loop gain less 8 dB, which case 24 refutes. The loop gain's targets are now derived from the error and PSRR budgets (19.3 dB at 1 kHz and 25.7 dB at DC for pmu, 20.6 and 23.1 dB for the sensor, 2026-12-26), and the loop bench meets them with 13 dB or more in hand for both cells (38.7 and 34.0 dB at worst, 2026-12-26), so the row is closed. The model now counts each long device's drain charge against its gate, a right-half-plane zero in the mirror and the pair (see the README), and reads 73.5 degrees against 71.5 degrees from the ngspice loop run at typ, 27 C (43.8 dB at 1 kHz from both, ``make test`` on 2026-12-26).
      - Make the first-stage output the dominant pole, with its capacitor to vss, and keep ``vbp`` light, or add a series resistor at ``vbp`` for a zero. Show the loop gain and phase margin with an ngspice loop-gain run over the corners, with the bias cell's load on ``vbp``.
      - none (``release:command:size_ref:vbp_pole`` is removed)
    * - 2
@@ -141,7 +141,7 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - none
    * - 22
      - Every npn13G2 leaks from its collector into the substrate, about 85 pA at 125 C at typ, and the core model left that out. Q2's 200 devices carry about 7 nA each at 125 C, so the leakage is 1.2 % of their current against 0.15 % of Q1's, which raised dVbe by about 0.37 mV and vref by 1.87 mV at 125 C. ``size ref`` predicted a peak at 31.3 C and 9.5 ppm/C for pmu, where the schematic's vref rose from 100 to 125 C and gave 15.3 ppm/C at typ and 35.1 at slow. The 1 uA characterisation cannot see the leakage.
-     - Built. ``obeyspec characterise`` reads the collector-substrate diode's law from the kit's card at each corner (``src/obeyspec/leakage.py``), records it in the device file and fits the junctions alone. The core model subtracts the leakage of Q1's, Q2's and the balancing devices from their branches at every corner and temperature, and ``size ref`` chooses R2/R1 for the least box TC at the worst corner and prints vref at -40, 0, 27, 60, 100 and 125 C, the box TC at each corner and every zero-slope point with both ends. It also weighs balancing devices on ``va`` (collector on ``va``, base and emitter on ``vss``, and the card's self-heating off, since with it on their thermal nodes took NaN on ngspice's first steps and one psrr run failed) in units of M and draws the fewest within 1 ppm/C of the best: 75 for pmu and 125 for the sensor. ``test_the_law_against_a_single_device`` and ``test_an_off_balancing_device_draws_the_law_from_va`` in ``tests/test_leakage.py`` hold the law within 10 % of single-device runs at 125 C (85.2 and 88.9 pA against 84.7 pA), ``test_the_balancing_devices_by_hand`` holds the model's rise of dVbe at 125 C against a hand calculation, and a card or device file that lacks a term is refused with its name. On the schematic at 3.3 V the box TC of pmu is 8.6, 17.0 and 16.3 ppm/C at typ, slow and fast (worst 17.0, against 35.1 before), and ``doc/leakage_balancing.md`` holds the study with none, the drawn count and 175 devices.
+     - Built. ``obeyspec characterise`` reads the collector-substrate diode's law from the kit's card at each corner (``src/obeyspec/leakage.py``), records it in the device file and fits the junctions alone. The core model subtracts the leakage of Q1's, Q2's and the balancing devices from their branches at every corner and temperature, and ``size ref`` chooses R2/R1 for the least box TC at the worst corner and prints vref at -40, 0, 27, 60, 100 and 125 C, the box TC at each corner and every zero-slope point with both ends. It also weighs balancing devices on ``va`` (npn13G2 of 10 emitters, collector on ``va``, base and emitter on ``vss``, and the card's self-heating off, since with it on their thermal nodes took NaN on ngspice's first steps and one psrr run failed) in steps of the leakage of a unit of M and draws the fewest within 1 ppm/C of the best: 15 for pmu and 25 for the sensor. The first form drew 75 and 125 unit devices, which made the clean-clone CI run take 77 minutes on 2 cores. ``test_the_law_against_a_single_device`` and ``test_an_off_balancing_device_draws_the_law_from_va`` in ``tests/test_leakage.py`` hold the law within 10 % of single-device runs at 125 C (85.2 pA against 84.7 pA on the card, 88.9 and 464.5 pA against 84.7 and 438.9 pA for off devices of 1 and 10 emitters), ``test_ten_emitters_scale_the_card_by_hand`` holds the card's scaling with Nx, ``test_the_balancing_devices_by_hand`` holds the model's rise of dVbe at 125 C against a hand calculation, and a card or device file that lacks a term is refused with its name. On the schematic at 3.3 V the box TC of pmu is 8.9, 16.4 and 16.6 ppm/C at typ, slow and fast (worst 16.6, against 35.1 before), and ``doc/leakage_balancing.md`` holds the study with none, the drawn count and the 34 devices that balance Q2's extra devices in full. Every deck that starts from the nodeset sets ngspice's ``gminfactor`` to 2, since an off npn13G2 sends every operating point found from scratch into gmin stepping, which took up to 108 s a run with the default factor (one run still takes 170 s with 2).
      - Count every device's collector leakage in the core model at every corner, choose R2/R1 for the worst corner, and weigh balancing devices outside ``hbt_array``, which the locked ``dvbe`` row measures (case 19).
      - none (``release:proof:ztc`` is removed)
    * - 24

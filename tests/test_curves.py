@@ -7,15 +7,16 @@ from obeyspec import core, curves
 
 DESIGN = {"bench": {"temp_min_c": -40, "temp_nominal_c": 27, "temp_max_c": 125,
                     "vdd_nominal_v": 3.3},
-          "core": {"r1_ohm": 50e3, "r2_ohm": 410e3, "r3_ohm": 240e3, "balancing_devices": 75},
+          "core": {"r1_ohm": 50e3, "r2_ohm": 410e3, "r3_ohm": 240e3, "balancing_devices": 15},
           "resistors": {"material": "rppd", "width_um": 1},
-          "array": {"m": 25, "ratio": 8}}
+          "array": {"m": 25, "ratio": 8},
+          "balancing": {"nx": 10, "full_devices": 34}}
 
 NETLIST = """.subckt ref_pmu vdd vss vref vbp vbpp
 XQ3[1] c3 va vss vss npn13G2 Nx=1
 XQ3[0] c3 va vss vss npn13G2 Nx=1
-XQB[1] va vss vss vss npn13G2 Nx=1 selft=0
-XQB[0] va vss vss vss npn13G2 Nx=1 selft=0
+XQB[1] va vss vss vss npn13G2 Nx=10 selft=0
+XQB[0] va vss vss vss npn13G2 Nx=10 selft=0
 XMPP vbpp vbpp vdd vdd sg13_hv_pmos w=1u l=1u ng=1 m=1
 .ends
 """
@@ -70,11 +71,11 @@ def test_the_box_tc_by_hand():
         assert curves.box_tc(temps, vref, 27.0) == pytest.approx(1.2e-3 / (0.6 * 165) * 1e6)
 
 
-@pytest.mark.parametrize("count", [0, 1, 3])
-def test_the_balancing_devices_are_replaced_by_the_count_asked(count):
-    text = curves.with_balancing(NETLIST, count)
+@pytest.mark.parametrize("count, nx", [(0, 10), (1, 10), (3, 10), (3, 4)])
+def test_the_balancing_devices_are_replaced_by_the_count_asked(count, nx):
+    text = curves.with_balancing(NETLIST, count, nx)
     lines = [line for line in text.splitlines() if line.startswith("XQB[")]
-    assert lines == [f"XQB[{index}] va vss vss vss npn13G2 Nx=1 selft=0"
+    assert lines == [f"XQB[{index}] va vss vss vss npn13G2 Nx={nx} selft=0"
                      for index in range(count - 1, -1, -1)]
     assert text.count("XQ3[") == 2 and "XMPP" in text and text.rstrip().endswith(".ends")
 
@@ -82,7 +83,8 @@ def test_the_balancing_devices_are_replaced_by_the_count_asked(count):
 def test_balancing_devices_go_beside_q3_where_none_are_drawn():
     bare = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("XQB"))
     text = curves.with_balancing(bare, 2).splitlines()
-    assert text[1].startswith("XQ3[1]") and text[3] == "XQB[1] va vss vss vss npn13G2 Nx=1 selft=0"
+    assert text[1].startswith("XQ3[1]")
+    assert text[3] == "XQB[1] va vss vss vss npn13G2 Nx=10 selft=0"
 
 
 def test_a_netlist_without_q3_or_a_negative_count_is_refused():
@@ -95,9 +97,15 @@ def test_a_netlist_without_q3_or_a_negative_count_is_refused():
 def test_the_sized_core_and_the_counts_come_from_the_design():
     sized = curves.sized_core(DESIGN)
     assert (sized.r1, sized.r2, sized.m, sized.ratio, sized.balancing) == (50e3, 410e3, 25, 8,
-                                                                           75)
+                                                                           15)
     assert sized.material is core.MATERIALS["rppd"] and sized.width == pytest.approx(1e-6)
-    assert curves.balancing_counts(DESIGN) == [0, 75, 175]
+    assert curves.balancing_counts(DESIGN) == [0, 15, 34]
+
+
+def test_a_design_without_the_full_count_is_refused():
+    design = dict(DESIGN, balancing={"nx": 10})
+    with pytest.raises(curves.CurvesError, match="full_devices"):
+        curves.balancing_counts(design)
 
 
 def test_a_design_without_its_core_is_refused():
@@ -107,11 +115,11 @@ def test_a_design_without_its_core_is_refused():
 
 def test_the_balancing_table_names_the_worst_corner_of_each_count():
     rows = [(0, "typ", 10.0, 9.0), (0, "slow", 30.0, 28.0), (0, "fast", 20.0, 19.0),
-            (75, "typ", 8.0, 7.5), (75, "slow", 15.0, 16.0), (75, "fast", 17.0, 16.5)]
-    text = curves.balancing_text("obeyspec balancing ref_pmu", {"ref_pmu": (75, rows)})
+            (15, "typ", 8.0, 7.5), (15, "slow", 15.0, 16.0), (15, "fast", 17.0, 16.5)]
+    text = curves.balancing_text("obeyspec balancing ref_pmu", {"ref_pmu": (15, rows)})
     assert text.splitlines()[0].startswith("<!-- written by obeyspec balancing ref_pmu")
     assert "| 0 | 10.0 | 9.0 | 30.0 | 28.0 | 20.0 | 19.0 | 30.0 |" in text
-    assert "| 75 | 8.0 | 7.5 | 15.0 | 16.0 | 17.0 | 16.5 | 17.0 |" in text
+    assert "| 15 | 8.0 | 7.5 | 15.0 | 16.0 | 17.0 | 16.5 | 17.0 |" in text
 
 
 def test_the_table_of_curves_starts_with_its_command(tmp_path):

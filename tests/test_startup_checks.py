@@ -78,14 +78,6 @@ def test_exchanged_inputs_fail_the_start_up_bench(run_bench, netlist, report):
     assert settle is None or settle > LIMIT_US
 
 
-SWAPPED_OP_MISS = (
-    "listed miss: with the balancing devices on va the operating point's first Newton solve "
-    "fails, and ngspice's gmin stepping leaves the nodeset; with the inputs exchanged the "
-    "equilibrium that the nodeset names is unstable, so the op lands on another state (vref "
-    "0.36 V for pmu on 2026-12-26) instead")
-
-
-@pytest.mark.xfail(reason=SWAPPED_OP_MISS, strict=False)
 def test_exchanged_inputs_keep_the_operating_point(run_bench, netlist, report):
     # the same equilibrium holds with either sense, which is why only the transient can tell
     values = run_bench(swapped(netlist), "op", "op_swapped", temp=27, vdd=3.3)
@@ -193,19 +185,10 @@ def with_starter_length(netlist_text, scale):
     return "\n".join(lines)
 
 
-STRONG_STARTER_MISS = (
-    "listed miss: on the sizing with the collector's leakage counted (copies 1/2 and 1/2, Cc "
-    "8.66 pF, 75 balancing devices) pmu cycles with a period of about 88 us at 1.5 times the "
-    "drawn strength, and settles at 1.3 and 1.4 times (37.8 and 31.7 us), so its ceiling lies "
-    "between 1.4 and 1.5 times; the repair that sizes for the start-up row takes it up")
-
-
-def test_a_starter_half_as_strong_again_still_settles(run_bench, netlist, report, cell, request):
+def test_a_starter_half_as_strong_again_still_settles(run_bench, netlist, report):
     # A starter that is too strong lifts the core past its operating point before the
     # amplifier can hold it, then lets it fall, in a cycle. pmu at slow, -40 C cycled with
     # twice the drawn strength, so this holds the margin of 1.5 times.
-    if cell == "ref_pmu":
-        request.applymarker(pytest.mark.xfail(reason=STRONG_STARTER_MISS, strict=False))
     values = run_bench(with_starter_length(netlist, 1.5), "startup",
                        "startup_strong_starter", params="ramp=1u hold=1", corner="slow")
     settle = values.get("settle_us")

@@ -196,12 +196,16 @@ def test_a_device_without_a_place_is_refused():
 
 # ---------------------------------------------------------------- the balancing devices
 
-def test_the_balancing_devices_are_off_with_their_collectors_on_va_and_no_self_heating(netlists, report):
+def test_the_balancing_devices_are_off_with_their_collectors_on_va_and_no_self_heating(
+        netlists, repo_root, report):
     cell, _, new = netlists[:3]
+    design = load_design(repo_root, cell)
+    count, nx = design.values["core"]["balancing_devices"], design.values["balancing"]["nx"]
     lines = [line for line in new.splitlines() if line.startswith("XQB[")]
-    report(f"{cell}: {len(lines)} balancing devices")
+    report(f"{cell}: {len(lines)} balancing devices of Nx={nx}")
     assert lines, "the design draws balancing devices, but the netlist has none"
-    assert all(line.split()[1:6] == ["va", "vss", "vss", "vss", "npn13G2"]
+    assert len(lines) == count
+    assert all(line.split()[1:7] == ["va", "vss", "vss", "vss", "npn13G2", f"Nx={nx}"]
                and line.endswith(" selft=0") for line in lines), lines[0]
 
 

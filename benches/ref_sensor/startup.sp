@@ -27,6 +27,14 @@ Rramp ramp_time 0 1k
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
+* An npn13G2 that is off, as every balancing device is, gives the HBT model NaN on the first
+* Newton step of an operating point found from scratch, so ngspice goes on to gmin stepping.
+* With its default factor of 10 between steps, the first two points of the sensor's TC sweep
+* at slow, 3.6 V took 108 s; with a factor of 2 they took 2.7 s and gave vref within 20 nV.
+* Over every run of the sensor's op, tc, psrr, startup, line and noise benches the figures
+* with the factor of 2 lay within 1e-4 of those with 10. The time does not follow the factor
+* in any order: one psrr run of the sensor took 170 s with 2 and 3 to 4 s with 1.5, 3 and 5.
+.option gminfactor=2
 .param start_vbp={vdd - 1.5338} start_vbt={vdd - 1.5338} start_vbc={vdd - 2.2647} start_vbpp={vdd - 1.8880} start_vo1=0.7930 start_d1=0.7879 start_tail=1.2162 start_va=0.5611 start_vb=0.5611 start_vq2=0.5061 start_vref=0.5958
 .nodeset v(vbp)={start_vbp} v(xdut.vbt)={start_vbt} v(xdut.vbc)={start_vbc} v(vbpp)={start_vbpp} v(xdut.vo1)={start_vo1} v(xdut.d1)={start_d1} v(xdut.tail)={start_tail} v(xdut.va)={start_va} v(xdut.vb)={start_vb} v(xdut.vq2)={start_vq2} v(vref)={start_vref}
 

@@ -7,8 +7,8 @@ set resistor rppd
 set segment_w 1
 set segment_l 109.2
 set degeneration_segments 10
-set rc_segments 7
-set cc_side 66
+set rc_segments 9
+set cc_side 64
 set resistor_row {dummy r2a r2b r3 r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r3 r2b r2a dummy}
 set unit_w 3.28
 set unit_l 14
@@ -37,8 +37,8 @@ set sense_mirror_l 6.17
 set pull_up_w 0.3
 set pull_up_l 1277
 set starter_w 0.3
-set starter_l 25.02
+set starter_l 25.03
 set kick_w 0.3
-set kick_l 4.25
+set kick_l 4.52
 set tail_filter_w 0.3
 set tail_filter_l 106.8

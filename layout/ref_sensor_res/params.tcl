@@ -7,7 +7,7 @@ set segment_l 109.2
 set aspect 0.934 ;# width over height of hbt_array's layout, 17 x 5.8 um by 17 x 6.21 um
 set rows {
   {dummy r2a r2b r3 r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r3 r2b r2a dummy}
-  {dummy rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst dummy rc rc rc rc rc rc rc dummy}
+  {dummy rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsd rsa rsb rsc rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst rst rsc rsb rsa rsd rst dummy rc rc rc rc rc rc rc rc rc dummy}
 }
 set resistors {r1 r2a r2b r3 rsd rsa rsb rsc rst rc}
 set ports {r1_a r1_b r2a_a r2a_b r2b_a r2b_b r3_a r3_b rsd_a rsd_b rsa_a rsa_b rsb_a rsb_b rsc_a rsc_b rst_a rst_b rc_a rc_b vss}

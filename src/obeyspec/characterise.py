@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from obeyspec import bandgap, kit, leakage, ngspice
+from obeyspec import bandgap, core, kit, leakage, ngspice
 from obeyspec.render import render, write_text
 
 RATIO = 8
@@ -258,12 +258,15 @@ def number_list(values):
     return "[" + ", ".join(repr(float(value)) for value in values) + "]"
 
 
-def case_text(command, device, ic, devices, temps, runs, fits, fingerprint, laws):
+def case_text(command, device, ic, devices, temps, runs, fits, fingerprint, laws,
+              balancing_laws):
     corners = []
     for points in runs:
         fit = fits[points.corner]
         corners.append(dict(
             leakage={name: f"{value:.6g}" for name, value in laws[points.corner].values().items()},
+            balancing_leakage={name: f"{value:.6g}" for name, value
+                               in balancing_laws[points.corner].values().items()},
             name=points.corner,
             section=kit.HBT_SECTIONS[points.corner],
             vg0=f"{fit.vg0:.7f}",
@@ -282,7 +285,7 @@ def case_text(command, device, ic, devices, temps, runs, fits, fingerprint, laws
                   devices=devices, per_device=repr(float(ic) / devices), ratio=RATIO,
                   t0=bandgap.T0, temps="[" + ", ".join(temperature_text(t) for t in temps) + "]",
                   corner_names="[" + ", ".join(f'"{c}"' for c in (p.corner for p in runs)) + "]",
-                  corners=corners)
+                  corners=corners, balancing_nx=core.BALANCING_NX)
 
 
 # ---------------------------------------------------------------- command
@@ -329,6 +332,8 @@ def characterise(device, ic_text, temps_text, corners_text=DEFAULT_CORNERS,
     # fit the junctions alone, with the leakage law of the kit's card, and print the table
     laws = {corner: leakage.from_kit(kit_root, corner, device) for corner in corners}
     fits = fit_junctions(runs, laws, ic, devices)
+    balancing_laws = {corner: leakage.from_kit(kit_root, corner, device, core.BALANCING_NX)
+                      for corner in corners}
     say(HEADER)
     say(UNITS)
     for corner in corners:
@@ -336,7 +341,7 @@ def characterise(device, ic_text, temps_text, corners_text=DEFAULT_CORNERS,
 
     # write the whole file in one step
     text = case_text(command, device, ic, devices, temps, runs, fits,
-                     kit.hbt_fingerprint(kit_root), laws)
+                     kit.hbt_fingerprint(kit_root), laws, balancing_laws)
     write_text(out, text)
     say(f"wrote {out}")
     return out

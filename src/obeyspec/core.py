@@ -11,6 +11,13 @@ from scipy.optimize import brentq, minimize_scalar
 from obeyspec import bandgap, kit, leakage
 
 CORNERS = ("typ", "slow", "fast")
+# The balancing devices' emitter count: the most that the kit's card holds (Nx of 1 to 10).
+# The card scales the substrate junction's saturation currents by Nx^0.7 and Nx, so one
+# device of 10 emitters leaks 5.2 times a unit's at 125 C in 3.9 times its site (22.45 x
+# 6.21 um against 5.8 x 6.21 um), and the balancing takes a fifth of the devices. Each
+# device brings its own inner nodes to the matrix: one start-up run of the sensor took
+# 23.6 s with 125 unit devices on va, 13.9 s with 24 of 10 emitters and 11.0 s with none.
+BALANCING_NX = 10
 
 
 class CoreError(ValueError):
@@ -59,6 +66,7 @@ class Device:
     n1: float
     current: float
     law: leakage.Leakage = None
+    balancing_law: leakage.Leakage = None
 
     def ideality(self, kelvins):
         return bandgap.ideality(kelvins, self.n0, self.n1)
@@ -72,6 +80,11 @@ class Device:
     def leak(self, celsius):
         """The collector-substrate leakage of one device, or none without a law."""
         return self.law.current(celsius) if self.law else 0.0
+
+    def balancing_leak(self, celsius):
+        """The collector-substrate leakage of one balancing device of BALANCING_NX emitters,
+        or none without a law."""
+        return self.balancing_law.current(celsius) if self.balancing_law else 0.0
 
 
 def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
@@ -101,16 +114,23 @@ def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
         devices = {}
         for corner in CORNERS:
             fit = data["corner"][corner]
-            law = fit["leakage"]
-            try:
-                terms = leakage.Leakage(**{name: float(law[name]) for name in leakage.TERMS})
-            except KeyError as error:
-                raise CoreError(f"{path}: the leakage of {corner} lacks "
-                                f"{error.args[0]!r}") from None
+            laws = []
+            for table in ("leakage", "balancing_leakage"):
+                law = fit[table]
+                try:
+                    laws.append(leakage.Leakage(**{name: float(law[name])
+                                                   for name in leakage.TERMS}))
+                except KeyError as error:
+                    raise CoreError(f"{path}: the {table.replace('_', ' ')} of {corner} lacks "
+                                    f"{error.args[0]!r}") from None
+            nx = fit["balancing_leakage"]["nx"]
+            if nx != BALANCING_NX:
+                raise CoreError(f"{path}: the balancing leakage of {corner} is for Nx = {nx!r}, "
+                                f"not {BALANCING_NX}")
             devices[corner] = Device(corner, float(fit["vg0_v"]), float(fit["eta"]),
                                      float(fit["vbe0_v"]), float(fit["n0"]),
                                      float(fit["n1_per_k"]), float(inputs["device_current_a"]),
-                                     terms)
+                                     *laws)
     except CoreError:
         raise
     except KeyError as error:
@@ -123,7 +143,7 @@ def load_devices(path, kit_name=kit.NAME, device="npn13G2", ratio=8):
 @dataclass(frozen=True)
 class Core:
     """Sizes of the core: resistances in ohms at typ and 27 C, the array, and the devices
-    on va whose collector-substrate leakage alone balances Q2's."""
+    of BALANCING_NX emitters on va whose collector-substrate leakage alone balances Q2's."""
     r1: float
     r2: float
     r3: float
@@ -166,7 +186,7 @@ def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
     q1 = core.m
     q2 = core.m * core.ratio
     leak = device.leak(celsius)
-    leak_a = (q1 + core.balancing) * leak
+    leak_a = q1 * leak + core.balancing * device.balancing_leak(celsius)
     leak_b = q2 * leak
 
     def vb_of(i_2):

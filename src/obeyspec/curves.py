@@ -14,8 +14,8 @@ from obeyspec import benches, core, kit, ngspice, reference
 
 CORNERS = core.CORNERS
 # the balancing device as the schematic draws it: collector on va, base and emitter on vss,
-# self-heating off
-BALANCING_LINE = "XQB[{index}] va vss vss vss npn13G2 Nx=1 selft=0"
+# self-heating off, with the design's emitter count
+BALANCING_LINE = "XQB[{index}] va vss vss vss npn13G2 Nx={nx} selft=0"
 
 
 class CurvesError(ValueError):
@@ -92,9 +92,11 @@ def deck(netlist_text, design, corner, vdd, control, extra="", cell="ref_pmu"):
     starts = " ".join(f"{name}={value}" for name, _, value in nodes)
     sets = " ".join(f"v({node})={{{name}}}" for name, node, _ in nodes)
     lines = [f"* {cell} at {corner}, {vdd} V"] + kit.corner_lines(root, corner)
+    # the shunts and the gmin stepping of the benches (the start macro of bench_macros.j2)
     lines += [netlist_text, f".param vdd={vdd}", "Vdd vdd 0 {vdd}",
               f"Xdut vdd 0 vref vbp vbpp {cell}", extra,
-              ".option rshunt=1e13", f".param {starts}", f".nodeset {sets}",
+              ".option rshunt=1e13", ".option gminfactor=2", f".param {starts}",
+              f".nodeset {sets}",
               ".control", "set num_threads=1", f"option temp={nominal:g}", *control,
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -158,8 +160,9 @@ def box_tc(temps, vref, nominal):
     return (vref.max() - vref.min()) / (reference * (temps.max() - temps.min())) * 1e6
 
 
-def with_balancing(netlist_text, count):
-    """A copy of the netlist with count balancing devices on va in place of those drawn."""
+def with_balancing(netlist_text, count, nx=core.BALANCING_NX):
+    """A copy of the netlist with count balancing devices of nx emitters on va in place of
+    those drawn."""
     if count < 0:
         raise CurvesError(f"a count of balancing devices must be 0 or more, not {count}")
     lines = netlist_text.splitlines()
@@ -170,7 +173,7 @@ def with_balancing(netlist_text, count):
     kept = [line for index, line in enumerate(lines) if index not in drawn]
     at = drawn[0] if drawn else q3[-1] + 1
     at -= sum(1 for index in drawn if index < at)
-    added = [BALANCING_LINE.format(index=index) for index in range(count - 1, -1, -1)]
+    added = [BALANCING_LINE.format(index=index, nx=nx) for index in range(count - 1, -1, -1)]
     return "\n".join(kept[:at] + added + kept[at:]) + "\n"
 
 
@@ -256,10 +259,14 @@ def draw(cell, design_path, netlist_path, device_file, out, command, folder, ste
 # ---------------------------------------------------------------- leakage balancing
 
 def balancing_counts(design):
-    """None, the count that size ref drew, and the count that balances Q2's extra devices in
-    full, (ratio - 1) M."""
+    """None, the count that size ref drew, and the count that balances Q2's extra (ratio - 1) M
+    devices in full, as the design's [balancing] table records them."""
     sized = sized_core(design)
-    return sorted({0, sized.balancing, (sized.ratio - 1) * sized.m})
+    try:
+        full = int(design["balancing"]["full_devices"])
+    except KeyError as error:
+        raise CurvesError(f"the design's [balancing] table lacks {error.args[0]!r}") from None
+    return sorted({0, sized.balancing, full})
 
 
 def study_balancing(cell, design_path, netlist_path, device_file, folder, counts=None,
@@ -276,7 +283,7 @@ def study_balancing(cell, design_path, netlist_path, device_file, folder, counts
     rows = []
     for count in (counts if counts is not None else balancing_counts(design)):
         trial = replace(sized, balancing=count)
-        text = with_balancing(netlist_text, count)
+        text = with_balancing(netlist_text, count, int(design["balancing"]["nx"]))
         for corner in CORNERS:
             temps, vref, _ = simulate(text, design, corner, vdd, Path(folder) / cell,
                                       f"balancing_{count}_{corner}.cir", cell, step)

@@ -115,10 +115,17 @@ def card(text, device):
     return assignments(head.group(1) if head else ""), assignments(model.group(1))
 
 
-def from_text(model_text, corner_text, device="npn13G2"):
+def from_text(model_text, corner_text, device="npn13G2", nx=None):
     """The leakage law of one device from the kit's model file and the corner section's
-    parameters."""
+    parameters, with the subcircuit's own emitter count Nx or the one given."""
     own, terms = card(model_text, device)
+    if nx is not None:
+        if isinstance(nx, bool) or not isinstance(nx, int) or nx < 1:
+            raise LeakageError(f"the emitter count of {device} must be a whole number of 1 "
+                               f"or more, not {nx!r}")
+        if "nx" not in own:
+            raise LeakageError(f"the subcircuit {device} has no parameter Nx to set")
+        own = dict(own, nx=str(nx))
     names = {}
     for source in (assignments("\n".join(re.findall(r"^\s*\.param\s+(.*)$", corner_text,
                                                        re.IGNORECASE | re.MULTILINE))), own):
@@ -147,9 +154,9 @@ def section_text(library_text, section):
     return match.group(1)
 
 
-def from_kit(kit_root, corner, device="npn13G2"):
+def from_kit(kit_root, corner, device="npn13G2", nx=None):
     """The leakage law at one HBT corner, from the kit's own files."""
     section = kit.hbt_section(kit_root, corner)
     corner_text = section_text(kit.hbt_library(kit_root).read_text(errors="replace"), section)
     model_text = (kit.models_folder(kit_root) / kit.HBT_MODELS).read_text(errors="replace")
-    return from_text(model_text, corner_text, device)
+    return from_text(model_text, corner_text, device, nx)

@@ -38,6 +38,11 @@ LARGEST_SIDE = 9
 Q3_DEVICES = 3             # Q3's current follows Q1's by this device count
 HBT_CAP = 2.2e-15          # emitter junction capacitance of one npn13G2 at these currents
 SITE = (5.8e-6, 6.21e-6)   # array device pitch as drawn
+EMITTER_PITCH = 1.85e-6    # the kit's spacing of the emitters of one npn13G2
+# a balancing device's capacitance on va at zero bias: the card's collector-substrate
+# (9.5 fF) and base-collector (3.8 fF inner, 5.9 fF outer) junctions at 10 emitters, since
+# its base is on vss
+BALANCING_CAP = 19e-15
 
 # mirror: each unit drops DEGENERATION across its resistor, and its gate runs at one
 # inversion level; the gate length is chosen for the pair's matching
@@ -268,7 +273,8 @@ def refit(kit_root, current, spec, folder):
     laws = {corner: leakage.from_kit(kit_root, corner) for corner in core.CORNERS}
     fits = characterise.fit_junctions(runs, laws, current, 1)
     return {corner: core.Device(corner, fit.vg0, fit.eta, fit.vbe0, fit.n0, fit.n1, current,
-                                laws[corner])
+                                laws[corner],
+                                leakage.from_kit(kit_root, corner, nx=core.BALANCING_NX))
             for corner, fit in fits.items()}
 
 
@@ -634,13 +640,28 @@ def size_array_and_budget(w, side, ratio_pull_up):
     w.design.table("Current density of the array", ["quantity", "value"], rows)
 
 
+def balancing_steps(w):
+    """The counts of balancing devices whose leakage at typ and the hottest temperature first
+    reaches that of 0, 1, ... ratio - 1 units of M of Q2's devices; the last balances Q2's
+    extra devices in full."""
+    hot = w.spec.temp_max
+    unit = w.m * w.typ.leak(hot)
+    each = w.typ.balancing_leak(hot)
+    if not each > 0:
+        raise SizingError(f"the device file gives the balancing device no leakage at {hot:g} C")
+    return [math.ceil(step * unit / each - 1e-9) for step in range(w.ratio)]
+
+
 def choose_balancing(w):
-    """The devices on va that balance Q2's leakage, in whole units of M up to Q2's excess:
-    the fewest whose worst-corner box TC lies within BALANCING_TIE of the best count's, each
-    with R2/R1 chosen for it."""
+    """The devices of core.BALANCING_NX emitters on va that balance Q2's leakage, in steps of
+    the leakage of a unit of M from none to Q2's extra devices in full: the fewest whose
+    worst-corner box TC lies within BALANCING_TIE of the best count's, each with R2/R1
+    chosen for it."""
     spec = w.spec
     rows, trials = [], []
-    for count in range(0, (w.ratio - 1) * w.m + 1, w.m):
+    steps = balancing_steps(w)
+    full = steps[-1]
+    for count in steps:
         k = zero_tc(spec, w.i_p, w.side, w.devices, w.ratio, w.material, balancing=count)
         trial = core_at(spec, w.i_p, w.side, k, w.typ, w.ratio, w.material, count)
         tcs = core.corner_tcs(trial, w.devices, tc_temps(spec), spec.temp_nominal)
@@ -649,17 +670,21 @@ def choose_balancing(w):
     best = worst(trials, lambda item: item[0], min)[0]
     _, w.balancing, w.k = next(item for item in trials if item[0] <= best + BALANCING_TIE)
     hot = spec.temp_max
-    leak = w.typ.leak(hot)
+    leak = w.typ.balancing_leak(hot)
+    excess = (w.ratio - 1) * w.m * w.typ.leak(hot)
     for row in rows:
         row.append(f"{row[0] * leak * 1e9:.2f}")
         row.append("yes" if row[0] == w.balancing else "")
     w.design.values["balancing"] = dict(
-        devices=w.balancing, temp_c=hot, leak_a=leak, cancelled_a=w.balancing * leak,
-        q2_excess_a=(w.ratio - 1) * w.m * leak, tie_ppm=BALANCING_TIE)
-    w.design.table(f"Leakage balancing: devices on va, in units of M, with R2/R1 for the least "
-                   f"worst-corner box TC; the fewest within {BALANCING_TIE:g} ppm/C of the best "
-                   f"are drawn. Q2's {(w.ratio - 1) * w.m} extra devices leak "
-                   f"{(w.ratio - 1) * w.m * leak * 1e9:.2f} nA at typ, {hot:g} C",
+        devices=w.balancing, nx=core.BALANCING_NX, temp_c=hot, leak_a=leak,
+        unit_leak_a=w.typ.leak(hot), cancelled_a=w.balancing * leak, q2_excess_a=excess,
+        full_devices=full, tie_ppm=BALANCING_TIE)
+    w.design.table(f"Leakage balancing: devices of {core.BALANCING_NX} emitters on va, each "
+                   f"leaking {leak * 1e12:.1f} pA at typ, {hot:g} C, in steps of the leakage "
+                   f"of M unit devices, with R2/R1 for the least worst-corner box TC; the "
+                   f"fewest within {BALANCING_TIE:g} ppm/C of the best are drawn. Q2's "
+                   f"{(w.ratio - 1) * w.m} extra devices leak {excess * 1e9:.2f} nA, which "
+                   f"{full} devices reach",
                    ["devices", "R2/R1"] + [f"TC {corner} (ppm/C)" for corner in core.CORNERS]
                    + [f"cancelled at {hot:g} C (nA)", "drawn"], rows)
 
@@ -916,9 +941,8 @@ def loop_parts(w, point, cc, rc):
         rs=w.rs * scale, cc=cc, rc=rc * scale, c_out=10e-15,
         r_a=n_vt / state.i_p, r_b=n_vt / state.i_p,
         r1=w.sized.r1 * scale, r2=w.sized.r2 * scale,
-        # a balancing device adds its collector-substrate junction to va, about as much as an
-        # emitter junction (the card gives 1.5 fF against 2.2 fF at zero bias)
-        c_a=(w.m + Q3_DEVICES + w.balancing) * HBT_CAP, c_b=w.m * w.ratio * HBT_CAP,
+        c_a=(w.m + Q3_DEVICES) * HBT_CAP + w.balancing * BALANCING_CAP,
+        c_b=w.m * w.ratio * HBT_CAP,
         c_bridge=points["pair"].cgg / 2, tail_units=tail_copy,
         tail_tau=TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY) / points["tail_filter"].gds)
 
@@ -1316,7 +1340,8 @@ def estimate_area(w):
     mos_area = sum((width + 1e-6) * (length + 1.5e-6) for width, length in mos_devices)
     cap_area = (w.cap_side + 2e-6) ** 2 + (TAIL_FILTER_CAP_SIDE + 2e-6) ** 2
     q3_area = Q3_DEVICES * SITE[0] * SITE[1] * 1e12
-    balancing_area = w.balancing * SITE[0] * SITE[1] * 1e12
+    balancing_area = (w.balancing * (SITE[0] + (core.BALANCING_NX - 1) * EMITTER_PITCH)
+                      * SITE[1] * 1e12)
     area = (array_area + resistor_area + mos_area + cap_area) * 1e12 + q3_area + balancing_area
     w.design.values["area"] = dict(array_um2=array_area * 1e12,
                                    resistors_um2=resistor_area * 1e12, mos_um2=mos_area * 1e12,
@@ -1486,10 +1511,11 @@ def netlist_devices(design):
     mos("MNC", "nmos", "vbpp", "tail", "c3", "vss", sizes["q3_cascode"])
     mos("MPP", "pmos", "vbpp", "vbpp", "vdd", "vdd", sizes["ptat_diode"])
 
-    # Devices whose collector-substrate leakage balances Q2's on Q1's side: each collector on
-    # va and each base and emitter on vss, so that the device is off and its collector carries
-    # the substrate junction's leakage and a little more (2.4 pA of reverse and transport
-    # current against 85 pA at 125 C in a single-device run, which the model leaves out).
+    # Devices whose collector-substrate leakage balances Q2's on Q1's side, each of the emitter
+    # count that size ref chose: each collector on va and each base and emitter on vss, so
+    # that the device is off and its collector carries the substrate junction's leakage and
+    # a little more (reverse and transport current into its base and emitter, which the model
+    # leaves out; 2.4 pA against 85 pA at 125 C for a unit device in a single-device run).
     # With base and emitter on va as well, one such device kept ngspice from any operating
     # point of the sensor reference, and LVS drops a device whose terminals all lie on one
     # net. An off device dissipates picowatts, so the card's self-heating network is switched
@@ -1499,7 +1525,8 @@ def netlist_devices(design):
     if balancing:
         items.append((f"QB[{balancing - 1}:0]", "sg13g2_pr/npn13G2.sym",
                       ("va", "vss", "vss", "vss"),
-                      [("model", "npn13G2"), ("spiceprefix", "X"), ("Nx", "1"),
+                      [("model", "npn13G2"), ("spiceprefix", "X"),
+                       ("Nx", str(values["balancing"]["nx"])),
                        ("format", f'"{BALANCING_FORMAT}"')]))
 
     # start-up

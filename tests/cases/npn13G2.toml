@@ -3,7 +3,9 @@
 # dVbe(T) = (n0 + n1 (T - T0)) VT ln ratio of the 1:ratio pair at equal collector currents
 # slopes are taken at T0 and constant current; residuals are the largest of each fit
 # the fit is of the junctions alone: each simulated point is given back the collector-substrate
-# leakage of the kit's card, whose terms each corner's leakage table holds (A, eV, C)
+# leakage of the kit's card, whose terms each corner's leakage table holds (A, eV, C); the
+# balancing leakage table holds the same terms for the device of nx emitters that balances
+# Q2's leakage on va
 
 [inputs]
 device = "npn13G2"
@@ -42,6 +44,18 @@ xii = 3.3
 xin = 3.3
 tnom = 27
 
+[corner.typ.balancing_leakage]
+nx = 10
+ibcip = 3.79829e-15
+ncip = 1
+ibcnp = 1.25e-14
+ncnp = 1.5
+eais = 1.12
+eans = 1.12
+xii = 3.3
+xin = 3.3
+tnom = 27
+
 [corner.fast]
 section = "hbt_bcs"
 vg0_v = 0.9807496
@@ -67,6 +81,18 @@ xii = 3.3
 xin = 3.3
 tnom = 27
 
+[corner.fast.balancing_leakage]
+nx = 10
+ibcip = 3.79829e-15
+ncip = 1
+ibcnp = 1.25e-14
+ncnp = 1.5
+eais = 1.12
+eans = 1.12
+xii = 3.3
+xin = 3.3
+tnom = 27
+
 [corner.slow]
 section = "hbt_wcs"
 vg0_v = 0.9815399
@@ -85,6 +111,18 @@ dvbe_v = [0.042303, 0.045136, 0.0479829, 0.0508437, 0.0537185, 0.0566072, 0.0595
 ibcip = 7.57858e-16
 ncip = 1
 ibcnp = 1.25e-15
+ncnp = 1.5
+eais = 1.12
+eans = 1.12
+xii = 3.3
+xin = 3.3
+tnom = 27
+
+[corner.slow.balancing_leakage]
+nx = 10
+ibcip = 3.79829e-15
+ncip = 1
+ibcnp = 1.25e-14
 ncnp = 1.5
 eais = 1.12
 eans = 1.12

@@ -2,6 +2,14 @@
 * start from the intended operating point; the walk below moves these values, and shunts
 * of 10 Tohm on every node keep the matrix from going singular at the models' inner nodes
 .option rshunt=1e13
+* An npn13G2 that is off, as every balancing device is, gives the HBT model NaN on the first
+* Newton step of an operating point found from scratch, so ngspice goes on to gmin stepping.
+* With its default factor of 10 between steps, the first two points of the sensor's TC sweep
+* at slow, 3.6 V took 108 s; with a factor of 2 they took 2.7 s and gave vref within 20 nV.
+* Over every run of the sensor's op, tc, psrr, startup, line and noise benches the figures
+* with the factor of 2 lay within 1e-4 of those with 10. The time does not follow the factor
+* in any order: one psrr run of the sensor took 170 s with 2 and 3 to 4 s with 1.5, 3 and 5.
+.option gminfactor=2
 .param {% for name, node, value in nodes %}{{ name }}={{ value }}{{ " " if not loop.last }}{% endfor %}
 
 .nodeset {% for name, node, value in nodes %}v({{ node }})={{ "{" }}{{ name }}{{ "}" }}{{ " " if not loop.last }}{% endfor %}

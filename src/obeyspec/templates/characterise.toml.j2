@@ -3,7 +3,9 @@
 # dVbe(T) = (n0 + n1 (T - T0)) VT ln ratio of the 1:ratio pair at equal collector currents
 # slopes are taken at T0 and constant current; residuals are the largest of each fit
 # the fit is of the junctions alone: each simulated point is given back the collector-substrate
-# leakage of the kit's card, whose terms each corner's leakage table holds (A, eV, C)
+# leakage of the kit's card, whose terms each corner's leakage table holds (A, eV, C); the
+# balancing leakage table holds the same terms for the device of nx emitters that balances
+# Q2's leakage on va
 
 [inputs]
 device = "{{ device }}"
@@ -34,6 +36,12 @@ dvbe_v = {{ corner.dvbe }}
 
 [corner.{{ corner.name }}.leakage]
 {% for name, value in corner.leakage.items() %}
+{{ name }} = {{ value }}
+{% endfor %}
+
+[corner.{{ corner.name }}.balancing_leakage]
+nx = {{ balancing_nx }}
+{% for name, value in corner.balancing_leakage.items() %}
 {{ name }} = {{ value }}
 {% endfor %}
 {% endfor %}

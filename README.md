@@ -12,7 +12,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv`, builds every netlist and GDS from source and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It regenerates the typed-out views into `build/generated`, builds the netlists and GDS, then runs pytest. Everything that make or signoff writes goes under `build/`, which is never committed.
+`make` creates the virtual environment in `.venv`, builds every netlist and GDS from source and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It regenerates the typed-out views into `build/generated`, builds the netlists and GDS, then runs pytest as two halves at once, each a fixed list of test files (`TESTS_FIRST` in the Makefile, and every other file), with its log under `build/pytest/`; both logs are printed at the end, and either half's failure fails. Everything that make or signoff writes goes under `build/`, which is never committed.
 
 CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, checks the sensor's resistor rows with `signoff run signoff/ref_sensor.toml --only drc,lvs`, and prints `signoff/pending`. It fails when any of the signoff commands fails, and `signoff sim` exits 1 on a missed row.
 
@@ -191,35 +191,35 @@ The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, 
 | Q1 device current at 125 C | 69.2 nA, the 1 uA fit kept | 26.0 nA, the device law fitted at 19 nA a device (a smaller M of 9 would give an array spread of 1.07 %) |
 | M | 25 | 25 |
 | R1, R2a and R2b, R3 | 4, 33 and 19 segments of 40.62 um (10568 ohm) | 4, 35 and 20 segments of 109.19 um (28290 ohm) |
-| R2/R1 for the least worst-corner box TC (drawn), and for typ alone | 8.240 (8.250), 8.266 | 8.723 (8.750), 8.753 |
-| balancing devices on `va` | 75 | 125 |
+| R2/R1 for the least worst-corner box TC (drawn), and for typ alone | 8.241 (8.250), 8.267 | 8.730 (8.750), 8.756 |
+| balancing devices on `va`, 10 emitters each | 15 | 25 |
 | vref at typ, 3.3 V, 27 C, predicted | 0.59960 V | 0.59580 V |
-| box TC predicted at typ, slow, fast | 8.1, 19.4, 15.7 ppm/C | 7.1, 24.5, 12.7 ppm/C |
+| box TC predicted at typ, slow, fast | 8.2, 19.1, 15.9 ppm/C | 7.1, 23.2, 13.3 ppm/C |
 | mirror unit, degeneration | 6.64/10 um, 10 segments | 3.28/14 um, 10 segments |
 | cascode | 13.27/1 um | 4.68/1 um |
 | pair, load | 80/14 um, 18.58/56 um | 80/14 um, 6.55/56 um |
 | second stage MN5 | 6.64/10 um | 4.68/10 um |
 | Q3 cascode, PTAT diode | 2.6/2 um, 0.3/46.07 um | 0.97/2 um, 0.3/123.37 um |
 | sense diode, pull-up, starter | 0.65/5, 0.3/477, 0.3/8.83 um | 0.3/6.17, 0.3/1277, 0.3/25.02 um |
-| Cc, Rc | 8.66 pF (76 um square), 15 segments | 6.53 pF (66 um square), 7 segments |
+| Cc, Rc | 8.66 pF (76 um square), 15 segments | 6.14 pF (64 um square), 9 segments |
 | predicted supply at fast, 3.6 V, 125 C | 13.46 uA | 5.33 uA |
 | spread budget at 125 C | 0.735 % | 0.794 % |
-| start-up estimate, rough | 35.2 us | 70.9 us |
-| area before routing | 41,283 um2 (2,701 of it the balancing devices) | 62,682 um2 (4,502) |
+| start-up estimate, rough | 35.2 us | 69.4 us |
+| area before routing | 40,673 um2 (2,091 of it the balancing devices) | 61,842 um2 (3,485) |
 
-vref of the sensor lies 0.7 % below its specification's 0.6 V, and its worst-corner box TC is 24.5 ppm/C predicted against 19.6 before rounding. Both come from the segments: every core resistor is a whole number of one segment, R3 is about five times R1, and R1 takes 4 to 16 segments, so R3/R1 moves in steps of a twentieth or finer and `quantise` takes the count with the least of the two ratio errors (R2/R1 0.31 % high and R3/R1 0.70 % low for the sensor). The specification has no row on vref's value, and the trim DAC of the next release serves it. The sensor's TC row is 100 ppm/C.
+vref of the sensor lies 0.7 % below its specification's 0.6 V, and its worst-corner box TC is 23.2 ppm/C predicted against 19.4 before rounding. Both come from the segments: every core resistor is a whole number of one segment, R3 is about five times R1, and R1 takes 4 to 16 segments, so R3/R1 moves in steps of a twentieth or finer and `quantise` takes the count with the least of the two ratio errors (R2/R1 0.23 % high and R3/R1 0.70 % low for the sensor). The specification has no row on vref's value, and the trim DAC of the next release serves it. The sensor's TC row is 100 ppm/C.
 
 The predictions were held against ngspice on the generated schematics by the tests of `make test` on 2026-12-26:
 
 | Quantity | Tool | Schematic in ngspice | Test |
 |---|---|---|---|
-| R2/R1 for the least box TC at typ, pmu | 8.266 (8.240 chosen for the worst corner, 33/4 = 8.250 drawn) | 8.270 | `test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best` |
-| vref at typ, 3.3 V, 27 C, pmu | 0.59960 V | 0.59953 V | `test_vref_at_27_c_lies_within_1_percent_of_the_prediction` |
-| vref at -40, 0, 27, 60, 100, 125 C, pmu | the design's `[curves]` table | within 0.030 % at typ, 0.048 % at slow and 0.015 % at fast | `test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ` and `..._at_the_corners` |
-| zero slopes at typ, 3.3 V, pmu | a maximum at 18.1 C (T0) and a minimum at 110.7 C | 18.5 C and 112.5 C | `test_each_zero_slope_lies_within_10_c_of_the_prediction` |
-| box TC at typ, slow, fast, 3.3 V, pmu | 8.1, 19.4, 15.7 ppm/C | 8.6, 17.0, 16.3 ppm/C | the `tc` bench and `obeyspec curves` |
+| R2/R1 for the least box TC at typ, pmu | 8.267 (8.241 chosen for the worst corner, 33/4 = 8.250 drawn) | 8.273 | `test_the_tool_ratio_lies_within_2_percent_of_the_simulated_best` |
+| vref at typ, 3.3 V, 27 C, pmu | 0.59960 V | 0.59955 V | `test_vref_at_27_c_lies_within_1_percent_of_the_prediction` |
+| vref at -40, 0, 27, 60, 100, 125 C, pmu | the design's `[curves]` table | within 0.032 % at typ, 0.049 % at slow and 0.016 % at fast | `test_the_predicted_vref_lies_within_a_tenth_of_a_percent_at_typ` and `..._at_the_corners` |
+| zero slopes at typ, 3.3 V, pmu | a maximum at 18.1 C (T0) and a minimum at 111.1 C | 18.5 C and 113.5 C | `test_each_zero_slope_lies_within_10_c_of_the_prediction` |
+| box TC at typ, slow, fast, 3.3 V, pmu | 8.2, 19.1, 15.9 ppm/C | 8.9, 16.4, 16.6 ppm/C | the `tc` bench and `obeyspec curves` |
 | supply at fast, 3.6 V, 125 C | pmu 13.46 uA, sensor 5.33 uA | pmu 13.54 uA, sensor 5.36 uA | `test_the_supply_current_at_fast_3v6_125_c_lies_within_10_percent` |
-| loop at typ, 3.3 V, 27 C, pmu | 43.8 dB at 1 kHz, 143 kHz, 73.4 degrees | 43.8 dB, 145 kHz, 71.4 degrees | `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run` |
+| loop at typ, 3.3 V, 27 C, pmu | 43.8 dB at 1 kHz, 143 kHz, 73.5 degrees | 43.8 dB, 145 kHz, 71.5 degrees | `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run` |
 | array sigma/mean of vref at 125 C, pmu | 0.639 % | 0.668 % (200 samples of the array alone) | `test_array_spread_matches_the_prediction` |
 
 The budget itself is held by hand in `tests/test_size_budget.py`. A specification written in the test at 0.55 V and 9 uA is sized as well, and its I_P stands to the pmu's as the two budgets by hand give it.
@@ -228,9 +228,9 @@ The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C,
 
 The kick was added when the sensor's first run on its schematic settled in up to 188 us. In a dead-zone state va and vb differ by tens of millivolts at most, so the pair lifts the second stage's gate through Cc with a small share of its tail current. At the sensor's current that took about 150 us at slow, -40 C. The kick lifts that gate within a tenth of the start-up row's limit and is off at the operating point, where its gate sits near 0 V and its source near 0.87 V.
 
-The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model read 14 to 16 degrees more margin than the loop bench at -40 C before it counted the drain charge (below), so the compensation keeps the model's margin 22 degrees above the target at every corner. With it, the model's least margin (67.2 degrees for pmu, 67.1 for the sensor) lies 6.3 and 2.7 degrees above the bench's worst (60.9 and 64.4 degrees at fast, -40 C, 3.0 V, 2026-12-26), and the guard was left as it is.
+The loop model counts a path that a self-biased amplifier has and a textbook OTA has not. The tail is a mirror unit, so every change of the branch current also enters the pair, and the half through MP1 reaches the output only through the NMOS mirror's pole. Above that pole the tail's change appears at the output against the wanted signal. Without the low-pass ahead of the tail's gate this path cost about 30 degrees at the unity-gain frequency. The model read 14 to 16 degrees more margin than the loop bench at -40 C before it counted the drain charge (below), so the compensation keeps the model's margin 22 degrees above the target at every corner. With it, the model's least margin (67.3 degrees for both cells) lies 6.3 and 2.2 degrees above the bench's worst (61.0 and 65.1 degrees at fast, -40 C, 3.0 V, 2026-12-26, with the balancing devices of 10 emitters), and the guard was left as it is.
 
-The loop model also counts each long device's drain charge against its gate (PSP's `cdg`, minus the derivative of the drain's charge by the gate's voltage). In saturation the drain answers a gate step at once with s cdg of the wrong sign, which is a right-half-plane zero at gm / cdg. In the NMOS mirror that zero follows MN4, and the diode node holds both gates less what MN3's own drain hands back, since its drain is its gate. For pmu's load of 18.58/56 um at typ, 27 C, cdg is 0.98 pF against a cgg of 2.98 pF, so the mirror's pole lies at 190 kHz with a zero at 960 kHz behind it, and the pair (80/14 um, cdg 0.71 pF) adds a zero at 2.4 MHz. An ngspice run of the mirror alone in the broken loop showed the same shape (34 degrees of lag at 100 kHz, 95 at 473 kHz and 126 at 1 MHz, flattening 12 dB down), which a single pole does not give. Without these terms, on the copies 1/2 and 1/2 that the leakage's new R2/R1 brought, the model read 71.3 degrees of margin at typ, 27 C against 57.7 degrees from the ngspice loop run of `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`, and the loop bench's worst fell to 47.6 degrees. With them, and Cc and Rc sized on them, it reads 73.4 against 71.4 degrees (`make test`, 2026-12-26). `test_the_mirror_has_its_pole_and_its_right_half_plane_zero_by_hand` and `test_the_pairs_drain_charge_delays_the_loop_as_a_right_half_plane_zero` in `tests/test_size_ref_hand.py` hold both terms by hand.
+The loop model also counts each long device's drain charge against its gate (PSP's `cdg`, minus the derivative of the drain's charge by the gate's voltage). In saturation the drain answers a gate step at once with s cdg of the wrong sign, which is a right-half-plane zero at gm / cdg. In the NMOS mirror that zero follows MN4, and the diode node holds both gates less what MN3's own drain hands back, since its drain is its gate. For pmu's load of 18.58/56 um at typ, 27 C, cdg is 0.98 pF against a cgg of 2.98 pF, so the mirror's pole lies at 190 kHz with a zero at 960 kHz behind it, and the pair (80/14 um, cdg 0.71 pF) adds a zero at 2.4 MHz. An ngspice run of the mirror alone in the broken loop showed the same shape (34 degrees of lag at 100 kHz, 95 at 473 kHz and 126 at 1 MHz, flattening 12 dB down), which a single pole does not give. Without these terms, on the copies 1/2 and 1/2 that the leakage's new R2/R1 brought, the model read 71.3 degrees of margin at typ, 27 C against 57.7 degrees from the ngspice loop run of `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`, and the loop bench's worst fell to 47.6 degrees. With them, and Cc and Rc sized on them, it reads 73.5 against 71.5 degrees (`make test`, 2026-12-26). `test_the_mirror_has_its_pole_and_its_right_half_plane_zero_by_hand` and `test_the_pairs_drain_charge_delays_the_loop_as_a_right_half_plane_zero` in `tests/test_size_ref_hand.py` hold both terms by hand.
 
 The tool lists the figures that miss their targets at the end of its output and in the design file. The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors, and no other figure of either design misses. Flicker noise is not estimated by the tool, and the noise bench measures it.
 
@@ -249,11 +249,11 @@ The sum, into R3 and divided by 1 + T of the loop model at the PSRR row's freque
 
 | Condition | pmu, estimate | pmu, bench | sensor, estimate | sensor, bench |
 |---|---|---|---|---|
-| slow, 3.0 V, 125 C (the row's worst) | 76.3 dB | 77.4 dB | 68.7 dB | 70.7 dB |
-| typ, 3.0 V, -40 C | 79.6 dB | 81.6 dB | 73.1 dB | 75.9 dB |
-| fast, 3.6 V, -40 C | 89.3 dB | 90.3 dB | 85.0 dB | 85.9 dB |
+| slow, 3.0 V, 125 C (the row's worst) | 76.3 dB | 77.4 dB | 68.9 dB | 70.9 dB |
+| typ, 3.0 V, -40 C | 79.6 dB | 81.6 dB | 73.3 dB | 76.2 dB |
+| fast, 3.6 V, -40 C | 89.3 dB | 90.3 dB | 85.3 dB | 86.2 dB |
 
-Over all 18 conditions of the row, the estimate lay 0.4 dB above to 2.0 dB below the bench for pmu and 2.6 dB above to 2.8 dB below it for the sensor (the psrr bench on the schematics in `signoff run` and `signoff sim`, and the estimates of `make generate`, on 2026-12-26, on the sizing with the collector's leakage counted). On the sizing before it the estimate lay within 2.6 dB. `test_the_estimate_agrees_with_the_psrr_bench` in `tests/test_supply_rejection.py` holds the worst condition within 6 dB for both cells.
+Over all 18 conditions of the row, the estimate lay 0.4 dB above to 2.0 dB below the bench for pmu and 2.7 dB above to 2.8 dB below it for the sensor (the psrr bench on the schematics in `signoff run` and `signoff sim`, and the estimates of `make generate`, on 2026-12-26, on the sizing with the collector's leakage counted and balancing devices of 10 emitters). On the sizing before the leakage was counted the estimate lay within 2.6 dB. `test_the_estimate_agrees_with_the_psrr_bench` in `tests/test_supply_rejection.py` holds the worst condition within 6 dB for both cells.
 
 The loop gain buys two things here, and `loop_target` derives a target for each:
 
@@ -273,28 +273,32 @@ Every npn13G2 leaks from its collector into the substrate, about 85 pA at 125 C 
 
 The tool prints the predicted vref at -40, 0, 27, 60, 100 and 125 C and the box TC at each corner, every zero-slope point of the typ curve with its kind, and both ends. A curve whose hot tail rises has a maximum and a minimum inside the range. The tool calls the zero-slope point of highest vref T0, or the end of highest vref where the curve has no maximum, and says which.
 
-Balancing devices cancel part of Q2's extra leakage on Q1's side. Each is an npn13G2 with its collector on `va` and its base and emitter on `vss`, so that it is off and its collector carries the substrate junction's leakage and a little more: a single-device run at 125 C drew 88.9 pA from `va` against 84.7 pA from the law, the rest being 2.4 pA of reverse and transport current into its base and emitter and the solver's gmin across its reverse-biased junctions. They sit in the reference's own top cell beside Q3, never in `hbt_array`, which both references share and the locked `dvbe` row measures. The issue that asked for them wired the base and emitter to `va` as well, so that only the substrate junction is biased. One such device kept ngspice from any operating point of the sensor, and LVS drops a device whose terminals all lie on one net, so they are wired off. An off device dissipates picowatts, so the card's self-heating network is switched off for them (`selft=0`, through the instance's netlist format in the schematic). Left on, their thermal nodes took NaN on ngspice's first Newton steps and sent the operating point through gmin stepping: one TC sweep of the sensor (slow, 3.3 V) then took 19 minutes against 24 s without, and one psrr run of pmu (fast, -40 C, 3.0 V) failed in `signoff run` and took 116 s when run again, against 9 s without. A layout's extracted devices carry the card's default, so the whole layout must hold this again. `choose_balancing` weighs none and every multiple of M up to Q2's extra 7M devices, each with R2/R1 chosen for it, and draws the fewest whose worst-corner box TC lies within 1 ppm/C of the best count's, since each device costs a site of area (about 36 um2) and capacitance on `va`. For pmu the model gives 19.8 ppm/C at the worst corner with none, 17.4 with 75 and 16.8 at best with 125, and it draws 75. For the sensor it gives 36.2 with none and 19.6 with 125 (18.8 at best with 150), and it draws 125.
+Balancing devices cancel part of Q2's extra leakage on Q1's side. Each is an npn13G2 of 10 emitters (`Nx=10`, the most that the kit's card holds) with its collector on `va` and its base and emitter on `vss`, so that it is off and its collector carries the substrate junction's leakage and a little more: a single-device run at 125 C drew 464.5 pA from `va` against 438.9 pA from the law (88.9 against 84.7 pA for a unit device), the rest being reverse and transport current into its base and emitter and the solver's gmin across its reverse-biased junctions. They sit in the reference's own top cell beside Q3, never in `hbt_array`, which both references share and the locked `dvbe` row measures. The issue that asked for them wired the base and emitter to `va` as well, so that only the substrate junction is biased. One such device kept ngspice from any operating point of the sensor, and LVS drops a device whose terminals all lie on one net, so they are wired off. An off device dissipates picowatts, so the card's self-heating network is switched off for them (`selft=0`, through the instance's netlist format in the schematic). Left on, their thermal nodes took NaN on ngspice's first Newton steps and sent the operating point through gmin stepping: one TC sweep of the sensor (slow, 3.3 V) then took 19 minutes against 24 s without, and one psrr run of pmu (fast, -40 C, 3.0 V) failed in `signoff run` and took 116 s when run again, against 9 s without. A layout's extracted devices carry the card's default, so the whole layout must hold this again.
 
-`obeyspec balancing ref_pmu ref_sensor` (`make study-balancing`) simulates the box TC at 3.3 V on the drawn resistors with none, the drawn count and the 175 devices that balance Q2's extra devices in full, beside the model on the same resistors. `doc/leakage_balancing.md` holds its table; the run of 2026-12-26 gave:
+The card scales the substrate junction's saturation currents by Nx^0.7 and Nx, so a device of 10 emitters leaks 5.2 times a unit's at 125 C (5.6 times at 85 C) in 3.9 times its site (22.45 x 6.21 um, the kit generator's outline, against the array's pitch of 5.8 x 6.21 um). The first form drew unit devices, 75 for pmu and 125 for the sensor. Each device brings its own inner nodes to ngspice's matrix, and with 125 of them one start-up run of the sensor took 23.6 s against 13.9 s with 24 devices of 10 emitters and 11.0 s with none (one core, 2026-12-26); over all the benches that made the clean-clone CI run 77 minutes on 2 cores. `core.BALANCING_NX` holds the emitter count, the device file records the law at 10 emitters beside the unit's (`[corner.X.balancing_leakage]`), and `test_ten_emitters_scale_the_card_by_hand` holds the scaling.
 
-| Cell, devices | typ | slow | fast | worst |
+An off npn13G2 also gives the model NaN on the first Newton step of every operating point found from scratch, since the card's quasi-saturation terms meet junction voltages far from their own (a copy of the card with `rci = 0`, or with the device's `off` flag, did not). ngspice then steps gmin, and with its default factor of 10 between steps that took from a few seconds to more than 100 s by the count of devices and the condition: the first two points of the sensor's TC sweep at slow, 3.6 V took 108 s with 125 unit devices. Every deck that starts from the nodeset now sets `gminfactor=2`, which took 2.7 s there, and every figure of the sensor's op, tc, psrr, startup, line and noise benches moved by less than 1e-4 of its value (a rerun of the 373 runs of the CI run of 2026-12-26 with only that option added). KLU in place of the default solver cut the start-up runs' time by a fifth but failed the first point of the walk in 41 of 355 runs, so the solver stays. The stepping's time does not follow the factor in any order: on the committed design the sensor's psrr run at slow, -40 C, 3.6 V took 170 s with a factor of 2 and 3.0, 3.3 and 3.8 s with 1.5, 3 and 5, at the same figure. Such runs remain, and they cost CI time, not figures.
+
+`choose_balancing` weighs, in steps of the leakage of one unit of M of Q2's devices at typ and the hottest temperature, the count of devices that first reaches 0, 1, ... 7 such units (0, 5, 10, 15, 20, 25, 29 and 34 devices; 34 balance Q2's extra 7M devices in full), each with R2/R1 chosen for it, and draws the fewest whose worst-corner box TC lies within 1 ppm/C of the best count's, since each device costs 139 um2 and about 19 fF on `va`. For pmu the model gives 19.8 ppm/C at the worst corner with none, 17.4 with 15 and 16.8 at best with 25, and it draws 15. For the sensor it gives 36.2 with none and 19.4 with 25 (18.8 at best with 29), and it draws 25.
+
+`obeyspec balancing ref_pmu ref_sensor` (`make study-balancing`) simulates the box TC at 3.3 V on the drawn resistors with none, the drawn count and the 34 devices that balance Q2's extra devices in full, beside the model on the same resistors. `doc/leakage_balancing.md` holds its table; the run of 2026-12-26 gave:
+
+| Cell, devices of 10 emitters | typ | slow | fast | worst |
 |---|---|---|---|---|
 | pmu, none | 8.2 (8.9) | 25.2 (27.5) | 14.1 (13.8) | 25.2 |
-| pmu, 75 (drawn) | 8.6 (8.1) | 17.0 (19.4) | 16.3 (15.7) | 17.0 |
-| pmu, 175 | 16.6 (15.3) | 13.3 (14.3) | 24.4 (23.3) | 24.4 |
+| pmu, 15 (drawn) | 8.9 (8.2) | 16.4 (19.1) | 16.6 (15.9) | 16.6 |
+| pmu, 34 | 17.3 (15.4) | 13.2 (14.3) | 25.1 (23.4) | 25.1 |
 | sensor, none | 37.8 (40.1) | 60.2 (62.6) | 27.4 (29.9) | 60.2 |
-| sensor, 125 (drawn) | 6.6 (7.1) | 21.6 (24.5) | 13.2 (12.8) | 21.6 |
-| sensor, 175 | 18.7 (16.2) | 16.5 (17.0) | 26.2 (23.4) | 26.2 |
+| sensor, 25 (drawn) | 7.5 (7.1) | 18.9 (23.2) | 15.3 (13.3) | 18.9 |
+| sensor, 34 | 20.6 (16.5) | 16.1 (16.9) | 27.9 (23.7) | 27.9 |
 
-Each figure is the schematic's box TC in ppm/C with the model's in brackets. The study ran on the schematic with the compensation before its last resizing (Cc and Rc, which carry no DC current and so leave a DC sweep as it was), and the pictures below, run again on the committed schematic, give the same figures for the drawn counts.
-
-On the drawn resistors, none lets slow's hot tail rise and 175 overturns fast's, so the drawn count gives the least worst corner of the three for both cells. The model follows the schematic within 2.9 ppm/C everywhere.
+Each figure is the schematic's box TC in ppm/C with the model's in brackets. On the drawn resistors, none lets slow's hot tail rise and 34 overturns fast's, so the drawn count gives the least worst corner of the three for both cells. The model follows pmu's schematic within 2.7 ppm/C everywhere and the sensor's within 4.3 ppm/C. With unit devices (75 and 125, and 175 for the full count, the run of 2026-12-26 before this one) the drawn counts gave 17.0 and 21.6 ppm/C at worst and the model lay within 2.9 ppm/C. The sensor's model reads 4.3 ppm/C high at slow. Part of that is current that the model leaves out: an off device of 10 emitters draws 25.6 pA from `va` at 125 C beyond its substrate junction's law (reverse and transport current into its base and emitter), 0.64 nA for the sensor's 25 against 650 nA in Q1. By hand that lowers dVbe by n VT x 0.64/650 = 34 uV and vref at 125 C by R3/R1 times as much, 0.17 mV, about 1.7 ppm/C of box TC where vref peaks at 125 C. The rest was not analysed, and the extra current is not modelled in this release.
 
 ![ref_pmu vref against temperature](doc/pictures/ref_pmu_vref.png)
 
 ![ref_sensor vref against temperature](doc/pictures/ref_sensor_vref.png)
 
-`obeyspec curves CELL` (`make pictures`) drew these from ngspice on each schematic at 3.3 V in 1 C steps and from the model at the same temperatures, and wrote the numbers beside each picture (`doc/pictures/CELL_vref.csv`), on 2026-12-26. For pmu the model lies within 0.048 % (0.29 mV) of the schematic at every point of the three corners, and the box TC at typ, slow and fast reads 8.6, 17.0 and 16.3 ppm/C on the schematic against 8.1, 19.4 and 15.7 predicted. Before the leakage was counted the schematic gave 15.3 ppm/C at typ and 35.1 at slow, with vref rising from 100 to 125 C against a predicted peak at 31.3 C. For the sensor the model lies within 0.033 % (0.20 mV), and the box TC reads 6.6, 21.6 and 13.2 ppm/C on the schematic against 7.1, 24.5 and 12.8 predicted, where it read 28.7 to 36.3 ppm/C over the corners before. The model lies highest against the schematic at slow's hot end for both cells (0.29 mV at 125 C for pmu), which is why it reads slow's box TC 2.4 and 2.9 ppm/C high. The cause of that rest was not analysed.
+`obeyspec curves CELL` (`make pictures`) drew these from ngspice on each schematic at 3.3 V in 1 C steps and from the model at the same temperatures, and wrote the numbers beside each picture (`doc/pictures/CELL_vref.csv`), on 2026-12-26, with the balancing devices of 10 emitters. For pmu the model lies within 0.050 % (0.30 mV) of the schematic at every point of the three corners, and the box TC at typ, slow and fast reads 8.9, 16.4 and 16.6 ppm/C on the schematic against 8.2, 19.1 and 15.9 predicted. Before the leakage was counted the schematic gave 15.3 ppm/C at typ and 35.1 at slow, with vref rising from 100 to 125 C against a predicted peak at 31.3 C. For the sensor the model lies within 0.043 % (0.25 mV), and the box TC reads 7.5, 18.9 and 15.3 ppm/C on the schematic against 7.1, 23.2 and 13.3 predicted, where it read 28.7 to 36.3 ppm/C over the corners before. The model lies highest against the schematic at slow's hot end for both cells (0.30 mV at 125 C for pmu), which is why it reads slow's box TC 2.7 and 4.3 ppm/C high; part of the sensor's is the off devices' extra current worked above.
 
 ## Benches
 
@@ -344,25 +348,27 @@ A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of it
 
 ### Figures on the schematic
 
-`signoff run signoff/ref_pmu.toml` and `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the collector's leakage counted and the balancing devices drawn, with the decks as committed. `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
+`signoff run signoff/ref_pmu.toml` and `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the collector's leakage counted and balancing devices of 10 emitters drawn, with the decks as committed (`gminfactor=2`). `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
 
 | Row | Limit | ref_pmu, worst | ref_sensor, worst |
 |---|---|---|---|
-| tc | 100 ppm/C or less | 17.0 ppm/C at slow, 3.6 V (8.6 at best) | 21.6 ppm/C at slow, 3.6 V (6.6 at best) |
-| spread | sigma/mean 1 % or less | 0.806 % at typ, 125 C, 3.0 V (40 samples) | 0.887 % at typ, 125 C, 3.0 V (40 samples) |
+| tc | 100 ppm/C or less | 16.6 ppm/C at fast, 3.0 V (8.9 at best) | 18.9 ppm/C at slow, 3.6 V (7.5 at best) |
+| spread | sigma/mean 1 % or less | 0.797 % at typ, 125 C, 3.0 V (40 samples) | 0.875 % at typ, 125 C, 3.0 V (40 samples) |
 | supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.54 uA at fast, 3.6 V, 125 C | 5.36 uA at fast, 3.6 V, 125 C |
-| psrr | 45 dB or more | 77.4 dB at slow, 3.0 V, 125 C | 70.7 dB at slow, 3.0 V, 125 C |
-| startup | 100 us or less | 44.2 us at slow, held, 1 us ramp, 3.0 V, 125 C | 66.0 us at slow, held, 1 us ramp, 3.0 V, 125 C |
-| startup_mc | 100 us or less | 31.7 us (from 29.4 us), 40 samples | 40.7 us (from 39.8 us), 40 samples |
-| vref (stretch) | none | 0.59953 V at typ (0.59761 to 0.60266 V over the corners) | 0.59587 V at typ (0.59397 to 0.59898 V) |
+| psrr | 45 dB or more | 77.4 dB at slow, 3.0 V, 125 C | 70.9 dB at slow, 3.0 V, 125 C |
+| startup | 100 us or less | 44.2 us at slow, held, 1 us ramp, 3.0 V, 125 C | 65.8 us at slow, held, 1 us ramp, 3.0 V, 125 C |
+| startup_mc | 100 us or less | 31.6 us (from 28.4 us), 40 samples | 41.2 us (from 40.2 us), 40 samples |
+| vref (stretch) | none | 0.59955 V at typ (0.59762 to 0.60268 V over the corners) | 0.59593 V at typ (0.59403 to 0.59904 V) |
 | line (stretch) | none | -0.0004 to 0.0070 mV/V | 0.0004 to 0.0494 mV/V |
 | noise (stretch) | 20 uVrms or less | 23.8 uVrms, missed | 27.8 uVrms, missed |
-| loop_gain (own, stretch) | 20 dB (pmu) and 21 dB (sensor) or more, the derived targets | 38.7 to 47.9 dB, met | 33.6 to 43.5 dB, met |
-| loop_margin (own, stretch) | 45 degrees or more | 60.9 to 81.1 degrees, met | 64.4 to 83.5 degrees, met |
+| loop_gain (own, stretch) | 20 dB (pmu) and 21 dB (sensor) or more, the derived targets | 38.7 to 47.9 dB, met | 34.0 to 44.0 dB, met |
+| loop_margin (own, stretch) | 45 degrees or more | 61.0 to 81.2 degrees, met | 65.1 to 87.4 degrees, met |
 | crossings (own, stretch) | exactly 1 | 1 at all 18 conditions | 1 at all 18 conditions |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples at typ, 3.0 V, 125 C | 1 in 40 samples at typ, 3.0 V, 125 C |
 
-On the sizing before (2026-12-26, the same commands) the TC row read 35.1 ppm/C for pmu and 36.3 ppm/C for the sensor at worst, the start-up row 31.7 and 68.5 us, and the noise row 26.9 and 22.7 uVrms. pmu's start-up now takes 12 us longer, and its estimate (35.2 us) lies below the bench, which the repair of the start-up estimate takes up. pmu's starter has lost margin too: with 1.5 times the drawn strength the start-up cycles with a period of about 88 us at slow, -40 C, 3.0 V, held, while 1.3 and 1.4 times settle in 37.8 and 31.7 us, so `test_a_starter_half_as_strong_again_still_settles` is a listed miss for pmu.
+With the first form of the balancing devices (75 and 125 unit devices, 2026-12-26, the same commands) the rows read within a few tenths of these: TC 17.0 and 21.6 ppm/C at worst, spread 0.806 and 0.887 %, start-up 44.2 and 66.0 us, start-up over mismatch 31.7 and 40.7 us, loop gain 38.7 and 33.6 dB at worst.
+
+Before the collector's leakage was counted (2026-12-26, the same commands) the TC row read 35.1 ppm/C for pmu and 36.3 ppm/C for the sensor at worst, the start-up row 31.7 and 68.5 us, and the noise row 26.9 and 22.7 uVrms. pmu's start-up now takes 12 us longer, and its estimate (35.2 us) lies below the bench, which the repair of the start-up estimate takes up. pmu's starter lost margin too: on the first form of the balancing devices, 1.5 times the drawn strength cycled with a period of about 88 us at slow, -40 C, 3.0 V, held, while 1.3 and 1.4 times settled in 37.8 and 31.7 us. With the devices of 10 emitters 1.5 times settles there in 38.4 us (`test_a_starter_half_as_strong_again_still_settles`, `make test` on 2026-12-26), so the test lost its listed miss, but the ceiling lies close above 1.5 times. The op bench with the pair's inputs exchanged, a listed miss on the first form because gmin stepping left the nodeset for another state, now keeps the operating point (vref 0.599581 V against 0.599546 V as drawn for pmu, 0.595949 V against 0.595933 V for the sensor) and lost its marker too.
 
 The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
