@@ -277,7 +277,7 @@ Balancing devices cancel part of Q2's extra leakage on Q1's side. Each is an npn
 
 The card scales the substrate junction's saturation currents by Nx^0.7 and Nx, so a device of 10 emitters leaks 5.2 times a unit's at 125 C (5.6 times at 85 C) in 3.9 times its site (22.45 x 6.21 um, the kit generator's outline, against the array's pitch of 5.8 x 6.21 um). The first form drew unit devices, 75 for pmu and 125 for the sensor. Each device brings its own inner nodes to ngspice's matrix, and with 125 of them one start-up run of the sensor took 23.6 s against 13.9 s with 24 devices of 10 emitters and 11.0 s with none (one core, 2026-12-26); over all the benches that made the clean-clone CI run 77 minutes on 2 cores. `core.BALANCING_NX` holds the emitter count, the device file records the law at 10 emitters beside the unit's (`[corner.X.balancing_leakage]`), and `test_ten_emitters_scale_the_card_by_hand` holds the scaling.
 
-An off npn13G2 also gives the model NaN on the first Newton step of every operating point found from scratch, since the card's quasi-saturation terms meet junction voltages far from their own (a copy of the card with `rci = 0`, or with the device's `off` flag, did not). ngspice then steps gmin, and with its default factor of 10 between steps that took from a few seconds to more than 100 s by the count of devices and the condition: the first two points of the sensor's TC sweep at slow, 3.6 V took 108 s with 125 unit devices. Every deck that starts from the nodeset now sets `gminfactor=2`, which took 2.7 s there, and every figure of the sensor's op, tc, psrr, startup, line and noise benches moved by less than 1e-4 of its value (a rerun of the 373 runs of the CI run of 2026-12-26 with only that option added). KLU in place of the default solver cut the start-up runs' time by a fifth but failed the first point of the walk in 41 of 355 runs, so the solver stays. The stepping's time does not follow the factor in any order: on the committed design the sensor's psrr run at slow, -40 C, 3.6 V took 170 s with a factor of 2 and 3.0, 3.3 and 3.8 s with 1.5, 3 and 5, at the same figure. Such runs remain, and they cost CI time, not figures.
+An off npn13G2 also gives the model NaN on the first Newton step of every operating point found from scratch in these decks (one balancing device in the sensor's TC deck at slow, 3.6 V was enough, and the deck without one converged straight). In a copy of the card for that device alone, `rci = 0` (no quasi-saturation) or the `off` flag on its inner device removed the NaN; the cause inside the model was not traced further. ngspice then steps gmin, and with its default factor of 10 between steps that took from a few seconds to more than 100 s by the count of devices and the condition: the first two points of the sensor's TC sweep at slow, 3.6 V took 108 s with 125 unit devices. Every deck that starts from the nodeset now sets `gminfactor=2`, which took 2.7 s there, and every figure of the sensor's op, tc, psrr, startup, line and noise benches moved by less than 1e-4 of its value (a rerun of the 373 runs of the CI run of 2026-12-26 with only that option added). KLU in place of the default solver cut the start-up runs' time by a fifth but failed the first point of the walk in 41 of 355 runs, so the solver stays. The stepping's time does not follow the factor in any order: on the committed design the sensor's psrr run at slow, -40 C, 3.6 V took 170 s with a factor of 2 and 3.0, 3.3 and 3.8 s with 1.5, 3 and 5, at the same figure. Such runs remain, and they cost CI time, not figures.
 
 `choose_balancing` weighs, in steps of the leakage of one unit of M of Q2's devices at typ and the hottest temperature, the count of devices that first reaches 0, 1, ... 7 such units (0, 5, 10, 15, 20, 25, 29 and 34 devices; 34 balance Q2's extra 7M devices in full), each with R2/R1 chosen for it, and draws the fewest whose worst-corner box TC lies within 1 ppm/C of the best count's, since each device costs 139 um2 and about 19 fF on `va`. For pmu the model gives 19.8 ppm/C at the worst corner with none, 17.4 with 15 and 16.8 at best with 25, and it draws 15. For the sensor it gives 36.2 with none and 19.4 with 25 (18.8 at best with 29), and it draws 25.
 
