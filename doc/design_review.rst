@@ -149,6 +149,11 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - Built. ``size ref`` models the supply's path into the branches with the loop open (the second stage's drain conductance, the cascoded branches, the second stage's gate-drain overlap and the tail's ripple through the pair's common mode), divides it by 1 + T and takes it into R3, and prints every part at every corner, both supply ends and three temperatures. The estimate lies 2.6 dB below to 2.2 dB above the bench over the 18 conditions of both cells, and ``test_the_estimate_agrees_with_the_psrr_bench`` holds the worst condition within 6 dB. The loop-gain target is derived at DC from the error that a finite gain leaves in vref and its TC, and at 1 kHz from the PSRR row with the model's 6 dB in hand. ``test_the_target_at_the_psrr_frequency_by_hand`` and ``test_the_dc_target_by_hand`` work both by hand at the governing condition, and the project's own ``loop_gain`` rows follow the targets.
      - Model the supply's path to vref in this circuit and derive the loop gain from what it buys. Hold the estimate against the psrr bench within 6 dB.
      - none
+   * - 28
+     - ``size ref`` gave one start-up estimate with no corner, supply or temperature, which lay above the bench for pmu and the sensor and 17 % below it for a specification held out from the project (a review run on commit 3882015: 44.4 us estimated, 53.2 us on its schematic at slow, held, 1 us ramp, 125 C, 3.0 V against a row of 50 us, with no miss listed). ``size ref --spec specs/pmu.toml --ratio 8`` exited 1 on its one miss, the area goal of the stretch table.
+     - In part. A miss of a goal of the ``[stretch]`` table is listed as a stretch miss, recorded apart in the design file, and leaves the exit code 0; the start-up row may stand in the stretch table as a goal. ``test_a_stretch_miss_alone_exits_0``, ``test_a_binding_start_up_row_below_the_estimate_exits_1``, ``test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss`` and ``test_a_start_up_estimate_just_past_the_limit_misses`` in ``tests/test_size_ref_input.py``, and the start-up goal's tests in ``tests/test_spec.py``, cover it. The estimate for each condition of the start-up row and the sizing for that row are not built yet.
+     - Estimate the start-up at every condition of the row, size what sets the worst, and let only binding rows fail the command.
+     - none (the issue stays open)
 
 Defects of the benches found by a run on a new specification
 ------------------------------------------------------------

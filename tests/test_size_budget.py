@@ -185,9 +185,10 @@ def test_without_the_margin_the_largest_least_margin(order):
 
 def design_of(repo_root, cell):
     data = load_design(repo_root, cell)
-    misses = data.pop("misses")["list"]
+    record = data.pop("misses")
     return reference.Design(cell, f"obeyspec size ref --spec specs/{cell}.toml --ratio 8",
-                            values=data, misses=misses)
+                            values=data, misses=record["list"],
+                            stretch_misses=record["stretch"])
 
 
 def copy_views(repo_root, root, cell):

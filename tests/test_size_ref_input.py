@@ -4,12 +4,12 @@ import contextlib
 import io
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import pytest
 
-from obeyspec import cli
+from obeyspec import cli, reference, spec
 
 PMU = "specs/pmu.toml"
 SENSOR = "specs/sensor.toml"
@@ -240,9 +240,11 @@ def strict(repo_root, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def misses(allowed):
+    """The binding misses and the stretch misses of pmu's design file."""
     path = allowed.folder / "design" / "ref_pmu.toml"
     assert path.is_file(), f"no design file after the run\n{allowed.stderr}"
-    return tomllib.loads(path.read_text())["misses"]["list"]
+    record = tomllib.loads(path.read_text())["misses"]
+    return record["list"], record["stretch"]
 
 
 def test_a_run_with_allow_miss_writes_every_view(allowed, report):
@@ -268,18 +270,26 @@ def test_the_array_views_name_the_chosen_side(allowed):
         assert f"by obeyspec array --side {side};" in first, first
 
 
+def stretch_lines(text):
+    return [line.strip()[len("stretch miss: "):] for line in text.splitlines()
+            if line.strip().startswith("stretch miss: ")]
+
+
 def test_the_output_lists_each_miss(allowed, misses, report):
-    # the first sizing misses its loop and area targets; a clean run makes this test moot
-    report(f"{len(misses)} misses")
-    assert misses, "the design meets every target now; drop the miss tests"
-    assert miss_lines(allowed.stdout) == misses
-    assert f"{len(misses)} figure(s) miss their targets" in allowed.stdout
+    # pmu meets every binding target and misses the area goal of its stretch table
+    binding, stretch = misses
+    report(f"{len(binding)} misses, {len(stretch)} stretch misses: {stretch}")
+    assert not binding and miss_lines(allowed.stdout) == []
+    assert any(miss.startswith("area ") for miss in stretch)
+    assert stretch_lines(allowed.stdout) == stretch
+    assert f"{len(stretch)} figure(s) miss goals of the stretch table" in allowed.stdout
 
 
-def test_without_allow_miss_the_misses_exit_1(strict, misses):
-    assert strict.status == 1, strict.stderr
-    assert miss_lines(strict.stdout) == misses
-    assert "--allow-miss" in strict.stderr
+def test_a_stretch_miss_alone_exits_0(strict, misses):
+    # typed as the users type it, without --allow-miss
+    assert strict.status == 0, strict.stderr
+    assert stretch_lines(strict.stdout) == misses[1]
+    assert "every figure meets its binding target" in strict.stdout
 
 
 def test_a_second_run_writes_identical_files(allowed, strict):
@@ -303,3 +313,53 @@ def test_the_sensor_specification_sizes_ref_sensor(repo_root, tmp_path, report):
         assert "ref_pmu" not in (tmp_path / name).read_text(), name
     first = (tmp_path / "design" / "ref_sensor.toml").read_text().splitlines()[0]
     assert "by obeyspec size ref --spec specs/sensor.toml --ratio 8;" in first, first
+
+
+# ---------------------------------------------------------------- binding rows and goals
+
+ROW = 'startup_us = { max = 100, band_pct = 1.0, ramps = ["1u", "1m"] }'
+# pmu's estimate is the kick's slew, a tenth of the limit, plus the filter and the loop
+# (16.4 and 8.8 us), so a limit of 27.5 us gives an estimate of 28.0 us
+TIGHT = 'startup_us = { max = 27.5, band_pct = 1.0, ramps = ["1u", "1m"] }'
+
+
+@pytest.mark.parametrize("stretch", [False, True])
+@pytest.mark.parametrize("estimate, missed", [(27.6, True), (27.4, False)])
+def test_a_start_up_estimate_just_past_the_limit_misses(repo_root, stretch, estimate, missed):
+    loaded = replace(spec.load(repo_root / PMU), startup_us_max=27.5, startup_stretch=stretch)
+    found = reference.startup_miss(estimate, loaded)
+    assert (found is not None) == missed
+    if missed:
+        key = "stretch" if stretch else "rows"
+        assert found == f"start-up estimate {estimate:.1f} us above {key}.startup_us.max (27.5 us)"
+
+
+@pytest.fixture(scope="module")
+def tight(repo_root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tight")
+    path = edited(repo_root / PMU, folder, "tight.toml", ROW, TIGHT)
+    return size_ref(repo_root, folder / "out", str(path))
+
+
+def test_a_binding_start_up_row_below_the_estimate_exits_1(tight, report):
+    found = [miss for miss in miss_lines(tight.stdout) if miss.startswith("start-up")]
+    report(f"start-up row of 27.5 us: {found}")
+    assert tight.status == 1, tight.stderr
+    assert len(found) == 1 and "above rows.startup_us.max (27.5 us)" in found[0]
+
+
+def test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss(repo_root, tmp_path, tight):
+    text = (repo_root / PMU).read_text().replace(ROW, "").replace(
+        "[stretch]\n", f"[stretch]\n{TIGHT}\n")
+    path = tmp_path / "goal.toml"
+    path.write_text(text)
+    run = size_ref(repo_root, tmp_path / "out", str(path))
+    found = [miss for miss in stretch_lines(run.stdout) if miss.startswith("start-up")]
+    assert run.status == 0, run.stderr
+    assert not [miss for miss in miss_lines(run.stdout) if miss.startswith("start-up")]
+    assert len(found) == 1 and "above stretch.startup_us.max (27.5 us)" in found[0]
+    # the goal sizes the circuit as the binding row does
+    design = (tmp_path / "out" / "design" / "ref_pmu.toml").read_text()
+    bound = (tight.folder / "design" / "ref_pmu.toml").read_text()
+    assert design.split("[misses]")[0].splitlines()[1:] == \
+        bound.split("[misses]")[0].splitlines()[1:]

@@ -159,6 +159,34 @@ def test_each_stretch_row_may_be_absent(pmu, key, field):
         assert loaded.noise_band_hz is None
 
 
+def moved_to_stretch(pmu):
+    data = removed(pmu, "rows.startup_us")
+    data["stretch"]["startup_us"] = copy.deepcopy(pmu["rows"]["startup_us"])
+    return data
+
+
+def test_the_start_up_row_may_stand_in_the_stretch_table_as_a_goal(pmu):
+    bound = spec.check(pmu, WHERE)
+    goal = spec.check(moved_to_stretch(pmu), WHERE)
+    assert not bound.startup_stretch and goal.startup_stretch
+    assert (goal.startup_us_max, goal.startup_band_pct, goal.startup_ramps) == \
+        (bound.startup_us_max, bound.startup_band_pct, bound.startup_ramps)
+
+
+def test_a_start_up_row_in_both_tables_is_refused(pmu):
+    data = moved_to_stretch(pmu)
+    data["rows"]["startup_us"] = copy.deepcopy(pmu["rows"]["startup_us"])
+    assert "both rows and stretch" in refused(data, "startup_us")
+
+
+@pytest.mark.parametrize("key, value", [("max", "50"), ("max", -1), ("band_pct", True),
+                                        ("ramps", ["1u", "1x"])])
+def test_a_garbled_start_up_goal_is_refused_and_named(pmu, key, value):
+    data = moved_to_stretch(pmu)
+    data["stretch"]["startup_us"][key] = value
+    refused(data, f"stretch.startup_us.{key}" if key != "ramps" else "stretch.startup_us.ramps[1]")
+
+
 @pytest.mark.parametrize("stretch", [None, {}])
 def test_the_stretch_table_may_be_absent_or_empty(pmu, stretch):
     data = removed(pmu, "stretch") if stretch is None else edited(pmu, "stretch", stretch)

@@ -56,6 +56,11 @@ def run_size_ref(arguments):
     print()
     for path in reference.write(design, arguments.out, command):
         print(f"wrote {path}")
+    if design.stretch_misses:
+        print(f"\n{len(design.stretch_misses)} figure(s) miss goals of the stretch table, "
+              "which bind nothing and leave the exit code 0:")
+        for miss in design.stretch_misses:
+            print(f"  stretch miss: {miss}")
     if design.misses:
         print(f"\n{len(design.misses)} figure(s) miss their targets:")
         for miss in design.misses:
@@ -65,7 +70,7 @@ def run_size_ref(arguments):
                   "(--allow-miss lists them and exits 0)", file=sys.stderr)
             return 1
     else:
-        print("\nevery figure meets its target")
+        print("\nevery figure meets its binding target")
     return 0
 
 

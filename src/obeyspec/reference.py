@@ -100,12 +100,18 @@ class Design:
     values: dict = field(default_factory=dict)
     tables: list = field(default_factory=list)
     misses: list = field(default_factory=list)
+    stretch_misses: list = field(default_factory=list)
 
     def table(self, title, header, rows):
         self.tables.append((title, header, rows))
 
     def miss(self, text):
+        """A miss of a binding row or of a target that the tool derives from one."""
         self.misses.append(text)
+
+    def stretch_miss(self, text):
+        """A miss of a goal of the specification's stretch table, which binds nothing."""
+        self.stretch_misses.append(text)
 
 
 @dataclass(frozen=True)
@@ -1304,10 +1310,23 @@ def size_kick(w):
                                      f"{filter_time * 1e6:.1f}"],
                                     ["the loop into the band", f"{settle * 1e6:.1f}"],
                                     ["total", f"{startup_us:.1f}"],
-                                    ["rows.startup_us.max", f"{spec.startup_us_max:g}"]])
-    if startup_us > spec.startup_us_max:
-        w.design.miss(f"start-up estimate {startup_us:.1f} us above rows.startup_us.max "
-                      f"({spec.startup_us_max:g} us)")
+                                    [startup_key(spec), f"{spec.startup_us_max:g}"]])
+    found = startup_miss(startup_us, spec)
+    if found:
+        (w.design.stretch_miss if spec.startup_stretch else w.design.miss)(found)
+
+
+def startup_key(spec):
+    """Where the specification keeps its start-up limit: a binding row or a goal."""
+    return f"{'stretch' if spec.startup_stretch else 'rows'}.startup_us.max"
+
+
+def startup_miss(estimate_us, spec):
+    """The miss of a start-up estimate above the specification's limit, or None."""
+    if estimate_us > spec.startup_us_max:
+        return (f"start-up estimate {estimate_us:.1f} us above {startup_key(spec)} "
+                f"({spec.startup_us_max:g} us)")
+    return None
 
 
 def drawn_devices(w):
@@ -1360,11 +1379,11 @@ def estimate_area(w):
         [f"R3 thermal noise, {band[0]:g} to {band[1]:g} Hz (uVrms)", f"{white:.3f}"],
         ["flicker of mirror and pair", "not estimated; the noise bench measures it"]])
     if spec.area_mm2_max is not None and area > spec.area_mm2_max * 1e6:
-        w.design.miss(f"area {area:.0f} um2 above stretch.area_mm2.max "
-                      f"({spec.area_mm2_max * 1e6:.0f} um2)")
+        w.design.stretch_miss(f"area {area:.0f} um2 above stretch.area_mm2.max "
+                              f"({spec.area_mm2_max * 1e6:.0f} um2)")
     if spec.noise_uvrms_max is not None and white > spec.noise_uvrms_max:
-        w.design.miss(f"R3's thermal noise {white:.2f} uVrms alone above "
-                      f"stretch.noise_uvrms.max ({spec.noise_uvrms_max:g} uVrms)")
+        w.design.stretch_miss(f"R3's thermal noise {white:.2f} uVrms alone above "
+                              f"stretch.noise_uvrms.max ({spec.noise_uvrms_max:g} uVrms)")
 
 
 def record(w):
@@ -1702,6 +1721,7 @@ def design_text(design, command):
         table(name, values)
     lines.append("[misses]")
     lines.append(f"list = {toml_value(design.misses)}")
+    lines.append(f"stretch = {toml_value(design.stretch_misses)}")
     lines.append("")
     return "\n".join(lines)
 

@@ -24,7 +24,10 @@ ROW_KEYS = {
 STRETCH_KEYS = {
     "noise_uvrms": ("max", "band_hz"),
     "area_mm2": ("max",),
+    "startup_us": ROW_KEYS["startup_us"],
 }
+# rows that may stand in the stretch table instead, as a goal rather than a binding row
+MOVABLE_ROWS = ("startup_us",)
 
 
 class SpecError(ValueError):
@@ -59,6 +62,7 @@ class Spec:
     noise_uvrms_max: float | None
     noise_band_hz: tuple | None
     area_mm2_max: float | None
+    startup_stretch: bool = False
 
 
 # ---------------------------------------------------------------- readers
@@ -200,9 +204,22 @@ def check(data, path="the specification"):
         raise SpecError(f"{where}: vref ({vref:g}) must lie above 0 and below "
                         f"supply.min ({vdd_min:g})")
 
-    rows = _table(where, top["rows"], "rows", tuple(ROW_KEYS))
-    row = {key: _table(where, rows[key], f"rows.{key}", keys)
-           for key, keys in ROW_KEYS.items()}
+    rows = _table(where, top["rows"], "rows",
+                  tuple(key for key in ROW_KEYS if key not in MOVABLE_ROWS), MOVABLE_ROWS)
+    stretch = _table(where, top.get("stretch", {}), "stretch", (), tuple(STRETCH_KEYS))
+    row, prefix = {}, {}
+    for key, keys in ROW_KEYS.items():
+        if key in MOVABLE_ROWS and key in rows and key in stretch:
+            raise SpecError(f"{where}: {key} stands in both rows and stretch; a row is "
+                            "either binding or a goal")
+        if key in MOVABLE_ROWS and key not in rows:
+            if key not in stretch:
+                raise SpecError(f"{where}: rows.{key} is missing (or stretch.{key}, as a goal)")
+            prefix[key] = f"stretch.{key}"
+            row[key] = _table(where, stretch[key], prefix[key], keys)
+        else:
+            prefix[key] = f"rows.{key}"
+            row[key] = _table(where, rows[key], prefix[key], keys)
 
     current = row["supply_current_ua"]
     current_vdd = _inside(where, _number(where, current["vdd"], "rows.supply_current_ua.vdd"),
@@ -212,8 +229,7 @@ def check(data, path="the specification"):
                            "rows.supply_current_ua.temp", temp_min, temp_max, "temperature")
 
     noise_max = noise_band = area_max = None
-    if "stretch" in top:
-        stretch = _table(where, top["stretch"], "stretch", (), tuple(STRETCH_KEYS))
+    if stretch:
         if "noise_uvrms" in stretch:
             noise = _table(where, stretch["noise_uvrms"], "stretch.noise_uvrms",
                            STRETCH_KEYS["noise_uvrms"])
@@ -249,13 +265,16 @@ def check(data, path="the specification"):
                                     "rows.psrr_db.frequency_hz"),
         psrr_output_capacitor=_flag(where, row["psrr_db"]["output_capacitor"],
                                     "rows.psrr_db.output_capacitor"),
-        startup_us_max=_positive(where, row["startup_us"]["max"], "rows.startup_us.max"),
+        startup_us_max=_positive(where, row["startup_us"]["max"],
+                                 f"{prefix['startup_us']}.max"),
         startup_band_pct=_positive(where, row["startup_us"]["band_pct"],
-                                   "rows.startup_us.band_pct"),
-        startup_ramps=_ramps(where, row["startup_us"]["ramps"], "rows.startup_us.ramps"),
+                                   f"{prefix['startup_us']}.band_pct"),
+        startup_ramps=_ramps(where, row["startup_us"]["ramps"],
+                             f"{prefix['startup_us']}.ramps"),
         noise_uvrms_max=noise_max,
         noise_band_hz=noise_band,
         area_mm2_max=area_max,
+        startup_stretch=prefix["startup_us"].startswith("stretch."),
     )
 
 

@@ -52,7 +52,7 @@ Two parts of the usual flow do not serve this project, and something else stands
 |---|---|---|
 | `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared. `--out` writes under another root |
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
-| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis. It exits 1 when a figure misses its target, unless `--allow-miss` is given. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the resistor row cell's `xschem/CELL_res/CELL_res.sch` and `.sym` and `layout/CELL_res/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
+| `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis. It exits 1 when a figure misses a binding row or a target derived from one, unless `--allow-miss` is given. A miss of a goal of the specification's `[stretch]` table (noise, area, or the start-up row where the specification puts it there) is listed as a stretch miss, recorded in the design file's `[misses]` table as `stretch`, and leaves the exit code 0: pmu misses only its area goal and exits 0. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the resistor row cell's `xschem/CELL_res/CELL_res.sch` and `.sym` and `layout/CELL_res/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
 | `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)). signoff's output and exit code are the result |
 | `obeyspec curves ref_pmu` | built | runs vref(T) of the cell's schematic at every corner and the nominal supply in ngspice, computes the core model's vref at the same temperatures, and writes both to `doc/pictures/CELL_vref.png` and the table beside it (`.csv`). `make pictures` runs it for both references |
 | `obeyspec balancing ref_pmu ref_sensor` | built | runs the box TC of each cell's schematic at every corner with no balancing devices, the drawn count and the count that balances Q2's extra devices in full, beside the model's, into `doc/leakage_balancing.md`. `make study-balancing` runs it |
@@ -232,7 +232,7 @@ The loop model counts a path that a self-biased amplifier has and a textbook OTA
 
 The loop model also counts each long device's drain charge against its gate (PSP's `cdg`, minus the derivative of the drain's charge by the gate's voltage). In saturation the drain answers a gate step at once with s cdg of the wrong sign, which is a right-half-plane zero at gm / cdg. In the NMOS mirror that zero follows MN4, and the diode node holds both gates less what MN3's own drain hands back, since its drain is its gate. For pmu's load of 18.58/56 um at typ, 27 C, cdg is 0.98 pF against a cgg of 2.98 pF, so the mirror's pole lies at 190 kHz with a zero at 960 kHz behind it, and the pair (80/14 um, cdg 0.71 pF) adds a zero at 2.4 MHz. An ngspice run of the mirror alone in the broken loop showed the same shape (34 degrees of lag at 100 kHz, 95 at 473 kHz and 126 at 1 MHz, flattening 12 dB down), which a single pole does not give. Without these terms, on the copies 1/2 and 1/2 that the leakage's new R2/R1 brought, the model read 71.3 degrees of margin at typ, 27 C against 57.7 degrees from the ngspice loop run of `test_loop_gain_and_margin_agree_with_an_ngspice_loop_run`, and the loop bench's worst fell to 47.6 degrees. With them, and Cc and Rc sized on them, it reads 73.5 against 71.5 degrees (`make test`, 2026-12-26). `test_the_mirror_has_its_pole_and_its_right_half_plane_zero_by_hand` and `test_the_pairs_drain_charge_delays_the_loop_as_a_right_half_plane_zero` in `tests/test_size_ref_hand.py` hold both terms by hand.
 
-The tool lists the figures that miss their targets at the end of its output and in the design file. The area estimate before routing misses the pmu's stretch row of 20,000 um2, mostly because of the resistors, and no other figure of either design misses. Flicker noise is not estimated by the tool, and the noise bench measures it.
+The tool lists the figures that miss their targets at the end of its output and in the design file, the misses of stretch goals apart from those of binding rows. The area estimate before routing misses the pmu's stretch goal of 20,000 um2, mostly because of the resistors, and no other figure of either design misses, so `size ref` exits 0 for both. Before this it listed the area as a miss like any other and exited 1 for pmu. Flicker noise is not estimated by the tool, and the noise bench measures it.
 
 ### Supply rejection and the loop-gain target
 
