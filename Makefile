@@ -115,6 +115,20 @@ SCHEMATICS := $(wildcard xschem/*/*.sch)
 PICTURES := $(foreach sch,$(SCHEMATICS),doc/pictures/$(basename $(notdir $(sch)))_schematic.png) \
   $(LAYOUT_CELLS:%=doc/pictures/%_layout.png)
 
+# the startup bench's figures of the last signoff runs of both cells, as the fixture that the
+# tests hold the start-up estimate to, and the README's table of the two
+STARTUP_RUN ?= the last signoff runs
+SENSOR_SIM := build/signoff/ref_sensor.sim.op+tc+psrr+startup+line+noise+loop+startup_sweep
+.PHONY: startup-bench startup-table
+startup-bench: venv
+	$(BIN)/python -m obeyspec.startup_table bench tests/cases/startup_bench.toml \
+	  "$(STARTUP_RUN)" ref_pmu=build/signoff/ref_pmu/spec/startup \
+	  ref_sensor=$(SENSOR_SIM)/spec/startup
+
+startup-table: venv
+	$(BIN)/python -m obeyspec.startup_table table tests/cases/startup_bench.toml \
+	  ref_pmu=design/ref_pmu.toml ref_sensor=design/ref_sensor.toml
+
 .PHONY: pictures
 pictures: check-kit venv netlists gds
 	@test -n "$(PICTURE_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }

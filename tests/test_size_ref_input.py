@@ -318,9 +318,10 @@ def test_the_sensor_specification_sizes_ref_sensor(repo_root, tmp_path, report):
 # ---------------------------------------------------------------- binding rows and goals
 
 ROW = 'startup_us = { max = 100, band_pct = 1.0, ramps = ["1u", "1m"] }'
-# pmu's estimate is the kick's slew, a tenth of the limit, plus the filter and the loop
-# (16.4 and 8.8 us), so a limit of 27.5 us gives an estimate of 28.0 us
-TIGHT = 'startup_us = { max = 27.5, band_pct = 1.0, ramps = ["1u", "1m"] }'
+# pmu's worst start-up estimate holds the loop's settling at slow, 125 C (8.8 us), which no
+# faster kick or filter shortens, so a row of 8 us is out of the tool's reach: the kick,
+# sized for a tenth of the row, and the filter leave an estimate of 23.4 us
+TIGHT = 'startup_us = { max = 8, band_pct = 1.0, ramps = ["1u", "1m"] }'
 
 
 @pytest.mark.parametrize("stretch", [False, True])
@@ -343,9 +344,10 @@ def tight(repo_root, tmp_path_factory):
 
 def test_a_binding_start_up_row_below_the_estimate_exits_1(tight, report):
     found = [miss for miss in miss_lines(tight.stdout) if miss.startswith("start-up")]
-    report(f"start-up row of 27.5 us: {found}")
+    report(f"start-up row of 8 us: {found}")
     assert tight.status == 1, tight.stderr
-    assert len(found) == 1 and "above rows.startup_us.max (27.5 us)" in found[0]
+    assert len(found) == 1 and "above rows.startup_us.max (8 us) at slow" in found[0]
+    assert "blocked by the loop's settling" in found[0]
 
 
 def test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss(repo_root, tmp_path, tight):
@@ -357,7 +359,7 @@ def test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss(repo_root, tmp_path,
     found = [miss for miss in stretch_lines(run.stdout) if miss.startswith("start-up")]
     assert run.status == 0, run.stderr
     assert not [miss for miss in miss_lines(run.stdout) if miss.startswith("start-up")]
-    assert len(found) == 1 and "above stretch.startup_us.max (27.5 us)" in found[0]
+    assert len(found) == 1 and "above stretch.startup_us.max (8 us)" in found[0]
     # the goal sizes the circuit as the binding row does
     design = (tmp_path / "out" / "design" / "ref_pmu.toml").read_text()
     bound = (tight.folder / "design" / "ref_pmu.toml").read_text()

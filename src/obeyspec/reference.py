@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from obeyspec import (amplifier, array, bandgap, benches, characterise, core, drawing, kit,
-                      leakage, mosfet, resistor_row, spread, startup)
+                      leakage, mosfet, ngspice, resistor_row, spread, startup)
 from obeyspec.mosfet import by_density, narrow
 from obeyspec.render import render, write_text
 
@@ -28,6 +28,14 @@ MARGIN_TARGET = 45.0       # degrees
 # The loop bench on the schematic read 14 to 16 degrees less margin than the model at
 # -40 C (2026-12-25), so the model must keep this much above the target.
 MARGIN_GUARD = 22.0
+# The start-up estimate agrees with the startup bench within 20 % (pmu and the sensor,
+# 2026-12-26), so at every condition it must lie within STARTUP_SHARE of the row. Where it
+# does not, the kick or the tail filter, whichever is the larger part at the worst
+# condition, is drawn faster and the reference sized again, at most STARTUP_STEPS times.
+STARTUP_SHARE = 0.8
+STARTUP_STEPS = 3
+STARTUP_STEP_LIMIT = 4.0   # the most that one step speeds a device up
+STARTUP_SPEEDS = {"kick": 1.0, "filter": 1.0}
 VCE_LIMIT = 1.0            # V, every npn13G2, below the model's fitted range
 
 # facts of the array and its devices
@@ -457,12 +465,17 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
         raise SizingError(f"--resistor {resistor!r}: choose rppd or rhigh")
     folder = Path(folder) / spec.name
     ratio_pull_up, pull_up_typ = pull_up_ratio(spec, kit_root, folder)
-    works = [size_with(spec, devices, kit_root, ratio, resistor, command, folder, side,
-                       copies, ratio_pull_up, pull_up_typ) for copies in COPIES]
+    def sized(copies, speeds=STARTUP_SPEEDS):
+        return size_with(spec, devices, kit_root, ratio, resistor, command, folder, side,
+                         copies, ratio_pull_up, pull_up_typ, speeds)
+
+    works = [sized(copies) for copies in COPIES]
     designs = [work.design for work in works]
     floor = MARGIN_TARGET + MARGIN_GUARD
-    design = choose_copies(designs, floor)
-    supply_rejection(works[designs.index(design)])
+    chosen = choose_copies(designs, floor)
+    work = works[designs.index(chosen)]
+    supply_rejection(work)
+    design = size_for_startup(work, sized).design
     rows = []
     for candidate in designs:
         values = candidate.values
@@ -470,7 +483,7 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
                      f"{values['budget']['i_p_a'] * 1e9:.0f}",
                      f"{values['compensation']['least_model_margin_deg']:.1f}",
                      f"{values['compensation']['least_model_gain_db']:.1f}",
-                     "yes" if candidate is design else ""])
+                     "yes" if candidate is chosen else ""])
     design.tables.insert(1, (
         f"Copies of the branch current in the tail and the second stage (the most loop gain "
         f"with a least model margin of {floor:g} degrees or more)",
@@ -548,6 +561,10 @@ class Work:
     loop_values: dict = None
     least_margin: float = None
     least_gain: float = None
+    # how many times the drawn W/L of the kick and of the tail filter's PMOS exceeds the
+    # size that their rules give, where the start-up row asked for more speed
+    speeds: dict = field(default_factory=lambda: dict(STARTUP_SPEEDS))
+    startup_worst: tuple = None
 
     @property
     def material(self):
@@ -563,11 +580,12 @@ class Work:
 
 
 def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, copies,
-              ratio_pull_up, pull_up_typ):
-    """One sizing with the given copies in the tail and the second stage, step by step,
-    handed back as its Work."""
+              ratio_pull_up, pull_up_typ, speeds=STARTUP_SPEEDS):
+    """One sizing with the given copies in the tail and the second stage, and the kick and the
+    tail filter drawn speeds times faster than their rules give, step by step, handed back as
+    its Work."""
     w = Work(spec, targets(spec), devices, kit_root, ratio, resistor, copies, Path(folder),
-             Design(spec.name, command))
+             Design(spec.name, command), speeds=dict(speeds))
     report_targets(w)
     report_dvbe(w)
     size_array_and_budget(w, side, ratio_pull_up)
@@ -832,7 +850,7 @@ def size_devices(w, pull_up_typ):
         loads=amplifier.loads(w.pair_current),
         q3_cascode=by_density(w.q3_typ, Q3_CASCODE_DENSITY, Q3_CASCODE_LENGTH),
         ptat_diode=narrow(w.q3_typ, PTAT_DIODE_DENSITY),
-        tail_filter=narrow(branch, TAIL_FILTER_DENSITY),
+        tail_filter=narrow(branch * w.speeds["filter"], TAIL_FILTER_DENSITY),
         second=amplifier.second_size(second_copy * branch))
     w.starter = startup.size(w.q3_typ, pull_up_typ)
 
@@ -1286,34 +1304,172 @@ def budget_spread(w):
 
 
 def size_kick(w):
-    """The kick that lifts the second stage's gate, sized from Cc, and a rough start-up time:
-    the kick lifts vo1 through Cc, the tail's filter charges, and the loop settles into the
-    band at its least unity-gain frequency."""
+    """The kick that lifts the second stage's gate, sized from Cc, and the start-up estimate
+    at every condition of the start-up row."""
     spec = w.spec
     _, points = w.probes["typ", spec.temp_nominal]
     w.kick, kick_current = startup.kick(w.cc, points["second"].vgs, spec.startup_us_max * 1e-6,
-                                        points["kick"].ids)
+                                        points["kick"].ids, w.speeds["kick"])
+    w.design.values["startup"] = dict(kick_a=kick_current)
+    estimate_startup(w)
+
+
+def startup_conditions(spec):
+    """Every condition of the start-up row: corner, temperature end, supply end, ramp and
+    hold, in the startup bench's order of names."""
+    return [startup.Condition(corner, celsius, vdd, ramp, hold)
+            for corner in core.CORNERS for hold in (0, 1) for ramp in spec.startup_ramps
+            for celsius in (spec.temp_min, spec.temp_max)
+            for vdd in (spec.vdd_min, spec.vdd_max)]
+
+
+def startup_parts(w):
+    """The kick, filter and loop parts (s) of the start-up from the held state, by corner,
+    temperature and supply, from probes of the drawn kick and tail and a transient of the
+    filter alone."""
+    spec = w.spec
     band = math.log(100 / spec.startup_band_pct)
-    slew = w.cc * points["second"].vgs / kick_current
-    filter_time = (TAIL_FILTER_CAP_SIDE ** 2 * float(kit.CAP_DENSITY)
-                   / points["tail_filter"].gds * band)
-    slowest = worst(w.results, lambda item: item[1].unity_hz, min)[1].unity_hz
-    settle = band / (2 * math.pi * slowest)
-    startup_us = (slew + filter_time + settle) * 1e6
-    w.design.values["startup"] = dict(slew_us=slew * 1e6, filter_us=filter_time * 1e6,
-                                      settle_us=settle * 1e6, estimate_us=startup_us,
-                                      kick_a=kick_current)
-    w.design.table("Start-up time, a rough estimate (the startup bench measures it)",
-                   ["part", "us"], [[f"Cc lifted by the kick's {kick_current * 1e9:.0f} nA",
-                                     f"{slew * 1e6:.1f}"],
-                                    ["the tail's filter into the band",
-                                     f"{filter_time * 1e6:.1f}"],
-                                    ["the loop into the band", f"{settle * 1e6:.1f}"],
-                                    ["total", f"{startup_us:.1f}"],
-                                    [startup_key(spec), f"{spec.startup_us_max:g}"]])
-    found = startup_miss(startup_us, spec)
+    stop = startup.FILTER_SPAN * spec.startup_us_max * 1e-6
+    cap_side = TAIL_FILTER_CAP_SIDE
+    parts = {}
+    for corner in core.CORNERS:
+        for celsius in (spec.temp_min, spec.temp_max):
+            state, points = w.probes[corner, celsius]
+            scale = w.material.segment(w.length, WIDTH, corner, celsius) / w.unit_ohm
+            degeneration = state.i_branch * w.rs * scale
+            vo1 = points["second"].vgs
+            biases = [mosfet.Bias("tail_full", "pmos", *w.unit, 1.0, current=state.i_branch,
+                                  vsb=degeneration),
+                      mosfet.Bias("tail_share", "pmos", *w.unit, 1.0,
+                                  current=startup.TAIL_SHARE * state.i_branch,
+                                  vsb=startup.TAIL_SHARE * degeneration)]
+            biases += [mosfet.Bias(f"kick{vdd:g}", "nmos", *w.kick, vdd - vo1,
+                                   vgs=startup.KICK_DRIVE)
+                       for vdd in (spec.vdd_min, spec.vdd_max)]
+            probed = mosfet.probe(w.kit_root, corner, celsius, biases, w.folder / "startup")
+            full = probed["tail_full"].vgs
+            swing = startup.swing(full, probed["tail_share"].vgs, degeneration)
+            vbp_drop = degeneration + full
+            cases = [(vdd, vdd - vbp_drop, vdd - vbp_drop + swing)
+                     for vdd in (spec.vdd_min, spec.vdd_max)]
+            text = startup.filter_deck(kit.corner_lines(w.kit_root, corner), celsius,
+                                       w.sizes["tail_filter"], cap_side, cases, stop)
+            values = ngspice.run(text, w.folder / "startup", name=f"filter_{corner}_{celsius:g}.cir",
+                                 osdi=kit.osdi_files(w.kit_root))
+            times = startup.filter_times(values, len(cases))
+            unity = w.loop_values[condition_key(corner, celsius)].unity_hz
+            for (vdd, vbp, _), filter_time in zip(cases, times):
+                parts[corner, celsius, vdd] = dict(
+                    kick=w.cc * vo1 / probed[f"kick{vdd:g}"].ids, filter=filter_time,
+                    loop=band / (2 * math.pi * unity), swing=swing, vbp=vbp, vo1=vo1,
+                    kick_a=probed[f"kick{vdd:g}"].ids, unity_hz=unity)
+    return parts
+
+
+def estimate_startup(w):
+    """The start-up estimate at every condition of the row, and its worst condition with the
+    parts there."""
+    spec = w.spec
+    parts = startup_parts(w)
+    estimates, rows = [], []
+    for condition in startup_conditions(spec):
+        part = parts[condition.corner, condition.celsius, condition.vdd]
+        seconds = startup.settle(part["kick"], part["filter"], part["loop"],
+                                 startup.ramp_seconds(condition.ramp), condition.hold)
+        estimates.append((condition, seconds))
+    condition, seconds = startup.worst(estimates)
+    part = dict(parts[condition.corner, condition.celsius, condition.vdd])
+    part["lift"] = max(0.0, part["kick"] - startup.ramp_seconds(condition.ramp))
+    w.startup_worst = (condition, seconds, part)
+    for corner, celsius, vdd in parts:
+        found = parts[corner, celsius, vdd]
+        rows.append([corner, f"{vdd:g}", f"{celsius:g}", f"{found['vbp']:.3f}",
+                     f"{found['swing']:.3f}", f"{found['kick'] * 1e6:.1f}",
+                     f"{found['filter'] * 1e6:.1f}", f"{found['loop'] * 1e6:.1f}"])
+    w.design.table("Start-up parts: the kick lifting Cc, the tail's gate falling through the "
+                   "filter from vdd to vbp plus the swing that halves the tail's current, and "
+                   "the loop into the band (us)",
+                   ["corner", "vdd (V)", "T (C)", "vbp (V)", "swing (V)", "kick", "filter",
+                    "loop"], rows)
+    by_condition = {}
+    for item, value in estimates:
+        by_condition.setdefault((item.corner, item.celsius, item.vdd), []).append(
+            f"{value * 1e6:.1f}")
+    names = [f"hold={item.hold} ramp={item.ramp}" for item, _ in estimates
+             if (item.corner, item.celsius, item.vdd) == (condition.corner, condition.celsius,
+                                                          condition.vdd)]
+    w.design.table("Start-up estimate at each condition (us)",
+                   ["corner", "vdd (V)", "T (C)"] + names,
+                   [[corner, f"{vdd:g}", f"{celsius:g}"] + values
+                    for (corner, celsius, vdd), values in by_condition.items()])
+    w.design.table(f"Start-up estimate at its worst condition, {condition.name}",
+                   ["part", "us"],
+                   [["the kick's lift that the ramp has not done", f"{part['lift'] * 1e6:.1f}"],
+                    ["Cc moved by the kick (and the pull-back after the overshoot)",
+                     f"{part['kick'] * 1e6:.1f}"],
+                    ["the tail's filter", f"{part['filter'] * 1e6:.1f}"],
+                    ["the loop into the band", f"{part['loop'] * 1e6:.1f}"],
+                    ["total", f"{seconds * 1e6:.1f}"],
+                    [f"{STARTUP_SHARE:g} of {startup_key(spec)}",
+                     f"{STARTUP_SHARE * spec.startup_us_max:g}"]])
+    w.design.values["startup"].update(
+        worst_condition=condition.name, worst_key=condition.key, worst_us=seconds * 1e6,
+        worst_lift_us=part["lift"] * 1e6, worst_kick_us=part["kick"] * 1e6,
+        worst_filter_us=part["filter"] * 1e6, worst_loop_us=part["loop"] * 1e6,
+        worst_vo1_v=part["vo1"], worst_kick_current_a=part["kick_a"], worst_vbp_v=part["vbp"],
+        worst_swing_v=part["swing"], worst_unity_hz=part["unity_hz"],
+        kick_speed=w.speeds["kick"], filter_speed=w.speeds["filter"],
+        conditions={item.key: round(value * 1e6, 3) for item, value in estimates})
+
+
+def size_for_startup(w, sized):
+    """Where the worst start-up estimate lies above STARTUP_SHARE of the row, draw the kick
+    or the tail filter faster, whichever moves more of the worst condition's time, and size
+    again with the same copies (sized(copies, speeds) gives the Work), at most STARTUP_STEPS
+    times. A step that brings a binding miss that the sizing had not is not taken, and a
+    start-up estimate still above the row is a miss that names what blocked it."""
+    spec = w.spec
+    aim = STARTUP_SHARE * spec.startup_us_max * 1e-6
+    rows, blocked = [], None
+    for step in range(STARTUP_STEPS + 1):
+        condition, seconds, part = w.startup_worst
+        rows.append([f"{step}", f"{w.speeds['kick']:.3g}", f"{w.speeds['filter']:.3g}",
+                     condition.name, f"{seconds * 1e6:.1f}"])
+        if seconds <= aim:
+            break
+        if step == STARTUP_STEPS:
+            blocked = f"{STARTUP_STEPS} steps of resizing"
+            break
+        if part["loop"] >= aim:
+            blocked = (f"the loop's settling ({part['loop'] * 1e6:.1f} us), which Cc sets "
+                       f"for the loop-margin target")
+            break
+        # the larger of the parts that a faster device shortens, aimed at what the others
+        # leave it, or sped up by the step limit where they leave nothing
+        kick = part["kick"] + part["lift"]
+        name, share = ("kick", kick) if kick >= part["filter"] else ("filter", part["filter"])
+        wanted = aim - (seconds - share)
+        factor = share / wanted if wanted > 0 else STARTUP_STEP_LIMIT
+        speeds = dict(w.speeds)
+        speeds[name] *= min(factor, STARTUP_STEP_LIMIT)
+        faster = sized(w.copies, speeds)
+        supply_rejection(faster)
+        new = [miss for miss in faster.design.misses if miss not in w.design.misses]
+        if new:
+            blocked = f"a faster {name}, which misses: {'; '.join(new)}"
+            break
+        w = faster
+    w.design.table(f"Start-up sizing: the kick and the tail filter drawn faster until the worst "
+                   f"estimate lies within {STARTUP_SHARE:g} of {startup_key(spec)} "
+                   f"({STARTUP_SHARE * spec.startup_us_max:g} us)",
+                   ["step", "kick speed", "filter speed", "worst condition", "estimate (us)"],
+                   rows)
+    condition, seconds, _ = w.startup_worst
+    found = startup_miss(seconds * 1e6, spec)
     if found:
+        found = f"{found} at {condition.name}" + (f"; blocked by {blocked}" if blocked else "")
         (w.design.stretch_miss if spec.startup_stretch else w.design.miss)(found)
+    return w
 
 
 def startup_key(spec):

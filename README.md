@@ -56,6 +56,7 @@ Two parts of the usual flow do not serve this project, and something else stands
 | `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)). signoff's output and exit code are the result |
 | `obeyspec curves ref_pmu` | built | runs vref(T) of the cell's schematic at every corner and the nominal supply in ngspice, computes the core model's vref at the same temperatures, and writes both to `doc/pictures/CELL_vref.png` and the table beside it (`.csv`). `make pictures` runs it for both references |
 | `obeyspec balancing ref_pmu ref_sensor` | built | runs the box TC of each cell's schematic at every corner with no balancing devices, the drawn count and the count that balances Q2's extra devices in full, beside the model's, into `doc/leakage_balancing.md`. `make study-balancing` runs it |
+| `make startup-bench`, `make startup-table` | built | write the startup bench's figures of the last signoff runs of both cells into `tests/cases/startup_bench.toml`, and print the table of the start-up estimate against them (see [The start-up estimate](#the-start-up-estimate)) |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
 Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
@@ -165,6 +166,7 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 8. The compensation (`amplifier.compensate`) chooses Cc and Rc for the most loop gain at the PSRR row's frequency that keeps the model's margin 22 degrees above 45 degrees at every corner, and the kick (`startup.kick`) is sized from Cc.
 9. The tail and the second stage need not carry full copies of the branch current. The tool sizes the cell with each of the copies 1/2 and 1 in the tail and in the second stage, and draws the one with the most loop gain among those that keep the margin (`choose_copies`). Copies of half the current are half as wide over a resistor of twice the segments.
 10. The drawn design's supply rejection and loop-gain targets (`supply_rejection`, `loop_target`), described below.
+11. The start-up estimate at every condition of the start-up row (`estimate_startup`, `startup.settle`) and the sizing for that row (`size_for_startup`), described under [The start-up estimate](#the-start-up-estimate).
 
 Every temperature that the sizing names comes from the specification: the nominal temperature at which I_P, vref and the device sizes are set, and the span of the box TC (`tc_temps`, every 5 C from `temperature.min` to `temperature.max`).
 
@@ -204,7 +206,7 @@ The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, 
 | Cc, Rc | 8.66 pF (76 um square), 15 segments | 6.14 pF (64 um square), 9 segments |
 | predicted supply at fast, 3.6 V, 125 C | 13.46 uA | 5.33 uA |
 | spread budget at 125 C | 0.735 % | 0.794 % |
-| start-up estimate, rough | 35.2 us | 69.4 us |
+| start-up estimate at its worst condition, slow, held, 1 us ramp, 125 C, 3.0 V | 38.5 us | 68.9 us |
 | area before routing | 40,673 um2 (2,091 of it the balancing devices) | 61,842 um2 (3,485) |
 
 vref of the sensor lies 0.7 % below its specification's 0.6 V, and its worst-corner box TC is 23.2 ppm/C predicted against 19.4 before rounding. Both come from the segments: every core resistor is a whole number of one segment, R3 is about five times R1, and R1 takes 4 to 16 segments, so R3/R1 moves in steps of a twentieth or finer and `quantise` takes the count with the least of the two ratio errors (R2/R1 0.23 % high and R3/R1 0.70 % low for the sensor). The specification has no row on vref's value, and the trim DAC of the next release serves it. The sensor's TC row is 100 ppm/C.
@@ -266,6 +268,74 @@ The loop gain buys two things here, and `loop_target` derives a target for each:
 | at 1 kHz | 19.3 dB (slow, 3.0 V, -40 C, open loop 32.7 dB) | 20.6 dB (typ, 3.0 V, -40 C, open loop 31.2 dB) | 39.7 dB and 34.7 dB |
 
 The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule that PSRR is the loop gain less 8 dB. That rule does not hold here: pmu reads 80 dB of PSRR at 42 dB of loop gain, because the diode-connected mirror and the cascodes already keep most of the supply out of the branches. Both designs meet the derived targets. The project's own `loop_gain` rows follow them, rounded up, at 20 dB for pmu and 21 dB for the sensor, and `test_the_loop_gain_row_follows_the_target` holds each row to its design. `test_the_target_at_the_psrr_frequency_by_hand` runs the psrr bench with the amplifier's inputs held (a farad to ground on `va` and `vb`), which opens the loop, and works the target by hand from that figure (17.3 dB for pmu and 19.1 dB for the sensor against the tool's 19.3 and 20.6 dB, since the model's open loop lets 1.8 to 2.2 dB more ripple through, in `make test` on 2026-12-26). `test_the_dc_target_by_hand` probes MN5 and the load at the governing corner on their own and works the DC target by hand, within 0.1 dB of the tool's.
+
+### The start-up estimate
+
+`size ref` estimates the start-up at every condition of the start-up row: each corner, both ends of the temperature and supply ranges, each ramp of the row, and held or not, as the startup bench runs them (48 conditions). The startup bench's waveforms of both cells (typ, -40 C, 3.0 V, held, 1 us and 1 ms ramps, and slow, 125 C and fast, -40 C, 3.6 V, run on 2026-12-26) show the sequence. The kick lifts the second stage's gate `vo1` through Cc, the core comes up and overshoots, and the tail's gate `vbt`, which the filter's MIM holds at `vdd` through the hold, falls through the filter's PMOS towards `vbp`. Until the tail carries a good share of its current the pair cannot hold the core, which may fall back and be started again. In both cells `vbt` still lay 0.2 to 0.3 V above its final level at 3.0 V when vref entered the band, and at 3.6 V, where the filter is fast, it had arrived. The estimate adds four parts (`startup.settle`):
+
+- the kick: Cc lifted by the second stage's gate voltage at the kick's current, probed at its drawn size with 1 V of gate drive and `vdd - vo1` across it at each corner, temperature and supply end;
+- the lift: the same less the ramp, the part of the lift that a fast ramp has not done before the hold lets go (the kick part less 1 us after a 1 us ramp, none after 1 ms). After a slow held ramp `vo1` sits at the kick's level and the pair must pull it back through Cc, for which the kick part also stands. In pmu's bench the held 1 us and 1 ms ramps lay about one kick part apart;
+- the filter: a transient of the filter's PMOS and MIM alone (`startup.filter_deck`), `vbt` from `vdd` to `vbp`'s final level plus the swing that halves the tail's current (`startup.swing`, from probes of the tail's unit at its current and at half of it, with its degeneration);
+- the loop: ln(100 / band) time constants of the unity-gain frequency at that corner and temperature.
+
+After a ramp that is not held the core starts during the ramp, so the estimate is the held one less the ramp, or 0. The half share and the kick's standing for the pull-back were fitted to these two cells' benches and are the model's weakest parts. The tool prints every part by corner, temperature and supply, the estimate at each condition, and the worst condition with its parts. pmu's worst is 38.5 us at slow, held, 1 us ramp, 125 C, 3.0 V (lift 7.3, kick 8.3, filter 14.1 and loop 8.8 us), the sensor's 68.9 us at the same condition.
+
+Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the kick or the tail filter's PMOS faster, whichever is the larger part at the worst condition, aiming the part at what the others leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the loop's settling where it alone exceeds 0.8 of the row, a new miss, or the count of steps. pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`); that design was not run on the bench. With a row of 8 us, below the loop's 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step.
+
+The table compares the estimate in the committed design files with the startup bench at every condition: pmu from `signoff run signoff/ref_pmu.toml` and the sensor from `signoff sim signoff/ref_sensor.toml ... --schematic`, both run on 2026-12-26 on the circuit of 627a2d0, which 6fd48ed and this sizing leave unchanged. `make startup-bench` writes the bench's figures from those run folders into `tests/cases/startup_bench.toml`, and `make startup-table` prints this table. An estimate agrees where it lies within 20 % of the bench (0 only against 0).
+
+| condition | ref_pmu bench (us) | ref_pmu estimate (us) | ref_pmu ratio | ref_sensor bench (us) | ref_sensor estimate (us) | ref_sensor ratio |
+|---|---|---|---|---|---|---|
+| fast_hold0_1m_-40c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| fast_hold0_1m_-40c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| fast_hold0_1m_125c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| fast_hold0_1m_125c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| fast_hold0_1u_-40c_3v0 | 24.4 | 16.4 | 0.67 (miss) | 31.0 | 28.9 | 0.93 |
+| fast_hold0_1u_-40c_3v6 | 15.4 | 13.5 | 0.88 | 20.5 | 20.9 | 1.02 |
+| fast_hold0_1u_125c_3v0 | 31.2 | 23.2 | 0.74 (miss) | 41.3 | 40.4 | 0.98 |
+| fast_hold0_1u_125c_3v6 | 19.5 | 20.0 | 1.02 | 29.5 | 31.4 | 1.06 |
+| fast_hold1_1m_-40c_3v0 | 17.2 | 13.7 | 0.80 | 31.5 | 25.7 | 0.82 |
+| fast_hold1_1m_-40c_3v6 | 10.1 | 10.9 | 1.08 | 21.4 | 17.8 | 0.83 |
+| fast_hold1_1m_125c_3v0 | 26.4 | 20.2 | 0.77 (miss) | 39.0 | 37.3 | 0.96 |
+| fast_hold1_1m_125c_3v6 | 14.9 | 17.1 | 1.15 | 28.4 | 28.3 | 1.00 |
+| fast_hold1_1u_-40c_3v0 | 24.0 | 17.4 | 0.73 (miss) | 31.7 | 29.9 | 0.94 |
+| fast_hold1_1u_-40c_3v6 | 14.6 | 14.5 | 0.99 | 21.0 | 21.9 | 1.04 |
+| fast_hold1_1u_125c_3v0 | 32.0 | 24.2 | 0.76 (miss) | 42.1 | 41.4 | 0.98 |
+| fast_hold1_1u_125c_3v6 | 19.8 | 21.0 | 1.06 | 30.2 | 32.4 | 1.07 |
+| slow_hold0_1m_-40c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| slow_hold0_1m_-40c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| slow_hold0_1m_125c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| slow_hold0_1m_125c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| slow_hold0_1u_-40c_3v0 | 35.7 | 33.9 | 0.95 | 52.7 | 61.9 | 1.17 |
+| slow_hold0_1u_-40c_3v6 | 24.8 | 24.2 | 0.98 | 32.2 | 36.3 | 1.13 |
+| slow_hold0_1u_125c_3v0 | 43.1 | 37.5 | 0.87 | 65.0 | 67.9 | 1.05 |
+| slow_hold0_1u_125c_3v6 | 30.6 | 29.6 | 0.97 | 45.5 | 46.3 | 1.02 |
+| slow_hold1_1m_-40c_3v0 | 27.3 | 26.8 | 0.98 | 57.5 | 53.8 | 0.93 |
+| slow_hold1_1m_-40c_3v6 | 17.1 | 17.2 | 1.01 | 34.7 | 28.3 | 0.81 |
+| slow_hold1_1m_125c_3v0 | 38.6 | 31.2 | 0.81 | 61.6 | 61.4 | 1.00 |
+| slow_hold1_1m_125c_3v6 | 23.6 | 23.3 | 0.99 | 43.7 | 39.8 | 0.91 |
+| slow_hold1_1u_-40c_3v0 | 35.7 | 34.9 | 0.98 | 53.7 | 62.9 | 1.17 |
+| slow_hold1_1u_-40c_3v6 | 24.3 | 25.2 | 1.04 | 32.7 | 37.3 | 1.14 |
+| slow_hold1_1u_125c_3v0 | 44.2 | 38.5 | 0.87 | 65.8 | 68.9 | 1.05 |
+| slow_hold1_1u_125c_3v6 | 32.0 | 30.6 | 0.96 | 46.2 | 47.3 | 1.02 |
+| typ_hold0_1m_-40c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| typ_hold0_1m_-40c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| typ_hold0_1m_125c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| typ_hold0_1m_125c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
+| typ_hold0_1u_-40c_3v0 | 30.2 | 23.0 | 0.76 (miss) | 39.8 | 40.9 | 1.03 |
+| typ_hold0_1u_-40c_3v6 | 19.7 | 17.9 | 0.91 | 25.7 | 27.3 | 1.06 |
+| typ_hold0_1u_125c_3v0 | 37.5 | 29.1 | 0.78 (miss) | 51.8 | 51.6 | 1.00 |
+| typ_hold0_1u_125c_3v6 | 25.2 | 24.2 | 0.96 | 36.8 | 38.0 | 1.03 |
+| typ_hold1_1m_-40c_3v0 | 21.5 | 18.5 | 0.86 | 42.0 | 35.7 | 0.85 |
+| typ_hold1_1m_-40c_3v6 | 13.2 | 13.5 | 1.02 | 27.3 | 22.2 | 0.81 |
+| typ_hold1_1m_125c_3v0 | 32.2 | 24.7 | 0.77 (miss) | 49.0 | 47.0 | 0.96 |
+| typ_hold1_1m_125c_3v6 | 18.7 | 19.9 | 1.06 | 35.3 | 33.5 | 0.95 |
+| typ_hold1_1u_-40c_3v0 | 30.0 | 24.0 | 0.80 (miss) | 40.5 | 41.9 | 1.03 |
+| typ_hold1_1u_-40c_3v6 | 19.0 | 18.9 | 1.00 | 26.3 | 28.3 | 1.08 |
+| typ_hold1_1u_125c_3v0 | 39.0 | 30.1 | 0.77 (miss) | 52.6 | 52.6 | 1.00 |
+| typ_hold1_1u_125c_3v6 | 25.8 | 25.2 | 0.98 | 37.5 | 39.0 | 1.04 |
+
+pmu's estimate lies within 20 % at 38 of its 48 conditions and the sensor's at all 48. The estimate's worst condition is the bench's worst for both cells. All ten of pmu's misses lie 20 to 33 % below the bench, at typ and fast, 3.0 V. There pmu's bench showed the core coming up and falling back while the tail was still off, one more start than the estimate counts (pmu, typ, -40 C, 3.0 V, held, 1 us ramp: vref at 0.80 V at 2 us and 0.08 V at 3 us, at 0.64 V at 5 us and 0.04 V at 7 us, and up to stay from 16 us). `tests/test_startup_estimate.py` holds each condition within 20 % with these ten as listed misses, the worst condition, each part at the worst condition by hand, the filter part against a second deck timed with `.meas` and the kick's current against a plain operating point.
 
 ### The collector's leakage, T0 and the balancing devices
 
@@ -368,7 +438,7 @@ A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of it
 
 With the first form of the balancing devices (75 and 125 unit devices, 2026-12-26, the same commands) the rows read within a few tenths of these: TC 17.0 and 21.6 ppm/C at worst, spread 0.806 and 0.887 %, start-up 44.2 and 66.0 us, start-up over mismatch 31.7 and 40.7 us, loop gain 38.7 and 33.6 dB at worst.
 
-Before the collector's leakage was counted (2026-12-26, the same commands) the TC row read 35.1 ppm/C for pmu and 36.3 ppm/C for the sensor at worst, the start-up row 31.7 and 68.5 us, and the noise row 26.9 and 22.7 uVrms. pmu's start-up now takes 12 us longer, and its estimate (35.2 us) lies below the bench, which the repair of the start-up estimate takes up. pmu's starter lost margin too: on the first form of the balancing devices, 1.5 times the drawn strength cycled with a period of about 88 us at slow, -40 C, 3.0 V, held, while 1.3 and 1.4 times settled in 37.8 and 31.7 us. With the devices of 10 emitters 1.5 times settles there in 38.4 us (`test_a_starter_half_as_strong_again_still_settles`, `make test` on 2026-12-26), so the test lost its listed miss, but the ceiling lies close above 1.5 times. The op bench with the pair's inputs exchanged, a listed miss on the first form because gmin stepping left the nodeset for another state, now keeps the operating point (vref 0.599581 V against 0.599546 V as drawn for pmu, 0.595949 V against 0.595933 V for the sensor) and lost its marker too.
+Before the collector's leakage was counted (2026-12-26, the same commands) the TC row read 35.1 ppm/C for pmu and 36.3 ppm/C for the sensor at worst, the start-up row 31.7 and 68.5 us, and the noise row 26.9 and 22.7 uVrms. pmu's start-up now takes 12 us longer; the estimate of [The start-up estimate](#the-start-up-estimate) follows it. pmu's starter lost margin too: on the first form of the balancing devices, 1.5 times the drawn strength cycled with a period of about 88 us at slow, -40 C, 3.0 V, held, while 1.3 and 1.4 times settled in 37.8 and 31.7 us. With the devices of 10 emitters 1.5 times settles there in 38.4 us (`test_a_starter_half_as_strong_again_still_settles`, `make test` on 2026-12-26), so the test lost its listed miss, but the ceiling lies close above 1.5 times. The op bench with the pair's inputs exchanged, a listed miss on the first form because gmin stepping left the nodeset for another state, now keeps the operating point (vref 0.599581 V against 0.599546 V as drawn for pmu, 0.595949 V against 0.595933 V for the sensor) and lost its marker too.
 
 The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
