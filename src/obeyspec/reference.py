@@ -1304,14 +1304,12 @@ def budget_spread(w):
 
 
 def size_kick(w):
-    """The kick that lifts the second stage's gate, sized from Cc, and the start-up estimate
-    at every condition of the start-up row."""
+    """The kick that lifts the second stage's gate, sized from Cc."""
     spec = w.spec
     _, points = w.probes["typ", spec.temp_nominal]
     w.kick, kick_current = startup.kick(w.cc, points["second"].vgs, spec.startup_us_max * 1e-6,
                                         points["kick"].ids, w.speeds["kick"])
     w.design.values["startup"] = dict(kick_a=kick_current)
-    estimate_startup(w)
 
 
 def startup_conditions(spec):
@@ -1431,6 +1429,8 @@ def size_for_startup(w, sized):
     spec = w.spec
     aim = STARTUP_SHARE * spec.startup_us_max * 1e-6
     rows, blocked = [], None
+    # only the drawn copies are estimated, rather than each candidate of choose_copies
+    estimate_startup(w)
     for step in range(STARTUP_STEPS + 1):
         condition, seconds, part = w.startup_worst
         rows.append([f"{step}", f"{w.speeds['kick']:.3g}", f"{w.speeds['filter']:.3g}",
@@ -1454,6 +1454,7 @@ def size_for_startup(w, sized):
         speeds[name] *= min(factor, STARTUP_STEP_LIMIT)
         faster = sized(w.copies, speeds)
         supply_rejection(faster)
+        estimate_startup(faster)
         new = [miss for miss in faster.design.misses if miss not in w.design.misses]
         if new:
             blocked = f"a faster {name}, which misses: {'; '.join(new)}"
