@@ -280,7 +280,7 @@ The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule th
 
 After a ramp that is not held the core starts during the ramp, so the estimate is the held one less the ramp, or 0. The half share and the kick's standing for the pull-back were fitted to these two cells' benches and are the model's weakest parts. The tool prints every part by corner, temperature and supply, the estimate at each condition, and the worst condition with its parts. pmu's worst is 38.5 us at slow, held, 1 us ramp, 125 C, 3.0 V (lift 7.3, kick 8.3, filter 14.1 and loop 8.8 us), the sensor's 68.9 us at the same condition.
 
-Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the kick or the tail filter's PMOS faster, whichever is the larger part at the worst condition, aiming the part at what the others leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the loop's settling where it alone exceeds 0.8 of the row, a new miss, or the count of steps. pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`); that design was not run on the bench. With a row of 8 us, below the loop's 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step.
+Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the kick or the tail filter's PMOS faster, whichever is the larger part at the worst condition, aiming the part at what the others leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the loop's settling where it alone exceeds 0.8 of the row, a new miss, or the count of steps. pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster, a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um) and a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on that design's schematic (the deck of `size ref` at four conditions, run on 2026-12-26 in the same way as signoff's, outside signoff) read 40.9 us at slow, held, 1 us ramp, 125 C, 3.0 V against 44.2 us for pmu as drawn, 33.8 us with a 1 ms ramp there, 24.6 us at typ, -40 C and 25.4 us at fast, 125 C (3.0 V, held, 1 us), against estimates of 21.8, 20.5, 11.3 and 14.7 us. So the sizing for the row does not yet work: the estimate lies about half the bench on the faster design, and the bench barely moves. The kick part stands for the pull-back of `vo1` after the overshoot, but the pair pulls it back with its own current, not the kick's, so a stronger kick shortens the estimate and not the start-up. This is a finding still to chase, and the issue stays open. With a row of 8 us, below the loop's 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step.
 
 The table compares the estimate in the committed design files with the startup bench at every condition: pmu from `signoff run signoff/ref_pmu.toml` and the sensor from `signoff sim signoff/ref_sensor.toml ... --schematic`, both run on 2026-12-26 on the circuit of 627a2d0, which 6fd48ed and this sizing leave unchanged. `make startup-bench` writes the bench's figures from those run folders into `tests/cases/startup_bench.toml`, and `make startup-table` prints this table. An estimate agrees where it lies within 20 % of the bench (0 only against 0).
 
