@@ -319,8 +319,8 @@ def test_the_sensor_specification_sizes_ref_sensor(repo_root, tmp_path, report):
 
 ROW = 'startup_us = { max = 100, band_pct = 1.0, ramps = ["1u", "1m"] }'
 # pmu's worst start-up estimate holds the loop's settling at slow, 125 C (8.8 us), which no
-# faster kick or filter shortens, so a row of 8 us is out of the tool's reach: the kick,
-# sized for a tenth of the row, and the filter leave an estimate of 23.4 us
+# faster filter shortens, so a row of 8 us is out of the tool's reach: the kick, sized for a
+# tenth of the row, the filter and the loop leave an estimate of 23.4 us
 TIGHT = 'startup_us = { max = 8, band_pct = 1.0, ramps = ["1u", "1m"] }'
 
 
@@ -347,7 +347,7 @@ def test_a_binding_start_up_row_below_the_estimate_exits_1(tight, report):
     report(f"start-up row of 8 us: {found}")
     assert tight.status == 1, tight.stderr
     assert len(found) == 1 and "above rows.startup_us.max (8 us) at slow" in found[0]
-    assert "blocked by the loop's settling" in found[0]
+    assert "blocked by the parts that a faster filter leaves" in found[0]
 
 
 def test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss(repo_root, tmp_path, tight):

@@ -313,21 +313,50 @@ def test_the_bench_fixture_is_what_its_generator_writes(bench, repo_root):
 
 # ---------------------------------------------------------------- sizing for the row
 
-def test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it(size_spec, spec_copy,
-                                                                         tmp_path, report):
-    # pmu's specification under another name, with a start-up row of 27.5 us: the worst
-    # estimate as pmu is drawn (38.5 us) lies above 0.8 of it (22 us), the filter is the
-    # larger part there, and a faster filter keeps the loop margin and the PSRR estimate
-    path = spec_copy(tmp_path, "fast_start.toml", [
+TIGHT_US = 27.5
+
+
+@pytest.fixture(scope="module")
+def fast_start(size_spec, spec_copy, tmp_path_factory):
+    """pmu's specification under another name, with a start-up row of 27.5 us, sized."""
+    folder = tmp_path_factory.mktemp("fast_start")
+    path = spec_copy(folder, "fast_start.toml", [
         ('name = "ref_pmu"', 'name = "ref_fast_start"'),
-        ("startup_us = { max = 100,", "startup_us = { max = 27.5,")])
-    status, stdout, stderr = size_spec(tmp_path / "out", path)
+        ("startup_us = { max = 100,", f"startup_us = {{ max = {TIGHT_US:g},")])
+    status, stdout, stderr = size_spec(folder / "out", path)
+    return folder / "out", status, stdout, stderr
+
+
+def test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it(fast_start, report):
+    # the worst estimate as pmu is drawn lies above 0.8 of the row (22 us), and a faster
+    # filter keeps the loop margin and the PSRR estimate
+    out, status, stdout, stderr = fast_start
     assert status == 0, stderr
-    values = load(tmp_path / "out" / "design" / "ref_fast_start.toml")
-    found = values["startup"]
-    report(f"row of 27.5 us: kick speed {found['kick_speed']:g}, filter speed "
-           f"{found['filter_speed']:.3g}, worst {found['worst_us']:.1f} us at "
-           f"{found['worst_condition']}")
+    found = load(out / "design" / "ref_fast_start.toml")["startup"]
+    report(f"row of {TIGHT_US:g} us: filter speed {found['filter_speed']:.3g}, worst "
+           f"{found['worst_us']:.1f} us at {found['worst_condition']}")
     assert found["filter_speed"] > 1
-    assert found["worst_us"] <= 0.8 * 27.5
+    assert found["worst_us"] <= 0.8 * TIGHT_US
     assert "miss:" not in stdout.replace("stretch miss:", "")
+
+
+@pytest.mark.xfail(reason="listed miss: the design resized for a row of 27.5 us read 40.9 us "
+                          "on the startup bench at its worst condition (2026-12-26), since "
+                          "the estimate's kick part falls with the kick that the row sizes "
+                          "while the bench does not", strict=False)
+def test_the_design_resized_for_the_row_meets_it_on_the_bench(fast_start, xschem_netlist,
+                                                               run_deck, tmp_path, report):
+    out, status, _, _ = fast_start
+    assert status == 0
+    found = load(out / "design" / "ref_fast_start.toml")["startup"]
+    netlist = xschem_netlist(out, "ref_fast_start")
+    deck = (out / "benches" / "ref_fast_start" / "startup.sp").read_text()
+    corner, _, ramp, temp, vdd = found["worst_condition"].split()
+    values = run_deck(netlist, deck, "fast_start_startup", tmp_path, corner=corner,
+                      temp=float(temp.split("=")[1]), vdd=float(vdd.split("=")[1]),
+                      params=f"{ramp} hold=1")
+    settle = values.get("settle_us")
+    report(f"resized for {TIGHT_US:g} us, at {found['worst_condition']}: estimate "
+           f"{found['worst_us']:.1f} us, bench "
+           + ("no figure" if settle is None else f"{settle:.1f} us"))
+    assert settle is not None and settle <= TIGHT_US

@@ -30,12 +30,14 @@ MARGIN_TARGET = 45.0       # degrees
 MARGIN_GUARD = 22.0
 # The start-up estimate agrees with the startup bench within 20 % (pmu and the sensor,
 # 2026-12-26), so at every condition it must lie within STARTUP_SHARE of the row. Where it
-# does not, the kick or the tail filter, whichever is the larger part at the worst
-# condition, is drawn faster and the reference sized again, at most STARTUP_STEPS times.
+# does not, the tail filter's PMOS is drawn faster and the reference sized again, at most
+# STARTUP_STEPS times. The kick is no such knob: on pmu's schematic a kick four times
+# stronger left the startup bench 1.3 us slower at slow, held, 1 us ramp, 125 C, 3.0 V,
+# while a filter four times faster took it from 44.2 to 20.6 us (README, "The start-up
+# estimate").
 STARTUP_SHARE = 0.8
 STARTUP_STEPS = 3
-STARTUP_STEP_LIMIT = 4.0   # the most that one step speeds a device up
-STARTUP_SPEEDS = {"kick": 1.0, "filter": 1.0}
+STARTUP_STEP_LIMIT = 4.0   # the most that one step speeds the filter up
 VCE_LIMIT = 1.0            # V, every npn13G2, below the model's fitted range
 
 # facts of the array and its devices
@@ -465,9 +467,9 @@ def size(spec, devices, kit_root, ratio=8, resistor="rppd", command="obeyspec si
         raise SizingError(f"--resistor {resistor!r}: choose rppd or rhigh")
     folder = Path(folder) / spec.name
     ratio_pull_up, pull_up_typ = pull_up_ratio(spec, kit_root, folder)
-    def sized(copies, speeds=STARTUP_SPEEDS):
+    def sized(copies, filter_speed=1.0):
         return size_with(spec, devices, kit_root, ratio, resistor, command, folder, side,
-                         copies, ratio_pull_up, pull_up_typ, speeds)
+                         copies, ratio_pull_up, pull_up_typ, filter_speed)
 
     works = [sized(copies) for copies in COPIES]
     designs = [work.design for work in works]
@@ -561,9 +563,9 @@ class Work:
     loop_values: dict = None
     least_margin: float = None
     least_gain: float = None
-    # how many times the drawn W/L of the kick and of the tail filter's PMOS exceeds the
-    # size that their rules give, where the start-up row asked for more speed
-    speeds: dict = field(default_factory=lambda: dict(STARTUP_SPEEDS))
+    # how many times the drawn W/L of the tail filter's PMOS exceeds the size that its rule
+    # gives, where the start-up row asked for more speed
+    filter_speed: float = 1.0
     startup_worst: tuple = None
 
     @property
@@ -580,12 +582,12 @@ class Work:
 
 
 def size_with(spec, devices, kit_root, ratio, resistor, command, folder, side, copies,
-              ratio_pull_up, pull_up_typ, speeds=STARTUP_SPEEDS):
-    """One sizing with the given copies in the tail and the second stage, and the kick and the
-    tail filter drawn speeds times faster than their rules give, step by step, handed back as
-    its Work."""
+              ratio_pull_up, pull_up_typ, filter_speed=1.0):
+    """One sizing with the given copies in the tail and the second stage, and the tail filter
+    drawn filter_speed times faster than its rule gives, step by step, handed back as its
+    Work."""
     w = Work(spec, targets(spec), devices, kit_root, ratio, resistor, copies, Path(folder),
-             Design(spec.name, command), speeds=dict(speeds))
+             Design(spec.name, command), filter_speed=filter_speed)
     report_targets(w)
     report_dvbe(w)
     size_array_and_budget(w, side, ratio_pull_up)
@@ -850,7 +852,7 @@ def size_devices(w, pull_up_typ):
         loads=amplifier.loads(w.pair_current),
         q3_cascode=by_density(w.q3_typ, Q3_CASCODE_DENSITY, Q3_CASCODE_LENGTH),
         ptat_diode=narrow(w.q3_typ, PTAT_DIODE_DENSITY),
-        tail_filter=narrow(branch * w.speeds["filter"], TAIL_FILTER_DENSITY),
+        tail_filter=narrow(branch * w.filter_speed, TAIL_FILTER_DENSITY),
         second=amplifier.second_size(second_copy * branch))
     w.starter = startup.size(w.q3_typ, pull_up_typ)
 
@@ -1308,7 +1310,7 @@ def size_kick(w):
     spec = w.spec
     _, points = w.probes["typ", spec.temp_nominal]
     w.kick, kick_current = startup.kick(w.cc, points["second"].vgs, spec.startup_us_max * 1e-6,
-                                        points["kick"].ids, w.speeds["kick"])
+                                        points["kick"].ids)
     w.design.values["startup"] = dict(kick_a=kick_current)
 
 
@@ -1416,16 +1418,16 @@ def estimate_startup(w):
         worst_filter_us=part["filter"] * 1e6, worst_loop_us=part["loop"] * 1e6,
         worst_vo1_v=part["vo1"], worst_kick_current_a=part["kick_a"], worst_vbp_v=part["vbp"],
         worst_swing_v=part["swing"], worst_unity_hz=part["unity_hz"],
-        kick_speed=w.speeds["kick"], filter_speed=w.speeds["filter"],
+        filter_speed=w.filter_speed,
         conditions={item.key: round(value * 1e6, 3) for item, value in estimates})
 
 
 def size_for_startup(w, sized):
-    """Where the worst start-up estimate lies above STARTUP_SHARE of the row, draw the kick
-    or the tail filter faster, whichever moves more of the worst condition's time, and size
-    again with the same copies (sized(copies, speeds) gives the Work), at most STARTUP_STEPS
-    times. A step that brings a binding miss that the sizing had not is not taken, and a
-    start-up estimate still above the row is a miss that names what blocked it."""
+    """Where the worst start-up estimate lies above STARTUP_SHARE of the row, draw the tail
+    filter's PMOS faster and size again with the same copies (sized(copies, filter_speed)
+    gives the Work), at most STARTUP_STEPS times. A step that brings a binding miss that the
+    sizing had not is not taken, and a start-up estimate still above the row is a miss that
+    names what blocked it."""
     spec = w.spec
     aim = STARTUP_SHARE * spec.startup_us_max * 1e-6
     rows, blocked = [], None
@@ -1433,38 +1435,34 @@ def size_for_startup(w, sized):
     estimate_startup(w)
     for step in range(STARTUP_STEPS + 1):
         condition, seconds, part = w.startup_worst
-        rows.append([f"{step}", f"{w.speeds['kick']:.3g}", f"{w.speeds['filter']:.3g}",
-                     condition.name, f"{seconds * 1e6:.1f}"])
+        rows.append([f"{step}", f"{w.filter_speed:.3g}", condition.name,
+                     f"{seconds * 1e6:.1f}"])
         if seconds <= aim:
             break
         if step == STARTUP_STEPS:
             blocked = f"{STARTUP_STEPS} steps of resizing"
             break
-        if part["loop"] >= aim:
-            blocked = (f"the loop's settling ({part['loop'] * 1e6:.1f} us), which Cc sets "
-                       f"for the loop-margin target")
+        others = seconds - part["filter"]
+        if others >= aim:
+            blocked = (f"the parts that a faster filter leaves ({others * 1e6:.1f} us: the "
+                       f"kick {(part['kick'] + part['lift']) * 1e6:.1f} us and the loop's "
+                       f"settling {part['loop'] * 1e6:.1f} us, which Cc sets for the "
+                       f"loop-margin target)")
             break
-        # the larger of the parts that a faster device shortens, aimed at what the others
-        # leave it, or sped up by the step limit where they leave nothing
-        kick = part["kick"] + part["lift"]
-        name, share = ("kick", kick) if kick >= part["filter"] else ("filter", part["filter"])
-        wanted = aim - (seconds - share)
-        factor = share / wanted if wanted > 0 else STARTUP_STEP_LIMIT
-        speeds = dict(w.speeds)
-        speeds[name] *= min(factor, STARTUP_STEP_LIMIT)
-        faster = sized(w.copies, speeds)
+        # the filter's part falls about as its W/L grows; aim it at what the others leave
+        factor = min(part["filter"] / (aim - others), STARTUP_STEP_LIMIT)
+        faster = sized(w.copies, w.filter_speed * factor)
         supply_rejection(faster)
         estimate_startup(faster)
         new = [miss for miss in faster.design.misses if miss not in w.design.misses]
         if new:
-            blocked = f"a faster {name}, which misses: {'; '.join(new)}"
+            blocked = f"a faster filter, which misses: {'; '.join(new)}"
             break
         w = faster
-    w.design.table(f"Start-up sizing: the kick and the tail filter drawn faster until the worst "
-                   f"estimate lies within {STARTUP_SHARE:g} of {startup_key(spec)} "
+    w.design.table(f"Start-up sizing: the tail filter drawn faster until the worst estimate "
+                   f"lies within {STARTUP_SHARE:g} of {startup_key(spec)} "
                    f"({STARTUP_SHARE * spec.startup_us_max:g} us)",
-                   ["step", "kick speed", "filter speed", "worst condition", "estimate (us)"],
-                   rows)
+                   ["step", "filter speed", "worst condition", "estimate (us)"], rows)
     condition, seconds, _ = w.startup_worst
     found = startup_miss(seconds * 1e6, spec)
     if found:

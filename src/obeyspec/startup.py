@@ -75,10 +75,10 @@ def scaled(probe_current, probe_length, size):
     return probe_current * probe_length / size[1]
 
 
-def kick(cc, vo1, startup_limit_s, kick_probe, speed=1.0):
+def kick(cc, vo1, startup_limit_s, kick_probe):
     """The source follower that lifts vo1 through Cc within KICK_SHARE of the start-up limit,
-    or speed times faster, from its current at KICK_PROBE_LENGTH."""
-    needed = cc * vo1 / (KICK_SHARE * startup_limit_s) * speed
+    from its current at KICK_PROBE_LENGTH."""
+    needed = cc * vo1 / (KICK_SHARE * startup_limit_s)
     length = round(KICK_PROBE_LENGTH * kick_probe / needed * 1e8) / 1e8
     return (LEAST_WIDTH, max(length, LEAST_WIDTH)), needed
 

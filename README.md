@@ -280,7 +280,9 @@ The first plan asked for 55 dB at 1 kHz, the PSRR row plus 10 dB, on the rule th
 
 After a ramp that is not held the core starts during the ramp, so the estimate is the held one less the ramp, or 0. The half share and the kick's standing for the pull-back were fitted to these two cells' benches and are the model's weakest parts. The tool prints every part by corner, temperature and supply, the estimate at each condition, and the worst condition with its parts. pmu's worst is 38.5 us at slow, held, 1 us ramp, 125 C, 3.0 V (lift 7.3, kick 8.3, filter 14.1 and loop 8.8 us), the sensor's 68.9 us at the same condition.
 
-Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the kick or the tail filter's PMOS faster, whichever is the larger part at the worst condition, aiming the part at what the others leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the loop's settling where it alone exceeds 0.8 of the row, a new miss, or the count of steps. pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster, a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um) and a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on that design's schematic (the deck of `size ref` at four conditions, run on 2026-12-26 in the same way as signoff's, outside signoff) read 40.9 us at slow, held, 1 us ramp, 125 C, 3.0 V against 44.2 us for pmu as drawn, 33.8 us with a 1 ms ramp there, 24.6 us at typ, -40 C and 25.4 us at fast, 125 C (3.0 V, held, 1 us), against estimates of 21.8, 20.5, 11.3 and 14.7 us. So the sizing for the row does not yet work: the estimate lies about half the bench on the faster design, and the bench barely moves. The kick part stands for the pull-back of `vo1` after the overshoot, but the pair pulls it back with its own current, not the kick's, so a stronger kick shortens the estimate and not the start-up. This is a finding still to chase, and the issue stays open. With a row of 8 us, below the loop's 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step.
+Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the tail filter's PMOS faster, aiming the filter's part at what the other parts leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the parts that a faster filter leaves (the kick and the loop's settling) where they alone exceed 0.8 of the row, a new miss, or the count of steps. With a row of 8 us, below pmu's loop part of 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step. The kick is no knob of this sizing, because the bench did not follow it (the study below).
+
+The sizing for the row does not yet give a start-up that meets it. pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um), with a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on its schematic reads 40.9 us at that condition (`test_the_design_resized_for_the_row_meets_it_on_the_bench`, a listed miss). The study below shows why: the estimate's kick part falls with a stronger kick while the bench does not, and the bench falls more steeply with the filter than the estimate once the filter is four times faster. A better model of the start-up after the kick (the pull-back of `vo1` by the pair and the loop at the tail's share) is the next step of this repair.
 
 The table compares the estimate in the committed design files with the startup bench at every condition: pmu from `signoff run signoff/ref_pmu.toml` and the sensor from `signoff sim signoff/ref_sensor.toml ... --schematic`, both run on 2026-12-26 on the circuit of 627a2d0, which 6fd48ed and this sizing leave unchanged. `make startup-bench` writes the bench's figures from those run folders into `tests/cases/startup_bench.toml`, and `make startup-table` prints this table. An estimate agrees where it lies within 20 % of the bench (0 only against 0).
 
@@ -336,6 +338,18 @@ The table compares the estimate in the committed design files with the startup b
 | typ_hold1_1u_125c_3v6 | 25.8 | 25.2 | 0.98 | 37.5 | 39.0 | 1.04 |
 
 pmu's estimate lies within 20 % at 38 of its 48 conditions and the sensor's at all 48. The estimate's worst condition is the bench's worst for both cells. All ten of pmu's misses lie 20 to 33 % below the bench, at typ and fast, 3.0 V. There pmu's bench showed the core coming up and falling back while the tail was still off, one more start than the estimate counts (pmu, typ, -40 C, 3.0 V, held, 1 us ramp: vref at 0.80 V at 2 us and 0.08 V at 3 us, at 0.64 V at 5 us and 0.04 V at 7 us, and up to stay from 16 us). `tests/test_startup_estimate.py` holds each condition within 20 % with these ten as listed misses, the worst condition, each part at the worst condition by hand, the filter part against a second deck timed with `.meas` and the kick's current against a plain operating point.
+
+A study of the knobs on pmu: its specification sized with the tail filter's PMOS or the kick drawn faster (the speed forced in a copy of the tool), each schematic netlisted by xschem and run on the startup deck that `size ref` writes, in the same way as signoff but outside it, on 2026-12-26. Settle time on the bench, with the estimate of the same design file in brackets (us):
+
+| pmu sized with | slow, held, 1 us, 125 C, 3.0 V | typ, held, 1 us, -40 C, 3.0 V | slow, held, 1 ms, 125 C, 3.0 V | fast, held, 1 us, -40 C, 3.6 V |
+|---|---|---|---|---|
+| the rules (as drawn) | 44.2 (38.5) | 30.0 (24.0) | 38.6 (31.2) | 14.6 (14.5) |
+| the filter 2 times faster | 39.0 (31.6) | 19.1 (19.6) | 31.6 (24.3) | 10.6 (13.0) |
+| the filter 4 times faster | 20.6 (26.4) | 13.3 (17.1) | 19.9 (19.1) | 6.4 (11.6) |
+| the kick 4 times stronger | 45.5 (26.1) | 26.6 (14.0) | 38.7 (25.0) | 12.4 (7.3) |
+| a row of 27.5 us (filter 1.55 times, kick for 2.75 us) | 40.9 (21.8) | 24.6 (11.3) | 33.8 (20.5) | not run |
+
+The first row's bench figures are those of the signoff run in the table above. A faster filter shortens the start-up at every condition, and at slow, 125 C it does so in a step between 2 and 4 times, where the core no longer falls back after its first start. A stronger kick does not shorten it.
 
 ### The collector's leakage, T0 and the balancing devices
 
