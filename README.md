@@ -339,17 +339,20 @@ The table compares the estimate in the committed design files with the startup b
 
 pmu's estimate lies within 20 % at 38 of its 48 conditions and the sensor's at all 48. The estimate's worst condition is the bench's worst for both cells. All ten of pmu's misses lie 20 to 33 % below the bench, at typ and fast, 3.0 V. There pmu's bench showed the core coming up and falling back while the tail was still off, one more start than the estimate counts (pmu, typ, -40 C, 3.0 V, held, 1 us ramp: vref at 0.80 V at 2 us and 0.08 V at 3 us, at 0.64 V at 5 us and 0.04 V at 7 us, and up to stay from 16 us). `tests/test_startup_estimate.py` holds each condition within 20 % with these ten as listed misses, the worst condition, each part at the worst condition by hand, the filter part against a second deck timed with `.meas` and the kick's current against a plain operating point.
 
-A study of the knobs on pmu: its specification sized with the tail filter's PMOS or the kick drawn faster (the speed forced in a copy of the tool), each schematic netlisted by xschem and run on the startup deck that `size ref` writes, in the same way as signoff but outside it, on 2026-12-26. Settle time on the bench, with the estimate of the same design file in brackets (us):
+A study of the knobs: each specification sized with the tail filter's PMOS or the kick drawn faster (the speed forced in a copy of the tool), each schematic netlisted by xschem and run on the startup deck that `size ref` writes, in the same way as signoff but outside it, on 2026-12-26. Settle time on the bench, with the estimate of the same design file in brackets (us):
 
-| pmu sized with | slow, held, 1 us, 125 C, 3.0 V | typ, held, 1 us, -40 C, 3.0 V | slow, held, 1 ms, 125 C, 3.0 V | fast, held, 1 us, -40 C, 3.6 V |
+| sized with | slow, held, 1 us, 125 C, 3.0 V | typ, held, 1 us, -40 C, 3.0 V | slow, held, 1 ms, 125 C, 3.0 V | fast, held, 1 us, -40 C, 3.6 V |
 |---|---|---|---|---|
-| the rules (as drawn) | 44.2 (38.5) | 30.0 (24.0) | 38.6 (31.2) | 14.6 (14.5) |
-| the filter 2 times faster | 39.0 (31.6) | 19.1 (19.6) | 31.6 (24.3) | 10.6 (13.0) |
-| the filter 4 times faster | 20.6 (26.4) | 13.3 (17.1) | 19.9 (19.1) | 6.4 (11.6) |
-| the kick 4 times stronger | 45.5 (26.1) | 26.6 (14.0) | 38.7 (25.0) | 12.4 (7.3) |
-| a row of 27.5 us (filter 1.55 times, kick for 2.75 us) | 40.9 (21.8) | 24.6 (11.3) | 33.8 (20.5) | not run |
+| pmu, the rules (as drawn) | 44.2 (38.5) | 30.0 (24.0) | 38.6 (31.2) | 14.6 (14.5) |
+| pmu, the filter 2 times faster | 39.0 (31.6) | 19.1 (19.6) | 31.6 (24.3) | 10.6 (13.0) |
+| pmu, the filter 4 times faster | 20.6 (26.4) | 13.3 (17.1) | 19.9 (19.1) | 6.4 (11.6) |
+| pmu, the kick 4 times stronger | 45.5 (26.1) | 26.6 (14.0) | 38.7 (25.0) | 12.4 (7.3) |
+| pmu, a row of 27.5 us (filter 1.55 times, kick for 2.75 us) | 40.9 (21.8) | 24.6 (11.3) | 33.8 (20.5) | not run |
+| the sensor, the rules (as drawn) | 65.8 (68.9) | 40.5 (41.9) | 61.6 (61.4) | 21.0 (21.9) |
+| the sensor, the filter 2 times faster | 52.0 (48.8) | 31.4 (29.8) | 47.3 (41.3) | 16.3 (17.9) |
+| the sensor, the filter 4 times faster | 43.9 (40.7) | 26.7 (23.8) | 41.3 (33.4) | 13.5 (16.0) |
 
-The first row's bench figures are those of the signoff run in the table above. A faster filter shortens the start-up at every condition, and at slow, 125 C it does so in a step between 2 and 4 times, where the core no longer falls back after its first start. A stronger kick does not shorten it.
+The rows as drawn take their bench figures from the signoff runs in the table above. A faster filter shortens the start-up of both cells at every condition; for pmu at slow, 125 C it does so in a step between 2 and 4 times, where the core no longer falls back after its first start. A stronger kick does not shorten it. The estimate follows the filter's speed within 20 % for the sensor (0.81 to 1.19 of the bench) and not for pmu (0.77 to 1.81). No sum of the three parts with fitted weights did much better over these 96 runs (the 72 of both cells as drawn that are not 0, and the 24 of the study): the estimate as it stands lies within 20 % in 73, and weighted sums of the filter, the loop and the kick in 67 to 70.
 
 ### The collector's leakage, T0 and the balancing devices
 
