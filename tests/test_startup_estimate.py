@@ -45,6 +45,11 @@ def test_a_held_start_after_a_fast_ramp_adds_the_lift():
     assert startup.settle(8e-6, 14e-6, 9e-6, 1e-6, 1) == pytest.approx(38e-6)
 
 
+def test_the_lift_is_what_the_ramp_has_not_done():
+    assert startup.lift(8e-6, 1e-6) == pytest.approx(7e-6)
+    assert startup.lift(8e-6, 1e-3) == 0
+
+
 def test_a_held_start_after_a_slow_ramp_has_no_lift():
     assert startup.settle(8e-6, 14e-6, 9e-6, 1e-3, 1) == pytest.approx(31e-6)
 

@@ -1354,7 +1354,8 @@ def startup_parts(w):
                      for vdd in (spec.vdd_min, spec.vdd_max)]
             text = startup.filter_deck(kit.corner_lines(w.kit_root, corner), celsius,
                                        w.sizes["tail_filter"], cap_side, cases, stop)
-            values = ngspice.run(text, w.folder / "startup", name=f"filter_{corner}_{celsius:g}.cir",
+            values = ngspice.run(text, w.folder / "startup",
+                                 name=f"filter_{corner}_{celsius:g}.cir",
                                  osdi=kit.osdi_files(w.kit_root))
             times = startup.filter_times(values, len(cases))
             unity = w.loop_values[condition_key(corner, celsius)].unity_hz
@@ -1379,7 +1380,7 @@ def estimate_startup(w):
         estimates.append((condition, seconds))
     condition, seconds = startup.worst(estimates)
     part = dict(parts[condition.corner, condition.celsius, condition.vdd])
-    part["lift"] = max(0.0, part["kick"] - startup.ramp_seconds(condition.ramp))
+    part["lift"] = startup.lift(part["kick"], startup.ramp_seconds(condition.ramp))
     w.startup_worst = (condition, seconds, part)
     for corner, celsius, vdd in parts:
         found = parts[corner, celsius, vdd]

@@ -3,7 +3,9 @@
 import math
 from dataclasses import dataclass
 
+from obeyspec.characterise import SCALES
 from obeyspec.mosfet import LEAST_WIDTH, by_density
+from obeyspec.spec import RAMP
 
 # The sensed copy is the Q3 current mirrored by SENSE_GAIN, and the pull-up sets the threshold
 # at THRESHOLD_SHARE of that copy at typ, 27 C and the nominal supply. The threshold grows when
@@ -106,9 +108,10 @@ def too_weak(starter, branch):
 # ---------------------------------------------------------------- the start-up estimate
 #
 # The startup bench's waveforms (pmu and the sensor on their schematics, typ, -40 C, 3.0 V,
-# and slow, 125 C and fast, -40 C, 3.6 V, 2026-12-26) show how the reference starts from the held zero-current state. The kick lifts
-# the second stage's gate vo1 through Cc, the core comes up and overshoots, and the tail's
-# gate, which the filter's MIM held at vdd, falls through the filter's PMOS towards vbp.
+# and slow, 125 C and fast, -40 C, 3.6 V, 2026-12-26) show how the reference starts from
+# the held zero-current state. The kick lifts the second stage's gate vo1 through Cc, the
+# core comes up and overshoots, and the tail's gate, which the filter's MIM held at vdd,
+# falls through the filter's PMOS towards vbp.
 # Until the tail carries a good share of its current the pair cannot hold the core, which
 # may fall back and be started again; then the pair pulls vo1 back down through Cc and the
 # loop settles into the band. The estimate adds these parts:
@@ -129,20 +132,24 @@ TAIL_SHARE = 0.5
 # the filter's transient runs to FILTER_SPAN times the row's limit in FILTER_POINTS steps
 FILTER_SPAN = 10
 FILTER_POINTS = 4000
-SECONDS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def ramp_seconds(text):
-    """A ramp of the specification, such as "1u", in seconds."""
-    if not (isinstance(text, str) and len(text) > 1 and text[-1] in SECONDS):
+    """A ramp of the specification, such as "1u", in seconds, read as the specification
+    reads it."""
+    match = RAMP.fullmatch(text) if isinstance(text, str) else None
+    if not match:
         raise ValueError(f"a ramp is a time with a suffix f, p, n, u or m, not {text!r}")
-    try:
-        value = float(text[:-1])
-    except ValueError:
-        raise ValueError(f"a ramp is a time with a suffix f, p, n, u or m, not {text!r}") from None
-    if not (math.isfinite(value) and value > 0):
+    value = float(match.group(1))
+    if not value > 0:
         raise ValueError(f"a ramp must be a time above 0, not {text!r}")
-    return value * SECONDS[text[-1]]
+    return value * SCALES[match.group(2)]
+
+
+def lift(kick, ramp):
+    """The part of the kick's lift of vo1 (s) that a ramp of ramp seconds has not done
+    before the hold lets go."""
+    return max(0.0, kick - ramp)
 
 
 @dataclass(frozen=True)
@@ -176,7 +183,7 @@ def settle(kick, filter_time, loop, ramp, hold):
                              f"not {value!r}")
     if hold not in (0, 1):
         raise ValueError(f"start-up estimate: hold must be 0 or 1, not {hold!r}")
-    held = max(0.0, kick - ramp) + kick + filter_time + loop
+    held = lift(kick, ramp) + kick + filter_time + loop
     return held if hold else max(0.0, held - ramp)
 
 

@@ -11,6 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from obeyspec import startup
+
 # a condition's folder as signoff names it, such as slow_hold_1_ramp_1u_temp_125_vdd_3.0;
 # the mismatch samples of the startup_mc row carry a _sample_N suffix and are left out
 FOLDER = re.compile(r"([a-z]+)_hold_([01])_ramp_([0-9.]+[fpnum])_temp_(-?[0-9.]+)_vdd_([0-9.]+)")
@@ -31,8 +33,7 @@ def condition_key(name):
     if not match:
         raise TableError(f"{name}: not a startup condition's folder")
     corner, hold, ramp, celsius, vdd = match.groups()
-    supply = f"{float(vdd):.1f}".replace(".", "v")
-    return f"{corner}_hold{hold}_{ramp}_{float(celsius):g}c_{supply}"
+    return startup.Condition(corner, float(celsius), float(vdd), ramp, int(hold)).key
 
 
 def read_run(folder):
