@@ -60,9 +60,10 @@ def size_spec(repo_root):
 
 @pytest.fixture(scope="session")
 def spec_copy(repo_root):
-    """A copy of the pmu specification with some lines replaced, written into folder."""
-    def write(folder, name, replacements):
-        text = (repo_root / PMU).read_text()
+    """A copy of a specification (pmu's unless source names another) with some lines
+    replaced, written into folder."""
+    def write(folder, name, replacements, source=PMU):
+        text = (repo_root / source).read_text()
         for old, new in replacements:
             assert old in text, old
             text = text.replace(old, new)

@@ -11,8 +11,8 @@ from obeyspec import core, kit, ngspice, startup, startup_table
 
 BENCH = "tests/cases/startup_bench.toml"
 DESIGNS = {"ref_pmu": "design/ref_pmu.toml", "ref_sensor": "design/ref_sensor.toml"}
-# Conditions where the estimate lies more than 20 % from the bench (README, "Start-up
-# estimate against the bench"). Every one lies below the bench, at 3.0 V at typ and fast,
+# Conditions where the estimate lies more than 20 % from the bench (README, "The start-up
+# estimate"). Every one lies below the bench, at 3.0 V at typ and fast,
 # where the filter is quick and the bench shows a second start of the core that the
 # estimate does not count.
 MISSES = {("ref_pmu", key) for key in (
@@ -345,6 +345,19 @@ def test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it(fast_st
     assert "miss:" not in stdout.replace("stretch miss:", "")
 
 
+def bench_at_worst(out, cell, xschem_netlist, run_deck, folder):
+    """The startup bench's settle time of a sized design at its estimate's worst condition,
+    run on the schematic as signoff runs the deck; None where the run printed no figure."""
+    found = load(out / "design" / f"{cell}.toml")["startup"]
+    netlist = xschem_netlist(out, cell)
+    deck = (out / "benches" / cell / "startup.sp").read_text()
+    corner, hold, ramp, temp, vdd = found["worst_condition"].split()
+    values = run_deck(netlist, deck, f"{cell}_startup", folder, corner=corner,
+                      temp=float(temp.split("=")[1]), vdd=float(vdd.split("=")[1]),
+                      params=f"{ramp} {hold}")
+    return found, values.get("settle_us")
+
+
 @pytest.mark.xfail(reason="listed miss: the design resized for a row of 27.5 us read 40.9 us "
                           "on the startup bench at its worst condition (2026-12-26), since "
                           "the estimate's kick part falls with the kick that the row sizes "
@@ -353,15 +366,62 @@ def test_the_design_resized_for_the_row_meets_it_on_the_bench(fast_start, xschem
                                                                run_deck, tmp_path, report):
     out, status, _, _ = fast_start
     assert status == 0
-    found = load(out / "design" / "ref_fast_start.toml")["startup"]
-    netlist = xschem_netlist(out, "ref_fast_start")
-    deck = (out / "benches" / "ref_fast_start" / "startup.sp").read_text()
-    corner, _, ramp, temp, vdd = found["worst_condition"].split()
-    values = run_deck(netlist, deck, "fast_start_startup", tmp_path, corner=corner,
-                      temp=float(temp.split("=")[1]), vdd=float(vdd.split("=")[1]),
-                      params=f"{ramp} hold=1")
-    settle = values.get("settle_us")
+    found, settle = bench_at_worst(out, "ref_fast_start", xschem_netlist, run_deck, tmp_path)
     report(f"resized for {TIGHT_US:g} us, at {found['worst_condition']}: estimate "
            f"{found['worst_us']:.1f} us, bench "
            + ("no figure" if settle is None else f"{settle:.1f} us"))
     assert settle is not None and settle <= TIGHT_US
+
+
+# A row 10 % below the sensor's bench worst, rounded down to 0.1 us. The sensor's estimate
+# follows a faster filter more closely than pmu's (README, the study of the knobs).
+SENSOR = "specs/sensor.toml"
+SENSOR_SHARE = 0.9
+
+
+def sensor_row(bench):
+    return math.floor(SENSOR_SHARE * max(bench["ref_sensor"]["settle_us"].values()) * 10) / 10
+
+
+@pytest.fixture(scope="module")
+def fast_sensor(size_spec, spec_copy, bench, tmp_path_factory):
+    """The sensor's specification under another name, with its start-up row 10 % below the
+    sensor's bench worst, sized."""
+    row = sensor_row(bench)
+    folder = tmp_path_factory.mktemp("fast_sensor")
+    path = spec_copy(folder, "fast_sensor.toml", [
+        ('name = "ref_sensor"', 'name = "ref_fast_sensor"'),
+        ("startup_us = { max = 100,", f"startup_us = {{ max = {row:g},")], source=SENSOR)
+    status, stdout, stderr = size_spec(folder / "out", path)
+    return folder / "out", row, status, stdout, stderr
+
+
+def test_the_sensors_row_is_10_percent_below_its_bench_worst(bench):
+    # 0.9 of the worst of the fixture's 48 figures (65.8 us at slow, held, 1 us, 125 C, 3.0 V)
+    worst = max(bench["ref_sensor"]["settle_us"].values())
+    assert sensor_row(bench) == pytest.approx(0.9 * worst, abs=0.1)
+    assert sensor_row(bench) <= 0.9 * worst
+
+
+def test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster(fast_sensor, report):
+    out, row, status, stdout, stderr = fast_sensor
+    assert status == 0, stderr
+    found = load(out / "design" / "ref_fast_sensor.toml")["startup"]
+    report(f"sensor, row of {row:g} us: filter speed {found['filter_speed']:.3g}, worst "
+           f"{found['worst_us']:.1f} us at {found['worst_condition']}")
+    assert found["filter_speed"] > 1
+    assert found["worst_us"] <= 0.8 * row
+    assert "miss:" not in stdout.replace("stretch miss:", "")
+
+
+def test_the_sensor_resized_for_the_row_meets_it_on_the_bench(fast_sensor, xschem_netlist,
+                                                              run_deck, tmp_path, report):
+    # the estimate's worst condition is the bench's worst for this design too: the 48
+    # conditions, run once outside the suite, are in the README
+    out, row, status, _, _ = fast_sensor
+    assert status == 0
+    found, settle = bench_at_worst(out, "ref_fast_sensor", xschem_netlist, run_deck, tmp_path)
+    report(f"sensor resized for {row:g} us, at {found['worst_condition']}: estimate "
+           f"{found['worst_us']:.1f} us, bench "
+           + ("no figure" if settle is None else f"{settle:.1f} us"))
+    assert settle is not None and settle <= row

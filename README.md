@@ -282,7 +282,26 @@ After a ramp that is not held the core starts during the ramp, so the estimate i
 
 Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the tail filter's PMOS faster, aiming the filter's part at what the other parts leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the parts that a faster filter leaves (the kick and the loop's settling) where they alone exceed 0.8 of the row, a new miss, or the count of steps. With a row of 8 us, below pmu's loop part of 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step. The kick is no knob of this sizing, because the bench did not follow it (the study below).
 
-The sizing for the row does not yet give a start-up that meets it. pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um), with a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on its schematic reads 40.9 us at that condition (`test_the_design_resized_for_the_row_meets_it_on_the_bench`, a listed miss). The study below shows why: the estimate's kick part falls with a stronger kick while the bench does not, and the bench falls more steeply with the filter than the estimate once the filter is four times faster. A better model of the start-up after the kick (the pull-back of `vo1` by the pair and the loop at the tail's share) is the next step of this repair.
+The sizing meets a row set 10 % below the sensor's bench worst, and misses a tighter row of pmu. The sensor's specification under another name with a start-up row of 59.2 us (0.9 of 65.8 us, rounded down) is drawn with the tail filter 1.56 times faster (0.3/68.57 um against 0.3/106.84 um) and a kick sized for a tenth of the row (0.3/2.68 um against 0.3/4.52 um), with a worst estimate of 47.1 us and no miss; every other part of the design is the sensor's. Its startup bench, the deck that `size ref` writes run on the xschem netlist of its schematic at all 48 conditions in the same way as signoff but outside it (2026-12-27, 3 min 17 s on 5 cores), meets the row at every one. Bench (estimate), us:
+
+| corner, temperature, supply | held, 1 us | held, 1 ms | not held, 1 us | not held, 1 ms |
+|---|---|---|---|---|
+| typ, -40 C, 3.0 V | 34.1 (26.4) | 36.0 (23.6) | 33.8 (25.4) | 0.0 (0.0) |
+| typ, -40 C, 3.6 V | 21.8 (17.9) | 23.7 (15.1) | 21.6 (16.9) | 0.0 (0.0) |
+| typ, 125 C, 3.0 V | 44.7 (36.8) | 41.2 (34.0) | 44.3 (35.8) | 0.0 (0.0) |
+| typ, 125 C, 3.6 V | 30.8 (28.3) | 28.8 (25.5) | 30.4 (27.3) | 0.0 (0.0) |
+| slow, -40 C, 3.0 V | 44.5 (39.1) | 49.4 (34.7) | 44.3 (38.1) | 0.0 (0.0) |
+| slow, -40 C, 3.6 V | 27.2 (23.0) | 30.1 (18.7) | 27.0 (22.0) | 0.0 (0.0) |
+| slow, 125 C, 3.0 V | 55.6 (47.1) | 51.8 (43.2) | 55.2 (46.1) | 0.0 (0.0) |
+| slow, 125 C, 3.6 V | 38.2 (33.5) | 36.2 (29.7) | 37.8 (32.5) | 0.0 (0.0) |
+| fast, -40 C, 3.0 V | 26.7 (19.2) | 27.0 (17.5) | 26.4 (18.2) | 0.0 (0.0) |
+| fast, -40 C, 3.6 V | 17.5 (14.2) | 18.7 (12.5) | 17.3 (13.2) | 0.0 (0.0) |
+| fast, 125 C, 3.0 V | 35.8 (29.6) | 32.7 (27.7) | 35.3 (28.6) | 0.0 (0.0) |
+| fast, 125 C, 3.6 V | 24.7 (24.0) | 22.7 (22.1) | 24.3 (23.0) | 0.0 (0.0) |
+
+The worst lies at the estimate's worst condition, 6 % inside the row. Every estimate lies below its bench figure (0.62 to 0.97, 24 of the 36 that are not 0 within 20 %), the held 1 ms ramps at -40 C furthest, so the share of 0.8 is what carried the row. `test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster` sizes this specification, and `test_the_sensor_resized_for_the_row_meets_it_on_the_bench` runs its bench at the worst condition. Only the startup bench was run on it.
+
+pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um), with a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on its schematic reads 40.9 us at that condition (`test_the_design_resized_for_the_row_meets_it_on_the_bench`, a listed miss). The study below shows why: the estimate's kick part falls with a stronger kick while the bench does not, and the bench falls more steeply with the filter than the estimate once the filter is four times faster. A better model of the start-up after the kick (the pull-back of `vo1` by the pair and the loop at the tail's share) is the next step.
 
 The table compares the estimate in the committed design files with the startup bench at every condition: pmu from `signoff run signoff/ref_pmu.toml` and the sensor from `signoff sim signoff/ref_sensor.toml ... --schematic`, both run on 2026-12-26 on the circuit of 627a2d0, which 6fd48ed and this sizing leave unchanged. `make startup-bench` writes the bench's figures from those run folders into `tests/cases/startup_bench.toml`, and `make startup-table` prints this table. An estimate agrees where it lies within 20 % of the bench (0 only against 0).
 
