@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from obeyspec import reference, resistor_row
+from obeyspec import reference, resistor_row, views
 from obeyspec.resistor_row import DUMMY, RowError
 
 CELLS = ("ref_pmu", "ref_sensor")
@@ -272,7 +272,7 @@ def test_a_chain_that_is_no_row_resistor_is_refused(devices, words):
 def test_the_rows_hold_every_segment_of_the_schematic(repo_root, cell):
     values = tomllib.loads((repo_root / "design" / f"{cell}.toml").read_text())
     design = reference.Design(cell, "test", values)
-    found, _ = reference.row_cell(design)
+    found, _ = views.row_cell(design)
     resistor_row.check_counts([values["resistors"]["row"], values["resistors"]["mirror_row"]],
                               found, values["compensation"]["rc_segments"])
 
@@ -284,5 +284,5 @@ def test_a_row_short_of_a_segment_is_refused(repo_root, tmp_path, cut):
     values["resistors"][key].remove(cut)
     design = reference.Design("ref_pmu", "test", values)
     with pytest.raises(reference.SizingError, match=rf"segments of \['{cut}'\]"):
-        reference.row_cell_views(design, tmp_path, "test")
+        views.row_cell_views(design, tmp_path, "test")
     assert not list(tmp_path.iterdir())

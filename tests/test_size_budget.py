@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from obeyspec import array, core, reference, spec, startup
+from obeyspec import array, core, reference, spec, startup, views
 
 PMU = "specs/pmu.toml"
 SENSOR = "specs/sensor.toml"
@@ -211,7 +211,7 @@ def test_writing_the_sensor_changes_no_file_of_the_pmu(repo_root, tmp_path):
     before = snapshot(tmp_path, "ref_pmu")
     arrays = snapshot(tmp_path, "hbt_array")
     assert before and arrays
-    reference.write(design_of(repo_root, "ref_sensor"), tmp_path, "obeyspec size ref")
+    views.write(design_of(repo_root, "ref_sensor"), tmp_path, "obeyspec size ref")
     assert snapshot(tmp_path, "ref_pmu") == before
     assert snapshot(tmp_path, "hbt_array") == arrays
 
@@ -224,6 +224,6 @@ def test_an_array_of_another_side_in_use_is_refused(repo_root, tmp_path, files_u
     array.generate(4, root=tmp_path)
     before = {name: (tmp_path / name).read_bytes() for name in files_under(tmp_path)}
     with pytest.raises(reference.SizingError, match="ref_pmu"):
-        reference.write(design_of(repo_root, "ref_sensor"), tmp_path, "obeyspec size ref")
+        views.write(design_of(repo_root, "ref_sensor"), tmp_path, "obeyspec size ref")
     assert {name: (tmp_path / name).read_bytes() for name in files_under(tmp_path)} == before
 

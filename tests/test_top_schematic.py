@@ -5,7 +5,7 @@ import tomllib
 import jinja2
 import pytest
 
-from obeyspec import array, drawing, flatten, reference
+from obeyspec import array, drawing, flatten, reference, views
 
 CELLS = ("ref_pmu", "ref_sensor")
 COMMAND = "obeyspec size ref, rendered by the test"
@@ -22,7 +22,7 @@ def flat_schematic(repo_root, design):
     """The flat schematic of the design: every device on a grid of 16 a row, each of its
     pins labelled with its net."""
     placed = []
-    for index, (name, symbol, nets, params) in enumerate(reference.netlist_devices(design)):
+    for index, (name, symbol, nets, params) in enumerate(views.netlist_devices(design)):
         x, y = (index % 16) * FLAT_PITCH[0], (index // 16) * FLAT_PITCH[1]
         model = dict(params).get("model", "")
         if model in FLAT_PINS:
@@ -43,7 +43,7 @@ def flat_schematic(repo_root, design):
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
         lstrip_blocks=True)
     return environment.get_template("ref_flat.sch.j2").render(
-        command=COMMAND, name=design.name, ports=reference.PORTS, devices=placed,
+        command=COMMAND, name=design.name, ports=views.PORTS, devices=placed,
         ratio=values["array"]["ratio"], m=values["array"]["m"],
         vref=f"{values['core']['vref_v']:.3f}", r1=resistors["r1_segments"],
         r2=resistors["r2a_segments"], r3=resistors["r3_segments"],
@@ -58,8 +58,8 @@ def load_design(repo_root, cell):
     return reference.Design(cell, COMMAND, values)
 
 
-def write(views):
-    for path, text in views.items():
+def write(texts):
+    for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
 
@@ -84,8 +84,8 @@ def netlists(request, repo_root, tmp_path_factory, xschem_netlist):
     flat_root, new_root = (tmp_path_factory.mktemp(f"{cell}_{name}") for name in ("flat", "new"))
     write({flat_root / "xschem" / cell / f"{cell}.sch": flat_schematic(repo_root, design)})
     write(array.views(side, root=flat_root))
-    write({new_root / "xschem" / cell / f"{cell}.sch": reference.schematic(design, COMMAND)})
-    write(reference.row_cell_views(design, new_root, COMMAND))
+    write({new_root / "xschem" / cell / f"{cell}.sch": views.schematic(design, COMMAND)})
+    write(views.row_cell_views(design, new_root, COMMAND))
     write(array.views(side, root=new_root))
     return cell, xschem_netlist(flat_root, cell), xschem_netlist(new_root, cell), \
         (new_root / "xschem" / cell / f"{cell}.sch").read_text()
@@ -212,15 +212,15 @@ def test_the_balancing_devices_are_off_with_their_collectors_on_va_and_no_self_h
 def test_a_design_without_balancing_devices_draws_none(repo_root):
     design = load_design(repo_root, "ref_pmu")
     design.values["core"]["balancing_devices"] = 0
-    text = reference.schematic(design, COMMAND)
+    text = views.schematic(design, COMMAND)
     assert "name=QB" not in text and "name=Q3" in text
 
 
 def test_a_drawing_that_lacks_a_device_other_than_the_balancing_ones_is_refused(repo_root,
                                                                                  monkeypatch):
     design = load_design(repo_root, "ref_pmu")
-    devices = [device for device in reference.top_devices(design)
+    devices = [device for device in views.top_devices(design)
                if not device[0].startswith("Q3")]
-    monkeypatch.setattr(reference, "top_devices", lambda _: devices)
+    monkeypatch.setattr(views, "top_devices", lambda _: devices)
     with pytest.raises(reference.SizingError, match="Q3"):
-        reference.schematic(design, COMMAND)
+        views.schematic(design, COMMAND)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from obeyspec import (array, characterise, core, curves, kit, mosfet, ngspice, reference,
-                      spec, verify)
+                      spec, verify, views)
 
 DEVICE_DATA = "tests/cases/npn13G2.toml"
 
@@ -52,9 +52,9 @@ def run_size_ref(arguments):
     # size, print, then write
     design = reference.size(sizing, devices, kit_root, ratio=array.RATIO,
                             resistor=arguments.resistor, command=command)
-    print(reference.report(design))
+    print(views.report(design))
     print()
-    for path in reference.write(design, arguments.out, command):
+    for path in views.write(design, arguments.out, command):
         print(f"wrote {path}")
     if design.stretch_misses:
         print(f"\n{len(design.stretch_misses)} figure(s) miss goals of the stretch table, "

@@ -172,7 +172,7 @@ Every temperature that the sizing names comes from the specification: the nomina
 
 Every device whose size depends on its current is sized from that current at typ and the nominal temperature. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM, the three Q3 devices, the segment width and the degeneration drop.
 
-Sizing one specification changes no file of another. The array is one cell that both references share, and both choose side 5, so its views are the same for both. Where a design would need another side while a second design uses the array on disk, `size ref` refuses before it writes anything and names that design.
+Sizing one specification changes no file of another. The array is one cell that both references share, and both choose side 5, so its views are the same for both. Where a design would need another side while a second design uses the array on disk, `size ref` refuses before it writes anything and names that design. `src/obeyspec/views.py` writes the design file, the schematics and symbols of the cell and its resistor row, their layout parameters and, through `benches.py`, the bench decks.
 
 ### The schematic
 
