@@ -5,10 +5,11 @@ VENV := .venv
 BIN := $(VENV)/bin
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
-# ref_pmu and ref_sensor have a schematic but no layout script yet; the resistor rows and
-# the array are laid out
+# every cell is laid out but ref_sensor, whose rows are judged on its schematic; a reference
+# comes after the array and its resistor row, which it places
 CELLS := hbt_array ref_pmu_res ref_pmu ref_sensor_res ref_sensor
-LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res
+LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res ref_pmu
+BALANCING_EMITTERS = $(shell sed -n 's/^set balancing_emitters //p' layout/ref_pmu/params.tcl)
 
 .PHONY: all venv generate netlists gds test signoff clean check-kit study-density \
   study-balancing
@@ -48,9 +49,14 @@ netlists: check-kit
 	done
 
 # GDS from the Magic scripts; the resistor row cells share one script that reads the
-# cell's params.tcl, and a KLayout step adds the EXTBlock that Magic leaves out of rppd
+# cell's params.tcl, and a KLayout step adds the EXTBlock that Magic leaves out of rppd.
+# The references share another, which places the balancing devices from a KLayout PCell,
+# since the kit's GDS holds the npn13G2 of one emitter only.
 gds: check-kit
 	mkdir -p build/gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/ref/npn_cell.py \
+	  build/gds/npn13G2_nx$(BALANCING_EMITTERS).gds $(BALANCING_EMITTERS) > build/gds/npn_cell.log 2>&1 \
+	  || { echo "no npn13G2 cell, see build/gds/npn_cell.log"; exit 1; }
 	for cell in $(LAYOUT_CELLS); do \
 	  rm -f build/gds/$$cell.gds build/gds/$$cell.magic.gds; \
 	  case $$cell in \
@@ -59,6 +65,8 @@ gds: check-kit
 	      && $${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} \
 	        layout/res_row/extblock.py build/gds/$$cell.magic.gds build/gds/$$cell.gds \
 	        >> build/gds/$$cell.log 2>&1 ;; \
+	    ref_*) REF_PARAMS=layout/$$cell/params.tcl magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        layout/ref/ref.tcl > build/gds/$$cell.log 2>&1 </dev/null ;; \
 	    *) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell/$$cell.tcl \
 	        > build/gds/$$cell.log 2>&1 </dev/null ;; \
 	  esac; \

@@ -11,6 +11,12 @@ proc rect {layer x1 y1 x2 y2} {
 
 # a closed ptap ring with Metal1 over it and a row of contacts along its middle
 proc substrate_ring {left bottom right top width} {
+    tap_ring psd psc $left $bottom $right $top $width
+}
+
+# a closed tap ring of a diffusion and its contact type, with Metal1 over it and a row
+# of contacts along its middle
+proc tap_ring {diffusion contact left bottom right top width} {
     set mid_left [expr {$left + $width / 2.0}]
     set mid_right [expr {$right - $width / 2.0}]
     set mid_bottom [expr {$bottom + $width / 2.0}]
@@ -20,7 +26,7 @@ proc substrate_ring {left bottom right top width} {
             $left [expr {$top - $width}] $right $top \
             $left $bottom [expr {$left + $width}] $top \
             [expr {$right - $width}] $bottom $right $top] {
-        rect psd $x1 $y1 $x2 $y2
+        rect $diffusion $x1 $y1 $x2 $y2
         rect m1 $x1 $y1 $x2 $y2
     }
     foreach {x1 y1 x2 y2} [list \
@@ -32,6 +38,6 @@ proc substrate_ring {left bottom right top width} {
             [expr {$mid_left + 0.25}] [expr {$top - 0.15}] \
             [expr {$mid_right - 0.25}] [expr {$bottom + 0.15}] \
             [expr {$mid_right + 0.25}] [expr {$top - 0.15}]] {
-        rect psc $x1 $y1 $x2 $y2
+        rect $contact $x1 $y1 $x2 $y2
     }
 }

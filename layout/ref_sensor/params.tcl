@@ -9,6 +9,9 @@ set segment_l 109.2
 set degeneration_segments 10
 set rc_segments 9
 set cc_side 64
+set tail_filter_cap_side 26
+set balancing_devices 25
+set balancing_emitters 10
 set resistor_row {dummy r2a r2b r3 r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r1 r2a r2b r3 r2a r2b r3 r2a r2b r2a r2b r3 r2a r2b r2a r2b r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r2b r2a r3 r2b r2a r1 r2b r2a r3 r2b r2a r3 r2b r2a dummy}
 set unit_w 3.28
 set unit_l 14

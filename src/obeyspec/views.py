@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from obeyspec import array, benches, drawing, resistor_row
+from obeyspec import array, benches, core, drawing, resistor_row
 from obeyspec.reference import SITE, SizingError
 from obeyspec.render import render, write_text
 
@@ -252,6 +252,9 @@ def layout_params(design):
               ("degeneration_segments", resistors["degeneration_segments"]),
               ("rc_segments", values["compensation"]["rc_segments"]),
               ("cc_side", f"{values['compensation']['cc_side_um']:.4g}"),
+              ("tail_filter_cap_side", f"{values['compensation']['tail_filter_cap_side_um']:.4g}"),
+              ("balancing_devices", values["core"]["balancing_devices"]),
+              ("balancing_emitters", core.BALANCING_NX),
               ("resistor_row", "{" + " ".join(resistors["row"]) + "}")]
     for key, (w, l) in values["devices"].items():
         params.append((f"{key}_w", f"{w * 1e6:.4g}"))

@@ -1,6 +1,6 @@
 # obeyspec-refsizer
 
-obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized and drawn as a schematic. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
+obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized, drawn as a schematic and laid out, though not yet signed off after extraction. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
 
 ## Setting up
 
@@ -104,6 +104,38 @@ The schematic holds each segment as its own rppd, as the flat schematic did, and
 `signoff run signoff/ref_pmu.toml --only drc,lvs` passed on 2026-12-26 for `ref_pmu_res`, in 8 s. The cell is 134.6 x 136.5 um in 7 lines (18,370 um2, aspect 0.986). `ref_sensor_res`, whose segments are 87.06 um long, folds into 2 lines (161.5 x 196.0 um, 31,658 um2). CI checks it with `signoff run signoff/ref_sensor.toml --only drc,lvs`, which passed on 2026-12-26, since the rest of the sensor is judged on its schematic.
 
 ![ref_pmu_res layout](doc/pictures/ref_pmu_res_layout.png)
+
+## The reference's layout
+
+`layout/ref/ref.tcl` draws the top cell of either reference from its `layout/CELL/params.tcl`, which `size ref` writes (`REF_PARAMS` names the file). `make gds` runs it for `ref_pmu` after the array and the resistor row, which it reads from their streamed GDS and places as subcells. The balancing devices are npn13G2 of 10 emitters, which the kit's `sg13g2_pr.gds` does not hold, so `layout/ref/npn_cell.py` first writes that device from the kit's KLayout PCell into `build/gds/npn13G2_nx10.gds`, and the script reads it after `gds readonly true` as it reads the kit's own npn13G2 for Q3. The top cell holds no rppd, so it needs no EXTBlock step of its own; the resistor row's GDS already carries it.
+
+Every MOS finger is one instance of Magic's SG13G2 generator, and LVS merges the parallel fingers of a device again. The devices stand in rows above the core:
+
+| Row | Groups |
+|---|---|
+| core | `hbt_array`, the resistor row cell, and the balancing devices and Q3 in strips of shared substrate rings right of them |
+| capacitors | Cc and the tail filter's MIM, with nothing under them |
+| NMOS | the load MN3 and MN4 in common centroid (dummy, 3, 4, 4, 3, dummy) with the fingers on end, then the second stage, Q3's cascode, the sense devices, the starter and the kick, each group in a closed ptap ring on `vss` |
+| PMOS | the input pair in common centroid (dummy, then 1 2 2 1 twice, dummy) in its n-well on `tail`, and each cascode in its own n-well on its source |
+| PMOS on `vdd` | the mirror units interdigitated with a dummy at each end (X A B C D T C B A X for pmu), then the tail filter's PMOS and the two PTAT diodes |
+| PMOS on `vdd` | the pull-up |
+
+Each n-well holds one bulk net inside its own ntap ring. A finger whose length exceeds its width stands on end, so that the load's 56 um fingers do not stretch the row. The pair's 80 um is split into four fingers of 20 um a side, so that every part of a finger lies within 20 um of the well's ring (LU.a). Cc of pmu (76 um square) passes the largest MIM of the kit's deck (MIM.g, 5625 um2), so it is drawn as two rows of 76 x 38 um, which LVS adds up to the schematic's one device; the sensor's 64 um square is one device. Every pin is taken up on Metal3 to its net's Metal4 track in the channel above its row, and a net's tracks are joined by a Metal5 line in the bus left of the cell, on which the net is labelled. The five ports are labelled there too.
+
+The script prints each device that it draws with its fingers added up, and `tests/test_ref_layout.py` holds that list equal to the schematic's netlist for both cells, and refuses a `params.tcl` with a missing or garbled entry.
+
+`ref_pmu` is 482.6 x 402.0 um (signoff's area 204,580 um2) and `ref_sensor` 1282.6 x 469.2 um (612,810 um2), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack. The layout is not yet given to `signoff/ref_pmu.toml`. In a scratch project on 2026-12-27 that held only the top cell with its schematic netlist from `make netlists`, `signoff run ... --only drc,lvs` passed for both cells, and `--only pex` with `parasitics = "rc"` took 426 s for pmu and wrote a netlist of 1285 wiring resistors and 3170 capacitors. The same schematic's benches run by hand on that netlist at slow, 125 C, 3.0 V (one run each, the benches' decks unchanged, 2026-12-27):
+
+| Bench | Schematic | After rc extraction | After c extraction |
+|---|---|---|---|
+| vref at typ, 27 C, 3.3 V (op) | 0.59955 V | 0.59772 V | not run |
+| box TC (tc) | 16.37 ppm/C | 8.41 ppm/C | 16.42 ppm/C |
+| PSRR at 1 kHz (psrr) | 77.4 dB | 64.2 dB | 64.1 dB |
+| settle time, held, 1 us ramp (startup) | 44.2 us | 51.5 us | 51.4 us |
+| line regulation (line) | 0.0070 mV/V | 0.0069 mV/V | 0.0070 mV/V |
+| noise (noise) | 27.80 uVrms | 27.68 uVrms | 27.76 uVrms |
+
+Two shifts are larger than a hand estimate of the wiring explains and are findings to chase before the rows are judged after extraction. PSRR loses 13 dB with capacitance alone, which points at the channels, where `vdd`'s tracks run beside those of `va`, `vb` and `vref` at 0.8 um for hundreds of microns. The box TC halves only with the wiring's resistance: the core's tracks in series with R1 (about 42 kohm) are of the order of 100 ohm, and 0.4 % of R2/R1 moves the box TC by about 5 ppm/C. The startup run took 120 s on the rc netlist against 22 s on the schematic, and 34 s with ngspice's KLU solver at the same figure, so the benches after extraction wait for a solver choice that fits CI.
 
 ## First sign-off
 
@@ -554,7 +586,7 @@ The other pictures are `hbt_array_schematic.png`, `ref_pmu_res_schematic.png`, `
 | `design/` | sizes and hand analysis written by `obeyspec size ref` |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice testbenches |
-| `layout/` | Magic Tcl scripts and their parameters |
+| `layout/` | Magic Tcl scripts and their parameters (`hbt_array/`, `res_row/` for both resistor rows, `ref/` for both references) |
 | `checks/` | the layout check and the rule scripts of the project's own (not written yet) |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs the project writes itself), `fixtures/` (files taken from elsewhere, with their source named) and `faults/` (planted patches) |
