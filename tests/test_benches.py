@@ -277,10 +277,22 @@ def test_broken_refuses(netlist, report):
     report(f"LoopError: {error.value}")
 
 
+def test_broken_cuts_the_gates_piece_in_an_extracted_cell(report):
+    # the pins on pieces of their nets, as signoff's rc extraction names them
+    netlist = NETLIST.replace("XMN5 vbc vo1 vss vss",
+                              "X131 vbc__label12xt0 vo1__label0xt8 vss__label21xt83 vss")
+    netlist = netlist.replace("R1 vo1 vss 1k", "R1 vo1 vss 1k\nRw0 vo1 vo1__label0xt8 40")
+    text, gate = loop.broken(netlist, "ref_pmu")
+    lines = text.splitlines()
+    report(f"ports {lines[0]!r}, cut {lines[2]!r}")
+    assert gate == "vo1__label0xt8"
+    assert lines[0] == ".subckt ref_pmu_loop vdd vss vref vbp vbpp vo1__label0xt8 loop_in"
+    assert lines[2].startswith("X131 vbc__label12xt0 loop_in vss__label21xt83 vss ")
+
+
 def test_broken_on_the_real_netlist(repo_root, report):
     path = repo_root / "build" / "netlist" / "ref_pmu.spice"
-    if not path.is_file():
-        pytest.skip(f"{path} is absent, so run the netlist step first")
+    assert path.is_file(), f"{path} is absent; run the netlist step first"
     netlist = path.read_text()
     text, gate = loop.broken(netlist, "ref_pmu")
     cut = text.splitlines()

@@ -96,10 +96,53 @@ XMN5 vbc vo1 vss vss sg13_hv_nmos w=10u l=10u ng=1 m=1
 
 
 def test_the_cut_brings_vbc_out_and_changes_no_device():
-    cut = sweep.broken(CELL, "ref_pmu")
+    cut, pieces = sweep.broken(CELL, "ref_pmu")
     lines = cut.splitlines()
     assert lines[0] == ".subckt ref_pmu_sweep vdd vss vref vbp vbpp vbc"
     assert lines[1:] == CELL.splitlines()[1:]
+    assert pieces == 1
+
+
+# vbc in three pieces, as signoff's rc extraction names them, and the second stage on them
+EXTRACTED = """.subckt ref_pmu vdd vss vref vbp vbpp
+XMPD vbp__label2xt0 vbp sd vdd sg13_hv_pmos w=5u l=10u
+XMCD vbc__label12xt0 vbc__label12xt0 vbp vbp sg13_hv_pmos w=10u l=1u
+XMN5 vbc__label12xt1 vo1__label0xt3 vss__label21xt5 vss sg13_hv_nmos w=10u l=10u
+Rw0 vbc vbc__label12xt0 27.7
+Rw1 vbc vbc__label12xt1 79.3
+Rw2 vo1 vo1__label0xt3 12.0
+Rw3 vss vss__label21xt5 3.0
+Cw0 vbc__label12xt1 vo1 1.2e-17
+.ends
+"""
+
+
+def test_the_cut_of_an_extracted_cell_counts_every_piece_of_vbc():
+    cut, pieces = sweep.broken(EXTRACTED, "ref_pmu")
+    assert cut.splitlines()[0] == ".subckt ref_pmu_sweep vdd vss vref vbp vbpp vbc"
+    assert cut.splitlines()[1:] == EXTRACTED.splitlines()[1:]
+    assert pieces == 3
+
+
+def test_pieces_of_vbc_with_no_node_named_vbc_are_refused():
+    netlist = EXTRACTED.replace("Rw0 vbc vbc__", "Rw0 vbc__label12xn0 vbc__").replace(
+        "Rw1 vbc vbc__", "Rw1 vbc__label12xn0 vbc__")
+    with pytest.raises(sweep.SweepError, match="no node named vbc"):
+        sweep.broken(netlist, "ref_pmu")
+
+
+@pytest.mark.parametrize("pieces, extra", [(1, 0.0), (3, 2.0)])
+def test_the_shunts_of_the_other_pieces_are_taken_off(pieces, extra):
+    forced = [0.0, 1.5, 3.0]
+    returned = [1e-12, -2e-12, 5e-12]
+    found = sweep.corrected(forced, returned, pieces)
+    expected = [value + extra * volts / sweep.SHUNT for volts, value in zip(forced, returned)]
+    assert list(found) == pytest.approx(expected, rel=1e-12, abs=1e-24)
+
+
+def test_a_count_of_no_pieces_is_refused():
+    with pytest.raises(sweep.SweepError):
+        sweep.corrected([0.0, 1.0], [0.0, 0.0], 0)
 
 
 @pytest.mark.parametrize("netlist, words", [
@@ -132,9 +175,17 @@ Rvbpp vbpp vdd 1k
 """
 
 
-def run_ideal(tmp_path, monkeypatch, law):
+# The same cell with vbc in three pieces joined by wiring resistors, as after rc extraction,
+# the law drawn from the farthest piece. Each piece has its own shunt, so without the
+# command's correction the touch below would lie 60 pA away from nothing.
+IDEAL_PIECES = IDEAL.replace("XMCD vbc vbc", "XMCD vbc__label1xt0 vbc__label1xt0").replace(
+    "Blaw vbc vss I = {law}",
+    "Blaw vbc__label1xt1 vss I = {law}\nRw0 vbc vbc__label1xt0 50\nRw1 vbc vbc__label1xt1 80")
+
+
+def run_ideal(tmp_path, monkeypatch, law, cell=IDEAL):
     cells = tmp_path / "cells.spice"
-    cells.write_text(IDEAL.format(law=law))
+    cells.write_text(cell.format(law=law))
     header = tmp_path / "header.spice"
     header.write_text(f"* ideal\n.param vdd={VDD}\n")
     deck = tmp_path / "startup_sweep.sp"
@@ -158,6 +209,19 @@ def run_ideal(tmp_path, monkeypatch, law):
 def test_the_bench_counts_the_equilibria_of_an_ideal_cell(tmp_path, monkeypatch, capsys, law,
                                                           count, report):
     assert run_ideal(tmp_path, monkeypatch, law) == 0
+    out = capsys.readouterr().out
+    report(" / ".join(line for line in out.splitlines() if line.startswith("sweep:")))
+    assert f"crossings = {count}" in out.splitlines()
+
+
+@pytest.mark.parametrize("law, count", [
+    ("1e-6 * (V(vbc) - 0.5) * (V(vbc) - 1.5) * (V(vbc) - 2.5)", 3),
+    ("1e-6 * (V(vbc) - 1.5) * (V(vbc) - 1.5) * (V(vbc) - 1.5) * (V(vbc) - 1.5)", 1),
+], ids=["three", "touch"])
+def test_the_bench_counts_the_equilibria_of_a_cell_with_vbc_in_pieces(tmp_path, monkeypatch,
+                                                                      capsys, law, count,
+                                                                      report):
+    assert run_ideal(tmp_path, monkeypatch, law, IDEAL_PIECES) == 0
     out = capsys.readouterr().out
     report(" / ".join(line for line in out.splitlines() if line.startswith("sweep:")))
     assert f"crossings = {count}" in out.splitlines()

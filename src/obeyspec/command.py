@@ -8,6 +8,25 @@ from pathlib import Path
 from obeyspec import ngspice
 
 
+def net(node):
+    """The net of a node: an RC-extracted netlist names a net's other pieces NET__SUFFIX."""
+    return node.split("__", 1)[0]
+
+
+def nodes(lines, start, end):
+    """Every node that an element line of the span names, in the order first seen."""
+    found = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0] not in "xXmMrRcCdDqQvViIbB":
+            continue
+        for word in words[1:]:
+            if "=" in word:
+                break
+            found.setdefault(word, None)
+    return list(found)
+
+
 def span(lines, cell, error):
     """The indices of the .subckt line of the cell and of its .ends; error is raised where
     either is missing."""

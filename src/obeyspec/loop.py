@@ -15,7 +15,9 @@ class LoopError(Exception):
 def broken(netlist, cell):
     """A copy of the cell as CELL_loop, with two more ports: loop_out, the net that drives the
     second stage's gate, and loop_in, that gate cut away from it. The second stage is found by
-    its connections (an NMOS from vbc to vss with its gate on vo1), not by its name."""
+    its connections (an NMOS from vbc to vss with its gate on vo1), not by its name. In an
+    RC-extracted netlist its pins lie on pieces of those nets, and the gate's own piece is cut
+    and brought out."""
     lines = netlist.split("\n")
     start, end = command.span(lines, cell, LoopError)
 
@@ -24,7 +26,7 @@ def broken(netlist, cell):
     for index in range(start + 1, end):
         words = lines[index].split()
         if (len(words) >= 6 and words[0][0] in "xXmM" and "nmos" in words[5].lower()
-                and words[1:4] == ["vbc", "vo1", "vss"]):
+                and [command.net(word) for word in words[1:4]] == ["vbc", "vo1", "vss"]):
             found.append(index)
     if len(found) != 1:
         raise LoopError(f"expected one NMOS from vbc to vss with its gate on vo1 in "

@@ -23,18 +23,24 @@ class SweepError(Exception):
 
 def broken(netlist, cell):
     """A copy of the cell as CELL_sweep with its node vbc brought out as one more port, which
-    the bench forces. vbc joins the cascode diode's drain and gate, the gates of the other
-    cascodes, and the drains of the second stage and the starter."""
+    the bench forces, and the count of vbc's pieces. vbc joins the cascode diode's drain and
+    gate, the gates of the other cascodes, and the drains of the second stage and the starter.
+    In an RC-extracted netlist the net has other pieces (vbc__SUFFIX), joined to vbc by the
+    wiring's resistors, so the force reaches them all."""
     lines = netlist.split("\n")
     start, end = command.span(lines, cell, SweepError)
     users = [index for index in range(start + 1, end)
              if lines[index].split()[:1] and lines[index].split()[0][0] in "xXmM"
-             and "vbc" in lines[index].split()[1:5]]
+             and "vbc" in [command.net(word) for word in lines[index].split()[1:5]]]
     if not users:
         raise SweepError(f"no device of {cell} joins the node vbc")
+    named = command.nodes(lines, start, end)
+    if "vbc" not in named:
+        raise SweepError(f"{cell} has pieces of vbc but no node named vbc to force")
+    pieces = sum(1 for node in named if command.net(node) == "vbc")
     head = lines[start].split()
     lines[start] = " ".join([head[0], f"{cell}_sweep", *head[2:], "vbc"])
-    return "\n".join(lines[start:end + 1]) + "\n"
+    return "\n".join(lines[start:end + 1]) + "\n", pieces
 
 
 def equilibria(forced, returned, touch=TOUCH):
@@ -90,13 +96,23 @@ def run(cell, body, netlist, header, folder, osdi=()):
     supply. signoff's own environment loads the compiled models, so osdi is for runs of the
     tests alone."""
     netlist, folder = Path(netlist), Path(folder)
-    cut = broken(netlist.read_text(), cell)
+    cut, pieces = broken(netlist.read_text(), cell)
     data = folder / DATA
     data.unlink(missing_ok=True)
     ngspice.run(command.deck(body, header, netlist, cut), folder, name="startup_sweep.cir",
                 expect=[], osdi=osdi)
     forced, returned = read_data(data)
-    return equilibria(forced, returned), float(forced.max())
+    return equilibria(forced, corrected(forced, returned, pieces)), float(forced.max())
+
+
+def corrected(forced, returned, pieces):
+    """The returned current less the shunts of vbc's pieces that the bench does not take off:
+    the deck takes off the shunt of the node vbc alone, and every other piece that the force
+    reaches through the wiring draws its own."""
+    if pieces < 1:
+        raise SweepError("vbc must have one piece or more")
+    forced = np.asarray(forced, dtype=float)
+    return np.asarray(returned, dtype=float) + (pieces - 1) * forced / SHUNT
 
 
 def measure(cell, body, netlist, header, folder):

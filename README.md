@@ -455,7 +455,7 @@ Each figure is the schematic's box TC in ppm/C with the model's in brackets. On 
 
 Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode's least drop at its current over the corners and temperatures (0.806 V for pmu and 0.805 V for the sensor), and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. In the zero-current state, with `vbp` held at `vdd`, the PTAT diode carries leakage alone and drops 0.45 to 0.55 V (pmu at each corner, -40 and 125 C, 3.6 V, op runs on the schematic on 2026-12-26). The first decks typed 0.5 V for this guard, which that state passed at slow, so there the guard on vref alone held the figure back. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
 
-The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy.
+The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy. In a netlist that signoff extracts with `rc`, a net's other pieces are named `NET__SUFFIX` (`vo1__label0xt8`), so the command matches each pin by the net before the suffix and cuts the gate's own piece. On the rc netlist of the scratch extraction of 2026-12-27 (see [The reference's layout](#the-references-layout)) the command read 43.57 dB at 1 kHz and 70.2 degrees at typ, 27 C, 3.3 V against 43.82 dB and 71.5 degrees on the schematic, and 38.43 dB and 76.2 degrees against 38.67 dB and 77.6 degrees at slow, 125 C, 3.0 V.
 
 Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
 
@@ -474,7 +474,7 @@ On 2026-12-25, on the sizing before the budget followed the specification (I_P o
 
 ### Every equilibrium
 
-A transient from zero shows one path and a sampled operating point shows one state, so neither shows that no false state exists. The `startup_sweep` bench breaks the loop at `vbc` and finds every equilibrium. `vbc` joins the cascode diode (MCD, which hangs from the mirror's diode at `vbp`), the gates of the other cascodes, and the drains of the second stage (MN5) and the starter (MSU). The bench copies the cell with `vbc` brought out as a port, forces it from `vdd` down to 0 V in 400 steps with cosine spacing, so that the steps are finest near both rails (0.06 mV at the rails and 14 mV in the middle at 3.6 V), and lets each step of the DC sweep start from the last. The deck sets shunts of 100 Gohm on every node. With the 10 Tohm of the other benches the sweep of pmu at slow, 27 C, 3.0 V failed to converge, and with 1 Tohm 4 of 40 mismatch samples at typ, 125 C, 3.0 V failed where `vbc` nears 0.2 V and the second stage's gate swings from rail to rail. The shunt's own current at `vbc` is taken off the returned value, and the others act as leakage of 36 pA at most, against branch currents of about 1 uA. The returned value is the current that the cell drives out of `vbc`, that is what the diode chain supplies less what MN5 and the starter pull. It is nothing at every equilibrium of the closed cell, so each sign change of it is one, and so is every run of steps within 10 pA of nothing, which counts the zero-current state where it lies at a rail. The bench prints `crossings` and, as an analog figure that mismatch moves, `drive_v`, vdd - vbc at the equilibrium of largest drive. It prints nothing when a step fails or the data holds fewer steps than the sweep.
+A transient from zero shows one path and a sampled operating point shows one state, so neither shows that no false state exists. The `startup_sweep` bench breaks the loop at `vbc` and finds every equilibrium. `vbc` joins the cascode diode (MCD, which hangs from the mirror's diode at `vbp`), the gates of the other cascodes, and the drains of the second stage (MN5) and the starter (MSU). The bench copies the cell with `vbc` brought out as a port, forces it from `vdd` down to 0 V in 400 steps with cosine spacing, so that the steps are finest near both rails (0.06 mV at the rails and 14 mV in the middle at 3.6 V), and lets each step of the DC sweep start from the last. The deck sets shunts of 100 Gohm on every node. With the 10 Tohm of the other benches the sweep of pmu at slow, 27 C, 3.0 V failed to converge, and with 1 Tohm 4 of 40 mismatch samples at typ, 125 C, 3.0 V failed where `vbc` nears 0.2 V and the second stage's gate swings from rail to rail. The shunt's own current at `vbc` is taken off the returned value, and the others act as leakage of 36 pA at most, against branch currents of about 1 uA. After rc extraction `vbc` lies in pieces joined by the wiring's resistors (11 in pmu's scratch extraction), each with its own shunt, which the force reaches as well, so the command takes off the shunts of the other pieces too (`sweep.corrected`). On that netlist the sweep found one equilibrium at typ, 27 C, 3.3 V (vbc 0.868 V against 0.857 V on the schematic) and at slow, 125 C, 3.0 V (0.613 V against 0.613 V). The returned value is the current that the cell drives out of `vbc`, that is what the diode chain supplies less what MN5 and the starter pull. It is nothing at every equilibrium of the closed cell, so each sign change of it is one, and so is every run of steps within 10 pA of nothing, which counts the zero-current state where it lies at a rail. The bench prints `crossings` and, as an analog figure that mismatch moves, `drive_v`, vdd - vbc at the equilibrium of largest drive. It prints nothing when a step fails or the data holds fewer steps than the sweep.
 
 `vbc` is chosen because every loop of the cell passes through it and, with it forced, the rest of the cell is feed-forward. The diode chain from `vdd` to `vbc` sets `vbp`, `vbp` sets the branches, the tail (through its filter) and so the core, the pair and `vo1`, the core sets Q3 and the sense path, and these set the currents of MN5, the starter and the kick, which end at `vbc` again. The cascode gates also sit on `vbc`, so they are forced too. A break at `vbp` was tried first. It left the path through the cascode gates closed, and where the sweep drove the cascodes towards cut-off that path held a strong loop: the sensor's sweep at slow, 125 C, 3.6 V then ran for more than 11 minutes in ngspice's gmin stepping. A sweep at `vbc` takes 3 to 36 s for pmu and 1 to 12 s for the sensor (58 sweeps each, eight at a time on 8 cores, 2026-12-26).
 
