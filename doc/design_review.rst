@@ -139,6 +139,16 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - Built. Every resistor lies in the row cell (``ref_pmu_res``, ``ref_sensor_res``), and ``size ref`` draws the top schematic as a circuit with 28 instances: the mirror row on top, the core and the array below, the amplifier and the start-up beside them, and a text block with the key sizes and currents. ``tests/test_top_schematic.py`` holds the flattened device list of both cells against the flat schematic of before. ``ref_pmu_res`` passes DRC and LVS in ``signoff run signoff/ref_pmu.toml``.
      - The resistor row becomes its own cell, and the top schematic is drawn as a circuit with the array and the row as symbols.
      - none
+   * - 18
+     - One ntap ring on ``vdd`` for every PMOS group contradicts the schematic's bulks. MP1 and MP2 have their bulk on ``tail``, and each cascode on its own source (``vbp``, ``ca``, ``cb``, ``cc``), and netgen compares the bulk pin.
+     - Drawn. ``layout/ref/ref.tcl`` puts the mirror units and the long PMOS devices in wells on ``vdd``, the pair in a well on ``tail`` and each cascode in its own well on its source, each inside its own ntap ring. In a scratch project on 2026-12-27, signoff's ``lvs`` passed on both references drawn by the script. ``ref_pmu``'s layout is not yet given to ``signoff/ref_pmu.toml``, so CI does not run that LVS.
+     - Each n-well holds one bulk net inside its own ntap ring.
+     - ``release:cell:ref_pmu``
+   * - 20
+     - The loop command cannot find MN5 in an RC-extracted netlist, where MN5's pins land on pieces such as ``vbc__2``.
+     - Built. The loop and sweep commands match a pin by its net before the ``__`` suffix, the loop cuts the gate's own piece, and the sweep takes off the shunt of every piece of ``vbc`` that the force reaches (``sweep.corrected``). ``test_broken_cuts_the_gates_piece_in_an_extracted_cell`` in ``tests/test_benches.py`` and the extracted cases of ``tests/test_sweep.py`` (an ideal cell with ``vbc`` in three pieces, whose touch the sweep misses without the correction) hold it. On signoff's rc extraction of the scratch project the loop read within 0.3 dB and 1.4 degrees of the schematic and the sweep found one equilibrium at two conditions (README, "Benches" and "Every equilibrium"). The test on a netlist that ``signoff extract`` writes waits for the layout in ``signoff/ref_pmu.toml``.
+     - The loop and sweep commands find a node by its net, break the pin they mean and subtract every forced piece's shunt current.
+     - ``release:cell:ref_pmu``
    * - 22
      - Every npn13G2 leaks from its collector into the substrate, about 85 pA at 125 C at typ, and the core model left that out. Q2's 200 devices carry about 7 nA each at 125 C, so the leakage is 1.2 % of their current against 0.15 % of Q1's, which raised dVbe by about 0.37 mV and vref by 1.87 mV at 125 C. ``size ref`` predicted a peak at 31.3 C and 9.5 ppm/C for pmu, where the schematic's vref rose from 100 to 125 C and gave 15.3 ppm/C at typ and 35.1 at slow. The 1 uA characterisation cannot see the leakage.
      - Built. ``obeyspec characterise`` reads the collector-substrate diode's law from the kit's card at each corner (``src/obeyspec/leakage.py``), records it in the device file and fits the junctions alone. The core model subtracts the leakage of Q1's, Q2's and the balancing devices from their branches at every corner and temperature, and ``size ref`` chooses R2/R1 for the least box TC at the worst corner and prints vref at -40, 0, 27, 60, 100 and 125 C, the box TC at each corner and every zero-slope point with both ends. It also weighs balancing devices on ``va`` (npn13G2 of 10 emitters, collector on ``va``, base and emitter on ``vss``, and the card's self-heating off, since with it on their thermal nodes took NaN on ngspice's first steps and one psrr run failed) in steps of the leakage of a unit of M and draws the fewest within 1 ppm/C of the best: 15 for pmu and 25 for the sensor. The first form drew 75 and 125 unit devices, which made the clean-clone CI run take 77 minutes on 2 cores. ``test_the_law_against_a_single_device`` and ``test_an_off_balancing_device_draws_the_law_from_va`` in ``tests/test_leakage.py`` hold the law within 10 % of single-device runs at 125 C (85.2 pA against 84.7 pA on the card, 88.9 and 464.5 pA against 84.7 and 438.9 pA for off devices of 1 and 10 emitters), ``test_ten_emitters_scale_the_card_by_hand`` holds the card's scaling with Nx, ``test_the_balancing_devices_by_hand`` holds the model's rise of dVbe at 125 C against a hand calculation, and a card or device file that lacks a term is refused with its name. On the schematic at 3.3 V the box TC of pmu is 8.9, 16.4 and 16.6 ppm/C at typ, slow and fast (worst 16.6, against 35.1 before), and ``doc/leakage_balancing.md`` holds the study with none, the drawn count and the 34 devices that balance Q2's extra devices in full. Every deck that starts from the nodeset sets ngspice's ``gminfactor`` to 2, since an off npn13G2 sends every operating point found from scratch into gmin stepping, which took up to 108 s a run with the default factor (one run still takes 170 s with 2).

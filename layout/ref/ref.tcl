@@ -67,14 +67,33 @@ set finger_gap 1.5       ;# between the outlines of neighbouring fingers
 set ring_gap 1.5         ;# from a finger's outline to its ring
 set ring_width 0.9
 set group_gap 4.0        ;# between the rings of neighbouring groups
-set track_pitch 0.8
-set track_width 0.3
+set track_space 0.5
 set wire 0.2             ;# Metal3 risers
 set half_via 0.15
-set riser_space 0.62     ;# least pitch of two risers
+set riser_space 1.0      ;# pitch of the risers beside a subcell
 set channel_margin 1.2
-set bus_pitch 1.0
-set bus_width 0.4
+set bus_pitch 1.5
+
+# Nets that carry the core's branch currents are drawn wide, because their wiring
+# lies in series with R1, R2 and R3: 0.4 % of R1 moves the box TC by about 5 ppm/C.
+# The pair's gates sense va and vb on nets of their own (va_s, vb_s) that meet them
+# only at the resistor row's ports, so that no branch current flows in the sense.
+set heavy {va vb vq2 vref}
+proc heavy {net} {
+    return [expr {[lsearch -exact $::heavy $net] >= 0}]
+}
+proc track_half {net} {
+    return [expr {[heavy $net] ? 0.5 : 0.15}]
+}
+proc riser_half {net} {
+    return [expr {[heavy $net] ? 0.3 : 0.1}]
+}
+proc pin_half {net} {
+    return [expr {[heavy $net] ? 0.3 : 0.15}]
+}
+proc bus_half {net} {
+    return [expr {[heavy $net] ? 0.5 : 0.2}]
+}
 
 # ---------------------------------------------------------------- devices
 
@@ -272,11 +291,13 @@ proc route_channel {pins bottom} {
     set nets [lsort -command net_order $nets]
 
     # check the risers' spacing
-    set xs [lsort -real [lmap pin $pins {lindex $pin 3}]]
-    for {set k 1} {$k < [llength $xs]} {incr k} {
-        set gap [expr {[lindex $xs $k] - [lindex $xs [expr {$k - 1}]]}]
-        if {$gap < $::riser_space - 1e-6} {
-            fail "two risers lie [format %.3f $gap] um apart near x = [lindex $xs $k]"
+    set sorted [lsort -real -index 3 $pins]
+    for {set k 1} {$k < [llength $sorted]} {incr k} {
+        lassign [lindex $sorted [expr {$k - 1}]] before_net - - before_x
+        lassign [lindex $sorted $k] net - - x
+        set least [expr {[pin_half $before_net] + [pin_half $net] + 0.21}]
+        if {$x - $before_x < $least - 1e-6} {
+            fail "the risers of $before_net and $net lie [format %.3f [expr {$x - $before_x}]] um apart near x = $x"
         }
     }
 
@@ -284,16 +305,18 @@ proc route_channel {pins bottom} {
     load $::cell -silent
     set track [dict create]
     set reach [dict create]
-    set k 0
+    set y [expr {$bottom + $::channel_margin}]
     foreach net $nets {
-        dict set track $net [expr {$bottom + $::channel_margin + $k * $::track_pitch}]
+        set half [track_half $net]
+        dict set track $net [expr {$y + $half}]
         dict set reach $net -1e9
-        incr k
+        set y [expr {$y + 2 * $half + $::track_space}]
     }
-    set half [expr {$::wire / 2.0}]
+    set top_track [expr {$y - $::track_space}]
     foreach pin $pins {
         lassign $pin net via_x via_y riser_x metal
         set top [dict get $track $net]
+        set half [riser_half $net]
         if {$metal eq "m4"} {
             square via3 $via_x $via_y $::half_via
         } else {
@@ -304,20 +327,21 @@ proc route_channel {pins bottom} {
                 [expr {max($via_x, $riser_x) + $half}] [expr {$via_y + $half}]
         }
         rect m3 [expr {$riser_x - $half}] [expr {$via_y - 0.145}] \
-            [expr {$riser_x + $half}] [expr {$top + 0.145}]
-        square via3 $riser_x $top $::half_via
+            [expr {$riser_x + $half}] [expr {$top + max($half, 0.145)}]
+        square via3 $riser_x $top [pin_half $net]
         dict set reach $net [expr {max([dict get $reach $net], $riser_x)}]
     }
 
     # draw the tracks to the bus
     foreach net $nets {
         set y [dict get $track $net]
-        set x1 [expr {[bus_x $net] - 0.3}]
-        set x2 [expr {[dict get $reach $net] + 0.3}]
-        rect m4 $x1 [expr {$y - $::track_width / 2.0}] $x2 [expr {$y + $::track_width / 2.0}]
+        set half [track_half $net]
+        set x1 [expr {[bus_x $net] - [bus_half $net]}]
+        set x2 [expr {[dict get $reach $net] + [pin_half $net]}]
+        rect m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         bus_reach $net $y
     }
-    return [expr {$bottom + 2 * $::channel_margin + ([llength $nets] - 1) * $::track_pitch}]
+    return [expr {$top_track + $::channel_margin}]
 }
 
 # ---------------------------------------------------------------- subcells
@@ -545,7 +569,8 @@ proc mim_cap {name side x y top_net bottom_net} {
 
 # ---------------------------------------------------------------- the bus
 
-set net_names {vdd vss vref vbp vbpp vbc vo1 d1 tail vbt va vb vq2 ng nq c3 vc ca cb cc sd sa sb sc st}
+set net_names {vdd vss vref vbp vbpp vbc vo1 d1 tail vbt va vb va_s vb_s vq2 ng nq c3 vc ca cb cc
+    sd sa sb sc st}
 proc net_order {a b} {
     return [expr {[lsearch -exact $::net_names $a] - [lsearch -exact $::net_names $b]}]
 }
@@ -570,12 +595,17 @@ proc draw_bus {} {
         set x [bus_x $net]
         set low [lindex $ys 0]
         set high [lindex $ys end]
-        rect m5 [expr {$x - $::bus_width / 2.0}] [expr {$low - 0.3}] \
-            [expr {$x + $::bus_width / 2.0}] [expr {$high + 0.3}]
+        set half [bus_half $net]
+        rect m5 [expr {$x - $half}] [expr {$low - 0.5}] [expr {$x + $half}] [expr {$high + 0.5}]
         foreach y $ys {
-            square via4 $x $y $::half_via
+            square via4 $x $y [pin_half $net]
         }
-        set half [expr {$::track_width / 2.0}]
+
+        # label the net, but not the pair's sense, which joins va or vb at the resistor row
+        if {$net in {va_s vb_s}} {
+            continue
+        }
+        set half [track_half $net]
         box values [um [expr {$x - 0.3}]] [um [expr {$low - $half}]] \
             [um [expr {$x + 0.3}]] [um [expr {$low + $half}]]
         label $net c m4
@@ -632,9 +662,10 @@ set pair_count [expr {$pair_count + $pair_count % 2}]
 set pair_finger [expr {$pair_w / $pair_count}]
 set pair [list [list $pair_finger $pair_l {tail tail tail} dummy]]
 for {set k 0} {$k < $pair_count / 2} {incr k} {
-    lappend pair [list $pair_finger $pair_l {tail va d1} MP1] \
-        [list $pair_finger $pair_l {tail vb vo1} MP2] \
-        [list $pair_finger $pair_l {tail vb vo1} MP2] [list $pair_finger $pair_l {tail va d1} MP1]
+    lappend pair [list $pair_finger $pair_l {tail va_s d1} MP1] \
+        [list $pair_finger $pair_l {tail vb_s vo1} MP2] \
+        [list $pair_finger $pair_l {tail vb_s vo1} MP2] \
+        [list $pair_finger $pair_l {tail va_s d1} MP1]
 }
 lappend pair [list $pair_finger $pair_l {tail tail tail} dummy]
 puts "ref: input pair in [expr {2 * $pair_count}] fingers of [format %g $pair_finger]/[format %g $pair_l] um"
@@ -725,7 +756,13 @@ lassign [outline $res_cell] left bottom right top
 set ports {left {} right {}}
 foreach {port net} $res_nets {
     lassign [label_point $res_cell $port] x y
-    dict lappend ports [expr {$x < ($left + $right) / 2.0 ? "left" : "right"}] [list $net $x $y]
+    set side [expr {$x < ($left + $right) / 2.0 ? "left" : "right"}]
+    if {$port eq "r2a_a"} {
+        dict lappend ports $side [list va_s $x $y]
+    } elseif {$port eq "r1_a"} {
+        dict lappend ports $side [list vb_s $x $y]
+    }
+    dict lappend ports $side [list $net $x $y]
 }
 
 # take the ring's vss from the lowest vss track at its left side
@@ -761,7 +798,7 @@ set strip 0
 while {$placed < $balancing_devices || $strip == 0} {
     set wide [expr {min($per_strip, $balancing_devices - $placed)}]
     set singles [expr {$strip == 0 ? $q3_devices : 0}]
-    lassign [bipolar_strip $x0 $y0 $wide $singles [expr {$strip * 0.7}]] strip_right strip_top pins
+    lassign [bipolar_strip $x0 $y0 $wide $singles [expr {$strip * 1.0}]] strip_right strip_top pins
     lappend core_pins {*}$pins
     set right_edge [expr {max($core_right, $strip_right)}]
     set core_right $right_edge
