@@ -306,7 +306,20 @@ proc route_channel {pins bottom} {
     set track [dict create]
     set reach [dict create]
     set y [expr {$bottom + $::channel_margin}]
+    set shield_ys {}
+    set class -1
     foreach net $nets {
+        set this [net_class $net]
+        if {$this < 0} {
+            fail "net $net has no class"
+        }
+
+        # run a vss shield between the tracks of two classes
+        if {$class > 0 && $this != $class} {
+            lappend shield_ys [expr {$y + 0.15}]
+            set y [expr {$y + 0.3 + $::track_space}]
+        }
+        set class $this
         set half [track_half $net]
         dict set track $net [expr {$y + $half}]
         dict set reach $net -1e9
@@ -333,13 +346,31 @@ proc route_channel {pins bottom} {
     }
 
     # draw the tracks to the bus
+    set far [expr {[bus_x [lindex $::shields end]] - 0.2}]
+    set widest -1e9
     foreach net $nets {
         set y [dict get $track $net]
         set half [track_half $net]
         set x1 [expr {[bus_x $net] - [bus_half $net]}]
         set x2 [expr {[dict get $reach $net] + [pin_half $net]}]
+        set widest [expr {max($widest, $x2)}]
+        if {$net eq "vss"} {
+            set x1 $far
+            foreach shield $::shields {
+                bus_reach $shield $y
+            }
+        }
         rect m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         bus_reach $net $y
+    }
+
+    # draw the shields from the far shield line across the channel
+    foreach y $shield_ys {
+        rect m4 $far [expr {$y - 0.15}] $widest [expr {$y + 0.15}]
+        bus_reach vss $y
+        foreach shield $::shields {
+            bus_reach $shield $y
+        }
     }
     return [expr {$top_track + $::channel_margin}]
 }
@@ -569,8 +600,37 @@ proc mim_cap {name side x y top_net bottom_net} {
 
 # ---------------------------------------------------------------- the bus
 
-set net_names {vdd vss vref vbp vbpp vbc vo1 d1 tail vbt va vb va_s vb_s vq2 ng nq c3 vc ca cb cc
-    sd sa sb sc st}
+# The nets fall into classes by what they carry: vss, those that follow the supply,
+# the core's, and the amplifier's high-impedance nodes. Tracks and bus lines keep
+# their class together, and a vss shield runs between classes in every channel and
+# in the bus, because PSRR after extraction lost 13 dB to couplings spread over
+# many neighbouring pairs, such as vbc beside vo1.
+set classes {
+    {vss}
+    {vdd vbp vbpp vbt vbc ca cb cc sd sa sb sc st ng nq}
+    {vref va vb va_s vb_s vq2 c3}
+    {vo1 d1 tail vc}
+}
+set net_names {}
+set shields {}
+foreach class $classes {
+    if {[llength $net_names] > 1} {
+        set shield shield[llength $shields]
+        lappend shields $shield
+        lappend net_names $shield
+    }
+    lappend net_names {*}$class
+}
+proc net_class {net} {
+    set k 0
+    foreach class $::classes {
+        if {[lsearch -exact $class $net] >= 0} {
+            return $k
+        }
+        incr k
+    }
+    return -1
+}
 proc net_order {a b} {
     return [expr {[lsearch -exact $::net_names $a] - [lsearch -exact $::net_names $b]}]
 }
@@ -601,8 +661,9 @@ proc draw_bus {} {
             square via4 $x $y [pin_half $net]
         }
 
-        # label the net, but not the pair's sense, which joins va or vb at the resistor row
-        if {$net in {va_s vb_s}} {
+        # label the net, but not the pair's sense, which joins va or vb at the resistor row,
+        # nor a shield
+        if {$net in {va_s vb_s} || $net in $::shields} {
             continue
         }
         set half [track_half $net]
