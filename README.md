@@ -124,25 +124,25 @@ Each n-well holds one bulk net inside its own ntap ring. A finger whose length e
 
 The script prints each device that it draws with its fingers added up, and `tests/test_ref_layout.py` holds that list equal to the schematic's netlist for both cells, and refuses a `params.tcl` with a missing or garbled entry.
 
-`ref_pmu` is 482.6 x 411.9 um (signoff's area 215,780 um2) and `ref_sensor` 1282.6 x 479.1 um (632,970 um2), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack.
+`ref_pmu` is 482.6 x 418.3 um (signoff's area 220,400 um2) and `ref_sensor` 1282.6 x 485.5 um (642,910 um2), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack.
 
-The layout is not yet given to `signoff/ref_pmu.toml`, so CI builds it and tests its device list but signoff does not judge it. In a scratch project on 2026-12-27 that held only the top cell with its schematic netlist from `make netlists`, `signoff run ... --only drc,lvs` passed for both cells, and `--only pex` with `parasitics = "rc"` took 426 s (414 s after the change below) for pmu and wrote a netlist of 1285 wiring resistors and 3170 capacitors. The benches' decks were then run by hand on those netlists, one run each, and the figures compare as follows (slow, 125 C, 3.0 V unless named):
+The layout is not yet given to `signoff/ref_pmu.toml`, so CI builds it and tests its device list but signoff does not judge it. In a scratch project on 2026-12-27 that held only the top cell with its schematic netlist from `make netlists`, `signoff run ... --only drc,lvs` passed for both cells, and `--only pex` with `parasitics = "rc"` took 426 s (414 and 399 s after the changes below) for pmu and wrote a netlist of 1285 wiring resistors and 3170 capacitors. The benches' decks were then run by hand on those netlists, one run each, and the figures compare as follows (slow, 125 C, 3.0 V unless named):
 
-| Bench | Schematic | rc, first drawing | rc, core nets wide and the pair's inputs sensed | c, first drawing |
-|---|---|---|---|---|
-| vref at typ, 27 C, 3.3 V (op) | 0.59955 V | 0.59772 V | 0.59863 V | not run |
-| box TC (tc) | 16.37 ppm/C | 8.41 ppm/C | 14.59 ppm/C | 16.42 ppm/C |
-| box TC at typ, 3.3 V (tc) | 8.89 ppm/C | 15.07 ppm/C | 10.04 ppm/C | not run |
-| PSRR at 1 kHz (psrr) | 77.4 dB | 64.2 dB | 64.1 dB | 64.1 dB |
-| settle time, held, 1 us ramp (startup) | 44.2 us | 51.5 us | not run | 51.4 us |
-| line regulation (line) | 0.0070 mV/V | 0.0069 mV/V | not run | 0.0070 mV/V |
-| noise (noise) | 27.80 uVrms | 27.68 uVrms | not run | 27.76 uVrms |
+| Bench | Schematic | rc, first drawing | rc, core nets wide, the pair's inputs sensed | rc, and classes shielded | c, first drawing | c, classes shielded |
+|---|---|---|---|---|---|---|
+| vref at typ, 27 C, 3.3 V (op) | 0.59955 V | 0.59772 V | 0.59863 V | 0.59860 V | not run | not run |
+| box TC (tc) | 16.37 ppm/C | 8.41 ppm/C | 14.59 ppm/C | 14.61 ppm/C | 16.42 ppm/C | not run |
+| box TC at typ, 3.3 V (tc) | 8.89 ppm/C | 15.07 ppm/C | 10.04 ppm/C | 10.03 ppm/C | not run | not run |
+| PSRR at 1 kHz (psrr) | 77.4 dB | 64.2 dB | 64.1 dB | no figure (see below) | 64.1 dB | 72.1 dB |
+| settle time, held, 1 us ramp (startup) | 44.2 us | 51.5 us | not run | 48.3 us | 51.4 us | not run |
+| line regulation (line) | 0.0070 mV/V | 0.0069 mV/V | not run | 0.0068 mV/V | 0.0070 mV/V | not run |
+| noise (noise) | 27.80 uVrms | 27.68 uVrms | not run | no figure (see below) | 27.76 uVrms | not run |
 
 On the first drawing two shifts were larger than a hand estimate of the wiring explained. The box TC moved with the wiring's resistance alone: the core's tracks in series with R1 (42.3 kohm) were of the order of 100 ohm, and 0.4 % of R2/R1 moves the box TC by about 5 ppm/C. Setting the wiring resistance of single nets to nothing in a copy of the netlist took the slow box TC from 8.4 to 12.2 ppm/C for `vq2` and to 9.9 for `vb`, and of `va`, `vb`, `vq2`, `vref` and `vss` together to 15.2. The script now draws those nets' tracks 1 um wide and their risers and buses wider, and the pair's gates sense `va` and `vb` on tracks of their own that meet them only at the resistor row's ports, so that no branch current flows in the sense. That brought the box TC within 1.8 ppm/C of the schematic and vref within 0.9 mV.
 
-PSRR loses 13 dB with capacitance alone, and the loss is spread over many couplings. With every coupling capacitor removed from a copy of the c netlist PSRR read 77.9 dB, and with only those to `vss` kept 75.7 dB. Removing one pair of nets at a time recovered at most 2.6 dB (`vbc` to `vo1`, the second stage's drain to its gate), then 1.8 dB (`sd` to `vc`) and 1.0 dB (`vbt` to `vc`); the other 33 pairs of the largest couplings gave 0.4 dB or less each. The tracks of the channels and the bus lines run side by side for hundreds of microns in the order of the net list, so the next drawing must order or shield them by what they carry. The row is 45 dB.
+PSRR loses 13 dB with capacitance alone, and the loss is spread over many couplings. With every coupling capacitor removed from a copy of the c netlist PSRR read 77.9 dB, and with only those to `vss` kept 75.7 dB. Removing one pair of nets at a time recovered at most 2.6 dB (`vbc` to `vo1`, the second stage's drain to its gate), then 1.8 dB (`sd` to `vc`) and 1.0 dB (`vbt` to `vc`); the other 33 pairs of the largest couplings gave 0.4 dB or less each. The tracks of the channels and the bus lines ran side by side for hundreds of microns in the order of the net list. The script now keeps the nets in four classes (`vss`, the nets that follow the supply, the core's nets and the amplifier's high-impedance nodes) and runs a `vss` shield between classes in every channel and in the bus, which brought PSRR after c extraction to 72.1 dB. The row is 45 dB.
 
-The benches after extraction are slow for a reason that the wiring does not explain. The extracted netlist holds the array's 64 dummy devices, with every terminal on `vss`, and the balancing devices without `selft=0`, and both give the HBT model NaN on the first Newton step, as described under [The collector's leakage, T0 and the balancing devices](#the-collectors-leakage-t0-and-the-balancing-devices). The op bench at slow, 125 C, 3.0 V took 36.6 s on the rc netlist, 8.1 s on a copy without the dummies and with `selft=0` on the balancing devices, and 4.7 s on the schematic, with equal figures. A startup run took 120 s on the rc netlist against 22 s on the schematic, and 34 s with ngspice's KLU solver at the same figure. signoff voids a run on any ngspice error, so a deck cannot fall back from a KLU failure within one run. From the CPU time of each bench in the CI run of ad7b5e9 (2620 s on the schematic, 1465 s of it the 88 start-up runs and 589 s the 246 op runs), the rc netlist as signoff writes it would take CI well past 60 minutes. The project's own extraction through signoff's `extracted` setting, which the plan's CI section names, is the next step.
+The benches after extraction are slow for a reason that the wiring does not explain. The extracted netlist holds the array's 64 dummy devices, with every terminal on `vss`, and the balancing devices without `selft=0`, and both give the HBT model NaN on the first Newton step, as described under [The collector's leakage, T0 and the balancing devices](#the-collectors-leakage-t0-and-the-balancing-devices). The op bench at slow, 125 C, 3.0 V took 36.6 s on the rc netlist, 8.1 s on a copy without the dummies and with `selft=0` on the balancing devices, and 4.7 s on the schematic, with equal figures. A startup run took 120 s on the rc netlist against 22 s on the schematic, and 34 s with ngspice's KLU solver at the same figure. signoff voids a run on any ngspice error, so a deck cannot fall back from a KLU failure within one run. From the CPU time of each bench in the CI run of ad7b5e9 (2620 s on the schematic, 1465 s of it the 88 start-up runs and 589 s the 246 op runs), the rc netlist as signoff writes it would take CI well past 60 minutes. The project's own extraction through signoff's `extracted` setting, which the plan's CI section names, is the next step. On the rc netlist of the shielded drawing, with the dummies dropped and `selft=0` on the balancing devices in a copy, the psrr and noise decks at slow, 125 C, 3.0 V ran for more than 600 s in dynamic gmin stepping (ngspice warned of a singular matrix at the inner collector node of a balancing device, `q.xdut.x520.qnpn13g2#collCI`) and were stopped, and the psrr deck with KLU failed with "Transient op failed, timestep too small". The same decks took 16 s on the drawing before. Both decks find their point again with `reset` and `op` after the walk, the solve that the repair of the small-signal benches' operating point is to make robust, so the benches after extraction wait for it as well.
 
 ## First sign-off
 
