@@ -62,30 +62,11 @@ set down_lowest = "$&here"
 set down_highest = "$&here"
 set down_least = "$&headroom"
 
-* start the analysis below from where the walk ended
-let walked = v(vbp)[last]
-alterparam start_vbp = $&walked
-let walked = v(xdut.vbt)[last]
-alterparam start_vbt = $&walked
-let walked = v(xdut.vbc)[last]
-alterparam start_vbc = $&walked
-let walked = v(vbpp)[last]
-alterparam start_vbpp = $&walked
-let walked = v(xdut.vo1)[last]
-alterparam start_vo1 = $&walked
-let walked = v(xdut.d1)[last]
-alterparam start_d1 = $&walked
-let walked = v(xdut.tail)[last]
-alterparam start_tail = $&walked
-let walked = v(xdut.va)[last]
-alterparam start_va = $&walked
-let walked = v(xdut.vb)[last]
-alterparam start_vb = $&walked
-let walked = v(xdut.vq2)[last]
-alterparam start_vq2 = $&walked
-let walked = v(vref)[last]
-alterparam start_vref = $&walked
-reset
+* go on from the walk's last point, which the circuit keeps
+* Do not set the nodeset to that point and reset: the solve then starts again from the
+* nodeset's nodes alone. After rc extraction the other pieces of those nets started at
+* 0 V, and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in
+* gmin stepping, where without the reset the point was found at once, at the same figures.
 
 * sweep from the supply up to 3.6 V and down to 3 V, each sweep starting from the walk's
 * last step; every figure goes into a variable of its own, because compose would read a

@@ -29,7 +29,7 @@ set {{ side }}_highest = "$&here"
 set {{ side }}_least = "$&headroom"
 {% endfor %}
 
-{{ m.restart(nodes) }}
+{{ m.restart() }}
 
 * sweep from the supply up to {{ vdd_max }} V and down to {{ vdd_min }} V, each sweep starting from the walk's
 * last step; every figure goes into a variable of its own, because compose would read a

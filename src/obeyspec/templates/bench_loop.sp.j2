@@ -21,7 +21,7 @@ Vac loop_ac 0 DC 0 AC 1
 set num_threads=1
 {{ m.walk() }}
 
-{{ m.restart(nodes) }}
+{{ m.restart() }}
 op
 {{ m.guard("loop") }}
 ac dec 40 1 1g

@@ -42,13 +42,12 @@ else
 end
 {%- endmacro %}
 
-{% macro restart(nodes) -%}
-* start the analysis below from where the walk ended
-{% for name, node, value in nodes %}
-let walked = v({{ node }})[last]
-alterparam {{ name }} = $&walked
-{% endfor %}
-reset
+{% macro restart() -%}
+* go on from the walk's last point, which the circuit keeps
+* Do not set the nodeset to that point and reset: the solve then starts again from the
+* nodeset's nodes alone. After rc extraction the other pieces of those nets started at
+* 0 V, and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in
+* gmin stepping, where without the reset the point was found at once, at the same figures.
 {%- endmacro %}
 
 {% macro guard(bench, at="") -%}

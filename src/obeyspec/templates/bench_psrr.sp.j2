@@ -12,7 +12,7 @@ Vdd vdd 0 DC {vdd} AC 1
 set num_threads=1
 {{ m.walk() }}
 
-{{ m.restart(nodes) }}
+{{ m.restart() }}
 op
 {{ m.guard("psrr") }}
 ac lin 1 {{ psrr_hz }} {{ psrr_hz }}

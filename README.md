@@ -133,7 +133,7 @@ The layout is not yet given to `signoff/ref_pmu.toml`, so CI builds it and tests
 | vref at typ, 27 C, 3.3 V (op) | 0.59955 V | 0.59772 V | 0.59863 V | 0.59860 V | not run | not run |
 | box TC (tc) | 16.37 ppm/C | 8.41 ppm/C | 14.59 ppm/C | 14.61 ppm/C | 16.42 ppm/C | not run |
 | box TC at typ, 3.3 V (tc) | 8.89 ppm/C | 15.07 ppm/C | 10.04 ppm/C | 10.03 ppm/C | not run | not run |
-| PSRR at 1 kHz (psrr) | 77.4 dB | 64.2 dB | 64.1 dB | no figure (see below) | 64.1 dB | 72.1 dB |
+| PSRR at 1 kHz (psrr) | 77.4 dB | 64.2 dB | 64.1 dB | 72.15 dB (see below) | 64.1 dB | 72.1 dB |
 | settle time, held, 1 us ramp (startup) | 44.2 us | 51.5 us | not run | 48.3 us | 51.4 us | not run |
 | line regulation (line) | 0.0070 mV/V | 0.0069 mV/V | not run | 0.0068 mV/V | 0.0070 mV/V | not run |
 | noise (noise) | 27.80 uVrms | 27.68 uVrms | not run | no figure (see below) | 27.76 uVrms | not run |
@@ -142,7 +142,7 @@ On the first drawing two shifts were larger than a hand estimate of the wiring e
 
 PSRR loses 13 dB with capacitance alone, and the loss is spread over many couplings. With every coupling capacitor removed from a copy of the c netlist PSRR read 77.9 dB, and with only those to `vss` kept 75.7 dB. Removing one pair of nets at a time recovered at most 2.6 dB (`vbc` to `vo1`, the second stage's drain to its gate), then 1.8 dB (`sd` to `vc`) and 1.0 dB (`vbt` to `vc`); the other 33 pairs of the largest couplings gave 0.4 dB or less each. The tracks of the channels and the bus lines ran side by side for hundreds of microns in the order of the net list. The script now keeps the nets in four classes (`vss`, the nets that follow the supply, the core's nets and the amplifier's high-impedance nodes) and runs a `vss` shield between classes in every channel and in the bus, which brought PSRR after c extraction to 72.1 dB. The row is 45 dB.
 
-The benches after extraction are slow for a reason that the wiring does not explain. The extracted netlist holds the array's 64 dummy devices, with every terminal on `vss`, and the balancing devices without `selft=0`, and both give the HBT model NaN on the first Newton step, as described under [The collector's leakage, T0 and the balancing devices](#the-collectors-leakage-t0-and-the-balancing-devices). The op bench at slow, 125 C, 3.0 V took 36.6 s on the rc netlist, 8.1 s on a copy without the dummies and with `selft=0` on the balancing devices, and 4.7 s on the schematic, with equal figures. A startup run took 120 s on the rc netlist against 22 s on the schematic, and 34 s with ngspice's KLU solver at the same figure. signoff voids a run on any ngspice error, so a deck cannot fall back from a KLU failure within one run. From the CPU time of each bench in the CI run of ad7b5e9 (2620 s on the schematic, 1465 s of it the 88 start-up runs and 589 s the 246 op runs), the rc netlist as signoff writes it would take CI well past 60 minutes. The project's own extraction through signoff's `extracted` setting, which the plan's CI section names, is the next step. On the rc netlist of the shielded drawing, with the dummies dropped and `selft=0` on the balancing devices in a copy, the psrr and noise decks at slow, 125 C, 3.0 V ran for more than 600 s in dynamic gmin stepping (ngspice warned of a singular matrix at the inner collector node of a balancing device, `q.xdut.x520.qnpn13g2#collCI`) and were stopped, and the psrr deck with KLU failed with "Transient op failed, timestep too small". The same decks took 16 s on the drawing before. Both decks find their point again with `reset` and `op` after the walk, the solve that the repair of the small-signal benches' operating point is to make robust, so the benches after extraction wait for it as well.
+The benches after extraction are slow for a reason that the wiring does not explain. The extracted netlist holds the array's 64 dummy devices, with every terminal on `vss`, and the balancing devices without `selft=0`, and both give the HBT model NaN on the first Newton step, as described under [The collector's leakage, T0 and the balancing devices](#the-collectors-leakage-t0-and-the-balancing-devices). The op bench at slow, 125 C, 3.0 V took 36.6 s on the rc netlist, 8.1 s on a copy without the dummies and with `selft=0` on the balancing devices, and 4.7 s on the schematic, with equal figures. A startup run took 120 s on the rc netlist against 22 s on the schematic, and 34 s with ngspice's KLU solver at the same figure. signoff voids a run on any ngspice error, so a deck cannot fall back from a KLU failure within one run. From the CPU time of each bench in the CI run of ad7b5e9 (2620 s on the schematic, 1465 s of it the 88 start-up runs and 589 s the 246 op runs), the rc netlist as signoff writes it would take CI well past 60 minutes. The project's own extraction through signoff's `extracted` setting, which the plan's CI section names, is the next step. On the rc netlist of the shielded drawing, with the dummies dropped and `selft=0` on the balancing devices in a copy, the psrr and noise decks at slow, 125 C, 3.0 V ran for more than 600 s in dynamic gmin stepping (ngspice warned of a singular matrix at the inner collector node of a balancing device, `q.xdut.x520.qnpn13g2#collCI`) and were stopped, and the psrr deck with KLU failed with "Transient op failed, timestep too small". The same decks took 16 s on the drawing before. Both decks found their point again with `reset` and `op` after the walk. Without the reset (see [Benches](#benches)) the psrr deck found it in 19 s on the same netlist and read 72.15 dB.
 
 ## First sign-off
 
@@ -464,7 +464,7 @@ Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode
 
 The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy. In a netlist that signoff extracts with `rc`, a net's other pieces are named `NET__SUFFIX` (`vo1__label0xt8`), so the command matches each pin by the net before the suffix and cuts the gate's own piece. On the rc netlist of the scratch extraction of 2026-12-27 (see [The reference's layout](#the-references-layout)) the command read 43.57 dB at 1 kHz and 70.2 degrees at typ, 27 C, 3.3 V against 43.82 dB and 71.5 degrees on the schematic, and 38.43 dB and 76.2 degrees against 38.67 dB and 77.6 degrees at slow, 125 C, 3.0 V.
 
-Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches set the nodeset to that step with `alterparam` and `reset` and then run their analysis. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches go on from that step without a `reset`, so that the circuit keeps every node's value from the walk. They used to set the nodeset to the walk's last step with `alterparam` and `reset`, which starts the solve again from the nodeset's nodes alone, with every other node at 0 V. After rc extraction the other pieces of the nodeset's nets then started far from their own net (pieces joined by a few milliohm), and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in gmin stepping. Without the reset, on the schematic of both cells, the psrr, noise and loop figures at slow, 125 C, 3.0 V, fast, -40 C, 3.6 V, typ, 27 C, 3.3 V, slow, -40 C, 3.0 V, fast, 125 C, 3.0 V and slow, 125 C, 3.6 V lay within 1e-4 of the figures with it (2026-12-27, run by hand). The line figure, a difference of a few microvolts per volt, moved by 0.03 and 0.10 % at typ, 27 C, 3.3 V and by up to 0.27 uV/V at slow, -40 C, 3.0 V. The nodeset, still set to the 27 C values, pulls its nodes there at the start of the solve after the walk, and one of those 48 runs (the sensor's loop at slow, 125 C, 3.0 V) took 106 s against 8 s with the reset, at the same figures. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
 
 The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA. With the trapezoidal rule, the default tolerance of 1 pA and the first decks' switch released over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
