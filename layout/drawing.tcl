@@ -9,6 +9,27 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# source the params.tcl that an environment variable names, at the global level, and
+# return its path; the calling script's fail reports what is wrong
+proc read_params {variable} {
+    if {![info exists ::env($variable)]} {
+        fail "$variable does not name a params.tcl"
+    }
+    set file $::env($variable)
+    if {![file readable $file]} {
+        fail "cannot read $file"
+    }
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        fail "$file: $message"
+    }
+    return $file
+}
+
+# a square of the half side given about (x, y)
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # a closed ptap ring with Metal1 over it and a row of contacts along its middle
 proc substrate_ring {left bottom right top width} {
     tap_ring psd psc $left $bottom $right $top $width

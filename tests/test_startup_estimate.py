@@ -332,17 +332,23 @@ def fast_start(size_spec, spec_copy, tmp_path_factory):
     return folder / "out", status, stdout, stderr
 
 
+def check_resized(out, cell, row, status, stdout, stderr, report):
+    """A design sized for a start-up row below its estimate as drawn: the filter drawn faster,
+    the worst estimate within 0.8 of the row, and no binding miss."""
+    assert status == 0, stderr
+    found = load(out / "design" / f"{cell}.toml")["startup"]
+    report(f"{cell}, row of {row:g} us: filter speed {found['filter_speed']:.3g}, worst "
+           f"{found['worst_us']:.1f} us at {found['worst_condition']}")
+    assert found["filter_speed"] > 1
+    assert found["worst_us"] <= 0.8 * row
+    assert "miss:" not in stdout.replace("stretch miss:", "")
+
+
 def test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it(fast_start, report):
     # the worst estimate as pmu is drawn lies above 0.8 of the row (22 us), and a faster
     # filter keeps the loop margin and the PSRR estimate
     out, status, stdout, stderr = fast_start
-    assert status == 0, stderr
-    found = load(out / "design" / "ref_fast_start.toml")["startup"]
-    report(f"row of {TIGHT_US:g} us: filter speed {found['filter_speed']:.3g}, worst "
-           f"{found['worst_us']:.1f} us at {found['worst_condition']}")
-    assert found["filter_speed"] > 1
-    assert found["worst_us"] <= 0.8 * TIGHT_US
-    assert "miss:" not in stdout.replace("stretch miss:", "")
+    check_resized(out, "ref_fast_start", TIGHT_US, status, stdout, stderr, report)
 
 
 def bench_at_worst(out, cell, xschem_netlist, run_deck, folder):
@@ -405,13 +411,7 @@ def test_the_sensors_row_is_10_percent_below_its_bench_worst(bench):
 
 def test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster(fast_sensor, report):
     out, row, status, stdout, stderr = fast_sensor
-    assert status == 0, stderr
-    found = load(out / "design" / "ref_fast_sensor.toml")["startup"]
-    report(f"sensor, row of {row:g} us: filter speed {found['filter_speed']:.3g}, worst "
-           f"{found['worst_us']:.1f} us at {found['worst_condition']}")
-    assert found["filter_speed"] > 1
-    assert found["worst_us"] <= 0.8 * row
-    assert "miss:" not in stdout.replace("stretch miss:", "")
+    check_resized(out, "ref_fast_sensor", row, status, stdout, stderr, report)
 
 
 def test_the_sensor_resized_for_the_row_meets_it_on_the_bench(fast_sensor, xschem_netlist,

@@ -15,21 +15,8 @@ proc fail {message} {
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. drawing.tcl]
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # read the parameters
-if {![info exists ::env(REF_PARAMS)]} {
-    fail "REF_PARAMS does not name a params.tcl"
-}
-set params_file $::env(REF_PARAMS)
-if {![file readable $params_file]} {
-    fail "cannot read $params_file"
-}
-if {[catch {source $params_file} message]} {
-    fail "$params_file: $message"
-}
+set params_file [read_params REF_PARAMS]
 set sizes {unit diode_unit tail_unit cascode diode_cascode pair load second q3_cascode
     ptat_diode sense_diode sense_mirror pull_up starter kick tail_filter}
 foreach name $sizes {
@@ -68,7 +55,6 @@ set ring_gap 1.5         ;# from a finger's outline to its ring
 set ring_width 0.9
 set group_gap 4.0        ;# between the rings of neighbouring groups
 set track_space 0.5
-set wire 0.2             ;# Metal3 risers
 set half_via 0.15
 set riser_space 1.0      ;# pitch of the risers beside a subcell
 set channel_margin 1.2

@@ -14,21 +14,8 @@ proc fail {message} {
 
 source [file join [file dirname [file normalize [info script]]] .. drawing.tcl]
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # read the parameters
-if {![info exists ::env(RES_PARAMS)]} {
-    fail "RES_PARAMS does not name a params.tcl"
-}
-set params_file $::env(RES_PARAMS)
-if {![file readable $params_file]} {
-    fail "cannot read $params_file"
-}
-if {[catch {source $params_file} message]} {
-    fail "$params_file: $message"
-}
+set params_file [read_params RES_PARAMS]
 foreach name {cell segment_w segment_l aspect rows resistors} {
     if {![info exists $name]} {
         fail "$params_file sets no $name"
