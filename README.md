@@ -122,6 +122,8 @@ Every MOS finger is one instance of Magic's SG13G2 generator, and LVS merges the
 
 Each n-well holds one bulk net inside its own ntap ring. A finger whose length exceeds its width stands on end, so that the load's 56 um fingers do not stretch the row. The pair's 80 um is split into four fingers of 20 um a side, so that every part of a finger lies within 20 um of the well's ring (LU.a). Cc of pmu (76 um square) passes the largest MIM of the kit's deck (MIM.g, 5625 um2), so it is drawn as two rows of 76 x 38 um, which LVS adds up to the schematic's one device; the sensor's 64 um square is one device. Every pin is taken up on Metal3 to its net's Metal4 track in the channel above its row, and a net's tracks are joined by a Metal5 line in the bus left of the cell, on which the net is labelled. The five ports are labelled there too.
 
+![ref_pmu layout](doc/pictures/ref_pmu_layout.png)
+
 The script prints each device that it draws with its fingers added up, and `tests/test_ref_layout.py` holds that list equal to the schematic's netlist for both cells, and refuses a `params.tcl` with a missing or garbled entry.
 
 `ref_pmu` is 482.6 x 418.3 um (signoff's area 220,400 um2) and `ref_sensor` 1282.6 x 485.5 um (642,910 um2), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack.
