@@ -66,7 +66,8 @@ set down_least = "$&headroom"
 * Do not set the nodeset to that point and reset: the solve then starts again from the
 * nodeset's nodes alone. After rc extraction the other pieces of those nets started at
 * 0 V, and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in
-* gmin stepping, where without the reset the point was found at once, at the same figures.
+* gmin stepping. Without the reset the psrr bench found its point there in 19 s, and on
+* the schematic the figures stayed within 1e-4.
 
 * sweep from the supply up to 3.6 V and down to 3 V, each sweep starting from the walk's
 * last step; every figure goes into a variable of its own, because compose would read a

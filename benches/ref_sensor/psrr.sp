@@ -46,7 +46,8 @@ end
 * Do not set the nodeset to that point and reset: the solve then starts again from the
 * nodeset's nodes alone. After rc extraction the other pieces of those nets started at
 * 0 V, and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in
-* gmin stepping, where without the reset the point was found at once, at the same figures.
+* gmin stepping. Without the reset the psrr bench found its point there in 19 s, and on
+* the schematic the figures stayed within 1e-4.
 op
 * confirm the diode current before any figure
 let vref = v(vref)
