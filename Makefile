@@ -11,7 +11,7 @@ CELLS := hbt_array ref_pmu_res ref_pmu ref_sensor_res ref_sensor
 LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res ref_pmu
 BALANCING_EMITTERS = $(shell sed -n 's/^set balancing_emitters //p' layout/ref_pmu/params.tcl)
 
-.PHONY: all venv generate netlists gds test signoff clean check-kit study-density \
+.PHONY: all venv generate netlists gds extracted test signoff clean check-kit study-density \
   study-balancing
 
 all: venv netlists gds signoff
@@ -80,21 +80,47 @@ gds: check-kit
 # printed when both have ended, and either half's failure fails.
 TESTS_FIRST := tests/test_startup_checks.py tests/test_size_ref_input.py \
   tests/test_size_budget.py tests/test_size_ref_spread.py
-TESTS_SECOND := $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
+TESTS_EXTRACTED := tests/test_extracted.py
+TESTS_SECOND := $(filter-out $(TESTS_FIRST) $(TESTS_EXTRACTED),$(sort $(wildcard tests/test_*.py)))
 
-test: generate netlists gds
+# The extraction runs beside the regeneration and the two halves, since Magic uses one core for
+# about six minutes; the tests of the extracted netlist follow it.
+test: venv netlists gds
 	rm -rf build/pytest && mkdir -p build/pytest
 	temp=$$(mktemp -d); \
+	( $(EXTRACT) ) > build/pytest/extracted.log 2>&1 & \
+	extraction=$$!; \
+	if ! $(MAKE) --no-print-directory generate; then kill $$extraction; exit 1; fi; \
 	$(BIN)/pytest --basetemp=$$temp/first $(TESTS_FIRST) > build/pytest/first.log 2>&1 & \
 	first=$$!; \
 	$(BIN)/pytest --basetemp=$$temp/second $(TESTS_SECOND) > build/pytest/second.log 2>&1; \
 	second=$$?; \
+	wait $$extraction; extraction=$$?; \
+	cat build/pytest/extracted.log; \
+	third=1; \
+	if [ $$extraction -eq 0 ]; then \
+	  $(BIN)/pytest --basetemp=$$temp/third $(TESTS_EXTRACTED) > build/pytest/third.log 2>&1; \
+	  third=$$?; cat build/pytest/third.log; fi; \
 	wait $$first; first=$$?; \
 	cat build/pytest/first.log build/pytest/second.log; \
-	echo "first half exit $$first, second half exit $$second"; \
-	test $$first -eq 0 && test $$second -eq 0
+	echo "first half exit $$first, second half exit $$second, extraction exit $$extraction," \
+	  "its tests exit $$third"; \
+	test $$first -eq 0 && test $$second -eq 0 && test $$third -eq 0
 
-signoff: netlists gds generate
+# signoff's rc extraction of the reference, reduced for the benches: every wiring resistor
+# below EXTRACT_OHMS shorted, and the couplings of two nets lumped to vss at both ends where
+# they add up to less than EXTRACT_FARADS, the thresholds that the README's extraction study chose
+EXTRACT_OHMS := 10
+EXTRACT_FARADS := 0.1f
+EXTRACT := mkdir -p build/extracted \
+  && signoff extract signoff/ref_pmu_rc.toml ref_pmu \
+  && $(BIN)/python -m obeyspec.reduce ref_pmu build/extracted/ref_pmu.spice \
+    build/netlist/ref_pmu.spice build/extracted/ref_pmu_reduced.spice \
+    $(EXTRACT_OHMS) $(EXTRACT_FARADS)
+extracted: venv netlists gds
+	$(EXTRACT)
+
+signoff: netlists gds generate extracted
 	signoff run signoff/ref_pmu.toml
 
 # a study, not a check: dVbe error of the array against the current per device

@@ -168,9 +168,10 @@ def test_ref_pmu_command(repo_root, monkeypatch, runs, capsys, report):
     expected += ["--schematic"] * schematic
     assert cli.main(["verify", "ref_pmu", "--corners", "typ,slow,fast", "--mc", "4",
                      "--seed", "7"]) == 0
-    assert runs.done == [["make", "netlists"], expected]
+    # ref_pmu is laid out, and signoff reads the project's own extraction of it
+    assert runs.done == [["make", "netlists", "gds", "extracted"], expected]
     out = capsys.readouterr().out
-    assert out.splitlines() == ["make netlists", shlex.join(expected)]
+    assert out.splitlines() == ["make netlists gds extracted", shlex.join(expected)]
     report(shlex.join(expected))
 
 
@@ -179,7 +180,7 @@ def test_hbt_array_command(repo_root, monkeypatch, runs, capsys, report):
     config = tomllib.loads((repo_root / "signoff" / "ref_pmu.toml").read_text())
     assert cli.main(["verify", "hbt_array", "--corners", "typ", "--mc", "0", "--seed", "1"]) == 0
     sim = runs.done[-1]
-    assert capsys.readouterr().out.splitlines() == ["make netlists", shlex.join(sim)]
+    assert capsys.readouterr().out.splitlines() == ["make netlists gds", shlex.join(sim)]
     report(shlex.join(sim))
     assert sim == ["signoff", "sim", "signoff/ref_pmu.toml", *benches_of(config, "hbt_array"),
                    "--corner", "typ", "--samples", "0", "--seed", "1"]
@@ -199,10 +200,10 @@ def test_signoff_exit_code_passes_through(code, demo, runs, capsys):
 def test_failing_make_stops_before_signoff(demo, runs, capsys, report):
     runs.codes["make"] = 2
     assert cli.main(["verify", "core"]) == 2
-    assert runs.done == [["make", "netlists"]]
+    assert runs.done == [["make", "netlists", "gds"]]
     captured = capsys.readouterr()
     report(captured.err.strip())
-    assert captured.out.splitlines() == ["make netlists"]
+    assert captured.out.splitlines() == ["make netlists gds"]
     assert "make netlists" in captured.err and "signoff was not run" in captured.err
 
 

@@ -188,7 +188,18 @@ def plan(cell, corners_text=None, samples_text=None, seed_text=None, folder=FOLD
         corners = parse_corners(corners_text, corner_names(config), path)
     samples = None if samples_text is None else parse_samples(samples_text)
     seed = None if seed_text is None else parse_seed(seed_text)
-    return [NETLISTS, sim_command(path, config, cell, corners, samples, seed)]
+    return [build_command(config, cell), sim_command(path, config, cell, corners, samples, seed)]
+
+
+def build_command(config, cell):
+    """make's targets for the cell: the netlists, the GDS where it has a layout, and the
+    project's own extraction where signoff reads one."""
+    words = list(NETLISTS)
+    if has_layout(config, cell):
+        words.append("gds")
+    if any(entry.get("name") == cell and entry.get("extracted") for entry in config.get("cell", [])):
+        words.append("extracted")
+    return words
 
 
 def run_subprocess(words):
@@ -196,11 +207,11 @@ def run_subprocess(words):
 
 
 def verify(cell, corners_text=None, samples_text=None, seed_text=None):
-    netlists, sim = plan(cell, corners_text, samples_text, seed_text)
-    print(shlex.join(netlists), flush=True)
-    code = run_subprocess(netlists)
+    build, sim = plan(cell, corners_text, samples_text, seed_text)
+    print(shlex.join(build), flush=True)
+    code = run_subprocess(build)
     if code != 0:
-        print(f"obeyspec verify: {shlex.join(netlists)} failed with exit code {code}; "
+        print(f"obeyspec verify: {shlex.join(build)} failed with exit code {code}; "
               f"signoff was not run", file=sys.stderr)
         return code
     # signoff is the judge, so its output and exit code pass through unchanged

@@ -46,6 +46,10 @@ set operating_text = "$&vref $&ramp $&running"
 * at 0 V (uic would do the same, but the HBT model fails its first step from it)
 let stop = ramp + {{ window }}
 let most = stop / 4000
+* Solve the transient with KLU. Its fill-in stays low on the extracted netlist, where the
+* default solver spent most of the run factoring; the walk above keeps the default solver,
+* since KLU failed the first point of some walks on the schematic.
+option klu
 tran 1n $&stop 0 $&most
 
 * the last time after the ramp's end at which vref lies outside the {{ band_pct }} % band

@@ -12,7 +12,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv`, builds every netlist and GDS from source and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It regenerates the typed-out views into `build/generated`, builds the netlists and GDS, then runs pytest as two halves at once, each a fixed list of test files (`TESTS_FIRST` in the Makefile, and every other file), with its log under `build/pytest/`; both logs are printed at the end, and either half's failure fails. Everything that make or signoff writes goes under `build/`, which is never committed.
+`make` creates the virtual environment in `.venv`, builds every netlist and GDS from source, makes the reference's extracted netlist and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It builds the netlists and GDS, starts the extraction of `ref_pmu` (`make extracted`, see [The extracted netlist](#the-extracted-netlist)), regenerates the typed-out views into `build/generated` beside it, then runs pytest as two halves at once, each a fixed list of test files (`TESTS_FIRST` in the Makefile, and every other file), with its log under `build/pytest/`. Once the extraction has ended, `tests/test_extracted.py` runs on its netlists. Every log is printed at the end, and the failure of any part fails. Everything that make or signoff writes goes under `build/`, which is never committed.
 
 CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, checks the sensor's resistor rows with `signoff run signoff/ref_sensor.toml --only drc,lvs`, and prints `signoff/pending`. It fails when any of the signoff commands fails, and `signoff sim` exits 1 on a missed row.
 
@@ -53,7 +53,9 @@ Two parts of the usual flow do not serve this project, and something else stands
 | `obeyspec array --side 5` | built | types out the array's schematic and symbol (`xschem/hbt_array/`) and its placement (`layout/hbt_array/placement.tcl`), with M = side squared. `--out` writes under another root |
 | `obeyspec characterise npn13G2 --ic 1u --temps -40:125:15` | built | fits Vbe(T) and dVbe(T) of the device at the HBT corners and writes `tests/cases/npn13G2.toml` (see [The characterised device](#the-characterised-device)) |
 | `obeyspec size ref --spec specs/pmu.toml --ratio 8` | built | sizes the reference named by the specification and prints its hand analysis. It exits 1 when a figure misses a binding row or a target derived from one, unless `--allow-miss` is given. A miss of a goal of the specification's `[stretch]` table (noise, area, or the start-up row where the specification puts it there) is listed as a stretch miss, recorded in the design file's `[misses]` table as `stretch`, and leaves the exit code 0: pmu misses only its area goal and exits 0. It writes `design/CELL.toml`, `xschem/CELL/CELL.sch` and `.sym`, `layout/CELL/params.tcl`, the resistor row cell's `xschem/CELL_res/CELL_res.sch` and `.sym` and `layout/CELL_res/params.tcl`, the benches `benches/CELL/*.sp`, and the `hbt_array` views at the chosen side (see [The sized reference](#the-sized-reference)) |
-| `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds the netlists and runs `signoff sim` on every bench of the cell (see [Benches](#benches)). signoff's output and exit code are the result |
+| `obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11` | built | builds what signoff reads for the cell (the netlists, the GDS where the cell is laid out, and `make extracted` where it names the project's extraction) and runs `signoff sim` on every bench of the cell (see [Benches](#benches)). signoff's output and exit code are the result |
+| `python -m obeyspec.reduce CELL EXTRACTED SCHEMATIC OUT OHMS FARADS` | built | reduces signoff's rc extraction of a cell for the benches (see [The extracted netlist](#the-extracted-netlist)). `make extracted` runs it on `ref_pmu` |
+| `python -m obeyspec.extraction_study` | built | runs every bench of `ref_pmu` at slow, 125 C, 3.0 V on the schematic, on signoff's rc extraction and on four reductions of it, each with ngspice's default solver and with KLU, and writes `build/study/extraction/values.csv` (a study, not a check) |
 | `obeyspec curves ref_pmu` | built | runs vref(T) of the cell's schematic at every corner and the nominal supply in ngspice, computes the core model's vref at the same temperatures, and writes both to `doc/pictures/CELL_vref.png` and the table beside it (`.csv`). `make pictures` runs it for both references |
 | `obeyspec balancing ref_pmu ref_sensor` | built | runs the box TC of each cell's schematic at every corner with no balancing devices, the drawn count and the count that balances Q2's extra devices in full, beside the model's, into `doc/leakage_balancing.md`. `make study-balancing` runs it |
 | `make startup-bench`, `make startup-table` | built | write the startup bench's figures of the last signoff runs of both cells into `tests/cases/startup_bench.toml`, and print the table of the start-up estimate against them (see [The start-up estimate](#the-start-up-estimate)) |
@@ -449,7 +451,7 @@ Each figure is the schematic's box TC in ppm/C with the model's in brackets. On 
 
 ## Benches
 
-`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell, which has its schematic and no layout yet. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. Every figure that a deck takes from the specification comes from the design file's `[bench]` table: vref for the guard, the supply's ends, the nominal, coldest and hottest temperatures, the PSRR row's frequency, the noise band (0.1 to 10 Hz where the specification has no noise row) and the start-up band and limit. No template holds a figure of one design, and `tests/test_bench_bounds.py` renders every deck for two specifications written in the test, at 0.45 and 0.75 V with another supply range, temperature range, PSRR frequency, noise band and start-up band, and holds that every guard follows vref and that no figure of pmu's design appears in their decks. Its TC bench runs on the schematic of both and gives 8.0 ppm/C at 0.45 V, where the first template's guard of 0.5 to 0.7 V printed nothing.
+`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell. signoff runs the benches of `ref_pmu` on its extracted netlist and those of `ref_sensor` on its schematic. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. Every figure that a deck takes from the specification comes from the design file's `[bench]` table: vref for the guard, the supply's ends, the nominal, coldest and hottest temperatures, the PSRR row's frequency, the noise band (0.1 to 10 Hz where the specification has no noise row) and the start-up band and limit. No template holds a figure of one design, and `tests/test_bench_bounds.py` renders every deck for two specifications written in the test, at 0.45 and 0.75 V with another supply range, temperature range, PSRR frequency, noise band and start-up band, and holds that every guard follows vref and that no figure of pmu's design appears in their decks. Its TC bench runs on the schematic of both and gives 8.0 ppm/C at 0.45 V, where the first template's guard of 0.5 to 0.7 V printed nothing.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -479,7 +481,7 @@ make
 .venv/bin/obeyspec verify ref_pmu --corners typ,slow,fast --mc 40 --seed 11
 ```
 
-On 2026-12-25, on the sizing before the budget followed the specification (I_P of 1 uA, no kick), this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. It has not been run on the present sizing. `verify` prints the `signoff sim` command that it runs (with `--schematic` while the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
+On 2026-12-25, on the sizing before the budget followed the specification (I_P of 1 uA, no kick), this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. It has not been run on the present sizing. `verify` prints the make and `signoff sim` commands that it runs (with `--schematic` where the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
 
 ### Every equilibrium
 
