@@ -84,27 +84,25 @@ TESTS_EXTRACTED := tests/test_extracted.py
 TESTS_SECOND := $(filter-out $(TESTS_FIRST) $(TESTS_EXTRACTED),$(sort $(wildcard tests/test_*.py)))
 
 # The extraction runs beside the regeneration and the two halves, since Magic uses one core for
-# about six minutes; the tests of the extracted netlist follow it.
+# about six minutes, and the tests of the extracted netlist follow it at once.
 test: venv netlists gds
 	rm -rf build/pytest && mkdir -p build/pytest
 	temp=$$(mktemp -d); \
-	( $(EXTRACT) ) > build/pytest/extracted.log 2>&1 & \
-	extraction=$$!; \
-	if ! $(MAKE) --no-print-directory generate; then kill $$extraction; exit 1; fi; \
+	{ ( $(EXTRACT) ) > build/pytest/extracted.log 2>&1 \
+	  || { echo "make extracted failed" >> build/pytest/extracted.log; exit 1; }; \
+	  $(BIN)/pytest --basetemp=$$temp/third $(TESTS_EXTRACTED) > build/pytest/third.log 2>&1; } & \
+	third=$$!; \
+	if ! $(MAKE) --no-print-directory generate; then kill $$third; exit 1; fi; \
 	$(BIN)/pytest --basetemp=$$temp/first $(TESTS_FIRST) > build/pytest/first.log 2>&1 & \
 	first=$$!; \
 	$(BIN)/pytest --basetemp=$$temp/second $(TESTS_SECOND) > build/pytest/second.log 2>&1; \
 	second=$$?; \
-	wait $$extraction; extraction=$$?; \
-	cat build/pytest/extracted.log; \
-	third=1; \
-	if [ $$extraction -eq 0 ]; then \
-	  $(BIN)/pytest --basetemp=$$temp/third $(TESTS_EXTRACTED) > build/pytest/third.log 2>&1; \
-	  third=$$?; cat build/pytest/third.log; fi; \
 	wait $$first; first=$$?; \
-	cat build/pytest/first.log build/pytest/second.log; \
-	echo "first half exit $$first, second half exit $$second, extraction exit $$extraction," \
-	  "its tests exit $$third"; \
+	wait $$third; third=$$?; \
+	cat build/pytest/first.log build/pytest/second.log build/pytest/extracted.log; \
+	test -f build/pytest/third.log && cat build/pytest/third.log; \
+	echo "first half exit $$first, second half exit $$second," \
+	  "extraction and its tests exit $$third"; \
 	test $$first -eq 0 && test $$second -eq 0 && test $$third -eq 0
 
 # signoff's rc extraction of the reference, reduced for the benches: every wiring resistor

@@ -1,6 +1,6 @@
 # obeyspec-refsizer
 
-obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized, drawn as a schematic and laid out, though not yet signed off after extraction. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
+obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized, drawn as a schematic and laid out, and signoff judges its rows after extraction, where all but the start-up row hold. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
 
 ## Setting up
 
@@ -130,7 +130,7 @@ The script prints each device that it draws with its fingers added up, and `test
 
 `ref_pmu` is 482.6 x 418.3 um (signoff's area 220,400 um2) and `ref_sensor` 1282.6 x 485.5 um (642,910 um2), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack.
 
-The layout is not yet given to `signoff/ref_pmu.toml`, so CI builds it and tests its device list but signoff does not judge it. In a scratch project on 2026-12-27 that held only the top cell with its schematic netlist from `make netlists`, `signoff run ... --only drc,lvs` passed for both cells, and `--only pex` with `parasitics = "rc"` took 426 s (414 and 399 s after the changes below) for pmu and wrote a netlist of 1285 wiring resistors and 3170 capacitors. The benches' decks were then run by hand on those netlists, one run each, and the figures compare as follows (slow, 125 C, 3.0 V unless named):
+`signoff/ref_pmu.toml` gives `ref_pmu` its layout, and `signoff run` judges DRC, LVS and extraction of the top cell beside the array and the resistor row. On 2026-12-27 (`signoff run signoff/ref_pmu.toml --only drc,lvs,pex` on commit 2ddec0c) DRC passed, LVS matched 428 devices and the five ports, and the extraction held 4804 fF of wiring, in 24 s for the three cells. Before the layout went into the configuration, the benches' decks were run by hand on signoff's rc and c netlists of each stage of the drawing, one run each, in a scratch project on 2026-12-27. These figures show what each change of the drawing moved (slow, 125 C, 3.0 V unless named):
 
 | Bench | Schematic | rc, first drawing | rc, core nets wide, the pair's inputs sensed | rc, and classes shielded | c, first drawing | c, classes shielded |
 |---|---|---|---|---|---|---|
@@ -146,8 +146,62 @@ On the first drawing two shifts were larger than a hand estimate of the wiring e
 
 PSRR loses 13 dB with capacitance alone, and the loss is spread over many couplings. With every coupling capacitor removed from a copy of the c netlist PSRR read 77.9 dB, and with only those to `vss` kept 75.7 dB. Removing one pair of nets at a time recovered at most 2.6 dB (`vbc` to `vo1`, the second stage's drain to its gate), then 1.8 dB (`sd` to `vc`) and 1.0 dB (`vbt` to `vc`); the other 33 pairs of the largest couplings gave 0.4 dB or less each. The tracks of the channels and the bus lines ran side by side for hundreds of microns in the order of the net list. The script now keeps the nets in four classes (`vss`, the nets that follow the supply, the core's nets and the amplifier's high-impedance nodes) and runs a `vss` shield between classes in every channel and in the bus, which brought PSRR after c extraction to 72.1 dB. The row is 45 dB.
 
-The benches after extraction are slow for a reason that the wiring does not explain. The extracted netlist holds the array's 64 dummy devices, with every terminal on `vss`, and the balancing devices without `selft=0`, and both give the HBT model NaN on the first Newton step, as described under [The collector's leakage, T0 and the balancing devices](#the-collectors-leakage-t0-and-the-balancing-devices). The op bench at slow, 125 C, 3.0 V took 36.6 s on the rc netlist, 8.1 s on a copy without the dummies and with `selft=0` on the balancing devices, and 4.7 s on the schematic, with equal figures. A startup run took 120 s on the rc netlist against 22 s on the schematic, and 34 s with ngspice's KLU solver at the same figure. signoff voids a run on any ngspice error, so a deck cannot fall back from a KLU failure within one run. From the CPU time of each bench in the CI run of ad7b5e9 (2620 s on the schematic, 1465 s of it the 88 start-up runs and 589 s the 246 op runs), the rc netlist as signoff writes it would take CI well past 60 minutes. The project's own extraction through signoff's `extracted` setting, which the plan's CI section names, is the next step. On the rc netlist of the shielded drawing, with the dummies dropped and `selft=0` on the balancing devices in a copy, the psrr and noise decks at slow, 125 C, 3.0 V ran for more than 600 s in dynamic gmin stepping (ngspice warned of a singular matrix at the inner collector node of a balancing device, `q.xdut.x520.qnpn13g2#collCI`) and were stopped, and the psrr deck with KLU failed with "Transient op failed, timestep too small". The same decks took 16 s on the drawing before. Both decks found their point again with `reset` and `op` after the walk. Without the reset (see [Benches](#benches)) the psrr deck found it in 19 s on the same netlist and read 72.15 dB.
+### The extracted netlist
 
+signoff's rc extraction of the top cell serves the cell, but its netlist is slow to simulate. It holds 1943 wiring resistors and 2800 coupling capacitors between 1738 pairs of nets (4804 fF of wiring in all), and ngspice's default solver fills its matrix in: one start-up run at slow, held, 1 us ramp, 125 C, 3.0 V took 114 s against 22 s on the schematic (the study below). It also keeps the array's 64 dummy devices, with every terminal on `vss`, and drops the `selft=0` that the schematic gives the balancing devices, and both give the HBT model NaN on the first Newton step of an operating point (see [The collector's leakage, T0 and the balancing devices](#the-collectors-leakage-t0-and-the-balancing-devices)), so the op bench took 12 s against 4 s. signoff's extraction itself takes about 6 minutes of one core (376 s on 2026-12-27).
+
+`make extracted` therefore runs `signoff extract signoff/ref_pmu_rc.toml ref_pmu`, which writes signoff's rc netlist to `build/extracted/ref_pmu.spice`, and `python -m obeyspec.reduce` thins it into `build/extracted/ref_pmu_reduced.spice`, which `signoff/ref_pmu.toml` names with `extracted`. signoff's `pex` check holds that netlist to the schematic and to at least half of Magic's capacitance. The reduction follows four rules:
+
+- Every wiring resistor below 10 ohm (`EXTRACT_OHMS`) is shorted, and the joined pieces take the net's own name where one of them bears it. That removes 199 resistors.
+- The coupling capacitors between two nets are lumped to `vss` at both ends where they add up to less than 0.1 fF (`EXTRACT_FARADS`). That moves 1570 capacitors, which hold 31 fF between them, and keeps 1214 couplings.
+- A device with every pin on one net is dropped, as LVS drops it: the array's 64 dummies, six dummy segments of the resistor row and six end dummies of the MOS rows.
+- A device takes `selft` from the schematic's devices of its model on the same nets, which gives the 15 balancing devices their `selft=0` again. Devices of one model on the same nets that differ in it stop the command.
+
+The thresholds come from a study (`python -m obeyspec.extraction_study`, run on 2026-12-27 on commit 2ddec0c with six runs at a time on 8 cores) that ran every bench at slow, 125 C, 3.0 V (the start-up held, with a 1 us ramp) on the schematic, on signoff's rc netlist as it stands, and on four reductions of it:
+
+| Bench | Schematic | signoff's rc | no resistor shorted, nothing lumped | 10 ohm, 0.1 fF (used) | 10 ohm, 1 fF | 100 ohm, 0.1 fF |
+|---|---|---|---|---|---|---|
+| vref (op) | 0.60314 V | 0.60218 V | 0.60218 V | 0.60218 V | 0.60218 V | 0.60344 V |
+| supply current (op) | 11.199 uA | 11.143 uA | 11.143 uA | 11.143 uA | 11.143 uA | 11.197 uA |
+| box TC (tc) | 16.369 ppm/C | 14.612 ppm/C | 14.612 ppm/C | 14.618 ppm/C | 14.618 ppm/C | 16.512 ppm/C |
+| PSRR at 1 kHz (psrr) | 77.433 dB | 72.153 dB | 72.153 dB | 72.163 dB | 73.962 dB | 72.117 dB |
+| settle time (startup) | 44.205 us | 48.264 us | 48.264 us | 48.293 us | 48.024 us | 48.248 us |
+| line regulation (line) | 0.006959 mV/V | 0.006890 mV/V | 0.006832 mV/V | 0.006942 mV/V | 0.006942 mV/V | 0.007099 mV/V |
+| noise (noise) | 27.803 uVrms | 27.707 uVrms | 27.707 uVrms | 27.707 uVrms | 27.707 uVrms | 27.761 uVrms |
+| loop gain, margin (loop) | 38.675 dB, 77.64 degrees | 38.420 dB, 74.92 degrees | 38.420 dB, 74.92 degrees | 38.420 dB, 74.92 degrees | 38.419 dB, 74.84 degrees | 38.442 dB, 74.92 degrees |
+| crossings, drive (startup_sweep) | 1, 2.3874 V | 1, 2.3869 V | 1, 2.3869 V | 1, 2.3869 V | 1, 2.3869 V | 1, 2.3870 V |
+| start-up run, default solver | 22 s | 114 s | 95 s | 41 s | 35 s | 25 s |
+| start-up run, KLU for the transient | 15 s | 45 s | 39 s | 28 s | 21 s | 18 s |
+
+The times are each run's own, from its folder, with other runs on the machine's other cores, so they compare only roughly. Shorting the resistors below 100 ohm gave back the box TC's shift of 1.9 ppm/C, because the core's tracks in series with R1 lie in that range (see above). Lumping the couplings of net pairs below 1 fF raised PSRR by 1.8 dB, since PSRR gathers many small couplings, while lumping those below 0.1 fF moved it by 0.01 dB. A first form of the rule lumped each capacitor below the threshold on its own, and read 73.50 dB at 1 fF and 73.59 dB at 0.3 fF. With 10 ohm and 0.1 fF every figure lies within 0.01 dB, 0.03 us, 0.006 ppm/C and 1 % of the line figure of signoff's netlist, and a start-up run takes about twice the schematic's time. `tests/test_reduce.py` holds the rules on small netlists (a resistor and a pair of nets just either side of each threshold, two couplings of one pair that pass the threshold only together, and garbled or missing input), and `tests/test_extracted.py` runs the loop and sweep commands on signoff's rc netlist of the build (38.42 dB and 74.9 degrees against 38.67 dB and 77.6 degrees on the schematic at slow, 125 C, 3.0 V, and one equilibrium with `vbc` in 12 pieces) and checks that the reduced netlist keeps the nets that the benches probe.
+
+The same study ran every bench with KLU from the start of its control block. op, tc, the start-up transient and the sweep read the same figures with either solver wherever both converged. KLU failed the operating point after the walk ("Transient op failed, timestep too small") in the psrr, noise and loop benches on the schematic and on most reductions, and in the op and tc benches on signoff's netlist as it stands, and ngspice runs no noise analysis with KLU. signoff voids a run on any ngspice error, so a deck cannot fall back to the other solver within one run. The start-up deck therefore walks and finds its operating point with the default solver and sets `option klu` just before the transient. Over the 48 runs and 40 samples of the start-up rows on pmu's schematic that form read every settle time within 0.3 ns of the CI run of 61325fe with the default solver (`signoff sim ... startup` on 2026-12-27), and it cut a start-up run on the reduced netlist from 41 to 28 s. The other benches keep the default solver, whose runs cost the same on the reduced netlist as on the schematic or a little more.
+
+
+### Figures after extraction
+
+`signoff run signoff/ref_pmu.toml` judges every row of `ref_pmu` on the reduced netlist. The table sets its figures (a run on 2026-12-27 on commit 2ddec0c, `-j 6` on 8 cores, before the pending list was brought up to date) beside those on the schematic (the CI run of 61325fe on 2026-12-27, the same decks with the default solver throughout). Each worst figure lies at the same condition on both netlists, except where named.
+
+| Row | Limit | Schematic, worst | After extraction, worst | Where |
+|---|---|---|---|---|
+| dvbe (the array alone) | 5 % or less | 4.7915 % | 4.7915 % | slow, 125 C |
+| tc | 100 ppm/C or less | 16.61 ppm/C | 18.26 ppm/C | fast, 3.0 V |
+| spread | sigma/mean 1 % or less | 0.797 % | 0.722 % | typ, 125 C, 3.0 V, 40 samples |
+| supply_current | 15 uA or less | 13.54 uA | 13.46 uA | fast, 125 C, 3.6 V |
+| psrr | 45 dB or more | 77.43 dB | 72.16 dB | slow, 125 C, 3.0 V |
+| startup | 100 us or less | 44.20 us | 48.84 us over 47 runs, and no figure at slow, no hold, 1 us ramp, -40 C, 3.6 V (24.76 us on the schematic) | slow, 125 C, 3.0 V, held on the schematic, not held after extraction |
+| startup_mc | 100 us or less | 31.56 us | 42.46 us | typ, held, 1 us ramp, -40 C, 3.0 V, sample 6 |
+| vref (stretch) | none | 0.59955 V | 0.59861 V | typ, 27 C, 3.3 V |
+| noise (stretch) | 20 uVrms or less | 23.84 uVrms | 23.76 uVrms | slow, 27 C, 3.3 V |
+| area (stretch) | 20,000 um2 or less | none | 220,400 um2 | |
+| loop_gain (own, stretch) | 20 dB or more | 38.68 dB | 38.42 dB | slow, 125 C, 3.0 V |
+| loop_margin (own, stretch) | 45 degrees or more | 60.99 degrees | 58.22 degrees | fast, -40 C, 3.0 V |
+| crossings (own, stretch) | exactly 1 | 1 at 18 conditions | 1 at 18 conditions | |
+| crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples | 1 in 40 samples | typ, 125 C, 3.0 V |
+
+Every locked row but the start-up row holds after extraction, so their pending rows are removed and they now gate. The TC and PSRR shifts are those explained above (the wiring's resistance in series with R1, and the couplings into the amplifier's high-impedance nodes).
+
+The start-up is slower after extraction at -40 C by 6.4 to 13.5 us in every run with a 1 us ramp, against 1.2 to 5.8 us at 125 C and up to 2.6 us with a 1 ms ramp, and at slow, no hold, 1 us ramp, -40 C, 3.6 V the reference does not settle within the run. There `vref` overshoots to 1.15 V at 5 us, falls below 0.1 V by 10 us and still wanders between 0.06 and 0.2 V at 300 us, while the sweep at the same corner finds one equilibrium, so the circuit cycles rather than holding a second state. Copies of the reduced netlist at that condition (run by hand on 2026-12-27) named the cause. Without any wiring capacitance the run settled in 24.76 us, as on the schematic, and without the wiring resistance alone it still did not settle. Without the capacitance of the start-up's nets (`c3`, `sd`, `st`, `ng`, `nq`) it settled in 27.5 us, and without that of `ng` alone in 26.9 us. `ng` is the gate of the starter and the kick, pulled up by the 0.3 x 477 um PMOS and pulled down by the copy of Q3's current. On the schematic it carries the starter's and the kick's gates, about 17 fF (3.6 um2 of gate at 4.65 fF/um2 for the hv oxide of 7.43 nm), and the extraction adds 85 fF of wiring (44.5 fF of it to `vss`), because `ng` runs in the supply followers' channels and on the bus like every other net. Its node is then about five times slower, so the starter lets go late, and the core overshoots and is caught again. The `ref_pmu:spec:startup` row stays pending until the layout keeps `ng` short or the sizing counts its wiring.
 ## First sign-off
 
 The figures below come from `signoff run signoff/ref_pmu.toml` on this repository on 2026-12-25.
@@ -521,7 +575,7 @@ Before the collector's leakage was counted (2026-12-26, the same commands) the T
 
 The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
-The locked rows of `ref_pmu` stand on the pending list until they hold after extraction. The sensor has no layout in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop rows of the project's own are stretch rows for both cells, because a row that gates must be listed as pending while the cell has no layout, and the locked list has no place for rows of the project's own. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
+signoff now judges the locked rows of `ref_pmu` after extraction (see [Figures after extraction](#figures-after-extraction)), and only the start-up row stands on the pending list. The sensor is not laid out whole in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop and crossing rows of the project's own are stretch rows for both cells until they hold after extraction, because a gating row that missed would need a pending row, and the locked list has no place for rows of the project's own. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
 Before the kick was added, the sensor's first run settled in up to 188 us (slow, held, 1 us ramp, 3.0 V, -40 C) and its 40 samples in 133.7 to 149.3 us (2026-12-25). The pmu's run on the sizing with I_P of 1 uA is recorded in `doc/spread_attempts.md`.
 
