@@ -141,19 +141,24 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - none
    * - 18
      - One ntap ring on ``vdd`` for every PMOS group contradicts the schematic's bulks. MP1 and MP2 have their bulk on ``tail``, and each cascode on its own source (``vbp``, ``ca``, ``cb``, ``cc``), and netgen compares the bulk pin.
-     - Drawn. ``layout/ref/ref.tcl`` puts the mirror units and the long PMOS devices in wells on ``vdd``, the pair in a well on ``tail`` and each cascode in its own well on its source, each inside its own ntap ring. In a scratch project on 2026-12-27, signoff's ``lvs`` passed on both references drawn by the script. ``ref_pmu``'s layout is not yet given to ``signoff/ref_pmu.toml``, so CI does not run that LVS.
+     - Drawn. ``layout/ref/ref.tcl`` puts the mirror units and the long PMOS devices in wells on ``vdd``, the pair in a well on ``tail`` and each cascode in its own well on its source, each inside its own ntap ring. signoff's ``lvs`` passes on ``ref_pmu`` in ``signoff run signoff/ref_pmu.toml`` in CI (428 devices and 5 ports, 2026-12-27), and passed on the sensor's whole layout in a scratch project on 2026-12-27.
      - Each n-well holds one bulk net inside its own ntap ring.
-     - ``release:cell:ref_pmu``
+     - none
    * - 20
      - The loop command cannot find MN5 in an RC-extracted netlist, where MN5's pins land on pieces such as ``vbc__2``.
-     - Built. The loop and sweep commands match a pin by its net before the ``__`` suffix, the loop cuts the gate's own piece, and the sweep takes off the shunt of every piece of ``vbc`` that the force reaches (``sweep.corrected``). ``test_broken_cuts_the_gates_piece_in_an_extracted_cell`` in ``tests/test_benches.py`` and the extracted cases of ``tests/test_sweep.py`` (an ideal cell with ``vbc`` in three pieces, whose touch the sweep misses without the correction) hold it. On signoff's rc extraction of the scratch project the loop read within 0.3 dB and 1.4 degrees of the schematic and the sweep found one equilibrium at two conditions (README, "Benches" and "Every equilibrium"). The test on a netlist that ``signoff extract`` writes waits for the layout in ``signoff/ref_pmu.toml``.
+     - Built. The loop and sweep commands match a pin by its net before the ``__`` suffix, the loop cuts the gate's own piece, and the sweep takes off the shunt of every piece of ``vbc`` that the force reaches (``sweep.corrected``). ``test_broken_cuts_the_gates_piece_in_an_extracted_cell`` in ``tests/test_benches.py`` and the extracted cases of ``tests/test_sweep.py`` (an ideal cell with ``vbc`` in three pieces, whose touch the sweep misses without the correction) hold it. On signoff's rc extraction of the scratch project the loop read within 0.3 dB and 1.4 degrees of the schematic and the sweep found one equilibrium at two conditions (README, "Benches" and "Every equilibrium"). ``tests/test_extracted.py`` runs both commands on the netlist that ``signoff extract`` writes with ``rc`` in every build, where ``vbc`` lies in 12 pieces: the loop read 38.42 dB and 74.9 degrees against 38.67 dB and 77.6 degrees on the schematic at slow, 125 C, 3.0 V, and the sweep found one equilibrium (``make test`` on 2026-12-27).
      - The loop and sweep commands find a node by its net, break the pin they mean and subtract every forced piece's shunt current.
-     - ``release:cell:ref_pmu``
+     - none
    * - 22
      - Every npn13G2 leaks from its collector into the substrate, about 85 pA at 125 C at typ, and the core model left that out. Q2's 200 devices carry about 7 nA each at 125 C, so the leakage is 1.2 % of their current against 0.15 % of Q1's, which raised dVbe by about 0.37 mV and vref by 1.87 mV at 125 C. ``size ref`` predicted a peak at 31.3 C and 9.5 ppm/C for pmu, where the schematic's vref rose from 100 to 125 C and gave 15.3 ppm/C at typ and 35.1 at slow. The 1 uA characterisation cannot see the leakage.
      - Built. ``obeyspec characterise`` reads the collector-substrate diode's law from the kit's card at each corner (``src/obeyspec/leakage.py``), records it in the device file and fits the junctions alone. The core model subtracts the leakage of Q1's, Q2's and the balancing devices from their branches at every corner and temperature, and ``size ref`` chooses R2/R1 for the least box TC at the worst corner and prints vref at -40, 0, 27, 60, 100 and 125 C, the box TC at each corner and every zero-slope point with both ends. It also weighs balancing devices on ``va`` (npn13G2 of 10 emitters, collector on ``va``, base and emitter on ``vss``, and the card's self-heating off, since with it on their thermal nodes took NaN on ngspice's first steps and one psrr run failed) in steps of the leakage of a unit of M and draws the fewest within 1 ppm/C of the best: 15 for pmu and 25 for the sensor. The first form drew 75 and 125 unit devices, which made the clean-clone CI run take 77 minutes on 2 cores. ``test_the_law_against_a_single_device`` and ``test_an_off_balancing_device_draws_the_law_from_va`` in ``tests/test_leakage.py`` hold the law within 10 % of single-device runs at 125 C (85.2 pA against 84.7 pA on the card, 88.9 and 464.5 pA against 84.7 and 438.9 pA for off devices of 1 and 10 emitters), ``test_ten_emitters_scale_the_card_by_hand`` holds the card's scaling with Nx, ``test_the_balancing_devices_by_hand`` holds the model's rise of dVbe at 125 C against a hand calculation, and a card or device file that lacks a term is refused with its name. On the schematic at 3.3 V the box TC of pmu is 8.9, 16.4 and 16.6 ppm/C at typ, slow and fast (worst 16.6, against 35.1 before), and ``doc/leakage_balancing.md`` holds the study with none, the drawn count and the 34 devices that balance Q2's extra devices in full. Every deck that starts from the nodeset sets ngspice's ``gminfactor`` to 2, since an off npn13G2 sends every operating point found from scratch into gmin stepping, which took up to 108 s a run with the default factor (one run still takes 170 s with 2).
      - Count every device's collector leakage in the core model at every corner, choose R2/R1 for the worst corner, and weigh balancing devices outside ``hbt_array``, which the locked ``dvbe`` row measures (case 19).
      - none (``release:proof:ztc`` is removed)
+   * - 23
+     - The benches after rc extraction cost far more than CI can hold. signoff's rc netlist of ``ref_pmu`` made a start-up run take 114 s against 22 s on the schematic (slow, held, 1 us ramp, 125 C, 3.0 V), and the extraction itself takes about 6 minutes of one core.
+     - Built. ``make extracted`` runs ``signoff extract signoff/ref_pmu_rc.toml ref_pmu`` and ``obeyspec.reduce``, which shorts wiring resistors below 10 ohm, lumps the couplings of net pairs below 0.1 fF to ``vss``, drops devices with every pin on one net and copies ``selft`` from the schematic. ``signoff/ref_pmu.toml`` names the result with ``extracted``. The study in the README ran every bench at one condition on the schematic, signoff's netlist and four reductions with both solvers. The chosen reduction reads within 0.01 dB, 0.03 us and 0.006 ppm/C of signoff's netlist. KLU failed the operating point after the walk in the psrr, noise and loop benches, so only the start-up transient uses it, which read the 88 start-up runs of the schematic within 0.3 ns of the default solver. ``tests/test_reduce.py`` and ``tests/test_extracted.py`` hold the reduction and the commands on signoff's netlist.
+     - KLU where it finds the point, then the project's own reduction of the extraction with stated thresholds chosen by a study against signoff's own extraction, and never a row, corner or sample dropped.
+     - ``ref_pmu:spec:startup``, which misses after extraction for another cause (the starter's gate ``ng`` carries 85 fF of wiring)
    * - 24
      - The plan's rule that PSRR at 1 kHz is the loop gain less 8 dB does not hold for this circuit, so the tool printed false misses and chased a loop-gain target with no basis. The psrr bench reads 80.0 dB for pmu and 70.6 dB for the sensor at loop gains of 41.6 and 33.3 dB at 1 kHz. ``size ref`` estimated PSRR as the lesser of the output branch (120.6 dB) and the loop gain less 8 dB (38.4 dB), listed a PSRR miss for a specification whose bench read 76.9 dB against its 50 dB row, and set the loop-gain target at the PSRR row plus 10 dB.
      - Built. ``size ref`` models the supply's path into the branches with the loop open (the second stage's drain conductance, the cascoded branches, the second stage's gate-drain overlap and the tail's ripple through the pair's common mode), divides it by 1 + T and takes it into R3, and prints every part at every corner, both supply ends and three temperatures. The estimate lies 2.6 dB below to 2.2 dB above the bench over the 18 conditions of both cells, and ``test_the_estimate_agrees_with_the_psrr_bench`` holds the worst condition within 6 dB. The loop-gain target is derived at DC from the error that a finite gain leaves in vref and its TC, and at 1 kHz from the PSRR row with the model's 6 dB in hand. ``test_the_target_at_the_psrr_frequency_by_hand`` and ``test_the_dc_target_by_hand`` work both by hand at the governing condition, and the project's own ``loop_gain`` rows follow the targets.

@@ -1,8 +1,8 @@
-# The reduction of an RC-extracted netlist, on small netlists with known answers
+# The reduction of an RC-extracted netlist on small netlists with known answers, and the extraction study's copies of the decks
 
 import pytest
 
-from obeyspec import reduce
+from obeyspec import extraction_study, reduce
 
 SCHEMATIC = """* schematic
 .subckt cell vdd vss out
@@ -140,3 +140,24 @@ def test_couplings_of_one_pair_of_nets_are_weighed_together():
     lumped, counts = reduce.reduce(text, SCHEMATIC, "cell", 1.0, 1.3e-16)
     assert counts["couplings lumped"] == 2
 
+
+
+# ---------------------------------------------------------------- the study's deck copies
+
+DECK = "* bench\nVdd vdd 0 3\n.control\nop\noption klu\ntran 1n 1u\n.endc\n.end\n"
+
+
+def test_the_study_puts_klu_at_the_start_of_the_control_block():
+    lines = extraction_study.with_solver(DECK, "klu").split("\n")
+    assert lines[lines.index(".control") + 1] == "option klu"
+    assert lines.count("option klu") == 1
+
+
+def test_the_study_takes_klu_out_for_the_default_solver_and_leaves_the_committed_deck():
+    assert "option klu" not in extraction_study.with_solver(DECK, "default")
+    assert extraction_study.with_solver(DECK, "committed") == DECK
+
+
+def test_the_study_refuses_a_deck_without_a_control_block():
+    with pytest.raises(ValueError, match="no .control"):
+        extraction_study.with_solver("* bench\n.end\n", "klu")

@@ -8,10 +8,11 @@ import pytest
 from obeyspec import benches
 
 # fast, held, a 1 ms ramp, 125 C, 3.6 V; with the hold a switch, the mismatch samples below
-# stalled there (signoff sim of the startup row, seeds by sample)
+# stalled there (signoff sim of the startup row, seeds by sample). The sensor's nominal run at
+# that condition is left to CI's signoff sim of its startup row on the same schematic.
 CONDITION = dict(corner="fast", temp=125, vdd=3.6, params="ramp=1m hold=1")
-RUNS = [("ref_pmu", None), ("ref_pmu", 12), ("ref_pmu", 35), ("ref_sensor", None),
-        ("ref_third", None), ("ref_third", 1)]
+RUNS = [("ref_pmu", None), ("ref_pmu", 12), ("ref_pmu", 35), ("ref_third", None),
+        ("ref_third", 1)]
 THIRD = [('name = "ref_pmu"', 'name = "ref_third"'), ("vref = 0.6", "vref = 0.5"),
          ("psrr_db = { min = 45,", "psrr_db = { min = 50,")]
 
@@ -28,9 +29,9 @@ def library_order(netlist_text, cell):
 
 @pytest.fixture(scope="module")
 def designs(repo_root, tmp_path_factory, spec_copy, size_spec, xschem_netlist):
-    """The deck and the netlist of pmu, the sensor and a third design sized here."""
+    """The deck and the netlist of pmu and of a third design sized here."""
     found = {}
-    for cell in ("ref_pmu", "ref_sensor"):
+    for cell in ("ref_pmu",):
         found[cell] = ((repo_root / "benches" / cell / "startup.sp").read_text(),
                        (repo_root / "build" / "netlist" / f"{cell}.spice").read_text())
     folder = tmp_path_factory.mktemp("third")

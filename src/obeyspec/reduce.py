@@ -5,6 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from obeyspec import command
 from obeyspec.command import net
 
 # instance settings that a drawing cannot carry, copied from the schematic's device on the same nets
@@ -33,14 +34,7 @@ def parse(text, cell):
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    start = next((index for index, line in enumerate(joined)
-                  if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
-    if start is None:
-        raise ReductionError(f"the netlist holds no subcircuit {cell}")
-    end = next((index for index in range(start, len(joined))
-                if re.match(r"\.ends\b", joined[index], re.I)), None)
-    if end is None:
-        raise ReductionError(f"the subcircuit {cell} has no .ends")
+    start, end = command.span(joined, cell, ReductionError)
     ports = joined[start].split()[2:]
     elements = []
     for line in joined[start + 1:end]:

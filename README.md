@@ -14,7 +14,7 @@ make test
 
 `make` creates the virtual environment in `.venv`, builds every netlist and GDS from source, makes the reference's extracted netlist and runs `signoff run signoff/ref_pmu.toml`. `make test` runs the test suite as CI runs it. It builds the netlists and GDS, starts the extraction of `ref_pmu` (`make extracted`, see [The extracted netlist](#the-extracted-netlist)), regenerates the typed-out views into `build/generated` beside it, then runs pytest as two halves at once, each a fixed list of test files (`TESTS_FIRST` in the Makefile, and every other file), with its log under `build/pytest/`. Once the extraction has ended, `tests/test_extracted.py` runs on its netlists. Every log is printed at the end, and the failure of any part fails. Everything that make or signoff writes goes under `build/`, which is never committed.
 
-CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, checks the sensor's resistor rows with `signoff run signoff/ref_sensor.toml --only drc,lvs`, and prints `signoff/pending`. It fails when any of the signoff commands fails, and `signoff sim` exits 1 on a missed row.
+CI runs `.ci/run`. The script installs what it uses, runs `make test`, then runs `signoff run signoff/ref_pmu.toml` whole, runs every bench of `ref_sensor` on its schematic with `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic`, checks the sensor's resistor rows with `signoff run signoff/ref_sensor.toml --only drc,lvs`, and prints `signoff/pending`. It fails when any of the signoff commands fails, and `signoff sim` exits 1 on a missed row. The run's time is given under [CI time](#ci-time).
 
 ## Sign-off
 
@@ -526,7 +526,7 @@ Operating points of this circuit need care. Each deck starts from a `.nodeset` o
 
 The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA. With the trapezoidal rule, the default tolerance of 1 pA and the first decks' switch released over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
-The hold is a conductance of 10 mS that falls from the ramp's end by a factor e every 100 ns, with a breakpoint at every corner of the fall, until it is open (10 fS and less). It follows time, not a node: a first form drove it from a control node, whose entries in the rows of `vdd` and `vbp` led ngspice's default solver to a pivot order that filled the matrix in, so that one run of the sensor with 3 sigma of offset at the pair took 395 s (338 s of it factoring) against 9 s. KLU instead of the default solver brought that run back to 9 s but failed the transient's operating point in one of pmu's 40 start-up samples, so the hold changed rather than the solver. The two forms gave the same settle time within 1 ns in each of the 88 start-up runs of pmu and of the sensor. The first decks held `vbp` with an ngspice switch, whose control fell over 1 us. Just before the release the hold carries what the second stage and the starter pull from `vbc`, about ten times the branch current (25.1 uA for pmu), because the core is still off. The switch's own time-step control took a step of about 100 ns across its threshold, cut that current within one step, and ngspice then shrank the step to 4e-19 s at a Q1 device and gave up. A specification never seen before (pmu's at 0.5 V with a PSRR row of 50 dB) stalled there in 26 of 40 mismatch samples at fast, held, 1 ms ramp, 125 C, 3.6 V, and pmu in 2 of 40 (samples 12 and 35), while the sensor did not. Starting the release 1 or 5 us later, other tolerances, more iterations and a release spread over 10 us all stalled in the same way. A release over 10 ns, the trapezoidal rule, a maximum step of 50 ns (five times slower) or a smooth fall converged. A single smooth exponential let the step grow to 150 ns before `vbp` moved and stalled when it fell by e every 50 ns, so the fall has its corners. With the falling hold every run of those 41 (nominal and 40 samples) gave a value for all three designs, and so did both start-up rows, the 48 runs and the 40 samples, of each (signoff sim, 2026-12-26, the third design with the first form of the hold). Against the switch, the settle times (every run in `doc/startup_release.md`) moved by -0.46 to +0.23 us for pmu, -0.04 to +0.09 us for the sensor and -0.31 to +0.25 us for the third design in the 48 runs, and by -0.05 to +0.12, +0.01 to +0.02 and -0.22 to -0.10 us over the samples. `vbp` now lets go about 0.3 us earlier than with the switch, so a settle time can be shorter by that much. `tests/test_startup_release.py` runs the bench at that condition on pmu (nominal, samples 12 and 35), the sensor, and the third design sized in the test (nominal and sample 1), and every run gives a value. The switch's deck, run in the same way once on 2026-12-26, stalled at samples 12 and 35 of pmu as in signoff.
+The hold is a conductance of 10 mS that falls from the ramp's end by a factor e every 100 ns, with a breakpoint at every corner of the fall, until it is open (10 fS and less). It follows time, not a node: a first form drove it from a control node, whose entries in the rows of `vdd` and `vbp` led ngspice's default solver to a pivot order that filled the matrix in, so that one run of the sensor with 3 sigma of offset at the pair took 395 s (338 s of it factoring) against 9 s. KLU instead of the default solver brought that run back to 9 s but failed the transient's operating point in one of pmu's 40 start-up samples, so the hold changed rather than the solver. The two forms gave the same settle time within 1 ns in each of the 88 start-up runs of pmu and of the sensor. The first decks held `vbp` with an ngspice switch, whose control fell over 1 us. Just before the release the hold carries what the second stage and the starter pull from `vbc`, about ten times the branch current (25.1 uA for pmu), because the core is still off. The switch's own time-step control took a step of about 100 ns across its threshold, cut that current within one step, and ngspice then shrank the step to 4e-19 s at a Q1 device and gave up. A specification never seen before (pmu's at 0.5 V with a PSRR row of 50 dB) stalled there in 26 of 40 mismatch samples at fast, held, 1 ms ramp, 125 C, 3.6 V, and pmu in 2 of 40 (samples 12 and 35), while the sensor did not. Starting the release 1 or 5 us later, other tolerances, more iterations and a release spread over 10 us all stalled in the same way. A release over 10 ns, the trapezoidal rule, a maximum step of 50 ns (five times slower) or a smooth fall converged. A single smooth exponential let the step grow to 150 ns before `vbp` moved and stalled when it fell by e every 50 ns, so the fall has its corners. With the falling hold every run of those 41 (nominal and 40 samples) gave a value for all three designs, and so did both start-up rows, the 48 runs and the 40 samples, of each (signoff sim, 2026-12-26, the third design with the first form of the hold). Against the switch, the settle times (every run in `doc/startup_release.md`) moved by -0.46 to +0.23 us for pmu, -0.04 to +0.09 us for the sensor and -0.31 to +0.25 us for the third design in the 48 runs, and by -0.05 to +0.12, +0.01 to +0.02 and -0.22 to -0.10 us over the samples. `vbp` now lets go about 0.3 us earlier than with the switch, so a settle time can be shorter by that much. `tests/test_startup_release.py` runs the bench at that condition on pmu's schematic (nominal, samples 12 and 35) and on the third design sized in the test (nominal and sample 1), and every run gives a value. The sensor's nominal run there is one of the runs of its startup row in CI's `signoff sim`, so the test leaves it out. The switch's deck, run in the same way once on 2026-12-26, stalled at samples 12 and 35 of pmu as in signoff.
 
 Run every bench of the cell with
 
@@ -633,6 +633,34 @@ Vbe at every temperature is lowest at the fast corner and highest at the slow on
 ### The ngspice runner
 
 Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name, expect)`. It writes the deck into its own folder, runs `ngspice -b` there and returns every printed `name = number` line as a float. It refuses a deck that does not `set num_threads=1`. A non-zero exit, an error line in the log (ngspice can exit 0 after an error in `.control`), a garbled or repeated value, or a missing expected name raises `NgspiceError`, whose message names the deck, the first error line and the log.
+
+## CI time
+
+A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit 2ddec0c with an empty HOME took 3540 s (59.0 minutes) on 2 cores (`taskset -c 0,1`) on 2026-12-27, while a second CI run and bench studies used the machine's other cores. That run still signed off `ref_pmu` and the sensor one after the other, and it ended in `SIGNOFF FAIL` only because five pending rows had nothing left under them. Its steps took:
+
+| Step | Time |
+|---|---|
+| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 839 s |
+| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, 38 s between them, then every bench after extraction) | 1529 s |
+| `signoff sim` of the sensor's benches on its schematic | 1160 s |
+| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 12 s |
+
+The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows with the CI run of 61325fe on the schematic:
+
+| Bench | Runs | After extraction (2ddec0c) | Schematic (61325fe) |
+|---|---|---|---|
+| startup | 88 | 1793 s | 1392 s |
+| op | 246 | 447 s | 568 s |
+| startup_sweep | 58 | 382 s | 220 s |
+| tc | 9 | 152 s | 115 s |
+| psrr | 18 | 75 s | 103 s |
+| loop | 12 | 65 s | 50 s |
+| dvbe (the array) | 6 | 60 s | 42 s |
+| line | 9 | 44 s | 27 s |
+| noise | 3 | 4 s | 5 s |
+| all | 449 | 3023 s | 2522 s |
+
+The start-up row holds most of the bench time after extraction, as it did on the schematic. The sensor's benches took 2028 s, 1221 s of them start-up runs, the same as with the default solver (1221 s at 61325fe), so KLU buys nothing on the sensor's schematic. The extraction costs 376 s of one core inside `make test`, and the tests of its netlist 68 s. signoff kept both cores busy (3023 s of runs in 1529 s), so running the sensor's benches beside `ref_pmu`'s gains nothing. A trial of that on commit 66b36f8 took 3878 s, its signoff step 3083 s against 2701 s for the two one after the other, on a machine as busy. Since that run, the tests of the extracted netlist start as soon as the extraction ends, and the test suite no longer runs the sensor's start-up at the release condition, which its start-up row in CI already runs.
 
 ## Pictures
 
