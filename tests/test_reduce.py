@@ -161,3 +161,11 @@ def test_the_study_takes_klu_out_for_the_default_solver_and_leaves_the_committed
 def test_the_study_refuses_a_deck_without_a_control_block():
     with pytest.raises(ValueError, match="no .control"):
         extraction_study.with_solver("* bench\n.end\n", "klu")
+
+
+def test_the_study_times_a_run_from_its_folder(tmp_path):
+    assert extraction_study.seconds(tmp_path) is None
+    (tmp_path / "command.log.cmd").write_text("ngspice\n")
+    (tmp_path / "command.log").write_text("done\n")
+    took = extraction_study.seconds(tmp_path)
+    assert took is not None and took >= 0

@@ -48,12 +48,13 @@ def configuration(base, netlist, benches, solver, folder):
 
 
 def seconds(run):
-    """A run's time from its folder: the command file is written at its start, the log last."""
+    """A run's time from its folder: the command file of the deck or of the command bench is
+    written at its start, the log last."""
     logs = sorted(run.glob("*.log"), key=lambda path: path.stat().st_mtime)
-    started = run / "run.log.cmd"
-    if not logs or not started.exists():
+    started = [path for path in (run / "run.log.cmd", run / "command.log.cmd") if path.exists()]
+    if not logs or not started:
         return None
-    return logs[-1].stat().st_mtime - started.stat().st_mtime
+    return logs[-1].stat().st_mtime - started[0].stat().st_mtime
 
 
 def simulate(job):

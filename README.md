@@ -636,31 +636,31 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 
 ## CI time
 
-A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit 2ddec0c with an empty HOME took 3540 s (59.0 minutes) on 2 cores (`taskset -c 0,1`) on 2026-12-27, while a second CI run and bench studies used the machine's other cores. That run still signed off `ref_pmu` and the sensor one after the other, and it ended in `SIGNOFF FAIL` only because five pending rows had nothing left under them. Its steps took:
+A run of `.ci/run` must end within 60 minutes on 2 cores. Since the benches run after extraction it takes about that long or longer, so the bound is not met yet. A clean clone of commit ec3273b with an empty HOME took 3765 s (62.7 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-27, and ended green (`SIGNOFF OPEN` for `ref_pmu`, every sensor row met). A clean clone of commit 2ddec0c took 3540 s (59.0 minutes) the same day, while a second CI run and bench studies used the machine's other cores. That run ended in `SIGNOFF FAIL` only because five pending rows had nothing left under them. The same runs took from 8 to 24 % longer in the later run, so the machine's speed, not the load beside it, sets much of the spread. Their steps took:
 
-| Step | Time |
-|---|---|
-| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 839 s |
-| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, 38 s between them, then every bench after extraction) | 1529 s |
-| `signoff sim` of the sensor's benches on its schematic | 1160 s |
-| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 12 s |
+| Step | ec3273b | 2ddec0c |
+|---|---|---|
+| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 762 s | 839 s |
+| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, 38 to 49 s between them, then every bench after extraction) | 1651 s | 1529 s |
+| `signoff sim` of the sensor's benches on its schematic | 1336 s | 1160 s |
+| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 16 s | 12 s |
 
 The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows with the CI run of 61325fe on the schematic:
 
-| Bench | Runs | After extraction (2ddec0c) | Schematic (61325fe) |
-|---|---|---|---|
-| startup | 88 | 1793 s | 1392 s |
-| op | 246 | 447 s | 568 s |
-| startup_sweep | 58 | 382 s | 220 s |
-| tc | 9 | 152 s | 115 s |
-| psrr | 18 | 75 s | 103 s |
-| loop | 12 | 65 s | 50 s |
-| dvbe (the array) | 6 | 60 s | 42 s |
-| line | 9 | 44 s | 27 s |
-| noise | 3 | 4 s | 5 s |
-| all | 449 | 3023 s | 2522 s |
+| Bench | Runs | After extraction (ec3273b) | After extraction (2ddec0c) | Schematic (61325fe) |
+|---|---|---|---|---|
+| startup | 88 | 1947 s | 1793 s | 1392 s |
+| op | 246 | 464 s | 447 s | 568 s |
+| startup_sweep | 58 | 417 s | 382 s | 220 s |
+| tc | 9 | 158 s | 152 s | 115 s |
+| psrr | 18 | 87 s | 75 s | 103 s |
+| loop | 12 | 76 s | 65 s | 50 s |
+| dvbe (the array) | 6 | 65 s | 60 s | 42 s |
+| line | 9 | 45 s | 44 s | 27 s |
+| noise | 3 | 4 s | 4 s | 5 s |
+| all | 449 | 3263 s | 3023 s | 2522 s |
 
-The start-up row holds most of the bench time after extraction, as it did on the schematic. The sensor's benches took 2028 s, 1221 s of them start-up runs, the same as with the default solver (1221 s at 61325fe), so KLU buys nothing on the sensor's schematic. The extraction costs 376 s of one core inside `make test`, and the tests of its netlist 68 s. signoff kept both cores busy (3023 s of runs in 1529 s), so running the sensor's benches beside `ref_pmu`'s gains nothing. A trial of that on commit 66b36f8 took 3878 s, its signoff step 3083 s against 2701 s for the two one after the other, on a machine as busy. Since that run, the tests of the extracted netlist start as soon as the extraction ends, and the test suite no longer runs the sensor's start-up at the release condition, which its start-up row in CI already runs.
+The start-up row holds most of the bench time after extraction, as it did on the schematic. The sensor's benches took 2298 s at 2ddec0c, 1221 s of them start-up runs, the same as with the default solver (1221 s at 61325fe), so KLU buys nothing on the sensor's schematic (2649 s and 1509 s at ec3273b). One of the sensor's loop runs (slow, 125 C, 3.0 V) takes 90 to 96 s of them, against about 8 s before the benches stopped resetting after the walk (see [Benches](#benches)). The extraction costs 376 s of one core inside `make test`, and the tests of its netlist 68 s. signoff kept both cores busy (3023 s of runs in 1529 s), so running the sensor's benches beside `ref_pmu`'s gains nothing. A trial of that on commit 66b36f8 took 3878 s, its signoff step 3083 s against 2701 s for the two one after the other, on a machine as busy. Between the two runs, the tests of the extracted netlist came to start as soon as the extraction ends, and the test suite stopped running the sensor's start-up at the release condition, which its start-up row in CI already runs. Time can still be won in two places. The reduced netlist costs about 1.4 times the schematic in a start-up run, and its wiring resistors set that cost. Shorting those below 100 ohm cut a run from 28 to 18 s, but it moved the box TC by 1.9 ppm/C, so a reduction that merges wiring in series exactly, and keeps the resistance in series with R1, is the next step of the extraction. The sensor's slow loop run is the other place.
 
 ## Pictures
 
