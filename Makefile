@@ -76,8 +76,8 @@ gds: check-kit
 # The suite runs as two halves at once, one a core, each with its own temporary folder (in
 # one folder of mktemp, outside the repository) and log. A half is a fixed list of test
 # files, balanced by their run times in make test on 2026-12-26 (about 366 and 330 s of
-# 703 s on one core); every file not in the first half is in the second. The logs are
-# printed when both have ended, and either half's failure fails.
+# 703 s on one core); every file not in the first half or TESTS_EXTRACTED is in the second.
+# The logs are printed when all have ended, and the failure of any part fails.
 TESTS_FIRST := tests/test_startup_checks.py tests/test_size_ref_input.py \
   tests/test_size_budget.py tests/test_size_ref_spread.py
 TESTS_EXTRACTED := tests/test_extracted.py

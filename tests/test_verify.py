@@ -213,3 +213,10 @@ def test_schematic_while_the_cell_has_no_layout(demo):
     assert not verify.has_layout(config, "bare")
     config["library"]["layout"] = ""
     assert verify.sim_command("signoff/demo.toml", config, "core")[-1] == "--schematic"
+
+
+def test_the_build_follows_the_library_and_the_cells_entry():
+    config = {"library": {"layout": "x.gds", "extracted": "x.spice"},
+              "cell": [{"name": "bare", "layout": "", "extracted": ""}]}
+    assert verify.build_command(config, "core") == ["make", "netlists", "gds", "extracted"]
+    assert verify.build_command(config, "bare") == ["make", "netlists"]

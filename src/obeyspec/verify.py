@@ -153,13 +153,18 @@ def benches(config, cell, path):
     return names
 
 
-def has_layout(config, cell):
-    # as signoff reads it: the [[cell]] entry laid over [library], an empty string takes it away
+def cell_settings(config, cell):
+    # as signoff reads them: the [[cell]] entry laid over [library]
     settings = dict(config.get("library", {}))
     for entry in config.get("cell", []):
         if entry.get("name") == cell:
             settings.update(entry)
-    return settings.get("layout") not in (None, "", [], [""])
+    return settings
+
+
+def has_layout(config, cell):
+    # an empty string takes the library's layout away
+    return cell_settings(config, cell).get("layout") not in (None, "", [], [""])
 
 
 def sim_command(path, config, cell, corners=None, samples=None, seed=None):
@@ -197,7 +202,7 @@ def build_command(config, cell):
     words = list(NETLISTS)
     if has_layout(config, cell):
         words.append("gds")
-    if any(entry.get("name") == cell and entry.get("extracted") for entry in config.get("cell", [])):
+    if cell_settings(config, cell).get("extracted"):
         words.append("extracted")
     return words
 
