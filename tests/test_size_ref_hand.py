@@ -203,3 +203,20 @@ def test_the_pull_up_sets_a_fifth_of_the_sensed_copy():
     assert startup.sense_current(120e-9, sizes) == pytest.approx(240e-9, rel=1e-6)
     assert startup.threshold(300e-9, sizes.pull_up) == pytest.approx(48e-9, rel=1e-3)
     assert sizes.pull_up == pytest.approx((0.3e-6, 625e-6), rel=1e-6)
+
+
+@pytest.mark.parametrize("corner", core.CORNERS)
+def test_the_root_searchs_vbe_equals_the_device_law_to_the_last_bit(repo_root, corner):
+    # solve() calls the scalar form about a million times in a sizing, and the committed
+    # views are compared to the digit, so both forms must give the same floats
+    devices, _ = core.load_devices(repo_root / "tests" / "cases" / "npn13G2.toml")
+    device = devices[corner]
+    for celsius in (-40.0, 27.0, 125.0):
+        kelvins = 273.15 + celsius
+        scalar = device.vbe_at(kelvins)
+        for current in (3e-10, device.current, 7.3e-8, 2e-6):
+            assert scalar(current) == float(device.vbe(kelvins, current))
+    # and it follows the current at all: a decade adds n VT ln 10, about 60 mV at 27 C
+    at_room = device.vbe_at(300.15)
+    assert at_room(1e-6) - at_room(1e-7) == pytest.approx(
+        device.ideality(300.15) * 0.025865 * math.log(10), rel=1e-3)

@@ -74,7 +74,8 @@ set operating_text = "$&vref $&ramp $&running"
 * ramp the supply; the transient's own operating point, with vdd at 0 V, puts every node
 * at 0 V (uic would do the same, but the HBT model fails its first step from it)
 let stop = ramp + 0.0003
-let most = stop / 4000
+* the longest time step, which sets the number of points (STARTUP_POINTS in benches.py)
+let most = stop / 2000
 * Solve the transient with KLU. Its fill-in stays low on the extracted netlist, where the
 * default solver spent most of the run factoring; the walk above keeps the default solver,
 * since KLU failed the first point of some walks on the schematic.

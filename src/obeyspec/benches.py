@@ -12,6 +12,12 @@ PORTS = "vdd 0 vref vbp vbpp"
 GUARD = (5 / 6, 7 / 6)
 # time simulated after the supply ramp ends, as a multiple of the start-up row's limit
 WINDOW_LIMITS = 3
+# The start-up transient's longest time step is its length over this count. Nearly every
+# run's points are set by that step, not by the error control, so the count sets the run's
+# time. Over the 88 runs of pmu's startup rows after extraction, 2000 in place of 4000 cut
+# the runs' time from 1940 to 1242 s and moved no settle time by more than 0.17 us, and
+# 1000 cut it to 907 s but moved one by 0.69 us (README, "The start-up bench's time step").
+STARTUP_POINTS = 2000
 
 
 @dataclass(frozen=True)
@@ -91,7 +97,7 @@ def deck(name, cell, command, dut, nodes, limits, load=""):
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,
-                  nodes=nodes, load=load, step=f"{1 / sweep.STEPS:g}",
+                  nodes=nodes, load=load, step=f"{1 / sweep.STEPS:g}", points=STARTUP_POINTS,
                   data=sweep.DATA, shunt=f"{sweep.SHUNT:g}", **limits.render_values())
 
 

@@ -77,6 +77,18 @@ class Device:
         return base + (self.ideality(kelvins) * bandgap.thermal_voltage(kelvins)
                        * np.log(current / self.current))
 
+    def vbe_at(self, kelvins):
+        """vbe at one temperature as a function of a scalar current, in plain floats and in
+        the same order of operations, for the core's root search, which calls it about a
+        million times in a sizing (numpy's scalar overhead took half of a size ref)."""
+        base = float(bandgap.vbe_law(kelvins, self.vg0, self.eta, self.vbe0))
+        slope = float(self.ideality(kelvins) * bandgap.thermal_voltage(kelvins))
+        fitted = self.current
+
+        def vbe(current):
+            return base + slope * math.log(current / fitted)
+        return vbe
+
     def leak(self, celsius):
         """The collector-substrate leakage of one device, or none without a law."""
         return self.law.current(celsius) if self.law else 0.0
@@ -179,22 +191,24 @@ def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
     branch's share less the leakage of Q1 and of the balancing devices on va, and Q2's
     less its own."""
     kelvins = float(bandgap.kelvin(celsius))
-    r1 = core.scaled(corner, celsius, "r1") * (1 + r1_error)
-    r2a = core.scaled(corner, celsius, "r2") * (1 + r2a_error)
-    r2b = core.scaled(corner, celsius, "r2") * (1 + r2b_error)
-    r3 = core.scaled(corner, celsius, "r3") * (1 + r3_error)
+    r1 = float(core.scaled(corner, celsius, "r1") * (1 + r1_error))
+    r2a = float(core.scaled(corner, celsius, "r2") * (1 + r2a_error))
+    r2b = float(core.scaled(corner, celsius, "r2") * (1 + r2b_error))
+    r3 = float(core.scaled(corner, celsius, "r3") * (1 + r3_error))
     q1 = core.m
     q2 = core.m * core.ratio
     leak = device.leak(celsius)
     leak_a = q1 * leak + core.balancing * device.balancing_leak(celsius)
     leak_b = q2 * leak
 
+    vbe = device.vbe_at(kelvins)
+
     def vb_of(i_2):
-        return device.vbe(kelvins, (i_2 - leak_b) / q2) + i_2 * r1
+        return vbe((i_2 - leak_b) / q2) + i_2 * r1
 
     def residual(log_i1):
         i_1 = math.exp(log_i1)
-        va = float(device.vbe(kelvins, i_1 / q1))
+        va = vbe(i_1 / q1)
         i_a = i_1 + leak_a + va / r2a
         vb = va - offset
         i_2 = i_a * (1 + ab_error) - vb / r2b
@@ -207,10 +221,10 @@ def solve(core, device, corner, celsius, offset=0.0, ab_error=0.0, c_error=0.0,
     except ValueError:
         raise CoreError(f"the core has no operating point at {corner}, {celsius} C") from None
     i_1 = math.exp(log_i1)
-    vbe1 = float(device.vbe(kelvins, i_1 / q1))
+    vbe1 = vbe(i_1 / q1)
     i_a = i_1 + leak_a + vbe1 / r2a
     i_2 = i_a * (1 + ab_error) - (vbe1 - offset) / r2b
-    vbe2 = float(device.vbe(kelvins, (i_2 - leak_b) / q2))
+    vbe2 = vbe((i_2 - leak_b) / q2)
     return State(celsius, i_1, i_a, vbe1, vbe1 - vbe2, r3 * i_a * (1 + c_error), i_1 / core.m)
 
 

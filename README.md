@@ -537,6 +537,18 @@ make
 
 On 2026-12-25, on the sizing before the budget followed the specification (I_P of 1 uA, no kick), this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. It has not been run on the present sizing. `verify` prints the make and `signoff sim` commands that it runs (with `--schematic` where the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
 
+### The start-up bench's time step
+
+The start-up transient's longest time step is its length over 2000 (`STARTUP_POINTS` in `src/obeyspec/benches.py`): 150.5 ns after a 1 us ramp and 650 ns after a 1 ms ramp, where the run lasts the ramp and 300 us. The first decks took a four-thousandth. Nearly every run's points are set by that step and not by the error control, since a run held 4137 to 4431 points with a four-thousandth, so the count sets a run's time. On 2026-12-27 `signoff sim signoff/ref_pmu.toml startup` ran both start-up rows (the 48 runs and the 40 samples) on the extracted netlist of commit 9143cac, 4 at a time, and each run's deck then ran again in its own folder with a two-thousandth and a thousandth, 4 at a time, on the same cores:
+
+| Longest step | Points a run | Time of the 88 runs | Shift of a settle time | Worst of the startup row | Worst of startup_mc |
+|---|---|---|---|---|---|
+| stop / 4000 | 4137 to 4431 | 1940 s | | 48.84 us | 42.46 us |
+| stop / 2000 | 2145 to 3080 | 1242 s | -0.17 to +0.13 us | 48.90 us | 42.38 us |
+| stop / 1000 | 1156 to 2753 | 907 s | -0.69 to +0.29 us | 49.09 us | 42.38 us |
+
+The run that gives no figure (slow, no hold, 1 us ramp, -40 C, 3.6 V, see [Figures after extraction](#figures-after-extraction)) gave none at any step. A two-thousandth cuts the row's time by a third and moves no settle time by more than 0.17 us, against a limit of 100 us. A thousandth saves another 335 s but moves one settle time by 0.69 us, as wide as its step after a 1 ms ramp (1.3 us), so the count stays at 2000.
+
 ### Every equilibrium
 
 A transient from zero shows one path and a sampled operating point shows one state, so neither shows that no false state exists. The `startup_sweep` bench breaks the loop at `vbc` and finds every equilibrium. `vbc` joins the cascode diode (MCD, which hangs from the mirror's diode at `vbp`), the gates of the other cascodes, and the drains of the second stage (MN5) and the starter (MSU). The bench copies the cell with `vbc` brought out as a port, forces it from `vdd` down to 0 V in 400 steps with cosine spacing, so that the steps are finest near both rails (0.06 mV at the rails and 14 mV in the middle at 3.6 V), and lets each step of the DC sweep start from the last. The deck sets shunts of 100 Gohm on every node. With the 10 Tohm of the other benches the sweep of pmu at slow, 27 C, 3.0 V failed to converge, and with 1 Tohm 4 of 40 mismatch samples at typ, 125 C, 3.0 V failed where `vbc` nears 0.2 V and the second stage's gate swings from rail to rail. The shunt's own current at `vbc` is taken off the returned value, and the others act as leakage of 36 pA at most, against branch currents of about 1 uA. After rc extraction `vbc` lies in pieces joined by the wiring's resistors (11 in pmu's scratch extraction), each with its own shunt, which the force reaches as well, so the command takes off the shunts of the other pieces too (`sweep.corrected`). On that netlist the sweep found one equilibrium at typ, 27 C, 3.3 V (vbc 0.868 V against 0.857 V on the schematic) and at slow, 125 C, 3.0 V (0.613 V against 0.613 V). The returned value is the current that the cell drives out of `vbc`, that is what the diode chain supplies less what MN5 and the starter pull. It is nothing at every equilibrium of the closed cell, so each sign change of it is one, and so is every run of steps within 10 pA of nothing, which counts the zero-current state where it lies at a rail. The bench prints `crossings` and, as an analog figure that mismatch moves, `drive_v`, vdd - vbc at the equilibrium of largest drive. It prints nothing when a step fails or the data holds fewer steps than the sweep.
