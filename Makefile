@@ -12,7 +12,7 @@ LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res ref_pmu
 BALANCING_EMITTERS = $(shell sed -n 's/^set balancing_emitters //p' layout/ref_pmu/params.tcl)
 
 .PHONY: all venv generate netlists gds extracted test signoff clean check-kit study-density \
-  study-balancing
+  study-balancing study-robustness
 
 all: venv netlists gds signoff
 
@@ -75,11 +75,12 @@ gds: check-kit
 
 # The suite runs as two halves at once, one a core, each with its own temporary folder (in
 # one folder of mktemp, outside the repository) and log. A half is a fixed list of test
-# files, balanced by their run times in make test on 2026-12-26 (about 366 and 330 s of
-# 703 s on one core); every file not in the first half or TESTS_EXTRACTED is in the second.
-# The logs are printed when all have ended, and the failure of any part fails.
+# files, balanced by their run times: in CI on 2026-12-27 (commit f39e88f) the first half took
+# 850 s and the second 918 s beside the extraction, and tests/test_bench_repair.py, about
+# 480 s on one core, joined the first. Every file not in the first half or TESTS_EXTRACTED
+# is in the second. The logs are printed when all have ended, and the failure of any part fails.
 TESTS_FIRST := tests/test_startup_checks.py tests/test_size_ref_input.py \
-  tests/test_size_budget.py tests/test_size_ref_spread.py
+  tests/test_size_budget.py tests/test_size_ref_spread.py tests/test_bench_repair.py
 TESTS_EXTRACTED := tests/test_extracted.py
 TESTS_SECOND := $(filter-out $(TESTS_FIRST) $(TESTS_EXTRACTED),$(sort $(wildcard tests/test_*.py)))
 
@@ -138,6 +139,14 @@ study-density: netlists
 # balancing devices, the drawn count and the count that balances Q2's extra devices in full
 study-balancing: venv netlists
 	$(BIN)/obeyspec balancing ref_pmu ref_sensor --out doc/leakage_balancing.md
+
+# a study, not a check: op, tc, psrr, line, noise and loop at every corner and both ends of the
+# temperature and supply ranges, on the schematics of twelve specifications sized by size ref
+# and on ref_pmu's extracted netlist, one design a core; doc/robustness.md is its table
+STUDY_JOBS ?= 2
+study-robustness: venv netlists gds extracted
+	$(BIN)/python -m obeyspec.robustness build/study/robustness --jobs $(STUDY_JOBS)
+	cp build/study/robustness/table.md doc/robustness.md
 
 # PNG pictures of every schematic and layout for the documents, at most 300 kB each, and
 # vref(T) of each reference on its schematic at every corner beside the core model's

@@ -188,3 +188,6 @@ A review run sized a specification that the project had never seen and ran every
    * - One start-up run of 48 gave no value. At fast, held, 1 ms ramp, 125 C, 3.6 V ngspice stopped just after the ramp's end, where the hold switch let go.
      - Built. The switch cut about ten times the branch current within one time step. The hold is now a conductance that follows time and falls by a factor e every 100 ns from the ramp's end, and every run of the start-up rows and of 40 samples at that condition gives a value for pmu, the sensor and the new design, with settle times within 0.46 us of the switch's. ``tests/test_startup_release.py`` runs the samples that stalled.
      - none
+   * - Three of 39 small-signal runs of a held-out specification (vref 0.55 V, supply row 12 uA) gave no figure: psrr at slow, 125 C, 3.6 V and at fast, 125 C, 3.0 V, and loop at slow, 125 C, 3.6 V, because the pass after ``reset`` started every node but the nodeset's eleven at 0 V and no stepping method converged (the README, "Benches", traces the NaN that ngspice printed). The walk to a temperature below 27 C also stopped one step short, so the op bench printed -36.65 C's figures at -40 C.
+     - Built. The benches go on from the walk's last point without a reset, the walk ends a thousandth of a step beyond the temperature, and every bench that walks prints no figure unless the walk ends at the run's temperature and the operating point after it repeats the walk's vref within 2e-3. ``tests/test_bench_repair.py`` runs op, psrr, line and loop of two designs sized in the test (0.55 V with 12 uA, 0.65 V with 9 uA) at slow, 125 C, 3.6 V, fast, 125 C, 3.0 V and typ, 125 C, applies ``tests/faults/walk_short.patch`` to copies of pmu's op and psrr decks, which must then print no figure, and holds pmu's and the sensor's figures at one condition per bench to those of the decks before the repair within 0.1 % (the start-up's, whose band centre moved, are listed misses). ``make study-robustness`` runs every small-signal bench of twelve sized designs and of pmu after extraction at every corner and both ends of temperature and supply (``doc/robustness.md``).
+     - none

@@ -68,9 +68,10 @@ def test_the_loop_after_extraction_agrees_with_the_schematic(repo_root, extracte
 def test_the_sweep_after_extraction_takes_off_every_piece_and_finds_one_state(
         repo_root, extracted, report):
     _, pieces = sweep.broken(extracted, "ref_pmu")
-    found, supply = sweep.run(*inputs(repo_root, extracted, "startup_sweep", "sweep_rc"),
-                              osdi=kit.osdi_files(kit.root()))
-    report(f"sweep at slow, 125 C, 3.0 V on the rc extraction: {pieces} pieces of vbc, "
+    found, supply, solver = sweep.run(*inputs(repo_root, extracted, "startup_sweep",
+                                              "sweep_rc"), osdi=kit.osdi_files(kit.root()))
+    report(f"sweep at slow, 125 C, 3.0 V on the rc extraction, solved with {solver}: {pieces} "
+           f"pieces of vbc, "
            f"equilibria at vdd - vbc = {', '.join(f'{supply - value:.3f}' for value in found)} V")
     assert pieces > 1
     assert len(found) == 1

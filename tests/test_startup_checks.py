@@ -117,7 +117,8 @@ def command_inputs(repo_root, netlist_text, bench, name, corner, temp, vdd):
 def sweep_cell(repo_root, netlist_text, name, temp=27, vdd=3.0, corner="typ"):
     """The equilibria of a test-only copy, found by the startup_sweep bench."""
     inputs = command_inputs(repo_root, netlist_text, "startup_sweep", name, corner, temp, vdd)
-    return sweep.run(*inputs, osdi=kit.osdi_files(kit.root()))
+    found, supply, _ = sweep.run(*inputs, osdi=kit.osdi_files(kit.root()))
+    return found, supply
 
 
 def without_start_up(netlist_text):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from obeyspec import benches, sweep
+from obeyspec import benches, ngspice, sweep
 
 VDD = 3.0
 
@@ -249,3 +249,33 @@ def test_a_missing_netlist_gives_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sweep.main(["ref_pmu", str(tmp_path / "none.sp")]) == 1
     assert "crossings" not in capsys.readouterr().out
+
+
+def test_a_sweep_that_klu_cannot_start_is_swept_again_by_the_default_solver(
+        tmp_path, monkeypatch, capsys, report):
+    # KLU failed the first point of 2 of 40 mismatch samples of each cell; here the KLU run
+    # is made to fail as that one did, and the default solver's deck must lack the KLU line
+    real = ngspice.run
+    decks = []
+
+    def failing_klu(text, folder, name="deck.cir", expect=(), osdi=()):
+        decks.append((name, sweep.KLU in text.split("\n")))
+        if sweep.KLU in text.split("\n"):
+            raise ngspice.NgspiceError(f"ngspice failed on {name}: Error: Transient op failed, "
+                                       "timestep too small")
+        return real(text, folder, name=name, expect=expect, osdi=osdi)
+
+    monkeypatch.setattr(sweep.ngspice, "run", failing_klu)
+    assert run_ideal(tmp_path, monkeypatch, "1e-6 * (V(vbc) - 1.5)") == 0
+    out = capsys.readouterr().out
+    report(" / ".join(line for line in out.splitlines() if line.startswith("sweep:")))
+    assert decks == [("startup_sweep.cir", True), ("startup_sweep_default.cir", False)]
+    assert "sweep: solved with the default solver after KLU failed" in out.splitlines()
+    assert "crossings = 1" in out.splitlines()
+
+
+def test_a_sweep_that_klu_starts_runs_once(tmp_path, monkeypatch, capsys):
+    assert run_ideal(tmp_path, monkeypatch, "1e-6 * (V(vbc) - 1.5)") == 0
+    out = capsys.readouterr().out
+    assert "sweep: solved with KLU" in out.splitlines()
+    assert not (tmp_path / "startup_sweep_default.cir").exists()

@@ -32,15 +32,28 @@ set num_threads=1
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to
 * converge in 2 of 40 samples of the sensor reference at typ, -40 C, 3.6 V.
+* The sweep ends a thousandth of a step beyond this temperature, because ngspice drops a
+* sweep's last point where the sum of the steps passes the end by rounding: the walk from
+* 27 C to -40 C in steps of -3.35 C ended at -36.65 C, one step short.
 if $temp ne 27
   let step = ($temp - 27) / 20
-  dc temp 27 $temp $&step
+  let beyond = $temp + step / 1000
+  dc temp 27 $&beyond $&step
   let last = length(v(vref)) - 1
 else
   * two points, since ngspice will not index the vectors of a one-point sweep
   dc temp 27 28 1
   let last = 0
 end
+* the walk's last point must lie at this temperature, and the guard below holds every
+* figure to it
+let walk_temps = "temp-sweep"
+let walk_end = walk_temps[last]
+let walked = v(vref)[last]
+let reached = abs(walk_end - ($temp)) lt 1e-6
+echo "walk: ends at $&walk_end C with vref $&walked V"
+set reached_text = "$&reached"
+set walked_text = "$&walked"
 
 * the walk's last step stands for a sweep that has no points beyond it
 let supply = v(vdd)[last]
@@ -117,10 +130,10 @@ if $down_least lt least
   let least = $down_least
 end
 echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
-if (least gt 0.805) & (lowest gt 0.5) & (highest lt 0.7)
+if (least gt 0.805) & (lowest gt 0.5) & (highest lt 0.7) & $reached_text
   echo "line_mv_per_v = $&line_mv_per_v"
 else
-  echo "line: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "line: vdd - vbpp at 0.805 V or less (no diode current), vref outside 0.5 to 0.7 V, or an operating point that the walk to this temperature did not find, so no figure is printed"
 end
 .endc
 

@@ -23,27 +23,40 @@ set num_threads=1
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to
 * converge in 2 of 40 samples of the sensor reference at typ, -40 C, 3.6 V.
+* The sweep ends a thousandth of a step beyond this temperature, because ngspice drops a
+* sweep's last point where the sum of the steps passes the end by rounding: the walk from
+* 27 C to -40 C in steps of -3.35 C ended at -36.65 C, one step short.
 if $temp ne 27
   let step = ($temp - 27) / 20
-  dc temp 27 $temp $&step
+  let beyond = $temp + step / 1000
+  dc temp 27 $&beyond $&step
   let last = length(v(vref)) - 1
 else
   * two points, since ngspice will not index the vectors of a one-point sweep
   dc temp 27 28 1
   let last = 0
 end
-* confirm the diode current before any figure
+* the walk's last point must lie at this temperature, and the guard below holds every
+* figure to it
+let walk_temps = "temp-sweep"
+let walk_end = walk_temps[last]
+let walked = v(vref)[last]
+let reached = abs(walk_end - ($temp)) lt 1e-6
+echo "walk: ends at $&walk_end C with vref $&walked V"
+set reached_text = "$&reached"
+set walked_text = "$&walked"
+* confirm the diode current, and that the walk reached this temperature, before any figure
 let vref = v(vref)[last]
 let headroom = v(vdd)[last] - v(vbpp)[last]
 echo "op: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7)
+let running = (headroom gt 0.805) & (vref gt 0.5) & (vref lt 0.7) & $reached_text
 set running_text = "$&running"
 let idd_ua = -i(vdd)[last] * 1e6
 if running
   echo "vref = $&vref"
   echo "idd_ua = $&idd_ua"
 else
-  echo "op: vdd - vbpp at 0.805 V or less (no diode current), or vref outside 0.5 to 0.7 V, so no figure is printed"
+  echo "op: vdd - vbpp at 0.805 V or less (no diode current), vref outside 0.5 to 0.7 V, or an operating point that the walk to this temperature did not find, so no figure is printed"
 end
 .endc
 

@@ -24,6 +24,10 @@ Bforce forced 0 V = {vdd} * (1 + cos(pi * v(sweep))) / 2
 
 .control
 set num_threads=1
+* Solve with KLU. signoff's rc extraction names a net's pieces in an order that changes from
+* run to run, and with one such order the default solver's first point at slow, 125 C, 3.6 V
+* sat in gmin stepping for 20 minutes, while KLU swept the same netlist in 3 s.
+option klu
 * each step starts from the last, from the zero-current end
 dc Vsweep 0 1 0.0025
 set wr_singlescale

@@ -12,6 +12,10 @@ PORTS = "vdd 0 vref vbp vbpp"
 GUARD = (5 / 6, 7 / 6)
 # time simulated after the supply ramp ends, as a multiple of the start-up row's limit
 WINDOW_LIMITS = 3
+# The share of vref by which the operating point that a small-signal bench solves after the
+# walk may differ from the walk's last point, at the same temperature and supply; a wider
+# gap means another state (the false states lay near 0.30 and 0.46 V), so no figure is printed
+REPEAT = 2e-3
 # The start-up transient's longest time step is its length over this count. Nearly every
 # run's points are set by that step, not by the error control, so the count sets the run's
 # time. Over the 88 runs of pmu's startup rows after extraction, 2000 in place of 4000 cut
@@ -98,6 +102,7 @@ def deck(name, cell, command, dut, nodes, limits, load=""):
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     return render(f"bench_{name}.sp.j2", cell=cell, command=command, dut=dut,
                   nodes=nodes, load=load, step=f"{1 / sweep.STEPS:g}", points=STARTUP_POINTS,
+                  repeat=f"{REPEAT:g}",
                   data=sweep.DATA, shunt=f"{sweep.SHUNT:g}", **limits.render_values())
 
 

@@ -50,8 +50,10 @@ def run_size_ref(arguments):
     print(command)
 
     # size, print, then write
+    # the working runs go under --out, so that two sizings at once never share a folder
     design = reference.size(sizing, devices, kit_root, ratio=array.RATIO,
-                            resistor=arguments.resistor, command=command)
+                            resistor=arguments.resistor, command=command,
+                            folder=Path(arguments.out) / "build" / "size_ref")
     print(views.report(design))
     print()
     for path in views.write(design, arguments.out, command):

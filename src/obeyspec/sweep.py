@@ -13,6 +13,8 @@ STEPS = 400
 # a returned current this close to nothing is a touch, an equilibrium of its own
 TOUCH = 1e-11
 DATA = "sweep.data"
+# the deck's line that puts the sweep on KLU
+KLU = "option klu"
 # the shunt to ground on every node of the bench, in ohm
 SHUNT = 1e11
 
@@ -99,10 +101,22 @@ def run(cell, body, netlist, header, folder, osdi=()):
     cut, pieces = broken(netlist.read_text(), cell)
     data = folder / DATA
     data.unlink(missing_ok=True)
-    ngspice.run(command.deck(body, header, netlist, cut), folder, name="startup_sweep.cir",
-                expect=[], osdi=osdi)
+    deck = command.deck(body, header, netlist, cut)
+    solver = "KLU" if KLU in deck.split("\n") else "the default solver"
+    try:
+        ngspice.run(deck, folder, name="startup_sweep.cir", expect=[], osdi=osdi)
+    except ngspice.NgspiceError:
+        if solver != "KLU":
+            raise
+        # KLU failed the sweep's first point in 2 of 40 mismatch samples of each cell, so the
+        # default solver sweeps again from the same start, in a deck and log of its own
+        data.unlink(missing_ok=True)
+        solver = "the default solver after KLU failed"
+        plain = "\n".join(line for line in deck.split("\n") if line != KLU)
+        ngspice.run(plain, folder, name="startup_sweep_default.cir", expect=[], osdi=osdi)
     forced, returned = read_data(data)
-    return equilibria(forced, corrected(forced, returned, pieces)), float(forced.max())
+    return (equilibria(forced, corrected(forced, returned, pieces)), float(forced.max()),
+            solver)
 
 
 def corrected(forced, returned, pieces):
@@ -118,9 +132,10 @@ def corrected(forced, returned, pieces):
 def measure(cell, body, netlist, header, folder):
     """The lines to print: every equilibrium by vbc and by vdd - vbc, the count, and the drive
     at the operating point (the lowest vbc) as an analog figure that mismatch moves."""
-    found, supply = run(cell, body, netlist, header, folder)
-    lines = [f"sweep: equilibrium {index} at vbc = {value:.4f} V, vdd - vbc = "
-             f"{supply - value:.4f} V" for index, value in enumerate(found, start=1)]
+    found, supply, solver = run(cell, body, netlist, header, folder)
+    lines = [f"sweep: solved with {solver}"]
+    lines += [f"sweep: equilibrium {index} at vbc = {value:.4f} V, vdd - vbc = "
+              f"{supply - value:.4f} V" for index, value in enumerate(found, start=1)]
     lines.append(f"crossings = {len(found)}")
     if found:
         lines.append(f"drive_v = {supply - min(found):.6g}")

@@ -67,7 +67,7 @@ if $down_least lt least
   let least = $down_least
 end
 echo "line: vref $&lowest to $&highest V, vdd - vbpp at least $&least V"
-if (least gt {{ headroom }}) & (lowest gt {{ guard_low }}) & (highest lt {{ guard_high }})
+if (least gt {{ headroom }}) & (lowest gt {{ guard_low }}) & (highest lt {{ guard_high }}) & $reached_text
   echo "line_mv_per_v = $&line_mv_per_v"
 else
   {{ m.stuck("line") }}

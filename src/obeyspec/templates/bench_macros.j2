@@ -31,15 +31,28 @@
 * The startup_sweep bench finds one equilibrium, so the walk avoids no false state. It is
 * kept for convergence, because points found straight from the 27 C values failed to
 * converge in 2 of 40 samples of the sensor reference at typ, -40 C, 3.6 V.
+* The sweep ends a thousandth of a step beyond this temperature, because ngspice drops a
+* sweep's last point where the sum of the steps passes the end by rounding: the walk from
+* 27 C to -40 C in steps of -3.35 C ended at -36.65 C, one step short.
 if $temp ne {{ temp_nominal }}
   let step = ($temp - {{ temp_nominal }}) / 20
-  dc temp {{ temp_nominal }} $temp $&step
+  let beyond = $temp + step / 1000
+  dc temp {{ temp_nominal }} $&beyond $&step
   let last = length(v(vref)) - 1
 else
   * two points, since ngspice will not index the vectors of a one-point sweep
   dc temp {{ temp_nominal }} {{ temp_next }} 1
   let last = 0
 end
+* the walk's last point must lie at this temperature, and the guard below holds every
+* figure to it
+let walk_temps = "temp-sweep"
+let walk_end = walk_temps[last]
+let walked = v(vref)[last]
+let reached = abs(walk_end - ($temp)) lt 1e-6
+echo "walk: ends at $&walk_end C with vref $&walked V"
+set reached_text = "$&reached"
+set walked_text = "$&walked"
 {%- endmacro %}
 
 {% macro restart() -%}
@@ -52,11 +65,16 @@ end
 {%- endmacro %}
 
 {% macro guard(bench, at="") -%}
-* confirm the diode current before any figure
+* confirm the diode current, and that the walk reached this temperature, before any figure
 let vref = v(vref){{ at }}
 let headroom = v(vdd){{ at }} - v(vbpp){{ at }}
 echo "{{ bench }}: vref $&vref V, vdd - vbpp $&headroom V"
-let running = (headroom gt {{ headroom }}) & (vref gt {{ guard_low }}) & (vref lt {{ guard_high }})
+let running = (headroom gt {{ headroom }}) & (vref gt {{ guard_low }}) & (vref lt {{ guard_high }}) & $reached_text
+{% if not at %}
+* the operating point found after the walk must be the walk's own, not another state
+let walked = $walked_text
+let running = running & (abs(vref - walked) le {{ repeat }} * walked)
+{% endif %}
 set running_text = "$&running"
 {%- endmacro %}
 
@@ -65,6 +83,7 @@ set running_text = "$&running"
 let running = $running_text
 {%- endmacro %}
 
-{% macro stuck(bench) -%}
-echo "{{ bench }}: vdd - vbpp at {{ headroom }} V or less (no diode current), or vref outside {{ guard_low }} to {{ guard_high }} V, so no figure is printed"
+{% macro stuck(bench, walked=True) -%}
+{% set found = ", or an operating point that the walk to this temperature did not find" if walked else "" %}
+echo "{{ bench }}: vdd - vbpp at {{ headroom }} V or less (no diode current), {{ "" if walked else "or " }}vref outside {{ guard_low }} to {{ guard_high }} V{{ found }}, so no figure is printed"
 {%- endmacro %}

@@ -38,7 +38,7 @@ echo "tc: vref $&bottom to $&top V, $&nominal V at {{ temp_nominal }} C, vdd - v
 if (headroom gt {{ headroom }}) & (bottom gt {{ guard_low }}) & (top lt {{ guard_high }})
   echo "tc_ppm = $&tc_ppm"
 else
-  {{ m.stuck("tc") }}
+  {{ m.stuck("tc", walked=False) }}
 end
 .endc
 

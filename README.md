@@ -178,6 +178,8 @@ The times are each run's own, from its folder, with other runs on the machine's 
 The same study ran every bench with KLU from the start of its control block. op, tc, the start-up transient and the sweep read the same figures with either solver wherever both converged. KLU failed the operating point after the walk ("Transient op failed, timestep too small") in the psrr, noise and loop benches on the schematic and on most reductions, and in the op and tc benches on signoff's netlist as it stands, and ngspice runs no noise analysis with KLU. signoff voids a run on any ngspice error, so a deck cannot fall back to the other solver within one run. The start-up deck therefore walks and finds its operating point with the default solver and sets `option klu` just before the transient. Over the 48 runs and 40 samples of the start-up rows on pmu's schematic that form read every settle time within 0.3 ns of the CI run of 61325fe with the default solver (`signoff sim ... startup` on 2026-12-27), and it cut a start-up run on the reduced netlist from 41 to 28 s. The other benches keep the default solver, whose runs cost the same on the reduced netlist as on the schematic or a little more.
 
 
+signoff's rc extraction does not name a net's pieces the same way twice. Two extractions of the same GDS on 2026-12-27 (the clean clone of commit 9143cac and the CI run of commit f39e88f) differed in 77 lines of `build/extracted/ref_pmu.spice`, each a device whose pin lay on another piece number of the same net (`d1__label15xt1` against `d1__label15xt0`). The netlists are the same circuit, but the default solver orders its matrix from them, and with the second one the `startup_sweep` run at slow, 125 C, 3.6 V sat in dynamic gmin stepping at the sweep's first point for 20 minutes (1187 s, against 16 s with the first netlist), which pushed that CI run to 79 minutes. With KLU the same deck on the same netlist swept in 3 s. The sweep deck therefore solves with KLU, and where KLU fails the first point, as it did in 2 of the 40 mismatch samples of each cell (`Transient op failed`), the sweep command runs the deck again with the default solver from the same start, in a deck and log of its own, and says so in its output. Over the 58 sweep runs of each cell (pmu on that CI run's extraction, the sensor on its schematic) every crossing count and every drive figure read the same as with the default solver in that CI run, to all six printed digits; four runs took the fallback, and the runs took 232 and 228 s against 1728 and 359 s. The reduction keeps the extraction's names, so its output varies in the same way; a canonical naming of the pieces has not been written.
+
 ### Figures after extraction
 
 `signoff run signoff/ref_pmu.toml` judges every row of `ref_pmu` on the reduced netlist. The table sets its figures (a run on 2026-12-27 on commit 2ddec0c, `-j 6` on 8 cores, before the pending list was brought up to date) beside those on the schematic (the CI run of 61325fe on 2026-12-27, the same decks with the default solver throughout). Each worst figure lies at the same condition on both netlists, except where named.
@@ -255,7 +257,7 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 
 1. The side of a unit (M = side squared) is the least whose array spread at the hottest temperature meets its target (`choose_side`).
 2. The budget (`budget`) solves I_P, the Q1 current at typ and the nominal temperature, so that the supply current predicted at the fast corner, at the row's own vdd and temperature, equals the target. The supply is counted branch by branch: branches A, B and C, the mirror's diode (the second stage's load), the tail, the Q3 copy, the sense copy of it and the start-up pull-up. R2/R1 for the least box TC moves a little with the current, so the two are solved together. A row that cannot hold the circuit at the lowest density that the device is characterised for (4 nA a device) is refused, naming `rows.supply_current_ua.max`.
-3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/CELL/characterise/`), and the array spread at the hottest temperature decides. It prints both options and the choice.
+3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/CELL/characterise/` under the `--out` folder, where every working run of a sizing goes, so that two sizings at once never share a folder), and the array spread at the hottest temperature decides. It prints both options and the choice.
 4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. The segments are placed in a row in common centroid, mirrored about the row's centre, and the mirror's degeneration resistors in a second row (`arrange_rows`, see [The resistor rows](#the-resistor-rows)). A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
 5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
 6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
@@ -523,6 +525,10 @@ Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode
 The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy. In a netlist that signoff extracts with `rc`, a net's other pieces are named `NET__SUFFIX` (`vo1__label0xt8`), so the command matches each pin by the net before the suffix and cuts the gate's own piece. On the rc netlist of the scratch extraction of 2026-12-27 (see [The reference's layout](#the-references-layout)) the command read 43.57 dB at 1 kHz and 70.2 degrees at typ, 27 C, 3.3 V against 43.82 dB and 71.5 degrees on the schematic, and 38.43 dB and 76.2 degrees against 38.67 dB and 77.6 degrees at slow, 125 C, 3.0 V.
 
 Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches go on from that step without a `reset`, so that the circuit keeps every node's value from the walk. They used to set the nodeset to the walk's last step with `alterparam` and `reset`, which starts the solve again from the nodeset's nodes alone, with every other node at 0 V. After rc extraction the other pieces of the nodeset's nets then started far from their own net (pieces joined by a few milliohm), and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in gmin stepping. Without the reset, on the schematic of both cells, the psrr, noise and loop figures at slow, 125 C, 3.0 V, fast, -40 C, 3.6 V, typ, 27 C, 3.3 V, slow, -40 C, 3.0 V, fast, 125 C, 3.0 V and slow, 125 C, 3.6 V lay within 1e-4 of the figures with it (2026-12-27, run by hand). The line figure, a difference of a few microvolts per volt, moved by 0.03 and 0.10 % at typ, 27 C, 3.3 V and by up to 0.27 uV/V at slow, -40 C, 3.0 V. The nodeset, still set to the 27 C values, pulls its nodes there at the start of the solve after the walk, and one of those 48 runs (the sensor's loop at slow, 125 C, 3.0 V) took 106 s against 8 s with the reset, at the same figures. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+
+Until 2026-12-27 the walk to a temperature below the nominal stopped one step short: ngspice drops a sweep's last point where the sum of its steps passes the end by rounding, so the walk from 27 to -40 C in steps of -3.35 C ended at -36.65 C (20 points, not 21), and to -10 C it ended at -8.15 C, while the walks up to 85, 100 and 125 C reached their ends (a run of the op deck at each, printing the sweep's last temperature). The op bench then printed vref and the supply current of -36.65 C at every -40 C condition, and the start-up bench took its band's centre there. The small-signal benches were not touched, since their `op` after the walk runs at the deck's temperature. The walk now ends its sweep a thousandth of a step beyond the temperature, prints where it ended, and every bench that walks prints no figure unless the walk's last point lies at the run's temperature. On the schematic of a design sized for vref 0.55 V and a supply row of 12 uA (the first of the two held-out specifications below), `signoff sim` of op, psrr, line, noise and loop at every corner, -40 and 125 C, 3.0 and 3.6 V gave the same psrr, line, noise and loop figures to every printed digit with both walks, and moved op's vref by at most 1.45e-4 of itself (slow, -40 C, 3.6 V: 0.55299 to 0.55291 V) and its supply current by 9e-5 of itself, both at -40 C. The psrr, noise and loop benches also print no figure unless the operating point that their `op` finds after the walk lies within 2e-3 of the walk's vref (`REPEAT` in `src/obeyspec/benches.py`), so that no figure comes from a state that the walk never reached. In those 36 runs the two agreed to every printed digit.
+
+Why the pass after `reset` failed. On commit 3882015, where the small-signal benches still set the nodeset to the walk's last point and reset, the psrr bench of that design at slow, 125 C, 3.6 V failed as the review run found: after `reset` ngspice printed "The temperature limiting function received NaN", dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point failed, the last node voltages were NaN, and the run stopped on `q.xdut.xarr.xq1[24]`, a Q1 unit of the array. The message comes from the self-heating network of the kit's npn13G2, whose thermal node limits the device's temperature. Copies of that run with `selft=0` on some devices (2026-12-27, by hand) showed that the network only reports the NaN: with `selft=0` on Q3's three devices the message still came on the first solve and the run stopped on the same Q1 unit; with `selft=0` on the 225 array devices the message came only during dynamic gmin stepping; with `selft=0` on all 228 devices no message came, yet the node voltages still turned to NaN, every stepping method failed, and the run stopped on the same Q1 unit. So the failure is the solve from that start: `reset` rebuilds the circuit, every node but the eleven of the nodeset starts at 0 V at 125 C, and a Newton step from there sends an array device's equations to NaN. Which quantity inside the HBT model turned NaN first was not traced. The walk starts from the same nodeset at 27 C and steps the temperature, so it converges, and the benches now go on from its last point without a reset.
 
 The start-up deck integrates by Gear's method with an absolute current tolerance of 10 fA. With the trapezoidal rule, the default tolerance of 1 pA and the first decks' switch released over 100 ns, the HBT model's time step stalled in two of the 48 runs of each cell once the kick lifted `vo1` during the hold (held, 1 ms ramp, 125 C). Over the runs that converged both ways on 2026-12-25, the trapezoidal runs with the 1 us release and the final deck differed by 1.87 us of settle time at most for pmu (46 runs) and by 0.17 us for the sensor (46 runs).
 
