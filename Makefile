@@ -75,12 +75,13 @@ gds: check-kit
 
 # The suite runs as two halves at once, one a core, each with its own temporary folder (in
 # one folder of mktemp, outside the repository) and log. A half is a fixed list of test
-# files, balanced by their run times: in CI on 2026-12-27 (commit f39e88f) the first half took
-# 850 s and the second 918 s beside the extraction, and tests/test_bench_repair.py, about
-# 480 s on one core, joined the first. Every file not in the first half or TESTS_EXTRACTED
-# is in the second. The logs are printed when all have ended, and the failure of any part fails.
-TESTS_FIRST := tests/test_startup_checks.py tests/test_size_ref_input.py \
-  tests/test_size_budget.py tests/test_size_ref_spread.py tests/test_bench_repair.py
+# files, balanced by their run times. In CI on 2026-12-27 (commit a160ad2) the first half,
+# which then held tests/test_size_ref_input.py too, took 1178 s and the second 790 s beside
+# the extraction, so that file, about 200 s, moved to the second. Every file not in the first
+# half or TESTS_EXTRACTED is in the second. The logs are printed when all have ended, and the
+# failure of any part fails.
+TESTS_FIRST := tests/test_startup_checks.py tests/test_size_budget.py \
+  tests/test_size_ref_spread.py tests/test_bench_repair.py
 TESTS_EXTRACTED := tests/test_extracted.py
 TESTS_SECOND := $(filter-out $(TESTS_FIRST) $(TESTS_EXTRACTED),$(sort $(wildcard tests/test_*.py)))
 

@@ -30,6 +30,10 @@ CONSTANTS = {
     ("startup", "Bhold vdd vbp I = v(vdd, vbp) * ({hold} * u(time - 1p) * 1e-2"):
         "the hold's 10 mS and its 28 folds of e, one every 100 ns",
 }
+# every bench that walks ends its sweep a thousandth of a step beyond the run's temperature
+CONSTANTS.update({(bench, "let beyond = $temp + step / 1000"):
+                  "the walk's end, a thousandth of a step beyond the temperature"
+                  for bench in ("op", "psrr", "startup", "line", "noise", "loop")})
 # the variables that each deck compares with the guard's bounds
 VREF_NAMES = ("vref", "bottom", "top", "lowest", "highest")
 HEADROOM_NAMES = ("headroom", "least", "end_headroom")
@@ -142,7 +146,8 @@ def test_no_figure_of_pmu_appears_in_the_decks(repo_root, sized, report):
 def test_the_decks_carry_the_specification_figures(sized):
     cell, design, decks, _ = sized
     expected = {
-        "op": ["dc temp 25 $temp $&step", "dc temp 25 26 1"],
+        "op": ["let step = ($temp - 25) / 20", "dc temp 25 $&beyond $&step", "dc temp 25 26 1",
+               "let reached = abs(walk_end - ($temp)) lt 1e-6"],
         "tc": ["dc temp 25 110 1", "dc temp 25 -30 -1", "(nominal * 140)"],
         "line": ["(3.5 - supply)", "(3.1 - supply)"],
         "psrr": ["ac lin 1 2000 2000"],

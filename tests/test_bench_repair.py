@@ -93,10 +93,11 @@ def before(repo_root):
 
 
 # The start-up's band is centred on the walk's vref, which now lies at -40 C and no longer at
-# -36.65 C, so its settle time moves by more than 0.1 %: pmu read 35.81 us against 35.68 us.
-START_UP_MOVES = ("listed miss: the band's centre moved to the true -40 C operating point, "
-                  "and the settle time with it, pmu's by 0.13 us (0.37 %) and the "
-                  "sensor's by 0.09 us (0.16 %)")
+# -36.65 C, and its transient takes a thousandth of the run as its longest step, where the
+# recorded decks took a two-thousandth, so its settle time moves by more than 0.1 %. With the
+# band's move alone pmu read 35.81 us against 35.68 us and the sensor 53.76 against 53.67 us.
+START_UP_MOVES = ("listed miss: the band's centre moved to the true -40 C operating point and "
+                  "the longest time step doubled, and the settle time moves with both")
 RUNS = [pytest.param(cell, bench, marks=pytest.mark.xfail(reason=START_UP_MOVES, strict=False))
         if bench == "startup" else (cell, bench)
         for cell in bench_figures.CELLS for bench, *_ in bench_figures.CONDITIONS]

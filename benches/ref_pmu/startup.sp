@@ -88,7 +88,7 @@ set operating_text = "$&vref $&ramp $&running"
 * at 0 V (uic would do the same, but the HBT model fails its first step from it)
 let stop = ramp + 0.0003
 * the longest time step, which sets the number of points (STARTUP_POINTS in benches.py)
-let most = stop / 2000
+let most = stop / 1000
 * Solve the transient with KLU. Its fill-in stays low on the extracted netlist, where the
 * default solver spent most of the run factoring; the walk above keeps the default solver,
 * since KLU failed the first point of some walks on the schematic.

@@ -18,10 +18,10 @@ WINDOW_LIMITS = 3
 REPEAT = 2e-3
 # The start-up transient's longest time step is its length over this count. Nearly every
 # run's points are set by that step, not by the error control, so the count sets the run's
-# time. Over the 88 runs of pmu's startup rows after extraction, 2000 in place of 4000 cut
-# the runs' time from 1940 to 1242 s and moved no settle time by more than 0.17 us, and
-# 1000 cut it to 907 s but moved one by 0.69 us (README, "The start-up bench's time step").
-STARTUP_POINTS = 2000
+# time. Over the 88 runs of pmu's startup rows after extraction, 1000 in place of 4000 cut
+# the runs' time from 1940 to 907 s and moved no settle time by more than 0.69 us, which CI's
+# bound of 60 minutes needed (README, "The start-up bench's time step").
+STARTUP_POINTS = 1000
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,7 @@
 # Command line
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -50,10 +51,11 @@ def run_size_ref(arguments):
     print(command)
 
     # size, print, then write
-    # the working runs go under --out, so that two sizings at once never share a folder
+    # the working runs go into a folder of this process, so that two sizings at once never
+    # share one, and --out receives the views alone
     design = reference.size(sizing, devices, kit_root, ratio=array.RATIO,
                             resistor=arguments.resistor, command=command,
-                            folder=Path(arguments.out) / "build" / "size_ref")
+                            folder=Path("build") / "size_ref" / str(os.getpid()))
     print(views.report(design))
     print()
     for path in views.write(design, arguments.out, command):

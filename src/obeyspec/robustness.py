@@ -22,6 +22,7 @@ CORNERS = ("typ", "slow", "fast")
 SPECS = ((0.45, 6), (0.45, 9), (0.45, 12), (0.50, 9), (0.50, 12), (0.50, 15), (0.55, 5),
          (0.55, 12), (0.60, 8), (0.65, 9), (0.65, 14), (0.70, 7), (0.75, 10), (0.75, 15))
 CELLS = ("hbt_array", "ref_pmu_res", "ref_pmu")
+UNFINISHED = "not finished: the study was stopped before this design's runs ended"
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) (?P<where>(?:\w+=\S+ ?)+): (?P<rest>.*)$")
 
 
@@ -136,9 +137,11 @@ def simulate(root, temps, supplies, schematic, out):
 
 def design(job):
     """One design of the study: sized, drawn and simulated in its own folder."""
-    name, repository, out, vref, supply_ua = job
+    name, repository, out, vref, supply_ua, only_kept = job
     root = out / name
     started = time.monotonic()
+    if only_kept and not kept(root):
+        return name, vref, supply_ua, UNFINISHED, {}, 0.0
     if kept(root):
         text = (root / "spec.toml").read_text()
         temps, supplies = ends(text)
@@ -192,8 +195,10 @@ def with_causes(runs, folder):
 
 def extracted(job):
     """ref_pmu's extracted netlist, in the repository's own build."""
-    name, repository, out, _, _ = job
+    name, repository, out, _, _, only_kept = job
     started = time.monotonic()
+    if only_kept and not kept(out / name):
+        return name, 0.6, 15, UNFINISHED, {}, 0.0
     netlist = repository / "build" / "extracted" / "ref_pmu_reduced.spice"
     if not netlist.is_file():
         raise StudyError(f"{netlist} is missing; run make extracted first")
@@ -212,7 +217,7 @@ def extracted(job):
         took
 
 
-def write(out, results, seconds, jobs):
+def write(out, results, seconds, jobs, ran=True):
     rows = []
     for name, vref, supply_ua, sized, runs, took in results:
         for (bench, corner, temp, vdd), value in runs.items():
@@ -229,9 +234,12 @@ def write(out, results, seconds, jobs):
              "# Robustness of the small-signal benches", "",
              f"{len(results)} designs and {len(rows)} runs. Each design's own time, from its "
              f"specification to signoff's output, adds up to "
-             f"{sum(result[5] for result in results):.0f} s. The last run of the study took "
-             f"{seconds:.0f} s on {jobs} cores ({time.strftime('%Y-%m-%d')}), and took over the "
-             f"designs that an earlier run had finished.", "",
+             f"{sum(result[5] for result in results):.0f} s, one design a core. "
+             + (f"The last run of the study took {seconds:.0f} s on {jobs} cores "
+                f"({time.strftime('%Y-%m-%d')}) and took over the designs that an earlier run "
+                f"had finished." if ran else
+                f"This table was written on {time.strftime('%Y-%m-%d')} from the designs that "
+                f"earlier runs of the study finished, and nothing was run for it."), "",
              "| Design | vref (V) | Supply row (uA) | Sizing | Runs with a figure | Time (s) |",
              "|---|---|---|---|---|---|"]
     for name, vref, supply_ua, sized, runs, took in results:
@@ -265,16 +273,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m obeyspec.robustness")
     parser.add_argument("out", type=Path)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--kept", action="store_true",
+                        help="write the table from the designs that an earlier run finished, "
+                             "and run nothing")
     arguments = parser.parse_args(argv)
     repository = Path.cwd()
     out = arguments.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(f"v{int(round(vref * 100)):03d}_i{supply_ua:02d}", repository, out, vref, supply_ua)
-            for vref, supply_ua in SPECS]
+    jobs = [(f"v{int(round(vref * 100)):03d}_i{supply_ua:02d}", repository, out, vref, supply_ua,
+             arguments.kept) for vref, supply_ua in SPECS]
     started = time.monotonic()
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            pending = [pool.submit(extracted, ("pmu_extracted", repository, out, None, None))]
+            pending = [pool.submit(extracted, ("pmu_extracted", repository, out, None, None,
+                                               arguments.kept))]
             pending += [pool.submit(design, job) for job in jobs]
             results = []
             for future in pending:
@@ -286,7 +298,7 @@ def main(argv=None):
     except (StudyError, OSError, subprocess.SubprocessError) as error:
         print(f"robustness: {error}", file=sys.stderr)
         return 1
-    write(out, results, time.monotonic() - started, arguments.jobs)
+    write(out, results, time.monotonic() - started, arguments.jobs, ran=not arguments.kept)
     misses = sum(isinstance(value, str) for result in results for value in result[4].values())
     print(f"robustness: {len(results)} designs, {misses} runs without a figure; see "
           f"{out / 'table.md'}")

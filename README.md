@@ -257,7 +257,7 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 
 1. The side of a unit (M = side squared) is the least whose array spread at the hottest temperature meets its target (`choose_side`).
 2. The budget (`budget`) solves I_P, the Q1 current at typ and the nominal temperature, so that the supply current predicted at the fast corner, at the row's own vdd and temperature, equals the target. The supply is counted branch by branch: branches A, B and C, the mirror's diode (the second stage's load), the tail, the Q3 copy, the sense copy of it and the start-up pull-up. R2/R1 for the least box TC moves a little with the current, so the two are solved together. A row that cannot hold the circuit at the lowest density that the device is characterised for (4 nA a device) is refused, naming `rows.supply_current_ua.max`.
-3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/CELL/characterise/` under the `--out` folder, where every working run of a sizing goes, so that two sizings at once never share a folder), and the array spread at the hottest temperature decides. It prints both options and the choice.
+3. Where the Q1 device current at the hottest temperature falls below 40 nA, the 1 uA fit no longer holds (see [The error against current density](#the-error-against-current-density)). The tool then weighs a smaller M at the characterised density against the device law fitted at the in-circuit current (`density`, which runs the characterisation deck at that current into `build/size_ref/PID/CELL/characterise/`, where PID is the process's, so that two sizings at once never share a folder), and the array spread at the hottest temperature decides. It prints both options and the choice.
 4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. The segments are placed in a row in common centroid, mirrored about the row's centre, and the mirror's degeneration resistors in a second row (`arrange_rows`, see [The resistor rows](#the-resistor-rows)). A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
 5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
 6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
@@ -543,9 +543,15 @@ make
 
 On 2026-12-25, on the sizing before the budget followed the specification (I_P of 1 uA, no kick), this command ran in 25 minutes on 6 cores after `make` (which took 7 minutes), from a fresh clone. Every locked row held on the schematic at all three corners, with a spread of 0.797 % at worst (fast, 125 C), start-up within 61.2 us, and start-up over 120 mismatch samples within 59.4 us. It has not been run on the present sizing. `verify` prints the make and `signoff sim` commands that it runs (with `--schematic` where the cell has no layout) and passes signoff's output and exit code through. A cell, corner, sample count or seed that does not fit the configuration ends with a message and exit code 2 before anything runs.
 
+### Robustness of the small-signal benches
+
+`make study-robustness` sizes fourteen specifications (pmu's, with vref from 0.45 to 0.75 V and a supply-current row from 5 to 15 uA, the PSRR and start-up rows kept) with `size ref`, and runs the op, tc, psrr, line, noise and loop benches of each at every corner, at -40 and 125 C and at 3.0 and 3.6 V on its schematic with `signoff sim`, one design a core. It runs the same benches on pmu's extracted netlist. `doc/robustness.md` tables the runs that gave a figure by bench and condition, and every miss with the cause that its log gives. `python -m obeyspec.robustness OUT --kept` writes the table again from the designs that an earlier run finished, without running anything.
+
+The study was run on 2026-12-27 and stopped before it ended, so that CI could run on a quiet machine. Seven designs and pmu's extracted netlist finished, 504 runs in all, and seven designs did not. Of the 504 runs, 501 gave a figure. The misses are psrr, line and noise of the design at 0.45 V and 12 uA at typ, 125 C, 3.6 V, where the operating point after the walk failed ("Transient op failed, timestep too small") and each deck printed no figure. pmu after extraction gave a figure in all 72 runs. In the designs that did not finish, three runs had sat for 10 to 28 minutes in the operating point's stepping when the study was stopped: psrr at fast, 125 C, 3.6 V of the designs at 0.45 V and 6 uA and at 0.50 V and 9 uA, and line at fast, 125 C, 3.0 V of the design at 0.55 V and 5 uA. So the pass after the walk still fails or stalls for some designs. The nodeset, which still holds the nominal temperature's values, pulls the operating point back towards them at the start of that pass. A first run of the study also showed that two sizings at once of specifications of the same cell name shared `build/size_ref/CELL/`, and three of its sizings failed on each other's files. `size ref` now works in a folder of its own process.
+
 ### The start-up bench's time step
 
-The start-up transient's longest time step is its length over 2000 (`STARTUP_POINTS` in `src/obeyspec/benches.py`): 150.5 ns after a 1 us ramp and 650 ns after a 1 ms ramp, where the run lasts the ramp and 300 us. The first decks took a four-thousandth. Nearly every run's points are set by that step and not by the error control, since a run held 4137 to 4431 points with a four-thousandth, so the count sets a run's time. On 2026-12-27 `signoff sim signoff/ref_pmu.toml startup` ran both start-up rows (the 48 runs and the 40 samples) on the extracted netlist of commit 9143cac, 4 at a time, and each run's deck then ran again in its own folder with a two-thousandth and a thousandth, 4 at a time, on the same cores:
+The start-up transient's longest time step is its length over 1000 (`STARTUP_POINTS` in `src/obeyspec/benches.py`): 301 ns after a 1 us ramp and 1.3 us after a 1 ms ramp, where the run lasts the ramp and 300 us. The first decks took a four-thousandth. Nearly every run's points are set by that step and not by the error control, since a run held 4137 to 4431 points with a four-thousandth, so the count sets a run's time. On 2026-12-27 `signoff sim signoff/ref_pmu.toml startup` ran both start-up rows (the 48 runs and the 40 samples) on the extracted netlist of commit 9143cac, 4 at a time, and each run's deck then ran again in its own folder with a two-thousandth and a thousandth, 4 at a time, on the same cores:
 
 | Longest step | Points a run | Time of the 88 runs | Shift of a settle time | Worst of the startup row | Worst of startup_mc |
 |---|---|---|---|---|---|
@@ -553,7 +559,7 @@ The start-up transient's longest time step is its length over 2000 (`STARTUP_POI
 | stop / 2000 | 2145 to 3080 | 1242 s | -0.17 to +0.13 us | 48.90 us | 42.38 us |
 | stop / 1000 | 1156 to 2753 | 907 s | -0.69 to +0.29 us | 49.09 us | 42.38 us |
 
-The run that gives no figure (slow, no hold, 1 us ramp, -40 C, 3.6 V, see [Figures after extraction](#figures-after-extraction)) gave none at any step. A two-thousandth cuts the row's time by a third and moves no settle time by more than 0.17 us, against a limit of 100 us. A thousandth saves another 335 s but moves one settle time by 0.69 us, as wide as its step after a 1 ms ramp (1.3 us), so the count stays at 2000.
+The run that gives no figure (slow, no hold, 1 us ramp, -40 C, 3.6 V, see [Figures after extraction](#figures-after-extraction)) gave none at any step. A two-thousandth cuts the row's time by a third and moves no settle time by more than 0.17 us, against a limit of 100 us. A thousandth saves another 335 s and moves one settle time by 0.69 us (fast, held, 1 ms ramp, 125 C, 3.6 V, 15.64 to 14.95 us), less than its step after a 1 ms ramp (1.3 us) and less than the 1.87 us between the trapezoidal rule and Gear's method recorded under [Benches](#benches). The CI runs of commits f39e88f and a160ad2, with a two-thousandth, left too little of CI's 60 minutes (see [CI time](#ci-time)), so the count is 1000. Taking a thousandth after a 1 us ramp and a two-thousandth after a 1 ms ramp would have moved no settle time by more than 0.29 us, at 1023 s for the 88 runs.
 
 ### Every equilibrium
 
