@@ -30,6 +30,8 @@ CONSTANTS = {
     ("startup", "Bhold vdd vbp I = v(vdd, vbp) * ({hold} * u(time - 1p) * 1e-2"):
         "the hold's 10 mS and its 28 folds of e, one every 100 ns",
 }
+CONSTANTS[("startup", f"let most = stop / {benches.STARTUP_POINTS}")] = \
+    "the transient's longest step, a share of the run that sets its points"
 # every bench that walks ends its sweep a thousandth of a step beyond the run's temperature
 CONSTANTS.update({(bench, "let beyond = $temp + step / 1000"):
                   "the walk's end, a thousandth of a step beyond the temperature"

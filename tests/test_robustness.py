@@ -96,3 +96,11 @@ def test_a_design_is_taken_over_only_when_its_output_was_written(tmp_path):
     os.utime(tmp_path / "spec.toml", (1000.0, 1000.0))
     os.utime(tmp_path / "sim.txt", (1600.0, 1600.0))
     assert robustness.kept(tmp_path) == 600.0
+
+
+@pytest.mark.parametrize("output, words", [
+    ("wrote design/ref_pmu.toml\n\nevery figure meets its binding target\n", "sized"),
+    ("1 figure(s) miss their targets:\n  miss: psrr 44.1 dB below 45 dB\n", "sized with misses"),
+    ("", "sized with misses")])
+def test_a_sizing_is_read_from_what_size_ref_printed(output, words):
+    assert robustness.sizing_words(output) == words

@@ -146,9 +146,8 @@ def design(job):
         text = (root / "spec.toml").read_text()
         temps, supplies = ends(text)
         runs = parse((root / "sim.txt").read_text(), temps, supplies)
-        sized = ("sized" if "every figure meets its binding target"
-                 in (root / "size.log").read_text() else "sized with misses")
-        return name, vref, supply_ua, sized, with_causes(runs, root / "sim" / "spec"), kept(root)
+        return name, vref, supply_ua, sizing_words((root / "size.log").read_text()), \
+            with_causes(runs, root / "sim" / "spec"), kept(root)
     if root.exists():
         shutil.rmtree(root)
     root.mkdir(parents=True)
@@ -168,9 +167,13 @@ def design(job):
     stdout = simulate(root, temps, supplies, True, root / "sim")
     (root / "sim.txt").write_text(stdout)
     runs = parse(stdout, temps, supplies)
-    sized = "sized" if sizing.returncode == 0 else f"sized with misses (exit {sizing.returncode})"
-    return name, vref, supply_ua, sized, with_causes(runs, root / "sim" / "spec"), \
-        time.monotonic() - started
+    return name, vref, supply_ua, sizing_words(sizing.stdout), \
+        with_causes(runs, root / "sim" / "spec"), time.monotonic() - started
+
+
+def sizing_words(output):
+    """What size ref's output says of its binding rows, since --allow-miss exits 0 either way."""
+    return "sized" if "every figure meets its binding target" in output else "sized with misses"
 
 
 def kept(folder):
