@@ -547,7 +547,7 @@ On 2026-12-25, on the sizing before the budget followed the specification (I_P o
 
 `make study-robustness` sizes fourteen specifications (pmu's, with vref from 0.45 to 0.75 V and a supply-current row from 5 to 15 uA, the PSRR and start-up rows kept) with `size ref`, and runs the op, tc, psrr, line, noise and loop benches of each at every corner, at -40 and 125 C and at 3.0 and 3.6 V on its schematic with `signoff sim`, one design a core. It runs the same benches on pmu's extracted netlist. `doc/robustness.md` tables the runs that gave a figure by bench and condition, and every miss with the cause that its log gives. `python -m obeyspec.robustness OUT --kept` writes the table again from the designs that an earlier run finished, without running anything.
 
-The study was run on 2026-12-27 and stopped before it ended, so that CI could run on a quiet machine. Seven designs and pmu's extracted netlist finished, 504 runs in all, and seven designs did not. Of the 504 runs, 501 gave a figure. The misses are psrr, line and noise of the design at 0.45 V and 12 uA at typ, 125 C, 3.6 V, where the operating point after the walk failed ("Transient op failed, timestep too small") and each deck printed no figure. pmu after extraction gave a figure in all 72 runs. In the designs that did not finish, three runs had sat for 10 to 28 minutes in the operating point's stepping when the study was stopped: psrr at fast, 125 C, 3.6 V of the designs at 0.45 V and 6 uA and at 0.50 V and 9 uA, and line at fast, 125 C, 3.0 V of the design at 0.55 V and 5 uA. So the pass after the walk still fails or stalls for some designs. The nodeset, which still holds the nominal temperature's values, pulls the operating point back towards them at the start of that pass. A first run of the study also showed that two sizings at once of specifications of the same cell name shared `build/size_ref/CELL/`, and three of its sizings failed on each other's files. `size ref` now works in a folder of its own process.
+The study was run on 2026-12-27 and stopped before it ended, so that CI could run on a quiet machine. Seven designs and pmu's extracted netlist finished, 504 runs in all, and seven designs did not. Of the 504 runs, 501 gave a figure. The misses are psrr, line and noise of the design at 0.45 V and 12 uA at typ, 125 C, 3.6 V, where the operating point after the walk failed ("Transient op failed, timestep too small") and each deck printed no figure. pmu after extraction gave a figure in all 72 runs. In the designs that did not finish, three runs had sat for 10 to 28 minutes in the operating point's stepping when the study was stopped: psrr at fast, 125 C, 3.6 V of the designs at 0.45 V and 6 uA and at 0.50 V and 9 uA, and line at fast, 125 C, 3.0 V of the design at 0.55 V and 5 uA. So the pass after the walk still fails or stalls for some designs, and those runs give no figure rather than a wrong one. A likely cause, not yet shown for these runs, is the nodeset, which still holds the nominal temperature's values and pulls the operating point towards them at the start of that pass. Two earlier runs of the study also showed that two sizings at once of specifications of the same cell name shared `build/size_ref/CELL/`, and four sizings failed on each other's files. `size ref` now works in a folder of its own process.
 
 ### The start-up bench's time step
 
@@ -660,31 +660,32 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 
 ## CI time
 
-A run of `.ci/run` must end within 60 minutes on 2 cores. Since the benches run after extraction it takes about that long or longer, so the bound is not met yet. A clean clone of commit ec3273b with an empty HOME took 3765 s (62.7 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-27, and ended green (`SIGNOFF OPEN` for `ref_pmu`, every sensor row met). A clean clone of commit 2ddec0c took 3540 s (59.0 minutes) the same day, while a second CI run and bench studies used the machine's other cores. That run ended in `SIGNOFF FAIL` only because five pending rows had nothing left under them. The same runs took from 8 to 24 % longer in the later run, so the machine's speed, not the load beside it, sets much of the spread. Their steps took:
+A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit a57444d with an empty HOME took 2298 s (38.3 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-27, and ended green (`SIGNOFF OPEN` for `ref_pmu`, with only its start-up row open, and every sensor row met). Its steps took:
 
-| Step | ec3273b | 2ddec0c |
-|---|---|---|
-| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 762 s | 839 s |
-| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, 38 to 49 s between them, then every bench after extraction) | 1651 s | 1529 s |
-| `signoff sim` of the sensor's benches on its schematic | 1336 s | 1160 s |
-| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 16 s | 12 s |
+| Step | a57444d | f39e88f | ec3273b |
+|---|---|---|---|
+| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 858 s | 1051 s | 762 s |
+| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 743 s | 2489 s | 1651 s |
+| `signoff sim` of the sensor's benches on its schematic | 684 s | 1207 s | 1336 s |
+| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 12 s | 19 s | 16 s |
+| all | 2298 s | 4766 s | 3765 s |
 
-The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows with the CI run of 61325fe on the schematic:
+The run of f39e88f shared the machine with the robustness study and lost 20 minutes to one start-up sweep at slow, 125 C, 3.6 V that sat in gmin stepping (see [The extracted netlist](#the-extracted-netlist)). The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows:
 
-| Bench | Runs | After extraction (ec3273b) | After extraction (2ddec0c) | Schematic (61325fe) |
-|---|---|---|---|---|
-| startup | 88 | 1947 s | 1793 s | 1392 s |
-| op | 246 | 464 s | 447 s | 568 s |
-| startup_sweep | 58 | 417 s | 382 s | 220 s |
-| tc | 9 | 158 s | 152 s | 115 s |
-| psrr | 18 | 87 s | 75 s | 103 s |
-| loop | 12 | 76 s | 65 s | 50 s |
-| dvbe (the array) | 6 | 65 s | 60 s | 42 s |
-| line | 9 | 45 s | 44 s | 27 s |
-| noise | 3 | 4 s | 4 s | 5 s |
-| all | 449 | 3263 s | 3023 s | 2522 s |
+| Bench | Runs | pmu after extraction (a57444d) | pmu after extraction (ec3273b) | Sensor on its schematic (a57444d) | Sensor on its schematic (ec3273b) |
+|---|---|---|---|---|---|
+| startup | 88 | 567 s | 1947 s | 474 s | 1509 s |
+| op | 246 | 396 s | 464 s | 365 s | |
+| startup_sweep | 58 | 152 s | 417 s | 160 s | |
+| tc | 9 | 124 s | 158 s | 122 s | |
+| loop | 12 | 70 s | 76 s | 149 s | 192 s |
+| psrr | 18 | 61 s | 87 s | 51 s | |
+| dvbe (the array) | 6 | 46 s | 65 s | | |
+| line | 9 | 30 s | 45 s | 23 s | |
+| noise | 3 | 4 s | 4 s | 3 s | |
+| all | | 1451 s | 3263 s | 1346 s | 2649 s |
 
-The start-up row holds most of the bench time after extraction, as it did on the schematic. The sensor's benches took 2298 s at 2ddec0c, 1221 s of them start-up runs, the same as with the default solver (1221 s at 61325fe), so KLU buys nothing on the sensor's schematic (2649 s and 1509 s at ec3273b). One of the sensor's loop runs (slow, 125 C, 3.0 V) takes 90 to 96 s of them, against about 8 s before the benches stopped resetting after the walk (see [Benches](#benches)). The extraction costs 376 s of one core inside `make test`, and the tests of its netlist 68 s. signoff kept both cores busy (3023 s of runs in 1529 s), so running the sensor's benches beside `ref_pmu`'s gains nothing. A trial of that on commit 66b36f8 took 3878 s, its signoff step 3083 s against 2701 s for the two one after the other, on a machine as busy. Between the two runs, the tests of the extracted netlist came to start as soon as the extraction ends, and the test suite stopped running the sensor's start-up at the release condition, which its start-up row in CI already runs. Time can still be won in two places. The reduced netlist costs about 1.4 times the schematic in a start-up run, and its wiring resistors set that cost. Shorting those below 100 ohm cut a run from 28 to 18 s, but it moved the box TC by 1.9 ppm/C, so a reduction that merges wiring in series exactly, and keeps the resistance in series with R1, is the next step of the extraction. The sensor's slow loop run is the other place.
+Time was won in the order that the plan gives, from the steps and not from a row, a corner or a sample. The start-up transient's longest step went from a four-thousandth of the run to a thousandth (see [The start-up bench's time step](#the-start-up-benchs-time-step)), the sweep solves with KLU, and the core's root search in `size ref` takes plain floats (every view the same to the byte, a sizing about 74 against 39 s). The test suite's halves were balanced again once `tests/test_bench_repair.py` joined it. The same benches ran faster in this run than in earlier ones beyond what these changes explain (op 396 against 464 s with an unchanged deck), so part of the gain is the machine's speed, which varied by 8 to 24 % between runs on the same day. One of the sensor's loop runs (slow, 125 C, 3.0 V) still takes 69 s of its 149 s.
 
 ## Pictures
 
