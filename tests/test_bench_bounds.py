@@ -9,14 +9,15 @@ from obeyspec import benches
 
 # Two specifications whose every bench figure differs from pmu's: vref below and above
 # pmu's guard window, another supply range, temperature range, PSRR frequency, noise band,
-# start-up band and start-up limit.
+# start-up band, start-up limit and fastest ramp.
 OTHER_FIGURES = [
     ('min = 3.0', 'min = 3.1'), ('nominal = 3.3', 'nominal = 3.35'), ('max = 3.6', 'max = 3.5'),
     ('min = -40', 'min = -30'), ('nominal = 27', 'nominal = 25'), ('max = 125', 'max = 110'),
     ('supply_current_ua = { max = 15, vdd = 3.6, temp = 125 }',
      'supply_current_ua = { max = 12, vdd = 3.5, temp = 110 }'),
     ('psrr_db = { min = 45, frequency_hz = 1000,', 'psrr_db = { min = 50, frequency_hz = 2000,'),
-    ('startup_us = { max = 100, band_pct = 1.0,', 'startup_us = { max = 80, band_pct = 0.8,'),
+    ('startup_us = { max = 100, band_pct = 1.0, ramps = ["1u", "1m"] }',
+     'startup_us = { max = 80, band_pct = 0.8, ramps = ["2u", "1m"] }'),
     ('band_hz = [0.1, 10]', 'band_hz = [0.2, 20]')]
 VREFS = {"ref_low": 0.45, "ref_high": 0.75}
 
@@ -29,13 +30,27 @@ CONSTANTS = {
     ("startup", " * 100n} "): "the breakpoints of the hold's folds, one every 100 ns",
     ("startup", "Bhold vdd vbp I = v(vdd, vbp) * ({hold} * u(time - 1p) * 1e-2"):
         "the hold's 10 mS and its 28 folds of e, one every 100 ns",
+    ("startup_cycle", "vector(4)"): "four figures kept across the transient",
+    ("startup_cycle", "(operating[3] = 0)"): "the fourth of those figures",
+    ("line", "if $up_text gt 1e-4"): "a sweep up of more than 0.1 mV, so that it has a step",
+    ("line", "if $down_text lt -1e-4"): "a sweep down of more than 0.1 mV",
+    ("startup_cycle", "Rfall fall_time 0 1k"): "a load on the source that reads back the fall",
+    ("startup_cycle", "Rback back_time 0 1k"): "a load on the source that reads back the return",
 }
-CONSTANTS[("startup", f"let most = stop / {benches.STARTUP_POINTS}")] = \
-    "the transient's longest step, a share of the run that sets its points"
-# every bench that walks ends its sweep a thousandth of a step beyond the run's temperature
+for bench in ("startup", "startup_cycle"):
+    CONSTANTS[(bench, f"let most = stop / {benches.STARTUP_POINTS}")] = \
+        "the transient's longest step, a share of the run that sets its points"
+    CONSTANTS[(bench, ".option method=gear reltol=1e-4 abstol=1e-14")] = \
+        "the transient's method and tolerances"
+# every bench that walks ends its sweep a thousandth of a step beyond the run's temperature,
+# and knows the sweep's end from the temperature within a microdegree
+WALKING = ("op", "psrr", "startup", "startup_cycle", "line", "noise", "loop")
 CONSTANTS.update({(bench, "let beyond = $temp + step / 1000"):
                   "the walk's end, a thousandth of a step beyond the temperature"
-                  for bench in ("op", "psrr", "startup", "line", "noise", "loop")})
+                  for bench in WALKING})
+CONSTANTS.update({(bench, "let reached = abs(walk_end - ($temp)) lt 1e-6"):
+                  "the walk's end against the temperature, within a microdegree"
+                  for bench in WALKING})
 # the variables that each deck compares with the guard's bounds
 VREF_NAMES = ("vref", "bottom", "top", "lowest", "highest")
 HEADROOM_NAMES = ("headroom", "least", "end_headroom")
@@ -89,7 +104,8 @@ def pmu_figures(repo_root):
                "temp span": bench["temp_max_c"] - bench["temp_min_c"],
                "psrr frequency": bench["psrr_hz"], "noise low": bench["noise_band_hz"][0],
                "noise high": bench["noise_band_hz"][1], "band": bench["band_pct"] / 100,
-               "window": benches.WINDOW_LIMITS * bench["startup_limit_s"]}
+               "window": benches.WINDOW_LIMITS * bench["startup_limit_s"],
+               "start-up limit": bench["startup_limit_s"], "fall": bench["fall_s"]}
     figures.update({f"nodeset {key}": value for key, value in design["nodeset"].items()})
     return figures
 
@@ -155,7 +171,10 @@ def test_the_decks_carry_the_specification_figures(sized):
         "psrr": ["ac lin 1 2000 2000"],
         "noise": ["dec 40 0.2 20"],
         "loop": ["at=2000"],
-        "startup": ["let band = 0.008 * vop", "let stop = ramp + 0.00024"]}
+        "startup": ["let band = 0.008 * vop", "let stop = ramp + 0.00024"],
+        "startup_cycle": [".param fall_at={ramp + 8e-05}",
+                          ".param back_at={fall_at + 2e-06 + toff + ramp}",
+                          "let band = 0.008 * vop", "let stop = back + 0.00024"]}
     for name, pieces in expected.items():
         for piece in pieces:
             assert piece in decks[name], f"{cell}'s {name} deck lacks {piece!r}"

@@ -13,12 +13,14 @@ PORTS = "vdd vss vref vbp vbpp"
 VDD = 3.0
 VREF = 0.6
 WINDOW = 300e-6
+POWERED = 100e-6
+FALL = 1e-6
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 # the bounds of pmu's decks, with the guard's least vdd - vbpp of the ideal cells
 LIMITS = benches.Bounds(vref=VREF, headroom=0.5, vdd_min=3.0, vdd_max=3.6, temp_min=-40.0,
                         temp_nominal=27.0, temp_max=125.0, psrr_hz=1e3, noise_band=(0.1, 10.0),
-                        band_pct=1.0, window=WINDOW)
+                        band_pct=1.0, window=WINDOW, powered=POWERED, fall=FALL)
 
 
 def cell(*lines, name="ref_pmu", ports=PORTS):
@@ -107,6 +109,84 @@ def test_settle_us_is_absent_with_a_slow_tail(tmp_path, report):
     report(f"tau {tau * 1e6:.3f} us: vref at the end {end:.5f} V (hand {VREF * 0.982:.5f}), "
            f"settle_us = {values.get('settle_us')} (hand none)")
     assert end == pytest.approx(VREF * 0.982, abs=1e-4)
+    assert "settle_us" not in values
+
+
+# ---------------------------------------------------------------- settle_us after a power cycle
+
+def rc_through(segments, tau, level=0.0):
+    """The output of an RC low-pass at the end of each piece of a piecewise-linear input,
+    given as (duration, input at its start, input at its end), from level."""
+    ends = []
+    for duration, start, end in segments:
+        slope = (end - start) / duration
+        # the response to a + b t is a + b (t - tau) plus the decay of what differs
+        level = end - slope * tau + (level - start + slope * tau) * math.exp(-duration / tau)
+        ends.append(level)
+    return ends
+
+
+def cycle_by_hand(tau, toff, ramp=1e-6, amplitude=VREF):
+    """vref of the RC cell when the supply falls, and the settle time after its return."""
+    held, fallen, off, back = rc_through([(ramp, 0.0, amplitude), (POWERED, amplitude, amplitude),
+                                          (FALL, amplitude, 0.0), (toff, 0.0, 0.0),
+                                          (ramp, 0.0, amplitude)], tau)[1:]
+    band = 0.01 * amplitude
+    gap = amplitude - back
+    return held, 0.0 if gap <= band else tau * math.log(gap / band)
+
+
+def startup_cycle(folder, tau, toff=50e-6, ramp=1e-6):
+    parameters = [f".param ramp={ramp:g} toff={toff:g}"]
+    return simulate(folder, "startup_cycle", rc_cell(tau), parameters=parameters)
+
+
+@pytest.mark.parametrize("tau, toff", [
+    pytest.param(10e-6, 50e-6, id="tau-10us-off-50us"),
+    pytest.param(10e-6, 5e-6, id="tau-10us-off-5us"),
+    pytest.param(20e-6, 20e-6, id="tau-20us-off-20us"),
+])
+def test_settle_us_after_a_power_cycle_follows_the_rc(tau, toff, tmp_path, report):
+    values, log = startup_cycle(tmp_path, tau, toff)
+    held, hand = cycle_by_hand(tau, toff)
+    report(f"tau {tau * 1e6:g} us, off {toff * 1e6:g} us: vref {held:.5f} V by hand when the "
+           f"supply falls, settle_us = {values.get('settle_us')} (hand {hand * 1e6:.4f})")
+    assert "settle_us" in values
+    assert values["settle_us"] == pytest.approx(hand * 1e6, abs=min(0.01 * hand * 1e6, 0.2))
+
+
+def test_settle_us_after_a_power_cycle_is_zero_inside_the_ramp(tmp_path, report):
+    values, _ = startup_cycle(tmp_path, 5e-9)
+    report(f"tau 5 ns: settle_us = {values.get('settle_us')} (hand 0)")
+    assert values.get("settle_us") == 0
+
+
+def test_no_settle_us_where_the_first_start_has_not_settled_when_the_supply_falls(tmp_path,
+                                                                                  report):
+    # 100 us at the supply leave vref within the 6 mV band with 21 us and outside it with
+    # 23 us, either side of the edge at 21.7 us
+    for tau, settled in ((21e-6, True), (23e-6, False)):
+        values, log = startup_cycle(tmp_path / f"tau{tau * 1e6:g}", tau)
+        held, _ = cycle_by_hand(tau, 50e-6)
+        report(f"tau {tau * 1e6:g} us: vref {held:.5f} V by hand when the supply falls, "
+               f"figures {sorted(values)}")
+        assert (abs(held - VREF) <= 0.01 * VREF) is settled
+        printed = float(re.search(r"startup_cycle: vref (\S+) V when the supply falls",
+                                  log).group(1))
+        assert printed == pytest.approx(held, abs=1e-4)
+        assert ("settle_us" in values) is settled
+
+
+def test_no_settle_us_where_vref_ends_outside_the_band(tmp_path, report):
+    # vref settles after the return, then steps 2 % up, 200 us after it, to the run's end
+    subcircuit = cell("Bsrc src vss V = 0.2 * v(vdd) * (1 + 0.02 * u(time - 352u))",
+                      "Rsrc src vref 10k", "Cout vref vss 1n", "Rbpp vbpp vss 10k",
+                      "Rbp vbp vss 100k")
+    values, log = simulate(tmp_path, "startup_cycle", subcircuit,
+                           parameters=[".param ramp=1u toff=50u"])
+    end = float(re.search(r"at the end vref (\S+) V", log).group(1))
+    report(f"vref at the end {end:.5f} V (hand {VREF * 1.02:.5f}), figures {sorted(values)}")
+    assert end == pytest.approx(VREF * 1.02, abs=1e-4)
     assert "settle_us" not in values
 
 
@@ -336,7 +416,8 @@ def test_op_prints_vref_and_supply_current(tmp_path, report):
     assert values["idd_ua"] == pytest.approx(110, rel=1e-4)
 
 
-@pytest.mark.parametrize("bench", ["tc", "psrr", "startup", "line", "noise", "loop"])
+@pytest.mark.parametrize("bench", ["tc", "psrr", "startup", "startup_cycle", "line", "noise",
+                                   "loop"])
 def test_every_deck_is_silent_when_stuck(bench, tmp_path, report):
     if bench == "loop":
         subcircuit, dut = two_pole_cell(1000.0, 100.0, 100e3, vref=0.3), LOOP_DUT
@@ -345,7 +426,7 @@ def test_every_deck_is_silent_when_stuck(bench, tmp_path, report):
                           "Rbp vbp vss 100k")
         dut = DUT
     values, log = simulate(tmp_path, bench, subcircuit, dut=dut,
-                           parameters=[".param ramp=1u hold=0"])
+                           parameters=[".param ramp=1u hold=0 toff=50u"])
     report(f"{bench} with vref at 0.3 V: figures {sorted(values)}")
     assert "no figure is printed" in log
     assert not set(values) & {"tc_ppm", "psrr_db", "settle_us", "line_mv_per_v", "vn_uvrms",

@@ -23,8 +23,8 @@ CELL_VIEWS = ("design/ref_pmu.toml",
               "xschem/ref_pmu_res/ref_pmu_res.sym",
               "layout/ref_pmu_res/params.tcl")
 BENCH_VIEWS = tuple(f"benches/ref_pmu/{name}.sp"
-                    for name in ("op", "tc", "psrr", "startup", "line", "noise", "loop",
-                                 "startup_sweep"))
+                    for name in ("op", "tc", "psrr", "startup", "startup_cycle", "line", "noise",
+                                 "loop", "startup_sweep"))
 ARRAY_VIEWS = ("xschem/hbt_array/hbt_array.sch",
                "xschem/hbt_array/hbt_array.sym",
                "layout/hbt_array/placement.tcl")

@@ -63,7 +63,8 @@ def test_every_run_at_the_ramps_end_gives_a_value(repo_root, designs, run_deck, 
 def test_the_hold_is_open_at_the_operating_point_and_closed_during_the_ramp():
     limits = benches.Bounds(vref=0.6, headroom=0.5, vdd_min=3.0, vdd_max=3.6, temp_min=-40.0,
                             temp_nominal=27.0, temp_max=125.0, psrr_hz=1e3,
-                            noise_band=(0.1, 10.0), band_pct=1.0, window=300e-6)
+                            noise_band=(0.1, 10.0), band_pct=1.0, window=300e-6,
+                            powered=100e-6, fall=1e-6)
     text = benches.deck("startup", "ref_pmu", "test", "Xdut vdd 0 vref vbp vbpp ref_pmu", [],
                         limits)
     hold = re.search(r"^Bhold vdd vbp I = v\(vdd, vbp\) \* \(\{hold\} \* u\(time - 1p\) \* "

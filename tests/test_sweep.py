@@ -191,7 +191,8 @@ def run_ideal(tmp_path, monkeypatch, law, cell=IDEAL):
     deck = tmp_path / "startup_sweep.sp"
     limits = benches.Bounds(vref=0.6, headroom=0.5, vdd_min=3.0, vdd_max=3.6, temp_min=-40.0,
                             temp_nominal=27.0, temp_max=125.0, psrr_hz=1e3,
-                            noise_band=(0.1, 10.0), band_pct=1.0, window=300e-6)
+                            noise_band=(0.1, 10.0), band_pct=1.0, window=300e-6,
+                            powered=100e-6, fall=1e-6)
     deck.write_text(benches.deck("startup_sweep", "ref_pmu", "tests/test_sweep.py",
                                  f"Xdut {benches.PORTS} vbc ref_pmu_sweep", [], limits))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))

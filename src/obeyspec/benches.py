@@ -6,7 +6,8 @@ from pathlib import Path
 from obeyspec import sweep
 from obeyspec.render import render, write_text
 
-BENCHES = ("op", "tc", "psrr", "startup", "line", "noise", "loop", "startup_sweep")
+BENCHES = ("op", "tc", "psrr", "startup", "startup_cycle", "line", "noise", "loop",
+           "startup_sweep")
 PORTS = "vdd 0 vref vbp vbpp"
 # the guard's window around the specification's vref, as a share of it
 GUARD = (5 / 6, 7 / 6)
@@ -29,7 +30,8 @@ class Bounds:
     """Every figure of a deck that comes from the specification, through the design file:
     vref and the least vdd - vbpp that shows diode current (V), the supply's ends (V), the
     temperatures (C), the PSRR frequency and the noise band (Hz), the start-up band (%) and
-    the time simulated after the supply ramp (s)."""
+    the time simulated after the supply ramp, and the power cycle's time at the supply before
+    its fall and the fall itself (s)."""
     vref: float
     headroom: float
     vdd_min: float
@@ -41,6 +43,8 @@ class Bounds:
     noise_band: tuple
     band_pct: float
     window: float
+    powered: float
+    fall: float
 
     def render_values(self):
         """The values that the templates take, formatted as the decks print them."""
@@ -53,7 +57,8 @@ class Bounds:
                     temp_span=f"{self.temp_max - self.temp_min:g}",
                     psrr_hz=f"{self.psrr_hz:g}", noise_low=f"{self.noise_band[0]:g}",
                     noise_high=f"{self.noise_band[1]:g}", band_pct=f"{self.band_pct:g}",
-                    band=f"{self.band_pct / 100:g}", window=f"{self.window:g}")
+                    band=f"{self.band_pct / 100:g}", window=f"{self.window:g}",
+                    powered=f"{self.powered:g}", fall=f"{self.fall:g}")
 
 
 def bounds(design):
@@ -64,7 +69,8 @@ def bounds(design):
                   temp_min=bench["temp_min_c"], temp_nominal=bench["temp_nominal_c"],
                   temp_max=bench["temp_max_c"], psrr_hz=bench["psrr_hz"],
                   noise_band=tuple(bench["noise_band_hz"]), band_pct=bench["band_pct"],
-                  window=WINDOW_LIMITS * bench["startup_limit_s"])
+                  window=WINDOW_LIMITS * bench["startup_limit_s"],
+                  powered=bench["startup_limit_s"], fall=bench["fall_s"])
 
 
 def nodeset(values, inner="xdut.", loop=False):

@@ -1573,7 +1573,8 @@ def record(w):
 def bench_values(w):
     """The figures that the benches take from the specification, and the guard's least
     vdd - vbpp: a share of the PTAT diode's least drop at its current over the corners and
-    temperatures, far above its drop when it carries leakage alone."""
+    temperatures, far above its drop when it carries leakage alone. The power cycle's supply
+    falls as fast as the start-up row's fastest ramp rises."""
     spec = w.spec
     least_drop = min(points["ptat_diode"].vgs for _, points in w.probes.values())
     return dict(vref_v=spec.vref, headroom_v=round(HEADROOM_SHARE * least_drop, 3),
@@ -1581,7 +1582,8 @@ def bench_values(w):
                 temp_min_c=spec.temp_min, temp_nominal_c=spec.temp_nominal,
                 temp_max_c=spec.temp_max,
                 psrr_hz=spec.psrr_frequency_hz, noise_band_hz=list(noise_band(spec)),
-                band_pct=spec.startup_band_pct, startup_limit_s=spec.startup_us_max * 1e-6)
+                band_pct=spec.startup_band_pct, startup_limit_s=spec.startup_us_max * 1e-6,
+                fall_s=min(startup.ramp_seconds(ramp) for ramp in spec.startup_ramps))
 
 
 def noise_band(spec):

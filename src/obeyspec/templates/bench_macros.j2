@@ -87,3 +87,39 @@ let running = $running_text
 {% set found = ", or an operating point that the walk to this temperature did not find" if walked else "" %}
 echo "{{ bench }}: vdd - vbpp at {{ headroom }} V or less (no diode current), {{ "" if walked else "or " }}vref outside {{ guard_low }} to {{ guard_high }} V{{ found }}, so no figure is printed"
 {%- endmacro %}
+
+{% macro settle(bench, start, stopped) -%}
+{#- the settle time after the time named by start, around vop, unless stopped holds #}
+let band = {{ band }} * vop
+let t = time
+let vr = v(vref)
+let last = length(t) - 1
+let flagged = (t ge {{ start }}) & (abs(vr - vop) gt band)
+let marked = flagged * (vector(length(t)) + 1)
+let k = vecmax(marked) - 1
+let end_headroom = v(vdd)[last] - v(vbpp)[last]
+let end_vref = vr[last]
+echo "{{ bench }}: operating vref $&vop V, at the end vref $&end_vref V and vdd - vbpp $&end_headroom V"
+if {{ stopped }}
+  {{ stuck(bench) }}
+else
+  if (k ge last) | (end_headroom le {{ headroom }})
+    echo "{{ bench }}: vref is outside the {{ band_pct }} % band or the diode carries no current when the run ends, so no figure is printed"
+  else
+    if k lt 0
+      let settle_us = 0
+    else
+      * interpolate to the band's edge between the last point outside and the next
+      let before = vr[k] - vop
+      let after = vr[k + 1] - vop
+      let edge = band
+      if before lt 0
+        let edge = -band
+      end
+      let crossing = t[k] + (edge - before) / (after - before) * (t[k + 1] - t[k])
+      let settle_us = (crossing - {{ start }}) * 1e6
+    end
+    echo "settle_us = $&settle_us"
+  end
+end
+{%- endmacro %}

@@ -58,38 +58,7 @@ let operating = vector(3)
 compose operating values $operating_text
 let vop = operating[0]
 let ramp = operating[1]
-let band = {{ band }} * vop
-let t = time
-let vr = v(vref)
-let last = length(t) - 1
-let flagged = (t ge ramp) & (abs(vr - vop) gt band)
-let marked = flagged * (vector(length(t)) + 1)
-let k = vecmax(marked) - 1
-let end_headroom = v(vdd)[last] - v(vbpp)[last]
-let end_vref = vr[last]
-echo "startup: operating vref $&vop V, at the end vref $&end_vref V and vdd - vbpp $&end_headroom V"
-if operating[2] = 0
-  {{ m.stuck("startup") }}
-else
-  if (k ge last) | (end_headroom le {{ headroom }})
-    echo "startup: vref is outside the {{ band_pct }} % band or the diode carries no current when the run ends, so no figure is printed"
-  else
-    if k lt 0
-      let settle_us = 0
-    else
-      * interpolate to the band's edge between the last point outside and the next
-      let before = vr[k] - vop
-      let after = vr[k + 1] - vop
-      let edge = band
-      if before lt 0
-        let edge = -band
-      end
-      let crossing = t[k] + (edge - before) / (after - before) * (t[k + 1] - t[k])
-      let settle_us = (crossing - ramp) * 1e6
-    end
-    echo "settle_us = $&settle_us"
-  end
-end
+{{ m.settle("startup", "ramp", "operating[2] = 0") }}
 .endc
 
 .end

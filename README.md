@@ -507,7 +507,7 @@ Each figure is the schematic's box TC in ppm/C with the model's in brackets. On 
 
 ## Benches
 
-`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell. signoff runs the benches of `ref_pmu` on its extracted netlist and those of `ref_sensor` on its schematic. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. Every figure that a deck takes from the specification comes from the design file's `[bench]` table: vref for the guard, the supply's ends, the nominal, coldest and hottest temperatures, the PSRR row's frequency, the noise band (0.1 to 10 Hz where the specification has no noise row) and the start-up band and limit. No template holds a figure of one design, and `tests/test_bench_bounds.py` renders every deck for two specifications written in the test, at 0.45 and 0.75 V with another supply range, temperature range, PSRR frequency, noise band and start-up band, and holds that every guard follows vref and that no figure of pmu's design appears in their decks. Its TC bench runs on the schematic of both and gives 8.0 ppm/C at 0.45 V, where the first template's guard of 0.5 to 0.7 V printed nothing.
+`size ref` fills the bench templates (`src/obeyspec/templates/bench_*.sp.j2`) into `benches/CELL/`, and `signoff/ref_pmu.toml` and `signoff/ref_sensor.toml` list each as a `[[bench]]` of their cell. signoff runs the benches of `ref_pmu` on its extracted netlist and those of `ref_sensor` on its schematic. Every deck is a plain ngspice deck fed from `{vdd}`, and signoff supplies the models, the temperature, the mismatch seed and the cells. Every figure that a deck takes from the specification comes from the design file's `[bench]` table: vref for the guard, the supply's ends, the nominal, coldest and hottest temperatures, the PSRR row's frequency, the noise band (0.1 to 10 Hz where the specification has no noise row), the start-up band and limit, and the start-up row's fastest ramp. No template holds a figure of one design, and `tests/test_bench_bounds.py` renders every deck for two specifications written in the test, at 0.45 and 0.75 V with another supply range, temperature range, PSRR frequency, noise band, start-up band, start-up limit and fastest ramp, and holds that every guard follows vref and that no figure of pmu's design appears in their decks. Its TC bench runs on the schematic of both and gives 8.0 ppm/C at 0.45 V, where the first template's guard of 0.5 to 0.7 V printed nothing.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -515,12 +515,13 @@ Each figure is the schematic's box TC in ppm/C with the model's in brackets. On 
 | `tc` | `.dc temp` from the nominal temperature up to the hottest and down to the coldest, in 1 C steps | `tc_ppm`, (max - min) / (vref at the nominal temperature x the span) x 1e6 |
 | `psrr` | 1 V of AC on `vdd`, no load on `vref` | `psrr_db`, -20 log10 of vref's ripple at the PSRR row's frequency |
 | `startup` | `vdd` ramps from 0 V in `{ramp}`, and with `{hold}` = 1 a bench conductance holds `vbp` at `vdd` until the ramp ends and then falls by a factor e every 100 ns, and the run lasts three times the start-up row's limit after the ramp | `settle_us` |
+| `startup_cycle` | a power cycle: `vdd` ramps from 0 V in `{ramp}`, stays up for the start-up row's limit, falls to 0 V as fast as the row's fastest ramp rises, stays at 0 V for `{toff}` and ramps back in `{ramp}`, and the run lasts three times the limit after the return | `settle_us`, counted from the end of the return |
 | `line` | `.dc` of `vdd` from the row's supply up to `supply.max` and down to `supply.min` | `line_mv_per_v`, the slope of vref between the two ends |
 | `noise` | `.noise` over the noise row's band | `vn_uvrms` |
 | `loop` | the loop cut at MN5's gate by 1 GH and closed for AC through 1 F, with the bias cell's four mirror units on `vbp` | `loop_gain_db` at the PSRR row's frequency, `unity_hz`, `phase_margin_deg` |
 | `startup_sweep` | the loop broken at `vbc`, which is forced from `vdd` down to 0 V in 400 steps, finest near both rails (see [Every equilibrium](#every-equilibrium)) | `crossings`, the number of equilibria, and `drive_v`, vdd - vbc at the operating point |
 
-Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode's least drop at its current over the corners and temperatures (0.806 V for pmu and 0.805 V for the sensor), and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. In the zero-current state, with `vbp` held at `vdd`, the PTAT diode carries leakage alone and drops 0.45 to 0.55 V (pmu at each corner, -40 and 125 C, 3.6 V, op runs on the schematic on 2026-12-26). The first decks typed 0.5 V for this guard, which that state passed at slow, so there the guard on vref alone held the figure back. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing.
+Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode's least drop at its current over the corners and temperatures (0.806 V for pmu and 0.805 V for the sensor), and vref lies between 5/6 and 7/6 of the specification's vref (0.5 to 0.7 V for both cells), so a stuck circuit can never pass. In the zero-current state, with `vbp` held at `vdd`, the PTAT diode carries leakage alone and drops 0.45 to 0.55 V (pmu at each corner, -40 and 125 C, 3.6 V, op runs on the schematic on 2026-12-26). The first decks typed 0.5 V for this guard, which that state passed at slow, so there the guard on vref alone held the figure back. `settle_us` is the last time after the end of the ramp at which vref lies outside the band of `rows.startup_us.band_pct` (1 %) around the operating-point vref of the same sample, supply and temperature, less the end of the ramp (interpolated to the band's edge), or 0 when vref stays inside. A run that ends outside the band prints nothing. The `startup_cycle` bench measures `settle_us` in the same way from the end of the supply's return, and prints nothing unless vref lies inside the band when the supply falls, so that every run starts its cycle from a settled cell. Each capacitor then holds about the charge of the operating point when the supply falls, which a start from every node at 0 V never shows.
 
 The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy. In a netlist that signoff extracts with `rc`, a net's other pieces are named `NET__SUFFIX` (`vo1__label0xt8`), so the command matches each pin by the net before the suffix and cuts the gate's own piece. On the rc netlist of the scratch extraction of 2026-12-27 (see [The reference's layout](#the-references-layout)) the command read 43.57 dB at 1 kHz and 70.2 degrees at typ, 27 C, 3.3 V against 43.82 dB and 71.5 degrees on the schematic, and 38.43 dB and 76.2 degrees against 38.67 dB and 77.6 degrees at slow, 125 C, 3.0 V.
 
