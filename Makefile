@@ -157,14 +157,16 @@ SCHEMATICS := $(wildcard xschem/*/*.sch)
 PICTURES := $(foreach sch,$(SCHEMATICS),doc/pictures/$(basename $(notdir $(sch)))_schematic.png) \
   $(LAYOUT_CELLS:%=doc/pictures/%_layout.png)
 
-# the startup bench's figures of the last signoff runs of both cells, as the fixture that the
-# tests hold the start-up estimate to, and the README's table of the two
-STARTUP_RUN ?= the last signoff runs
+# the startup bench's figures of the last signoff sim runs of both cells on their schematics, as
+# the fixture that the tests hold the start-up estimate to, and the README's table of the two
+STARTUP_RUN ?= the last signoff sim runs on both schematics
+# signoff sim signoff/ref_pmu.toml startup --schematic, since signoff run benches pmu after extraction
+PMU_SIM := build/signoff/ref_pmu.sim.startup
 SENSOR_SIM := build/signoff/ref_sensor.sim.op+tc+psrr+startup+line+noise+loop+startup_sweep
 .PHONY: startup-bench startup-table
 startup-bench: venv
 	$(BIN)/python -m obeyspec.startup_table bench tests/cases/startup_bench.toml \
-	  "$(STARTUP_RUN)" ref_pmu=build/signoff/ref_pmu/spec/startup \
+	  "$(STARTUP_RUN)" ref_pmu=$(PMU_SIM)/spec/startup \
 	  ref_sensor=$(SENSOR_SIM)/spec/startup
 
 startup-table: venv

@@ -166,9 +166,14 @@ The cases below were found after the benches landed, by running ``size ref`` and
      - none
    * - 28
      - ``size ref`` gave one start-up estimate with no corner, supply or temperature, which lay above the bench for pmu and the sensor and 17 % below it for a specification held out from the project (a review run on commit 3882015: 44.4 us estimated, 53.2 us on its schematic at slow, held, 1 us ramp, 125 C, 3.0 V against a row of 50 us, with no miss listed). ``size ref --spec specs/pmu.toml --ratio 8`` exited 1 on its one miss, the area goal of the stretch table.
-     - Built. ``size ref`` estimates the start-up at each of the row's 48 conditions from per-condition parts: the kick lifting Cc at its probed current, the tail's gate falling through the filter (a transient of the filter's PMOS and MIM alone) to within the swing that halves the tail's current, the loop into the band at that corner's unity-gain frequency, and the kick's lift that a fast ramp has not done. It prints every part, the estimate at each condition, and the worst condition with its parts. Where the worst lies above 0.8 of the row it draws the filter faster and sizes again with the same copies, at most three times; a step that brings a new binding miss is not taken, and a start-up miss names what blocked it. A miss of a goal of the ``[stretch]`` table is listed as a stretch miss and leaves the exit code 0. Against the startup bench (``signoff run`` of pmu and ``signoff sim`` of the sensor, 2026-12-26) the estimate lies within 20 % at 38 of pmu's 48 conditions and all 48 of the sensor's, and its worst condition is the bench's worst for both (README, "The start-up estimate"). The ten misses all lie 20 to 33 % below the bench, at typ and fast, 3.0 V. ``tests/test_startup_estimate.py`` holds the agreement at every condition (the misses listed), the worst condition, the parts at the worst condition by hand and by a second simulation, the worst pick in both orders and the resizing for a row of 27.5 us, whose bench figure is a listed miss. The sensor's specification with its row 10 % below its bench worst (59.2 us) is drawn with a filter 1.56 times faster, and its startup bench meets the row at all 48 conditions (worst 55.6 us at slow, held, 1 us ramp, 125 C, 3.0 V, run on 2026-12-27 outside signoff; README, "The start-up estimate"). ``test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster`` and ``test_the_sensor_resized_for_the_row_meets_it_on_the_bench`` size it and run the bench at its worst condition. ``test_a_binding_start_up_row_below_the_estimate_exits_1``, ``test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss``, ``test_a_stretch_miss_alone_exits_0`` and ``test_a_start_up_estimate_just_past_the_limit_misses`` in ``tests/test_size_ref_input.py``, and the garbled and moved start-up rows of ``tests/test_spec.py``, hold the exit codes and the refusals.
+     - Built. ``size ref`` estimates the start-up at each of the row's 48 conditions from per-condition parts: the kick lifting Cc at its probed current, the tail's gate falling through the filter (a transient of the filter's PMOS and MIM alone) to within the swing that halves the tail's current, the loop into the band at that corner's unity-gain frequency, and the kick's lift that a fast ramp has not done. It prints every part, the estimate at each condition, and the worst condition with its parts. Where the worst lies above 0.8 of the row it draws the filter faster and sizes again with the same copies, at most three times; a step that brings a new binding miss is not taken, and a start-up miss names what blocked it. A miss of a goal of the ``[stretch]`` table is listed as a stretch miss and leaves the exit code 0. Against the startup bench (``signoff sim`` of both cells on their schematics, 2026-12-28) the estimate lies within 20 % at 43 of pmu's 48 conditions and all 48 of the sensor's, and its worst condition is the bench's worst for both (README, "The start-up estimate"). The five misses all lie 21 to 23 % below the bench, at typ and fast, 3.0 V. ``tests/test_startup_estimate.py`` holds the agreement at every condition (the misses listed), the worst condition, the parts at the worst condition by hand and by a second simulation, the worst pick in both orders and the resizing for a row of 27.5 us, whose bench figure is a listed miss. The sensor's specification with its row 10 % below its bench worst (64.2 us) is drawn with a filter 1.39 times faster, and its startup bench meets the row at all 48 conditions (worst 63.4 us at slow, held, 1 us ramp, 125 C, 3.0 V, ``signoff sim`` on 2026-12-28; README, "The start-up estimate"). ``test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster`` and ``test_the_sensor_resized_for_the_row_meets_it_on_the_bench`` size it and run the bench at its worst condition. ``test_a_binding_start_up_row_below_the_estimate_exits_1``, ``test_the_same_row_as_a_goal_exits_0_with_a_stretch_miss``, ``test_a_stretch_miss_alone_exits_0`` and ``test_a_start_up_estimate_just_past_the_limit_misses`` in ``tests/test_size_ref_input.py``, and the garbled and moved start-up rows of ``tests/test_spec.py``, hold the exit codes and the refusals.
      - Estimate the start-up at every condition of the row, size what sets the worst, and let only binding rows fail the command.
-     - Ten of pmu's 48 conditions lie outside 20 % of the bench, all below it, and the resized sensor's estimate lies 3 to 38 % below its bench (24 of 36 conditions within 20 %). pmu's design resized for a row of 27.5 us read 40.9 us on the startup bench at slow, held, 1 us ramp, 125 C, 3.0 V against its estimate of 21.8 us (README, "The start-up estimate"): the estimate's kick part falls with the kick that the row sizes while the bench does not (a kick four times stronger left pmu's bench unchanged within 1.3 us, a filter four times faster took it from 44.2 to 20.6 us). The share of 0.8 covers the sensor's shortfall, not pmu's. A model of the start-up after the kick (the pull-back of ``vo1`` and the loop at the tail's share) is the open step.
+     - Five of pmu's 48 conditions lie outside 20 % of the bench, all below it, and the resized sensor's estimate lies 1 to 35 % below its bench (14 of 36 conditions within 20 %). pmu's design resized for a row of 27.5 us read 39.0 us on the startup bench at slow, held, 1 us ramp, 125 C, 3.0 V against its estimate of 21.8 us (README, "The start-up estimate"): the estimate's kick part falls with the kick that the row sizes while the bench does not (a kick four times stronger left pmu's bench unchanged within 1.3 us, a filter four times faster took it from 44.2 to 20.6 us). The share of 0.8 covers the sensor's shortfall, not pmu's. A model of the start-up after the kick (the pull-back of ``vo1`` and the loop at the tail's share) is the open step.
+   * - 29
+     - After a power cycle at -40 C vref cycled: the MIM held ``vbt`` below vss, and the starter carried 2.3 times the branch current.
+     - Built: a clamp on ``vbt``, the ``startup_cycle`` row.
+     - Starter at most the branch current.
+     - none
 
 Defects of the benches found by a run on a new specification
 ------------------------------------------------------------

@@ -125,34 +125,36 @@ def test_the_pairs_drain_charge_delays_the_loop_as_a_right_half_plane_zero():
 
 # ---------------------------------------------------------------- start-up device
 
-@pytest.mark.parametrize("starter, branch, weak", [
+@pytest.mark.parametrize("drive, branch, weak", [
     (2.249e-6, 2.25e-6, True),     # just short of the branch current
     (2.251e-6, 2.25e-6, False),    # just past it
     (2.25e-6, 2.249e-6, False),
     (2.249e-6, 2.251e-6, True),
 ])
-def test_the_starter_must_carry_the_branch_current(starter, branch, weak):
-    assert startup.too_weak(starter, branch) is weak
+def test_the_dead_zone_drive_must_carry_the_branch_current(drive, branch, weak):
+    assert startup.too_weak(drive, branch) is weak
 
 
-@pytest.mark.parametrize("starter, branch", [(float("nan"), 2e-6), (1e-6, 0.0), (-1e-9, 2e-6),
-                                             (None, 2e-6)])
-def test_the_starter_check_refuses_garbled_currents(starter, branch):
+@pytest.mark.parametrize("drive, branch", [(float("nan"), 2e-6), (1e-6, 0.0), (-1e-9, 2e-6),
+                                           (None, 2e-6)])
+def test_the_drive_check_refuses_garbled_currents(drive, branch):
     with pytest.raises(ValueError):
-        startup.too_weak(starter, branch)
+        startup.too_weak(drive, branch)
 
 
-@pytest.mark.parametrize("order", [1, -1], ids=["weakest last", "weakest first"])
-def test_the_starter_is_sized_where_it_is_weakest(order):
-    # 4 uA at 10 um against 2 uA and 3 uA against 2.5 uA: the second pair is the weaker, at
-    # 1.2 times its branch current the starter is 10 * 1.2 / 1.2 = 10 um long
+@pytest.mark.parametrize("order", [1, -1], ids=["strongest last", "strongest first"])
+def test_the_starter_is_sized_where_it_is_strongest(order):
+    # 4 uA at 10 um against 2 uA and 3 uA against 2.5 uA: the first pair is the stronger, at
+    # the branch current the starter is 10 * 2 / 1 = 20 um long
     pairs = [(4e-6, 2e-6), (3e-6, 2.5e-6)][::order]
-    assert startup.starter(pairs) == pytest.approx((startup.LEAST_WIDTH, 10e-6))
+    assert startup.STARTER_CEILING == 1.0
+    assert startup.starter(pairs) == pytest.approx((startup.LEAST_WIDTH, 20e-6))
 
 
 def test_a_short_starter_is_widened():
-    # the probe carries 1.2 times the branch current at 1 um, so 0.6 um wide at 2 um
-    assert startup.starter([(1.2e-7, 1e-6)]) == pytest.approx((0.6e-6, 2e-6))
+    # the probe carries 0.12 times the branch current at 10 um, so the branch current at
+    # 1.2 um, drawn 0.5 um wide at 2 um
+    assert startup.starter([(1.2e-7, 1e-6)]) == pytest.approx((0.5e-6, 2e-6))
 
 
 @pytest.mark.parametrize("pairs", [[], [(float("nan"), 2e-6)], [(1e-6, 0.0)], [(-1e-9, 2e-6)],

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from obeyspec import kit, loop, mosfet, sweep
+from obeyspec import kit, loop, mosfet, startup, sweep
 
 PAIR = ("XMP1 d1 va tail tail", "XMP2 vo1 vb tail tail")
 LIMIT_US = 100
@@ -188,14 +188,78 @@ def with_starter_length(netlist_text, scale):
 
 def test_a_starter_half_as_strong_again_still_settles(run_bench, netlist, report):
     # A starter that is too strong lifts the core past its operating point before the
-    # amplifier can hold it, then lets it fall, in a cycle. pmu at slow, -40 C cycled with
-    # twice the drawn strength, so this holds the margin of 1.5 times.
+    # amplifier can hold it, then lets it fall, in a cycle, so this holds a margin of 1.5 times
+    # at slow, -40 C, where the start-up from the held state is slowest when cold.
     values = run_bench(with_starter_length(netlist, 1.5), "startup",
                        "startup_strong_starter", params="ramp=1u hold=1", corner="slow")
     settle = values.get("settle_us")
     report("starter 1.5 times as strong, slow, -40 C, 3.0 V, held: "
            + ("no settle time" if settle is None else f"settles in {settle:.1f} us"))
     assert settle is not None and settle <= LIMIT_US
+
+
+# ---------------------------------------------------------------- the power cycle
+
+def cycle_bench_with_vbt(repo_root, cell):
+    """The startup_cycle deck, printing also the tail's gate vbt just before the supply
+    returns."""
+    deck = (repo_root / "benches" / cell / "startup_cycle.sp").read_text()
+    anchor = "let back = operating[2]\n"
+    assert deck.count(anchor) == 1, "the deck no longer reads the return's time"
+    return deck.replace(anchor, anchor + "\n".join([
+        "let off = (time lt (back - 1.1e-6)) * (vector(length(time)) + 1)",
+        "let vbt_off = v(xdut.vbt)[vecmax(off) - 1]",
+        'echo "vbt_off = $&vbt_off"', ""]))
+
+
+def without_clamp(netlist_text):
+    # a test-only copy: the filter's clamp taken out
+    lines = [line for line in netlist_text.split("\n") if not line.startswith("XMFC ")]
+    assert len(lines) == netlist_text.count("\n"), "expected one filter clamp"
+    return "\n".join(lines)
+
+
+def test_the_clamp_keeps_the_tail_filter_within_a_junction_of_vss_while_the_supply_is_off(
+        repo_root, run_deck, netlist, cell, report):
+    # The MIM from vbt to vdd keeps its charge, so without the clamp vbt goes as far below vss
+    # as it stood below vdd, and the tail would come back at full bias with the supply.
+    deck = cycle_bench_with_vbt(repo_root, cell)
+    folder = repo_root / "build" / "tests" / "startup_checks"
+    drawn = run_deck(netlist, deck, f"{cell}_cycle_vbt", folder, temp=27, vdd=3.6,
+                     params="ramp=1u toff=50u", expect=["vbt_off", "settle_us"])
+    cut = run_deck(without_clamp(netlist), deck, f"{cell}_cycle_vbt_without_clamp", folder,
+                   temp=27, vdd=3.6, params="ramp=1u toff=50u", expect=["vbt_off"])
+    report(f"typ, 27 C, 3.6 V, 50 us off: vbt {drawn['vbt_off']:.3f} V as drawn, "
+           f"{cut['vbt_off']:.3f} V without the clamp, before the supply returns")
+    assert -0.8 < drawn["vbt_off"] < 0
+    assert cut["vbt_off"] < -1.2
+
+
+def test_a_starter_half_as_strong_again_starts_again_after_a_power_cycle(run_bench, netlist,
+                                                                          report):
+    # at typ, -40 C, 3.6 V, where the starter is strongest against the branch current
+    values = run_bench(with_starter_length(netlist, 1.5), "startup_cycle",
+                       "startup_cycle_strong_starter", vdd=3.6, params="ramp=1u toff=50u")
+    settle = values.get("settle_us")
+    report("starter 1.5 times as strong, typ, -40 C, 3.6 V, after 50 us off: "
+           + ("no settle time" if settle is None else f"settles in {settle:.1f} us"))
+    assert settle is not None and settle <= LIMIT_US
+
+
+def test_the_cycle_bench_finds_pmus_relaxation_cycle_with_a_strong_starter(repo_root, run_bench,
+                                                                          report):
+    # A deliberate test fault in a copy of pmu: the clamp taken out and the starter 2.7 times
+    # as strong, so that it carries 1.2 times the branch current where it is weakest. After a
+    # power cycle at -40 C the core then falls into a relaxation cycle, and the bench gives no
+    # figure. The sensor's copy with the same fault starts again there.
+    netlist = (repo_root / "build" / "netlist" / "ref_pmu.spice").read_text()
+    copy = with_starter_length(without_clamp(netlist), 2.7)
+    values = run_bench(copy, "startup_cycle", "startup_cycle_fault", vdd=3.0,
+                       params="ramp=1u toff=50u")
+    report("pmu without the clamp and with the starter 2.7 times as strong, typ, -40 C, "
+           "3.0 V, after 50 us off: " + ("no settle time" if "settle_us" not in values
+                                         else f"settles in {values['settle_us']:.1f} us"))
+    assert "settle_us" not in values
 
 
 def loop_figures(repo_root, netlist_text, name, corner="slow", temp=-40, vdd=3.0):
@@ -250,3 +314,30 @@ def test_the_starter_on_current_by_the_square_law(repo_root, cell_name, report):
            f"{points['on'].ids * 1e6:.3f} uA in ngspice, {hand * 1e6:.3f} uA by hand "
            f"(beta {beta * 1e6:.3f} uA/V2, Vt {threshold:.3f} V)")
     assert hand == pytest.approx(points["on"].ids, rel=0.2)
+
+
+@pytest.mark.parametrize("cell_name", ["ref_pmu", "ref_sensor"])
+def test_the_dead_zone_drive_by_a_plain_operating_point(repo_root, cell_name, run_deck, report):
+    # the starter fully on and the second stage with its gate KICK_DRIVE below the supply, both
+    # with STARTER_VDS across, where the design file finds the drive least against the branch
+    # current; a plain .op sets every voltage, where the tool's probe searches
+    design = tomllib.loads((repo_root / "design" / f"{cell_name}.toml").read_text())
+    found = design["dead_zone"]
+    vdd = found["vdd_v"]
+    (starter_w, starter_l), (second_w, second_l) = (design["devices"]["starter"],
+                                                    design["devices"]["second"])
+    deck = "\n".join(["* the dead-zone drive at one operating point, a second simulation",
+                      f"Vd d 0 {startup.STARTER_VDS}", f"Vstarter gs 0 {vdd}",
+                      f"Vsecond gk 0 {vdd - startup.KICK_DRIVE}",
+                      f"XMSU d gs 0 0 sg13_hv_nmos w={starter_w} l={starter_l} ng=1 m=1",
+                      f"XMN5 d gk 0 0 sg13_hv_nmos w={second_w} l={second_l} ng=1 m=1",
+                      ".control", "set num_threads=1", "op", 'echo "drive = $&i(Vd)"', ".endc",
+                      ".end", ""])
+    values = run_deck("", deck, f"{cell_name}_dead_zone",
+                      repo_root / "build" / "tests" / "startup_checks",
+                      corner=found["corner"], temp=found["temp_c"], vdd=vdd, expect=["drive"])
+    report(f"{cell_name} at {found['corner']}, {found['temp_c']:g} C, {vdd:g} V: drive "
+           f"{found['drive_a'] * 1e6:.2f} uA in the design file, {-values['drive'] * 1e6:.2f} "
+           f"uA by .op, against a branch current of {found['branch_a'] * 1e6:.2f} uA")
+    assert found["drive_a"] == pytest.approx(-values["drive"], rel=0.01)
+    assert found["drive_a"] > found["branch_a"]

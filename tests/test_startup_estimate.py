@@ -12,14 +12,11 @@ from obeyspec import core, kit, ngspice, startup, startup_table
 BENCH = "tests/cases/startup_bench.toml"
 DESIGNS = {"ref_pmu": "design/ref_pmu.toml", "ref_sensor": "design/ref_sensor.toml"}
 # Conditions where the estimate lies more than 20 % from the bench (README, "The start-up
-# estimate"). Every one lies below the bench, at 3.0 V at typ and fast,
-# where the filter is quick and the bench shows a second start of the core that the
-# estimate does not count.
+# estimate"). Every one lies below the bench, at 3.0 V at typ and fast, where the filter is
+# quick and the bench shows a second start of the core that the estimate does not count.
 MISSES = {("ref_pmu", key) for key in (
     "fast_hold0_1u_-40c_3v0", "fast_hold0_1u_125c_3v0", "fast_hold1_1m_125c_3v0",
-    "fast_hold1_1u_-40c_3v0", "fast_hold1_1u_125c_3v0", "typ_hold0_1u_-40c_3v0",
-    "typ_hold0_1u_125c_3v0", "typ_hold1_1m_125c_3v0", "typ_hold1_1u_-40c_3v0",
-    "typ_hold1_1u_125c_3v0")}
+    "typ_hold0_1u_125c_3v0", "typ_hold1_1m_125c_3v0")}
 
 
 def load(path):
@@ -403,7 +400,7 @@ def fast_sensor(size_spec, spec_copy, bench, tmp_path_factory):
 
 
 def test_the_sensors_row_is_10_percent_below_its_bench_worst(bench):
-    # 0.9 of the worst of the fixture's 48 figures (65.8 us at slow, held, 1 us, 125 C, 3.0 V)
+    # 0.9 of the worst of the fixture's 48 figures (71.4 us at slow, held, 1 us, 125 C, 3.0 V)
     worst = max(bench["ref_sensor"]["settle_us"].values())
     assert sensor_row(bench) == pytest.approx(0.9 * worst, abs=0.1)
     assert sensor_row(bench) <= 0.9 * worst

@@ -18,7 +18,7 @@ source [file join $here .. drawing.tcl]
 # read the parameters
 set params_file [read_params REF_PARAMS]
 set sizes {unit diode_unit tail_unit cascode diode_cascode pair load second q3_cascode
-    ptat_diode sense_diode sense_mirror pull_up starter kick tail_filter}
+    ptat_diode sense_diode sense_mirror pull_up starter kick tail_filter filter_clamp}
 foreach name $sizes {
     foreach side {w l} {
         set key ${name}_$side
@@ -734,7 +734,8 @@ set nmos_rest [list \
     [list $sense_diode_w $sense_diode_l {vss nq nq} MNQ] \
     [list $sense_mirror_w $sense_mirror_l {vss nq ng} MNS] \
     [list $starter_w $starter_l {vss ng vbc} MSU] \
-    [list $kick_w $kick_l {vo1 ng vdd} MSV]]
+    [list $kick_w $kick_l {vo1 ng vdd} MSV] \
+    [list $filter_clamp_w $filter_clamp_l {vss vss vbt} MFC]]
 
 # the long PMOS devices on vdd
 set pmos_rest [list \

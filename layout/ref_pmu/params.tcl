@@ -40,8 +40,10 @@ set sense_mirror_l 5
 set pull_up_w 0.3
 set pull_up_l 477
 set starter_w 0.3
-set starter_l 8.83
+set starter_l 23.86
 set kick_w 0.3
 set kick_l 3.21
 set tail_filter_w 0.3
 set tail_filter_l 37.67
+set filter_clamp_w 0.3
+set filter_clamp_l 1

@@ -40,8 +40,10 @@ set sense_mirror_l 6.17
 set pull_up_w 0.3
 set pull_up_l 1277
 set starter_w 0.3
-set starter_l 25.03
+set starter_l 67.68
 set kick_w 0.3
 set kick_l 4.52
 set tail_filter_w 0.3
 set tail_filter_l 106.8
+set filter_clamp_w 0.3
+set filter_clamp_l 1

@@ -70,6 +70,12 @@ PTAT_DIODE_DENSITY = 24e-6
 TAIL_FILTER_DENSITY = 375e-6
 TAIL_FILTER_CAP_SIDE = 26e-6
 TAIL_FILTER_VBP_DROP = 1.6   # vdd - vbp, about, for the filter's gate drive
+# The MIM keeps its charge when the supply falls, and the tail's gate goes as far below vss
+# as it stood below vdd, where the filter's PMOS is off. An NMOS with its gate, source and
+# bulk on vss clamps that node one junction below vss, so that the tail starts off when the
+# supply returns, as after a first power-up. It carries current only while the supply falls
+# and is off at the operating point (6 pA at fast, 125 C, 2.3 V across), so its size is fixed.
+FILTER_CLAMP = (mosfet.LEAST_WIDTH, 1e-6)
 FILTER_VDS = 0.01          # V, the filter's PMOS carries only the gate's charge
 SECOND_LEAST_VDS = 0.1     # V, across the second stage, for it to stay saturated
 BIAS_UNITS = 4             # the bias cell's zero-TC copies on vbp
@@ -89,6 +95,8 @@ FIXED = {
     "pair": "area set by offset and flicker noise, about 1000 um2 a device; weak inversion "
             "at every current that a budget gives",
     "tail_filter_cap": "a MIM of 26 um square; the filter's PMOS follows the current instead",
+    "filter_clamp": "least width and 1 um; it empties the tail filter's MIM into vss when the "
+                    "supply falls and is off at the operating point",
     "q3_devices": "Q3 is three npn13G2 devices, so its current follows Q1's by 3/M",
     "segment_width": "1 um, since a 0.5 um rppd segment mismatches by about 1 %",
     "degeneration": "0.3 V across every mirror resistor, whatever the current",
@@ -427,9 +435,12 @@ def probe_list(spec, state, mirror, amp_loads, second, copies, starter_sizes, ta
     for vdd in sorted({spec.vdd_min, spec.vdd_nominal, spec.vdd_max, spec.supply_current_vdd}):
         biases.append(mosfet.Bias(f"pull_up{vdd:g}", "pmos", mosfet.LEAST_WIDTH,
                                   startup.PULL_UP_PROBE_LENGTH, vdd, vgs=vdd))
-    biases.append(mosfet.Bias("starter", "nmos", mosfet.LEAST_WIDTH,
-                              startup.STARTER_PROBE_LENGTH, startup.STARTER_VDS,
-                              vgs=spec.vdd_min))
+    for name, vdd in (("starter", spec.vdd_max), ("starter_least", spec.vdd_min)):
+        biases.append(mosfet.Bias(name, "nmos", mosfet.LEAST_WIDTH,
+                                  startup.STARTER_PROBE_LENGTH, startup.STARTER_VDS, vgs=vdd))
+    # in a dead-zone state the kick holds the second stage's gate KICK_DRIVE below ng
+    biases.append(mosfet.Bias("second_kicked", "nmos", *second, startup.STARTER_VDS,
+                              vgs=spec.vdd_min - startup.KICK_DRIVE))
     biases.append(mosfet.Bias("kick", "nmos", mosfet.LEAST_WIDTH, startup.KICK_PROBE_LENGTH,
                               spec.vdd_min - startup.KICK_DRIVE, vgs=startup.KICK_DRIVE))
     # the filter's PMOS sits between vbp and the tail's gate, its gate on vss
@@ -869,7 +880,7 @@ def probe_devices(w):
 
 
 def size_starter(w):
-    """The starter from the branch current where it is weakest against it."""
+    """The starter from the branch current where it is strongest against it."""
     w.starter_size = startup.starter(
         (points["starter"].ids, state.i_branch) for state, points in w.probes.values())
 
@@ -1186,6 +1197,7 @@ def check_operation(w):
     spec, design, starter_sizes = w.spec, w.design, w.starter
     cold, hot = spec.temp_min, spec.temp_max
     vce_rows, startup_rows, supply_rows, supplies_at, thresholds = [], [], [], [], {}
+    drives = []
     for corner in core.CORNERS:
         for celsius in w.temps:
             state, points = w.probes[corner, celsius]
@@ -1200,10 +1212,17 @@ def check_operation(w):
                                     f"outside 0.1 to {VCE_LIMIT:g} V")
             q3 = Q3_DEVICES * state.device_current
             sense = startup.sense_current(q3, starter_sizes)
-            starter = startup.scaled(points["starter"].ids, startup.STARTER_PROBE_LENGTH,
-                                     w.starter_size)
-            if celsius in (cold, spec.temp_nominal, hot) and startup.too_weak(starter, state.i_branch):
-                design.miss(f"start-up device carries {starter * 1e6:.2f} uA at {corner}, "
+            starters = {vdd: startup.scaled(points[key].ids, startup.STARTER_PROBE_LENGTH,
+                                            w.starter_size)
+                        for vdd, key in ((spec.vdd_min, "starter_least"),
+                                         (spec.vdd_max, "starter"))}
+            drive = starters[spec.vdd_min] + points["second_kicked"].ids
+            if celsius in (cold, spec.temp_nominal, hot):
+                drives.append(((corner, celsius), starters[spec.vdd_min],
+                               points["second_kicked"].ids, state.i_branch))
+            if celsius in (cold, spec.temp_nominal, hot) and startup.too_weak(drive, state.i_branch):
+                design.miss(f"start-up drive in a dead-zone state, the starter and the kicked "
+                            f"second stage, {drive * 1e6:.2f} uA at {corner}, {spec.vdd_min:g} V, "
                             f"{celsius:g} C, less than the branch current "
                             f"{state.i_branch * 1e6:.2f} uA")
             for vdd in sorted({spec.vdd_min, spec.vdd_max, spec.supply_current_vdd}):
@@ -1216,7 +1235,8 @@ def check_operation(w):
                                                                        hot):
                     startup_rows.append([corner, f"{vdd:g}", f"{celsius:g}",
                                          f"{threshold * 1e9:.1f}", f"{sense * 1e9:.1f}",
-                                         f"{sense / threshold:.2f}", f"{starter * 1e6:.2f}",
+                                         f"{sense / threshold:.2f}",
+                                         f"{starters[vdd] * 1e6:.2f}", f"{drive * 1e6:.2f}",
                                          f"{state.i_branch * 1e6:.2f}"])
                     if sense < startup.SENSE_MARGIN * threshold:
                         design.miss(f"start-up sense {sense * 1e9:.1f} nA less than "
@@ -1232,7 +1252,8 @@ def check_operation(w):
     design.table("Start-up: threshold of the pull-up against the sensed Q3 copy at the "
                  "operating point (0 A in the zero-current state)",
                  ["corner", "vdd (V)", "T (C)", "threshold (nA)", "sense (nA)", "ratio",
-                  "starter on (uA)", "branch (uA)"],
+                  "starter on (uA)", f"dead-zone drive at {spec.vdd_min:g} V (uA)",
+                  "branch (uA)"],
                  startup_rows)
     design.table("Supply current branch by branch (uA)",
                  ["corner", "vdd (V)", "T (C)"] + list(supply_parts(w.nominal, w.copies, 0.0))
@@ -1250,6 +1271,12 @@ def check_operation(w):
         second_copy=w.copies[1], q3_a=w.q3_typ, worst_a=worst_supply,
         worst_corner=worst_condition[0], worst_vdd_v=worst_condition[1],
         worst_temp_c=worst_condition[2])
+    # the dead-zone drive where it stands least above the branch current
+    (corner, celsius), starter_on, kicked, branch = worst(
+        drives, lambda item: (item[1] + item[2]) / item[3], pick=min)
+    design.values["dead_zone"] = dict(
+        corner=corner, temp_c=celsius, vdd_v=spec.vdd_min, starter_a=starter_on,
+        second_a=kicked, drive_a=starter_on + kicked, branch_a=branch)
 
 
 def budget_spread(w):
@@ -1492,7 +1519,8 @@ def drawn_devices(w):
         "load": w.load, "second": w.sizes["second"], "q3_cascode": w.sizes["q3_cascode"],
         "ptat_diode": w.sizes["ptat_diode"], "sense_diode": w.starter.sense_diode,
         "sense_mirror": w.starter.sense_mirror, "pull_up": w.starter.pull_up,
-        "starter": w.starter_size, "kick": w.kick, "tail_filter": w.sizes["tail_filter"]}
+        "starter": w.starter_size, "kick": w.kick, "tail_filter": w.sizes["tail_filter"],
+        "filter_clamp": FILTER_CLAMP}
 
 
 def estimate_area(w):

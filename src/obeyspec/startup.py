@@ -21,10 +21,14 @@ SENSE_LENGTH = 5e-6
 # the pull-up is probed at this length and scaled, since a long device fully on carries a
 # current in inverse proportion to its length
 PULL_UP_PROBE_LENGTH = 100e-6
-# The starter, fully on, carries STARTER_MARGIN times the branch current at the corner and
-# temperature where it is weakest against it, so that it drives the core out of the dead
-# zone alone. It is probed at STARTER_PROBE_LENGTH and its length scaled.
-STARTER_MARGIN = 1.2
+# The starter, fully on with its gate at the supply's top, carries STARTER_CEILING times the
+# branch current where it is strongest against it, so that it alone never lifts the core past
+# its operating point. A stronger starter overshoots the core while the loop pulls the second
+# stage's gate down against it, and when the starter lets go the core falls back and is
+# started again, a relaxation cycle that is stable at -40 C. In a dead-zone state the kick
+# holds the second stage's gate up as well, and the two together must carry the branch
+# current (too_weak). The starter is probed at STARTER_PROBE_LENGTH and its length scaled.
+STARTER_CEILING = 1.0
 STARTER_PROBE_LENGTH = 10e-6
 STARTER_SHORTEST = 2e-6
 STARTER_VDS = 0.6          # vbc in a dead-zone state
@@ -57,13 +61,14 @@ def size(q3_current, pull_up_probe):
 
 def starter(pairs):
     """The starter from (its current at STARTER_PROBE_LENGTH fully on, the branch current)
-    at each corner and temperature: the length at which the weakest pair holds the margin."""
+    at each corner and temperature: the length at which the strongest pair carries
+    STARTER_CEILING times the branch current."""
     pairs = list(pairs)
     if not pairs or not all(isinstance(value, (int, float)) and math.isfinite(value)
                             and value > 0 for pair in pairs for value in pair):
         raise ValueError(f"the starter needs positive currents at every point, not {pairs}")
-    weakest = min(probe / branch for probe, branch in pairs)
-    length = round(STARTER_PROBE_LENGTH * weakest / STARTER_MARGIN * 1e8) / 1e8
+    strongest = max(probe / branch for probe, branch in pairs)
+    length = round(STARTER_PROBE_LENGTH * strongest / STARTER_CEILING * 1e8) / 1e8
 
     # widen a short starter instead, since its current scales with 1/L only when it is long
     if length < STARTER_SHORTEST:
@@ -95,14 +100,15 @@ def sense_current(q3_current, sizes):
         (sizes.sense_diode[0] / sizes.sense_diode[1])
 
 
-def too_weak(starter, branch):
-    """The starter, fully on, must carry the whole branch current, so that with the
-    amplifier's second stage off the core is driven out of the dead zone."""
-    if not (isinstance(starter, float) and isinstance(branch, float)
-            and starter >= 0 and branch > 0):
-        raise ValueError(f"start-up check: starter {starter!r} A and branch {branch!r} A "
+def too_weak(drive, branch):
+    """The start-up's drive in a dead-zone state, the starter fully on and the second stage
+    with its gate held up by the kick, must carry the whole branch current, so that the core
+    is driven out of the dead zone whatever the pair does."""
+    if not (isinstance(drive, float) and isinstance(branch, float)
+            and drive >= 0 and branch > 0):
+        raise ValueError(f"start-up check: drive {drive!r} A and branch {branch!r} A "
                          f"must be a current and a positive current")
-    return starter < branch
+    return drive < branch
 
 
 # ---------------------------------------------------------------- the start-up estimate

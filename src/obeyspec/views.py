@@ -60,6 +60,8 @@ def netlist_devices(design):
     items.append(("CF", "sg13g2_pr/cap_cmim.sym", ("vbt", "vdd"),
                   [("model", "cap_cmim"), ("spiceprefix", "X"), ("w", filter_side),
                    ("l", filter_side), ("m", "1")]))
+    # the clamp that empties the MIM when the supply falls (FILTER_CLAMP)
+    mos("MFC", "nmos", "vbt", "vss", "vss", "vss", sizes["filter_clamp"])
     for unit, source, drain, size in (("D", "vbp", "vbc", sizes["diode_cascode"]),
                                       ("A", "ca", "va", sizes["cascode"]),
                                       ("B", "cb", "vb", sizes["cascode"]),
@@ -180,7 +182,8 @@ def facts(design):
         f"{size('tail_unit')} over {resistors['tail_degeneration_segments']}",
         f"cascodes {size('cascode')}, the diode's {size('diode_cascode')}",
         f"tail filter {size('tail_filter')} with a MIM of "
-        f"{compensation['tail_filter_cap_side_um']:.4g} um square",
+        f"{compensation['tail_filter_cap_side_um']:.4g} um square and a clamp "
+        f"{size('filter_clamp')}",
         f"pair {size('pair')}, load {size('load')}, second stage {size('second')}",
         f"Cc {compensation['cc_f'] * 1e12:.3g} pF ({compensation['cc_side_um']:.4g} um square), "
         f"Rc {compensation['rc_segments']} segments",

@@ -13,21 +13,21 @@ corner = "typ"
 temp = 27
 vdd = 3.3
 params = ""
-tc_ppm = 8.88848
+tc_ppm = 8.8885
 
 [ref_pmu.psrr]
 corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-psrr_db = 79.6847
+psrr_db = 79.6487
 
 [ref_pmu.line]
 corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-line_mv_per_v = -0.000147294
+line_mv_per_v = -0.000124609
 
 [ref_pmu.noise]
 corner = "slow"
@@ -41,23 +41,23 @@ corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-loop_gain_db = 44.9123
-phase_margin_deg = 66.6661
-unity_hz = 200366.0
+loop_gain_db = 44.9116
+phase_margin_deg = 66.6682
+unity_hz = 200347.0
 
 [ref_pmu.startup]
 corner = "slow"
 temp = -40
 vdd = 3.0
 params = "ramp=1u hold=1"
-settle_us = 35.6794
+settle_us = 31.6837
 
 [ref_sensor.op]
 corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-idd_ua = 4.50254
+idd_ua = 4.50258
 vref = 0.597791
 
 [ref_sensor.tc]
@@ -72,14 +72,14 @@ corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-psrr_db = 76.2778
+psrr_db = 76.2609
 
 [ref_sensor.line]
 corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-line_mv_per_v = 0.000534053
+line_mv_per_v = 0.000488642
 
 [ref_sensor.noise]
 corner = "slow"
@@ -93,13 +93,13 @@ corner = "slow"
 temp = -40
 vdd = 3.0
 params = ""
-loop_gain_db = 40.8822
-phase_margin_deg = 73.4415
-unity_hz = 150316.0
+loop_gain_db = 40.8821
+phase_margin_deg = 73.4422
+unity_hz = 150312.0
 
 [ref_sensor.startup]
 corner = "slow"
 temp = -40
 vdd = 3.0
 params = "ramp=1u hold=1"
-settle_us = 53.6734
+settle_us = 56.7645

@@ -1,6 +1,6 @@
 # obeyspec-refsizer
 
-obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized, drawn as a schematic and laid out, and signoff judges its rows after extraction, where all but the start-up row hold. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
+obeyspec-refsizer sizes the reference and bias cells of an SG13G2 chip from equations. Its Python tool `obeyspec` works out the sizes, fills xschem and ngspice templates with them and drives ngspice, and the external tool `signoff` judges the result against a locked specification. The flow is proved on `ref_pmu`, a 0.6 V current-mode sub-bandgap (Banba) reference that runs from 3.0 to 3.6 V. The reference is laid out in Magic and signed off after extraction, and it is built cell by cell. The first central cell is `hbt_array`, the 1:8 npn13G2 array of the reference core, and `ref_pmu` itself is sized, drawn as a schematic and laid out, and signoff judges its rows after extraction, where every locked row holds. A second chip's specification, `specs/sensor.toml` (6 uA instead of 15 uA), is sized by the same command into `ref_sensor`, which shares the array and passes its rows on its schematic.
 
 ## Setting up
 
@@ -58,7 +58,7 @@ Two parts of the usual flow do not serve this project, and something else stands
 | `python -m obeyspec.extraction_study` | built | runs every bench of `ref_pmu` at slow, 125 C, 3.0 V on the schematic, on signoff's rc extraction and on four reductions of it, each with ngspice's default solver and with KLU, and writes `build/study/extraction/values.csv` (a study, not a check) |
 | `obeyspec curves ref_pmu` | built | runs vref(T) of the cell's schematic at every corner and the nominal supply in ngspice, computes the core model's vref at the same temperatures, and writes both to `doc/pictures/CELL_vref.png` and the table beside it (`.csv`). `make pictures` runs it for both references |
 | `obeyspec balancing ref_pmu ref_sensor` | built | runs the box TC of each cell's schematic at every corner with no balancing devices, the drawn count and the count that balances Q2's extra devices in full, beside the model's, into `doc/leakage_balancing.md`. `make study-balancing` runs it |
-| `make startup-bench`, `make startup-table` | built | write the startup bench's figures of the last signoff runs of both cells into `tests/cases/startup_bench.toml`, and print the table of the start-up estimate against them (see [The start-up estimate](#the-start-up-estimate)) |
+| `make startup-bench`, `make startup-table` | built | write the startup bench's figures of the last `signoff sim` runs of both cells on their schematics into `tests/cases/startup_bench.toml`, and print the table of the start-up estimate against them (see [The start-up estimate](#the-start-up-estimate)) |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
 Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
@@ -182,28 +182,31 @@ signoff's rc extraction does not name a net's pieces the same way twice. Two ext
 
 ### Figures after extraction
 
-`signoff run signoff/ref_pmu.toml` judges every row of `ref_pmu` on the reduced netlist. The table sets its figures (a run on 2026-12-27 on commit 2ddec0c, `-j 6` on 8 cores, before the pending list was brought up to date) beside those on the schematic (the CI run of 61325fe on 2026-12-27, the same decks with the default solver throughout). Each worst figure lies at the same condition on both netlists, except where named.
+`signoff run signoff/ref_pmu.toml` judges every row of `ref_pmu` on the reduced netlist. The table sets its figures (a run on 2026-12-28, `-j 6` on 8 cores, on the design with the tail filter's clamp and the starter at the branch current where it is strongest) beside those of the same design on the schematic (`signoff sim signoff/ref_pmu.toml BENCH --schematic` on the same day, the same decks). Each worst figure lies at the same condition on both netlists, except where named.
 
 | Row | Limit | Schematic, worst | After extraction, worst | Where |
 |---|---|---|---|---|
 | dvbe (the array alone) | 5 % or less | 4.7915 % | 4.7915 % | slow, 125 C |
 | tc | 100 ppm/C or less | 16.61 ppm/C | 18.26 ppm/C | fast, 3.0 V |
-| spread | sigma/mean 1 % or less | 0.797 % | 0.722 % | typ, 125 C, 3.0 V, 40 samples |
+| spread | sigma/mean 1 % or less | 0.650 % | 0.965 % | typ, 3.6 V on the schematic, 3.0 V after extraction, 125 C, 40 samples |
 | supply_current | 15 uA or less | 13.54 uA | 13.46 uA | fast, 125 C, 3.6 V |
-| psrr | 45 dB or more | 77.43 dB | 72.16 dB | slow, 125 C, 3.0 V |
-| startup | 100 us or less | 44.20 us | 48.84 us over 47 runs, and no figure at slow, no hold, 1 us ramp, -40 C, 3.6 V (24.76 us on the schematic) | slow, 125 C, 3.0 V, held on the schematic, not held after extraction |
-| startup_mc | 100 us or less | 31.56 us | 42.46 us | typ, held, 1 us ramp, -40 C, 3.0 V, sample 6 |
+| psrr | 45 dB or more | 77.55 dB | 71.79 dB | slow, 125 C, 3.0 V |
+| startup | 100 us or less | 44.54 us | 48.76 us | slow, held, 1 us ramp, 125 C, 3.0 V |
+| startup_mc | 100 us or less | 26.46 us | 30.34 us | typ, held, 1 us ramp, -40 C, 3.0 V, sample 24 on the schematic, 17 after extraction |
+| startup_cycle | 100 us or less | 42.50 us | 46.74 us | slow, 125 C, 3.0 V |
 | vref (stretch) | none | 0.59955 V | 0.59861 V | typ, 27 C, 3.3 V |
 | noise (stretch) | 20 uVrms or less | 23.84 uVrms | 23.76 uVrms | slow, 27 C, 3.3 V |
-| area (stretch) | 20,000 um2 or less | none | 220,400 um2 | |
+| area (stretch) | 20,000 um2 or less | none | 220,821 um2 | |
 | loop_gain (own, stretch) | 20 dB or more | 38.68 dB | 38.42 dB | slow, 125 C, 3.0 V |
-| loop_margin (own, stretch) | 45 degrees or more | 60.99 degrees | 58.22 degrees | fast, -40 C, 3.0 V |
+| loop_margin (own, stretch) | 45 degrees or more | 60.99 degrees | 57.70 degrees | fast, -40 C, 3.0 V |
 | crossings (own, stretch) | exactly 1 | 1 at 18 conditions | 1 at 18 conditions | |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples | 1 in 40 samples | typ, 125 C, 3.0 V |
 
-Every locked row but the start-up row holds after extraction, so their pending rows are removed and they now gate. The TC and PSRR shifts are those explained above (the wiring's resistance in series with R1, and the couplings into the amplifier's high-impedance nodes).
+Every locked row holds after extraction and gates. The TC and PSRR shifts are those explained above (the wiring's resistance in series with R1, and the couplings into the amplifier's high-impedance nodes). The clamp's track to `vbt` runs beside `vbc` in the channel above the NMOS row, which adds 14 fF between the two (31 fF to `vbt` in all, about 3 % of the filter's MIM), and PSRR after extraction reads 0.4 dB and the loop's margin 0.5 degrees lower than on the layout without the clamp. Both nets lie on the tail's path into PSRR. How the 0.4 dB splits between this coupling and the layout's other changes was not run.
 
-The start-up is slower after extraction at -40 C by 6.4 to 13.5 us in every run with a 1 us ramp, against 1.2 to 5.8 us at 125 C and up to 2.6 us with a 1 ms ramp, and at slow, no hold, 1 us ramp, -40 C, 3.6 V the reference does not settle within the run. There `vref` overshoots to 1.15 V at 5 us, falls below 0.1 V by 10 us and still wanders between 0.06 and 0.2 V at 300 us, while the sweep at the same corner finds one equilibrium, so the circuit cycles rather than holding a second state. Copies of the reduced netlist at that condition (run by hand on 2026-12-27) named the cause. Without any wiring capacitance the run settled in 24.76 us, as on the schematic, and without the wiring resistance alone it still did not settle. Without the capacitance of the start-up's nets (`c3`, `sd`, `st`, `ng`, `nq`) it settled in 27.5 us, and without that of `ng` alone in 26.9 us. `ng` is the gate of the starter and the kick, pulled up by the 0.3 x 477 um PMOS and pulled down by the copy of Q3's current. On the schematic it carries the starter's and the kick's gates, about 17 fF (3.6 um2 of gate at 4.65 fF/um2 for the hv oxide of 7.43 nm), and the extraction adds 85 fF of wiring (44.5 fF of it to `vss`), because `ng` runs in the supply followers' channels and on the bus like every other net. Its node is then about five times slower, so the starter lets go late, and the core overshoots and is caught again. The `ref_pmu:spec:startup` row stays pending until the layout keeps `ng` short or the sizing counts its wiring.
+The spread row's 40 samples move with the draw, not with the design. ngspice draws each device's mismatch in the netlist's order, so a device more in the layout gives every sample another draw. 200 samples at typ, 125 C, 3.0 V after extraction (`signoff sim ... op --samples 200`, 2026-12-28) give 0.795 % on this layout and 0.776 % on the layout without the clamp, whose 40 samples gave 0.722 %. A 40-sample sigma itself spreads by about 11 %, so 0.965 % lies about two of those above the true figure.
+
+Over the 60 runs of the startup and startup_cycle rows the start-up is 0 to 4.7 us slower after extraction. The start-up node `ng`, the gate of the starter and the kick, carries 93 fF of wiring after extraction against about 17 fF of gate on the schematic. With the starter at the branch current where it is strongest (see [The start-up's ceiling and floor](#the-start-ups-ceiling-and-floor)) the loop catches the core at every condition of the startup, startup_mc and startup_cycle rows.
 ## First sign-off
 
 The figures below come from `signoff run signoff/ref_pmu.toml` on this repository on 2026-12-25.
@@ -261,7 +264,7 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 4. The core resistors are quantised onto one rppd segment 1 um wide (`quantise`), and the core is checked against the specification's vref. The segments are placed in a row in common centroid, mirrored about the row's centre, and the mirror's degeneration resistors in a second row (`arrange_rows`, see [The resistor rows](#the-resistor-rows)). A vref at or above the core's bandgap voltage (Vbe1 + (R2/R1) dVbe, about 1.04 V) is refused, naming `vref`.
 5. The mirror (`size_mirror`) degenerates every unit by 0.3 V and runs its gate at 4.5 uA a square. Its gate length is the shortest that meets the pair's matching target at the hottest temperature.
 6. The amplifier's devices follow their currents at fixed inversion levels (`amplifier.loads`, `amplifier.second_size`), and the load's length is the shortest that meets the offset target. The pair keeps a fixed area, set by offset and flicker noise.
-7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy and the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C. The starter (`startup.starter`) is sized after the devices are probed, so that fully on (3.0 V on its gate, 0.6 V across it) it carries 1.2 times the branch current where it is weakest against it, over every corner and temperature. A starter that would be shorter than 2 um is widened instead, since its current scales with 1/L only while it is long.
+7. The start-up (`startup.size`) sizes the sense devices from the Q3 copy and the pull-up so that its threshold is a fifth of the sensed copy at typ and 27 C. The starter (`startup.starter`) is sized after the devices are probed, so that fully on (the supply's top on its gate, 0.6 V across it) it carries the branch current where it is strongest against it, over every corner and temperature, and never more (see [The start-up's ceiling and floor](#the-start-ups-ceiling-and-floor)). A starter that would be shorter than 2 um is widened instead, since its current scales with 1/L only while it is long.
 8. The compensation (`amplifier.compensate`) chooses Cc and Rc for the most loop gain at the PSRR row's frequency that keeps the model's margin 22 degrees above 45 degrees at every corner, and the kick (`startup.kick`) is sized from Cc.
 9. The tail and the second stage need not carry full copies of the branch current. The tool sizes the cell with each of the copies 1/2 and 1 in the tail and in the second stage, and draws the one with the most loop gain among those that keep the margin (`choose_copies`). Copies of half the current are half as wide over a resistor of twice the segments.
 10. The drawn design's supply rejection and loop-gain targets (`supply_rejection`, `loop_target`), described below.
@@ -269,19 +272,19 @@ The sizing runs in steps, each a function that you can find by its name in `src/
 
 Every temperature that the sizing names comes from the specification: the nominal temperature at which I_P, vref and the device sizes are set, and the span of the box TC (`tc_temps`, every 5 C from `temperature.min` to `temperature.max`).
 
-Every device whose size depends on its current is sized from that current at typ and the nominal temperature. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM, the three Q3 devices, the segment width and the degeneration drop.
+Every device whose size depends on its current is sized from that current at typ and the nominal temperature. The sizes that do not follow a current are named in the `[fixed]` table of the design file with their reasons: the pair's area, the tail filter's MIM and its clamp, the three Q3 devices, the segment width and the degeneration drop.
 
 Sizing one specification changes no file of another. The array is one cell that both references share, and both choose side 5, so its views are the same for both. Where a design would need another side while a second design uses the array on disk, `size ref` refuses before it writes anything and names that design. `src/obeyspec/views.py` writes the design file, the schematics and symbols of the cell and its resistor row, their layout parameters and, through `benches.py`, the bench decks.
 
 ### The schematic
 
-`size ref` draws `xschem/CELL/CELL.sch` as a circuit with 28 instances: the mirror row and its cascodes on top, the core with the `hbt_array` symbol below them, the amplifier and the tail filter to the right, then the PTAT copy and the start-up, and the resistor row cell as one symbol. A text block gives the key sizes and currents from the design file. `tests/test_top_schematic.py` renders the flat schematic of before from the same design, netlists both with xschem, flattens them and holds the device lists equal (each device's type, size and nets, with every series chain of resistor segments taken as one), for both cells.
+`size ref` draws `xschem/CELL/CELL.sch` as a circuit with 29 instances: the mirror row and its cascodes on top, the core with the `hbt_array` symbol below them, the amplifier and the tail filter to the right, then the PTAT copy and the start-up, and the resistor row cell as one symbol. A text block gives the key sizes and currents from the design file. `tests/test_top_schematic.py` renders the flat schematic of before from the same design, netlists both with xschem, flattens them and holds the device lists equal (each device's type, size and nets, with every series chain of resistor segments taken as one), for both cells.
 
 ![ref_pmu schematic](doc/pictures/ref_pmu_schematic.png)
 
 ### pmu and sensor side by side
 
-The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, written by `make generate` on 2026-12-26.
+The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, written by `make generate` on 2026-12-28.
 
 | Quantity | ref_pmu | ref_sensor |
 |---|---|---|
@@ -301,12 +304,13 @@ The figures below come from `design/ref_pmu.toml` and `design/ref_sensor.toml`, 
 | pair, load | 80/14 um, 18.58/56 um | 80/14 um, 6.55/56 um |
 | second stage MN5 | 6.64/10 um | 4.68/10 um |
 | Q3 cascode, PTAT diode | 2.6/2 um, 0.3/46.07 um | 0.97/2 um, 0.3/123.37 um |
-| sense diode, pull-up, starter | 0.65/5, 0.3/477, 0.3/8.83 um | 0.3/6.17, 0.3/1277, 0.3/25.02 um |
+| sense diode, pull-up, starter | 0.65/5, 0.3/477, 0.3/23.86 um | 0.3/6.17, 0.3/1277, 0.3/67.68 um |
+| tail filter's PMOS, MIM and clamp | 0.3/37.67 um, 26 um square, 0.3/1 um | 0.3/106.84 um, 26 um square, 0.3/1 um |
 | Cc, Rc | 8.66 pF (76 um square), 15 segments | 6.14 pF (64 um square), 9 segments |
 | predicted supply at fast, 3.6 V, 125 C | 13.46 uA | 5.33 uA |
 | spread budget at 125 C | 0.735 % | 0.794 % |
 | start-up estimate at its worst condition, slow, held, 1 us ramp, 125 C, 3.0 V | 38.5 us | 68.9 us |
-| area before routing | 40,673 um2 (2,091 of it the balancing devices) | 61,842 um2 (3,485) |
+| area before routing | 40,696 um2 (2,091 of it the balancing devices) | 61,901 um2 (3,485) |
 
 vref of the sensor lies 0.7 % below its specification's 0.6 V, and its worst-corner box TC is 23.2 ppm/C predicted against 19.4 before rounding. Both come from the segments: every core resistor is a whole number of one segment, R3 is about five times R1, and R1 takes 4 to 16 segments, so R3/R1 moves in steps of a twentieth or finer and `quantise` takes the count with the least of the two ratio errors (R2/R1 0.23 % high and R3/R1 0.70 % low for the sensor). The specification has no row on vref's value, and the trim DAC of the next release serves it. The sensor's TC row is 100 ppm/C.
 
@@ -325,7 +329,7 @@ The predictions were held against ngspice on the generated schematics by the tes
 
 The budget itself is held by hand in `tests/test_size_budget.py`. A specification written in the test at 0.55 V and 9 uA is sized as well, and its I_P stands to the pmu's as the two budgets by hand give it.
 
-The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a copy of the mirror whose gate follows `vbp` through a low-pass (a long PMOS held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS. While the copy is the smaller one, an hv NMOS (the starter, MSU) pulls the cascode diode down with more than the branch current, and a source follower from `vdd` (the kick, MSV) lifts the second stage's gate.
+The cell has a PMOS mirror of degenerated units (the diode, branches A, B and C, and the amplifier's tail), cascoded by a second diode so that every branch sees the diode's drain voltage. The error amplifier is a PMOS pair with an NMOS mirror load and an NMOS second stage that drives the cascode diode, and its tail is a copy of the mirror whose gate follows `vbp` through a low-pass (a long PMOS held on by its gate on `vss`, and a MIM of 26 um square, about 1 pF, to `vdd`). An NMOS with its gate, source and bulk on `vss` (MFC, 0.3/1 um) sits on the tail's gate `vbt`. It is off at the operating point. When the supply falls, the MIM takes `vbt` below `vss` by as much as it stood below `vdd`, and the clamp's junction and channel empty the MIM there, so that the tail starts off when the supply returns, as after a first power-up. The dominant pole is Cc to vss behind a series resistor at the first-stage output. Q3 (three npn13G2 devices on Q1's base) sits behind an hv NMOS cascode whose gate is the amplifier's tail, and feeds the PMOS diode at `vbpp`. The start-up compares a copy of the Q3 current against a weak always-on PMOS. While the copy is the smaller one, an hv NMOS (the starter, MSU) pulls the cascode diode down with at most the branch current, and a source follower from `vdd` (the kick, MSV) lifts the second stage's gate.
 
 The kick was added when the sensor's first run on its schematic settled in up to 188 us. In a dead-zone state va and vb differ by tens of millivolts at most, so the pair lifts the second stage's gate through Cc with a small share of its tail current. At the sensor's current that took about 150 us at slow, -40 C. The kick lifts that gate within a tenth of the start-up row's limit and is off at the operating point, where its gate sits near 0 V and its source near 0.87 V.
 
@@ -381,28 +385,28 @@ After a ramp that is not held the core starts during the ramp, so the estimate i
 
 Where the worst estimate lies above 0.8 of the row (`STARTUP_SHARE`, the agreement held against the bench), `size_for_startup` draws the tail filter's PMOS faster, aiming the filter's part at what the other parts leave it, and sizes the design again with the same copies, at most three times and at most four times faster a step. A faster filter moves the tail's pole and so the loop and PSRR estimates, so a step that brings a binding miss that the design did not have is not taken. A start-up estimate still above the row is a miss, named with its condition and what blocked it: the parts that a faster filter leaves (the kick and the loop's settling) where they alone exceed 0.8 of the row, a new miss, or the count of steps. With a row of 8 us, below pmu's loop part of 8.8 us, the command lists the miss and exits 1, and with the same row in the stretch table it lists a stretch miss and exits 0. pmu and the sensor need no step. The kick is no knob of this sizing, because the bench did not follow it (the study below).
 
-The sizing meets a row set 10 % below the sensor's bench worst, and misses a tighter row of pmu. The sensor's specification under another name with a start-up row of 59.2 us (0.9 of 65.8 us, rounded down) is drawn with the tail filter 1.56 times faster (0.3/68.57 um against 0.3/106.84 um) and a kick sized for a tenth of the row (0.3/2.68 um against 0.3/4.52 um), with a worst estimate of 47.1 us and no miss; every other part of the design is the sensor's. Its startup bench, the deck that `size ref` writes run on the xschem netlist of its schematic at all 48 conditions in the same way as signoff but outside it (2026-12-27, 3 min 17 s on 5 cores), meets the row at every one. Bench (estimate), us:
+The sizing meets a row set 10 % below the sensor's bench worst, and misses a tighter row of pmu. The sensor's specification with a start-up row of 64.2 us (0.9 of 71.4 us, rounded down) is drawn with the tail filter 1.39 times faster (0.3/77.03 um against 0.3/106.84 um) and a kick sized for a tenth of the row (0.3/2.9 um against 0.3/4.52 um), with a worst estimate of 51.1 us and no miss; every other part of the design is the sensor's. Its startup bench (`signoff sim signoff/ref_sensor.toml startup --schematic` on that sizing in a scratch copy of the project, 2026-12-28) meets the row at all 48 conditions. Bench (estimate), us:
 
 | corner, temperature, supply | held, 1 us | held, 1 ms | not held, 1 us | not held, 1 ms |
 |---|---|---|---|---|
-| typ, -40 C, 3.0 V | 34.1 (26.4) | 36.0 (23.6) | 33.8 (25.4) | 0.0 (0.0) |
-| typ, -40 C, 3.6 V | 21.8 (17.9) | 23.7 (15.1) | 21.6 (16.9) | 0.0 (0.0) |
-| typ, 125 C, 3.0 V | 44.7 (36.8) | 41.2 (34.0) | 44.3 (35.8) | 0.0 (0.0) |
-| typ, 125 C, 3.6 V | 30.8 (28.3) | 28.8 (25.5) | 30.4 (27.3) | 0.0 (0.0) |
-| slow, -40 C, 3.0 V | 44.5 (39.1) | 49.4 (34.7) | 44.3 (38.1) | 0.0 (0.0) |
-| slow, -40 C, 3.6 V | 27.2 (23.0) | 30.1 (18.7) | 27.0 (22.0) | 0.0 (0.0) |
-| slow, 125 C, 3.0 V | 55.6 (47.1) | 51.8 (43.2) | 55.2 (46.1) | 0.0 (0.0) |
-| slow, 125 C, 3.6 V | 38.2 (33.5) | 36.2 (29.7) | 37.8 (32.5) | 0.0 (0.0) |
-| fast, -40 C, 3.0 V | 26.7 (19.2) | 27.0 (17.5) | 26.4 (18.2) | 0.0 (0.0) |
-| fast, -40 C, 3.6 V | 17.5 (14.2) | 18.7 (12.5) | 17.3 (13.2) | 0.0 (0.0) |
-| fast, 125 C, 3.0 V | 35.8 (29.6) | 32.7 (27.7) | 35.3 (28.6) | 0.0 (0.0) |
-| fast, 125 C, 3.6 V | 24.7 (24.0) | 22.7 (22.1) | 24.3 (23.0) | 0.0 (0.0) |
+| typ, -40 C, 3.0 V | 39.1 (29.0) | 37.0 (25.8) | 38.7 (28.0) | 0.0 (0.0) |
+| typ, -40 C, 3.6 V | 25.6 (19.4) | 24.3 (16.3) | 25.2 (18.4) | 0.0 (0.0) |
+| typ, 125 C, 3.0 V | 51.5 (39.6) | 42.9 (36.5) | 50.9 (38.6) | 0.0 (0.0) |
+| typ, 125 C, 3.6 V | 36.0 (30.0) | 29.8 (26.9) | 35.5 (29.0) | 0.0 (0.0) |
+| slow, -40 C, 3.0 V | 49.9 (43.1) | 50.9 (38.3) | 49.5 (42.1) | 0.0 (0.0) |
+| slow, -40 C, 3.6 V | 31.5 (25.0) | 30.9 (20.2) | 31.1 (24.0) | 0.0 (0.0) |
+| slow, 125 C, 3.0 V | 63.4 (51.1) | 53.9 (46.8) | 62.7 (50.1) | 0.0 (0.0) |
+| slow, 125 C, 3.6 V | 44.0 (35.7) | 37.6 (31.5) | 43.5 (34.7) | 0.0 (0.0) |
+| fast, -40 C, 3.0 V | 31.0 (20.9) | 27.6 (19.0) | 30.6 (19.9) | 0.0 (0.0) |
+| fast, -40 C, 3.6 V | 20.7 (15.3) | 19.2 (13.4) | 20.4 (14.3) | 0.0 (0.0) |
+| fast, 125 C, 3.0 V | 41.7 (31.7) | 34.1 (29.5) | 41.2 (30.7) | 0.0 (0.0) |
+| fast, 125 C, 3.6 V | 29.2 (25.3) | 23.4 (23.2) | 28.7 (24.3) | 0.0 (0.0) |
 
-The worst lies at the estimate's worst condition, 6 % inside the row. Every estimate lies below its bench figure (0.62 to 0.97, 24 of the 36 that are not 0 within 20 %), the held 1 ms ramps at -40 C furthest, so the share of 0.8 is what carried the row. `test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster` sizes this specification, and `test_the_sensor_resized_for_the_row_meets_it_on_the_bench` runs its bench at the worst condition. Only the startup bench was run on it.
+The worst lies at the estimate's worst condition, 1.3 % inside the row. Every estimate lies below its bench figure (0.65 to 0.99, 14 of the 36 that are not 0 within 20 %), so the share of 0.8 is what carried the row. `test_a_row_below_the_sensors_bench_worst_draws_its_filter_faster` sizes this specification, and `test_the_sensor_resized_for_the_row_meets_it_on_the_bench` runs its bench at the worst condition. Only the startup bench was run on it.
 
-pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um), with a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on its schematic reads 40.9 us at that condition (`test_the_design_resized_for_the_row_meets_it_on_the_bench`, a listed miss). The study below shows why: the estimate's kick part falls with a stronger kick while the bench does not, and the bench falls more steeply with the filter than the estimate once the filter is four times faster. A better model of the start-up after the kick (the pull-back of `vo1` by the pair and the loop at the tail's share) is the next step.
+pmu's specification with a row of 27.5 us is drawn with a filter 1.55 times faster and a kick sized for a tenth of the row (0.3/0.84 um against 0.3/3.21 um), with a worst estimate of 21.8 us (`test_a_tight_row_draws_the_filter_faster_until_the_estimate_meets_it`). The startup bench on its schematic reads 39.0 us at that condition (`test_the_design_resized_for_the_row_meets_it_on_the_bench` in `make test` on 2026-12-28, a listed miss). The study below shows why: the estimate's kick part falls with a stronger kick while the bench does not, and the bench falls more steeply with the filter than the estimate once the filter is four times faster. A better model of the start-up after the kick (the pull-back of `vo1` by the pair and the loop at the tail's share) is the next step.
 
-The table compares the estimate in the committed design files with the startup bench at every condition: pmu from `signoff run signoff/ref_pmu.toml` and the sensor from `signoff sim signoff/ref_sensor.toml ... --schematic`, both run on 2026-12-26 on the circuit of 627a2d0, which 6fd48ed and this sizing leave unchanged. `make startup-bench` writes the bench's figures from those run folders into `tests/cases/startup_bench.toml`, and `make startup-table` prints this table. An estimate agrees where it lies within 20 % of the bench (0 only against 0).
+The table compares the estimate in the committed design files with the startup bench at every condition: both from `signoff sim CONFIG startup --schematic` on 2026-12-28, on the circuit of this sizing. `make startup-bench` writes the bench's figures from those run folders (`build/signoff/ref_pmu.sim.startup` and the sensor's folder of CI's `signoff sim`) into `tests/cases/startup_bench.toml`, and `make startup-table` prints this table. An estimate agrees where it lies within 20 % of the bench (0 only against 0).
 
 | condition | ref_pmu bench (us) | ref_pmu estimate (us) | ref_pmu ratio | ref_sensor bench (us) | ref_sensor estimate (us) | ref_sensor ratio |
 |---|---|---|---|---|---|---|
@@ -410,54 +414,57 @@ The table compares the estimate in the committed design files with the startup b
 | fast_hold0_1m_-40c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | fast_hold0_1m_125c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | fast_hold0_1m_125c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
-| fast_hold0_1u_-40c_3v0 | 24.4 | 16.4 | 0.67 (miss) | 31.0 | 28.9 | 0.93 |
-| fast_hold0_1u_-40c_3v6 | 15.4 | 13.5 | 0.88 | 20.5 | 20.9 | 1.02 |
-| fast_hold0_1u_125c_3v0 | 31.2 | 23.2 | 0.74 (miss) | 41.3 | 40.4 | 0.98 |
-| fast_hold0_1u_125c_3v6 | 19.5 | 20.0 | 1.02 | 29.5 | 31.4 | 1.06 |
-| fast_hold1_1m_-40c_3v0 | 17.2 | 13.7 | 0.80 | 31.5 | 25.7 | 0.82 |
-| fast_hold1_1m_-40c_3v6 | 10.1 | 10.9 | 1.08 | 21.4 | 17.8 | 0.83 |
-| fast_hold1_1m_125c_3v0 | 26.4 | 20.2 | 0.77 (miss) | 39.0 | 37.3 | 0.96 |
-| fast_hold1_1m_125c_3v6 | 14.9 | 17.1 | 1.15 | 28.4 | 28.3 | 1.00 |
-| fast_hold1_1u_-40c_3v0 | 24.0 | 17.4 | 0.73 (miss) | 31.7 | 29.9 | 0.94 |
-| fast_hold1_1u_-40c_3v6 | 14.6 | 14.5 | 0.99 | 21.0 | 21.9 | 1.04 |
-| fast_hold1_1u_125c_3v0 | 32.0 | 24.2 | 0.76 (miss) | 42.1 | 41.4 | 0.98 |
-| fast_hold1_1u_125c_3v6 | 19.8 | 21.0 | 1.06 | 30.2 | 32.4 | 1.07 |
+| fast_hold0_1u_-40c_3v0 | 21.0 | 16.4 | 0.78 (miss) | 34.6 | 28.9 | 0.83 |
+| fast_hold0_1u_-40c_3v6 | 13.8 | 13.5 | 0.98 | 23.1 | 20.9 | 0.91 |
+| fast_hold0_1u_125c_3v0 | 29.5 | 23.2 | 0.79 (miss) | 45.9 | 40.4 | 0.88 |
+| fast_hold0_1u_125c_3v6 | 18.5 | 20.0 | 1.08 | 33.0 | 31.4 | 0.95 |
+| fast_hold1_1m_-40c_3v0 | 16.7 | 13.7 | 0.82 | 31.1 | 25.7 | 0.83 |
+| fast_hold1_1m_-40c_3v6 | 10.0 | 10.9 | 1.09 | 21.3 | 17.8 | 0.84 |
+| fast_hold1_1m_125c_3v0 | 26.2 | 20.2 | 0.77 (miss) | 38.9 | 37.3 | 0.96 |
+| fast_hold1_1m_125c_3v6 | 14.3 | 17.1 | 1.20 | 27.9 | 28.3 | 1.02 |
+| fast_hold1_1u_-40c_3v0 | 21.0 | 17.4 | 0.83 | 35.2 | 29.9 | 0.85 |
+| fast_hold1_1u_-40c_3v6 | 13.7 | 14.5 | 1.05 | 23.6 | 21.9 | 0.93 |
+| fast_hold1_1u_125c_3v0 | 29.7 | 24.2 | 0.81 | 46.8 | 41.4 | 0.88 |
+| fast_hold1_1u_125c_3v6 | 18.7 | 21.0 | 1.12 | 33.8 | 32.4 | 0.96 |
 | slow_hold0_1m_-40c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | slow_hold0_1m_-40c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | slow_hold0_1m_125c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | slow_hold0_1m_125c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
-| slow_hold0_1u_-40c_3v0 | 35.7 | 33.9 | 0.95 | 52.7 | 61.9 | 1.17 |
-| slow_hold0_1u_-40c_3v6 | 24.8 | 24.2 | 0.98 | 32.2 | 36.3 | 1.13 |
-| slow_hold0_1u_125c_3v0 | 43.1 | 37.5 | 0.87 | 65.0 | 67.9 | 1.05 |
-| slow_hold0_1u_125c_3v6 | 30.6 | 29.6 | 0.97 | 45.5 | 46.3 | 1.02 |
-| slow_hold1_1m_-40c_3v0 | 27.3 | 26.8 | 0.98 | 57.5 | 53.8 | 0.93 |
-| slow_hold1_1m_-40c_3v6 | 17.1 | 17.2 | 1.01 | 34.7 | 28.3 | 0.81 |
-| slow_hold1_1m_125c_3v0 | 38.6 | 31.2 | 0.81 | 61.6 | 61.4 | 1.00 |
-| slow_hold1_1m_125c_3v6 | 23.6 | 23.3 | 0.99 | 43.7 | 39.8 | 0.91 |
-| slow_hold1_1u_-40c_3v0 | 35.7 | 34.9 | 0.98 | 53.7 | 62.9 | 1.17 |
-| slow_hold1_1u_-40c_3v6 | 24.3 | 25.2 | 1.04 | 32.7 | 37.3 | 1.14 |
-| slow_hold1_1u_125c_3v0 | 44.2 | 38.5 | 0.87 | 65.8 | 68.9 | 1.05 |
-| slow_hold1_1u_125c_3v6 | 32.0 | 30.6 | 0.96 | 46.2 | 47.3 | 1.02 |
+| slow_hold0_1u_-40c_3v0 | 31.6 | 33.9 | 1.07 | 56.3 | 61.9 | 1.10 |
+| slow_hold0_1u_-40c_3v6 | 22.3 | 24.2 | 1.09 | 35.2 | 36.3 | 1.03 |
+| slow_hold0_1u_125c_3v0 | 43.7 | 37.5 | 0.86 | 70.4 | 67.9 | 0.96 |
+| slow_hold0_1u_125c_3v6 | 29.5 | 29.6 | 1.00 | 49.6 | 46.3 | 0.93 |
+| slow_hold1_1m_-40c_3v0 | 26.8 | 26.8 | 1.00 | 57.2 | 53.8 | 0.94 |
+| slow_hold1_1m_-40c_3v6 | 16.7 | 17.2 | 1.03 | 34.4 | 28.3 | 0.82 |
+| slow_hold1_1m_125c_3v0 | 38.4 | 31.2 | 0.81 | 61.4 | 61.4 | 1.00 |
+| slow_hold1_1m_125c_3v6 | 23.2 | 23.3 | 1.01 | 43.5 | 39.8 | 0.92 |
+| slow_hold1_1u_-40c_3v0 | 31.8 | 34.9 | 1.10 | 56.9 | 62.9 | 1.11 |
+| slow_hold1_1u_-40c_3v6 | 22.3 | 25.2 | 1.13 | 35.7 | 37.3 | 1.04 |
+| slow_hold1_1u_125c_3v0 | 44.5 | 38.5 | 0.86 | 71.4 | 68.9 | 0.96 |
+| slow_hold1_1u_125c_3v6 | 29.8 | 30.6 | 1.02 | 50.4 | 47.3 | 0.94 |
 | typ_hold0_1m_-40c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | typ_hold0_1m_-40c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | typ_hold0_1m_125c_3v0 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
 | typ_hold0_1m_125c_3v6 | 0.0 | 0.0 | - | 0.0 | 0.0 | - |
-| typ_hold0_1u_-40c_3v0 | 30.2 | 23.0 | 0.76 (miss) | 39.8 | 40.9 | 1.03 |
-| typ_hold0_1u_-40c_3v6 | 19.7 | 17.9 | 0.91 | 25.7 | 27.3 | 1.06 |
-| typ_hold0_1u_125c_3v0 | 37.5 | 29.1 | 0.78 (miss) | 51.8 | 51.6 | 1.00 |
-| typ_hold0_1u_125c_3v6 | 25.2 | 24.2 | 0.96 | 36.8 | 38.0 | 1.03 |
-| typ_hold1_1m_-40c_3v0 | 21.5 | 18.5 | 0.86 | 42.0 | 35.7 | 0.85 |
-| typ_hold1_1m_-40c_3v6 | 13.2 | 13.5 | 1.02 | 27.3 | 22.2 | 0.81 |
-| typ_hold1_1m_125c_3v0 | 32.2 | 24.7 | 0.77 (miss) | 49.0 | 47.0 | 0.96 |
-| typ_hold1_1m_125c_3v6 | 18.7 | 19.9 | 1.06 | 35.3 | 33.5 | 0.95 |
-| typ_hold1_1u_-40c_3v0 | 30.0 | 24.0 | 0.80 (miss) | 40.5 | 41.9 | 1.03 |
-| typ_hold1_1u_-40c_3v6 | 19.0 | 18.9 | 1.00 | 26.3 | 28.3 | 1.08 |
-| typ_hold1_1u_125c_3v0 | 39.0 | 30.1 | 0.77 (miss) | 52.6 | 52.6 | 1.00 |
-| typ_hold1_1u_125c_3v6 | 25.8 | 25.2 | 0.98 | 37.5 | 39.0 | 1.04 |
+| typ_hold0_1u_-40c_3v0 | 25.9 | 23.0 | 0.89 | 43.8 | 40.9 | 0.93 |
+| typ_hold0_1u_-40c_3v6 | 17.5 | 17.9 | 1.03 | 28.6 | 27.3 | 0.96 |
+| typ_hold0_1u_125c_3v0 | 36.6 | 29.1 | 0.79 (miss) | 56.9 | 51.6 | 0.91 |
+| typ_hold0_1u_125c_3v6 | 24.1 | 24.2 | 1.01 | 40.6 | 38.0 | 0.94 |
+| typ_hold1_1m_-40c_3v0 | 20.9 | 18.5 | 0.89 | 41.6 | 35.7 | 0.86 |
+| typ_hold1_1m_-40c_3v6 | 13.0 | 13.5 | 1.04 | 27.1 | 22.2 | 0.82 |
+| typ_hold1_1m_125c_3v0 | 32.1 | 24.7 | 0.77 (miss) | 48.8 | 47.0 | 0.96 |
+| typ_hold1_1m_125c_3v6 | 18.2 | 19.9 | 1.10 | 34.9 | 33.5 | 0.96 |
+| typ_hold1_1u_-40c_3v0 | 25.9 | 24.0 | 0.93 | 44.4 | 41.9 | 0.94 |
+| typ_hold1_1u_-40c_3v6 | 17.5 | 18.9 | 1.08 | 29.1 | 28.3 | 0.97 |
+| typ_hold1_1u_125c_3v0 | 37.2 | 30.1 | 0.81 | 57.9 | 52.6 | 0.91 |
+| typ_hold1_1u_125c_3v6 | 24.0 | 25.2 | 1.05 | 41.4 | 39.0 | 0.94 |
 
-pmu's estimate lies within 20 % at 38 of its 48 conditions and the sensor's at all 48. The estimate's worst condition is the bench's worst for both cells. All ten of pmu's misses lie 20 to 33 % below the bench, at typ and fast, 3.0 V. There pmu's bench showed the core coming up and falling back while the tail was still off, one more start than the estimate counts (pmu, typ, -40 C, 3.0 V, held, 1 us ramp: vref at 0.80 V at 2 us and 0.08 V at 3 us, at 0.64 V at 5 us and 0.04 V at 7 us, and up to stay from 16 us). `tests/test_startup_estimate.py` holds each condition within 20 % with these ten as listed misses, the worst condition, each part at the worst condition by hand, the filter part against a second deck timed with `.meas` and the kick's current against a plain operating point.
+ref_pmu: 5 of 48 conditions outside 20% (signoff sim of the startup row on both schematics, 2026-12-28, the circuit with the tail filter's clamp and the starter sized at the branch current where it is strongest)
+ref_sensor: 0 of 48 conditions outside 20% (signoff sim of the startup row on both schematics, 2026-12-28, the circuit with the tail filter's clamp and the starter sized at the branch current where it is strongest)
 
-A study of the knobs: each specification sized with the tail filter's PMOS or the kick drawn faster (the speed forced in a copy of the tool), each schematic netlisted by xschem and run on the startup deck that `size ref` writes, in the same way as signoff but outside it, on 2026-12-26. Settle time on the bench, with the estimate of the same design file in brackets (us):
+pmu's estimate lies within 20 % at 43 of its 48 conditions and the sensor's at all 48. The estimate's worst condition is the bench's worst for both cells. All five of pmu's misses lie 21 to 23 % below the bench, at typ and fast, 3.0 V. There pmu's bench shows the core coming up and falling back while the tail is still off, one more start than the estimate counts (pmu, fast, -40 C, 3.0 V, no hold, 1 us ramp: vref at 0.93 V at 4 us and 0.14 V at 5 us, at 0.59 V at 8 us and 0.28 V at 9 us, and up to stay from 12 us). `tests/test_startup_estimate.py` holds each condition within 20 % with these five as listed misses, the worst condition, each part at the worst condition by hand, the filter part against a second deck timed with `.meas` and the kick's current against a plain operating point.
+
+A study of the knobs: each specification sized with the tail filter's PMOS or the kick drawn faster (the speed forced in a copy of the tool), each schematic netlisted by xschem and run on the startup deck that `size ref` writes, in the same way as signoff but outside it, on 2026-12-26, on the circuit before the tail filter's clamp, with the starter then drawn for 1.2 times the branch current where it is weakest. Settle time on the bench, with the estimate of the same design file in brackets (us):
 
 | sized with | slow, held, 1 us, 125 C, 3.0 V | typ, held, 1 us, -40 C, 3.0 V | slow, held, 1 ms, 125 C, 3.0 V | fast, held, 1 us, -40 C, 3.6 V |
 |---|---|---|---|---|
@@ -470,7 +477,7 @@ A study of the knobs: each specification sized with the tail filter's PMOS or th
 | the sensor, the filter 2 times faster | 52.0 (48.8) | 31.4 (29.8) | 47.3 (41.3) | 16.3 (17.9) |
 | the sensor, the filter 4 times faster | 43.9 (40.7) | 26.7 (23.8) | 41.3 (33.4) | 13.5 (16.0) |
 
-The rows as drawn take their bench figures from the signoff runs in the table above. A faster filter shortens the start-up of both cells at every condition; for pmu at slow, 125 C it does so in a step between 2 and 4 times, where the core no longer falls back after its first start. A stronger kick does not shorten it. The estimate follows the filter's speed within 20 % for the sensor (0.81 to 1.19 of the bench) and not for pmu (0.77 to 1.81). No sum of the three parts with fitted weights did much better over these 96 runs (the 72 of both cells as drawn that are not 0, and the 24 of the study): the estimate as it stands lies within 20 % in 73, and weighted sums of the filter, the loop and the kick in 67 to 70.
+The rows as drawn took their bench figures from the signoff runs of that circuit. A faster filter shortens the start-up of both cells at every condition; for pmu at slow, 125 C it does so in a step between 2 and 4 times, where the core no longer falls back after its first start. A stronger kick does not shorten it. The estimate follows the filter's speed within 20 % for the sensor (0.81 to 1.19 of the bench) and not for pmu (0.77 to 1.81). No sum of the three parts with fitted weights did much better over these 96 runs (the 72 of both cells as drawn that are not 0, and the 24 of the study): the estimate as it stands lies within 20 % in 73, and weighted sums of the filter, the loop and the kick in 67 to 70.
 
 ### The collector's leakage, T0 and the balancing devices
 
@@ -525,7 +532,7 @@ Every bench prints no figure unless `vdd - v(vbpp)` is above half the PTAT diode
 
 The loop is cut at MN5's gate and not at an input of the pair, because both inputs carry loop signal, so a cut at one of them leaves the path through the other closed. The cut lies inside the cell, so the `loop` bench is a command of signoff's (`python -m obeyspec.loop`). It copies the cell from signoff's netlist as `CELL_loop`, finds the second stage by its connections (the NMOS from `vbc` to `vss` with its gate on `vo1`), brings its gate out, and runs `benches/CELL/loop.sp` on the copy. In a netlist that signoff extracts with `rc`, a net's other pieces are named `NET__SUFFIX` (`vo1__label0xt8`), so the command matches each pin by the net before the suffix and cuts the gate's own piece. On the rc netlist of the scratch extraction of 2026-12-27 (see [The reference's layout](#the-references-layout)) the command read 43.57 dB at 1 kHz and 70.2 degrees at typ, 27 C, 3.3 V against 43.82 dB and 71.5 degrees on the schematic, and 38.43 dB and 76.2 degrees against 38.67 dB and 77.6 degrees at slow, 125 C, 3.0 V.
 
-Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches go on from that step without a `reset`, so that the circuit keeps every node's value from the walk. They used to set the nodeset to the walk's last step with `alterparam` and `reset`, which starts the solve again from the nodeset's nodes alone, with every other node at 0 V. After rc extraction the other pieces of the nodeset's nets then started far from their own net (pieces joined by a few milliohm), and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in gmin stepping. Without the reset, on the schematic of both cells, the psrr, noise and loop figures at slow, 125 C, 3.0 V, fast, -40 C, 3.6 V, typ, 27 C, 3.3 V, slow, -40 C, 3.0 V, fast, 125 C, 3.0 V and slow, 125 C, 3.6 V lay within 1e-4 of the figures with it (2026-12-27, run by hand). The line figure, a difference of a few microvolts per volt, moved by 0.03 and 0.10 % at typ, 27 C, 3.3 V and by up to 0.27 uV/V at slow, -40 C, 3.0 V. The nodeset, still set to the 27 C values, pulls its nodes there at the start of the solve after the walk, and one of those 48 runs (the sensor's loop at slow, 125 C, 3.0 V) took 106 s against 8 s with the reset, at the same figures. With the first starter, which carried less than the branch current, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
+Operating points of this circuit need care. Each deck starts from a `.nodeset` on ten nodes taken from the design file, with the nodes that follow the supply written as drops below `{vdd}`. It then walks the operating point from the nominal temperature to the run's temperature with `.dc temp` in 20 steps, each starting from the last. The op and start-up benches take their operating point from the walk's last step. The psrr, noise, loop and line benches go on from that step without a `reset`, so that the circuit keeps every node's value from the walk. They used to set the nodeset to the walk's last step with `alterparam` and `reset`, which starts the solve again from the nodeset's nodes alone, with every other node at 0 V. After rc extraction the other pieces of the nodeset's nets then started far from their own net (pieces joined by a few milliohm), and pmu's psrr and noise benches at slow, 125 C, 3.0 V ran for more than 600 s in gmin stepping. Without the reset, on the schematic of both cells, the psrr, noise and loop figures at slow, 125 C, 3.0 V, fast, -40 C, 3.6 V, typ, 27 C, 3.3 V, slow, -40 C, 3.0 V, fast, 125 C, 3.0 V and slow, 125 C, 3.6 V lay within 1e-4 of the figures with it (2026-12-27, run by hand). The line figure, a difference of a few microvolts per volt, moved by 0.03 and 0.10 % at typ, 27 C, 3.3 V and by up to 0.27 uV/V at slow, -40 C, 3.0 V. The nodeset, still set to the 27 C values, pulls its nodes there at the start of the solve after the walk, and one of those 48 runs (the sensor's loop at slow, 125 C, 3.0 V) took 106 s against 8 s with the reset, at the same figures. With the first start-up, a starter of less than the branch current and no kick, the operating point found straight from the 27 C values at -40 C landed in a dead-zone state (vref near 0.30 or 0.46 V) in 6 of 240 mismatch samples. With the present starter and kick the `startup_sweep` bench finds one equilibrium, so the walk avoids no false state. It stays for convergence, because on 2026-12-26 every bench found straight at its temperature (a copy of the decks without the walk, `signoff sim` of all but the sweep on both cells) converged and read figures close to those with the walk (settle times within 0.24 us), apart from the small-signal figures at slow, -40 C, 3.0 V described under [Figures on the schematic](#figures-on-the-schematic) and 2 of 40 samples of the sensor's op bench at typ, -40 C, 3.6 V, which did not converge. Every deck also sets `rshunt` to 10 Tohm, which moves vref by about 7 uV, and without which a few samples failed to converge.
 
 Until 2026-12-27 the walk to a temperature below the nominal stopped one step short: ngspice drops a sweep's last point where the sum of its steps passes the end by rounding, so the walk from 27 to -40 C in steps of -3.35 C ended at -36.65 C (20 points, not 21), and to -10 C it ended at -8.15 C, while the walks up to 85, 100 and 125 C reached their ends (a run of the op deck at each, printing the sweep's last temperature). The op bench then printed vref and the supply current of -36.65 C at every -40 C condition, and the start-up bench took its band's centre there. The small-signal benches were not touched, since their `op` after the walk runs at the deck's temperature. The walk now ends its sweep a thousandth of a step beyond the temperature, prints where it ended, and every bench that walks prints no figure unless the walk's last point lies at the run's temperature. On the schematic of a design sized for vref 0.55 V and a supply row of 12 uA (the first of the two held-out specifications below), `signoff sim` of op, psrr, line, noise and loop at every corner, -40 and 125 C, 3.0 and 3.6 V gave the same psrr, line, noise and loop figures to every printed digit with both walks, and moved op's vref by at most 1.45e-4 of itself (slow, -40 C, 3.6 V: 0.55299 to 0.55291 V) and its supply current by 9e-5 of itself, both at -40 C. The psrr, noise and loop benches also print no figure unless the operating point that their `op` finds after the walk lies within 2e-3 of the walk's vref (`REPEAT` in `src/obeyspec/benches.py`), so that no figure comes from a state that the walk never reached. In those 36 runs the two agreed to every printed digit.
 
@@ -572,35 +579,40 @@ A transient from zero shows one path and a sampled operating point shows one sta
 
 The sweeps of 2026-12-26 (the runs of [Figures on the schematic](#figures-on-the-schematic)) found one equilibrium for both cells at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C, and in each of 40 samples at typ, 3.0 V, 125 C, where the starter stands least above the branch current (1.21 times it at slow, 125 C, for both cells). The equilibrium lies at `drive_v` (vdd - vbc) of 2.214 to 2.577 V over the corners for pmu and 2.193 to 2.560 V for the sensor, and over the samples at 2.279 to 2.309 V (sigma 7.5 mV) and 2.255 to 2.286 V (sigma 7.9 mV). On a copy without the starter and the kick at typ, 27 C, 3.0 V the test finds equilibria at vdd - vbc of 0.948, 1.366 and 2.418 V for pmu and 1.007, 1.445 and 2.399 V for the sensor. The first is the zero-current state, where the diode chain carries only leakage, so it lies inside the range and not at a rail.
 
-A starter of 1/10 um in the first sizing of pmu "latched near 0 V" in most of its start-up transients. The sweep shows that this was no DC state. With a 1/10 um starter and no kick, both cells have one equilibrium at slow, -40 C, 3.0 V (`test_a_strong_starter_without_the_kick_makes_no_false_state`). The start-up transient of that copy (slow, -40 C, 3.0 V, held, 1 us ramp, run on 2026-12-26) shows what happened instead, a relaxation cycle. The starter lifts the core past its operating point (vref up to 0.72 V) while `vo1`, which the pair lifts through Cc with a small current, is still low, so MN5 does not yet hold `vbc`. The Q3 copy then turns the starter off, and with neither device holding `vbc` down the core falls back towards zero current (vref 0.02 V). The sense path, whose nodes charge at a few nanoamperes, then turns the starter on again. vref cycled with a period of about 140 us for pmu, and the sensor with a starter of 0.3/20 um and no kick ended its run at vref 0.03 V. The kick shortens the cycle's slow part, because `vo1` is up by the time the starter lets go, but it does not remove the cycle for every starter. With the kick, pmu at slow, -40 C still cycled with the 1/10 um starter (period about 80 us), did not settle within the run with a starter of twice the drawn strength (0.3/5.46 um), and settled in 24.7 us with 1.5 times the drawn strength (0.3/7.28 um). The sensor settled with twice its drawn strength (52.1 us). The starter therefore has a ceiling as well as a floor. The sweep sets the floor (the branch current) and the start-up transient the ceiling. The tool draws 1.2 times the branch current where the starter is weakest, and `test_a_starter_half_as_strong_again_still_settles` holds the margin of 1.5 times below the ceiling at slow, -40 C.
+### The start-up's ceiling and floor
+
+The starter has a ceiling as well as a floor. A starter stronger than the branch current lifts the core past its operating point while `vo1`, which the pair moves through Cc with a small current, is still low, and the loop pulls `vo1` down further against the overshoot. When the Q3 copy turns the starter off, MN5 does not hold `vbc`, the core falls back towards zero current, and the sense path turns the starter on again: a relaxation cycle. At -40 C this cycle is a stable state of the cell beside its operating point. With the starter at 2.7 times its drawn strength and no clamp on the tail filter, pmu enters it after a power cycle at typ, -40 C, 3.0 V and cycles to the end of the run (`test_the_cycle_bench_finds_pmus_relaxation_cycle_with_a_strong_starter`).
+
+`size ref` therefore draws the starter so that fully on, with the supply's top on its gate, it carries the branch current where it is strongest against it (fast, -40 C), and no more. Where it is weakest (slow, 125 C, 3.0 V) it carries 0.45 of the branch current in pmu and 0.44 in the sensor, so it no longer sets the floor. The kick does: in a dead-zone state the start-up node sits near the supply, the kick holds `vo1` up, and MN5 pulls `vbc` down with far more than the branch current. `size ref` checks that drive, the starter at the supply's least plus MN5 with its gate at the kick's level (`KICK_DRIVE` below the supply's least), against the branch current at every corner and at the coldest, nominal and hottest temperatures (37.8 uA against 2.69 uA at worst for pmu, 25.9 against 0.95 uA for the sensor, both at slow, 125 C), and lists a miss where it falls short. The design file's `[dead_zone]` table records that worst condition, and `test_the_dead_zone_drive_by_a_plain_operating_point` holds its drive against a plain `.op` of the two devices within 1 %. The `startup_sweep` bench, which holds the floor, finds one equilibrium at every condition and in every sample of both cells.
+
+Copies of pmu's reduced netlist with the starter drawn shorter (2026-12-28, `signoff sim` of the startup and startup_cycle rows, every corner) show the margin below the ceiling after extraction. At 1.5 times the drawn strength every run of both rows settles, with 47.8 us at worst. At twice the drawn strength the reference has not started again 300 us after a power cycle at slow, -40 C, 3.6 V (vref 0.19 V at the run's end). `test_a_starter_half_as_strong_again_still_settles` and `test_a_starter_half_as_strong_again_starts_again_after_a_power_cycle` hold 1.5 times on both schematics, from the held state at slow, -40 C, 3.0 V and after a power cycle at typ, -40 C, 3.6 V. `test_a_strong_starter_without_the_kick_makes_no_false_state` holds that a 1/10 um starter without the kick makes no second equilibrium at slow, -40 C, 3.0 V.
 
 ### Figures on the schematic
 
-`signoff run signoff/ref_pmu.toml` and `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic` judged every row of both cells on their schematics on 2026-12-26, on the sizing with the collector's leakage counted and balancing devices of 10 emitters drawn, with the decks as committed (`gminfactor=2`). `signoff run signoff/ref_pmu.toml` judges the same rows of `ref_pmu` in CI.
+`signoff sim signoff/ref_pmu.toml BENCH --schematic` and `signoff sim signoff/ref_sensor.toml op tc psrr startup line noise loop startup_sweep --schematic` judged every row of both cells on their schematics on 2026-12-28, on the design with the tail filter's clamp and the starter at the branch current where it is strongest, with the decks as committed. CI judges the sensor's rows in the same way, and `signoff run signoff/ref_pmu.toml` judges pmu's after extraction.
 
 | Row | Limit | ref_pmu, worst | ref_sensor, worst |
 |---|---|---|---|
 | tc | 100 ppm/C or less | 16.6 ppm/C at fast, 3.0 V (8.9 at best) | 18.9 ppm/C at slow, 3.6 V (7.5 at best) |
-| spread | sigma/mean 1 % or less | 0.797 % at typ, 125 C, 3.0 V (40 samples) | 0.875 % at typ, 125 C, 3.0 V (40 samples) |
+| spread | sigma/mean 1 % or less | 0.650 % at typ, 125 C, 3.6 V (40 samples) | 0.744 % at typ, 125 C, 3.0 V (40 samples) |
 | supply_current | 15 uA or less (pmu), 6 uA or less (sensor) | 13.54 uA at fast, 3.6 V, 125 C | 5.36 uA at fast, 3.6 V, 125 C |
-| psrr | 45 dB or more | 77.4 dB at slow, 3.0 V, 125 C | 70.9 dB at slow, 3.0 V, 125 C |
-| startup | 100 us or less | 44.2 us at slow, held, 1 us ramp, 3.0 V, 125 C | 65.8 us at slow, held, 1 us ramp, 3.0 V, 125 C |
-| startup_mc | 100 us or less | 31.6 us (from 28.4 us), 40 samples | 41.2 us (from 40.2 us), 40 samples |
+| psrr | 45 dB or more | 77.5 dB at slow, 3.0 V, 125 C | 70.9 dB at slow, 3.0 V, 125 C |
+| startup | 100 us or less | 44.5 us at slow, held, 1 us ramp, 3.0 V, 125 C | 71.4 us at slow, held, 1 us ramp, 3.0 V, 125 C |
+| startup_mc | 100 us or less | 26.5 us (from 25.5 us), 40 samples | 44.8 us (from 43.8 us), 40 samples |
+| startup_cycle | 100 us or less | 42.5 us at slow, 3.0 V, 125 C | no row (67.0 us at slow, 3.0 V, 125 C in a copy of its configuration with the row) |
 | vref (stretch) | none | 0.59955 V at typ (0.59762 to 0.60268 V over the corners) | 0.59593 V at typ (0.59403 to 0.59904 V) |
-| line (stretch) | none | -0.0004 to 0.0070 mV/V | 0.0004 to 0.0494 mV/V |
+| line (stretch) | none | -0.0001 to 0.0068 mV/V | 0.0005 to 0.0476 mV/V |
 | noise (stretch) | 20 uVrms or less | 23.8 uVrms, missed | 27.8 uVrms, missed |
 | loop_gain (own, stretch) | 20 dB (pmu) and 21 dB (sensor) or more, the derived targets | 38.7 to 47.9 dB, met | 34.0 to 44.0 dB, met |
 | loop_margin (own, stretch) | 45 degrees or more | 61.0 to 81.2 degrees, met | 65.1 to 87.4 degrees, met |
 | crossings (own, stretch) | exactly 1 | 1 at all 18 conditions | 1 at all 18 conditions |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples at typ, 3.0 V, 125 C | 1 in 40 samples at typ, 3.0 V, 125 C |
 
-With the first form of the balancing devices (75 and 125 unit devices, 2026-12-26, the same commands) the rows read within a few tenths of these: TC 17.0 and 21.6 ppm/C at worst, spread 0.806 and 0.887 %, start-up 44.2 and 66.0 us, start-up over mismatch 31.7 and 40.7 us, loop gain 38.7 and 33.6 dB at worst.
-
-Before the collector's leakage was counted (2026-12-26, the same commands) the TC row read 35.1 ppm/C for pmu and 36.3 ppm/C for the sensor at worst, the start-up row 31.7 and 68.5 us, and the noise row 26.9 and 22.7 uVrms. pmu's start-up now takes 12 us longer; the estimate of [The start-up estimate](#the-start-up-estimate) follows it. pmu's starter lost margin too: on the first form of the balancing devices, 1.5 times the drawn strength cycled with a period of about 88 us at slow, -40 C, 3.0 V, held, while 1.3 and 1.4 times settled in 37.8 and 31.7 us. With the devices of 10 emitters 1.5 times settles there in 38.4 us (`test_a_starter_half_as_strong_again_still_settles`, `make test` on 2026-12-26), so the test lost its listed miss, but the ceiling lies close above 1.5 times. The op bench with the pair's inputs exchanged, a listed miss on the first form because gmin stepping left the nodeset for another state, now keeps the operating point (vref 0.599581 V against 0.599546 V as drawn for pmu, 0.595949 V against 0.595933 V for the sensor) and lost its marker too.
+The op bench with the pair's inputs exchanged keeps the operating point of the cell as drawn (`test_exchanged_inputs_keep_the_operating_point`), since both senses give the same equilibrium.
 
 The small-signal benches (`psrr`, `noise` and `loop`) and the `line` bench put 100 fS across every junction in place of ngspice's default gmin of 1 pS. At slow, -40 C, 3.0 V the tail filter's PMOS (MRF) barely conducts, so the default's picoamperes set its gate `vbt` to within a few millivolts, and the small-signal figures there depended on the path by which ngspice reached the operating point. With 1 pS the sensor's loop bench read 44.2 dB and 45.8 degrees as drawn (its operating point found by source stepping) and 40.0 dB and 65.2 degrees with the starter 0.3 % longer, which is off there. Without the walk from 27 C the pmu's read 51.0 dB and 51.2 degrees against 47.6 dB and 62.9 degrees with it. The node voltages of such pairs differed by 0.3 mV at most, the largest at `vbt`. With 100 fS every such pair reads the same within 0.01 dB and 0.02 degrees, and `test_the_loop_bench_reads_the_same_with_a_starter_a_little_longer` in `tests/test_startup_checks.py` holds it for both cells. The psrr bench of the sensor at that condition moved in the same way (79.6 dB against 75.5 dB). In silicon the junction leakage at -40 C is far below a picoampere, so the effect belongs to the simulation. The setting is a compromise between two failures of convergence, both seen after the resistors moved into their row cell, which changes the order of ngspice's matrix but no device. With 1 pS the line bench of `ref_pmu` at typ, 125 C fell back to ngspice's transient operating point and ran for more than 9 minutes, and with 1 fS the psrr bench of `ref_pmu` at slow, 125 C, 3.0 V did not converge within 100 s. With 100 fS both converge.
 
-signoff now judges the locked rows of `ref_pmu` after extraction (see [Figures after extraction](#figures-after-extraction)), and only the start-up row stands on the pending list. The sensor is not laid out whole in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop and crossing rows of the project's own are stretch rows for both cells until they hold after extraction, because a gating row that missed would need a pending row, and the locked list has no place for rows of the project's own. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
+signoff now judges the locked rows of `ref_pmu` after extraction (see [Figures after extraction](#figures-after-extraction)), and every one of them holds there. The sensor is not laid out whole in this release, so CI holds its rows on the schematic with `signoff sim`, whose exit code it honours. The loop and crossing rows of the project's own are stretch rows for both cells until they hold after extraction, because a gating row that missed would need a pending row, and the locked list has no place for rows of the project's own. The noise rows miss, mostly from the flicker noise of the mirror and the pair. `doc/spread_attempts.md` records the sizing attempts at the spread row.
 
 Before the kick was added, the sensor's first run settled in up to 188 us (slow, held, 1 us ramp, 3.0 V, -40 C) and its 40 samples in 133.7 to 149.3 us (2026-12-25). The pmu's run on the sizing with I_P of 1 uA is recorded in `doc/spread_attempts.md`.
 
