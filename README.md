@@ -207,6 +207,8 @@ Every locked row holds after extraction and gates. The TC and PSRR shifts are th
 The spread row's 40 samples move with the draw, not with the design. ngspice draws each device's mismatch in the netlist's order, so a device more in the layout gives every sample another draw. 200 samples at typ, 125 C, 3.0 V after extraction (`signoff sim ... op --samples 200`, 2026-12-28) give 0.795 % on this layout and 0.776 % on the layout without the clamp, whose 40 samples gave 0.722 %. A 40-sample sigma itself spreads by about 11 %, so 0.965 % lies about two of those above the true figure.
 
 Over the 60 runs of the startup and startup_cycle rows the start-up is 0 to 4.7 us slower after extraction. The start-up node `ng`, the gate of the starter and the kick, carries 93 fF of wiring after extraction against about 17 fF of gate on the schematic. With the starter at the branch current where it is strongest (see [The start-up's ceiling and floor](#the-start-ups-ceiling-and-floor)) the loop catches the core at every condition of the startup, startup_mc and startup_cycle rows.
+
+The corners set the process of the MOS devices, the passives and the HBT together. At one crossing of those ranges, ff MOS with wcs resistors, capacitors and HBT at -40 C, 3.6 V, the extracted reference starts after a 1 us ramp in 20.7 us without the hold and 20.8 us with it, and after a power cycle in 21.3 us (signoff's decks of the fast corner with the passives' and the HBT's sections set to wcs, run by hand on 2026-12-28). The other crossings are not run yet.
 ## First sign-off
 
 The figures below come from `signoff run signoff/ref_pmu.toml` on this repository on 2026-12-25.
@@ -567,7 +569,7 @@ The start-up transient's longest time step is its length over 1000 (`STARTUP_POI
 | stop / 2000 | 2145 to 3080 | 1242 s | -0.17 to +0.13 us | 48.90 us | 42.38 us |
 | stop / 1000 | 1156 to 2753 | 907 s | -0.69 to +0.29 us | 49.09 us | 42.38 us |
 
-The run that gives no figure (slow, no hold, 1 us ramp, -40 C, 3.6 V, see [Figures after extraction](#figures-after-extraction)) gave none at any step. A two-thousandth cuts the row's time by a third and moves no settle time by more than 0.17 us, against a limit of 100 us. A thousandth saves another 335 s and moves one settle time by 0.69 us (fast, held, 1 ms ramp, 125 C, 3.6 V, 15.64 to 14.95 us), less than its step after a 1 ms ramp (1.3 us) and less than the 1.87 us between the trapezoidal rule and Gear's method recorded under [Benches](#benches). The CI runs of commits f39e88f and a160ad2, with a two-thousandth, left too little of CI's 60 minutes (see [CI time](#ci-time)), so the count is 1000. Taking a thousandth after a 1 us ramp and a two-thousandth after a 1 ms ramp would have moved no settle time by more than 0.29 us, at 1023 s for the 88 runs.
+The run at slow, no hold, 1 us ramp, -40 C, 3.6 V, where that circuit did not start (vref kept cycling), gave no figure at any step. A two-thousandth cuts the row's time by a third and moves no settle time by more than 0.17 us, against a limit of 100 us. A thousandth saves another 335 s and moves one settle time by 0.69 us (fast, held, 1 ms ramp, 125 C, 3.6 V, 15.64 to 14.95 us), less than its step after a 1 ms ramp (1.3 us) and less than the 1.87 us between the trapezoidal rule and Gear's method recorded under [Benches](#benches). The CI runs of commits f39e88f and a160ad2, with a two-thousandth, left too little of CI's 60 minutes (see [CI time](#ci-time)), so the count is 1000. Taking a thousandth after a 1 us ramp and a two-thousandth after a 1 ms ramp would have moved no settle time by more than 0.29 us, at 1023 s for the 88 runs.
 
 ### Every equilibrium
 
