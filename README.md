@@ -675,32 +675,35 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 
 ## CI time
 
-A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit a57444d with an empty HOME took 2298 s (38.3 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-27, and ended green (`SIGNOFF OPEN` for `ref_pmu`, with only its start-up row open, and every sensor row met). Its steps took:
+A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit 6367cf2 with an empty HOME took 3049 s (50.8 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-28, and ended green (`SIGNOFF PASS` for `ref_pmu`, and every sensor row met). Its steps took:
 
-| Step | a57444d | f39e88f | ec3273b |
-|---|---|---|---|
-| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 858 s | 1051 s | 762 s |
-| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 743 s | 2489 s | 1651 s |
-| `signoff sim` of the sensor's benches on its schematic | 684 s | 1207 s | 1336 s |
-| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 12 s | 19 s | 16 s |
-| all | 2298 s | 4766 s | 3765 s |
+| Step | 6367cf2 | a57444d | f39e88f | ec3273b |
+|---|---|---|---|---|
+| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 1080 s | 858 s | 1051 s | 762 s |
+| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 1204 s | 743 s | 2489 s | 1651 s |
+| `signoff sim` of the sensor's benches on its schematic | 749 s | 684 s | 1207 s | 1336 s |
+| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 15 s | 12 s | 19 s | 16 s |
+| all | 3049 s | 2298 s | 4766 s | 3765 s |
 
 The run of f39e88f shared the machine with the robustness study and lost 20 minutes to one start-up sweep at slow, 125 C, 3.6 V that sat in gmin stepping (see [The extracted netlist](#the-extracted-netlist)). The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows:
 
-| Bench | Runs | pmu after extraction (a57444d) | pmu after extraction (ec3273b) | Sensor on its schematic (a57444d) | Sensor on its schematic (ec3273b) |
-|---|---|---|---|---|---|
-| startup | 88 | 567 s | 1947 s | 474 s | 1509 s |
-| op | 246 | 396 s | 464 s | 365 s | |
-| startup_sweep | 58 | 152 s | 417 s | 160 s | |
-| tc | 9 | 124 s | 158 s | 122 s | |
-| loop | 12 | 70 s | 76 s | 149 s | 192 s |
-| psrr | 18 | 61 s | 87 s | 51 s | |
-| dvbe (the array) | 6 | 46 s | 65 s | | |
-| line | 9 | 30 s | 45 s | 23 s | |
-| noise | 3 | 4 s | 4 s | 3 s | |
-| all | | 1451 s | 3263 s | 1346 s | 2649 s |
+| Bench | Runs | pmu after extraction (6367cf2) | pmu after extraction (a57444d) | pmu after extraction (ec3273b) | Sensor on its schematic (6367cf2) | Sensor on its schematic (a57444d) | Sensor on its schematic (ec3273b) |
+|---|---|---|---|---|---|---|---|
+| startup | 88 | 904 s | 567 s | 1947 s | 606 s | 474 s | 1509 s |
+| startup_cycle | 12 | 135 s | | | | | |
+| op | 246 | 514 s | 396 s | 464 s | 436 s | 365 s | |
+| startup_sweep | 58 | 303 s | 152 s | 417 s | 136 s | 160 s | |
+| tc | 9 | 154 s | 124 s | 158 s | 141 s | 122 s | |
+| loop | 12 | 111 s | 70 s | 76 s | 62 s | 149 s | 192 s |
+| psrr | 18 | 136 s | 61 s | 87 s | 57 s | 51 s | |
+| dvbe (the array) | 6 | 64 s | 46 s | 65 s | | | |
+| line | 9 | 39 s | 30 s | 45 s | 32 s | 23 s | |
+| noise | 3 | 5 s | 4 s | 4 s | 4 s | 3 s | |
+| all | | 2365 s | 1451 s | 3263 s | 1474 s | 1346 s | 2649 s |
 
-Time was won in the order that the plan gives, from the steps and not from a row, a corner or a sample. The start-up transient's longest step went from a four-thousandth of the run to a thousandth (see [The start-up bench's time step](#the-start-up-benchs-time-step)), the sweep solves with KLU, and the core's root search in `size ref` takes plain floats (every view the same to the byte, a sizing about 74 against 39 s). The test suite's halves were balanced again once `tests/test_bench_repair.py` joined it. The same benches ran faster in this run than in earlier ones beyond what these changes explain (op 396 against 464 s with an unchanged deck), so part of the gain is the machine's speed, which varied by 8 to 24 % between runs on the same day. One of the sensor's loop runs (slow, 125 C, 3.0 V) still takes 69 s of its 149 s.
+The run of 6367cf2 holds the startup_cycle row (12 runs, 135 s) and the tests of the power cycle and of the start-up's ceiling and floor, which added about 220 s to `make test`; the test suite's halves took 940 and 955 s. Every other bench was slower than at a57444d as well, by 19 % (the sensor's op bench) to 39 % (the array's dvbe bench, whose deck and netlist did not change), so most of the difference is the machine's speed, which varied by 8 to 24 % between runs on one day before. The start-up, sweep and psrr runs of pmu after extraction grew by more than that (59, 99 and 123 %). signoff's extraction names a net's pieces differently from run to run, and the default solver's path follows the naming (see [The extracted netlist](#the-extracted-netlist)), which may explain the psrr and sweep runs; how much of the start-up's growth comes from the longer transients of the new starter was not measured. The bound leaves 9 minutes.
+
+Time was won earlier in the order that the plan gives, from the steps and not from a row, a corner or a sample. The start-up transient's longest step went from a four-thousandth of the run to a thousandth (see [The start-up bench's time step](#the-start-up-benchs-time-step)), the sweep solves with KLU, and the core's root search in `size ref` takes plain floats (every view the same to the byte, a sizing about 74 against 39 s).
 
 ## Pictures
 
