@@ -1220,11 +1220,11 @@ def check_operation(w):
             if celsius in (cold, spec.temp_nominal, hot):
                 drives.append(((corner, celsius), starters[spec.vdd_min],
                                points["second_kicked"].ids, state.i_branch))
-            if celsius in (cold, spec.temp_nominal, hot) and startup.too_weak(drive, state.i_branch):
-                design.miss(f"start-up drive in a dead-zone state, the starter and the kicked "
-                            f"second stage, {drive * 1e6:.2f} uA at {corner}, {spec.vdd_min:g} V, "
-                            f"{celsius:g} C, less than the branch current "
-                            f"{state.i_branch * 1e6:.2f} uA")
+                if startup.too_weak(drive, state.i_branch):
+                    design.miss(f"start-up drive in a dead-zone state, the starter and the "
+                                f"kicked second stage, {drive * 1e6:.2f} uA at {corner}, "
+                                f"{spec.vdd_min:g} V, {celsius:g} C, less than the branch "
+                                f"current {state.i_branch * 1e6:.2f} uA")
             for vdd in sorted({spec.vdd_min, spec.vdd_max, spec.supply_current_vdd}):
                 threshold = startup.threshold(points[f"pull_up{vdd:g}"].ids, starter_sizes.pull_up)
                 parts_now = supply_parts(state, w.copies, threshold)
