@@ -12,7 +12,7 @@ LAYOUT_CELLS := hbt_array ref_pmu_res ref_sensor_res ref_pmu
 BALANCING_EMITTERS = $(shell sed -n 's/^set balancing_emitters //p' layout/ref_pmu/params.tcl)
 
 .PHONY: all venv generate netlists gds extracted test signoff clean check-kit study-density \
-  study-balancing study-robustness
+  study-balancing study-robustness rule-lub
 
 all: venv netlists gds signoff
 
@@ -71,6 +71,13 @@ gds: check-kit
 	        > build/gds/$$cell.log 2>&1 </dev/null ;; \
 	  esac; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
+	done
+
+# LU.b on every part of each N+ area; the resistor rows hold none, and ref_pmu holds them
+rule-lub: gds
+	for cell in hbt_array ref_pmu; do \
+	  $${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/rule_lub.py \
+	    build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
 # The suite runs as two halves at once, one a core, each with its own temporary folder (in

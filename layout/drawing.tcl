@@ -38,27 +38,24 @@ proc substrate_ring {left bottom right top width} {
 # a closed tap ring of a diffusion and its contact type, with Metal1 over it and a row
 # of contacts along its middle
 proc tap_ring {diffusion contact left bottom right top width} {
-    set mid_left [expr {$left + $width / 2.0}]
-    set mid_right [expr {$right - $width / 2.0}]
-    set mid_bottom [expr {$bottom + $width / 2.0}]
-    set mid_top [expr {$top - $width / 2.0}]
-    foreach {x1 y1 x2 y2} [list \
-            $left $bottom $right [expr {$bottom + $width}] \
-            $left [expr {$top - $width}] $right $top \
-            $left $bottom [expr {$left + $width}] $top \
-            [expr {$right - $width}] $bottom $right $top] {
-        rect $diffusion $x1 $y1 $x2 $y2
-        rect m1 $x1 $y1 $x2 $y2
-    }
-    foreach {x1 y1 x2 y2} [list \
-            [expr {$left + 0.15}] [expr {$mid_bottom - 0.25}] \
-            [expr {$right - 0.15}] [expr {$mid_bottom + 0.25}] \
-            [expr {$left + 0.15}] [expr {$mid_top - 0.25}] \
-            [expr {$right - 0.15}] [expr {$mid_top + 0.25}] \
-            [expr {$mid_left - 0.25}] [expr {$bottom + 0.15}] \
-            [expr {$mid_left + 0.25}] [expr {$top - 0.15}] \
-            [expr {$mid_right - 0.25}] [expr {$bottom + 0.15}] \
-            [expr {$mid_right + 0.25}] [expr {$top - 0.15}]] {
-        rect $contact $x1 $y1 $x2 $y2
+    tap_bar $diffusion $contact $left $bottom $right [expr {$bottom + $width}]
+    tap_bar $diffusion $contact $left [expr {$top - $width}] $right $top
+    tap_bar $diffusion $contact $left $bottom [expr {$left + $width}] $top
+    tap_bar $diffusion $contact [expr {$right - $width}] $bottom $right $top
+}
+
+# a straight tap of a diffusion and its contact type, with Metal1 over it and a row of
+# contacts along its middle, the long way
+proc tap_bar {diffusion contact left bottom right top} {
+    rect $diffusion $left $bottom $right $top
+    rect m1 $left $bottom $right $top
+    set mid_x [expr {($left + $right) / 2.0}]
+    set mid_y [expr {($bottom + $top) / 2.0}]
+    if {$right - $left >= $top - $bottom} {
+        rect $contact [expr {$left + 0.15}] [expr {$mid_y - 0.25}] \
+            [expr {$right - 0.15}] [expr {$mid_y + 0.25}]
+    } else {
+        rect $contact [expr {$mid_x - 0.25}] [expr {$bottom + 0.15}] \
+            [expr {$mid_x + 0.25}] [expr {$top - 0.15}]
     }
 }

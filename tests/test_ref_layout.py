@@ -11,6 +11,8 @@ import pytest
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = REPO_ROOT / "layout" / "ref" / "ref.tcl"
+RULE_LUB = REPO_ROOT / "layout" / "rule_lub.py"
+NO_BARS = REPO_ROOT / "tests" / "faults" / "lub_no_bars.patch"
 CELLS = ("ref_pmu", "ref_sensor")
 DEVICE = re.compile(r"^ref: device (\S+) (\S+) (.*) parts=(\d+)$")
 
@@ -23,7 +25,7 @@ def emitters(text):
     return re.search(r"^set balancing_emitters (\S+)", text, re.M).group(1)
 
 
-def run_layout(folder, cell, text):
+def run_layout(folder, cell, text, script=SCRIPT):
     """Run the layout script on params text in folder, beside the streamed subcells that it
     places; returns the completed process."""
     magic = shutil.which("magic")
@@ -42,7 +44,7 @@ def run_layout(folder, cell, text):
     params.write_text(text)
     rcfile = Path(kit) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     environment = dict(os.environ, REF_PARAMS=str(params))
-    return subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
+    return subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                           cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=300)
 
@@ -83,12 +85,20 @@ def schematic_devices(cell):
     return devices, groups
 
 
+def rule_lub(gds, cell):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with the klayout module"
+    return subprocess.run([python, str(RULE_LUB), str(gds), cell],
+                          capture_output=True, text=True, timeout=300)
+
+
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     runs = {}
     for cell in CELLS:
         folder = tmp_path_factory.mktemp(cell)
         runs[cell] = run_layout(folder, cell, params_text(cell))
+        runs[cell].gds = folder / "build" / "gds" / f"{cell}.gds"
     return runs
 
 
@@ -119,6 +129,48 @@ def test_the_drawn_devices_are_the_schematics(layouts, cell, report):
         assert drawn_model == "npn13G2" and parts == len(nx), name
         assert set(nx) == {int(sizes["nx"])}, name
     assert set(drawn) == set(devices) | set(groups)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_n_area_lies_within_reach_of_a_substrate_tie(layouts, cell, report):
+    assert layouts[cell].returncode == 0, layouts[cell].stderr
+    completed = rule_lub(layouts[cell].gds, cell)
+    report(completed.stdout.strip())
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+
+
+def test_the_array_keeps_every_n_area_within_reach_of_a_substrate_tie(report):
+    gds = REPO_ROOT / "build" / "gds" / "hbt_array.gds"
+    assert gds.is_file(), f"{gds} is missing; run make gds first"
+    completed = rule_lub(gds, "hbt_array")
+    report(completed.stdout.strip())
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+
+
+def test_the_load_without_its_bars_is_beyond_reach(tmp_path, report):
+    # copy the script beside the drawing procedures that it sources, and plant the bug
+    copy = tmp_path / "copy"
+    for part in ("layout/ref/ref.tcl", "layout/drawing.tcl"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(REPO_ROOT / part, copy / part)
+    patched = subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(NO_BARS)],
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    # the four middle fingers of pmu's load stand beyond reach
+    completed = run_layout(tmp_path, "ref_pmu", params_text("ref_pmu"),
+                           script=copy / "layout" / "ref" / "ref.tcl")
+    assert completed.returncode == 0, completed.stderr
+    checked = rule_lub(tmp_path / "build" / "gds" / "ref_pmu.gds", "ref_pmu")
+    report(checked.stdout.strip())
+    assert checked.returncode == 1
+    assert "FAIL, 4 parts" in checked.stdout
+
+    # by hand, half the finger's 56.68 um of diffusion, its outline's 0.05 um and the gap
+    # to the ring
+    length = float(re.search(r"^set load_l (\S+)", params_text("ref_pmu"), re.M).group(1))
+    farthest = re.search(r"farthest part (\S+) um", checked.stdout).group(1)
+    assert float(farthest) == pytest.approx((length + 0.68) / 2 + 0.05 + 1.5, abs=0.011)
 
 
 def test_a_missing_entry_is_refused_and_named(tmp_path):

@@ -54,6 +54,7 @@ set finger_gap 1.5       ;# between the outlines of neighbouring fingers
 set ring_gap 1.5         ;# from a finger's outline to its ring
 set ring_width 0.9
 set group_gap 4.0        ;# between the rings of neighbouring groups
+set latchup_reach 20.0   ;# LU.a and LU.b, from any part of an S/D area to its well's tap
 set track_space 0.5
 set half_via 0.15
 set riser_space 1.0      ;# pitch of the risers beside a subcell
@@ -193,6 +194,9 @@ proc count_finger {device kind w l} {
 # ring on the bulk net, or NMOS fingers inside a ptap ring on vss. Place its
 # fingers from left edge x about centre line y, draw its ring, and return
 # {right pins top bottom}.
+# NMOS fingers that stand so tall that the ring alone leaves their middle beyond
+# the latch-up reach of a substrate tie (LU.b) get a ptap bar in every gap between
+# them, as far from each finger as the ring is, and the gaps widen to hold the bars.
 proc place_group {group left y} {
     lassign $group kind bulk fingers
     set widths {}
@@ -203,24 +207,37 @@ proc place_group {group left y} {
         lappend widths $half_w
         set height [expr {max($height, $half_h)}]
     }
+    set ring_bottom [expr {$y - $height - $::ring_gap - $::ring_width}]
+    set ring_top [expr {$y + $height + $::ring_gap + $::ring_width}]
+    set bars [expr {$height + $::ring_gap > $::latchup_reach}]
+    if {$bars && $kind ne "nmos"} {
+        fail "PMOS fingers [format %g [expr {2 * $height}]] um tall leave their middle beyond the reach of the ring"
+    }
+    set gap [expr {$bars ? 2 * $::ring_gap + $::ring_width : $::finger_gap}]
     set inner_left [expr {$left + $::ring_width + $::ring_gap}]
     set x $inner_left
     set pins {}
     foreach finger $fingers half_w $widths {
         lassign $finger w l nets device
+        if {$bars && $half_w + $::ring_gap > $::latchup_reach} {
+            fail "a finger of $device, $w/$l um, is too wide for the bars beside it to reach its middle"
+        }
+        if {$bars && $x > $inner_left} {
+            set bar_left [expr {$x - $::ring_gap - $::ring_width}]
+            load $::cell -silent
+            tap_bar psd psc $bar_left $ring_bottom [expr {$bar_left + $::ring_width}] $ring_top
+        }
         set centre [expr {$x + $half_w}]
         place_finger $kind $w $l $centre $y
         count_finger $device $kind $w $l
         lappend pins {*}[finger_pins $w $l $nets $centre $y]
-        set x [expr {$centre + $half_w + $::finger_gap}]
+        set x [expr {$centre + $half_w + $gap}]
     }
-    set inner_right [expr {$x - $::finger_gap}]
+    set inner_right [expr {$x - $gap}]
 
     # draw the ring and its well
     set ring_left $left
     set ring_right [expr {$inner_right + $::ring_gap + $::ring_width}]
-    set ring_bottom [expr {$y - $height - $::ring_gap - $::ring_width}]
-    set ring_top [expr {$y + $height + $::ring_gap + $::ring_width}]
     load $::cell -silent
     if {$kind eq "pmos"} {
         tap_ring nsd nsc $ring_left $ring_bottom $ring_right $ring_top $::ring_width

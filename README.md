@@ -59,6 +59,7 @@ Two parts of the usual flow do not serve this project, and something else stands
 | `obeyspec curves ref_pmu` | built | runs vref(T) of the cell's schematic at every corner and the nominal supply in ngspice, computes the core model's vref at the same temperatures, and writes both to `doc/pictures/CELL_vref.png` and the table beside it (`.csv`). `make pictures` runs it for both references |
 | `obeyspec balancing ref_pmu ref_sensor` | built | runs the box TC of each cell's schematic at every corner with no balancing devices, the drawn count and the count that balances Q2's extra devices in full, beside the model's, into `doc/leakage_balancing.md`. `make study-balancing` runs it |
 | `make startup-bench`, `make startup-table` | built | write the startup bench's figures of the last `signoff sim` runs of both cells on their schematics into `tests/cases/startup_bench.toml`, and print the table of the start-up estimate against them (see [The start-up estimate](#the-start-up-estimate)) |
+| `make rule-lub` | built | measures LU.b on `hbt_array` and `ref_pmu`, every part of an N+ area outside a well within 20 um of a substrate tie, and fails on a part beyond that (see [The latch-up reach](#the-latch-up-reach)) |
 | `obeyspec size bias` | not built yet | says so, writes nothing and exits non-zero |
 
 Every file that `obeyspec array` or `obeyspec characterise` writes begins with a line that names the command that made it. Edit the templates in `src/obeyspec/templates/` and run the command again rather than editing its output.
@@ -117,18 +118,24 @@ Every MOS finger is one instance of Magic's SG13G2 generator, and LVS merges the
 |---|---|
 | core | `hbt_array`, the resistor row cell, and the balancing devices and Q3 in strips of shared substrate rings right of them |
 | capacitors | Cc and the tail filter's MIM, with nothing under them |
-| NMOS | the load MN3 and MN4 in common centroid (dummy, 3, 4, 4, 3, dummy) with the fingers on end, then the second stage, Q3's cascode, the sense devices, the starter and the kick, each group in a closed ptap ring on `vss` |
+| NMOS | the load MN3 and MN4 in common centroid (dummy, 3, 4, 4, 3, dummy) with the fingers on end and a ptap bar between neighbours, then the second stage, Q3's cascode, the sense devices, the starter, the kick and the filter's clamp, each group in a closed ptap ring on `vss` |
 | PMOS | the input pair in common centroid (dummy, then 1 2 2 1 twice, dummy) in its n-well on `tail`, and each cascode in its own n-well on its source |
 | PMOS on `vdd` | the mirror units interdigitated with a dummy at each end (X A B C D T C B A X for pmu), then the tail filter's PMOS and the two PTAT diodes |
 | PMOS on `vdd` | the pull-up |
 
-Each n-well holds one bulk net inside its own ntap ring. A finger whose length exceeds its width stands on end, so that the load's 56 um fingers do not stretch the row. The pair's 80 um is split into four fingers of 20 um a side, so that every part of a finger lies within 20 um of the well's ring (LU.a). Cc of pmu (76 um square) passes the largest MIM of the kit's deck (MIM.g, 5625 um2), so it is drawn as two rows of 76 x 38 um, which LVS adds up to the schematic's one device; the sensor's 64 um square is one device. Every pin is taken up on Metal3 to its net's Metal4 track in the channel above its row, and a net's tracks are joined by a Metal5 line in the bus left of the cell, on which the net is labelled. The five ports are labelled there too.
+Each n-well holds one bulk net inside its own ntap ring. A finger whose length exceeds its width stands on end, so that the load's 56 um fingers do not stretch the row. The pair's 80 um is split into four fingers of 20 um a side, so that every part of a finger lies within 20 um of the well's ring (LU.a). A standing load finger is 56.7 um tall, so its ring alone would leave the middle of the finger 29.9 um from a substrate tie, beyond the 20 um of LU.b. Where an NMOS group's fingers stand that tall, the script draws a ptap bar on `vss` in every gap between them, 1.5 um from each finger as the ring is, and widens those gaps from 1.5 to 3.9 um. Every N+ area of `ref_pmu` then lies within 6.89 um of a tie. That part is the middle of the thin lying fingers in the second group, whose ring stands 6.89 um from its centre line because of MN5's standing finger (half of 10.68 um of diffusion, the outline's 0.05 um and the gap of 1.5 um). Cc of pmu (76 um square) passes the largest MIM of the kit's deck (MIM.g, 5625 um2), so it is drawn as two rows of 76 x 38 um, which LVS adds up to the schematic's one device; the sensor's 64 um square is one device. Every pin is taken up on Metal3 to its net's Metal4 track in the channel above its row, and a net's tracks are joined by a Metal5 line in the bus left of the cell, on which the net is labelled. The five ports are labelled there too.
 
 ![ref_pmu layout](doc/pictures/ref_pmu_layout.png)
 
 The script prints each device that it draws with its fingers added up, and `tests/test_ref_layout.py` holds that list equal to the schematic's netlist for both cells, and refuses a `params.tcl` with a missing or garbled entry.
 
-`ref_pmu` is 482.6 x 418.3 um (signoff's area 220,400 um2) and `ref_sensor` 1282.6 x 485.5 um (642,910 um2), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack.
+### The latch-up reach
+
+`make rule-lub` runs `layout/rule_lub.py` on `hbt_array` and `ref_pmu` with KLayout's Python. It grows every substrate tie (P+ Activ outside an n-well and a PWell block) by 20 um, with a 256-sided circle about each corner, and reports every part of an N+ Activ area outside a well that the grown ties leave uncovered, with the greatest distance of any part from its nearest tie. It fails on such a part, and on a layout that it cannot read, a missing cell, or a cell with no N+ area to measure. The resistor rows hold no N+ area, so the check runs on `ref_pmu`, which places them. The kit's deck, which signoff runs, flags an N+ area only where no part of it lies within 20 um of a tie, so a tall finger whose ends are near its ring passes there however far its middle lies.
+
+`tests/test_rule_lub.py` holds the check on small layouts, with an area just inside and just past the reach along an axis, off a corner and in the middle of a ring of ties, the farthest of two areas and the nearest of two ties in both orders, ties in a well, in a PWell block and in a placed subcell, and a missing, truncated or empty layout and a missing cell. `tests/test_ref_layout.py` runs it on both references as the script draws them (farthest part 6.89 um for both) and on the array (2.10 um). It also draws `ref_pmu` from a copy of the script with `tests/faults/lub_no_bars.patch` applied, a deliberate test bug that leaves the bars out, and the check then names the four middle fingers of the load. Their farthest part lies 29.89 um from a tie, as half the finger's 56.68 um of diffusion, the outline's 0.05 um and the 1.5 um gap to the ring add up to by hand, and the test holds the two equal.
+
+`ref_pmu` is 529.3 x 417.2 um with the bus left of the rows (signoff's area 220,820 um2) and `ref_sensor` 1329.3 x 484.5 um (643,970 um2, the bounds of the GDS that `tests/test_ref_layout.py` draws), against the stretch row's 20,000 um2. The pull-up, 0.3 x 477 um for pmu and 0.3 x 1277 um for the sensor, sets the width, because a MOS device cannot be folded and LVS does not merge a series stack.
 
 `signoff/ref_pmu.toml` gives `ref_pmu` its layout, and `signoff run` judges DRC, LVS and extraction of the top cell beside the array and the resistor row. On 2026-12-27 (`signoff run signoff/ref_pmu.toml --only drc,lvs,pex` on commit 2ddec0c) DRC passed, LVS matched 428 devices and the five ports, and the extraction held 4804 fF of wiring, in 24 s for the three cells. Before the layout went into the configuration, the benches' decks were run by hand on signoff's rc and c netlists of each stage of the drawing, one run each, in a scratch project on 2026-12-27. These figures show what each change of the drawing moved (slow, 125 C, 3.0 V unless named):
 
@@ -182,33 +189,35 @@ signoff's rc extraction does not name a net's pieces the same way twice. Two ext
 
 ### Figures after extraction
 
-`signoff run signoff/ref_pmu.toml` judges every row of `ref_pmu` on the reduced netlist. The table sets its figures (a run on 2026-12-28, `-j 6` on 8 cores, on the design with the tail filter's clamp and the starter at the branch current where it is strongest) beside those of the same design on the schematic (`signoff sim signoff/ref_pmu.toml BENCH --schematic` on the same day, the same decks). Each worst figure lies at the same condition on both netlists, except where named.
+`signoff run signoff/ref_pmu.toml` judges every row of `ref_pmu` on the reduced netlist. The table sets its figures (`make signoff` on 2026-12-28 on 8 cores, on the layout with the ptap bars between the load's fingers) beside those of the same design on the schematic (`signoff sim signoff/ref_pmu.toml BENCH --schematic` on the same day, the same decks). Each worst figure lies at the same condition on both netlists, except where named.
 
 | Row | Limit | Schematic, worst | After extraction, worst | Where |
 |---|---|---|---|---|
 | dvbe (the array alone) | 5 % or less | 4.7915 % | 4.7915 % | slow, 125 C |
 | tc | 100 ppm/C or less | 16.61 ppm/C | 18.26 ppm/C | fast, 3.0 V |
-| spread | sigma/mean 1 % or less | 0.650 % | 0.965 % | typ, 3.6 V on the schematic, 3.0 V after extraction, 125 C, 40 samples |
+| spread | sigma/mean 1 % or less | 0.650 % | 0.940 % | typ, 125 C, 3.6 V, 40 samples |
 | supply_current | 15 uA or less | 13.54 uA | 13.46 uA | fast, 125 C, 3.6 V |
-| psrr | 45 dB or more | 77.55 dB | 71.79 dB | slow, 125 C, 3.0 V |
-| startup | 100 us or less | 44.54 us | 48.76 us | slow, held, 1 us ramp, 125 C, 3.0 V |
-| startup_mc | 100 us or less | 26.46 us | 30.34 us | typ, held, 1 us ramp, -40 C, 3.0 V, sample 24 on the schematic, 17 after extraction |
-| startup_cycle | 100 us or less | 42.50 us | 46.74 us | slow, 125 C, 3.0 V |
+| psrr | 45 dB or more | 77.55 dB | 71.77 dB | slow, 125 C, 3.0 V |
+| startup | 100 us or less | 44.54 us | 48.95 us | slow, held, 1 us ramp, 125 C, 3.0 V |
+| startup_mc | 100 us or less | 26.46 us | 30.05 us | typ, held, 1 us ramp, -40 C, 3.0 V, sample 24 on the schematic, 21 after extraction |
+| startup_cycle | 100 us or less | 42.50 us | 46.89 us | slow, 125 C, 3.0 V |
 | vref (stretch) | none | 0.59955 V | 0.59861 V | typ, 27 C, 3.3 V |
 | noise (stretch) | 20 uVrms or less | 23.84 uVrms | 23.76 uVrms | slow, 27 C, 3.3 V |
 | area (stretch) | 20,000 um2 or less | none | 220,821 um2 | |
 | loop_gain (own, stretch) | 20 dB or more | 38.68 dB | 38.42 dB | slow, 125 C, 3.0 V |
-| loop_margin (own, stretch) | 45 degrees or more | 60.99 degrees | 57.70 degrees | fast, -40 C, 3.0 V |
+| loop_margin (own, stretch) | 45 degrees or more | 60.99 degrees | 57.63 degrees | fast, -40 C, 3.0 V |
 | crossings (own, stretch) | exactly 1 | 1 at 18 conditions | 1 at 18 conditions | |
 | crossings_mc (own, stretch) | exactly 1 | 1 in 40 samples | 1 in 40 samples | typ, 125 C, 3.0 V |
 
 Every locked row holds after extraction and gates. The TC and PSRR shifts are those explained above (the wiring's resistance in series with R1, and the couplings into the amplifier's high-impedance nodes). The clamp's track to `vbt` runs beside `vbc` in the channel above the NMOS row, which adds 14 fF between the two (31 fF to `vbt` in all, about 3 % of the filter's MIM), and PSRR after extraction reads 0.4 dB and the loop's margin 0.5 degrees lower than on the layout without the clamp. Both nets lie on the tail's path into PSRR. How the 0.4 dB splits between this coupling and the layout's other changes was not run.
 
-The spread row's 40 samples move with the draw, not with the design. ngspice draws each device's mismatch in the netlist's order, so a device more in the layout gives every sample another draw. 200 samples at typ, 125 C, 3.0 V after extraction (`signoff sim ... op --samples 200`, 2026-12-28) give 0.795 % on this layout and 0.776 % on the layout without the clamp, whose 40 samples gave 0.722 %. A 40-sample sigma itself spreads by about 11 %, so 0.965 % lies about two of those above the true figure.
+The ptap bars between the load's fingers, and the 12 um that they add to the NMOS row and its channel, add 25 fF of wiring (signoff's rc extraction of this layout against that of commit 38b97cc, before the bars, both on 2026-12-28). Of that, 12.4 fF lies on `d1`, which the diode MN3 holds at a low impedance, and 2.3 to 2.5 fF each on `vo1`, `vbc`, `vbt` and `ng`, where `vo1` already sees Cc's 8.66 pF behind Rc. Against the layout before the bars (71.79 dB, 57.70 degrees and 48.76 us in a `signoff run` of the same day), PSRR moved by 0.02 dB, the loop's margin by 0.07 degrees and the worst start-up by 0.19 us, as small as those few femtofarads suggest.
 
-Over the 60 runs of the startup and startup_cycle rows the start-up is 0 to 4.7 us slower after extraction. The start-up node `ng`, the gate of the starter and the kick, carries 93 fF of wiring after extraction against about 17 fF of gate on the schematic. With the starter at the branch current where it is strongest (see [The start-up's ceiling and floor](#the-start-ups-ceiling-and-floor)) the loop catches the core at every condition of the startup, startup_mc and startup_cycle rows.
+The spread row's 40 samples move with the draw, not with the design. ngspice draws each device's mismatch in the netlist's order, so a device more in the layout, or the same devices in another order, gives every sample another draw. The extractions of this layout and of the one before the bars list the same 455 devices in different orders. 200 samples at typ, 125 C, 3.0 V after extraction (`signoff sim ... op --samples 200`, 2026-12-28) give 0.751 % on this layout, 0.795 % on the layout before the bars and 0.776 % on the layout before the clamp, whose 40 samples gave 0.940 %, 0.965 % and 0.722 %. A sigma from 40 samples spreads by about 11 % and one from 200 by about 5 %, so 0.940 % lies about two of the former above the true figure.
 
-The corners set the process of the MOS devices, the passives and the HBT together. At one crossing of those ranges, ff MOS with wcs resistors, capacitors and HBT at -40 C, 3.6 V, the extracted reference starts after a 1 us ramp in 20.7 us without the hold and 20.8 us with it, and after a power cycle in 21.3 us (signoff's decks of the fast corner with the passives' and the HBT's sections set to wcs, run by hand on 2026-12-28). The other crossings are not run yet.
+Over the 48 runs of the startup row the start-up is 0 to 4.9 us slower after extraction, and the startup_cycle row's worst is 4.4 us slower. The start-up node `ng`, the gate of the starter and the kick, carries 93 fF of wiring after extraction against about 17 fF of gate on the schematic. With the starter at the branch current where it is strongest (see [The start-up's ceiling and floor](#the-start-ups-ceiling-and-floor)) the loop catches the core at every condition of the startup, startup_mc and startup_cycle rows.
+
+The corners set the process of the MOS devices, the passives and the HBT together. At one crossing of those ranges, ff MOS with wcs resistors, capacitors and HBT at -40 C, 3.6 V, the extracted reference starts after a 1 us ramp in 20.8 us without the hold and 20.9 us with it, and after a power cycle in 21.5 us (signoff's decks of the fast corner from the `make signoff` run tabled above, with the passives' and the HBT's sections set to wcs, run by hand on 2026-12-28). The other crossings are not run yet.
 ## First sign-off
 
 The figures below come from `signoff run signoff/ref_pmu.toml` on this repository on 2026-12-25.
