@@ -684,15 +684,17 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 
 ## CI time
 
-A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit 6367cf2 with an empty HOME took 3049 s (50.8 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-28, and ended green (`SIGNOFF PASS` for `ref_pmu`, and every sensor row met). Its steps took:
+A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit 3c0c395 with an empty HOME took 2954 s (49.2 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-28, and ended green (`SIGNOFF PASS` for `ref_pmu`, and every sensor row met). Its steps took, beside earlier runs of the same kind:
 
-| Step | 6367cf2 | a57444d | f39e88f | ec3273b |
-|---|---|---|---|---|
-| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 1080 s | 858 s | 1051 s | 762 s |
-| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 1204 s | 743 s | 2489 s | 1651 s |
-| `signoff sim` of the sensor's benches on its schematic | 749 s | 684 s | 1207 s | 1336 s |
-| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 15 s | 12 s | 19 s | 16 s |
-| all | 3049 s | 2298 s | 4766 s | 3765 s |
+| Step | 3c0c395 | 38b97cc | b53360a | 6367cf2 | a57444d | f39e88f | ec3273b |
+|---|---|---|---|---|---|---|---|
+| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 975 s | 1070 s | 1202 s | 1080 s | 858 s | 1051 s | 762 s |
+| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 1136 s | 1479 s | 1266 s | 1204 s | 743 s | 2489 s | 1651 s |
+| `signoff sim` of the sensor's benches on its schematic | 829 s | 1074 s | 781 s | 749 s | 684 s | 1207 s | 1336 s |
+| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 13 s | 22 s | 13 s | 15 s | 12 s | 19 s | 16 s |
+| all | 2954 s | 3645 s | 3263 s | 3049 s | 2298 s | 4766 s | 3765 s |
+
+The runs of 6367cf2, b53360a and 38b97cc did the same work (the two later commits changed the README and one check of `size ref`, whose views stayed the same to the byte), and took from 3049 to 3645 s. 38b97cc passed the bound by 45 s. The sensor's schematic runs, whose decks and netlists did not change between them, took from 749 to 1074 s, so the machine's speed alone moves a run by more than the 11 minutes that the bound left at 3c0c395. The test suite's halves took 842 and 860 s at 3c0c395. `tests/test_rule_lub.py` ran in 7 s on this machine, and the new tests of the layout script draw `ref_pmu` once more with Magic (about 4 s).
 
 The run of f39e88f shared the machine with the robustness study and lost 20 minutes to one start-up sweep at slow, 125 C, 3.6 V that sat in gmin stepping (see [The extracted netlist](#the-extracted-netlist)). The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows:
 
@@ -710,7 +712,7 @@ The run of f39e88f shared the machine with the robustness study and lost 20 minu
 | noise | 3 | 5 s | 4 s | 4 s | 4 s | 3 s | |
 | all | | 2365 s | 1451 s | 3263 s | 1474 s | 1346 s | 2649 s |
 
-The run of 6367cf2 holds the startup_cycle row (12 runs, 135 s) and the tests of the power cycle and of the start-up's ceiling and floor, which added about 220 s to `make test`; the test suite's halves took 940 and 955 s. Every other bench was slower than at a57444d as well, by 19 % (the sensor's op bench) to 39 % (the array's dvbe bench, whose deck and netlist did not change), so most of the difference is the machine's speed, which varied by 8 to 24 % between runs on one day before. The start-up, sweep and psrr runs of pmu after extraction grew by more than that (59, 99 and 123 %). signoff's extraction names a net's pieces differently from run to run, and the default solver's path follows the naming (see [The extracted netlist](#the-extracted-netlist)), which may explain the psrr and sweep runs; how much of the start-up's growth comes from the longer transients of the new starter was not measured. The bound leaves 9 minutes.
+The run of 6367cf2 holds the startup_cycle row (12 runs, 135 s) and the tests of the power cycle and of the start-up's ceiling and floor, which added about 220 s to `make test`; the test suite's halves took 940 and 955 s. Every other bench was slower than at a57444d as well, by 19 % (the sensor's op bench) to 39 % (the array's dvbe bench, whose deck and netlist did not change), so most of the difference is the machine's speed, which varied by 8 to 24 % between runs on one day before. The start-up, sweep and psrr runs of pmu after extraction grew by more than that (59, 99 and 123 %). signoff's extraction names a net's pieces differently from run to run, and the default solver's path follows the naming (see [The extracted netlist](#the-extracted-netlist)), which may explain the psrr and sweep runs; how much of the start-up's growth comes from the longer transients of the new starter was not measured.
 
 Time was won earlier in the order that the plan gives, from the steps and not from a row, a corner or a sample. The start-up transient's longest step went from a four-thousandth of the run to a thousandth (see [The start-up bench's time step](#the-start-up-benchs-time-step)), the sweep solves with KLU, and the core's root search in `size ref` takes plain floats (every view the same to the byte, a sizing about 74 against 39 s).
 
