@@ -106,7 +106,7 @@ def farthest(n_areas, ties, dbu):
     return high * dbu
 
 
-def measure(path, name=None, reach_um=REACH_UM):
+def measure(path, name=None):
     layout = db.Layout()
     try:
         layout.read(path)
@@ -114,7 +114,7 @@ def measure(path, name=None, reach_um=REACH_UM):
         raise LayoutError(f"cannot read {path}: {error}") from error
     cell = top_cell(layout, name)
     n_areas, ties = areas_and_ties(layout, cell)
-    outside = beyond(n_areas, ties, round(reach_um / layout.dbu))
+    outside = beyond(n_areas, ties, round(REACH_UM / layout.dbu))
     parts = [polygon.bbox().to_dtype(layout.dbu) for polygon in outside.each()]
     parts.sort(key=lambda box: (box.center().x, box.center().y))
     return {

@@ -8,10 +8,10 @@ from collections import defaultdict
 from pathlib import Path
 
 import pytest
+from test_rule_lub import run_check as rule_lub
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = REPO_ROOT / "layout" / "ref" / "ref.tcl"
-RULE_LUB = REPO_ROOT / "layout" / "rule_lub.py"
 NO_BARS = REPO_ROOT / "tests" / "faults" / "lub_no_bars.patch"
 CELLS = ("ref_pmu", "ref_sensor")
 DEVICE = re.compile(r"^ref: device (\S+) (\S+) (.*) parts=(\d+)$")
@@ -83,13 +83,6 @@ def schematic_devices(cell):
         devices[words[0][1:]] = (model, float(values["w"].rstrip("u")),
                                  float(values["l"].rstrip("u")))
     return devices, groups
-
-
-def rule_lub(gds, cell):
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE must name a Python with the klayout module"
-    return subprocess.run([python, str(RULE_LUB), str(gds), cell],
-                          capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")

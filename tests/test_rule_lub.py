@@ -2,11 +2,11 @@
 
 import json
 import math
-import os
 import subprocess
 from pathlib import Path
 
 import pytest
+from test_res_row_layout import klayout_python
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = REPO_ROOT / "layout" / "rule_lub.py"
@@ -29,12 +29,6 @@ for parent, child, x, y in spec["places"]:
     layout.cell(parent).insert(db.CellInstArray(layout.cell(child).cell_index(), db.Trans(x, y)))
 layout.write(sys.argv[1])
 """
-
-
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE must name a Python with the klayout module"
-    return python
 
 
 def box(left, bottom, right, top):
