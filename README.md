@@ -180,7 +180,7 @@ The thresholds come from a study (`python -m obeyspec.extraction_study`, run on 
 | start-up run, default solver | 22 s | 114 s | 95 s | 41 s | 35 s | 25 s |
 | start-up run, KLU for the transient | 15 s | 45 s | 39 s | 28 s | 21 s | 18 s |
 
-The times are each run's own, from its folder, with other runs on the machine's other cores, so they compare only roughly. Shorting the resistors below 100 ohm gave back the box TC's shift of 1.9 ppm/C, because the core's tracks in series with R1 lie in that range (see above). Lumping the couplings of net pairs below 1 fF raised PSRR by 1.8 dB, since PSRR gathers many small couplings, while lumping those below 0.1 fF moved it by 0.01 dB. A first form of the rule lumped each capacitor below the threshold on its own, and read 73.50 dB at 1 fF and 73.59 dB at 0.3 fF. With 10 ohm and 0.1 fF every figure lies within 0.01 dB, 0.03 us, 0.006 ppm/C and 1 % of the line figure of signoff's netlist, and a start-up run takes about twice the schematic's time. `tests/test_reduce.py` holds the rules on small netlists (a resistor and a pair of nets just either side of each threshold, two couplings of one pair that pass the threshold only together, and garbled or missing input), and `tests/test_extracted.py` runs the loop and sweep commands on signoff's rc netlist of the build (38.42 dB and 74.9 degrees against 38.67 dB and 77.6 degrees on the schematic at slow, 125 C, 3.0 V, and one equilibrium with `vbc` in 12 pieces) and checks that the reduced netlist keeps the nets that the benches probe.
+The times are each run's own, from its folder, with other runs on the machine's other cores, so they compare only roughly. Shorting the resistors below 100 ohm gave back the box TC's shift of 1.9 ppm/C, because the core's tracks in series with R1 lie in that range (see above). Lumping the couplings of net pairs below 1 fF raised PSRR by 1.8 dB, since PSRR gathers many small couplings, while lumping those below 0.1 fF moved it by 0.01 dB. A first form of the rule lumped each capacitor below the threshold on its own, and read 73.50 dB at 1 fF and 73.59 dB at 0.3 fF. With 10 ohm and 0.1 fF every figure lies within 0.01 dB, 0.03 us, 0.006 ppm/C and 1 % of the line figure of signoff's netlist, and a start-up run takes about twice the schematic's time. `tests/test_reduce.py` holds the rules on small netlists (a resistor and a pair of nets just either side of each threshold, two couplings of one pair that pass the threshold only together, and garbled or missing input), and `tests/test_extracted.py` runs the loop command on signoff's rc netlist of the build and on its reduced copy, and the sweep command on the rc netlist, and checks that the reduced netlist keeps the nets that the benches probe. At slow, 125 C, 3.0 V both netlists read 38.42 dB and 74.1 degrees against 38.68 dB and 77.6 degrees on the schematic, and the sweep finds one equilibrium with `vbc` in 12 pieces (`pytest tests/test_extracted.py` on 2026-12-29). The loop on the rc netlist as Magic writes it is a listed miss. That netlist keeps the array's dummies, each an npn13g2 with all four pins on `vss`, and ngspice warns of a singular matrix at their inner nodes on its way to each operating point; in the CI run of 4948d9b it found no operating point there ("Transient op failed, timestep too small"). On this machine the same run converges, also with the netlist's lines in other orders, so the cause of that failure is not known. The reduced netlist, which signoff's benches run, drops the dummies and gives no such warning.
 
 The same study ran every bench with KLU from the start of its control block. op, tc, the start-up transient and the sweep read the same figures with either solver wherever both converged. KLU failed the operating point after the walk ("Transient op failed, timestep too small") in the psrr, noise and loop benches on the schematic and on most reductions, and in the op and tc benches on signoff's netlist as it stands, and ngspice runs no noise analysis with KLU. signoff voids a run on any ngspice error, so a deck cannot fall back to the other solver within one run. The start-up deck therefore walks and finds its operating point with the default solver and sets `option klu` just before the transient. Over the 48 runs and 40 samples of the start-up rows on pmu's schematic that form read every settle time within 0.3 ns of the CI run of 61325fe with the default solver (`signoff sim ... startup` on 2026-12-27), and it cut a start-up run on the reduced netlist from 41 to 28 s. The other benches keep the default solver, whose runs cost the same on the reduced netlist as on the schematic or a little more.
 
