@@ -87,29 +87,27 @@ RAW_MISS = ("listed miss: in the CI run of 4948d9b ngspice found no operating po
             "of its methods after gmin and source stepping)")
 
 
-@pytest.mark.xfail(reason=RAW_MISS, strict=False)
-def test_the_loop_after_extraction_agrees_with_the_schematic(repo_root, extracted, drawn,
-                                                            report):
-    cut, gate = loop.broken(extracted, "ref_pmu")
+def agrees(repo_root, netlist_text, name, label, drawn, report):
+    """Cut the netlist's loop at a piece of vo1 and hold its figures to the schematic's."""
+    _, gate = loop.broken(netlist_text, "ref_pmu")
     assert command.net(gate) == "vo1"
-    after = loop_figures(repo_root, extracted, "loop_rc")
+    after = loop_figures(repo_root, netlist_text, name)
     report(f"loop at slow, 125 C, 3.0 V: schematic {drawn['loop_gain_db']:.2f} dB, "
-           f"{drawn['phase_margin_deg']:.1f} degrees; rc extraction "
+           f"{drawn['phase_margin_deg']:.1f} degrees; {label} "
            f"{after['loop_gain_db']:.2f} dB, {after['phase_margin_deg']:.1f} degrees, cut at {gate}")
     assert after["loop_gain_db"] == pytest.approx(drawn["loop_gain_db"], abs=3)
     assert after["phase_margin_deg"] == pytest.approx(drawn["phase_margin_deg"], abs=10)
+
+
+@pytest.mark.xfail(reason=RAW_MISS, strict=False)
+def test_the_loop_after_extraction_agrees_with_the_schematic(repo_root, extracted, drawn,
+                                                            report):
+    agrees(repo_root, extracted, "loop_rc", "rc extraction", drawn, report)
 
 
 def test_the_loop_on_the_reduced_extraction_agrees_with_the_schematic(repo_root, reduced, drawn,
                                                                      report):
-    cut, gate = loop.broken(reduced, "ref_pmu")
-    assert command.net(gate) == "vo1"
-    after = loop_figures(repo_root, reduced, "loop_reduced")
-    report(f"loop at slow, 125 C, 3.0 V: schematic {drawn['loop_gain_db']:.2f} dB, "
-           f"{drawn['phase_margin_deg']:.1f} degrees; reduced rc extraction "
-           f"{after['loop_gain_db']:.2f} dB, {after['phase_margin_deg']:.1f} degrees, cut at {gate}")
-    assert after["loop_gain_db"] == pytest.approx(drawn["loop_gain_db"], abs=3)
-    assert after["phase_margin_deg"] == pytest.approx(drawn["phase_margin_deg"], abs=10)
+    agrees(repo_root, reduced, "loop_reduced", "reduced rc extraction", drawn, report)
 
 
 def test_the_sweep_after_extraction_takes_off_every_piece_and_finds_one_state(
