@@ -180,7 +180,7 @@ The thresholds come from a study (`python -m obeyspec.extraction_study`, run on 
 | start-up run, default solver | 22 s | 114 s | 95 s | 41 s | 35 s | 25 s |
 | start-up run, KLU for the transient | 15 s | 45 s | 39 s | 28 s | 21 s | 18 s |
 
-The times are each run's own, from its folder, with other runs on the machine's other cores, so they compare only roughly. Shorting the resistors below 100 ohm gave back the box TC's shift of 1.9 ppm/C, because the core's tracks in series with R1 lie in that range (see above). Lumping the couplings of net pairs below 1 fF raised PSRR by 1.8 dB, since PSRR gathers many small couplings, while lumping those below 0.1 fF moved it by 0.01 dB. A first form of the rule lumped each capacitor below the threshold on its own, and read 73.50 dB at 1 fF and 73.59 dB at 0.3 fF. With 10 ohm and 0.1 fF every figure lies within 0.01 dB, 0.03 us, 0.006 ppm/C and 1 % of the line figure of signoff's netlist, and a start-up run takes about twice the schematic's time. `tests/test_reduce.py` holds the rules on small netlists (a resistor and a pair of nets just either side of each threshold, two couplings of one pair that pass the threshold only together, and garbled or missing input), and `tests/test_extracted.py` runs the loop command on signoff's rc netlist of the build and on its reduced copy, and the sweep command on the rc netlist, and checks that the reduced netlist keeps the nets that the benches probe. At slow, 125 C, 3.0 V both netlists read 38.42 dB and 74.1 degrees against 38.68 dB and 77.6 degrees on the schematic, and the sweep finds one equilibrium with `vbc` in 12 pieces (`pytest tests/test_extracted.py` on 2026-12-29). The loop on the rc netlist as Magic writes it is a listed miss. That netlist keeps the array's dummies, each an npn13g2 with all four pins on `vss`, and ngspice warns of a singular matrix at their inner nodes on its way to each operating point; in the CI run of 4948d9b it found no operating point there ("Transient op failed, timestep too small"). On this machine the same run converges, also with the netlist's lines in other orders, so the cause of that failure is not known. The reduced netlist, which signoff's benches run, drops the dummies and gives no such warning.
+The times are each run's own, from its folder, with other runs on the machine's other cores, so they compare only roughly. Shorting the resistors below 100 ohm gave back the box TC's shift of 1.9 ppm/C, because the core's tracks in series with R1 lie in that range (see above). Lumping the couplings of net pairs below 1 fF raised PSRR by 1.8 dB, since PSRR gathers many small couplings, while lumping those below 0.1 fF moved it by 0.01 dB. A first form of the rule lumped each capacitor below the threshold on its own, and read 73.50 dB at 1 fF and 73.59 dB at 0.3 fF. With 10 ohm and 0.1 fF every figure lies within 0.01 dB, 0.03 us, 0.006 ppm/C and 1 % of the line figure of signoff's netlist, and a start-up run takes about twice the schematic's time. `tests/test_reduce.py` holds the rules on small netlists (a resistor and a pair of nets just either side of each threshold, two couplings of one pair that pass the threshold only together, and garbled or missing input), and `tests/test_extracted.py` runs the loop command on signoff's rc netlist of the build and on its reduced copy, and the sweep command on the rc netlist, and checks that the reduced netlist keeps the nets that the benches probe. At slow, 125 C, 3.0 V both netlists read 38.42 dB and 74.1 degrees against 38.68 dB and 77.6 degrees on the schematic, and the sweep finds one equilibrium with `vbc` in 12 pieces (`pytest tests/test_extracted.py` on 2026-12-29). The loop on the rc netlist as Magic writes it is a listed miss. That netlist keeps the array's dummies, each an npn13g2 with all four pins on `vss`, and ngspice warns of a singular matrix at their inner nodes on its way to each operating point; in the CI run of 4948d9b it found no operating point there ("Transient op failed, timestep too small"). On this machine the same run converges, also with the netlist's lines in other orders and with each net's pieces numbered otherwise, so the cause of that failure is not known. The reduced netlist, which signoff's benches run, drops the dummies and gives no such warning.
 
 The same study ran every bench with KLU from the start of its control block. op, tc, the start-up transient and the sweep read the same figures with either solver wherever both converged. KLU failed the operating point after the walk ("Transient op failed, timestep too small") in the psrr, noise and loop benches on the schematic and on most reductions, and in the op and tc benches on signoff's netlist as it stands, and ngspice runs no noise analysis with KLU. signoff voids a run on any ngspice error, so a deck cannot fall back to the other solver within one run. The start-up deck therefore walks and finds its operating point with the default solver and sets `option klu` just before the transient. Over the 48 runs and 40 samples of the start-up rows on pmu's schematic that form read every settle time within 0.3 ns of the CI run of 61325fe with the default solver (`signoff sim ... startup` on 2026-12-27), and it cut a start-up run on the reduced netlist from 41 to 28 s. The other benches keep the default solver, whose runs cost the same on the reduced netlist as on the schematic or a little more.
 
@@ -684,17 +684,17 @@ Every command that simulates uses `obeyspec.ngspice.run(deck_text, folder, name,
 
 ## CI time
 
-A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit 3c0c395 with an empty HOME took 2954 s (49.2 minutes) on 2 cores (`taskset -c 0,1`) of an otherwise quiet machine on 2026-12-28, and ended green (`SIGNOFF PASS` for `ref_pmu`, and every sensor row met). Its steps took, beside earlier runs of the same kind:
+A run of `.ci/run` must end within 60 minutes on 2 cores. A clean clone of commit fa9920b with an empty HOME took 2696 s (44.9 minutes) on 2 cores (`taskset -c 0,1`) on 2026-12-29, while a second clean clone ran on the machine's other six cores, and ended green (`SIGNOFF PASS` for `ref_pmu`, and every sensor row met). Its steps took, beside earlier runs of the same kind:
 
-| Step | 3c0c395 | 38b97cc | b53360a | 6367cf2 | a57444d | f39e88f | ec3273b |
-|---|---|---|---|---|---|---|---|
-| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 975 s | 1070 s | 1202 s | 1080 s | 858 s | 1051 s | 762 s |
-| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 1136 s | 1479 s | 1266 s | 1204 s | 743 s | 2489 s | 1651 s |
-| `signoff sim` of the sensor's benches on its schematic | 829 s | 1074 s | 781 s | 749 s | 684 s | 1207 s | 1336 s |
-| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 13 s | 22 s | 13 s | 15 s | 12 s | 19 s | 16 s |
-| all | 2954 s | 3645 s | 3263 s | 3049 s | 2298 s | 4766 s | 3765 s |
+| Step | fa9920b | 3c0c395 | 38b97cc | b53360a | 6367cf2 | a57444d | f39e88f | ec3273b |
+|---|---|---|---|---|---|---|---|---|
+| `make test` (the builds, the extraction beside the test suite, then the tests of the extracted netlist) | 983 s | 975 s | 1070 s | 1202 s | 1080 s | 858 s | 1051 s | 762 s |
+| `signoff run signoff/ref_pmu.toml` (DRC, LVS and extraction of three cells, then every bench after extraction) | 990 s | 1136 s | 1479 s | 1266 s | 1204 s | 743 s | 2489 s | 1651 s |
+| `signoff sim` of the sensor's benches on its schematic | 706 s | 829 s | 1074 s | 781 s | 749 s | 684 s | 1207 s | 1336 s |
+| `signoff run signoff/ref_sensor.toml --only drc,lvs` | 16 s | 13 s | 22 s | 13 s | 15 s | 12 s | 19 s | 16 s |
+| all | 2696 s | 2954 s | 3645 s | 3263 s | 3049 s | 2298 s | 4766 s | 3765 s |
 
-The runs of 6367cf2, b53360a and 38b97cc did the same work (the two later commits changed the README and one check of `size ref`, whose views stayed the same to the byte), and took from 3049 to 3645 s. 38b97cc passed the bound by 45 s. The sensor's schematic runs, whose decks and netlists did not change between them, took from 749 to 1074 s, so the machine's speed alone moves a run by more than the 11 minutes that the bound left at 3c0c395. The test suite's halves took 842 and 860 s at 3c0c395. `tests/test_rule_lub.py` ran in 7 s on this machine, and the new tests of the layout script draw `ref_pmu` once more with Magic (about 4 s).
+The runs of 6367cf2, b53360a and 38b97cc did the same work (the two later commits changed the README and one check of `size ref`, whose views stayed the same to the byte), and took from 3049 to 3645 s. 38b97cc passed the bound by 45 s. The sensor's schematic runs, whose decks and netlists did not change between them, took from 749 to 1074 s, so the machine's speed alone moves a run by more than the 11 minutes that the bound left at 3c0c395. The test suite's halves took 877 and 874 s at fa9920b and 842 and 860 s at 3c0c395; at fa9920b the tests of the extracted netlist took 61 s, with one more loop run, on the reduced netlist. `tests/test_rule_lub.py` ran in 7 s on this machine, and the new tests of the layout script draw `ref_pmu` once more with Magic (about 4 s).
 
 The run of f39e88f shared the machine with the robustness study and lost 20 minutes to one start-up sweep at slow, 125 C, 3.6 V that sat in gmin stepping (see [The extracted netlist](#the-extracted-netlist)). The benches' time, summed over the runs of each from the file times in signoff's run folders (the command file is written as a run starts and the log last), compares as follows:
 
